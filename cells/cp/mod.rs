@@ -1,0 +1,1 @@
+//! cp cell (work in progress).

@@ -1,0 +1,1 @@
+//! divider cell (work in progress).

@@ -1,0 +1,1 @@
+//! filter cell (work in progress).

@@ -1,0 +1,1 @@
+//! mirror cell (work in progress).

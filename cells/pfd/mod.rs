@@ -1,0 +1,1 @@
+//! pfd cell (work in progress).

@@ -1,0 +1,1 @@
+//! stdcell_speed cell (work in progress).

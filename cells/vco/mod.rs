@@ -1,0 +1,1 @@
+//! vco cell (work in progress).

@@ -1,0 +1,202 @@
+//! Deck writing and parallel ngspice runs.
+//!
+//! Every deck is written as a plain file under `build/<bench>/<case>/deck.sp`
+//! with the kit's `.spiceinit` beside it, so it runs by hand:
+//! `cd build/<bench>/<case> && PDK=ihp-sg13g2 ngspice -b deck.sp`.
+//! Benches report figures by printing `LOBENCH <name> <value>` lines from
+//! their `.control` block (`echo LOBENCH iup $&iup`); nothing else is parsed.
+
+use crate::pdk::corners::Corner;
+use anyhow::{Context, Result};
+use rayon::prelude::*;
+use std::collections::BTreeMap;
+use std::io::Write;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Stdio};
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::time::{Duration, Instant};
+
+#[derive(Clone, Debug)]
+pub struct Deck {
+    /// Bench name, e.g. `stdcell_speed`; the build folder.
+    pub bench: String,
+    /// Case within the bench: corner name, sample index, sweep point.
+    pub case: String,
+    pub corner: Corner,
+    /// The whole deck text, `.control` block included.
+    pub text: String,
+    /// Extra files written beside the deck (Verilog-A, tables, includes).
+    pub files: Vec<(String, String)>,
+    pub timeout: Duration,
+}
+
+#[derive(Clone, Debug)]
+pub enum Outcome {
+    Ok(BTreeMap<String, f64>),
+    /// Crash, non-convergence, timeout or a missing figure; the reason says which.
+    Failed(String),
+}
+
+#[derive(Clone, Debug)]
+pub struct RunResult {
+    pub bench: String,
+    pub case: String,
+    pub corner: Corner,
+    pub outcome: Outcome,
+    pub seconds: f64,
+    pub dir: PathBuf,
+}
+
+impl RunResult {
+    pub fn get(&self, k: &str) -> Option<f64> {
+        match &self.outcome { Outcome::Ok(m) => m.get(k).copied(), _ => None }
+    }
+    pub fn ok(&self) -> bool { matches!(self.outcome, Outcome::Ok(_)) }
+}
+
+pub fn build_root() -> PathBuf {
+    std::env::var("LOBENCH_BUILD").map(PathBuf::from).unwrap_or_else(|_| PathBuf::from("build"))
+}
+
+pub fn pdk_root() -> PathBuf {
+    std::env::var("PDK_ROOT").map(PathBuf::from).unwrap_or_else(|_| PathBuf::from("/opt/pdk"))
+}
+
+/// Jobs: `LOBENCH_JOBS` or every core.
+pub fn jobs() -> usize {
+    std::env::var("LOBENCH_JOBS").ok().and_then(|s| s.parse().ok())
+        .unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1))
+}
+
+impl Deck {
+    pub fn new(bench: &str, case: &str, corner: Corner, text: String) -> Deck {
+        Deck { bench: bench.into(), case: case.into(), corner, text, files: vec![], timeout: Duration::from_secs(600) }
+    }
+    pub fn dir(&self) -> PathBuf { build_root().join(&self.bench).join(&self.case) }
+
+    /// Write the deck, its files and the kit's .spiceinit.  Returns its folder.
+    pub fn write(&self) -> Result<PathBuf> {
+        let dir = self.dir();
+        if dir.exists() { std::fs::remove_dir_all(&dir).ok(); }
+        std::fs::create_dir_all(&dir)?;
+        std::fs::write(dir.join("deck.sp"), &self.text)?;
+        for (n, t) in &self.files { std::fs::write(dir.join(n), t)?; }
+        let init = pdk_root().join("ihp-sg13g2/libs.tech/ngspice/.spiceinit");
+        std::fs::copy(&init, dir.join(".spiceinit")).with_context(|| format!("copy {}", init.display()))?;
+        Ok(dir)
+    }
+}
+
+/// Parse `LOBENCH name value` lines, and recognise ngspice's failure words.
+pub fn parse_output(out: &str) -> Outcome {
+    let mut m = BTreeMap::new();
+    for line in out.lines() {
+        let l = line.trim();
+        if let Some(rest) = l.strip_prefix("LOBENCH ") {
+            let mut it = rest.split_whitespace();
+            if let (Some(k), Some(v)) = (it.next(), it.next()) {
+                match v.parse::<f64>() {
+                    Ok(x) if x.is_finite() => { m.insert(k.to_string(), x); }
+                    _ => return Outcome::Failed(format!("figure {k} is not a number: '{v}'")),
+                }
+            }
+        }
+    }
+    for bad in ["Timestep too small", "singular matrix", "simulation(s) aborted", "Error: measure", "Could not find include file", "Error on line", "failed to load"] {
+        if let Some(l) = out.lines().find(|l| l.contains(bad)) {
+            return Outcome::Failed(format!("ngspice: {}", l.trim()));
+        }
+    }
+    if m.is_empty() { return Outcome::Failed("no LOBENCH figures printed".into()); }
+    Outcome::Ok(m)
+}
+
+fn run_one(d: &Deck) -> RunResult {
+    let t0 = Instant::now();
+    let mk = |outcome, dir: PathBuf| RunResult { bench: d.bench.clone(), case: d.case.clone(), corner: d.corner,
+        outcome, seconds: t0.elapsed().as_secs_f64(), dir };
+    let dir = match d.write() { Ok(p) => p, Err(e) => return mk(Outcome::Failed(format!("write: {e:#}")), d.dir()) };
+    let log = dir.join("deck.log");
+    let child = Command::new("ngspice").arg("-b").arg("deck.sp").current_dir(&dir)
+        .env("PDK", "ihp-sg13g2").env("PDK_ROOT", pdk_root())
+        .stdin(Stdio::null())
+        .stdout(std::fs::File::create(&log).map(Stdio::from).unwrap_or(Stdio::null()))
+        .stderr(Stdio::piped()).spawn();
+    let mut child = match child { Ok(c) => c, Err(e) => return mk(Outcome::Failed(format!("cannot start ngspice: {e}")), dir) };
+    let status = loop {
+        match child.try_wait() {
+            Ok(Some(s)) => break Some(s),
+            Ok(None) if t0.elapsed() > d.timeout => { child.kill().ok(); child.wait().ok(); break None; }
+            Ok(None) => std::thread::sleep(Duration::from_millis(20)),
+            Err(_) => break None,
+        }
+    };
+    let mut err = String::new();
+    if let Some(mut e) = child.stderr.take() { use std::io::Read; e.read_to_string(&mut err).ok(); }
+    let out = std::fs::read_to_string(&log).unwrap_or_default() + &err;
+    std::fs::write(&log, &out).ok();
+    let outcome = match status {
+        None => Outcome::Failed(format!("timed out after {:.0} s", d.timeout.as_secs_f64())),
+        Some(s) if !s.success() && s.code() != Some(1) => Outcome::Failed(format!("ngspice exited with {s}")),
+        // ngspice -b exits 1 after some recoverable errors; the figures decide.
+        Some(_) => parse_output(&out),
+    };
+    mk(outcome, dir)
+}
+
+/// Run every deck, in parallel on `jobs()` cores, with a progress bar on stderr.
+/// A failed deck is reported in its result and never stops the others.
+/// Results come back in the order of `decks`.
+pub fn run_all(decks: &[Deck]) -> Vec<RunResult> {
+    if decks.is_empty() { return vec![]; }
+    let done = AtomicUsize::new(0);
+    let n = decks.len();
+    let label = decks[0].bench.clone();
+    let pool = rayon::ThreadPoolBuilder::new().num_threads(jobs()).build().expect("thread pool");
+    let t0 = Instant::now();
+    let res: Vec<RunResult> = pool.install(|| decks.par_iter().map(|d| {
+        let r = run_one(d);
+        let k = done.fetch_add(1, Ordering::SeqCst) + 1;
+        progress(&label, k, n, t0.elapsed().as_secs_f64());
+        r
+    }).collect());
+    eprintln!();
+    for r in &res {
+        if let Outcome::Failed(why) = &r.outcome {
+            eprintln!("  FAILED {} / {} [{}]: {} (deck: {}/deck.sp)", r.bench, r.case, r.corner, why, r.dir.display());
+        }
+    }
+    res
+}
+
+fn progress(label: &str, k: usize, n: usize, secs: f64) {
+    let w = 30;
+    let fill = k * w / n;
+    let mut e = std::io::stderr();
+    write!(e, "\r  {label:<22} [{}{}] {k}/{n} {secs:6.1} s", "#".repeat(fill), " ".repeat(w - fill)).ok();
+    e.flush().ok();
+}
+
+/// Write a report atomically: a half-written or stale report never survives.
+pub fn write_atomic(path: &Path, text: &str) -> Result<()> {
+    if let Some(p) = path.parent() { std::fs::create_dir_all(p)?; }
+    let tmp = path.with_extension("tmp");
+    std::fs::write(&tmp, text)?;
+    std::fs::rename(&tmp, path)?;
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    #[test]
+    fn parses_figures_and_failures() {
+        match parse_output("x\nLOBENCH iup 1.0e-4\nLOBENCH idn 9.9e-05\n") {
+            Outcome::Ok(m) => { assert_eq!(m["iup"], 1e-4); assert_eq!(m.len(), 2); }
+            o => panic!("{o:?}"),
+        }
+        assert!(matches!(parse_output("doAnalyses: TRAN:  Timestep too small\nLOBENCH f 1\n"), Outcome::Failed(_)));
+        assert!(matches!(parse_output("nothing here\n"), Outcome::Failed(_)));
+        assert!(matches!(parse_output("LOBENCH f nan\n"), Outcome::Failed(_)));
+    }
+}

@@ -1,0 +1,1 @@
+//! Verification: DRC, LVS, Magic extraction, layout rule scripts.
