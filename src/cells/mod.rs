@@ -1,5 +1,6 @@
 //! One folder per cell under `cells/`, each holding its generator, benches and notes.
 #[path = "../../cells/mirror/mod.rs"] pub mod mirror;
+#[path = "../../cells/mirror_mc/mod.rs"] pub mod mirror_mc;
 #[path = "../../cells/stdcell_speed/mod.rs"] pub mod stdcell_speed;
 #[path = "../../cells/cp/mod.rs"] pub mod cp;
 #[path = "../../cells/pfd/mod.rs"] pub mod pfd;

@@ -6,6 +6,8 @@
 //! Benches report figures by printing `LOBENCH <name> <value>` lines from
 //! their `.control` block (`echo LOBENCH iup $&iup`); nothing else is parsed.
 
+pub mod mc;
+
 use crate::pdk::corners::Corner;
 use anyhow::{Context, Result};
 use rayon::prelude::*;
