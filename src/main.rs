@@ -1,8 +1,64 @@
-use anyhow::Result;
-fn main() -> Result<()> {
+//! `lobench`: the command line of the verification kit.  See README.md.
+use anyhow::{bail, Result};
+use lobench::{cells, spec};
+
+const USAGE: &str = "usage: lobench <command>
+  spec                         print the specification table (limit beside the brief's figure)
+  plan [--short]               frequency plan, with the counter speed measured at typ and the slow corner
+  corners <bench> <typ|ci|full>  list a bench's corner set
+  mc mirror [N]                fixed-seed mismatch Monte Carlo on the sg13_lv mirror (two seeds)
+  signoff <cell>... [--short]  run a cell's benches, DRC, LVS, extraction and hold figures against the table
+  datasheet                    write docs/datasheet.md from the saved figures";
+
+fn main() {
+    match run() {
+        Ok(true) => {}
+        Ok(false) => std::process::exit(1),
+        Err(e) => { eprintln!("lobench: {e:#}"); std::process::exit(2) }
+    }
+}
+
+fn run() -> Result<bool> {
     let args: Vec<String> = std::env::args().skip(1).collect();
-    match args.first().map(|s| s.as_str()) {
-        Some("spec") => { lobench::spec::table()?.print(); Ok(()) }
-        _ => { eprintln!("usage: lobench spec|plan|..."); std::process::exit(2) }
+    let short = args.iter().any(|a| a == "--short");
+    let pos: Vec<&str> = args.iter().filter(|a| !a.starts_with("--")).map(|s| s.as_str()).collect();
+    match pos.first().copied() {
+        Some("spec") => { spec::table()?.print(); Ok(true) }
+        Some("plan") => {
+            let speeds = cells::stdcell_speed::run(short)?;
+            let named: Vec<(String, f64)> = speeds.iter().map(|(c, f)| (c.name(), *f)).collect();
+            lobench::plan::print(&named, &cells::stdcell_speed::slow_corner().name())?;
+            Ok(true)
+        }
+        Some("corners") => {
+            let (b, s) = (pos.get(1).copied().unwrap_or(""), pos.get(2).copied().unwrap_or("ci"));
+            for c in spec::corner_set(b, s)? { println!("{c}"); }
+            Ok(true)
+        }
+        Some("mc") if pos.get(1) == Some(&"mirror") => {
+            let n = pos.get(2).map(|s| s.parse()).transpose()?.unwrap_or(40);
+            cells::mirror_mc::report(n)?;
+            Ok(true)
+        }
+        Some("signoff") => {
+            let names: Vec<&str> = pos[1..].to_vec();
+            if names.is_empty() { bail!("signoff: name a cell\n{USAGE}"); }
+            let mut all = true;
+            for n in names {
+                println!("== signoff {n}{}", if short { " (short)" } else { "" });
+                let ok = signoff(n, short)?;
+                println!("== {n}: {}", if ok { "PASS" } else { "FAIL" });
+                all &= ok;
+            }
+            Ok(all)
+        }
+        Some("datasheet") => { lobench::datasheet::write()?; Ok(true) }
+        _ => { eprintln!("{USAGE}"); Ok(false) }
+    }
+}
+
+fn signoff(cell: &str, short: bool) -> Result<bool> {
+    match cell {
+        _ => bail!("unknown cell `{cell}`"),
     }
 }

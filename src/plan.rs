@@ -117,3 +117,48 @@ mod tests {
         assert!((b.t_lock_us / a.t_lock_us - 2.0).abs() < 1e-9);
     }
 }
+
+/// Print the plan, with the counter's measured maximum frequency per corner
+/// (`(corner name, GHz)`; the slow corner decides k).
+pub fn print(counter: &[(String, f64)], slow_corner: &str) -> anyhow::Result<Plan> {
+    let eps = end_points();
+    let g = gcd_all(&eps);
+    println!("Frequency plan (integer-N, f_out = 2^k * M * f_ref)");
+    println!("  end points: {}", eps.iter().map(|f| format!("{} MHz", f / 1000)).collect::<Vec<_>>().join(", "));
+    println!("  gcd of end points = {} MHz  (gcd(18750,27500) = 1250; gcd(1250,18675) = 25; gcd(25,27425) = 25)", g / 1000);
+    let top = eps.iter().copied().max().unwrap() as f64 * 1e-6;
+    println!("  counter first stage (sg13g2_dfrbp_1 as T flip-flop), measured maximum input frequency:");
+    for (c, f) in counter { println!("    {c:<24} {f:.3} GHz"); }
+    let slow = counter.iter().find(|(c, _)| c == slow_corner).map(|x| x.1)
+        .ok_or_else(|| anyhow::anyhow!("no counter-speed figure at the slow corner {slow_corner}"))?;
+    println!("  band top / 2^k against the slow-corner figure {slow:.3} GHz ({slow_corner}):");
+    for k in 2..=6u32 {
+        let fin = top / f64::from(1u32 << k);
+        println!("    k={k}  /{:<3} {fin:6.3} GHz  margin {:+6.1} %  f_ref = {:.6} MHz", 1u32 << k,
+            100.0 * (slow / fin - 1.0), g as f64 / 1e3 / f64::from(1u32 << k));
+    }
+    let k = choose_k(top, slow, 0.10).ok_or_else(|| anyhow::anyhow!("no k gives 10 % margin"))?;
+    let p = plan(k);
+    println!("  chosen k = {k} (smallest with >= 10 % margin at the slow corner; a larger k only lowers f_ref)");
+    println!("  f_ref = {} MHz / 2^{k} = {} MHz", g / 1000, p.fref_hz / 1e6);
+    for ((a, b), (ma, mb)) in SWEEPS_KHZ.iter().zip(&p.m_ranges) {
+        println!("  sweep {:.3}-{:.3} GHz: M = {ma}..{mb} (N = 2^k*M = {}..{})", *a as f64 * 1e-6, *b as f64 * 1e-6,
+            (1u64 << k) * ma, (1u64 << k) * mb);
+    }
+    println!("  counter: {} bits; input at band top = {:.3} GHz / {} = {:.5} GHz", p.counter_bits(), top, 1u32 << k, p.counter_in_top_ghz);
+    for (f, m, ok) in p.check_end_points() {
+        println!("  check {:>7.3} GHz = {} x {m} x {} MHz = {:.3} GHz  {}", f as f64 * 1e-6, 1u32 << k, p.fref_hz / 1e6,
+            (1u64 << k) as f64 * m as f64 * p.fref_hz * 1e-9, if ok { "on grid" } else { "OFF GRID" });
+    }
+    let est = loop_estimate(p.fref_hz, LOOP_FC_OVER_FREF, LOOP_ZETA, LOCK_ERR0_PPM, LOCK_TOL_PPM);
+    println!("  loop: bandwidth <= f_ref/{:.0} = {:.0} kHz (continuous-time approximation), zeta {}", 1.0 / LOOP_FC_OVER_FREF, est.fc_hz / 1e3, est.zeta);
+    println!("  lock estimate from {LOCK_ERR0_PPM} ppm (band chosen) to {LOCK_TOL_PPM} ppm: {:.1} us (docs/hand-analysis.md#lock_time)", est.t_lock_us);
+    if !p.check_end_points().iter().all(|c| c.2) { anyhow::bail!("an end point is off the grid"); }
+    Ok(p)
+}
+
+/// Loop choices for the estimate; docs/hand-analysis.md#lock_time argues them.
+pub const LOOP_FC_OVER_FREF: f64 = 0.1;
+pub const LOOP_ZETA: f64 = 0.707;
+pub const LOCK_ERR0_PPM: f64 = 1000.0;
+pub const LOCK_TOL_PPM: f64 = 10.0;
