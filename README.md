@@ -1,0 +1,44 @@
+# lobench
+
+A verification kit in Rust for our own SG13G2 charge-pump PLL, the on-chip LO (18.75-27.5 GHz) of the W-band frequency
+extension module (turkmen2018, chapter 3).  A typed generator emits SPICE netlists, ngspice benches, GDS (gds21) and
+LEF (lef21) for every cell; every measured figure is held against one specification table (`spec/pll.toml`) over
+corners and mismatch, and lobench writes the datasheet (`docs/datasheet.md`).
+
+## The two commands
+
+    make          # main job: build, frequency plan, sign off every cell, write docs/datasheet.md
+    make test     # what CI (.ci/run) runs: unit/integration tests, short benches at the ci corners, sign-off short forms
+
+Both do all set-up on a fresh machine: Rust crates come from crates.io through cargo (`Cargo.lock` is committed);
+the EDA tools (ngspice 45, KLayout 0.30 with /opt/eda/bin/python, Magic 8.3, OpenVAF) and the IHP SG13G2 kit under
+`$PDK_ROOT` (default /opt/pdk) are expected on the machine, and `make tools` says which one is missing.
+Long runs: `make yield` (>= 500-sample pump Monte Carlo), `make corners` (full corner sets), `make lock`, `make bench`.
+
+## Commands
+
+    lobench spec                    the table, each limit beside the brief's figure, revision or "confirmed"
+    lobench plan [--short]          reference and division ratios, with the counter speed simulated at typ and slow corner
+    lobench corners <bench> <set>   corners of a set (typ | ci | full) for a bench (spec/corners.toml)
+    lobench mc mirror [N]           fixed-seed mismatch Monte Carlo on an sg13_lv mirror, two seeds
+    lobench signoff <cell>... [--short]
+    lobench datasheet
+
+Every deck is written to `build/<bench>/<case>/deck.sp` with the kit's `.spiceinit` beside it and runs by hand:
+`cd build/<bench>/<case> && PDK=ihp-sg13g2 ngspice -b deck.sp`.  Decks run in parallel on every core
+(`LOBENCH_JOBS=n` to limit).  A deck that crashes, does not converge or times out is reported by deck and corner and
+does not stop the others.
+
+## Layout of the repository
+
+- `spec/pll.toml` the one specification table; `spec/corners.toml` the `ci` corner choice per bench.
+- `src/pdk` corners (and devices, layers), `src/sim` deck writing, parallel runs, Monte Carlo, `src/spec` the table and
+  the holding of figures, `src/plan.rs` the frequency plan, `src/layout` and `src/verify` GDS, DRC, LVS, extraction,
+  `src/datasheet`.
+- `cells/<cell>/` one folder per cell: its typed parameters, generator, benches and notes.
+- `docs/hand-analysis.md` the hand analysis behind every limit; `docs/datasheet.md` written by `make`.
+- `tests/cases/` test inputs we wrote; `tests/fixtures/` files taken from elsewhere.
+
+## Packages standing in
+
+None so far: every named package (gds21, lef21, ngspice, KLayout, Magic, OpenVAF) is served.
