@@ -1,5 +1,120 @@
-//! Datasheet writer (docs/datasheet.md), CACE-style: every row of the table with
-//! its limit, the brief's figure, min/typ/max over corners, margin and pass/fail.
-use anyhow::Result;
+//! Datasheet writer (docs/datasheet.md), in the manner of CACE: every row of the
+//! table with its limit and the brief's figure beside it, min/typ/max over the
+//! corners measured, the worst margin and pass/fail, per view (schematic,
+//! extracted).  A row nobody measured says so; it is never left blank or passed.
 
-pub fn write() -> Result<()> { anyhow::bail!("datasheet: not written yet") }
+use crate::pdk::corners::Corner;
+use crate::spec::{self, Figure, View};
+use anyhow::Result;
+use std::fmt::Write;
+
+/// Extra lines a bench wants in the datasheet (yield, lock run record, notes):
+/// build/results/<name>.md, copied in under its own heading.
+fn notes() -> Vec<(String, String)> {
+    let mut v = vec![];
+    if let Ok(rd) = std::fs::read_dir(spec::results_dir()) {
+        let mut names: Vec<_> = rd.flatten().map(|e| e.path()).filter(|p| p.extension().is_some_and(|x| x == "md")).collect();
+        names.sort();
+        for p in names {
+            if let Ok(t) = std::fs::read_to_string(&p) {
+                v.push((p.file_stem().unwrap().to_string_lossy().into_owned(), t));
+            }
+        }
+    }
+    v
+}
+
+pub fn all_figures() -> Vec<Figure> {
+    let mut out = vec![];
+    if let Ok(rd) = std::fs::read_dir(spec::results_dir()) {
+        let mut names: Vec<_> = rd.flatten().map(|e| e.path()).filter(|p| p.extension().is_some_and(|x| x == "toml")).collect();
+        names.sort();
+        for p in names {
+            if let Ok(f) = spec::load_figures(&p.file_stem().unwrap().to_string_lossy()) { out.extend(f); }
+        }
+    }
+    out
+}
+
+pub fn render(t: &spec::Table, figs: &[Figure], commit: &str) -> String {
+    let mut s = String::new();
+    writeln!(s, "# lobench PLL datasheet\n").ok();
+    writeln!(s, "Written by `make` (`lobench datasheet`) from the figures of the last run, commit `{commit}`.").ok();
+    writeln!(s, "Limits from `spec/pll.toml`; the brief's figure is printed beside each; revisions point into").ok();
+    writeln!(s, "`docs/hand-analysis.md`.  min/typ/max are over the corners run (typ = {}).\n", Corner::TYP).ok();
+    writeln!(s, "| row | quantity | limit | brief | view | min | typ | max | corners | worst margin | result |").ok();
+    writeln!(s, "|---|---|---|---|---|---|---|---|---|---|---|").ok();
+    let mut fails = 0;
+    let mut unmeasured = 0;
+    for r in &t.rows {
+        let brief = match &r.beside { Some(b) => format!("{} ({b})", r.brief), None => r.brief.clone() };
+        let mut any = false;
+        for view in [View::Schematic, View::Extracted] {
+            let v: Vec<&Figure> = figs.iter().filter(|f| f.row == r.key && f.view == view).collect();
+            if v.is_empty() { continue; }
+            any = true;
+            let min = v.iter().map(|f| f.value).fold(f64::INFINITY, f64::min);
+            let max = v.iter().map(|f| f.value).fold(f64::NEG_INFINITY, f64::max);
+            let typ = v.iter().filter(|f| f.corner == Corner::TYP.name()).map(|f| f.value).next();
+            let worst = v.iter().map(|f| r.margin(f.value)).fold(f64::INFINITY, f64::min);
+            let mut corners: Vec<&str> = v.iter().map(|f| f.corner.as_str()).collect();
+            corners.sort(); corners.dedup();
+            let ok = worst >= 0.0;
+            if !ok { fails += 1; }
+            writeln!(s, "| {} | {} | {} | {} | {:?} | {:.4} | {} | {:.4} | {} | {:+.4} | {} |", r.key, r.title, r.limit_text(), brief, view,
+                min, typ.map(|x| format!("{x:.4}")).unwrap_or("-".into()), max, corners.len(), worst, if ok { "pass" } else { "**FAIL**" }).ok();
+        }
+        if !any {
+            unmeasured += 1;
+            writeln!(s, "| {} | {} | {} | {} | - | - | - | - | 0 | - | not measured |", r.key, r.title, r.limit_text(), brief).ok();
+        }
+    }
+    writeln!(s, "\n{} rows; {} failing; {} not measured yet.\n", t.rows.len(), fails, unmeasured).ok();
+    let revised: Vec<_> = t.rows.iter().filter(|r| r.revision.is_some()).collect();
+    if !revised.is_empty() {
+        writeln!(s, "## Revised limits\n").ok();
+        for r in revised {
+            writeln!(s, "- `{}`: brief {} -> {} ({})", r.key, r.brief, r.limit_text(), r.revision.as_ref().unwrap().reason).ok();
+        }
+        writeln!(s).ok();
+    }
+    writeln!(s, "## Figures per corner\n").ok();
+    writeln!(s, "| row | bench | corner | view | value | margin |").ok();
+    writeln!(s, "|---|---|---|---|---|---|").ok();
+    for f in figs {
+        if let Some(r) = t.row(&f.row) {
+            writeln!(s, "| {} | {} | {} | {:?} | {:.4} {} | {:+.4} |", f.row, f.bench, f.corner, f.view, f.value, r.unit, r.margin(f.value)).ok();
+        }
+    }
+    for (name, text) in notes() {
+        writeln!(s, "\n## {name}\n\n{}", text.trim_end()).ok();
+    }
+    s
+}
+
+pub fn write() -> Result<()> {
+    let t = spec::table()?;
+    let commit = std::process::Command::new("git").args(["rev-parse", "--short", "HEAD"]).output()
+        .ok().map(|o| String::from_utf8_lossy(&o.stdout).trim().to_string()).unwrap_or_default();
+    let text = render(&t, &all_figures(), &commit);
+    crate::sim::write_atomic(std::path::Path::new("docs/datasheet.md"), &text)?;
+    println!("wrote docs/datasheet.md");
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    #[test]
+    fn unmeasured_rows_and_failures_show() {
+        let t = spec::Table::load(std::path::Path::new("spec/pll.toml")).unwrap();
+        let figs = vec![
+            Figure { row: "pump_mismatch".into(), bench: "cp_mismatch".into(), corner: Corner::TYP.name(), view: View::Schematic, value: 0.5 },
+            Figure { row: "pump_mismatch".into(), bench: "cp_mismatch".into(), corner: "ss_typ_typ_typ_85_lo".into(), view: View::Schematic, value: 2.5 },
+        ];
+        let s = render(&t, &figs, "abc");
+        assert!(s.contains("| pump_mismatch |") && s.contains("**FAIL**"));
+        assert!(s.contains("| lock_time |") && s.contains("not measured"));
+        assert!(s.contains("1 failing"));
+    }
+}
