@@ -58,6 +58,13 @@ fn run() -> Result<bool> {
 }
 
 fn signoff(cell: &str, short: bool) -> Result<bool> {
+    // No stale figures: a cell's old results go before it runs, so a sign-off
+    // that stops half-way leaves nothing behind for the datasheet to pick up.
+    if let Ok(rd) = std::fs::read_dir(spec::results_dir()) {
+        for e in rd.flatten() {
+            if e.file_name().to_string_lossy().starts_with(cell) { std::fs::remove_file(e.path()).ok(); }
+        }
+    }
     match cell {
         _ => bail!("unknown cell `{cell}`"),
     }
