@@ -7,3 +7,4 @@ pub mod layout;
 pub mod verify;
 pub mod cells;
 pub mod datasheet;
+pub mod faults;
