@@ -77,7 +77,13 @@ impl Default for ChargePump {
         let p = Branch { mirror: p_mirror, cascode: p_cascode };
         ChargePump {
             inom_ua: 100.0,
-            reference: n, bias: n, p_reference: p, up_mirror: p, dn_mirror: n,
+            reference: n,
+            // The bias copy's drain sits at pref (~0.8 V at tt) while the reference's sits at
+            // iref (~0.45 V): its output conductance makes it ~0.5 % strong, and every up
+            // current inherits that.  It is drawn 0.2 % narrower to centre Iup - Idn over
+            // the 0.3-0.9 V sweep (not fully: ss at 0.9 V is the other edge).
+            bias: Branch { mirror: Mos { w: 39.92, ..n_mirror }, cascode: Mos { w: 1596.8, ..n_cascode } },
+            p_reference: p, up_mirror: p, dn_mirror: n,
             up_switch: Mos { w: 200.0, l: 0.13, ng: 20 },
             dn_switch: Mos { w: 40.0, l: 0.13, ng: 4 },
         }
