@@ -1,0 +1,307 @@
+//! Typed device generators.  Geometry follows the kit's own PCells (sg13g2_pycell_lib/ihp/*_code.py:
+//! contact pitch, gate-to-contact distances, implant enclosures) so the kit's KLayout LVS extracts
+//! each device with exactly the drawn sizes; taps and gate contacts are our additions.
+//! All generators return flat cells at the origin; place them with `Cell::add(&dev.cell, dx, dy)` and
+//! shift the terminal rects with the same offset (or use `shifted`).
+
+use super::{layers as ly, um, via, Cell, Metal, Rect};
+use anyhow::{bail, Result};
+
+/// Where a MOS gate is contacted.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum GateContact {
+    /// A GatPoly bar above the fingers (tie all fingers) with contacts and a Metal1 bar.
+    Top,
+    /// The same, below the fingers (the tap then goes on top).
+    Bottom,
+    /// Bare poly fingers (contact them yourself).
+    None,
+}
+
+/// Parameters of `nmos`/`pmos` (sg13_lv_nmos / sg13_lv_pmos).
+#[derive(Clone, Debug)]
+pub struct MosParams {
+    /// Total width [um] over all fingers (the netlist's `w`); w/ng must be on the 5 nm grid, >= 0.15.  Default 1.0.
+    pub w: f64,
+    /// Gate length [um], >= 0.13.  Default 0.13.
+    pub l: f64,
+    /// Number of gate fingers (the netlist's `ng`); sources are the even diffusion columns 0, 2, ...  Default 1.
+    pub ng: u32,
+    /// Gate contact bar position.  Default Top.
+    pub gate: GateContact,
+    /// Draw a substrate (nmos: ptap) or well (pmos: ntap) tie strip on the side away from the gate bar.  Default true.
+    pub tap: bool,
+    /// Connect every source column to the tap strip in Metal1 (bulk = source).  Default false.
+    pub sources_to_tap: bool,
+}
+
+impl Default for MosParams {
+    fn default() -> Self { MosParams { w: 1.0, l: 0.13, ng: 1, gate: GateContact::Top, tap: true, sources_to_tap: false } }
+}
+
+/// A generated transistor: its flat cell and terminal shapes (all Metal1 unless noted).
+#[derive(Clone, Debug)]
+pub struct Mos {
+    pub cell: Cell,
+    /// Source columns (Metal1 strips), left to right.
+    pub s: Vec<Rect>,
+    /// Drain columns (Metal1 strips).
+    pub d: Vec<Rect>,
+    /// Gate fingers (GatPoly).
+    pub gates: Vec<Rect>,
+    /// Metal1 over the gate contact bar (None with `GateContact::None`).
+    pub gate_m1: Option<Rect>,
+    /// Metal1 of the tap strip (None without tap).
+    pub tap_m1: Option<Rect>,
+    /// The channel Activ region.
+    pub activ: Rect,
+}
+
+impl Mos {
+    /// A copy moved by (dx, dy), cell included.
+    pub fn shifted(&self, dx: i64, dy: i64) -> Mos {
+        let mut c = Cell::new(&self.cell.name);
+        c.add(&self.cell, dx, dy);
+        let sh = |v: &Vec<Rect>| v.iter().map(|r| r.shift(dx, dy)).collect();
+        Mos { cell: c, s: sh(&self.s), d: sh(&self.d), gates: sh(&self.gates), gate_m1: self.gate_m1.map(|r| r.shift(dx, dy)),
+            tap_m1: self.tap_m1.map(|r| r.shift(dx, dy)), activ: self.activ.shift(dx, dy) }
+    }
+}
+
+/// sg13_lv_nmos with optional gate bar and ptap strip.
+pub fn nmos(p: &MosParams) -> Result<Mos> { mos(p, false) }
+/// sg13_lv_pmos (pSD, NWell) with optional gate bar and ntap strip (inside the same NWell).
+pub fn pmos(p: &MosParams) -> Result<Mos> { mos(p, true) }
+
+fn snap5_floor(x: i64) -> i64 { x.div_euclid(5) * 5 }
+
+fn mos(p: &MosParams, is_p: bool) -> Result<Mos> {
+    if p.ng == 0 { bail!("mos: ng must be >= 1"); }
+    let w = um(p.w);
+    let l = um(p.l);
+    let ng = p.ng as i64;
+    if w % ng != 0 || (w / ng) % 5 != 0 { bail!("mos: w/ng = {} nm is not on the 5 nm grid", w as f64 / ng as f64); }
+    let wf = w / ng;
+    if wf < 150 { bail!("mos: finger width {wf} nm < 150 nm"); }
+    if l < 130 || l % 5 != 0 { bail!("mos: l = {l} nm (>= 130, on 5 nm grid)"); }
+    let name = format!("{}_w{}_l{}_ng{}", if is_p { "pmos" } else { "nmos" }, w, l, ng);
+    let mut c = Cell::new(&name);
+
+    // kit PCell constants: Cnt.a 0.16, Cnt.b 0.18, Cnt.c 0.07, Cnt.f 0.11, Gat.c 0.18, Gat.d 0.07
+    let (cs, csp, cenc, gext) = (160, 180, 70, 180);
+    let cont_act_min = 2 * cenc + cs; // 300
+    let gcd = if wf < cont_act_min { cenc + 70 } else { 110 };
+    let doff = if wf < cont_act_min { snap5_floor((cont_act_min - wf) / 2) } else { 0 };
+    let ncont = ((wf - 2 * cenc + csp) / (cs + csp)).max(1);
+    let coff = snap5_floor((wf - 2 * cenc - ncont * cs - (ncont - 1) * csp) / 2).max(0);
+    let pitch = cs + 2 * gcd + l;
+    let (mut s, mut d, mut gates) = (vec![], vec![], vec![]);
+    let mut xlast = 0;
+    for i in 0..=ng {
+        let x0 = cenc + i * pitch;
+        let yc0 = cenc + doff + coff;
+        for j in 0..ncont { let y = yc0 + j * (cs + csp); c.rect(ly::CONT, Rect::new(x0, y, x0 + cs, y + cs)); }
+        let ylast = yc0 + (ncont - 1) * (cs + csp) + cs;
+        let m1 = Rect::new(x0, (yc0 - 50).min(doff), x0 + cs, (ylast + 50).max(wf + doff));
+        c.rect(ly::M1, m1);
+        c.rect(ly::ACTIV, Rect::new(x0 - cenc, 0, x0 + cs + cenc, cont_act_min));
+        if i % 2 == 0 { s.push(m1) } else { d.push(m1) }
+        if i < ng {
+            let gx = x0 + cs + gcd;
+            let g = Rect::new(gx, doff - gext, gx + l, wf + doff + gext);
+            c.rect(ly::GATPOLY, g);
+            gates.push(g);
+        }
+        xlast = x0 + cs + cenc;
+    }
+    let activ = Rect::new(0, doff, xlast, wf + doff);
+    c.rect(ly::ACTIV, activ);
+    // device marker text (documentation layer, ignored by LVS)
+    c.label(ly::TEXT, gates[0].cx(), activ.cy(), if is_p { "pmos" } else { "nmos" });
+
+    // Gate contact bar: GatPoly bar touching every finger end, contact row, Metal1 over it.
+    let diff_top = activ.y1.max(cont_act_min);
+    let diff_bot = activ.y0.min(0);
+    let mut gate_m1 = None;
+    if p.gate != GateContact::None {
+        let bar_h = cs + 2 * cenc;
+        let (mut bx0, mut bx1) = (gates[0].x0, gates[gates.len() - 1].x1);
+        if bx1 - bx0 < bar_h { let cx = (bx0 + bx1) / 2; bx0 = cx - bar_h / 2; bx1 = bx0 + bar_h; }
+        let bar = if p.gate == GateContact::Top {
+            Rect::new(bx0, diff_top + gext, bx1, diff_top + gext + bar_h)
+        } else {
+            Rect::new(bx0, diff_bot - gext - bar_h, bx1, diff_bot - gext)
+        };
+        // fingers reach the bar
+        for g in &gates {
+            let ext = if p.gate == GateContact::Top { Rect::new(g.x0, g.y1 - 5, g.x1, bar.y0 + 5) } else { Rect::new(g.x0, bar.y1 - 5, g.x1, g.y0 + 5) };
+            if ext.h() > 10 { c.rect(ly::GATPOLY, ext); }
+        }
+        c.rect(ly::GATPOLY, bar);
+        let mut m1 = via::contacts(&mut c, bar, cenc)?;
+        // Metal1 minimum area 0.09 um2
+        if m1.area() < 90_000 { let need = (90_000 + m1.h() - 1) / m1.h(); let grow = ((need - m1.w()) / 2 + 4) / 5 * 5; m1 = m1.grow_xy(grow, 0); c.rect(ly::M1, m1); }
+        gate_m1 = Some(m1);
+    }
+
+    // Tap strip on the side opposite the gate bar, 0.42 um clear of the gate ends (pSD/nSD to gate spacing).
+    let mut tap_m1 = None;
+    let tap_h = 360;
+    let tap_gap = 600;
+    let tap_rect = if p.gate == GateContact::Bottom {
+        Rect::new(0, diff_top + tap_gap, xlast.max(780), diff_top + tap_gap + tap_h)
+    } else {
+        Rect::new(0, diff_bot - tap_gap - tap_h, xlast.max(780), diff_bot - tap_gap)
+    };
+    if p.tap {
+        let t = if is_p { ntap(tap_rect)? } else { ptap(tap_rect)? };
+        c.add(&t.cell, 0, 0);
+        tap_m1 = Some(t.m1);
+        if p.sources_to_tap {
+            for sr in &s {
+                let r = if tap_rect.y1 <= sr.y0 { Rect::new(sr.x0, t.m1.y1 - 10, sr.x1, sr.y0 + 10) } else { Rect::new(sr.x0, sr.y1 - 10, sr.x1, t.m1.y0 + 10) };
+                c.rect(ly::M1, r);
+            }
+        }
+    }
+
+    if is_p {
+        // pSD over the Activ (0.18 side, 0.3 over the gate ends like the PCell), and over the gate bar.
+        let mut psd = activ.union(&Rect::new(0, 0, xlast, cont_act_min)).grow_xy(180, 300);
+        for g in c.shapes_on(ly::GATPOLY) { psd = psd.union(&g.grow(100)); }
+        c.rect(ly::PSD, psd);
+        // NWell: 0.31 over the pActiv; covers the ntap (0.24 over it).
+        let mut nw = activ.union(&Rect::new(0, 0, xlast, cont_act_min)).grow(310);
+        if p.tap { nw = nw.union(&tap_rect.grow(310)); }
+        c.rect(ly::NWELL, nw);
+    }
+    Ok(Mos { cell: c, s, d, gates, gate_m1, tap_m1, activ })
+}
+
+/// A tie strip: Activ `r` with a contact array and Metal1 over it.
+#[derive(Clone, Debug)]
+pub struct Tap { pub cell: Cell, pub m1: Rect }
+
+/// Substrate tie (p+ Activ in pSD, 0.03 enclosure like ptap1); no Substrate marker, so LVS sees a plain
+/// connection to the substrate net, not a `ptap1` device.
+pub fn ptap(r: Rect) -> Result<Tap> {
+    let mut c = Cell::new("ptap");
+    c.rect(ly::ACTIV, r);
+    c.rect(ly::PSD, r.grow(30));
+    let m1 = tap_contacts(&mut c, r)?;
+    Ok(Tap { cell: c, m1 })
+}
+
+/// N-well tie (n+ Activ in NWell, 0.24 enclosure like ntap1).
+pub fn ntap(r: Rect) -> Result<Tap> {
+    let mut c = Cell::new("ntap");
+    c.rect(ly::ACTIV, r);
+    c.rect(ly::NWELL, r.grow(240));
+    let m1 = tap_contacts(&mut c, r)?;
+    Ok(Tap { cell: c, m1 })
+}
+
+fn tap_contacts(c: &mut Cell, r: Rect) -> Result<Rect> {
+    let m1 = via::contacts(c, r, 70)?;
+    // Metal1 along the whole strip, so wires can land anywhere on it.
+    let full = Rect::new(r.x0, m1.y0, r.x1, m1.y1);
+    let full = if r.w() >= r.h() { full } else { Rect::new(m1.x0, r.y0, m1.x1, r.y1) };
+    c.rect(ly::M1, full);
+    Ok(full.union(&m1))
+}
+
+/// rppd (p+ poly resistor, salicide blocked).  `w`, `l` are the body (PolyRes) width and length [um].
+#[derive(Clone, Debug)]
+pub struct RppdParams {
+    /// Body width [um], >= 0.5.  Default 0.5.
+    pub w: f64,
+    /// Body length [um] between the salicide-block edges, >= 0.5.  Default 2.0.
+    pub l: f64,
+}
+impl Default for RppdParams { fn default() -> Self { RppdParams { w: 0.5, l: 2.0 } } }
+
+/// A generated two-terminal device: Metal1 (or Metal5/TopMetal1 for cmim) terminal rects.
+#[derive(Clone, Debug)]
+pub struct TwoTerm { pub cell: Cell, pub a: Rect, pub b: Rect, pub body: Rect }
+
+/// rppd: body along +y from (0,0); terminal `a` below, `b` above, both Metal1.  Geometry as the kit PCell
+/// with b=0: 0.43 poly heads, 0.2 contact offset, pSD 0.18/0.61, SalBlock 0.2 beyond the body, EXTBlock.
+pub fn rppd(p: &RppdParams) -> Result<TwoTerm> {
+    let (w, l) = (um(p.w), um(p.l));
+    if w < 500 || l < 500 { bail!("rppd: w {w} nm, l {l} nm (both >= 500)"); }
+    let mut c = Cell::new(&format!("rppd_w{w}_l{l}"));
+    let body = Rect::new(0, 0, w, l);
+    c.rect(ly::GATPOLY, Rect::new(0, -430, w, l + 430));
+    c.rect(ly::POLYRES, body);
+    c.rect(ly::SALBLOCK, Rect::new(-200, 0, w + 200, l));
+    c.rect(ly::PSD, Rect::new(-180, -610, w + 180, l + 610));
+    c.rect(ly::EXTBLOCK, Rect::new(-180, -610, w + 180, l + 610));
+    let mut term = |y0: i64, y1: i64| -> Result<Rect> {
+        // contact row in the head, 0.07 inside the poly sides
+        let cuts = via::array_in(Rect::new(70, y0, w - 70, y1), 160, 180);
+        if cuts.is_empty() { bail!("rppd: head too narrow"); }
+        for v in &cuts { c.rect(ly::CONT, *v); }
+        let m = Rect::new(20, y0 - 70, w - 20, y1 + 70);
+        c.rect(ly::M1, m);
+        Ok(m)
+    };
+    let a = term(-360, -200)?;
+    let b = term(l + 200, l + 360)?;
+    c.label(ly::TEXT, w / 2, l / 2, "rppd");
+    Ok(TwoTerm { cell: c, a, b, body })
+}
+
+/// cap_cmim (MIM between Metal5 and TopMetal1).  `w`, `l` are the MIM plate size [um].
+#[derive(Clone, Debug)]
+pub struct CmimParams {
+    /// MIM width [um], >= 1.14.  Default 5.0.
+    pub w: f64,
+    /// MIM length [um], >= 1.14.  Default 5.0.
+    pub l: f64,
+}
+impl Default for CmimParams { fn default() -> Self { CmimParams { w: 5.0, l: 5.0 } } }
+
+/// cap_cmim: MIM at (0,0)-(w,l); Vmim 0.42 at 0.84 space, 0.4 inside the MIM; Metal5 bottom plate 0.6 beyond the
+/// MIM (`a`), TopMetal1 top plate 0.02 beyond (`b`) as in the kit PCell.  Route the bottom plate out on Metal5 past
+/// the TopMetal1 edge.
+pub fn cmim(p: &CmimParams) -> Result<TwoTerm> {
+    let (w, l) = (um(p.w), um(p.l));
+    if w < 1140 || l < 1140 { bail!("cmim: w {w} nm, l {l} nm (both >= 1140)"); }
+    let mut c = Cell::new(&format!("cmim_w{w}_l{l}"));
+    let body = Rect::new(0, 0, w, l);
+    c.rect(ly::MIM, body);
+    for v in via::array_in(Rect::new(400, 400, w - 400, l - 400), 420, 840) { c.rect(ly::VMIM, v); }
+    let a = Rect::new(-600, -600, w + 600, l + 600);
+    let b = Rect::new(-20, -20, w + 20, l + 20);
+    c.rect(Metal::M5.draw(), a);
+    c.rect(Metal::TM1.draw(), b);
+    Ok(TwoTerm { cell: c, a, b, body })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    /// The kit PCell nmos w=4u l=1u ng=2 (dumped with KLayout) has diffusion columns at x 70/1450/2830,
+    /// gates 340-1340 and 1720-2720 from y -180 to 2180, six contacts per column, Activ 0..3060 x 0..2000.
+    #[test]
+    fn nmos_matches_kit_pcell_geometry() {
+        let m = nmos(&MosParams { w: 4.0, l: 1.0, ng: 2, gate: GateContact::None, tap: false, ..Default::default() }).unwrap();
+        assert_eq!(m.activ, Rect::new(0, 0, 3060, 2000));
+        assert_eq!(m.gates, vec![Rect::new(340, -180, 1340, 2180), Rect::new(1720, -180, 2720, 2180)]);
+        assert_eq!(m.s.iter().map(|r| r.x0).collect::<Vec<_>>(), vec![70, 2830]);
+        assert_eq!(m.d.iter().map(|r| r.x0).collect::<Vec<_>>(), vec![1450]);
+        assert_eq!(m.cell.shapes_on(ly::CONT).len(), 18);
+        assert!(m.cell.shapes_on(ly::CONT).contains(&Rect::new(70, 1770, 230, 1930)));
+    }
+    /// Narrow finger: kit PCell w=0.15u l=0.13u ng=1 has Activ channel 0..870 x 75..225 and the gate 370..500.
+    #[test]
+    fn narrow_nmos_matches_kit_pcell_geometry() {
+        let m = nmos(&MosParams { w: 0.15, l: 0.13, ng: 1, gate: GateContact::None, tap: false, ..Default::default() }).unwrap();
+        assert_eq!(m.activ, Rect::new(0, 75, 870, 225));
+        assert_eq!(m.gates, vec![Rect::new(370, -105, 500, 405)]);
+    }
+    #[test]
+    fn off_grid_finger_is_refused() {
+        assert!(nmos(&MosParams { w: 1.0, ng: 3, ..Default::default() }).is_err());
+    }
+}
