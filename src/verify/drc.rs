@@ -29,6 +29,7 @@ pub fn run_drc(gds: &Path, run_dir: &Path) -> Result<DrcReport> {
     let t0 = Instant::now();
     if run_dir.exists() { std::fs::remove_dir_all(run_dir).ok(); }
     std::fs::create_dir_all(run_dir)?;
+    let run_dir = &std::fs::canonicalize(run_dir)?;
     let gds = std::fs::canonicalize(gds).with_context(|| format!("DRC input {}", gds.display()))?;
     let script = kit_tech().join("drc/run_drc.py");
     let out = run_tool("/opt/eda/bin/python", &[script.to_str().unwrap(), &format!("--path={}", gds.display()),

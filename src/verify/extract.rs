@@ -24,6 +24,7 @@ ext2spice lvs\next2spice cthresh 0\next2spice rthresh 0\next2spice extresist on\
 pub fn extract(gds: &Path, top: &str, ports: &[&str], dir: &Path) -> Result<(PathBuf, String)> {
     if dir.exists() { std::fs::remove_dir_all(dir).ok(); }
     std::fs::create_dir_all(dir)?;
+    let dir = &std::fs::canonicalize(dir)?;
     let gds = std::fs::canonicalize(gds).with_context(|| format!("extraction input {}", gds.display()))?;
     let raw = format!("{top}.magic.spice");
     std::fs::write(dir.join("extract.tcl"), magic_script(&gds, top, &raw))?;

@@ -26,6 +26,7 @@ pub fn run_lvs(gds: &Path, cdl: &Path, run_dir: &Path, topcell: Option<&str>) ->
     let t0 = Instant::now();
     if run_dir.exists() { std::fs::remove_dir_all(run_dir).ok(); }
     std::fs::create_dir_all(run_dir)?;
+    let run_dir = &std::fs::canonicalize(run_dir)?;
     let gds = std::fs::canonicalize(gds).with_context(|| format!("LVS layout {}", gds.display()))?;
     let cdl = std::fs::canonicalize(cdl).with_context(|| format!("LVS netlist {}", cdl.display()))?;
     let script = kit_tech().join("lvs/run_lvs.py");
@@ -41,9 +42,9 @@ pub fn run_lvs(gds: &Path, cdl: &Path, run_dir: &Path, topcell: Option<&str>) ->
 /// The value column of a summary-table row `| Key | value |`.
 fn table_value(log: &str, key: &str) -> Option<String> {
     log.lines().rev().find_map(|l| {
-        let i = l.find('|')?;
-        let cols: Vec<&str> = l[i..].split('|').map(|s| s.trim()).collect();
-        (cols.len() >= 3 && cols[1] == key).then(|| cols[2].to_string())
+        let cols: Vec<&str> = l.split('|').map(|s| s.trim()).collect();
+        let i = cols.iter().position(|c| *c == key)?;
+        cols.get(i + 1).map(|s| s.to_string())
     })
 }
 

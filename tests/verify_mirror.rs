@@ -1,0 +1,66 @@
+//! The proof cell through the whole layout flow, and the planted faults each checker must catch.
+use lobench::cells::mirror;
+use lobench::verify::lvs::{judge, LvsOutcome};
+use std::path::Path;
+
+/// Clean cell: DRC zero, LVS match, extraction runs and its op current is within 1 % of the schematic.
+#[test]
+fn clean_mirror_signs_off() {
+    assert!(mirror::signoff(true).unwrap());
+}
+
+/// Every planted fault is caught by its checker.
+#[test]
+fn planted_faults_are_caught() {
+    let r = mirror::planted_faults().unwrap();
+    assert_eq!(r.len(), 4);
+    for f in &r { assert!(f.caught, "{} not caught by {}: {}", f.name, f.checker, f.detail); }
+}
+
+fn copy_dir(from: &Path, to: &Path) {
+    std::fs::create_dir_all(to).unwrap();
+    for e in std::fs::read_dir(from).unwrap() {
+        let e = e.unwrap();
+        if e.path().is_file() { std::fs::copy(e.path(), to.join(e.file_name())).unwrap(); }
+    }
+}
+
+/// The false-pass guard: a real matching LVS run, then the same run dir tampered the ways the kit tool fails
+/// (log says PASS but no .lvsdb; PASS with a mismatching cross-reference; no Outcome; exit code 0 with FAIL).
+#[test]
+fn lvs_false_pass_guard() {
+    let v = mirror::write_views(&mirror::MirrorParams::default()).unwrap();
+    let dir = std::env::temp_dir().join(format!("lobench_lvs_guard_{}", std::process::id()));
+    let r = lobench::verify::lvs::run_lvs(&v.gds, &v.cdl, &dir.join("real"), Some("mirror")).unwrap();
+    assert_eq!(r.outcome, LvsOutcome::Match, "the clean mirror must match first");
+    let log = std::fs::read_to_string(dir.join("real/lvs.out")).unwrap();
+    assert_eq!(judge(&dir.join("real"), &log, Some(0)), LvsOutcome::Match);
+
+    // crash after the summary: no .lvsdb although the log says PASS
+    let a = dir.join("no_lvsdb");
+    copy_dir(&dir.join("real"), &a);
+    std::fs::remove_file(a.join("mirror.lvsdb")).unwrap();
+    assert!(matches!(judge(&a, &log, Some(0)), LvsOutcome::ToolFailure(_)));
+
+    // PASS in the log, but the database marks the circuit as not matching
+    let b = dir.join("xref_mismatch");
+    copy_dir(&dir.join("real"), &b);
+    let db = std::fs::read_to_string(b.join("mirror.lvsdb")).unwrap().replace(" X(mirror MIRROR 1", " X(mirror MIRROR X");
+    std::fs::write(b.join("mirror.lvsdb"), db).unwrap();
+    assert!(matches!(judge(&b, &log, Some(0)), LvsOutcome::Mismatch(_)));
+
+    // killed before the summary
+    let cut: String = log.lines().filter(|l| !l.contains("| Outcome")).collect::<Vec<_>>().join("\n");
+    assert!(matches!(judge(&dir.join("real"), &cut, Some(0)), LvsOutcome::ToolFailure(_)));
+    // nonzero exit
+    assert!(matches!(judge(&dir.join("real"), &log, Some(1)), LvsOutcome::ToolFailure(_)));
+    // PASS with errors counted
+    let errs = log.replace("| Errors           | 0 ", "| Errors           | 2 ");
+    assert_ne!(errs, log);
+    assert!(matches!(judge(&dir.join("real"), &errs, Some(0)), LvsOutcome::ToolFailure(_)));
+    // exit 0 with a FAIL outcome is a mismatch, not a pass
+    let fail = log.replace("Comparison mode: PASS (netlists match).", "Comparison mode: FAIL (netlists do not match).");
+    assert_ne!(fail, log);
+    assert!(matches!(judge(&dir.join("real"), &fail, Some(0)), LvsOutcome::Mismatch(_)));
+    std::fs::remove_dir_all(dir).ok();
+}
