@@ -381,7 +381,7 @@ Phase error stays below 0.14 rad throughout (no cycle slips); below 0.05 rad aft
 
 Why 10 us is not reachable: settling from an error e0 to e takes about ln(e0/e) / (zeta w_n).
 From 0.3 % to 10 ppm is ln(300) = 5.7 time constants; with f_c <= fref/10 = 156 kHz even an ideal
-single-band loop needs > 10 us (the 100-120 kHz designs above reached 10 ppm in 15-25 us), and the
+single-band loop needs > 10 us (earlier 100-150 kHz designs reached 10 ppm from 0.3 % in 15-34 us, with 19-29 deg phase margin in the top band), and the
 spur/phase-margin/noise constraints force f_c ~ 50 kHz because fref is only 1.5625 MHz (integer grid,
 k = 4) and KVCO/N spreads 3.6x with a fixed 100 uA pump. A faster lock needs a different architecture
 (fractional-N with a higher fref, or bandwidth switching of Icp and R1 during acquisition), which
