@@ -93,7 +93,7 @@ fn mos(p: &MosParams, is_p: bool) -> Result<Mos> {
     let gcd = if wf < cont_act_min { cenc + 70 } else { 110 };
     let doff = if wf < cont_act_min { snap5_floor((cont_act_min - wf) / 2) } else { 0 };
     let ncont = ((wf - 2 * cenc + csp) / (cs + csp)).max(1);
-    let coff = snap5_floor((wf - 2 * cenc - ncont * cs - (ncont - 1) * csp) / 2).max(0);
+    let coff = snap5_floor((wf - 2 * cenc - ncont * cs - (ncont - 1) * csp) / 2);
     let pitch = cs + 2 * gcd + l;
     let (mut s, mut d, mut gates) = (vec![], vec![], vec![]);
     let mut xlast = 0;
@@ -102,8 +102,16 @@ fn mos(p: &MosParams, is_p: bool) -> Result<Mos> {
         let yc0 = cenc + doff + coff;
         for j in 0..ncont { let y = yc0 + j * (cs + csp); c.rect(ly::CONT, Rect::new(x0, y, x0 + cs, y + cs)); }
         let ylast = yc0 + (ncont - 1) * (cs + csp) + cs;
-        let m1 = Rect::new(x0, (yc0 - 50).min(doff), x0 + cs, (ylast + 50).max(wf + doff));
+        let mut m1 = Rect::new(x0, (yc0 - 50).min(doff), x0 + cs, (ylast + 50).max(wf + doff));
         c.rect(ly::M1, m1);
+        if m1.area() < 90_000 {
+            // M1.d (0.09 um2) on short strips: 0.28 wide (still 0.23 from the next column at minimum pitch)
+            // and long enough, grown evenly; our addition to the kit geometry.
+            let need = (90_000 + 279) / 280;
+            let grow = ((need - m1.h()).max(0) + 9) / 10 * 5;
+            m1 = Rect::new(m1.cx() - 140, m1.y0 - grow, m1.cx() + 140, m1.y1 + grow);
+            c.rect(ly::M1, m1);
+        }
         c.rect(ly::ACTIV, Rect::new(x0 - cenc, 0, x0 + cs + cenc, cont_act_min));
         if i % 2 == 0 { s.push(m1) } else { d.push(m1) }
         if i < ng {
@@ -220,7 +228,7 @@ pub struct RppdParams {
 }
 impl Default for RppdParams { fn default() -> Self { RppdParams { w: 0.5, l: 2.0 } } }
 
-/// A generated two-terminal device: Metal1 (or Metal5/TopMetal1 for cmim) terminal rects.
+/// A generated two-terminal device: `a`, `b` in netlist terminal order (Metal1; cmim: TopMetal1, Metal5).
 #[derive(Clone, Debug)]
 pub struct TwoTerm { pub cell: Cell, pub a: Rect, pub b: Rect, pub body: Rect }
 
@@ -261,9 +269,9 @@ pub struct CmimParams {
 }
 impl Default for CmimParams { fn default() -> Self { CmimParams { w: 5.0, l: 5.0 } } }
 
-/// cap_cmim: MIM at (0,0)-(w,l); Vmim 0.42 at 0.84 space, 0.4 inside the MIM; Metal5 bottom plate 0.6 beyond the
-/// MIM (`a`), TopMetal1 top plate 0.02 beyond (`b`) as in the kit PCell.  Route the bottom plate out on Metal5 past
-/// the TopMetal1 edge.
+/// cap_cmim: MIM at (0,0)-(w,l); Vmim 0.42 at 0.84 space, 0.4 inside the MIM; TopMetal1 top plate 0.02 beyond the
+/// MIM (`a`, the first netlist terminal), Metal5 bottom plate 0.6 beyond (`b`, the second) as in the kit PCell.
+/// Route the bottom plate out on Metal5 past the TopMetal1 edge.
 pub fn cmim(p: &CmimParams) -> Result<TwoTerm> {
     let (w, l) = (um(p.w), um(p.l));
     if w < 1140 || l < 1140 { bail!("cmim: w {w} nm, l {l} nm (both >= 1140)"); }
@@ -271,10 +279,11 @@ pub fn cmim(p: &CmimParams) -> Result<TwoTerm> {
     let body = Rect::new(0, 0, w, l);
     c.rect(ly::MIM, body);
     for v in via::array_in(Rect::new(400, 400, w - 400, l - 400), 420, 840) { c.rect(ly::VMIM, v); }
-    let a = Rect::new(-600, -600, w + 600, l + 600);
-    let b = Rect::new(-20, -20, w + 20, l + 20);
-    c.rect(Metal::M5.draw(), a);
-    c.rect(Metal::TM1.draw(), b);
+    // netlist order `cap_cmim <top> <bottom>` (the kit LVS pins the first terminal to TopMetal1)
+    let a = Rect::new(-20, -20, w + 20, l + 20);
+    let b = Rect::new(-600, -600, w + 600, l + 600);
+    c.rect(Metal::TM1.draw(), a);
+    c.rect(Metal::M5.draw(), b);
     Ok(TwoTerm { cell: c, a, b, body })
 }
 

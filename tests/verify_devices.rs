@@ -1,0 +1,54 @@
+//! Each device generator through the kit's DRC and LVS: pmos (with ntap, sources tied to the well), a minimum
+//! nmos (with ptap), rppd and cap_cmim, every terminal a labelled pin.  LVS compares device sizes exactly.
+use lobench::layout::devices::{cmim, nmos, pmos, rppd, CmimParams, GateContact, MosParams, RppdParams};
+use lobench::layout::{Cell, Metal, Rect};
+use lobench::verify::{drc::run_drc, lvs::{run_lvs, spice_to_cdl, LvsOutcome}};
+
+fn pin_on(c: &mut Cell, m: Metal, r: Rect, net: &str) { c.rect(m.pin(), r); c.label(m.text(), r.cx(), r.cy(), net); }
+
+pub fn device_zoo() -> (Cell, String) {
+    let mut c = Cell::new("devzoo");
+    let p = pmos(&MosParams { w: 2.0, l: 0.5, ng: 2, gate: GateContact::Top, tap: true, sources_to_tap: true }).unwrap();
+    c.add(&p.cell, 0, 0);
+    pin_on(&mut c, Metal::M1, p.d[0], "pd");
+    pin_on(&mut c, Metal::M1, p.gate_m1.unwrap(), "pg");
+    pin_on(&mut c, Metal::M1, p.tap_m1.unwrap(), "ps");
+    let n = nmos(&MosParams { w: 0.15, l: 0.13, ng: 1, gate: GateContact::Top, tap: true, sources_to_tap: false }).unwrap().shifted(6000, 0);
+    c.add(&n.cell, 0, 0);
+    pin_on(&mut c, Metal::M1, n.d[0], "nd");
+    pin_on(&mut c, Metal::M1, n.s[0], "ns");
+    pin_on(&mut c, Metal::M1, n.gate_m1.unwrap(), "ng");
+    pin_on(&mut c, Metal::M1, n.tap_m1.unwrap(), "vss");
+    let r = rppd(&RppdParams { w: 0.5, l: 2.0 }).unwrap();
+    c.add(&r.cell, 9000, 0);
+    pin_on(&mut c, Metal::M1, r.a.shift(9000, 0), "ra");
+    pin_on(&mut c, Metal::M1, r.b.shift(9000, 0), "rb");
+    let k = cmim(&CmimParams { w: 5.0, l: 5.0 }).unwrap();
+    c.add(&k.cell, 12000, 0);
+    pin_on(&mut c, Metal::M5, Rect::new(12000 - 600, -600, 12000 - 100, 5600), "ca");
+    pin_on(&mut c, Metal::TM1, k.a.shift(12000, 0), "cb");
+    let sp = ".subckt devzoo pd pg ps nd ns ng vss ra rb ca cb\n\
+XMp pd pg ps ps sg13_lv_pmos w=2u l=0.5u ng=2\n\
+XMn nd ng ns vss sg13_lv_nmos w=0.15u l=0.13u ng=1\n\
+XR1 ra rb vss rppd w=0.5u l=2u\n\
+XC1 cb ca cap_cmim w=5u l=5u\n.ends\n".to_string();
+    (c, sp)
+}
+
+#[test]
+fn device_generators_pass_kit_drc_and_lvs() {
+    let (c, sp) = device_zoo();
+    let dir = lobench::sim::build_root().join("verify_devices");
+    let gds = dir.join("devzoo.gds");
+    c.write_gds(&gds).unwrap();
+    let cdl = dir.join("devzoo.cdl");
+    std::fs::write(&cdl, spice_to_cdl(&sp, &[])).unwrap();
+    let (d, l) = std::thread::scope(|s| {
+        let a = s.spawn(|| run_drc(&gds, &dir.join("drc")));
+        let b = s.spawn(|| run_lvs(&gds, &cdl, &dir.join("lvs"), Some("devzoo")));
+        (a.join().unwrap().unwrap(), b.join().unwrap().unwrap())
+    });
+    println!("{}\nLVS {:?}", d.summary(), l.outcome);
+    assert!(d.clean(), "{}", d.summary());
+    assert_eq!(l.outcome, LvsOutcome::Match);
+}
