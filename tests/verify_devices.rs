@@ -1,6 +1,6 @@
 //! Each device generator through the kit's DRC and LVS: pmos (with ntap, sources tied to the well), a minimum
 //! nmos (with ptap), rppd and cap_cmim, every terminal a labelled pin.  LVS compares device sizes exactly.
-use lobench::layout::devices::{cmim, nmos, pmos, rppd, CmimParams, GateContact, MosParams, RppdParams};
+use lobench::layout::devices::{cmim, nmos, npn13g2, pmos, rppd, CmimParams, GateContact, MosParams, NpnParams, RppdParams};
 use lobench::layout::{Cell, Metal, Rect};
 use lobench::verify::{drc::run_drc, lvs::{run_lvs, spice_to_cdl, LvsOutcome}};
 
@@ -27,7 +27,15 @@ pub fn device_zoo() -> (Cell, String) {
     c.add(&k.cell, 12000, 0);
     pin_on(&mut c, Metal::M5, Rect::new(12000 - 600, -600, 12000 - 100, 5600), "ca");
     pin_on(&mut c, Metal::TM1, k.a.shift(12000, 0), "cb");
-    let sp = ".subckt devzoo pd pg ps nd ns ng vss ra rb ca cb\n\
+    let q = npn13g2(&NpnParams { nx: 2, tie_ring: true }).unwrap();
+    let (qx, qy) = (23000, 3000);
+    c.add(&q.cell, qx, qy);
+    pin_on(&mut c, Metal::M1, q.c.shift(qx, qy), "qc");
+    pin_on(&mut c, Metal::M1, q.b.shift(qx, qy), "qb");
+    pin_on(&mut c, Metal::M2, q.e.shift(qx, qy), "qe");
+    pin_on(&mut c, Metal::M1, q.ring_m1.unwrap().shift(qx, qy), "vss");
+    let sp = ".subckt devzoo pd pg ps nd ns ng vss ra rb ca cb qc qb qe\n\
+XQ1 qc qb qe vss npn13G2 Nx=2 le=0.9u we=0.07u\n\
 XMp pd pg ps ps sg13_lv_pmos w=2u l=0.5u ng=2\n\
 XMn nd ng ns vss sg13_lv_nmos w=0.15u l=0.13u ng=1\n\
 XR1 ra rb vss rppd w=0.5u l=2u\n\

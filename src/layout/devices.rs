@@ -287,6 +287,86 @@ pub fn cmim(p: &CmimParams) -> Result<TwoTerm> {
     Ok(TwoTerm { cell: c, a, b, body })
 }
 
+/// npn13G2 (SiGe HBT, 0.07 x 0.9 um emitters).
+#[derive(Clone, Debug)]
+pub struct NpnParams {
+    /// Number of emitters (the netlist's `Nx`), 1..=10, at a 1.85 um pitch.  Default 1.
+    pub nx: u32,
+    /// Contacts and Metal1 on the bottom side of the substrate ring (the device's `bn` terminal), so the ring can be
+    /// tied to the substrate net; left, right and top sides stay free for Metal1 to leave.  Default true.
+    pub tie_ring: bool,
+}
+impl Default for NpnParams { fn default() -> Self { NpnParams { nx: 1, tie_ring: true } } }
+
+/// A generated npn13G2: collector and base on Metal1, emitter on Metal2, ring tie on Metal1.
+#[derive(Clone, Debug)]
+pub struct Npn { pub cell: Cell, pub c: Rect, pub b: Rect, pub e: Rect, pub ring_m1: Option<Rect> }
+
+/// npn13G2 with geometry as the kit PCell (emitter windows at x = i * 1.85 um, collector above, base below,
+/// emitters strapped on Metal2, p+ substrate ring 0.5 wide at 2.65 um from the first emitter).  The kit's LVS
+/// extracts it as `npn13G2 we=0.07u le=0.9u Nx`: netlists must say `npn13G2 Nx=.. le=0.9u we=0.07u` (the ngspice
+/// model's defaults are le=0.96u we=0.12u, and the LVS reader compares le/we).  Magic extraction needs
+/// `verify::extract::fix_npn_*`.
+pub fn npn13g2(p: &NpnParams) -> Result<Npn> {
+    if p.nx == 0 || p.nx > 10 { bail!("npn13g2: Nx = {} (1..=10)", p.nx); }
+    let nx = p.nx as i64;
+    let xl = (nx - 1) * 1850;
+    let mut c = Cell::new(&format!("npn13G2_nx{nx}"));
+    let act_mask = ly::Layer { layer: 1, datatype: 20 };
+    let emwind = ly::Layer { layer: 33, datatype: 0 };
+    let trans = ly::Layer { layer: 26, datatype: 0 };
+    for i in 0..nx {
+        let dx = i * 1850;
+        let sh = |pts: &[(i64, i64)]| pts.iter().map(|(x, y)| (x + dx, *y)).collect::<Vec<_>>();
+        c.rect(ly::M1, Rect::new(-350, -785, 350, 770).shift(dx, 0));
+        for x in [-300, 110] { for y in [-720, -310, 100, 510] { c.rect(ly::VIA1, Rect::new(x, y, x + 190, y + 190).shift(dx, 0)); } }
+        c.rect(emwind, Rect::new(-35, -450, 35, 450).shift(dx, 0));
+        c.rect(ly::HEATTRANS, Rect::new(-85, -500, 85, 500).shift(dx, 0));
+        c.poly(act_mask, sh(&[(-235, -830), (-445, -620), (-925, -620), (-925, 980), (925, 980), (925, -620), (445, -620), (235, -830)]));
+        c.poly(ly::NSD_BLOCK, sh(&[(-975, -2430), (-975, -900), (-555, -480), (-555, 690), (-305, 940), (305, 940), (555, 690), (555, -480), (975, -900), (975, -2430)]));
+        c.rect(ly::ACTIV, Rect::new(-925, 980, 925, 1280).shift(dx, 0));
+        c.rect(ly::CONT, Rect::new(-825, 1050, 825, 1210).shift(dx, 0));
+        c.rect(ly::CONT, Rect::new(-760, -1220, 760, -1060).shift(dx, 0));
+    }
+    let cm = if nx == 1 { Rect::new(-925, 1010, 925, 1250) } else { Rect::new(-925, 1020, xl + 925, 1460) };
+    let bm = Rect::new(-975, -1260, xl + 975, -1020);
+    let em = Rect::new(-925, -785, xl + 925, 770);
+    c.rect(ly::M1, cm);
+    c.rect(ly::M1, bm);
+    c.rect(ly::M2, em);
+    // The DRC deck recognises the device by TRANS + TEXT "npn13G2" + the Metal2 emitter pin shape with TEXT "E",
+    // so the pin shapes are part of the device, as in the PCell.
+    c.rect(Metal::M1.pin(), cm);
+    c.rect(Metal::M1.pin(), bm);
+    c.rect(Metal::M2.pin(), Rect::new(-745, -785, xl + 745, 770));
+    let tr = Rect::new(-2450, -2430, xl + 2450, 2880);
+    c.rect(trans, tr);
+    let ring = |c: &mut Cell, layer: ly::Layer, o: Rect, i: Rect| {
+        c.rect(layer, Rect::new(o.x0, o.y0, o.x1, i.y0));
+        c.rect(layer, Rect::new(o.x0, i.y1, o.x1, o.y1));
+        c.rect(layer, Rect::new(o.x0, i.y0, i.x0, i.y1));
+        c.rect(layer, Rect::new(i.x1, i.y0, o.x1, i.y1));
+    };
+    let ring_in = Rect::new(-2650, -2630, xl + 2650, 3080);
+    let ring_out = Rect::new(-3150, -3130, xl + 3150, 3580);
+    ring(&mut c, ly::ACTIV, ring_out, ring_in);
+    ring(&mut c, ly::PSD, Rect::new(-3350, -3330, xl + 3350, 3780), tr);
+    let mut ring_m1 = None;
+    if p.tie_ring {
+        let bot = Rect::new(ring_out.x0, ring_out.y0, ring_out.x1, ring_in.y0);
+        let m = via::contacts(&mut c, bot, 100)?;
+        let full = Rect::new(bot.x0, m.y0, bot.x1, m.y1);
+        c.rect(ly::M1, full);
+        ring_m1 = Some(full);
+    }
+    // device recognition texts of the DRC deck (TEXT 63/0): name in TRANS, "E" on the emitter pin
+    c.label(ly::TEXT, 0, 2310, "npn13G2");
+    c.label(ly::TEXT, 0, -7, "E");
+    c.label(ly::TEXT, 0, 1130, "C");
+    c.label(ly::TEXT, 0, -1140, "B");
+    Ok(Npn { cell: c, c: cm, b: bm, e: em, ring_m1 })
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;

@@ -75,6 +75,9 @@ pub const TOPVIA1: Layer = l(125, 0);
 pub const TOPVIA2: Layer = l(133, 0);
 pub const M1: Layer = l(8, 0);
 pub const M2: Layer = l(10, 0);
+pub const ACTIV_MASK: Layer = l(1, 20);
+pub const EMWIND: Layer = l(33, 0);
+pub const TRANS: Layer = l(26, 0);
 
 /// Via and contact layers (a cut between two conductors).
 pub fn is_cut(x: Layer) -> bool {
