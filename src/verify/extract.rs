@@ -3,6 +3,7 @@
 //! - `fix_npn_le_we`: npn13G2 comes out with `le` and `we` swapped.
 //! - `fix_npn_emitters`: the npn13G2 emitter node is left unconnected to the emitter metal (kit issue); the
 //!   caller names the emitter net of each device from its collector and base nets (which do come out right).
+//! - `fix_npn_nx`: an npn13G2 with Nx > 1 comes out as one single-emitter device; the caller gives Nx.
 
 use super::run_tool;
 use crate::sim::pdk_root;
@@ -41,8 +42,8 @@ pub fn extract(gds: &Path, top: &str, ports: &[&str], dir: &Path) -> Result<(Pat
     Ok((p, fixed))
 }
 
-/// Give the `.subckt top` line the ports `ports` (Magic's flattened top has none).  Each port must be a net of the
-/// subcircuit (Magic keeps label names); an existing port list is replaced only if it holds the same names.
+/// Give the `.subckt top` line the ports `ports`, in this order (Magic's flattened top can have none, or its own order
+/// and extra nets).  Each port must be a net of the subcircuit (Magic keeps label names).
 pub fn wrap_ports(text: &str, top: &str, ports: &[&str]) -> Result<String> {
     let lines: Vec<&str> = text.lines().collect();
     let Some(start) = lines.iter().position(|l| { let t: Vec<&str> = l.split_whitespace().collect(); t.len() >= 2 && t[0].eq_ignore_ascii_case(".subckt") && t[1] == top })
@@ -54,11 +55,7 @@ pub fn wrap_ports(text: &str, top: &str, ports: &[&str]) -> Result<String> {
     for p in ports {
         if !body.contains(p) && !existing.contains(p) { bail!("wrap_ports: port '{p}' is not a net of {top} (is the label on the right layer?)"); }
     }
-    if !existing.is_empty() {
-        let mut a = existing.clone(); a.sort();
-        let mut b = ports.to_vec(); b.sort();
-        if a != b { bail!("wrap_ports: {top} already has ports {existing:?}, not {ports:?}"); }
-    }
+    let _ = existing;
     let mut out: Vec<String> = lines.iter().map(|s| s.to_string()).collect();
     out[start] = format!(".subckt {top} {}", ports.join(" "));
     Ok(out.join("\n") + "\n")
@@ -129,6 +126,30 @@ pub fn fix_npn_emitters(text: &str, emitter_net: &dyn Fn(&str, &str) -> Option<S
     Ok((out, rename.len()))
 }
 
+/// Magic extracts an npn13G2 with Nx > 1 as one single-emitter device (no `Nx`; measured on the kit PCell and on
+/// ours).  `nx(collector, base)` gives the drawn emitter count; the device line gets `Nx=<n>` (replacing any Nx).
+/// Returns the text and the number of lines changed.
+pub fn fix_npn_nx(text: &str, nx: &dyn Fn(&str, &str) -> Option<u32>) -> (String, usize) {
+    let mut out = String::new();
+    let mut n = 0;
+    for line in text.lines() {
+        let toks: Vec<&str> = line.split_whitespace().collect();
+        if is_npn_line(&toks) && toks.len() > 3 {
+            if let Some(k) = nx(toks[1], toks[2]) {
+                let mut nt: Vec<String> = toks.iter().filter(|t| !t.to_lowercase().starts_with("nx=")).map(|t| t.to_string()).collect();
+                nt.push(format!("Nx={k}"));
+                out.push_str(&nt.join(" "));
+                out.push('\n');
+                n += 1;
+                continue;
+            }
+        }
+        out.push_str(line);
+        out.push('\n');
+    }
+    (out, n)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -161,11 +182,21 @@ X2 tail bias vss vss sg13_lv_nmos w=2u l=1u\nC0 a_n7_n90# outp 0.1f\nC3 tail vss
         assert_eq!(t, s);
     }
     #[test]
+    fn nx_is_set_from_the_caller() {
+        let (t, n) = fix_npn_nx(NPN, &|c, _| (c == "outp").then_some(4));
+        assert_eq!(n, 1);
+        assert!(t.contains("X0 outp outn a_n7_n90# vss npn13g2 le=70n we=0.9u Nx=4\n"), "{t}");
+        assert!(t.contains("X1 outn outp a_9_n90# vss npn13g2 le=70n we=0.9u\n"));
+    }
+    #[test]
     fn flattened_top_gets_ports() {
         let s = "* x\n.subckt mirror\nX0 out iref vss vss sg13_lv_nmos w=2u l=1u\nX1 iref iref vss vss sg13_lv_nmos w=2u l=1u\n.ends\n";
         let t = wrap_ports(s, "mirror", &["iref", "out", "vss"]).unwrap();
         assert!(t.contains(".subckt mirror iref out vss\n"));
         assert!(wrap_ports(s, "mirror", &["iref", "nope"]).is_err());
+        // Magic's own port list (other order) is replaced by ours
+        let t2 = wrap_ports(&t.replace("iref out vss", "vss out iref"), "mirror", &["iref", "out", "vss"]).unwrap();
+        assert!(t2.contains(".subckt mirror iref out vss\n"));
         assert!(wrap_ports(s, "other", &["iref"]).is_err());
     }
 }

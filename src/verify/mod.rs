@@ -11,7 +11,7 @@
 //!   (kit devices called as `X.. sg13_lv_nmos ...`) into CDL with quoted `.INCLUDE`s.
 //! - `extract::extract(gds, top, ports: &[&str], dir) -> Result<(PathBuf, String)>`: Magic extraction, top wrapped
 //!   with `ports`, npn le/we fixed.  Fix-ups usable alone: `wrap_ports`, `fix_npn_le_we`,
-//!   `fix_npn_emitters(text, &|collector, base| Some(emitter_net))`.
+//!   `fix_npn_emitters(text, &|collector, base| Some(emitter_net))`, `fix_npn_nx(text, &|collector, base| Some(nx))`.
 //! - `script::run_layout_script(script, gds, vars: &[(&str,&str)], run_dir) -> Result<Vec<Violation>>`: our own
 //!   KLayout Python rule scripts (protocol in `script`).
 //! - `signoff_layout(...)`: DRC + LVS + extraction of one cell in `build/<cell>/verify/`.
