@@ -13,8 +13,11 @@ fn clean_mirror_signs_off() {
 #[test]
 fn planted_faults_are_caught() {
     let r = mirror::planted_faults().unwrap();
-    assert_eq!(r.len(), 4);
-    for f in &r { assert!(f.caught, "{} not caught by {}: {}", f.name, f.checker, f.detail); }
+    assert_eq!(r.len(), 5);
+    // the widened copy really is the +1 % device (and not some other breakage)
+    let ext = std::fs::read_to_string(lobench::sim::build_root().join("mirror/faults/widen_device/lvs/mirror_extracted.cir")).unwrap();
+    assert!(ext.contains("W=4.04u") && ext.contains("W=4u"), "{ext}");
+    for f in &r { assert!(f.caught, "{} not caught by {:?}: {}", f.name, f.checker, f.detail); }
 }
 
 fn copy_dir(from: &Path, to: &Path) {

@@ -14,7 +14,7 @@ use crate::layout::lef::{Direction, LefPinSpec};
 use crate::layout::{layers as ly, via, Cell, Metal, Rect};
 use crate::pdk::corners::Corner;
 use crate::sim::{build_root, run_all, Deck};
-use crate::verify::{self, lvs::spice_to_cdl, LayoutJob};
+use crate::verify::{self, faults::{check_faults, Checker, FaultCase, FaultResult}, lvs::spice_to_cdl, LayoutJob};
 use anyhow::{bail, Result};
 use std::path::{Path, PathBuf};
 
@@ -166,46 +166,27 @@ pub fn op_currents(p: &MirrorParams, schematic: &str, extracted: &str) -> Result
 }
 
 
-/// One planted fault and what the checkers said.
-#[derive(Debug)]
-pub struct FaultResult { pub name: &'static str, pub checker: &'static str, pub caught: bool, pub detail: String }
-
 /// Plant each fault in a copy of the generated layout (never in the sources) and run the checker that must
-/// catch it: widened output device, iref/out short, out drain vias removed -> LVS mismatch; Metal1 pair at
-/// 0.15 um (M1.b is 0.18) -> DRC error.  Runs in `build/mirror/faults/<name>`.
+/// catch it: output device widened 20 nm per finger (+1 %), iref/out shorted, the out drain's Via1 removed, the
+/// `iref` island's cuts removed (open_net) -> LVS mismatch; a Metal1 pair brought to 0.15 um (M1.b 0.18) -> DRC.
+/// Runs in `build/mirror/faults/<name>`; prints one line per fault.
 pub fn planted_faults() -> Result<Vec<FaultResult>> {
     use crate::layout::faults;
     let p = MirrorParams::default();
     let l = layout(&p)?;
     let root = build_root().join("mirror/faults");
-    // channel 1 is the output device (ordered by x); +20 nm on a 2 um finger is +1 %
+    let v = write_views_of(&p, &l.cell, &root.join("source"))?;
     let mut region = l.out_vias[0];
     for r in &l.out_vias { region = region.union(r); }
-    let lvs_cases: Vec<(&'static str, Cell)> = vec![
-        ("widen_device", faults::widen_device(&l.cell, 1, 20)?),
-        ("short_nets", faults::short_nets(&l.cell, "out", "iref")?),
-        ("remove_via", faults::remove_via(&l.cell, ly::VIA1, region)?),
+    let cases = vec![
+        // channel 1 is the output device (channels are ordered by x)
+        FaultCase { name: "widen_device".into(), checker: Checker::Lvs, cell: faults::widen_device(&l.cell, 1, 20)? },
+        FaultCase { name: "short_nets".into(), checker: Checker::Lvs, cell: faults::short_nets(&l.cell, "out", "iref")? },
+        FaultCase { name: "remove_via".into(), checker: Checker::Lvs, cell: faults::remove_via(&l.cell, ly::VIA1, region)? },
+        FaultCase { name: "open_net".into(), checker: Checker::Lvs, cell: faults::open_net(&l.cell, "iref")? },
+        FaultCase { name: "cut_spacing".into(), checker: Checker::Drc, cell: faults::cut_spacing(&l.cell, Metal::M1, 150)? },
     ];
-    let drc_case = faults::cut_spacing(&l.cell, Metal::M1, 150)?;
-    let mut out = vec![];
-    std::thread::scope(|s| -> Result<()> {
-        let mut hs = vec![];
-        for (name, cell) in &lvs_cases {
-            let dir = root.join(name);
-            let v = write_views_of(&p, cell, &dir)?;
-            hs.push(s.spawn(move || -> Result<FaultResult> {
-                let r = verify::lvs::run_lvs(&v.gds, &v.cdl, &dir.join("lvs"), Some("mirror"))?;
-                let caught = matches!(r.outcome, verify::lvs::LvsOutcome::Mismatch(_));
-                Ok(FaultResult { name, checker: "LVS", caught, detail: format!("{:?}", r.outcome) })
-            }));
-        }
-        let dir = root.join("cut_spacing");
-        let v = write_views_of(&p, &drc_case, &dir)?;
-        let d = verify::drc::run_drc(&v.gds, &dir.join("drc"))?;
-        out.push(FaultResult { name: "cut_spacing", checker: "DRC", caught: d.count("M1.b") > 0, detail: d.summary() });
-        for h in hs { out.push(h.join().expect("fault thread")?); }
-        Ok(())
-    })?;
-    for f in &out { println!("fault {:<13} {:<4} {}: {}", f.name, f.checker, if f.caught { "CAUGHT" } else { "MISSED" }, f.detail); }
+    let out = check_faults(&cases, &v.cdl, "mirror", &root)?;
+    for f in &out { println!("fault {:<13} {:<4} {}: {}", f.name, format!("{:?}", f.checker), if f.caught { "CAUGHT" } else { "MISSED" }, f.detail); }
     Ok(out)
 }

@@ -7,6 +7,8 @@
 //! - `short_nets(cell, a, b)`: a Metal5 strap between the net labels `a` and `b`, with via stacks down
 //!   to each label's metal -> LVS mismatch.
 //! - `remove_via(cell, layer, region)`: every cut of `layer` touching `region` removed -> open net.
+//! - `open_net(cell, net)`: the metal island under the net label `net` loses every cut (below and above) that
+//!   touches it -> the net opens, whatever the cell (use it where no single via is known).
 //! - `cut_spacing(cell, metal, gap)`: the closest pair of separate shapes on `metal` is brought to
 //!   `gap` nm apart by stretching one of them -> DRC spacing error (M1.b is 180 nm).
 
@@ -66,6 +68,30 @@ pub fn remove_via(cell: &Cell, layer: Layer, region: Rect) -> Result<Cell> {
     let n0 = c.shapes.len();
     c.shapes.retain(|s| !(s.layer == layer && s.rect.touches(&region)));
     if c.shapes.len() == n0 { bail!("remove_via: no {layer:?} cut in {region:?}"); }
+    Ok(c)
+}
+
+/// Remove every cut touching the metal island (touching rects on one metal) that carries the label `net`.
+pub fn open_net(cell: &Cell, net: &str) -> Result<Cell> {
+    let mut c = cell.flatten();
+    let Some(lab) = c.labels.iter().find(|l| l.text == net && l.layer.datatype == 25 && Metal::from_gds(l.layer.layer).is_some()).cloned()
+        else { bail!("open_net: no net label '{net}' in {}", c.name) };
+    let m = Metal::from_gds(lab.layer.layer).unwrap();
+    let rects: Vec<Rect> = c.shapes_on(m.draw());
+    let mut island: Vec<Rect> = rects.iter().filter(|r| r.contains_pt(lab.x, lab.y)).cloned().collect();
+    if island.is_empty() { bail!("open_net: label '{net}' is not on a {m:?} shape"); }
+    loop {
+        let more: Vec<Rect> = rects.iter().filter(|r| !island.contains(r) && island.iter().any(|i| i.touches(r))).cloned().collect();
+        if more.is_empty() { break; }
+        island.extend(more);
+    }
+    let below: Option<Layer> = if m == Metal::M1 { Some(ly::CONT) } else { super::layers::METALS.get(m.index() - 1).and_then(|x| x.via_up()) };
+    let mut cuts: Vec<Layer> = below.into_iter().collect();
+    if let Some(v) = m.via_up() { cuts.push(v); }
+    if m == Metal::M5 || m == Metal::TM1 { cuts.push(ly::VMIM); }
+    let n0 = c.shapes.len();
+    c.shapes.retain(|s| !(cuts.contains(&s.layer) && island.iter().any(|i| i.intersects(&s.rect))));
+    if c.shapes.len() == n0 { bail!("open_net: no cut touches the {m:?} island of '{net}'"); }
     Ok(c)
 }
 

@@ -14,12 +14,15 @@
 //!   `fix_npn_emitters(text, &|collector, base| Some(emitter_net))`, `fix_npn_nx(text, &|collector, base| Some(nx))`.
 //! - `script::run_layout_script(script, gds, vars: &[(&str,&str)], run_dir) -> Result<Vec<Violation>>`: our own
 //!   KLayout Python rule scripts (protocol in `script`).
+//! - `faults::standard_faults(cell, net_a, net_b) -> Vec<FaultCase>` and
+//!   `faults::check_faults(&cases, cdl, top, dir) -> Result<Vec<FaultResult>>`: plant and check faults in any cell.
 //! - `signoff_layout(...)`: DRC + LVS + extraction of one cell in `build/<cell>/verify/`.
 
 pub mod drc;
 pub mod lvs;
 pub mod extract;
 pub mod script;
+pub mod faults;
 
 use anyhow::{Context, Result};
 use std::path::{Path, PathBuf};
