@@ -167,8 +167,8 @@ pub fn op_currents(p: &MirrorParams, schematic: &str, extracted: &str) -> Result
 
 
 /// Plant each fault in a copy of the generated layout (never in the sources) and run the checker that must
-/// catch it: output device widened 20 nm per finger (+1 %), iref/out shorted, the out drain's Via1 removed, the
-/// `iref` island's cuts removed (open_net) -> LVS mismatch; a Metal1 pair brought to 0.15 um (M1.b 0.18) -> DRC.
+/// catch it: reference device widened 20 nm per finger (+1 %), iref/out shorted, the out drain's Via1 removed, the
+/// `out` island's cuts removed (open_net) -> LVS mismatch; a Metal1 pair brought to 0.15 um (M1.b 0.18) -> DRC.
 /// Runs in `build/mirror/faults/<name>`; prints one line per fault.
 pub fn planted_faults() -> Result<Vec<FaultResult>> {
     use crate::layout::faults;
@@ -178,14 +178,10 @@ pub fn planted_faults() -> Result<Vec<FaultResult>> {
     let v = write_views_of(&p, &l.cell, &root.join("source"))?;
     let mut region = l.out_vias[0];
     for r in &l.out_vias { region = region.union(r); }
-    let cases = vec![
-        // channel 1 is the output device (channels are ordered by x)
-        FaultCase { name: "widen_device".into(), checker: Checker::Lvs, cell: faults::widen_device(&l.cell, 1, 20)? },
-        FaultCase { name: "short_nets".into(), checker: Checker::Lvs, cell: faults::short_nets(&l.cell, "out", "iref")? },
-        FaultCase { name: "remove_via".into(), checker: Checker::Lvs, cell: faults::remove_via(&l.cell, ly::VIA1, region)? },
-        FaultCase { name: "open_net".into(), checker: Checker::Lvs, cell: faults::open_net(&l.cell, "iref")? },
-        FaultCase { name: "cut_spacing".into(), checker: Checker::Drc, cell: faults::cut_spacing(&l.cell, Metal::M1, 150)? },
-    ];
+    // the generic set (widen_device on channel 0 = the reference device, short_nets out/iref, open_net out,
+    // cut_spacing Metal1) plus the mirror's own via removal under the out riser
+    let mut cases = crate::verify::faults::standard_faults(&l.cell, "out", "iref");
+    cases.push(FaultCase { name: "remove_via".into(), checker: Checker::Lvs, cell: faults::remove_via(&l.cell, ly::VIA1, region)? });
     let out = check_faults(&cases, &v.cdl, "mirror", &root)?;
     for f in &out { println!("fault {:<13} {:<4} {}: {}", f.name, format!("{:?}", f.checker), if f.caught { "CAUGHT" } else { "MISSED" }, f.detail); }
     Ok(out)

@@ -16,13 +16,19 @@
 //!   `shapes_on(layer)`, `write_gds(path)`, `to_gds_library()`.  Boundaries on `PR_BOUNDARY` via `boundary()`.
 //! - [`via`]: `via_stack(&mut Cell, bottom: Metal, top: Metal, Rect)` fills `Rect` with the largest legal via
 //!   array of each cut between `bottom` and `top` and draws each metal over it; `contacts(&mut Cell, Rect, encl)`
-//!   places a Cont array (Activ/GatPoly -> Metal1).
+//!   places a Cont array (Activ/GatPoly -> Metal1); `via_stack_at(&mut Cell, bottom, top, cx, cy) -> Rect` a minimal
+//!   single-cut stack.  Arrays over 3x3 get the 0.29 um row space of V*.b1.
 //! - [`devices`]: typed generators that the kit's LVS extracts with exact sizes:
 //!   `nmos(&MosParams)`, `pmos(&MosParams)` -> [`devices::Mos`] (cell + terminal rects: `s`, `d`, `gate_m1`,
-//!   `tap_m1`), `ptap(Rect)`, `ntap(Rect)` (tie strips), `rppd(&RppdParams)` -> `Res`, `cmim(&CmimParams)` -> `Cap`.
-//! - [`lef`]: `write_lef(&Cell, pins: &[(net, Metal, Rect, Direction)], path)` (post-fixes lef21's `MACRO X ;`).
-//! - [`faults`]: planted faults for checker tests, on flat cells:
-//!   `widen_device`, `short_nets`, `remove_vias`, `cut_spacing`.
+//!   `tap_m1`, `activ`; `.shifted(dx,dy)`), `ptap(Rect)`, `ntap(Rect)` -> `Tap{cell,m1}` (tie strips),
+//!   `rppd(&RppdParams{w,l})`, `cmim(&CmimParams{w,l})` -> `TwoTerm{cell,a,b,body}` (a, b in netlist order),
+//!   `npn13g2(&NpnParams{nx,tie_ring})` -> `Npn{cell,c,b,e,ring_m1}` (netlist: `npn13G2 Nx=.. le=0.9u we=0.07u`).
+//!   All return `Result` (bad sizes are errors) and flat cells at the origin.
+//! - [`lef`]: `write_lef(&Cell, pins: &[LefPinSpec{net, metal, rect, dir}], path)`, `lef_text(..)` (post-fixes lef21's
+//!   `MACRO X ;`).  Pins and size relative to the bbox lower-left.
+//! - [`faults`]: planted faults for checker tests, each `(&Cell, ..) -> Result<Cell>` on a flat copy:
+//!   `widen_device(cell, k, dw_nm)`, `short_nets(cell, net_a, net_b)`, `remove_via(cell, cut_layer, region)`,
+//!   `open_net(cell, net)`, `cut_spacing(cell, metal, gap_nm)`.  (Driver: `verify::faults`.)
 //! - GDS in: `Cell::from_gds(path, top)` reads a flat copy (references flattened) for faults on any GDS.
 
 pub mod layers;
