@@ -30,6 +30,9 @@
 //!   `widen_device(cell, k, dw_nm)`, `short_nets(cell, net_a, net_b)`, `remove_via(cell, cut_layer, region)`,
 //!   `open_net(cell, net)`, `cut_spacing(cell, metal, gap_nm)`.  (Driver: `verify::faults`.)
 //! - GDS in: `Cell::from_gds(path, top)` reads a flat copy (references flattened) for faults on any GDS.
+//! - Kit stdcells: `ghost(name) -> Arc<Cell>` (instantiate with `inst`), `merge_kit_cells(ours, kit_gds, out)` fills
+//!   the ghosts from `kit_stdcell_gds()` into a copy before DRC/LVS (CDL: include `kit_stdcell_cdl()`);
+//!   `kit_cell_labels(kit_gds, name)` gives the pin labels to repeat at top level.
 
 pub mod layers;
 pub mod via;
@@ -296,6 +299,57 @@ impl Cell {
             .with_context(|| format!("flattening {} of {}", top, path.display()))?;
         Ok(out)
     }
+}
+
+/// The kit's standard-cell GDS (referenced at run time, never copied into the repo).
+pub fn kit_stdcell_gds() -> std::path::PathBuf {
+    crate::sim::pdk_root().join("ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
+}
+/// The kit's standard-cell CDL (for `verify::lvs::spice_to_cdl(.., &[&kit_stdcell_cdl()])`).
+pub fn kit_stdcell_cdl() -> std::path::PathBuf {
+    crate::sim::pdk_root().join("ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl")
+}
+
+/// A ghost: an empty cell named like a kit cell (e.g. `sg13g2_dfrbp_1`).  Instantiate it with `Cell::inst`; our GDS
+/// then holds an empty structure of that name, and `merge_kit_cells` fills it from the kit GDS into a copy.
+pub fn ghost(name: &str) -> Arc<Cell> { Arc::new(Cell::new(name)) }
+
+/// Copy `gds_in` to `gds_out`, replacing every empty structure that the kit library `kit_gds` defines by the kit's
+/// definition (with the structures it references).  Returns the names filled.  Errors if an empty structure is
+/// referenced that the kit does not define.
+pub fn merge_kit_cells(gds_in: &Path, kit_gds: &Path, gds_out: &Path) -> Result<Vec<String>> {
+    let mut lib = GdsLibrary::load(gds_in).map_err(|e| anyhow!("reading {}: {e:?}", gds_in.display()))?;
+    let kit = GdsLibrary::load(kit_gds).map_err(|e| anyhow!("reading {}: {e:?}", kit_gds.display()))?;
+    let kit_by: BTreeMap<&str, &GdsStruct> = kit.structs.iter().map(|s| (s.name.as_str(), s)).collect();
+    let empty: Vec<String> = lib.structs.iter().filter(|s| s.elems.is_empty()).map(|s| s.name.clone()).collect();
+    let mut want: Vec<String> = vec![];
+    for n in &empty {
+        if !kit_by.contains_key(n.as_str()) { bail!("ghost cell {n} is not in {}", kit_gds.display()); }
+        want.push(n.clone());
+    }
+    // the kit structures needed, children included
+    let mut i = 0;
+    while i < want.len() {
+        let s = kit_by[want[i].as_str()];
+        for e in &s.elems {
+            let child = match e { GdsElement::GdsStructRef(r) => Some(&r.name), GdsElement::GdsArrayRef(r) => Some(&r.name), _ => None };
+            if let Some(c) = child { if !want.contains(c) { want.push(c.clone()); } }
+        }
+        i += 1;
+    }
+    lib.structs.retain(|s| !want.contains(&s.name));
+    for n in &want {
+        if lib.structs.iter().any(|s| &s.name == n) { bail!("kit cell {n} clashes with a cell of ours"); }
+        lib.structs.push(kit_by[n.as_str()].clone());
+    }
+    if let Some(d) = gds_out.parent() { std::fs::create_dir_all(d)?; }
+    lib.save(gds_out).map_err(|e| anyhow!("writing {}: {e:?}", gds_out.display()))?;
+    Ok(empty)
+}
+
+/// Net-name labels (x/25 text) of a kit cell, in its own coordinates, e.g. to label an instance's pins at top level.
+pub fn kit_cell_labels(kit_gds: &Path, name: &str) -> Result<Vec<Label>> {
+    Ok(Cell::from_gds(kit_gds, Some(name))?.labels.into_iter().filter(|l| l.layer.datatype == 25).collect())
 }
 
 fn read_struct(by: &BTreeMap<&str, &GdsStruct>, name: &str, t: &Xform, out: &mut Cell, depth: usize) -> Result<()> {

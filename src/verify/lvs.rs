@@ -23,6 +23,11 @@ pub struct LvsResult { pub outcome: LvsOutcome, pub run_dir: PathBuf, pub second
 
 /// Run the kit LVS of `gds` against `cdl` in `run_dir` (emptied first).  `Err` only when the tool cannot start.
 pub fn run_lvs(gds: &Path, cdl: &Path, run_dir: &Path, topcell: Option<&str>) -> Result<LvsResult> {
+    run_lvs_mode(gds, cdl, run_dir, topcell, false)
+}
+
+/// As `run_lvs`, with `deep` = `--run_mode=deep` (hierarchical; kit cells keep their own pin labels inside).
+pub fn run_lvs_mode(gds: &Path, cdl: &Path, run_dir: &Path, topcell: Option<&str>, deep: bool) -> Result<LvsResult> {
     let t0 = Instant::now();
     if run_dir.exists() { std::fs::remove_dir_all(run_dir).ok(); }
     std::fs::create_dir_all(run_dir)?;
@@ -33,6 +38,7 @@ pub fn run_lvs(gds: &Path, cdl: &Path, run_dir: &Path, topcell: Option<&str>) ->
     let mut args = vec![script.to_string_lossy().to_string(), format!("--layout={}", gds.display()),
         format!("--netlist={}", cdl.display()), format!("--run_dir={}", run_dir.display())];
     if let Some(t) = topcell { args.push(format!("--topcell={t}")); }
+    if deep { args.push("--run_mode=deep".into()); }
     let a: Vec<&str> = args.iter().map(|s| s.as_str()).collect();
     let out = run_tool("/opt/eda/bin/python", &a, run_dir, "lvs.out")?;
     let outcome = judge(run_dir, &out.text, out.code);

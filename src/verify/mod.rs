@@ -6,7 +6,8 @@
 //!   `.summary()`.  `Err` on a tool failure (no/truncated report, exit code that disagrees with the report).
 //! - `lvs::run_lvs(gds, cdl, run_dir, topcell: Option<&str>) -> Result<LvsResult>` with
 //!   `LvsResult { outcome: LvsOutcome::{Match, Mismatch(String), ToolFailure(String)}, run_dir, seconds }`.
-//!   `lvs::judge(run_dir, log, exit)` holds the false-pass guard (exit 0 + Outcome PASS + Errors 0 + lvsdb
+//!   `lvs::run_lvs_mode(.., deep: bool)` for `--run_mode=deep` (use with kit stdcells: in flat mode their own pin
+//!   labels also name the nets).  `lvs::judge(run_dir, log, exit)` holds the false-pass guard (exit 0 + Outcome PASS + Errors 0 + lvsdb
 //!   cross-reference all matched).  `lvs::spice_to_cdl(spice, includes) -> String` turns our subckt text
 //!   (kit devices called as `X.. sg13_lv_nmos ...`) into CDL with quoted `.INCLUDE`s.
 //! - `extract::extract(gds, top, ports: &[&str], dir) -> Result<(PathBuf, String)>`: Magic extraction, top wrapped
