@@ -32,8 +32,10 @@ fn copy_dir(from: &Path, to: &Path) {
 /// (log says PASS but no .lvsdb; PASS with a mismatching cross-reference; no Outcome; exit code 0 with FAIL).
 #[test]
 fn lvs_false_pass_guard() {
-    let v = mirror::write_views(&mirror::MirrorParams::default()).unwrap();
+    // own copy of the views: the other tests of this file write build/mirror concurrently
     let dir = std::env::temp_dir().join(format!("lobench_lvs_guard_{}", std::process::id()));
+    let p = mirror::MirrorParams::default();
+    let v = mirror::write_views_of(&p, &mirror::layout(&p).unwrap().cell, &dir.join("views")).unwrap();
     let r = lobench::verify::lvs::run_lvs(&v.gds, &v.cdl, &dir.join("real"), Some("mirror")).unwrap();
     assert_eq!(r.outcome, LvsOutcome::Match, "the clean mirror must match first");
     let log = std::fs::read_to_string(dir.join("real/lvs.out")).unwrap();
