@@ -9,15 +9,15 @@ fn clean_mirror_signs_off() {
     assert!(mirror::signoff(true).unwrap());
 }
 
-/// Every planted fault is caught by its checker.
+/// Every planted fault is caught by its checker (through the fault-table runner the CLI uses).
 #[test]
 fn planted_faults_are_caught() {
-    let r = mirror::planted_faults().unwrap();
-    assert_eq!(r.len(), 5);
+    let f = mirror::faults();
+    assert_eq!(f.len(), 5);
+    assert!(lobench::faults::run_all(&f).unwrap(), "a planted fault was missed (see the table above)");
     // the widened copy really is the +1 % device (and not some other breakage)
-    let ext = std::fs::read_to_string(lobench::sim::build_root().join("mirror/faults/widen_device/lvs/mirror_extracted.cir")).unwrap();
+    let ext = std::fs::read_to_string(lobench::sim::build_root().join("mirror/faults_table/widen_device/lvs/mirror_extracted.cir")).unwrap();
     assert!(ext.contains("W=4.04u") && ext.contains("W=4u"), "{ext}");
-    for f in &r { assert!(f.caught, "{} not caught by {:?}: {}", f.name, f.checker, f.detail); }
 }
 
 fn copy_dir(from: &Path, to: &Path) {

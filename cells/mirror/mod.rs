@@ -14,7 +14,7 @@ use crate::layout::lef::{Direction, LefPinSpec};
 use crate::layout::{layers as ly, via, Cell, Metal, Rect};
 use crate::pdk::corners::Corner;
 use crate::sim::{build_root, run_all, Deck};
-use crate::verify::{self, faults::{check_faults, Checker, FaultCase, FaultResult}, lvs::spice_to_cdl, LayoutJob};
+use crate::verify::{self, faults::{Checker, FaultCase}, lvs::spice_to_cdl, LayoutJob};
 use anyhow::{bail, Result};
 use std::path::{Path, PathBuf};
 
@@ -166,23 +166,48 @@ pub fn op_currents(p: &MirrorParams, schematic: &str, extracted: &str) -> Result
 }
 
 
-/// Plant each fault in a copy of the generated layout (never in the sources) and run the checker that must
-/// catch it: reference device widened 20 nm per finger (+1 %), iref/out shorted, the out drain's Via1 removed, the
-/// `out` island's cuts removed (open_net) -> LVS mismatch; a Metal1 pair brought to 0.15 um (M1.b 0.18) -> DRC.
-/// Runs in `build/mirror/faults/<name>`; prints one line per fault.
-pub fn planted_faults() -> Result<Vec<FaultResult>> {
+/// The mirror's faults for the fault table (`crate::faults::run_all`): each closure plants one fault in a copy of
+/// the generated layout (never in the sources) and runs the checker that must catch it; Ok(true) = caught.
+/// reference device widened 20 nm per finger (+1 %), iref/out shorted on Metal5, the `out` island's cuts removed
+/// (open_net), the out drain's Via1 removed -> LVS mismatch; a Metal1 pair brought to 0.15 um (M1.b 0.18) -> DRC.
+/// Copies and runs go to `build/mirror/faults_table/<fault>`.
+pub fn faults() -> Vec<crate::faults::Fault> {
+    use crate::faults::Fault;
+    let mk = |name: &'static str, checker: &'static str| Fault::new(name, "mirror", checker, move || {
+        let p = MirrorParams::default();
+        let l = layout(&p)?;
+        let root = build_root().join("mirror/faults_table");
+        let v = write_views_of(&p, &l.cell, &root.join(format!("source_{name}")))?;
+        let case = mirror_fault_cases(&l)?.into_iter().find(|c| c.name == name).expect("known fault");
+        Ok(crate::verify::faults::check_one(&case, &v.cdl, "mirror", &root)?.caught)
+    });
+    vec![mk("widen_device", "LVS"), mk("short_nets", "LVS"), mk("open_net", "LVS"), mk("remove_via", "LVS"), mk("cut_spacing", "DRC")]
+}
+
+fn mirror_fault_cases(l: &MirrorLayout) -> Result<Vec<FaultCase>> {
     use crate::layout::faults;
-    let p = MirrorParams::default();
-    let l = layout(&p)?;
-    let root = build_root().join("mirror/faults");
-    let v = write_views_of(&p, &l.cell, &root.join("source"))?;
     let mut region = l.out_vias[0];
     for r in &l.out_vias { region = region.union(r); }
     // the generic set (widen_device on channel 0 = the reference device, short_nets out/iref, open_net out,
     // cut_spacing Metal1) plus the mirror's own via removal under the out riser
     let mut cases = crate::verify::faults::standard_faults(&l.cell, "out", "iref");
     cases.push(FaultCase { name: "remove_via".into(), checker: Checker::Lvs, cell: faults::remove_via(&l.cell, ly::VIA1, region)? });
-    let out = check_faults(&cases, &v.cdl, "mirror", &root)?;
-    for f in &out { println!("fault {:<13} {:<4} {}: {}", f.name, format!("{:?}", f.checker), if f.caught { "CAUGHT" } else { "MISSED" }, f.detail); }
-    Ok(out)
+    Ok(cases)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    #[test]
+    fn schematic_and_layout_come_from_the_params() {
+        let p = MirrorParams { w: 2.0, l: 0.5, ng: 1, ..Default::default() };
+        let s = subckt(&p);
+        assert!(s.contains("XMout out iref vss vss sg13_lv_nmos w=2u l=0.5u ng=1"));
+        let l = layout(&p).unwrap();
+        let labels: Vec<&str> = l.cell.labels.iter().filter(|x| x.layer.datatype == 25).map(|x| x.text.as_str()).collect();
+        for port in PORTS { assert!(labels.contains(&port), "{port} not labelled"); }
+        // two channels of 2 um width (Activ height) each
+        let acts: Vec<Rect> = l.cell.shapes_on(ly::ACTIV).into_iter().filter(|r| r.h() == 2000).collect();
+        assert_eq!(acts.len(), 2);
+    }
 }

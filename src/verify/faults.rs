@@ -30,28 +30,32 @@ pub fn standard_faults(cell: &Cell, a: &str, b: &str) -> Vec<FaultCase> {
     v
 }
 
-/// Write each case to `dir/<name>/<top>.gds` and run its checker (LVS against `cdl`; DRC), in parallel threads.
+/// Write one case to `dir/<name>/<top>.gds` and run its checker (LVS against `cdl`, or DRC).
 /// LVS catches a fault when it reports `Mismatch`; a `ToolFailure` is not a catch.  DRC catches it with any error.
+pub fn check_one(c: &FaultCase, cdl: &Path, top: &str, dir: &Path) -> Result<FaultResult> {
+    let d = dir.join(&c.name);
+    let gds = d.join(format!("{top}.gds"));
+    let mut cell = c.cell.clone();
+    cell.name = top.to_string();
+    cell.write_gds(&gds)?;
+    let (caught, detail) = match c.checker {
+        Checker::Lvs => {
+            let r = super::lvs::run_lvs(&gds, cdl, &d.join("lvs"), Some(top))?;
+            if let super::lvs::LvsOutcome::ToolFailure(why) = &r.outcome { anyhow::bail!("LVS tool failure on fault {}: {why}", c.name); }
+            (matches!(r.outcome, super::lvs::LvsOutcome::Mismatch(_)), format!("{:?}", r.outcome))
+        }
+        Checker::Drc => {
+            let r = super::drc::run_drc(&gds, &d.join("drc"))?;
+            (!r.clean(), r.summary())
+        }
+    };
+    Ok(FaultResult { name: c.name.clone(), checker: c.checker, caught, detail })
+}
+
+/// `check_one` for every case, in parallel threads.
 pub fn check_faults(cases: &[FaultCase], cdl: &Path, top: &str, dir: &Path) -> Result<Vec<FaultResult>> {
     std::thread::scope(|s| {
-        let hs: Vec<_> = cases.iter().map(|c| s.spawn(move || -> Result<FaultResult> {
-            let d = dir.join(&c.name);
-            let gds = d.join(format!("{top}.gds"));
-            let mut cell = c.cell.clone();
-            cell.name = top.to_string();
-            cell.write_gds(&gds)?;
-            let (caught, detail) = match c.checker {
-                Checker::Lvs => {
-                    let r = super::lvs::run_lvs(&gds, cdl, &d.join("lvs"), Some(top))?;
-                    (matches!(r.outcome, super::lvs::LvsOutcome::Mismatch(_)), format!("{:?}", r.outcome))
-                }
-                Checker::Drc => {
-                    let r = super::drc::run_drc(&gds, &d.join("drc"))?;
-                    (!r.clean(), r.summary())
-                }
-            };
-            Ok(FaultResult { name: c.name.clone(), checker: c.checker, caught, detail })
-        })).collect();
+        let hs: Vec<_> = cases.iter().map(|c| s.spawn(move || check_one(c, cdl, top, dir))).collect();
         hs.into_iter().map(|h| h.join().expect("fault thread")).collect()
     })
 }
