@@ -60,6 +60,15 @@ pub struct ChargePump {
     pub up_switch: Mos,
     /// nmos switch, gate `dn` (active high).
     pub dn_switch: Mos,
+    /// Steering switches: while a branch is off its current flows into the `dump` node
+    /// instead of stopping, so the cascode drains (pF of junction) stay near mid-rail and
+    /// the current is already flowing when the output switch closes.  Gates `up` / `dnb`.
+    pub up_dump: Mos,
+    pub dn_dump: Mos,
+    /// Holder of the dump node: diode-connected nmos and pmos in series (a shorted
+    /// inverter) that sit near mid-rail and take the +-100 uA a lone dump branch pushes.
+    pub hold_n: Mos,
+    pub hold_p: Mos,
 }
 
 impl Default for ChargePump {
@@ -84,14 +93,18 @@ impl Default for ChargePump {
             // the 0.3-0.9 V sweep (not fully: ss at 0.9 V is the other edge).
             bias: Branch { mirror: Mos { w: 39.92, ..n_mirror }, cascode: Mos { w: 1596.8, ..n_cascode } },
             p_reference: p, up_mirror: p, dn_mirror: n,
-            up_switch: Mos { w: 200.0, l: 0.13, ng: 20 },
-            dn_switch: Mos { w: 40.0, l: 0.13, ng: 4 },
+            up_switch: Mos { w: 80.0, l: 0.13, ng: 8 },
+            dn_switch: Mos { w: 20.0, l: 0.13, ng: 2 },
+            up_dump: Mos { w: 80.0, l: 0.13, ng: 8 },
+            dn_dump: Mos { w: 20.0, l: 0.13, ng: 2 },
+            hold_n: Mos { w: 8.0, l: 2.0, ng: 1 },
+            hold_p: Mos { w: 80.0, l: 2.0, ng: 8 },
         }
     }
 }
 
 /// Subcircuit pin order of the pump.
-pub const PINS: &str = "vdd vss iref upb dn out";
+pub const PINS: &str = "vdd vss iref up upb dn dnb out";
 
 pub fn mos_line(name: &str, d: &str, g: &str, s: &str, b: &str, pmos: bool, m: &Mos) -> String {
     let model = if pmos { "sg13_lv_pmos" } else { "sg13_lv_nmos" };
@@ -133,6 +146,11 @@ impl ChargePump {
         s += &mos_line("dn_m", "nd2", "iref", "vss", "vss", false, &self.dn_mirror.mirror);
         s += &mos_line("dn_c", "nd1", "iref", "nd2", "vss", false, &self.dn_mirror.cascode);
         s += &mos_line("dn_sw", "out", "dn", "nd1", "vss", false, &self.dn_switch);
+        s += "* steering into the dump node while off, and its holder\n";
+        s += &mos_line("up_dump", "dump", "up", "pu1", "vdd", true, &self.up_dump);
+        s += &mos_line("dn_dump", "dump", "dnb", "nd1", "vss", false, &self.dn_dump);
+        s += &mos_line("hold_n", "dump", "dump", "vss", "vss", false, &self.hold_n);
+        s += &mos_line("hold_p", "dump", "dump", "vdd", "vdd", true, &self.hold_p);
         s += &format!(".ends {name}\n");
         s
     }
@@ -141,7 +159,7 @@ impl ChargePump {
     pub fn gate_area_um2(&self) -> f64 {
         let b = |x: &Branch| x.mirror.w * x.mirror.l + x.cascode.w * x.cascode.l;
         b(&self.reference) + b(&self.bias) + b(&self.p_reference) + b(&self.up_mirror) + b(&self.dn_mirror)
-            + self.up_switch.w * self.up_switch.l + self.dn_switch.w * self.dn_switch.l
+            + [self.up_switch, self.dn_switch, self.up_dump, self.dn_dump, self.hold_n, self.hold_p].iter().map(|m| m.w * m.l).sum::<f64>()
     }
 }
 
@@ -154,7 +172,7 @@ pub const I_06: usize = 6;
 /// Circuit part of the mismatch bench: the pump netlist (`cell_netlist`, a subckt named
 /// `cp` with `PINS`) and the ideal bench stimuli (reference source, held output).
 pub fn mismatch_body(cell_netlist: &str, inom_ua: f64) -> String {
-    format!("{cell_netlist}\nVdd vdd 0 {{1.2*vscale}}\nIref vdd iref {inom_ua}u\nVupb upb 0 0\nVdn dn 0 0\nVo o 0 0.6\nX1 vdd 0 iref upb dn o cp\n")
+    format!("{cell_netlist}\nVdd vdd 0 {{1.2*vscale}}\nIref vdd iref {inom_ua}u\nVup up 0 0\nVupb upb 0 0\nVdn dn 0 0\nVdnb dnb 0 0\nVo o 0 0.6\nX1 vdd 0 iref up upb dn dnb o cp\n")
 }
 
 /// Control part: UP alone (upb=0, dn=0), then DN alone (upb=vdd, dn=vdd), sweep of the
@@ -162,9 +180,9 @@ pub fn mismatch_body(cell_netlist: &str, inom_ua: f64) -> String {
 pub fn mismatch_control(vdd: f64) -> String {
     let n = sweep_points().len();
     // The switch gates swing rail to rail, as the PFD drives them.
-    let mut c = String::from("dc Vo 0.3 0.9 0.05\nlet iup = i(Vo)*1e6\n");
+    let mut c = format!("alter Vup dc={vdd}\nalter Vdnb dc={vdd}\ndc Vo 0.3 0.9 0.05\nlet iup = i(Vo)*1e6\n");
     for k in 0..n { c += &format!("let a{k} = iup[{k}]\necho LOBENCH iup_{k} $&a{k}\n"); }
-    c += &format!("alter Vupb dc={vdd}\nalter Vdn dc={vdd}\ndc Vo 0.3 0.9 0.05\nlet idn = -i(Vo)*1e6\n");
+    c += &format!("alter Vupb dc={vdd}\nalter Vdn dc={vdd}\nalter Vup dc=0\nalter Vdnb dc=0\ndc Vo 0.3 0.9 0.05\nlet idn = -i(Vo)*1e6\n");
     for k in 0..n { c += &format!("let b{k} = idn[{k}]\necho LOBENCH idn_{k} $&b{k}\n"); }
     c
 }
@@ -304,7 +322,7 @@ mod tests {
             if l.is_empty() || l.starts_with('*') || l.starts_with(".subckt") || l.starts_with(".ends") { continue; }
             assert!(l.starts_with('X') && (l.contains("sg13_lv_nmos") || l.contains("sg13_lv_pmos")), "{l}");
         }
-        assert_eq!(s.lines().filter(|l| l.starts_with('X')).count(), 12);
+        assert_eq!(s.lines().filter(|l| l.starts_with('X')).count(), 16);
     }
     #[test]
     fn fault_halves_up_mirror_only() {

@@ -1,1 +1,306 @@
-//! pfd cell (work in progress).
+//! Phase-frequency detector of our own, from sg13g2_stdcell transistor netlists.
+//!
+//! Two `sg13g2_dfrbp_1` with D = VDD clocked by `ref` and `div`; when both are set, a
+//! nand2 pulls RESET_B of both low through a delay line (`reset_delay` buffers), so both
+//! pump switches are on together for a reset pulse long enough that the pump's current
+//! has risen before they turn off (that is what removes the dead zone).
+//! Drivers: `upb = inv(Q_up)` (pmos switch, active low), `dn = inv(Q_N_dn)` (nmos switch):
+//! one inverter each, from the flop's complementary outputs, so both edges see one stage.
+//! The stdcells are referenced from the kit at run time (`.include sg13g2_stdcell.spice`,
+//! on the ngspice sourcepath via the kit's .spiceinit), never copied.
+//!
+//! Bench `pfd_deadzone`: PFD + pump (schematic), pump output held at 0.6 V by a source;
+//! the net pump charge per cycle is the integral of that source's current over a window
+//! that holds one whole UP/DN event.  A conditioning event at zero phase error precedes
+//! the measured one so the pump's internal nodes start from their periodic state.
+//! Dead zone: the charge change Q(d) - Q(0) must carry the sign of d and lie within the
+//! linearity band around K*d (K from the +-200 ps points) at every step down to 1 ps.
+//! Q(0)/Icp is the static phase offset (from charge sharing of the pump; reported).
+
+use crate::cells::cp::{self, ChargePump};
+use crate::pdk::corners::Corner;
+use crate::sim::{self, Deck, RunResult};
+use crate::spec::{Figure, View};
+use anyhow::{bail, Result};
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Pfd {
+    /// Flip-flop cell (D = VDD, async active-low reset).
+    pub flop: String,
+    /// Reset gate: nand2 of the two Q outputs gives the active-low reset.
+    pub reset_gate: String,
+    /// Buffers in series after the nand2 that set the reset pulse width.
+    pub reset_delay: Vec<String>,
+    /// Drivers of the pump's up-side gates (`upb` from Q, `up` from Q_N of the up flop).
+    pub up_driver: String,
+    /// Drivers of the pump's dn-side gates (`dn` from Q_N, `dnb` from Q of the dn flop).
+    pub dn_driver: String,
+}
+
+impl Default for Pfd {
+    /// One dlygate4sd1 in the reset path: the pump switches need ~150 ps to turn on
+    /// fully (200 um pmos switch on an inv_4); the reset pulse (~0.5 ns at tt, measured)
+    /// covers that at the slow corner too.
+    fn default() -> Self {
+        Pfd {
+            flop: "sg13g2_dfrbp_1".into(),
+            reset_gate: "sg13g2_nand2_1".into(),
+            reset_delay: vec!["sg13g2_dlygate4sd1_1".into(), "sg13g2_dlygate4sd1_1".into()],
+            up_driver: "sg13g2_inv_4".into(),
+            dn_driver: "sg13g2_inv_4".into(),
+        }
+    }
+}
+
+pub const PINS: &str = "vdd vss ref div up upb dn dnb";
+
+impl Pfd {
+    /// Subcircuit `name` with `PINS`; needs `.include sg13g2_stdcell.spice` in the deck.
+    pub fn subckt(&self, name: &str) -> String {
+        let mut s = format!(".subckt {name} {PINS}\n");
+        s += &format!("Xff_up qu qnu ref vdd rstb vdd vss {}\n", self.flop);
+        s += &format!("Xff_dn qd qnd div vdd rstb vdd vss {}\n", self.flop);
+        s += &format!("Xrst r0 qu qd vdd vss {}\n", self.reset_gate);
+        for (k, b) in self.reset_delay.iter().enumerate() {
+            let out = if k + 1 == self.reset_delay.len() { "rstb".to_string() } else { format!("r{}", k + 1) };
+            s += &format!("Xdly{k} {out} r{k} vdd vss {b}\n");
+        }
+        if self.reset_delay.is_empty() { bail_free_rename(&mut s); }
+        // Each pump gate from one inverter off the flop's Q or Q_N.
+        s += &format!("Xdrv_upb upb qu vdd vss {}\n", self.up_driver);
+        s += &format!("Xdrv_up up qnu vdd vss {}\n", self.up_driver);
+        s += &format!("Xdrv_dn dn qnd vdd vss {}\n", self.dn_driver);
+        s += &format!("Xdrv_dnb dnb qd vdd vss {}\n", self.dn_driver);
+        s += &format!(".ends {name}\n");
+        s
+    }
+}
+
+/// With no delay buffer the nand2 drives rstb directly.
+fn bail_free_rename(s: &mut String) { *s = s.replace("Xrst r0 ", "Xrst rstb "); }
+
+/// Phase-error steps [ps]: ref leads div by d (d > 0: UP wins).
+pub fn steps(short: bool) -> Vec<f64> {
+    let mag: &[f64] = if short { &[200.0, 10.0, 1.0] } else { &[200.0, 100.0, 50.0, 20.0, 10.0, 5.0, 2.0, 1.0] };
+    let mut v: Vec<f64> = mag.iter().flat_map(|&m| [m, -m]).collect();
+    v.push(0.0);
+    v.sort_by(|a, b| a.partial_cmp(b).unwrap());
+    v
+}
+
+/// Simulated period [ns].  Shorter than 1/1.5625 MHz = 640 ns for speed: the charge is
+/// integrated over a window that holds the whole event, and the window's last 1 ns is
+/// checked to carry (almost) no current, so the charge does not depend on the period.
+pub const T_NS: f64 = 12.0;
+/// Event times: conditioning at zero error, then the measured one.
+pub const T_COND_NS: f64 = 1.0;
+pub const T_MEAS_NS: f64 = 1.0 + T_NS;
+const EDGE_PS: f64 = 30.0;
+
+fn clock_pwl(edges_ns: &[f64], vdd: f64, name: &str, node: &str) -> String {
+    // Rising edges at the given times (50 % point), high for 3 ns.
+    let mut pts = vec![(0.0, 0.0)];
+    for &t in edges_ns {
+        let r = EDGE_PS * 1e-3 / 2.0;
+        pts.push((t - r, 0.0));
+        pts.push((t + r, vdd));
+        pts.push((t + 3.0 - r, vdd));
+        pts.push((t + 3.0 + r, 0.0));
+    }
+    let body: Vec<String> = pts.iter().map(|(t, v)| format!("{:.6}n {v}", t)).collect();
+    format!("{name} {node} 0 PWL({})\n", body.join(" "))
+}
+
+pub fn deadzone_deck(pfd_net: &str, pump_net: &str, inom_ua: f64, corner: Corner, d_ps: f64, bench: &str, case: &str) -> Deck {
+    let vdd = cp::supply(corner);
+    let t_end = T_MEAS_NS + T_NS - 1.0;
+    let (w0, w1) = (T_MEAS_NS - 0.5, t_end);
+    let text = format!(
+"* pfd_deadzone {case}: phase error {d_ps} ps
+{hdr}.include sg13g2_stdcell.spice
+{pfd_net}
+{pump_net}
+.option reltol=1e-4 chgtol=1e-16 method=gear
+Vdd vdd 0 {{1.2*vscale}}
+Iref vdd iref {inom_ua}u
+Vo o 0 0.6
+Xpfd vdd 0 ref div up upb dn dnb pfd
+Xcp vdd 0 iref up upb dn dnb o cp
+{r}{v}
+.control
+tran 5p {t_end}n 0 10p
+let iq = i(Vo)
+meas tran q integ iq from={w0}n to={w1}n
+meas tran qtail integ iq from={t1}n to={w1}n
+meas tran wdn trig v(dn) val={h} td=0.5n rise=1 targ v(dn) val={h} fall=1
+meas tran wup trig v(upb) val={h} td=0.5n fall=1 targ v(upb) val={h} rise=1
+echo LOBENCH q_fc $&q
+echo LOBENCH qtail_fc $&qtail
+echo LOBENCH wdn $&wdn
+echo LOBENCH wup $&wup
+.endc
+.end
+",
+        hdr = corner.spice_header(false),
+        r = clock_pwl(&[T_COND_NS, T_MEAS_NS], vdd, "Vref", "ref"),
+        v = clock_pwl(&[T_COND_NS, T_MEAS_NS + d_ps * 1e-3], vdd, "Vdiv", "div"),
+        t1 = w1 - 1.0, h = vdd / 2.0);
+    // q/qtail are in coulombs; scaled to fC in Rust.
+    Deck::new(bench, case, corner, text)
+}
+
+#[derive(Clone, Debug)]
+pub struct Point { pub d_ps: f64, pub q_fc: f64, pub qtail_fc: f64, pub wup_ps: f64, pub wdn_ps: f64 }
+
+#[derive(Clone, Debug)]
+pub struct DeadZone {
+    pub corner: Corner,
+    pub points: Vec<Point>,
+    /// Gain from the +-200 ps points [fC/ps] (ideal: Icp = 0.1 fC/ps).
+    pub k_fc_per_ps: f64,
+    /// Static phase offset Q(0)/K [ps].
+    pub offset_ps: f64,
+    /// Reset pulse width at zero error [ps]: both switches on (dn pulse, up pulse).
+    pub reset_width_ps: (f64, f64),
+    /// Smallest |step| whose charge change has the right sign (all smaller ones too).
+    pub resolution_ps: f64,
+    /// 0 if every step is signed right and within the band, else the largest failing |step|.
+    pub dead_zone_ps: f64,
+    /// Worst |tail charge| (last 1 ns of the window) [fC].
+    pub worst_tail_fc: f64,
+}
+
+/// Linearity band: |Q(d) - Q(0) - K d| <= BAND_REL * |K d| + BAND_ABS_FC.
+pub const BAND_REL: f64 = 0.25;
+pub const BAND_ABS_FC: f64 = 0.02;
+
+pub fn analyse(corner: Corner, mut pts: Vec<Point>) -> Result<DeadZone> {
+    pts.sort_by(|a, b| a.d_ps.partial_cmp(&b.d_ps).unwrap());
+    let q0 = pts.iter().find(|p| p.d_ps == 0.0).map(|p| p.q_fc).ok_or_else(|| anyhow::anyhow!("no zero step"))?;
+    let dmax = pts.iter().map(|p| p.d_ps.abs()).fold(0.0, f64::max);
+    let qp = pts.iter().find(|p| p.d_ps == dmax).map(|p| p.q_fc);
+    let qm = pts.iter().find(|p| p.d_ps == -dmax).map(|p| p.q_fc);
+    let k = match (qp, qm) { (Some(a), Some(b)) => (a - b) / (2.0 * dmax), _ => bail!("need +-{dmax} ps points") };
+    let mut dead: f64 = 0.0;
+    let mut mags: Vec<f64> = pts.iter().map(|p| p.d_ps.abs()).filter(|&m| m > 0.0).collect();
+    mags.sort_by(|a, b| a.partial_cmp(b).unwrap());
+    mags.dedup();
+    let mut wrong_sign_max: f64 = 0.0;
+    for p in pts.iter().filter(|p| p.d_ps != 0.0) {
+        let dq = p.q_fc - q0;
+        let ideal = k * p.d_ps;
+        let signed = dq.signum() == p.d_ps.signum() && dq != 0.0;
+        let in_band = (dq - ideal).abs() <= BAND_REL * ideal.abs() + BAND_ABS_FC;
+        if !signed { wrong_sign_max = wrong_sign_max.max(p.d_ps.abs()); }
+        if !(signed && in_band) { dead = dead.max(p.d_ps.abs()); }
+    }
+    let resolution = mags.iter().copied().find(|&m| m > wrong_sign_max).unwrap_or(f64::NAN);
+    let z = pts.iter().find(|p| p.d_ps == 0.0).unwrap();
+    Ok(DeadZone {
+        corner, k_fc_per_ps: k, offset_ps: q0 / k, reset_width_ps: (z.wdn_ps, z.wup_ps),
+        resolution_ps: resolution, dead_zone_ps: dead,
+        worst_tail_fc: pts.iter().map(|p| p.qtail_fc.abs()).fold(0.0, f64::max),
+        points: pts,
+    })
+}
+
+pub fn run_deadzone(pfd_net: &str, pump_net: &str, inom_ua: f64, corners: &[Corner], short: bool, bench: &str) -> Result<Vec<DeadZone>> {
+    let st = steps(short);
+    let mut decks = vec![];
+    for c in corners {
+        for &d in &st {
+            decks.push(deadzone_deck(pfd_net, pump_net, inom_ua, *c, d, bench, &format!("{}_{:+.0}ps", c.name(), d)));
+        }
+    }
+    let res = sim::run_all(&decks);
+    let mut out = vec![];
+    for (ci, c) in corners.iter().enumerate() {
+        let mut pts = vec![];
+        for (k, &d) in st.iter().enumerate() {
+            let r: &RunResult = &res[ci * st.len() + k];
+            let g = |n: &str| r.get(n).ok_or_else(|| anyhow::anyhow!("pfd_deadzone {}: no {n} ({:?})", r.case, r.outcome));
+            pts.push(Point { d_ps: d, q_fc: g("q_fc")? * 1e15, qtail_fc: g("qtail_fc")? * 1e15, wup_ps: g("wup")? * 1e12, wdn_ps: g("wdn")? * 1e12 });
+        }
+        out.push(analyse(*c, pts)?);
+    }
+    Ok(out)
+}
+
+impl DeadZone {
+    pub fn print(&self) {
+        println!("  pfd_deadzone {}: K {:.4} fC/ps (Icp {:.1} uA), offset {:+.2} ps, reset pulse dn {:.0} ps / up {:.0} ps, resolution {} ps, dead zone {} ps, worst tail {:.3} fC",
+            self.corner, self.k_fc_per_ps, self.k_fc_per_ps * 1e3, self.offset_ps, self.reset_width_ps.0, self.reset_width_ps.1,
+            self.resolution_ps, self.dead_zone_ps, self.worst_tail_fc);
+        let q0 = self.points.iter().find(|p| p.d_ps == 0.0).map(|p| p.q_fc).unwrap_or(0.0);
+        for p in &self.points {
+            let dq = p.q_fc - q0;
+            println!("    d {:+7.1} ps  Q {:+10.4} fC  Q-Q0 {:+9.4} fC  ideal {:+9.4} fC", p.d_ps, p.q_fc, dq, self.k_fc_per_ps * p.d_ps);
+        }
+    }
+}
+
+pub fn corners(set: &str) -> Vec<Corner> {
+    if let Ok(c) = crate::spec::corner_set("pfd_deadzone", set) { return c; }
+    let names: &[&str] = if set == "typ" { &["tt_typ_typ_typ_27_nom"] } else {
+        &["tt_typ_typ_typ_27_nom", "ss_typ_typ_typ_85_lo", "ff_typ_typ_typ_m40_hi"]
+    };
+    names.iter().map(|n| Corner::parse(n).expect("corner")).collect()
+}
+
+/// Sign-off of the PFD (with the schematic pump): dead zone at the ci corners.
+pub fn signoff(short: bool) -> Result<bool> {
+    let pfd = Pfd::default();
+    let cp = ChargePump::default();
+    let t0 = std::time::Instant::now();
+    let dz = run_deadzone(&pfd.subckt("pfd"), &cp.subckt("cp"), cp.inom_ua, &corners("ci"), short, "pfd_deadzone")?;
+    let mut figs = vec![];
+    for d in &dz {
+        d.print();
+        figs.push(Figure { row: "pfd_dead_zone".into(), bench: "pfd_deadzone".into(), corner: d.corner.name(), view: View::Schematic, value: d.dead_zone_ps });
+    }
+    println!("  pfd_deadzone: {:.1} s", t0.elapsed().as_secs_f64());
+    let ok = crate::spec::check(&figs)?;
+    crate::spec::save_figures("pfd", &figs).ok();
+    save_extra(&dz).ok();
+    Ok(ok)
+}
+
+/// Reset pulse, offset and resolution for the datasheet: build/results/pfd_extra.toml.
+pub fn save_extra(dz: &[DeadZone]) -> Result<()> {
+    let mut t = String::from("# PFD dead-zone bench: figures beside the spec row\n");
+    for d in dz {
+        t += &format!("[corner.{}]\nreset_width_dn_ps = {:.1}\nreset_width_up_ps = {:.1}\noffset_ps = {:.3}\nresolution_ps = {}\ndead_zone_ps = {}\nk_fc_per_ps = {:.5}\nband = \"|dQ - K d| <= {} |K d| + {} fC\"\n",
+            d.corner, d.reset_width_ps.0, d.reset_width_ps.1, d.offset_ps, d.resolution_ps, d.dead_zone_ps, d.k_fc_per_ps, BAND_REL, BAND_ABS_FC);
+    }
+    sim::write_atomic(&crate::spec::results_dir().join("pfd_extra.toml"), &t)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    fn pt(d: f64, q: f64) -> Point { Point { d_ps: d, q_fc: q, qtail_fc: 0.0, wup_ps: 400.0, wdn_ps: 400.0 } }
+    #[test]
+    fn linear_charge_has_no_dead_zone() {
+        let pts: Vec<Point> = steps(false).iter().map(|&d| pt(d, 5.0 + 0.1 * d)).collect();
+        let z = analyse(Corner::TYP, pts).unwrap();
+        assert_eq!(z.dead_zone_ps, 0.0);
+        assert_eq!(z.resolution_ps, 1.0);
+        assert!((z.offset_ps - 50.0).abs() < 1e-9);
+    }
+    #[test]
+    fn flat_centre_is_a_dead_zone() {
+        // Charge does not move within +-10 ps: a classic dead zone.
+        let pts: Vec<Point> = steps(false).iter().map(|&d| pt(d, if d.abs() <= 10.0 { 0.0 } else { 0.1 * d })).collect();
+        let z = analyse(Corner::TYP, pts).unwrap();
+        assert_eq!(z.dead_zone_ps, 10.0);
+        assert_eq!(z.resolution_ps, 20.0);
+    }
+    #[test]
+    fn subckt_uses_kit_cells() {
+        let s = Pfd::default().subckt("pfd");
+        assert!(s.contains("sg13g2_dfrbp_1") && s.contains("rstb"));
+        let mut p = Pfd::default();
+        p.reset_delay.clear();
+        assert!(p.subckt("pfd").contains("Xrst rstb qu qd"));
+    }
+}
