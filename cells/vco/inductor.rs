@@ -149,11 +149,16 @@ impl Spiral {
 
 impl Lumped {
     /// SPICE subcircuit `name p m sub` of ideal elements (this is the spiral's model).
-    pub fn subckt(&self, name: &str) -> String {
-        let n = self.sections;
+    pub fn subckt(&self, name: &str) -> String { self.emit(name, false) }
+    /// Same network with the middle node brought out as a centre tap `ct` (the supply feed of
+    /// a differential tank): `.subckt name p m ct sub`. Needs an even number of sections.
+    pub fn subckt_ct(&self, name: &str) -> String { self.emit(name, true) }
+    fn emit(&self, name: &str, ct: bool) -> String {
+        let n = if ct { self.sections.div_ceil(2) * 2 } else { self.sections };
         let nf = n as f64;
-        let node = |k: usize| if k == 0 { "p".to_string() } else if k == n { "m".to_string() } else { format!("n{k}") };
-        let mut s = format!("* lumped model of a drawn octagonal spiral (ours; see docs/inductor-model.md)\n.subckt {name} p m sub\n");
+        let node = |k: usize| if k == 0 { "p".to_string() } else if k == n { "m".to_string() } else if ct && 2 * k == n { "ct".to_string() } else { format!("n{k}") };
+        let ports = if ct { "p m ct sub" } else { "p m sub" };
+        let mut s = format!("* lumped model of a drawn octagonal spiral (ours; see docs/inductor-model.md)\n.subckt {name} {ports}\n");
         for k in 0..n {
             let (a, b) = (node(k), node(k + 1));
             s += &format!("Rs{k} {a} x{k} {:.6e}\nLs{k} x{k} y{k} {:.6e}\nRp{k} y{k} {b} {:.6e}\nLp{k} y{k} {b} {:.6e}\n",

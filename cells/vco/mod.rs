@@ -1,3 +1,134 @@
-//! VCO cell: cross-coupled npn13G2 LC oscillator with a switched cap_cmim bank, a varactor
-//! for the loop, an output buffer, and our own lumped model of the drawn spiral.
+//! VCO cell: cross-coupled npn13G2 LC oscillator with a switched cap_cmim bank, an
+//! accumulation-MOS varactor (sg13_hv_svaricap) for the loop, an output buffer to 50 ohm, and
+//! our own lumped model of the drawn spiral (`inductor`).
+//!
+//! Everything in the schematic is a kit device, except the spiral, which is a drawn layout
+//! device represented by its R/L/C model (docs/inductor-model.md).
 pub mod inductor;
+pub mod bench;
+
+use inductor::Spiral;
+
+/// The VCO's parameters. All sizes in metres unless stated.
+#[derive(Clone, Debug)]
+pub struct Vco {
+    /// The tank spiral (one turn keeps Q up at 20-27 GHz; see the table in docs/inductor-model.md).
+    pub spiral: Spiral,
+    /// npn13G2 emitters per side of the cross-coupled pair (Nx); 3.5 mA max per emitter.
+    pub pair_nx: u32,
+    /// Tail: unit sg13_lv_nmos (width, length); the reference is one unit, the tail `tail_ratio`
+    /// units. Long L for output resistance, wide so it stays saturated with about 0.3 V across it.
+    pub tail_w: f64, pub tail_l: f64,
+    /// Tail mirror ratio (tail / reference device); the reference current comes from the PLL's
+    /// bias (in the bench an ideal current source).
+    pub tail_ratio: u32,
+    /// Reference current into the diode device [A].
+    pub i_ref: f64,
+    /// Bank: binary bits; bit k puts a series pair of cap_cmim (each `bank_lsb_side * 2^k` um on
+    /// a side... area scales 2^k) with an sg13_lv_nmos switch between their bottom plates.
+    pub bank_bits: u32,
+    /// LSB MIM side length (square plate, per tank side).
+    pub bank_lsb_side: f64,
+    /// Switch width per LSB (scaled 2^k with the bit), length minimum.
+    pub bank_sw_w: f64,
+    /// Fixed MIM across the tank per side (sets the top band), 0 for none.
+    pub fixed_side: f64,
+    /// Varactor: one thin-oxide sg13_lv_nmos per side, gate on the tank, source/drain on vtune,
+    /// body on ground (inversion-mode MOS varactor). Total width, length, fingers. The kit's
+    /// sg13_hv_svaricap was measured first: with its gates at the tank's 1.2 V its C moves only
+    /// 40 -> 37 fF over vtune 0.3-0.9 V (docs/vco-notes.md), too little for 4 bits.
+    pub var_w: f64, pub var_l: f64, pub var_ng: u32,
+    /// Nominal supply [V]; decks use {vdd*vscale}.
+    pub vdd: f64,
+    /// Buffer: an npn differential pair (Nx per side), AC-coupled from the tank through MIMs
+    /// (`buf_cc_side`, square) that with the base capacitance halve the swing so the pair does
+    /// not saturate; bases biased at `buf_vbb_frac * VDD` by an rppd divider; tail `buf_i` from an
+    /// nmos mirror (`buf_ratio` x the 100 uA reference); a centre-tapped spiral load to VDD.
+    pub buf_nx: u32, pub buf_cc_side: f64, pub buf_vbb_frac: f64, pub buf_ratio: u32,
+    /// Buffer load spiral (two turns: a load, not a resonator; the 50 ohm dominates).
+    pub buf_spiral: Spiral,
+}
+
+impl Default for Vco {
+    fn default() -> Self {
+        Vco {
+            spiral: Spiral { turns: 1.0, width: 10e-6, spacing: 3e-6, outer: 130e-6, ..Spiral::default() },
+            pair_nx: 2,
+            tail_w: 10e-6, tail_l: 0.5e-6, tail_ratio: 20, i_ref: 300e-6,
+            bank_bits: 4, bank_lsb_side: 4.6e-6, bank_sw_w: 12e-6, fixed_side: 0.0,
+            var_w: 80e-6, var_l: 0.13e-6, var_ng: 80,
+            vdd: 1.2,
+            buf_nx: 4, buf_cc_side: 5e-6, buf_vbb_frac: 0.92, buf_ratio: 120,
+            buf_spiral: Spiral { turns: 2.0, width: 8e-6, spacing: 3e-6, outer: 100e-6, ..Spiral::default() },
+        }
+    }
+}
+
+fn um(x: f64) -> String { format!("{:.4}u", x * 1e6) }
+
+impl Vco {
+    pub fn bands(&self) -> u32 { 1 << self.bank_bits }
+
+    /// The VCO core subcircuit:
+    /// `.subckt vco_core tp tm vtune b0..b{n-1} iref vdd vss`
+    /// tp/tm are the tank nodes (collectors), vtune the varactor well, b* the band bits (1 = on).
+    pub fn core_subckt(&self) -> String {
+        let bits: Vec<String> = (0..self.bank_bits).map(|k| format!("b{k}")).collect();
+        let mut s = String::new();
+        s += &self.spiral.lumped().subckt_ct("vco_spiral");
+        s += &format!(".subckt vco_core tp tm vtune {} iref vdd vss\n", bits.join(" "));
+        s += "* tank spiral, centre tap to the supply\nXind tp tm vdd vss vco_spiral\n";
+        s += &format!("* cross-coupled pair: base of each side on the other collector\nXq1 tp tm tail vss npn13G2 Nx={n}\nXq2 tm tp tail vss npn13G2 Nx={n}\n", n = self.pair_nx);
+        s += &format!("* tail mirror: diode device takes iref, tail copies it x{r}\nXmr iref iref vss vss sg13_lv_nmos w={w} l={l} ng=1\nXmt tail iref vss vss sg13_lv_nmos w={w} l={l} ng=1 m={r}\n",
+            w = um(self.tail_w), l = um(self.tail_l), r = self.tail_ratio);
+        for k in 0..self.bank_bits {
+            let m = 1u32 << k;
+            s += &format!("* bank bit {k}: MIM pair with a switch between the bottom plates; pull-downs tie the plates to ground when on\n");
+            s += &format!("Xc{k}p tp a{k} cap_cmim w={a} l={a} m={m}\nXc{k}m tm c{k} cap_cmim w={a} l={a} m={m}\n", a = um(self.bank_lsb_side));
+            s += &format!("Xs{k} a{k} b{k} c{k} vss sg13_lv_nmos w={w} l=0.13u ng={ng}\n", w = um(self.bank_sw_w * m as f64), ng = m.max(1));
+            s += &format!("Xd{k}p a{k} b{k} vss vss sg13_lv_nmos w={w} l=0.13u ng=1\nXd{k}m c{k} b{k} vss vss sg13_lv_nmos w={w} l=0.13u ng=1\n", w = um(0.5e-6 * m as f64));
+            // when off, a high-value rppd keeps the floating plates at a defined DC level
+            s += &format!("Xr{k}p a{k} vss vss rppd w=0.5u l=20u b=0\nXr{k}m c{k} vss vss rppd w=0.5u l=20u b=0\n");
+        }
+        if self.fixed_side > 0.0 {
+            s += &format!("* fixed MIM across the tank (differential: two in series through a mid node)\nXcfp tp fx cap_cmim w={a} l={a}\nXcfm tm fx cap_cmim w={a} l={a}\n", a = um(self.fixed_side));
+        }
+        s += &format!("* varactor: gate on the tank, source/drain on vtune (inversion mode)\nXvp vtune tp vtune vss sg13_lv_nmos w={w} l={l} ng={g}\nXvm vtune tm vtune vss sg13_lv_nmos w={w} l={l} ng={g}\n", w = um(self.var_w), l = um(self.var_l), g = self.var_ng);
+        s += ".ends vco_core\n";
+        s
+    }
+
+    /// Output buffer `.subckt vco_buf tp tm op om ibias vdd vss`; op/om drive the 50 ohm load.
+    pub fn buffer_subckt(&self) -> String {
+        let mut s = self.buf_spiral.lumped().subckt_ct("vco_buf_spiral");
+        s += ".subckt vco_buf tp tm op om ibias vdd vss\n";
+        s += &format!("* AC coupling from the tank\nXcc1 tp bp cap_cmim w={a} l={a}\nXcc2 tm bm cap_cmim w={a} l={a}\n", a = um(self.buf_cc_side));
+        // divider vdd-vbb-vss of rppd at w 1 um (260 ohm/sq): r_top + r_bot = 12 kohm
+        let (rt, rb) = (12e3 * (1.0 - self.buf_vbb_frac), 12e3 * self.buf_vbb_frac);
+        s += &format!("* base bias divider and feeds\nXrt vdd vbb vss rppd w=1u l={} b=0\nXrb vbb vss vss rppd w=1u l={} b=0\n", um(rt / 260.0 * 1e-6), um(rb / 260.0 * 1e-6));
+        s += "Xrbp vbb bp vss rppd w=0.5u l=10u b=0\nXrbm vbb bm vss rppd w=0.5u l=10u b=0\n";
+        s += &format!("* switching pair and its load\nXb1 om bp be vss npn13G2 Nx={n}\nXb2 op bm be vss npn13G2 Nx={n}\nXld op om vdd vss vco_buf_spiral\n", n = self.buf_nx);
+        s += &format!("* tail mirror from the 100 uA reference\nXmr ibias ibias vss vss sg13_lv_nmos w=4u l=0.5u ng=1\nXmt be ibias vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m={}\n", self.buf_ratio);
+        s += ".ends vco_buf\n";
+        s
+    }
+}
+
+/// Run the VCO benches (typ or ci corners) and check the figures; see bench.rs.
+pub fn signoff(short: bool) -> anyhow::Result<bool> { bench::signoff(short) }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    #[test]
+    fn write_dev_deck() {
+        let v = Vco::default();
+        let bands: Vec<u32> = std::env::var("VCO_DEV_BANDS").unwrap_or("0".into()).split(',').map(|x| x.parse().unwrap()).collect();
+        let mut p = std::path::PathBuf::new();
+        for b in bands {
+            let d = bench::tuning_deck(&v, &crate::pdk::corners::Corner::TYP, b, &[0.3, 0.6, 0.9], &bench::TranOpts::default(), "dev");
+            p = d.write().unwrap();
+        }
+        assert!(std::fs::read_to_string(p.join("deck.sp")).unwrap().contains("vco_core"));
+    }
+}

@@ -1,0 +1,200 @@
+//! VCO benches: tuning (per band, vtune points), output power, phase noise.
+use super::Vco;
+use crate::pdk::corners::{Corner, mos_str};
+use crate::sim::Deck;
+
+/// Kit libraries beyond the corner header: the hv MOS library holds sg13_hv_svaricap.
+pub fn header(c: &Corner) -> String {
+    format!("{}.lib cornerMOShv.lib mos_{}\n", c.spice_header(false), mos_str(c.mos))
+}
+
+/// Options of a tuning deck.
+#[derive(Clone, Debug)]
+pub struct TranOpts {
+    /// Max time step [s]; the VBIC frequency depends on it (see docs/vco-notes.md).
+    pub step: f64,
+    /// Measurement window start and length [s].
+    pub t_start: f64,
+    pub t_meas: f64,
+}
+impl Default for TranOpts { fn default() -> Self { TranOpts { step: 0.1e-12, t_start: 1.5e-9, t_meas: 1.0e-9 } } }
+
+/// Bench text shared by tuning and output decks: supply, bias, bits, kick, core (+ buffer).
+pub fn testbench(v: &Vco, c: &Corner, band: u32, vtune: f64, with_buffer: bool) -> String {
+    let mut s = format!("* vco bench band {band} vtune {vtune}\n{}", header(c));
+    s += &v.core_subckt();
+    if with_buffer { s += &v.buffer_subckt(); }
+    s += &format!("Vdd vdd 0 {{{}*vscale}}\nIref vdd iref {:e}\nVtn vtune 0 {vtune}\n", v.vdd, v.i_ref);
+    let bits: Vec<String> = (0..v.bank_bits).map(|k| format!("b{k}")).collect();
+    for k in 0..v.bank_bits {
+        let on = (band >> k) & 1 == 1;
+        s += &format!("Vb{k} b{k} 0 {}\n", if on { format!("{{{}*vscale}}", v.vdd) } else { "0".into() });
+    }
+    s += "* start-up kick (bench stimulus)\nIkick 0 tp pulse(0 0.5m 10p 5p 5p 20p)\n";
+    s += &format!("Xvco tp tm vtune {} iref vdd 0 vco_core\n", bits.join(" "));
+    if with_buffer {
+        s += &format!("Ibb vdd ibb {:e}\nXbuf tp tm op om ibb vdd 0 vco_buf\n* 50 ohm load across the output (bench)\nRload op om 50\n", 100e-6);
+    }
+    s
+}
+
+/// Whole cycles counted in a window of `t` seconds: every band is above 15 GHz.
+pub fn cycles_in(t: f64) -> u32 { ((t * 15e9).floor() as u32).max(2) }
+
+/// Control-block lines measuring point `i`: f_i from `n` rising zero crossings of the
+/// differential tank voltage late in the run, a_i its peak, idd_i the mean supply current.
+pub fn measure_lines(i: usize, o: &TranOpts, node_p: &str, node_m: &str) -> String {
+    let ts = o.t_start; let te = o.t_start + o.t_meas; let n = cycles_in(o.t_meas);
+    // output power: fundamental of v(op,om) over the same n whole cycles, on a linearized copy
+    let pout = format!("linearize v(op) v(om)\nlet vo = v(op)-v(om)\nlet win = (time gt t1) * (time le t2)\n\
+let cs = mean(vo*cos(2*pi*f*time)*win)/mean(win)\nlet sn = mean(vo*sin(2*pi*f*time)*win)/mean(win)\n\
+let vamp = 2*sqrt(cs*cs+sn*sn)\nlet pdbm = 10*log10(vamp*vamp/2/50/1e-3)\necho LOBENCH pout_{i} $&pdbm\n");
+    format!("let vd = v({node_p})-v({node_m})\nmeas tran t1 when vd=0 rise=1 td={ts:e}\nmeas tran t2 when vd=0 rise={r2} td={ts:e}\n\
+let f = {n}/(t2-t1)\nmeas tran vmax max vd from={ts:e} to={te:e}\nmeas tran vmin min vd from={ts:e} to={te:e}\n\
+let amp = (vmax-vmin)/2\nmeas tran idd avg i(vdd) from={ts:e} to={te:e}\n\
+echo LOBENCH f_{i} $&f\necho LOBENCH a_{i} $&amp\necho LOBENCH idd_{i} $&idd\n{pout}", r2 = n + 1)
+}
+
+/// One deck per band: every vtune point in turn (alter + tran); prints f_i, a_i, idd_i.
+pub fn tuning_deck(v: &Vco, c: &Corner, band: u32, vts: &[f64], o: &TranOpts, case: &str) -> Deck {
+    let mut s = testbench(v, c, band, vts[0], true);
+    let t_end = o.t_start + o.t_meas;
+    s += ".control\n";
+    for (i, vt) in vts.iter().enumerate() {
+        s += &format!("alter vtn dc={vt}\ntran {st:e} {t_end:e} 0 {st:e}\n", st = o.step);
+        s += &measure_lines(i, o, "tp", "tm");
+        s += "destroy all\n";
+    }
+    s += ".endc\n.end\n";
+    let mut d = Deck::new("vco_tuning", &format!("{case}_{}_b{band}", c.name()), *c, s);
+    d.timeout = std::time::Duration::from_secs(1800);
+    d
+}
+
+/// Tuning points of vtune [V]: the charge pump's compliance range 0.3-0.9 V.
+pub const VT_FULL: [f64; 5] = [0.3, 0.45, 0.6, 0.75, 0.9];
+pub const VT_SHORT: [f64; 3] = [0.3, 0.6, 0.9];
+
+/// One band's measured curve.
+#[derive(Clone, Debug)]
+pub struct BandCurve { pub band: u32, pub vt: Vec<f64>, pub f: Vec<f64>, pub amp: Vec<f64>, pub idd: f64 }
+impl BandCurve {
+    pub fn fmin(&self) -> f64 { self.f.iter().cloned().fold(f64::INFINITY, f64::min) }
+    pub fn fmax(&self) -> f64 { self.f.iter().cloned().fold(0.0, f64::max) }
+    /// KVCO [Hz/V] between neighbouring points.
+    pub fn kvco(&self) -> Vec<f64> { self.vt.windows(2).zip(self.f.windows(2)).map(|(v, f)| (f[1] - f[0]) / (v[1] - v[0])).collect() }
+    /// max/min KVCO; infinite if the curve is flat or turns back (a failed band).
+    pub fn kvco_ratio(&self) -> f64 {
+        let k = self.kvco();
+        let (mn, mx) = (k.iter().cloned().fold(f64::INFINITY, f64::min), k.iter().cloned().fold(f64::NEG_INFINITY, f64::max));
+        if mn <= 0.0 { f64::INFINITY } else { mx / mn }
+    }
+}
+
+/// Overlap of neighbouring bands `hi` (higher frequency, lower code) and `lo` in % of the
+/// smaller of the two tuning ranges; negative is a gap.
+pub fn overlap_pct(hi: &BandCurve, lo: &BandCurve) -> f64 {
+    let common = lo.fmax() - hi.fmin();
+    let span = (hi.fmax() - hi.fmin()).min(lo.fmax() - lo.fmin());
+    100.0 * common / span
+}
+
+/// Figures of one corner from its band curves (bands sorted by code): tuning_low/high,
+/// band_overlap (min over measured neighbouring pairs), kvco_ratio (max over bands).
+pub fn tuning_figures(curves: &[BandCurve]) -> Vec<(&'static str, f64)> {
+    let low = curves.iter().map(|c| c.fmin()).fold(f64::INFINITY, f64::min);
+    let high = curves.iter().map(|c| c.fmax()).fold(0.0, f64::max);
+    let mut ov = f64::INFINITY;
+    for w in curves.windows(2) { if w[1].band == w[0].band + 1 { ov = ov.min(overlap_pct(&w[0], &w[1])); } }
+    let kr = curves.iter().map(|c| c.kvco_ratio()).fold(0.0, f64::max);
+    vec![("tuning_low", low / 1e9), ("tuning_high", high / 1e9), ("band_overlap", ov), ("kvco_ratio", kr)]
+}
+
+/// Corners of a bench: the spec's set, or typical if the bench is not listed yet.
+pub fn corners(bench: &str, short: bool) -> Vec<Corner> {
+    if short { return vec![Corner::TYP]; }
+    match crate::spec::corner_set(bench, "ci") {
+        Ok(c) => c,
+        Err(e) => { eprintln!("  {bench}: {e:#}; using the typical corner only"); vec![Corner::TYP] }
+    }
+}
+
+/// Bands run by the short form: both ends and the MSB transition (the largest step).
+pub fn short_bands(v: &Vco) -> Vec<u32> {
+    let n = v.bands();
+    let mut b = vec![0, n / 2 - 1, n / 2, n - 1];
+    b.dedup();
+    b
+}
+
+pub fn run_tuning(v: &Vco, corners: &[Corner], bands: &[u32], vts: &[f64], o: &TranOpts) -> anyhow::Result<Vec<(Corner, Vec<BandCurve>)>> {
+    let mut decks = vec![];
+    for c in corners { for &b in bands { decks.push(tuning_deck(v, c, b, vts, o, "tune")); } }
+    let res = crate::sim::run_all(&decks);
+    let mut out = vec![];
+    for c in corners {
+        let mut curves = vec![];
+        for &b in bands {
+            let r = res.iter().find(|r| r.corner == *c && r.case.ends_with(&format!("_b{b}"))).unwrap();
+            let mut f = vec![]; let mut a = vec![];
+            for i in 0..vts.len() {
+                f.push(r.get(&format!("f_{i}")).ok_or_else(|| anyhow::anyhow!("{}: no f_{i} (did it oscillate?)", r.dir.display()))?);
+                a.push(r.get(&format!("a_{i}")).unwrap_or(0.0));
+            }
+            let idd = -r.get("idd_0").unwrap_or(f64::NAN);
+            curves.push(BandCurve { band: b, vt: vts.to_vec(), f, amp: a, idd });
+        }
+        out.push((*c, curves));
+    }
+    Ok(out)
+}
+
+pub fn signoff(short: bool) -> anyhow::Result<bool> {
+    use crate::spec::{Figure, View};
+    let v = Vco::default();
+    let o = TranOpts::default();
+    let cs = corners("vco_tuning", short);
+    let bands: Vec<u32> = if short { short_bands(&v) } else { (0..v.bands()).collect() };
+    let vts: Vec<f64> = if short { VT_SHORT.to_vec() } else { VT_FULL.to_vec() };
+    let res = run_tuning(&v, &cs, &bands, &vts, &o)?;
+    let mut figs = vec![];
+    println!("vco_tuning (max step {:.2} ps; f from {} cycles after {:.1} ns)", o.step * 1e12, cycles_in(o.t_meas), o.t_start * 1e9);
+    for (c, curves) in &res {
+        println!("  corner {c}\n  band  fmin GHz  fmax GHz  KVCO min..max GHz/V  ratio  amp V  Idd mA");
+        for cv in curves {
+            let k = cv.kvco();
+            println!("  {:4}  {:8.3}  {:8.3}  {:6.2}..{:6.2}  {:6.2}  {:5.3}  {:5.2}", cv.band, cv.fmin() / 1e9, cv.fmax() / 1e9,
+                k.iter().cloned().fold(f64::INFINITY, f64::min) / 1e9, k.iter().cloned().fold(0.0, f64::max) / 1e9, cv.kvco_ratio(), cv.amp[0], cv.idd * 1e3);
+        }
+        for (row, val) in tuning_figures(curves) {
+            figs.push(Figure { row: row.into(), bench: "vco_tuning".into(), corner: c.name(), view: View::Schematic, value: val });
+        }
+    }
+    let ok = crate::spec::check(&figs)?;
+    crate::spec::save_figures("vco", &figs)?;
+    Ok(ok)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    fn c(band: u32, f: &[f64]) -> BandCurve { BandCurve { band, vt: vec![0.3, 0.6, 0.9], f: f.iter().map(|x| x * 1e9).collect(), amp: vec![0.5; 3], idd: 6e-3 } }
+    #[test]
+    fn figures_from_curves() {
+        let cv = [c(0, &[27.0, 27.5, 28.0]), c(1, &[26.2, 26.7, 27.2])];
+        let f = tuning_figures(&cv);
+        assert_eq!(f[0].1, 26.2); assert_eq!(f[1].1, 28.0);
+        assert!((f[2].1 - 20.0).abs() < 1e-9, "{}", f[2].1); // (27.2-27.0)/1.0
+        assert!((f[3].1 - 1.0).abs() < 1e-9);
+    }
+    #[test]
+    fn planted_gap_and_kvco_fail() {
+        // a gap between bands gives a negative overlap; a bent curve a large KVCO ratio
+        let f = tuning_figures(&[c(0, &[27.0, 27.5, 28.0]), c(1, &[26.0, 26.4, 26.9])]);
+        assert!(f[2].1 < 0.0);
+        let f = tuning_figures(&[c(0, &[27.0, 27.9, 28.0])]);
+        assert!(f[3].1 > 2.0);
+        let f = tuning_figures(&[c(0, &[27.0, 27.9, 27.8])]);
+        assert!(f[3].1.is_infinite());
+    }
+}
