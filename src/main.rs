@@ -66,6 +66,7 @@ fn signoff(cell: &str, short: bool) -> Result<bool> {
         }
     }
     match cell {
+        "mirror" => cells::mirror::signoff(short),
         _ => bail!("unknown cell `{cell}`"),
     }
 }

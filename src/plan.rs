@@ -151,14 +151,17 @@ pub fn print(counter: &[(String, f64)], slow_corner: &str) -> anyhow::Result<Pla
             (1u64 << k) as f64 * m as f64 * p.fref_hz * 1e-9, if ok { "on grid" } else { "OFF GRID" });
     }
     let est = loop_estimate(p.fref_hz, LOOP_FC_OVER_FREF, LOOP_ZETA, LOCK_ERR0_PPM, LOCK_TOL_PPM);
-    println!("  loop: bandwidth <= f_ref/{:.0} = {:.0} kHz (continuous-time approximation), zeta {}", 1.0 / LOOP_FC_OVER_FREF, est.fc_hz / 1e3, est.zeta);
-    println!("  lock estimate from {LOCK_ERR0_PPM} ppm (band chosen) to {LOCK_TOL_PPM} ppm: {:.1} us (docs/hand-analysis.md#lock_time)", est.t_lock_us);
+    println!("  loop: f_ref/10 = {:.0} kHz would be the continuous-time limit; the hand analysis takes {:.1} kHz (f_ref/{:.0}), zeta {}", p.fref_hz / 1e4, est.fc_hz / 1e3, 1.0 / LOOP_FC_OVER_FREF, est.zeta);
+    println!("  lock estimate from {LOCK_ERR0_PPM} ppm (band chosen) to {LOCK_TOL_PPM} ppm: {:.1} us (second-order formula; the sampled model of docs/hand-analysis.md#lock_time gives 49-54 us)", est.t_lock_us);
     if !p.check_end_points().iter().all(|c| c.2) { anyhow::bail!("an end point is off the grid"); }
     Ok(p)
 }
 
 /// Loop choices for the estimate; docs/hand-analysis.md#lock_time argues them.
-pub const LOOP_FC_OVER_FREF: f64 = 0.1;
-pub const LOOP_ZETA: f64 = 0.707;
-pub const LOCK_ERR0_PPM: f64 = 1000.0;
+/// 47.6 kHz crossover at 1.5625 MHz (the KVCO/N spread and the spur budget set it, not f_ref/10).
+pub const LOOP_FC_OVER_FREF: f64 = 0.0305;
+/// About 50 degrees of phase margin.
+pub const LOOP_ZETA: f64 = 0.5;
+/// Start: band chosen, half a band step off (0.3 %).
+pub const LOCK_ERR0_PPM: f64 = 3000.0;
 pub const LOCK_TOL_PPM: f64 = 10.0;

@@ -44,12 +44,13 @@ impl Corner {
     pub fn name(&self) -> String { self.to_string() }
 
     /// The `.lib` lines, `.temp` and the supply scale for a deck.
+    /// The hv MOS library (the fine-tuning varactor) follows the same MOS corner.
     /// With `mismatch` the `*_mismatch` sections are used (per-instance agauss);
     /// the kit allows mismatch on top of any process corner.
     pub fn spice_header(&self, mismatch: bool) -> String {
         let sfx = if mismatch { "_mismatch" } else { "" };
         format!(
-            "* corner {name}\n.lib cornerMOSlv.lib mos_{m}{sfx}\n.lib cornerHBT.lib hbt_{h}{sfx}\n.lib cornerRES.lib res_{r}{sfx}\n.lib cornerCAP.lib cap_{c}{sfx}\n.temp {t}\n.param vscale={v}\n",
+            "* corner {name}\n.lib cornerMOSlv.lib mos_{m}{sfx}\n.lib cornerMOShv.lib mos_{m}{sfx}\n.lib cornerHBT.lib hbt_{h}{sfx}\n.lib cornerRES.lib res_{r}{sfx}\n.lib cornerCAP.lib cap_{c}{sfx}\n.temp {t}\n.param vscale={v}\n",
             name = self.name(), m = mos_str(self.mos), h = tri_str(self.hbt), r = tri_str(self.res),
             c = tri_str(self.cap), t = self.temp_c, v = self.supply.scale()
         )
