@@ -28,3 +28,15 @@ fn pfd_write_one_deck() {
     let d = pfd::deadzone_deck(&p.subckt("pfd"), &c.subckt("cp"), c.inom_ua, Corner::TYP, 10.0, "pfd_one", "tt_10");
     println!("{}", d.write().unwrap().display());
 }
+
+/// Loop filter impedance against the hand analysis (fast: one AC deck).
+#[test]
+fn cp_filter_impedance_matches_target() {
+    unsafe { std::env::set_var("LOBENCH_BUILD", "build/test_cp"); }
+    assert!(lobench::cells::filter::signoff(true).unwrap());
+    // Planted fault: C1 drawn with half its units must fail the same check.
+    let mut f = lobench::cells::filter::LoopFilter::default();
+    f.c1.units /= 2;
+    let e = lobench::cells::filter::check_z(&f, Corner::TYP).unwrap();
+    assert!(e > 0.03, "halved C1 must fail: {e}");
+}
