@@ -7,3 +7,4 @@
 #[path = "../../cells/filter/mod.rs"] pub mod filter;
 #[path = "../../cells/vco/mod.rs"] pub mod vco;
 #[path = "../../cells/divider/mod.rs"] pub mod divider;
+#[path = "../../cells/pll/mod.rs"] pub mod pll;

@@ -1,0 +1,1 @@
+//! PLL top level (work in progress).
