@@ -49,3 +49,12 @@ fn cp_signoff_short_by_hand() {
     let ok = cp::signoff(true).unwrap();
     println!("signoff: {ok}");
 }
+
+/// By hand (`make yield`): `CP_YIELD_N=500 cargo test --release --test cp_mismatch -- --ignored --nocapture cp_yield`.
+#[test]
+#[ignore]
+fn cp_yield_by_hand() {
+    let n = std::env::var("CP_YIELD_N").ok().and_then(|s| s.parse().ok()).unwrap_or(500);
+    let y = cp::yield_run(n).unwrap();
+    assert_eq!(y.n, n);
+}

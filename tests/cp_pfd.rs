@@ -40,3 +40,10 @@ fn cp_filter_impedance_matches_target() {
     let e = lobench::cells::filter::check_z(&f, Corner::TYP).unwrap();
     assert!(e > 0.03, "halved C1 must fail: {e}");
 }
+
+/// By hand: write build/cp/pump_table_schematic.txt.
+#[test]
+#[ignore]
+fn cp_table_by_hand() {
+    println!("{}", lobench::cells::cp::table::write_schematic().unwrap().display());
+}

@@ -272,6 +272,7 @@ pub fn figures(rs: &[CornerResult], view: View) -> Vec<Figure> {
 
 pub mod mc;
 pub mod plots;
+pub mod table;
 
 /// Sign-off of the pump: mismatch bench at the corners (schematic), the Monte Carlo
 /// (40 samples short, 200 long), figures checked against the spec and saved.

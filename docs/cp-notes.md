@@ -1,0 +1,97 @@
+# Charge pump, PFD and loop filter: design notes
+
+Cells: `cells/cp` (pump, benches `cp_mismatch` and the Monte Carlo), `cells/pfd` (PFD, bench
+`pfd_deadzone`), `cells/filter` (loop filter, bench `filter_z`). Numbers below were measured with the
+commands given; they are the schematic view unless marked extracted.
+
+## Pump topology (cells/cp/mod.rs, `ChargePump`)
+
+Self-cascoded sg13_lv mirrors: in every branch a `mirror` device (long, sets the current) and a
+`cascode` device (5-40x wider, weak inversion) share one gate, so the mirror sits in triode at a Vds
+fixed by the cascode. No separate cascode bias branch (so no zero-current start-up state) and the
+least headroom of the cascoded mirrors: the pmos side has only 1.08 - 0.9 = 0.18 V at ss/85 C/lo.
+The bench's ideal reference (100 uA) enters `iref` (nmos reference); an nmos `bias` copy feeds the
+pmos reference `pref`; `up_mirror` (pmos) and `dn_mirror` (nmos) copy them. Switches sit between the
+cascode and the output, so their drop does not set the current.
+
+Steering: while a side is off its current is steered into a `dump` node held near mid-rail by a
+diode-connected nmos/pmos pair (`hold_n`, `hold_p`). Without it, the cascode drains (pF of junction
+on the 1600-3200 um devices) swung to the rails while off and the output saw mA of charge-sharing
+current for ~1 ns after each switch closed: the dead-zone bench measured a PFD gain of 3-6 fC/ps
+instead of 0.1 fC/ps (100 uA). With steering the gain near zero is 0.12-0.14 fC/ps.
+
+Sizing history (DC sweeps, hand decks, tt/ss/ff/sf/fs): with ng = 1 the models gave a weak pmos;
+with 10 um fingers the pmos is ~2x stronger, so the sizes were redone with fingers. The cascode
+length sets the slope of I(Vout): nmos cascode L 4 -> 8 um halved it. Worst mismatch went
+3.1 % -> 1.6 % (ff, 0.3 V end) with those steps. The `bias` copy's drain sits at pref (~0.8 V at
+tt) while the reference's is at ~0.45 V: its output conductance makes every up current ~0.5 %
+strong. It is drawn 0.2 % narrower, which centres Iup - Idn over the sweep (0.4 % moved the worst
+case to fs at 0.9 V).
+
+Mismatch definition (datasheet): `|Iup - Idn| / 100 uA` with the output held by a source at 13
+points 0.3..0.9 V (50 mV), UP alone and DN alone, worst point. `pump_current` = Iup and Idn at 0.6 V.
+
+## Results (schematic)
+
+`cargo test --release --test cp_mismatch -- --include-ignored --nocapture` (ci corners of
+spec/corners.toml; 5 DC decks, ~1 s on a quiet machine):
+
+| corner | Iup @0.6 V | Idn @0.6 V | worst mismatch | at |
+|---|---|---|---|---|
+| tt 27 nom | 100.68 uA | 100.45 uA | 0.99 % | 0.30 V |
+| ss 85 lo | 100.22 | 100.24 | 1.50 % | 0.90 V |
+| ff -40 hi | 101.12 | 100.54 | 1.36 % | 0.30 V |
+| sf 85 lo | 100.53 | 100.35 | 1.21 % | 0.90 V |
+| fs -40 lo | 100.12 | 100.32 | 1.12 % | 0.90 V |
+
+Worst corner: ss_typ_typ_typ_85_lo, 1.50 % at 0.9 V (pmos headroom).
+
+Monte Carlo (tt, `*_mismatch` sections, one sample per deck, seed from `sim::mc::sample_seed`
+(base 20261216)): 40 samples: (Iup - Idn)/Inom at 0.6 V mean +0.25 %, sigma 0.56 %; worst-over-sweep
+mean 1.21 %, sigma 0.37 %; yield 38/40 = 95 % (Wilson 95 %: 83.5-98.6 %). A sample passes when its
+worst mismatch <= 2 % and both currents at 0.6 V are in 90-110 uA. The 500-sample run: see below.
+Repeatability: `cp_mc_seed_repeats` (same seed equal to the last digit, another seed differs).
+
+Planted fault: `ChargePump::with_up_mirror_halved()` (a copy of the parameters): worst mismatch
+48.9 % at typ, fails the row (`cp_planted_fault_fails_mismatch`).
+
+## PFD (cells/pfd/mod.rs, `Pfd`)
+
+Two sg13g2_dfrbp_1 (D = VDD), nand2_1 of the Q outputs, two dlygate4sd1_1 in the reset path; each
+pump gate (`up`, `upb`, `dn`, `dnb`) from an inv_4 off the flop's Q or Q_N. Stdcells are included
+from the kit at run time (`.include sg13g2_stdcell.spice`).
+
+Dead-zone bench: PFD + transistor pump, output held at 0.6 V; a conditioning event at zero error,
+then the measured event at phase error d (ref leads for d > 0). Net charge = integral of the
+holding source's current over a window that holds the whole event (0.5 ns before to 10.5 ns
+after); the last 1 ns of the window is checked to carry < 0.001 fC, so the result does not depend
+on the simulated period (12 ns instead of 640 ns: the PFD and pump are idle and settled between
+events, only the window content matters).
+
+Criterion: dQ(d) = Q(d) - Q(0) must have the sign of d, and |dQ - K d| <= 25 % |K d| + 0.02 fC,
+with K from the +-200 ps points (the linearity band). Q(0)/K is the static phase offset
+(charge injection and feedthrough of the switches), reported separately. Resolution = the smallest
+|d| at which the sign is right (and at all larger steps); dead zone = 0 if every step is signed
+right and in the band, else the largest failing |d|.
+
+tt (7 points, +-200/10/1/0 ps): K 0.1195 fC/ps, dQ(+1 ps) = +0.123 fC, dQ(-1 ps) = -0.138 fC,
+dQ(+-10 ps) = +1.293 / -1.256 fC, dQ(+-200 ps) = +26.9 / -20.9 fC; resolution 1 ps, dead zone 0;
+reset pulse 615 ps (dn) / 619 ps (up); static offset +7.6 ps (Q(0) = +0.91 fC).
+
+Note against docs/hand-analysis.md: it expects a reset pulse of 100-300 ps and a spur charge budget
+of 0.62 fC/cycle. Our pulse is 615 ps at tt (two delay gates; the first try with one gate and
+200 um switches gave a gain 1.9x too high because the switches were not fully on before reset).
+
+## Loop filter (cells/filter/mod.rs, `LoopFilter`)
+
+Values from docs/hand-analysis.md: R1 115.9 k (6 rppd segments 0.5 x 37.83 um), C1 123.9 pF (100
+cap_cmim units 28.69 um square), C2 6.41 pF (4 units 32.6 um), R3 73.4 k (4 x 35.94 um), C3 3.20 pF
+(2 units 32.6 um). AC check `filter_z` (typ): |Z(cp)| and |tune/cp| within 0.31 % of the ideal
+network at 1 k-1.5625 MHz. Planted fault (C1 with half the units) fails it. Area: devices + 2 um
+spacing = 102 326 um2 = 0.102 mm2.
+
+## Pump table for the behavioural loop
+
+`build/cp/pump_table_<view>.txt` (written by `cells/cp/table.rs`, `cp::table::write_schematic()`):
+a `# dc` block (vout, Iup, Idn at typ) and a `# tran` block (t [ps] relative to the edges, output
+current [uA]) around one zero-error event, every 5 ps from -200 ps to +2000 ps, with its net charge.
