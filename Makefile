@@ -35,6 +35,7 @@ test: build tools
 	$(STAGE) spec         $(LOBENCH) spec
 	$(STAGE) plan-short   $(LOBENCH) plan --short
 	$(STAGE) signoff-short $(LOBENCH) signoff $(CELLS) --short
+	$(STAGE) faults       $(LOBENCH) faults
 	@scripts/stage --summary
 
 yield: build

@@ -39,3 +39,17 @@ pub fn run_all(faults: &[Fault]) -> Result<bool> {
     }
     Ok(all)
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    #[test]
+    fn a_missed_fault_fails_the_run() {
+        // A checker that was removed (always passes the faulty copy) shows up as MISSED.
+        let f = vec![Fault::new("caught", "x", "LVS", || Ok(true)), Fault::new("removed checker", "x", "LVS", || Ok(false))];
+        assert!(!run_all(&f).unwrap());
+        let e = vec![Fault::new("tool crash", "x", "LVS", || anyhow::bail!("klayout died"))];
+        assert!(!run_all(&e).unwrap());
+        assert!(run_all(&f[..1]).unwrap());
+    }
+}

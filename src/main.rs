@@ -8,6 +8,7 @@ const USAGE: &str = "usage: lobench <command>
   corners <bench> <typ|ci|full>  list a bench's corner set
   mc mirror [N]                fixed-seed mismatch Monte Carlo on the sg13_lv mirror (two seeds)
   signoff <cell>... [--short]  run a cell's benches, DRC, LVS, extraction and hold figures against the table
+  faults                       plant every fault in a copy and run the checker that must catch it
   datasheet                    write docs/datasheet.md from the saved figures";
 
 fn main() {
@@ -51,6 +52,11 @@ fn run() -> Result<bool> {
                 all &= ok;
             }
             Ok(all)
+        }
+        Some("faults") => {
+            let mut all = vec![];
+            all.extend(cells::mirror::faults());
+            lobench::faults::run_all(&all)
         }
         Some("datasheet") => { lobench::datasheet::write()?; Ok(true) }
         _ => { eprintln!("{USAGE}"); Ok(false) }
