@@ -44,5 +44,8 @@ yield: build
 corners: build
 	$(LOBENCH) signoff $(CELLS) --full
 
+bench: build
+	scripts/bench
+
 clean:
 	rm -rf build target
