@@ -47,3 +47,11 @@ fn cp_filter_impedance_matches_target() {
 fn cp_table_by_hand() {
     println!("{}", lobench::cells::cp::table::write_schematic().unwrap().display());
 }
+
+/// By hand: filter layout DRC/LVS/extraction.
+#[test]
+#[ignore]
+fn cp_filter_layout_by_hand() {
+    let f = lobench::cells::filter::LoopFilter::default();
+    println!("layout signoff: {}", lobench::cells::filter::layout_signoff(&f).unwrap());
+}

@@ -49,16 +49,17 @@ pub fn mim_pf(w: f64, l: f64) -> f64 { 1.5e-3 * w * l + 4.0e-5 * 2.0 * (w + l) }
 pub const SPACING_UM: f64 = 2.0;
 
 impl Default for LoopFilter {
-    /// R: w = 0.5 um segments of ~38 um (6 for R1, 4 for R3).  C: square units of
-    /// ~30-36 um (C1: 100 units so the unit stays a regular array; C2 4, C3 2).
+    /// R: w = 0.5 um segments (R1 5 x 45.4 um: odd, so it runs from the bottom (cp) to the
+    /// top (x1, toward C1); R3 4 x 35.9 um: even, both ends at the bottom, toward C2/C3).  C: square units
+    /// under 28.75 um (Metal5 slit rule; C1 100 units, C2 6, C3 3).
     fn default() -> Self {
         let target = [115.9e3, 123.9e-12, 6.41e-12, 73.4e3, 3.20e-12];
         LoopFilter {
-            r1: res_for(target[0], 6),
+            r1: res_for(target[0], 5),
             c1: cap_for(target[1], 100),
-            c2: cap_for(target[2], 4),
+            c2: cap_for(target[2], 6),
             r3: res_for(target[3], 4),
-            c3: cap_for(target[4], 2),
+            c3: cap_for(target[4], 3),
             target,
         }
     }
@@ -124,6 +125,8 @@ fn cap_lines(name: &str, p: &str, m: &str, c: &Capacitor) -> String {
     (0..c.units).map(|k| format!("X{name}_{k} {p} {m} cap_cmim w={}u l={}u\n", c.w, c.l)).collect()
 }
 
+pub mod layout;
+
 /// Frequencies of the impedance check [Hz].
 pub const FREQS: [f64; 6] = [1e3, 1e4, 5e4, 2e5, 1e6, 1.5625e6];
 
@@ -144,29 +147,71 @@ pub fn ideal(t: &[f64; 5], f: f64) -> (f64, f64) {
     ((z.0 * z.0 + z.1 * z.1).sqrt(), (h.0 * h.0 + h.1 * h.1).sqrt())
 }
 
-pub fn z_deck(f: &LoopFilter, corner: Corner, bench: &str) -> Deck {
+pub fn z_deck(f: &LoopFilter, corner: Corner, bench: &str) -> Deck { z_deck_net(&f.subckt("lf"), "lf", corner, bench, &corner.name()) }
+
+/// Impedance deck for any netlist of the filter (subckt `name`, pins cp tune vss).
+pub fn z_deck_net(net: &str, name: &str, corner: Corner, bench: &str, case: &str) -> Deck {
     let mut ctl = String::new();
     for (k, fr) in FREQS.iter().enumerate() {
         ctl += &format!("ac lin 1 {fr} {fr}\nlet z{k} = mag(v(cp))\nlet h{k} = mag(v(tune))/mag(v(cp))\necho LOBENCH z{k} $&z{k}\necho LOBENCH h{k} $&h{k}\n");
     }
-    let text = format!("* filter_z\n{}{}\nIin 0 cp dc 0 ac 1\nXf cp tune 0 lf\n.control\n{ctl}.endc\n.end\n",
-        corner.spice_header(false), f.subckt("lf"));
-    Deck::new(bench, &corner.name(), corner, text)
+    let text = format!("* filter_z {case}\n{}{}\n.option rshunt=1e12\nIin 0 cp dc 0 ac 1\nXf cp tune 0 {name}\n.control\n{ctl}.endc\n.end\n",
+        corner.spice_header(false), net);
+    Deck::new(bench, case, corner, text)
 }
 
 /// Simulated |Z| and |H| against the ideal network; worst relative error.
-pub fn check_z(f: &LoopFilter, corner: Corner) -> Result<f64> {
-    let r = sim::run_all(&[z_deck(f, corner, "filter_z")]);
+pub fn check_z(f: &LoopFilter, corner: Corner) -> Result<f64> { check_z_net(&f.subckt("lf"), "lf", &f.target, corner, "schematic") }
+
+pub fn check_z_net(net: &str, name: &str, target: &[f64; 5], corner: Corner, view: &str) -> Result<f64> {
+    let r = sim::run_all(&[z_deck_net(net, name, corner, "filter_z", &format!("{}_{view}", corner.name()))]);
     let r = &r[0];
     let mut worst: f64 = 0.0;
     for (k, fr) in FREQS.iter().enumerate() {
         let (z, h) = match (r.get(&format!("z{k}")), r.get(&format!("h{k}"))) { (Some(a), Some(b)) => (a, b), _ => bail!("filter_z: {:?}", r.outcome) };
-        let (zi, hi) = ideal(&f.target, *fr);
+        let (zi, hi) = ideal(target, *fr);
         let e = ((z - zi) / zi).abs().max(((h - hi) / hi).abs());
-        println!("  filter_z {corner} f {:>9.0} Hz |Z| {:>10.1} ohm (ideal {:>10.1})  |H| {:.4} (ideal {:.4})", fr, z, zi, h, hi);
+        println!("  filter_z {corner} {view:<10} f {:>9.0} Hz |Z| {:>10.1} ohm (ideal {:>10.1})  |H| {:.4} (ideal {:.4})", fr, z, zi, h, hi);
         worst = worst.max(e);
     }
     Ok(worst)
+}
+
+/// Write GDS, CDL, LEF and SPICE of the filter to build/filter/views; returns (gds, cdl).
+pub fn write_views(f: &LoopFilter) -> Result<(std::path::PathBuf, std::path::PathBuf)> {
+    let dir = sim::build_root().join("filter/views");
+    std::fs::create_dir_all(&dir)?;
+    let l = layout::layout(f)?;
+    let gds = dir.join(format!("{}.gds", layout::CELL));
+    let cdl = dir.join(format!("{}.cdl", layout::CELL));
+    l.cell.write_gds(&gds)?;
+    let sp = f.subckt(layout::CELL);
+    std::fs::write(dir.join(format!("{}.spice", layout::CELL)), &sp)?;
+    std::fs::write(&cdl, crate::verify::lvs::spice_to_cdl(&sp, &[]))?;
+    crate::layout::lef::write_lef(&l.cell, &l.pins, &dir.join(format!("{}.lef", layout::CELL)))?;
+    Ok((gds, cdl))
+}
+
+/// DRC, LVS, Magic extraction and the impedance check on the extracted netlist.
+pub fn layout_signoff(f: &LoopFilter) -> Result<bool> {
+    let (gds, cdl) = write_views(f)?;
+    if let Some(bb) = layout::layout(f)?.cell.bbox() {
+        println!("  filter: layout bounding box {:.1} x {:.1} um = {:.4} mm2", bb.w() as f64 / 1e3, bb.h() as f64 / 1e3, bb.area() as f64 * 1e-12);
+    }
+    let dir = sim::build_root().join("filter/verify");
+    let s = crate::verify::signoff_layout(&crate::verify::LayoutJob { cell: layout::CELL, gds: &gds, cdl: &cdl, ports: &layout::PORTS, dir: &dir })?;
+    println!("  filter: {}", s.drc.summary());
+    println!("  filter: LVS {:?} ({:.1} s)", s.lvs.outcome, s.lvs.seconds);
+    let mut ok = s.drc.clean() && s.lvs.outcome.is_match();
+    match &s.extracted {
+        Some((_, ext)) => {
+            let e = check_z_net(ext, layout::CELL, &f.target, Corner::TYP, "extracted")?;
+            println!("  filter: extracted worst |Z|,|H| error vs target {:.2} %", e * 100.0);
+            ok &= e <= 0.03;
+        }
+        None => { println!("  filter: extraction FAILED: {}", s.extract_error.clone().unwrap_or_default()); ok = false; }
+    }
+    Ok(ok)
 }
 
 /// Filter check: typ impedance within 3 % of the hand analysis's network; area printed.
@@ -175,7 +220,9 @@ pub fn signoff(_short: bool) -> Result<bool> {
     let e = check_z(&f, Corner::TYP)?;
     let a = f.area_um2();
     println!("  filter: worst |Z|,|H| error vs target {:.2} %, area {:.0} um2 = {:.4} mm2 (devices + {SPACING_UM} um spacing)", e * 100.0, a, a * 1e-6);
-    Ok(e <= 0.03)
+    let mut ok = e <= 0.03;
+    if !_short || std::env::var("LOBENCH_FILTER_LAYOUT").is_ok() { ok &= layout_signoff(&f)?; }
+    Ok(ok)
 }
 
 #[cfg(test)]
@@ -192,7 +239,7 @@ mod tests {
     fn only_kit_devices() {
         let s = LoopFilter::default().subckt("lf");
         for l in s.lines().filter(|l| l.starts_with('X')) { assert!(l.contains(" rppd ") || l.contains(" cap_cmim ")); }
-        assert_eq!(s.lines().filter(|l| l.contains("rppd")).count(), 10);
+        assert_eq!(s.lines().filter(|l| l.contains("rppd")).count(), 9);
     }
     #[test]
     fn ideal_network_limits() {
