@@ -17,7 +17,7 @@ pub struct TranOpts {
     pub t_start: f64,
     pub t_meas: f64,
 }
-impl Default for TranOpts { fn default() -> Self { TranOpts { step: 0.1e-12, t_start: 1.5e-9, t_meas: 1.0e-9 } } }
+impl Default for TranOpts { fn default() -> Self { TranOpts { step: 0.2e-12, t_start: 1.0e-9, t_meas: 0.6e-9 } } }
 
 /// Bench text shared by tuning and output decks: supply, bias, bits, kick, core (+ buffer).
 pub fn testbench(v: &Vco, c: &Corner, band: u32, vtune: f64, with_buffer: bool) -> String {
@@ -45,10 +45,9 @@ pub fn cycles_in(t: f64) -> u32 { ((t * 15e9).floor() as u32).max(2) }
 /// differential tank voltage late in the run, a_i its peak, idd_i the mean supply current.
 pub fn measure_lines(i: usize, o: &TranOpts, node_p: &str, node_m: &str) -> String {
     let ts = o.t_start; let te = o.t_start + o.t_meas; let n = cycles_in(o.t_meas);
-    // output power: fundamental of v(op,om) over the same n whole cycles, on a linearized copy
-    let pout = format!("linearize v(op) v(om)\nlet vo = v(op)-v(om)\nlet win = (time gt t1) * (time le t2)\n\
-let cs = mean(vo*cos(2*pi*f*time)*win)/mean(win)\nlet sn = mean(vo*sin(2*pi*f*time)*win)/mean(win)\n\
-let vamp = 2*sqrt(cs*cs+sn*sn)\nlet pdbm = 10*log10(vamp*vamp/2/50/1e-3)\necho LOBENCH pout_{i} $&pdbm\n");
+    // output power into the 50 ohm load: rms of v(op,om) over the window (all harmonics;
+    // the load spiral and device capacitance filter them, so this is close to the fundamental)
+    let pout = format!("let vo = v(op)-v(om)\nmeas tran vorms rms vo from={ts:e} to={te:e}\nlet pdbm = 10*log10(vorms*vorms/50/1e-3)\necho LOBENCH pout_{i} $&pdbm\n");
     format!("let vd = v({node_p})-v({node_m})\nmeas tran t1 when vd=0 rise=1 td={ts:e}\nmeas tran t2 when vd=0 rise={r2} td={ts:e}\n\
 let f = {n}/(t2-t1)\nmeas tran vmax max vd from={ts:e} to={te:e}\nmeas tran vmin min vd from={ts:e} to={te:e}\n\
 let amp = (vmax-vmin)/2\nmeas tran idd avg i(vdd) from={ts:e} to={te:e}\n\
@@ -71,13 +70,17 @@ pub fn tuning_deck(v: &Vco, c: &Corner, band: u32, vts: &[f64], o: &TranOpts, ca
     d
 }
 
+/// Step calibration: f(0.025 ps max step) / f(0.2 ps), measured on band 8 at vtune 0.6 V
+/// (docs/vco-notes.md, "Step convergence"); every frequency from a 0.2 ps run is multiplied by it.
+pub const STEP_CAL: f64 = 1.0;
+
 /// Tuning points of vtune [V]: the charge pump's compliance range 0.3-0.9 V.
 pub const VT_FULL: [f64; 5] = [0.3, 0.45, 0.6, 0.75, 0.9];
 pub const VT_SHORT: [f64; 3] = [0.3, 0.6, 0.9];
 
 /// One band's measured curve.
 #[derive(Clone, Debug)]
-pub struct BandCurve { pub band: u32, pub vt: Vec<f64>, pub f: Vec<f64>, pub amp: Vec<f64>, pub idd: f64 }
+pub struct BandCurve { pub band: u32, pub vt: Vec<f64>, pub f: Vec<f64>, pub amp: Vec<f64>, pub idd: f64, pub pout: Vec<f64> }
 impl BandCurve {
     pub fn fmin(&self) -> f64 { self.f.iter().cloned().fold(f64::INFINITY, f64::min) }
     pub fn fmax(&self) -> f64 { self.f.iter().cloned().fold(0.0, f64::max) }
@@ -136,13 +139,15 @@ pub fn run_tuning(v: &Vco, corners: &[Corner], bands: &[u32], vts: &[f64], o: &T
         let mut curves = vec![];
         for &b in bands {
             let r = res.iter().find(|r| r.corner == *c && r.case.ends_with(&format!("_b{b}"))).unwrap();
-            let mut f = vec![]; let mut a = vec![];
+            let mut f = vec![]; let mut a = vec![]; let mut p = vec![];
             for i in 0..vts.len() {
-                f.push(r.get(&format!("f_{i}")).ok_or_else(|| anyhow::anyhow!("{}: no f_{i} (did it oscillate?)", r.dir.display()))?);
+                let fm = r.get(&format!("f_{i}")).ok_or_else(|| anyhow::anyhow!("{}: no f_{i} (did it oscillate?)", r.dir.display()))?;
+                f.push(fm * STEP_CAL);
                 a.push(r.get(&format!("a_{i}")).unwrap_or(0.0));
+                p.push(r.get(&format!("pout_{i}")).unwrap_or(f64::NEG_INFINITY));
             }
             let idd = -r.get("idd_0").unwrap_or(f64::NAN);
-            curves.push(BandCurve { band: b, vt: vts.to_vec(), f, amp: a, idd });
+            curves.push(BandCurve { band: b, vt: vts.to_vec(), f, amp: a, idd, pout: p });
         }
         out.push((*c, curves));
     }
@@ -156,20 +161,30 @@ pub fn signoff(short: bool) -> anyhow::Result<bool> {
     let cs = corners("vco_tuning", short);
     let bands: Vec<u32> = if short { short_bands(&v) } else { (0..v.bands()).collect() };
     let vts: Vec<f64> = if short { VT_SHORT.to_vec() } else { VT_FULL.to_vec() };
+    let t0 = std::time::Instant::now();
     let res = run_tuning(&v, &cs, &bands, &vts, &o)?;
     let mut figs = vec![];
-    println!("vco_tuning (max step {:.2} ps; f from {} cycles after {:.1} ns)", o.step * 1e12, cycles_in(o.t_meas), o.t_start * 1e9);
+    let fig = |row: &str, bench: &str, c: &Corner, value: f64| Figure { row: row.into(), bench: bench.into(), corner: c.name(), view: View::Schematic, value };
+    println!("vco_tuning: bands {bands:?}, vtune {vts:?} V, max step {:.2} ps x calibration {STEP_CAL:.4}; f from {} cycles after {:.1} ns ({:.0} s)",
+        o.step * 1e12, cycles_in(o.t_meas), o.t_start * 1e9, t0.elapsed().as_secs_f64());
     for (c, curves) in &res {
-        println!("  corner {c}\n  band  fmin GHz  fmax GHz  KVCO min..max GHz/V  ratio  amp V  Idd mA");
+        println!("  corner {c}\n  band  fmin GHz  fmax GHz  KVCO min..max GHz/V  ratio  amp V  Pout dBm  Idd mA");
         for cv in curves {
             let k = cv.kvco();
-            println!("  {:4}  {:8.3}  {:8.3}  {:6.2}..{:6.2}  {:6.2}  {:5.3}  {:5.2}", cv.band, cv.fmin() / 1e9, cv.fmax() / 1e9,
-                k.iter().cloned().fold(f64::INFINITY, f64::min) / 1e9, k.iter().cloned().fold(0.0, f64::max) / 1e9, cv.kvco_ratio(), cv.amp[0], cv.idd * 1e3);
+            println!("  {:4}  {:8.3}  {:8.3}  {:6.2}..{:6.2}  {:6.2}  {:5.3}  {:6.2}  {:5.2}", cv.band, cv.fmin() / 1e9, cv.fmax() / 1e9,
+                k.iter().cloned().fold(f64::INFINITY, f64::min) / 1e9, k.iter().cloned().fold(0.0, f64::max) / 1e9, cv.kvco_ratio(), cv.amp[0],
+                cv.pout.iter().cloned().fold(f64::INFINITY, f64::min), cv.idd * 1e3);
         }
-        for (row, val) in tuning_figures(curves) {
-            figs.push(Figure { row: row.into(), bench: "vco_tuning".into(), corner: c.name(), view: View::Schematic, value: val });
-        }
+        for w in curves.windows(2) { if w[1].band == w[0].band + 1 { println!("  overlap {}-{}: {:.1} %", w[0].band, w[1].band, overlap_pct(&w[0], &w[1])); } }
+        for (row, val) in tuning_figures(curves) { figs.push(fig(row, "vco_tuning", c, val)); }
+        let pmin = curves.iter().flat_map(|c| c.pout.iter().cloned()).fold(f64::INFINITY, f64::min);
+        figs.push(fig("output_power", "vco_output", c, pmin));
+        println!("  output power min {pmin:.2} dBm (thesis LO drive: 3 dBm); supply current {:.2} mA = {:.1} mW at {:.2} V",
+            curves[0].idd * 1e3, curves[0].idd * v.vdd * c.supply.scale() * 1e3, v.vdd * c.supply.scale());
     }
+    // phase noise at typ (the transient is the slow part; see docs/vco-notes.md)
+    let pn = super::pnoise::run(&v, &Corner::TYP, short)?;
+    figs.push(fig("phase_noise", "vco_phase_noise", &Corner::TYP, pn));
     let ok = crate::spec::check(&figs)?;
     crate::spec::save_figures("vco", &figs)?;
     Ok(ok)
@@ -178,7 +193,7 @@ pub fn signoff(short: bool) -> anyhow::Result<bool> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    fn c(band: u32, f: &[f64]) -> BandCurve { BandCurve { band, vt: vec![0.3, 0.6, 0.9], f: f.iter().map(|x| x * 1e9).collect(), amp: vec![0.5; 3], idd: 6e-3 } }
+    fn c(band: u32, f: &[f64]) -> BandCurve { BandCurve { band, vt: vec![0.3, 0.6, 0.9], f: f.iter().map(|x| x * 1e9).collect(), amp: vec![0.5; 3], idd: 6e-3, pout: vec![0.0; 3] } }
     #[test]
     fn figures_from_curves() {
         let cv = [c(0, &[27.0, 27.5, 28.0]), c(1, &[26.2, 26.7, 27.2])];

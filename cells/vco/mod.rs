@@ -6,6 +6,8 @@
 //! device represented by its R/L/C model (docs/inductor-model.md).
 pub mod inductor;
 pub mod bench;
+pub mod va;
+pub mod pnoise;
 
 use inductor::Spiral;
 
@@ -72,13 +74,19 @@ impl Vco {
     /// The VCO core subcircuit:
     /// `.subckt vco_core tp tm vtune b0..b{n-1} iref vdd vss`
     /// tp/tm are the tank nodes (collectors), vtune the varactor well, b* the band bits (1 = on).
-    pub fn core_subckt(&self) -> String {
+    pub fn core_subckt(&self) -> String { self.core_subckt_with(false) }
+
+    /// With `static_pair` the pair's bases go to a port `vb` instead of the other collector:
+    /// the same devices at the same bias, but no loop gain, so `.noise` has a stable point
+    /// (used to size the transient noise sources).
+    pub fn core_subckt_with(&self, static_pair: bool) -> String {
         let bits: Vec<String> = (0..self.bank_bits).map(|k| format!("b{k}")).collect();
         let mut s = String::new();
-        s += &self.spiral.lumped().subckt_ct("vco_spiral");
-        s += &format!(".subckt vco_core tp tm vtune {} iref vdd vss\n", bits.join(" "));
+        if !static_pair { s += &self.spiral.lumped().subckt_ct("vco_spiral"); }
+        let (name, extra, b1, b2) = if static_pair { ("vco_core_static", " vb", "vb", "vb") } else { ("vco_core", "", "tm", "tp") };
+        s += &format!(".subckt {name} tp tm vtune {}{extra} iref vdd vss\n", bits.join(" "));
         s += "* tank spiral, centre tap to the supply\nXind tp tm vdd vss vco_spiral\n";
-        s += &format!("* cross-coupled pair: base of each side on the other collector\nXq1 tp tm tail vss npn13G2 Nx={n}\nXq2 tm tp tail vss npn13G2 Nx={n}\n", n = self.pair_nx);
+        s += &format!("* cross-coupled pair: base of each side on the other collector\nXq1 tp {b1} tail vss npn13G2 Nx={n}\nXq2 tm {b2} tail vss npn13G2 Nx={n}\n", n = self.pair_nx);
         s += &format!("* tail mirror: diode device takes iref, tail copies it x{r}\nXmr iref iref vss vss sg13_lv_nmos w={w} l={l} ng=1\nXmt tail iref vss vss sg13_lv_nmos w={w} l={l} ng=1 m={r}\n",
             w = um(self.tail_w), l = um(self.tail_l), r = self.tail_ratio);
         for k in 0..self.bank_bits {
@@ -94,7 +102,7 @@ impl Vco {
             s += &format!("* fixed MIM across the tank (differential: two in series through a mid node)\nXcfp tp fx cap_cmim w={a} l={a}\nXcfm tm fx cap_cmim w={a} l={a}\n", a = um(self.fixed_side));
         }
         s += &format!("* varactor: gate on the tank, source/drain on vtune (inversion mode)\nXvp vtune tp vtune vss sg13_lv_nmos w={w} l={l} ng={g}\nXvm vtune tm vtune vss sg13_lv_nmos w={w} l={l} ng={g}\n", w = um(self.var_w), l = um(self.var_l), g = self.var_ng);
-        s += ".ends vco_core\n";
+        s += &format!(".ends {name}\n");
         s
     }
 
@@ -130,5 +138,17 @@ mod tests {
             p = d.write().unwrap();
         }
         assert!(std::fs::read_to_string(p.join("deck.sp")).unwrap().contains("vco_core"));
+    }
+}
+
+#[cfg(test)]
+mod dev {
+    use super::*;
+    /// Writes the phase-noise static deck (dev aid; runs nothing).
+    #[test]
+    fn write_static_noise_deck() {
+        let v = Vco::default();
+        let d = pnoise::static_deck(&v, &crate::pdk::corners::Corner::TYP, &pnoise::PnOpts::default(), 21.3e9, 0.0);
+        assert!(d.write().unwrap().join("deck.sp").exists());
     }
 }
