@@ -1,0 +1,259 @@
+//! CML-to-CMOS interface and the programmable 11-bit counter (sg13g2_stdcell, 1.2 V).
+//!
+//! Why this architecture: at the slow corner only a lone sg13g2_dfrbp_1
+//! T flip-flop keeps up with the counter input (27.5 GHz / 16 = 1.72 GHz;
+//! stdcell_speed measures ~1.9 GHz at ss/85 C/1.08 V); even a 2-bit
+//! synchronous counter does not (toolchain-facts: 1.58 GHz).  So exactly one
+//! flop runs at the full rate and nothing else sits in a full-rate loop:
+//!
+//! - `b0`: T flip-flop on the input clock (never reset).
+//! - `X = Q0 xor sel`: the half-rate clock of the rest.  Toggling `sel`
+//!   while X is high pulls X low early, so that X period lasts one input
+//!   cycle instead of two: this swallows one input cycle per output cycle
+//!   for odd M (phase switching between Q0 and Q0_N).
+//! - `u1..u10`: a ripple up-counter on X whose logical bits are
+//!   `L_i = Q_i xor p_i`: clearing every flop loads the program P, and each
+//!   flop is clocked by `xnor(Q_i, p_i)` (the fall of the logical bit below).
+//!   Up-counting ripple clears low bits before it sets a high one, so the
+//!   all-ones decode `TC` never glitches; it rises once, one X period wide.
+//! - `s1`: samples TC on X (one X period for ripple + decode, ~0.7 ns of
+//!   1.16 ns at ss) and clears the ripple counter for one X period: the
+//!   restart edge is set by X, not by gate delays, so the ratio is exact at
+//!   every corner.  `s1.Q` is the divider output (one pulse per M inputs).
+//! - `sel` flop (on X): toggles when `s1.Q & odd`.
+//!
+//! Ratio: N X periods per output cycle with N = 1025 - P, M = 2N - odd.
+//! M = 750..1100 and 747..1097 give N = 374..550, P = 475..651.
+
+use super::cml::{rppd, CmlStage};
+use crate::pdk::corners::Corner;
+use crate::sim::{run_all, Deck, RunResult};
+use anyhow::{bail, Result};
+
+/// Program for ratio M: (P bits, odd).
+pub fn program(m: u32) -> Result<(u32, bool)> {
+    let odd = m % 2 == 1;
+    let n = (m + odd as u32) / 2;
+    if !(3..=1025).contains(&n) { bail!("ratio {m} out of range (M = 5..2049)"); }
+    Ok((1025 - n, odd))
+}
+
+/// CML-to-CMOS interface parameters (1.2 V domain).
+#[derive(Clone, Debug)]
+pub struct Interface {
+    /// Coupling capacitor side [um] (cap_cmim, ~1.5 fF/um2): blocks the
+    /// 2.5 V CML common mode; 8 um gives ~100 fF, >> the inverter's gate.
+    pub cc_um: f64,
+    /// Self-bias feedback resistor [kohm] (rhigh): holds the inverter at its
+    /// own trip point at every corner; with Cc the high-pass corner is well
+    /// below the 1.17 GHz minimum input.
+    pub rfb_k: f64,
+    /// Self-biased inverter widths [um] (L = 0.13 um).
+    pub wn_um: f64,
+    pub wp_um: f64,
+}
+
+impl Default for Interface {
+    fn default() -> Self { Interface { cc_um: 8.0, rfb_k: 20.0, wn_um: 2.0, wp_um: 4.0 } }
+}
+
+impl Interface {
+    /// `.subckt cml2cmos ip in vdd vss out`: both CML phases see the same load;
+    /// `ip` is squared by a self-biased inverter then a stdcell inverter.
+    pub fn subckt(&self) -> String {
+        let mut s = String::from("* CML-to-CMOS: AC coupling + self-biased inverter + stdcell inverter\n.subckt cml2cmos ip in vdd vss out\n");
+        for (side, inp) in [("a", "ip"), ("b", "in")] {
+            s += &format!("Xcc{side} {inp} g{side} cap_cmim w={c}u l={c}u\n", c = self.cc_um);
+            // rhigh ~1360 ohm/sq: w 0.5 um, l for rfb
+            s += &format!("Xrf{side} g{side} y{side} vss rhigh w=0.5u l={l:.2}u b=0 m=1\n", l = self.rfb_k * 1e3 / 1360.0 * 0.5);
+            s += &format!("Xmn{side} y{side} g{side} vss vss sg13_lv_nmos w={}u l=0.13u ng=1 m=1\n", self.wn_um);
+            s += &format!("Xmp{side} y{side} g{side} vdd vdd sg13_lv_pmos w={}u l=0.13u ng=2 m=1\n", self.wp_um);
+        }
+        s += "Xia outb ya vdd vss sg13g2_inv_2\nXib dum yb vdd vss sg13g2_inv_2\nXo out outb vdd vss sg13g2_inv_2\n";
+        s += ".ends cml2cmos\n";
+        s
+    }
+}
+
+/// The counter subcircuit: `.subckt div_counter cin rst_n odd p1 .. p10 out vdd vss`.
+pub fn counter_subckt() -> String {
+    let mut s = String::from("* programmable counter: T flip-flop + phase switch + XOR-programmed ripple counter + retimed reload\n");
+    s += ".subckt div_counter cin rst_n odd p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 out vdd vss\n";
+    s += "Xb0 q0 q0n cin q0n vdd vdd vss sg13g2_dfrbp_1\n";
+    s += "Xx x q0 sel vdd vss sg13g2_xor2_1\n";
+    // ripple: u1 on X, u(i+1) on xn_i = xnor(Q_i, p_i) = not(logical bit i)
+    for i in 1..=10 {
+        let clk = if i == 1 { "x".to_string() } else { format!("xn{}", i - 1) };
+        s += &format!("Xu{i} q{i} qn{i} {clk} qn{i} rstb vdd vss sg13g2_dfrbp_1\n");
+        s += &format!("Xxn{i} xn{i} q{i} p{i} vdd vss sg13g2_xnor2_1\n");
+    }
+    // all-ones decode of the logical bits: every xn low
+    s += "Xt1 ta xn1 xn2 xn3 xn4 vdd vss sg13g2_nor4_1\nXt2 tb xn5 xn6 xn7 xn8 vdd vss sg13g2_nor4_1\nXt3 tc xn9 xn10 vdd vss sg13g2_nor2_1\n";
+    s += "Xt4 tc11 ta tb tc vdd vss sg13g2_and3_1\n";
+    // s1 retimes TC on X; its Q_N (and the global reset) clears the ripple counter
+    s += "Xs1 out s1n x tc11 rst_n vdd vss sg13g2_dfrbp_1\n";
+    s += "Xr rstb s1n rst_n vdd vss sg13g2_and2_1\n";
+    // phase switch for odd M
+    s += "Xsa sreq out odd vdd vss sg13g2_and2_1\nXsx snext sel sreq vdd vss sg13g2_xor2_1\n";
+    s += "Xsel sel seln x snext rst_n vdd vss sg13g2_dfrbp_1\n";
+    s += ".ends div_counter\n";
+    s
+}
+
+/// Counter bench: ideal CML-like differential drive -> interface -> counter.
+#[derive(Clone, Debug)]
+pub struct CounterBench {
+    /// CML output swing driving the interface, single-ended peak-peak [mV]
+    /// (the last CML stage's design swing).
+    pub swing_mv: f64,
+    /// Edge time of the CML-like drive [ps].
+    pub edge_ps: f64,
+    pub max_step_ps: f64,
+    /// Output periods measured after the first output pulse.
+    pub periods: usize,
+    /// Planted fault for the checker test: drop the phase switch (odd M then
+    /// divides by M+1).
+    pub fault_no_switch: bool,
+}
+
+impl Default for CounterBench {
+    fn default() -> Self {
+        CounterBench { swing_mv: CmlStage::default().swing_mv, edge_ps: 50.0, max_step_ps: 5.0, periods: 2, fault_no_switch: false }
+    }
+}
+
+/// Rising edges of `sig` through `thr` (fraction of vd_): count `ne`, first
+/// and last times, min/max interval.
+fn edge_stats(sig: &str) -> String {
+    String::from(r#"let s_ = SIG
+let tt_ = time
+let n_ = length(s_)
+let nedg = 0
+let tf_ = 0
+let tl_ = 0
+let dmin = 1
+let dmax = 0
+let k_ = 1
+while k_ < n_
+  if s_[k_-1] < 0.5*vd_
+    if s_[k_] >= 0.5*vd_
+      let tc_ = tt_[k_-1] + (0.5*vd_ - s_[k_-1])*(tt_[k_]-tt_[k_-1])/(s_[k_]-s_[k_-1])
+      if nedg > 0
+        let d_ = tc_ - tl_
+        if d_ < dmin
+          let dmin = d_
+        end
+        if d_ > dmax
+          let dmax = d_
+        end
+      else
+        let tf_ = tc_
+      end
+      let tl_ = tc_
+      let nedg = nedg + 1
+    end
+  end
+  let k_ = k_ + 1
+end
+"#).replace("SIG", sig)
+}
+
+impl CounterBench {
+    pub fn deck(&self, corner: &Corner, f_ghz: f64, m: u32) -> Result<Deck> {
+        let (p, odd) = program(m)?;
+        let per = 1e-9 / f_ghz;
+        let trst = 3e-9;
+        // first output after reset: about M input cycles; then `periods` more
+        let tstop = trst + (m as f64 * (self.periods as f64 + 1.0) + 12.0) * per;
+        let e = self.edge_ps * 1e-12;
+        let a = self.swing_mv * 1e-3 / 2.0;
+        let bits: String = (1..=10).map(|i| if (p >> (i - 1)) & 1 == 1 { " vdd" } else { " 0" }).collect();
+        let odd_pin = if odd && !self.fault_no_switch { "vdd" } else { "0" };
+        let text = format!(r#"* divider_counter: CML-to-CMOS + programmable counter, M={m} (P={p}, odd={odd}), {f_ghz:.4} GHz input{fault}
+{hdr}.include sg13g2_stdcell.spice
+.param vdd={{1.2*vscale}}
+{ifc}{cnt}Vdd vdd 0 {{vdd}}
+* CML-like drive: common mode of the last CML stage's output (about 1.57 V at 2.5 V), +-swing/2
+Vcm cm 0 1.57
+Vip ip cm pulse({na:e} {a:e} {d0:e} {e:e} {e:e} {hw:e} {per:e})
+Vin in cm pulse({a:e} {na:e} {d0:e} {e:e} {e:e} {hw:e} {per:e})
+Vrst rst_n 0 pwl(0 0 {trst:e} 0 {trst2:e} {{vdd}})
+Xif ip in vdd 0 cin cml2cmos
+Xc cin rst_n {odd_pin}{bits} out vdd 0 div_counter
+.control
+tran 5p {tstop:e} 0 {step:e}
+let vd_ = v(vdd)[0]
+{es}let fin = {fin:e}
+let pmin = dmin*fin
+let pmax = dmax*fin
+let nedge = nedg
+echo LOBENCH out_edges $&nedge
+echo LOBENCH period_min $&pmin
+echo LOBENCH period_max $&pmax
+.endc
+.end
+"#,
+            fault = if self.fault_no_switch { " [PLANTED FAULT: phase switch off]" } else { "" },
+            hdr = corner.spice_header(false), ifc = Interface::default().subckt(), cnt = counter_subckt(),
+            na = -a, d0 = per / 2.0, hw = per / 2.0 - e, trst2 = trst + 50e-12,
+            step = self.max_step_ps * 1e-12, es = edge_stats("v(out)"), fin = f_ghz * 1e9);
+        let tag = if self.fault_no_switch { "_fault" } else { "" };
+        let mut d = Deck::new("divider_counter", &format!("{}_{f_ghz:.4}GHz_M{m}{tag}", corner.name()), *corner, text);
+        d.timeout = std::time::Duration::from_secs(if m > 100 { 4 * 3600 } else { 900 });
+        Ok(d)
+    }
+}
+
+/// (edges, min period, max period) in input cycles; error if the run failed.
+pub fn periods(r: &RunResult) -> Result<(f64, f64, f64)> {
+    match (r.get("out_edges"), r.get("period_min"), r.get("period_max")) {
+        (Some(n), Some(a), Some(b)) => Ok((n, a, b)),
+        _ => bail!("divider_counter run {} failed (deck {}/deck.sp)", r.case, r.dir.display()),
+    }
+}
+
+/// Divides by exactly M: at least `periods` whole output periods, each M input cycles.
+pub fn divides_by(r: &RunResult, m: u32, periods_needed: usize) -> Result<bool> {
+    let (n, a, b) = periods(r)?;
+    Ok(n >= periods_needed as f64 + 1.0 && (a - m as f64).abs() < 0.1 && (b - m as f64).abs() < 0.1)
+}
+
+/// Ratios checked: short (CI) uses small M through the same logic (odd and
+/// even, both the phase switch and the reload); long uses both sweeps' ends.
+pub fn ratios(short: bool) -> Vec<u32> {
+    if short { vec![9, 14] } else { vec![750, 1100, 747, 1097] }
+}
+
+pub const F_MAX_GHZ: f64 = 27.5 / 16.0;
+
+pub fn signoff(short: bool) -> Result<bool> {
+    let corner = crate::cells::stdcell_speed::slow_corner();
+    let b = CounterBench::default();
+    let ms = ratios(short);
+    let decks: Vec<Deck> = ms.iter().map(|&m| b.deck(&corner, F_MAX_GHZ, m)).collect::<Result<_>>()?;
+    let res = run_all(&decks);
+    let mut ok = true;
+    for (r, &m) in res.iter().zip(&ms) {
+        let (n, a, bb) = periods(r)?;
+        let pass = divides_by(r, m, b.periods)?;
+        ok &= pass;
+        println!("  divider_counter {corner} {F_MAX_GHZ:.4} GHz M={m:<5} output edges {n:.0}, period {a:.3}..{bb:.3} input cycles  {}  ({:.0} s)",
+            if pass { "pass" } else { "FAIL" }, r.seconds);
+    }
+    let _ = rppd;
+    Ok(ok)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    #[test]
+    fn programs_cover_both_sweeps() {
+        for m in (747..=1100).filter(|m| (750..=1100).contains(m) || (747..=1097).contains(m)) {
+            let (p, odd) = program(m).unwrap();
+            assert!(p < 1024);
+            assert_eq!(2 * (1025 - p) - odd as u32, m);
+        }
+        assert!(program(3000).is_err());
+    }
+}

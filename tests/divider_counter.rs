@@ -1,0 +1,30 @@
+//! CML-to-CMOS interface + programmable counter at the slow corner, max input frequency.
+use lobench::cells::divider::counter::*;
+use lobench::cells::stdcell_speed::slow_corner;
+
+/// CI form: small ratios (odd and even) through the same logic at 1.72 GHz, ss/85 C/1.08 V,
+/// and the planted fault (phase switch disabled) must make the odd ratio fail.
+#[test]
+fn counter_short_and_fault() {
+    assert!(signoff(true).unwrap());
+    let b = CounterBench { fault_no_switch: true, ..Default::default() };
+    let r = lobench::sim::run_all(&[b.deck(&slow_corner(), F_MAX_GHZ, 9).unwrap()]);
+    assert!(!divides_by(&r[0], 9, b.periods).unwrap(), "a counter without its phase switch must not divide by 9");
+}
+
+/// Long form (make target): both sweeps' end ratios.
+#[test]
+#[ignore]
+fn counter_long() {
+    assert!(signoff(false).unwrap());
+}
+
+#[test]
+#[ignore]
+fn counter_probe() {
+    let m: u32 = std::env::var("M").map(|s| s.parse().unwrap()).unwrap_or(9);
+    let f: f64 = std::env::var("F").map(|s| s.parse().unwrap()).unwrap_or(F_MAX_GHZ);
+    let c = std::env::var("CORNER").map(|s| lobench::pdk::corners::Corner::parse(&s).unwrap()).unwrap_or(slow_corner());
+    let r = lobench::sim::run_all(&[CounterBench::default().deck(&c, f, m).unwrap()]);
+    println!("{:?} {:.1} s", r[0].outcome, r[0].seconds);
+}
