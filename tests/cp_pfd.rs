@@ -55,3 +55,12 @@ fn cp_filter_layout_by_hand() {
     let f = lobench::cells::filter::LoopFilter::default();
     println!("layout signoff: {}", lobench::cells::filter::layout_signoff(&f).unwrap());
 }
+
+/// By hand: the filter's planted layout faults must all be caught.
+#[test]
+#[ignore]
+fn cp_filter_layout_faults_by_hand() {
+    let r = lobench::cells::filter::layout_faults().unwrap();
+    for x in &r { println!("fault {} ({:?}): caught {} {}", x.name, x.checker, x.caught, x.detail); }
+    assert!(!r.is_empty() && r.iter().all(|x| x.caught));
+}

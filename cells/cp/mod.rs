@@ -3,18 +3,14 @@
 //! Topology (all devices from the kit, no ideal element inside the cell):
 //!
 //! ```text
-//!            vdd ----+----------------+-----------------+
-//!                 p_reference      up_mirror.mirror     |
-//!            pref-+-(self-cascode)    |  (gate pref)     |
-//!                 |                up_mirror.cascode     |
-//!                 |                   |                 |
-//!               bias (nmos copy)   up_switch (gate upb)  |
-//!                 |                   +------ out ------+
-//!   iref --> reference             dn_switch (gate dn)
-//!            (nmos self-cascode)   dn_mirror.cascode
-//!                 |                dn_mirror.mirror (gate iref)
-//!            vss -+-------------------+
+//!   vdd --- p_reference (diode, gate pref) --- up_mirror (gate pref) -- pu1 -+- up_switch (upb) --+
+//!                 |                                                           +- up_dump (up) ---+ |
+//!   bias (nmos copy, gate iref) pulls the p_reference current                              dump  | out
+//!   iref --> reference (nmos diode, gate iref) --- dn_mirror (gate iref) -- nd1 -+- dn_dump (dnb) -+ |
+//!                                                                                +- dn_switch (dn) --+
+//!   dump is held near mid-rail by hold_n / hold_p (diode-connected, in series)
 //! ```
+//! Each "mirror"/"reference"/"bias" box is a self-cascode pair (`Branch`).
 //!
 //! Why a self-cascode: at the `lo` supply (1.08 V) the pmos side has only 0.18 V of
 //! headroom at 0.9 V output.  A self-cascode (mirror and cascode share the gate; the

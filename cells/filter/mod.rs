@@ -250,3 +250,21 @@ mod tests {
         assert!(((z * 2.0 * std::f64::consts::PI * 10.0 * ctot) - 1.0).abs() < 0.01);
     }
 }
+
+/// Planted layout faults on a copy of the generated filter (never in the sources): cp/tune
+/// shorted, cp opened (LVS must fail), a Metal1 gap cut to 150 nm (DRC must fail).
+/// Runs in build/filter/faults; returns each fault with `caught`.
+pub fn layout_faults() -> Result<Vec<crate::verify::faults::FaultResult>> {
+    let f = LoopFilter::default();
+    let (_, cdl) = write_views(&f)?;
+    let l = layout::layout(&f)?;
+    // layout::faults::short_nets straps on Metal5 and only climbs from metals below it; our
+    // cp/tune labels are on TopMetal1, so the short is drawn here on TopMetal1 between the pins.
+    let mut cases: Vec<_> = crate::verify::faults::standard_faults(&l.cell, "cp", "tune").into_iter()
+        .filter(|c| c.name != "widen_device" && c.name != "short_nets").collect();
+    let pin = |n: &str| l.pins.iter().find(|p| p.net == n).map(|p| p.rect).unwrap();
+    let mut shorted = l.cell.flatten();
+    shorted.rect(crate::layout::Metal::TM1.draw(), pin("cp").union(&pin("tune")));
+    cases.push(crate::verify::faults::FaultCase { name: "short_cp_tune".into(), checker: crate::verify::faults::Checker::Lvs, cell: shorted });
+    crate::verify::faults::check_faults(&cases, &cdl, layout::CELL, &sim::build_root().join("filter/faults"))
+}

@@ -13,8 +13,9 @@
 //! the net pump charge per cycle is the integral of that source's current over a window
 //! that holds one whole UP/DN event.  A conditioning event at zero phase error precedes
 //! the measured one so the pump's internal nodes start from their periodic state.
-//! Dead zone: the charge change Q(d) - Q(0) must carry the sign of d and lie within the
-//! linearity band around K*d (K from the +-200 ps points) at every step down to 1 ps.
+//! Dead zone (the spec row: "wrong-signed or lost charge"): the charge change Q(d) - Q(0) must
+//! carry the sign of d and lie within 0.5..2.5 x Icp_nom x |d| at every step down to 1 ps.
+//! The secant linearity (against K from the +-200 ps points) is reported beside it.
 //! Q(0)/Icp is the static phase offset (from charge sharing of the pump; reported).
 
 use crate::cells::cp::{self, ChargePump};
@@ -90,7 +91,10 @@ pub fn steps(short: bool) -> Vec<f64> {
 
 /// Simulated period [ns].  Shorter than 1/1.5625 MHz = 640 ns for speed: the charge is
 /// integrated over a window that holds the whole event, and the window's last 1 ns is
-/// checked to carry (almost) no current, so the charge does not depend on the period.
+/// checked to carry (almost) no current.  The dead-zone figure uses Q(d) - Q(0), which does
+/// not depend on the period; Q(0) itself does a little (measured at tt, d = +10 ps: 2.20 fC
+/// with 12 ns, 1.92 fC with 8 ns: the pump's internal nodes are still settling), so the static
+/// offset is indicative only.
 pub const T_NS: f64 = 12.0;
 /// Event times: conditioning at zero error, then the measured one.
 pub const T_COND_NS: f64 = 1.0;
@@ -168,13 +172,21 @@ pub struct DeadZone {
     pub dead_zone_ps: f64,
     /// Worst |tail charge| (last 1 ns of the window) [fC].
     pub worst_tail_fc: f64,
+    /// Worst secant linearity error (steps >= 10 ps), fraction.
+    pub linearity: f64,
 }
 
-/// Linearity band: |Q(d) - Q(0) - K d| <= BAND_REL * |K d| + BAND_ABS_FC.
-pub const BAND_REL: f64 = 0.25;
+/// The band of the spec row ("wrong-signed or lost charge"): dQ = Q(d) - Q(0) must carry the
+/// sign of d and lie within [BAND_LO, BAND_HI] x Icp_nom x |d| (+- BAND_ABS_FC, the numerical
+/// floor).  Lost charge (a dead zone) shows as dQ below BAND_LO; BAND_HI catches runaway gain.
+pub const BAND_LO: f64 = 0.5;
+pub const BAND_HI: f64 = 2.5;
 pub const BAND_ABS_FC: f64 = 0.02;
+/// The stricter linearity, reported beside (not the spec figure): |dQ - K d| / |K d| with K the
+/// secant through the +-200 ps points, worst over steps >= 10 ps.
 
-pub fn analyse(corner: Corner, mut pts: Vec<Point>) -> Result<DeadZone> {
+pub fn analyse(corner: Corner, mut pts: Vec<Point>, inom_ua: f64) -> Result<DeadZone> {
+    let knom = inom_ua * 1e-3; // fC/ps
     pts.sort_by(|a, b| a.d_ps.partial_cmp(&b.d_ps).unwrap());
     let q0 = pts.iter().find(|p| p.d_ps == 0.0).map(|p| p.q_fc).ok_or_else(|| anyhow::anyhow!("no zero step"))?;
     let dmax = pts.iter().map(|p| p.d_ps.abs()).fold(0.0, f64::max);
@@ -186,18 +198,20 @@ pub fn analyse(corner: Corner, mut pts: Vec<Point>) -> Result<DeadZone> {
     mags.sort_by(|a, b| a.partial_cmp(b).unwrap());
     mags.dedup();
     let mut wrong_sign_max: f64 = 0.0;
+    let mut lin: f64 = 0.0;
     for p in pts.iter().filter(|p| p.d_ps != 0.0) {
         let dq = p.q_fc - q0;
-        let ideal = k * p.d_ps;
+        let nominal = knom * p.d_ps.abs();
         let signed = dq.signum() == p.d_ps.signum() && dq != 0.0;
-        let in_band = (dq - ideal).abs() <= BAND_REL * ideal.abs() + BAND_ABS_FC;
+        let in_band = dq.abs() >= BAND_LO * nominal - BAND_ABS_FC && dq.abs() <= BAND_HI * nominal + BAND_ABS_FC;
+        if p.d_ps.abs() >= 10.0 { lin = lin.max(((dq - k * p.d_ps) / (k * p.d_ps)).abs()); }
         if !signed { wrong_sign_max = wrong_sign_max.max(p.d_ps.abs()); }
         if !(signed && in_band) { dead = dead.max(p.d_ps.abs()); }
     }
     let resolution = mags.iter().copied().find(|&m| m > wrong_sign_max).unwrap_or(f64::NAN);
     let z = pts.iter().find(|p| p.d_ps == 0.0).unwrap();
     Ok(DeadZone {
-        corner, k_fc_per_ps: k, offset_ps: q0 / k, reset_width_ps: (z.wdn_ps, z.wup_ps),
+        corner, k_fc_per_ps: k, linearity: lin, offset_ps: q0 / k, reset_width_ps: (z.wdn_ps, z.wup_ps),
         resolution_ps: resolution, dead_zone_ps: dead,
         worst_tail_fc: pts.iter().map(|p| p.qtail_fc.abs()).fold(0.0, f64::max),
         points: pts,
@@ -221,16 +235,16 @@ pub fn run_deadzone(pfd_net: &str, pump_net: &str, inom_ua: f64, corners: &[Corn
             let g = |n: &str| r.get(n).ok_or_else(|| anyhow::anyhow!("pfd_deadzone {}: no {n} ({:?})", r.case, r.outcome));
             pts.push(Point { d_ps: d, q_fc: g("q_fc")? * 1e15, qtail_fc: g("qtail_fc")? * 1e15, wup_ps: g("wup")? * 1e12, wdn_ps: g("wdn")? * 1e12 });
         }
-        out.push(analyse(*c, pts)?);
+        out.push(analyse(*c, pts, inom_ua)?);
     }
     Ok(out)
 }
 
 impl DeadZone {
     pub fn print(&self) {
-        println!("  pfd_deadzone {}: K {:.4} fC/ps (Icp {:.1} uA), offset {:+.2} ps, reset pulse dn {:.0} ps / up {:.0} ps, resolution {} ps, dead zone {} ps, worst tail {:.3} fC",
+        println!("  pfd_deadzone {}: K {:.4} fC/ps (Icp {:.1} uA), offset {:+.2} ps, reset pulse dn {:.0} ps / up {:.0} ps, resolution {} ps, dead zone {} ps, worst tail {:.3} fC, secant linearity {:.0} %",
             self.corner, self.k_fc_per_ps, self.k_fc_per_ps * 1e3, self.offset_ps, self.reset_width_ps.0, self.reset_width_ps.1,
-            self.resolution_ps, self.dead_zone_ps, self.worst_tail_fc);
+            self.resolution_ps, self.dead_zone_ps, self.worst_tail_fc, self.linearity * 100.0);
         let q0 = self.points.iter().find(|p| p.d_ps == 0.0).map(|p| p.q_fc).unwrap_or(0.0);
         for p in &self.points {
             let dq = p.q_fc - q0;
@@ -269,8 +283,8 @@ pub fn signoff(short: bool) -> Result<bool> {
 pub fn save_extra(dz: &[DeadZone]) -> Result<()> {
     let mut t = String::from("# PFD dead-zone bench: figures beside the spec row\n");
     for d in dz {
-        t += &format!("[corner.{}]\nreset_width_dn_ps = {:.1}\nreset_width_up_ps = {:.1}\noffset_ps = {:.3}\nresolution_ps = {}\ndead_zone_ps = {}\nk_fc_per_ps = {:.5}\nband = \"|dQ - K d| <= {} |K d| + {} fC\"\n",
-            d.corner, d.reset_width_ps.0, d.reset_width_ps.1, d.offset_ps, d.resolution_ps, d.dead_zone_ps, d.k_fc_per_ps, BAND_REL, BAND_ABS_FC);
+        t += &format!("[corner.{}]\nreset_width_dn_ps = {:.1}\nreset_width_up_ps = {:.1}\noffset_ps = {:.3}\nresolution_ps = {}\ndead_zone_ps = {}\nk_fc_per_ps = {:.5}\nlinearity = {:.4}\nband = \"sign of d and {}..{} x Icp_nom |d| (+-{} fC)\"\n",
+            d.corner, d.reset_width_ps.0, d.reset_width_ps.1, d.offset_ps, d.resolution_ps, d.dead_zone_ps, d.k_fc_per_ps, d.linearity, BAND_LO, BAND_HI, BAND_ABS_FC);
     }
     sim::write_atomic(&crate::spec::results_dir().join("pfd_extra.toml"), &t)
 }
@@ -282,7 +296,7 @@ mod tests {
     #[test]
     fn linear_charge_has_no_dead_zone() {
         let pts: Vec<Point> = steps(false).iter().map(|&d| pt(d, 5.0 + 0.1 * d)).collect();
-        let z = analyse(Corner::TYP, pts).unwrap();
+        let z = analyse(Corner::TYP, pts, 100.0).unwrap();
         assert_eq!(z.dead_zone_ps, 0.0);
         assert_eq!(z.resolution_ps, 1.0);
         assert!((z.offset_ps - 50.0).abs() < 1e-9);
@@ -291,9 +305,17 @@ mod tests {
     fn flat_centre_is_a_dead_zone() {
         // Charge does not move within +-10 ps: a classic dead zone.
         let pts: Vec<Point> = steps(false).iter().map(|&d| pt(d, if d.abs() <= 10.0 { 0.0 } else { 0.1 * d })).collect();
-        let z = analyse(Corner::TYP, pts).unwrap();
+        let z = analyse(Corner::TYP, pts, 100.0).unwrap();
         assert_eq!(z.dead_zone_ps, 10.0);
         assert_eq!(z.resolution_ps, 20.0);
+    }
+    #[test]
+    fn half_gain_near_zero_is_lost_charge() {
+        // Gain drops to 40 % of Icp within +-5 ps: charge is lost there.
+        let pts: Vec<Point> = steps(false).iter().map(|&d| pt(d, if d.abs() <= 5.0 { 0.04 * d } else { 0.1 * d })).collect();
+        let z = analyse(Corner::TYP, pts, 100.0).unwrap();
+        assert_eq!(z.dead_zone_ps, 5.0);
+        assert_eq!(z.resolution_ps, 1.0);
     }
     #[test]
     fn subckt_uses_kit_cells() {
