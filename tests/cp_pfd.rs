@@ -29,11 +29,14 @@ fn pfd_write_one_deck() {
     println!("{}", d.write().unwrap().display());
 }
 
-/// Loop filter impedance against the hand analysis (fast: one AC deck).
+/// Loop filter impedance against the hand analysis (fast: one AC deck; the layout checks run
+/// in `filter::signoff`).
 #[test]
 fn cp_filter_impedance_matches_target() {
     unsafe { std::env::set_var("LOBENCH_BUILD", "build/test_cp"); }
-    assert!(lobench::cells::filter::signoff(true).unwrap());
+    let good = lobench::cells::filter::LoopFilter::default();
+    let e0 = lobench::cells::filter::check_z(&good, Corner::TYP).unwrap();
+    assert!(e0 <= 0.03, "drawn filter must match the hand analysis: {e0}");
     // Planted fault: C1 drawn with half its units must fail the same check.
     let mut f = lobench::cells::filter::LoopFilter::default();
     f.c1.units /= 2;

@@ -221,7 +221,8 @@ pub fn signoff(_short: bool) -> Result<bool> {
     let a = f.area_um2();
     println!("  filter: worst |Z|,|H| error vs target {:.2} %, area {:.0} um2 = {:.4} mm2 (devices + {SPACING_UM} um spacing)", e * 100.0, a, a * 1e-6);
     let mut ok = e <= 0.03;
-    if !_short || std::env::var("LOBENCH_FILTER_LAYOUT").is_ok() { ok &= layout_signoff(&f)?; }
+    // DRC, LVS, extraction in the short form too: ~1-2 min, the only layout of the three cells so far.
+    ok &= layout_signoff(&f)?;
     Ok(ok)
 }
 
