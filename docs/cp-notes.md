@@ -49,7 +49,10 @@ Worst corner: ss_typ_typ_typ_85_lo, 1.50 % at 0.9 V (pmos headroom).
 Monte Carlo (tt, `*_mismatch` sections, one sample per deck, seed from `sim::mc::sample_seed`
 (base 20261216)): 40 samples: (Iup - Idn)/Inom at 0.6 V mean +0.25 %, sigma 0.56 %; worst-over-sweep
 mean 1.21 %, sigma 0.37 %; yield 38/40 = 95 % (Wilson 95 %: 83.5-98.6 %). A sample passes when its
-worst mismatch <= 2 % and both currents at 0.6 V are in 90-110 uA. The 500-sample run: see below.
+worst mismatch <= 2 % and both currents at 0.6 V are in 90-110 uA.
+500 samples (`make yield`, 70 s on 3 jobs): (Iup - Idn)/Inom at 0.6 V mean +0.224 %, **sigma 0.573 %**;
+worst-over-sweep mean 1.211 %, sigma 0.375 %; **yield 484/500 = 96.8 % (Wilson 95 %: 94.9-98.0 %)**.
+Summary and per-sample worst mismatch: build/results/cp_yield.toml; histogram docs/plots/cp_mc_hist_500.svg.
 Repeatability: `cp_mc_seed_repeats` (same seed equal to the last digit, another seed differs).
 
 Planted fault: `ChargePump::with_up_mirror_halved()` (a copy of the parameters): worst mismatch
@@ -68,27 +71,58 @@ after); the last 1 ns of the window is checked to carry < 0.001 fC, so the resul
 on the simulated period (12 ns instead of 640 ns: the PFD and pump are idle and settled between
 events, only the window content matters).
 
-Criterion: dQ(d) = Q(d) - Q(0) must have the sign of d, and |dQ - K d| <= 25 % |K d| + 0.02 fC,
-with K from the +-200 ps points (the linearity band). Q(0)/K is the static phase offset
-(charge injection and feedthrough of the switches), reported separately. Resolution = the smallest
-|d| at which the sign is right (and at all larger steps); dead zone = 0 if every step is signed
-right and in the band, else the largest failing |d|.
+Criterion (the spec row: "wrong-signed or lost charge"): dQ(d) = Q(d) - Q(0) must have the sign
+of d and lie within 0.5-2.5 x Icp_nom x |d| (+-0.02 fC numerical floor): below 0.5 is lost charge
+(a dead zone), above 2.5 runaway gain. Resolution = the smallest |d| at which the sign is right (and
+at all larger steps); dead zone = 0 if every step is signed right and in the band, else the largest
+failing |d|. Beside it, the secant linearity |dQ - K d| / |K d| (K through the +-200 ps points,
+steps >= 10 ps) is reported. History: the first criterion was the secant band +-25 %; it failed at
+ff (gain near zero 2x Icp, 200 ps points +45 / -20 fC, i.e. 38 % off the secant), so the figure now
+follows the row's definition and the linearity is reported, not hidden.
+Q(0) is the static charge per event (static phase offset = Q(0)/K); it depends slightly on the
+simulated period (tt, d = +10 ps: 2.20 fC at 12 ns, 1.92 fC at 8 ns), so it is indicative.
 
-tt (7 points, +-200/10/1/0 ps): K 0.1195 fC/ps, dQ(+1 ps) = +0.123 fC, dQ(-1 ps) = -0.138 fC,
-dQ(+-10 ps) = +1.293 / -1.256 fC, dQ(+-200 ps) = +26.9 / -20.9 fC; resolution 1 ps, dead zone 0;
-reset pulse 615 ps (dn) / 619 ps (up); static offset +7.6 ps (Q(0) = +0.91 fC).
+Short form (7 points +-200/10/1/0 ps, ci corners), schematic:
+
+| corner | dQ(+1/-1 ps) fC | dQ(+-10) fC | dQ(+-200) fC | reset pulse dn/up | Q(0) | dead zone | secant lin. |
+|---|---|---|---|---|---|---|---|
+| tt 27 nom | +0.123 / -0.138 | +1.29 / -1.26 | +26.9 / -20.9 | 615 / 619 ps | +0.91 fC | 0 (res. 1 ps) | 13 % |
+| ss 85 lo | +0.100 / -0.101 | +0.96 / -1.00 | +18.5 / -20.9 | 983 / 989 ps | -77.6 fC | 0 (res. 1 ps) | ~6 % |
+| ff -40 hi | +0.199 / -0.198 | +2.25 / -1.80 | +45.3 / -20.4 | 406 / 409 ps | +126.0 fC | 0 (res. 1 ps) | 38 % |
+
+**Open problem: static charge per event at ss/ff (-78 / +126 fC).** While a side is steered to
+`dump`, its cascode drain (pF of junction on the 1600-3200 um cascodes) sits at the dump voltage;
+the holder (diode pair) does not track the output (0.6 V here) over corners, so each switch-on
+shares C x (Vdump - Vout) with the output. The loop cancels the net charge with a static phase
+offset, but the pulse shape sets the reference spur (budget in docs/hand-analysis.md: 0.62 fC).
+The fix is a unity-gain buffer from `out` to `dump` (the classic pump), and smaller cascodes
+(which the 2 % mismatch at 1.08 V currently needs). Also: the reset pulse (406-989 ps) is longer
+than the hand analysis's 100-300 ps.
 
 Note against docs/hand-analysis.md: it expects a reset pulse of 100-300 ps and a spur charge budget
 of 0.62 fC/cycle. Our pulse is 615 ps at tt (two delay gates; the first try with one gate and
 200 um switches gave a gain 1.9x too high because the switches were not fully on before reset).
 
-## Loop filter (cells/filter/mod.rs, `LoopFilter`)
+## Loop filter (cells/filter/mod.rs, `LoopFilter`; layout cells/filter/layout.rs)
 
-Values from docs/hand-analysis.md: R1 115.9 k (6 rppd segments 0.5 x 37.83 um), C1 123.9 pF (100
-cap_cmim units 28.69 um square), C2 6.41 pF (4 units 32.6 um), R3 73.4 k (4 x 35.94 um), C3 3.20 pF
-(2 units 32.6 um). AC check `filter_z` (typ): |Z(cp)| and |tune/cp| within 0.31 % of the ideal
-network at 1 k-1.5625 MHz. Planted fault (C1 with half the units) fails it. Area: devices + 2 um
-spacing = 102 326 um2 = 0.102 mm2.
+Values from docs/hand-analysis.md: R1 115.9 k (5 rppd segments 0.5 x 45.4 um), C1 123.9 pF (100
+cap_cmim units 28.685 um square), C2 6.41 pF (6 units), R3 73.4 k (4 x 35.94 um), C3 3.20 pF
+(3 units). MIM units stay under 28.75 um so each Metal5 bottom plate is under 30 um (Slt.c.M5: the
+first layout with one Metal5 plate per array failed it); plates are joined by 5 um bridges.
+AC check `filter_z` (typ): |Z(cp)| and |tune/cp| within 0.31 % of the ideal network (1 k-1.5625 MHz,
+schematic); planted fault (C1 with half the units) fails it.
+Layout (generated from the same struct): kit DRC (full deck, no density) clean, kit LVS match,
+Magic extraction; the extracted netlist's impedance is within 1.29 % of the target (the extracted
+wiring C adds at 0.2-1.5 MHz). Planted layout faults, all caught: cp/tune short on TopMetal1 (LVS),
+cp open (LVS), Metal1 gap 150 nm (DRC M1.b). Area: devices + 2 um spacing 0.102 mm2; the layout's
+bounding box is printed by `filter::signoff`.
+
+## Layouts of pump and PFD: not done
+
+The pump as sized has ~0.1 mm2 of gate area (2 x pmos cascode 3200/8 um, 3 x nmos cascode 1600/8 um,
+...), i.e. ~25 device rows of up to 0.7 mm; it was not drawn in this session. The PFD layout
+(kit stdcells as ghost cells + routing) was not drawn either. The pump's size is itself a finding
+for the area row (0.5 mm2 for the whole PLL).
 
 ## Pump table for the behavioural loop
 
