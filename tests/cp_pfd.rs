@@ -67,3 +67,11 @@ fn cp_filter_layout_faults_by_hand() {
     for x in &r { println!("fault {} ({:?}): caught {} {}", x.name, x.checker, x.caught, x.detail); }
     assert!(!r.is_empty() && r.iter().all(|x| x.caught));
 }
+
+/// By hand: PFD layout DRC/LVS/extraction.
+#[test]
+#[ignore]
+fn pfd_layout_by_hand() {
+    let (ok, ext) = pfd::layout_signoff(&pfd::Pfd::default()).unwrap();
+    println!("pfd layout signoff: {ok}, extracted {} lines", ext.map(|e| e.lines().count()).unwrap_or(0));
+}

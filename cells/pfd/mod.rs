@@ -77,6 +77,22 @@ impl Pfd {
     }
 }
 
+pub mod layout;
+
+/// DRC (full deck, no density), LVS (deep, kit stdcell CDL included) and Magic extraction of
+/// the PFD layout; returns (pass, extracted netlist).
+pub fn layout_signoff(p: &Pfd) -> Result<(bool, Option<String>)> {
+    let (gds, cdl) = layout::write_views(p)?;
+    let dir = sim::build_root().join("pfd/verify");
+    let drc = crate::verify::drc::run_drc(&gds, &dir.join("drc"))?;
+    let lvs = crate::verify::lvs::run_lvs_mode(&gds, &cdl, &dir.join("lvs"), Some(layout::CELL), true)?;
+    println!("  pfd layout: {}", drc.summary());
+    println!("  pfd layout: LVS {:?} ({:.1} s)", lvs.outcome, lvs.seconds);
+    let ext = crate::verify::extract::extract(&gds, layout::CELL, &layout::PORTS, &dir.join("ext"));
+    let ext = match ext { Ok((_, t)) => Some(t), Err(e) => { println!("  pfd layout: extraction FAILED: {e:#}"); None } };
+    Ok((drc.clean() && lvs.outcome.is_match() && ext.is_some(), ext))
+}
+
 /// With no delay buffer the nand2 drives rstb directly.
 fn bail_free_rename(s: &mut String) { *s = s.replace("Xrst r0 ", "Xrst rstb "); }
 
