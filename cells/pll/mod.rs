@@ -1,1 +1,46 @@
-//! PLL top level (work in progress).
+//! PLL top level: benches that close the loop around the blocks of the other cells.
+//!
+//! - `pll_spur` (spur.rs): reference spur from a behavioural loop (Verilog-A VCO + /N,
+//!   XSPICE PFD with the transistor PFD's measured reset pulse) fed the transistor pump's
+//!   I-V tables, through the real rppd/cap_cmim loop filter.
+//! - `pll_power` / `pll_area` (power.rs): transistor-level supply currents of each block,
+//!   and the blocks' layout bounding boxes where a layout exists.
+//! - `pll_lock` (lock.rs): transistor PFD + pump + filter with the behavioural VCO + /N.
+//!
+//! What is behavioural is said in each bench's header and in docs/pll-notes.md.
+pub mod common;
+pub mod spur;
+pub mod power;
+pub mod lock;
+
+use crate::spec::{self, Figure};
+use anyhow::Result;
+
+/// Sign-off of the PLL benches: spur (ci corners), power (ci corners), area (typ, where
+/// layouts exist), lock (short form in `short`, ci corners in the long form).
+pub fn signoff(short: bool) -> Result<bool> {
+    let t0 = std::time::Instant::now();
+    let mut figs: Vec<Figure> = vec![];
+    let mut ok = true;
+    let sp = spur::run_ci()?;
+    for s in &sp { s.print(); }
+    figs.extend(spur::figures(&sp));
+    println!("  pll_spur: {:.1} s", t0.elapsed().as_secs_f64());
+    let t1 = std::time::Instant::now();
+    let pw = power::run_ci()?;
+    for p in &pw { p.print(); }
+    figs.extend(power::figures(&pw));
+    println!("  pll_power: {:.1} s", t1.elapsed().as_secs_f64());
+    power::print_area();
+    let t2 = std::time::Instant::now();
+    let lk = lock::run(short)?;
+    for l in &lk { l.print(); }
+    figs.extend(lock::figures(&lk));
+    if let Some(l) = lk.first() { lock::write_plot(l, "docs/plots/pll_lock.svg").ok(); }
+    println!("  pll_lock ({}): {:.1} s", if short { "short" } else { "long" }, t2.elapsed().as_secs_f64());
+    // A bench that produced no figure for a corner is a failure, not a silent pass.
+    if sp.iter().any(|s| !s.spur_dbc.is_finite()) || pw.iter().any(|p| p.total_mw().is_none()) { ok = false; }
+    ok &= spec::check(&figs)?;
+    spec::save_figures("pll", &figs).ok();
+    Ok(ok)
+}

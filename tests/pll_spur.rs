@@ -1,0 +1,32 @@
+//! `pll_spur` with ngspice at typ: the nominal pump passes the spur limit in both loop
+//! models (static pump table, transistor pump), and the planted fault (up mirror width
+//! halved) raises the spur measurably.  Measured: the fault does NOT reach the -50 dBc
+//! limit (about -69 dBc with the table, -55..-59 dBc with the transistor pump), because the
+//! loop's static phase offset cancels the net charge; see docs/pll-notes.md.
+use lobench::cells::cp::ChargePump;
+use lobench::cells::pll::{common::Loop, spur};
+use lobench::pdk::corners::Corner;
+
+fn env() { unsafe { std::env::set_var("LOBENCH_BUILD", "build/test_pll_spur"); } }
+
+#[test]
+fn pll_spur_nominal_passes_fault_raises_spur() {
+    env();
+    let l = Loop::default();
+    let a = spur::cases(&[Corner::TYP], false).unwrap();
+    let b = spur::cases(&[Corner::TYP], true).unwrap();
+    let p = ChargePump::default();
+    let table_nom = spur::run(&l, &a).unwrap().remove(0);
+    let tp_nom = spur::run_with(&l, &a, Some(&p)).unwrap().remove(0);
+    let tp_fault = spur::run_with(&l, &b, Some(&p.with_up_mirror_halved())).unwrap().remove(0);
+    for x in [&table_nom, &tp_nom, &tp_fault] { x.print(); }
+    let t = lobench::spec::table().unwrap();
+    let row = t.row("ref_spur").unwrap();
+    assert!(row.passes(table_nom.spur_dbc) && row.passes(tp_nom.spur_dbc), "nominal pump must pass");
+    // the halved up mirror stretches the UP pulse (static phase offset) ...
+    assert!(tp_fault.wup_ps > tp_nom.wup_ps + 500.0, "fault must lengthen UP: {} vs {} ps", tp_fault.wup_ps, tp_nom.wup_ps);
+    // ... and raises the spur by at least 6 dB over the nominal transistor-pump loop
+    assert!(tp_fault.spur_dbc > tp_nom.spur_dbc + 6.0, "fault must raise the spur: {} vs {} dBc", tp_fault.spur_dbc, tp_nom.spur_dbc);
+    // the transistor-pump nominal figure is a converged ripple (window halves within 1 dB)
+    assert!((20.0 * (tp_nom.a1.0 / tp_nom.a1.1).log10()).abs() < 1.0, "not settled: {:?}", tp_nom.a1);
+}
