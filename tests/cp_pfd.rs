@@ -75,3 +75,25 @@ fn pfd_layout_by_hand() {
     let (ok, ext) = pfd::layout_signoff(&pfd::Pfd::default()).unwrap();
     println!("pfd layout signoff: {ok}, extracted {} lines", ext.map(|e| e.lines().count()).unwrap_or(0));
 }
+
+/// By hand: dead zone of the extracted PFD at typ (short points).
+#[test]
+#[ignore]
+fn pfd_extracted_deadzone_by_hand() {
+    let p = pfd::Pfd::default();
+    let (ok, ext) = pfd::layout_signoff(&p).unwrap();
+    assert!(ok);
+    let net = pfd::rename_ext_subckts(&ext.unwrap(), pfd::layout::CELL);
+    let c = ChargePump::default();
+    let dz = pfd::run_deadzone(&net, &c.subckt("cp"), c.inom_ua, &[Corner::TYP], true, "pfd_ext_dev").unwrap();
+    for d in &dz { d.print(); }
+}
+
+/// By hand: the PFD's planted layout faults must all be caught.
+#[test]
+#[ignore]
+fn pfd_layout_faults_by_hand() {
+    let r = pfd::layout_faults().unwrap();
+    for (n, c, d) in &r { println!("fault {n}: caught {c} ({d})"); }
+    assert!(r.len() == 3 && r.iter().all(|x| x.1));
+}

@@ -93,6 +93,36 @@ pub fn layout_signoff(p: &Pfd) -> Result<(bool, Option<String>)> {
     Ok((drc.clean() && lvs.outcome.is_match() && ext.is_some(), ext))
 }
 
+/// Magic writes the stdcells as subcircuits named like the kit's (sg13g2_inv_4 ...), which
+/// would clash with the kit's own definitions that the bench includes: prefix them `ext_`.
+pub fn rename_ext_subckts(net: &str, top: &str) -> String {
+    // join `+` continuation lines first (Magic wraps long instance lines)
+    let mut joined: Vec<String> = vec![];
+    for l in net.lines() {
+        match (l.trim_start().strip_prefix('+'), joined.last_mut()) {
+            (Some(rest), Some(prev)) => { prev.push(' '); prev.push_str(rest.trim()); }
+            _ => joined.push(l.to_string()),
+        }
+    }
+    let net = joined.join("\n");
+    let net = net.as_str();
+    let names: Vec<String> = net.lines().filter_map(|l| {
+        let t: Vec<&str> = l.split_whitespace().collect();
+        (t.len() > 1 && t[0].eq_ignore_ascii_case(".subckt") && t[1] != top).then(|| t[1].to_string())
+    }).collect();
+    net.lines().map(|l| {
+        let mut t: Vec<String> = l.split_whitespace().map(String::from).collect();
+        if t.is_empty() { return l.to_string(); }
+        let first = t[0].to_ascii_lowercase();
+        if (first == ".subckt" || first == ".ends") && t.len() > 1 && names.contains(&t[1]) { t[1] = format!("ext_{}", t[1]); return t.join(" "); }
+        if first.starts_with('x') {
+            // the subckt name is the last token that is not a parameter
+            if let Some(k) = t.iter().rposition(|x| !x.contains('=')) { if k > 0 && names.contains(&t[k]) { t[k] = format!("ext_{}", t[k]); return t.join(" "); } }
+        }
+        l.to_string()
+    }).collect::<Vec<_>>().join("\n") + "\n"
+}
+
 /// With no delay buffer the nand2 drives rstb directly.
 fn bail_free_rename(s: &mut String) { *s = s.replace("Xrst r0 ", "Xrst rstb "); }
 
@@ -289,20 +319,36 @@ pub fn signoff(short: bool) -> Result<bool> {
         figs.push(Figure { row: "pfd_dead_zone".into(), bench: "pfd_deadzone".into(), corner: d.corner.name(), view: View::Schematic, value: d.dead_zone_ps });
     }
     println!("  pfd_deadzone: {:.1} s", t0.elapsed().as_secs_f64());
-    let ok = crate::spec::check(&figs)?;
+    // Layout: DRC, LVS, extraction, and the dead zone again on the extracted PFD (typ).
+    let t1 = std::time::Instant::now();
+    let (lay_ok, ext) = layout_signoff(&pfd)?;
+    let mut ok_layout = lay_ok;
+    if let Some(ext) = ext {
+        let net = rename_ext_subckts(&ext, layout::CELL);
+        let dz = run_deadzone(&net, &cp.subckt("cp"), cp.inom_ua, &[Corner::TYP], true, "pfd_deadzone_ext")?;
+        for d in &dz {
+            d.print();
+            figs.push(Figure { row: "pfd_dead_zone".into(), bench: "pfd_deadzone".into(), corner: d.corner.name(), view: View::Extracted, value: d.dead_zone_ps });
+        }
+        save_extra_as(&dz, "pfd_extra_extracted").ok();
+    } else { ok_layout = false; }
+    println!("  pfd layout + extracted dead zone: {:.1} s", t1.elapsed().as_secs_f64());
+    let ok = crate::spec::check(&figs)? && ok_layout;
     crate::spec::save_figures("pfd", &figs).ok();
     save_extra(&dz).ok();
     Ok(ok)
 }
 
 /// Reset pulse, offset and resolution for the datasheet: build/results/pfd_extra.toml.
-pub fn save_extra(dz: &[DeadZone]) -> Result<()> {
+pub fn save_extra(dz: &[DeadZone]) -> Result<()> { save_extra_as(dz, "pfd_extra") }
+
+pub fn save_extra_as(dz: &[DeadZone], name: &str) -> Result<()> {
     let mut t = String::from("# PFD dead-zone bench: figures beside the spec row\n");
     for d in dz {
         t += &format!("[corner.{}]\nreset_width_dn_ps = {:.1}\nreset_width_up_ps = {:.1}\noffset_ps = {:.3}\nresolution_ps = {}\ndead_zone_ps = {}\nk_fc_per_ps = {:.5}\nlinearity = {:.4}\nband = \"sign of d and {}..{} x Icp_nom |d| (+-{} fC)\"\n",
             d.corner, d.reset_width_ps.0, d.reset_width_ps.1, d.offset_ps, d.resolution_ps, d.dead_zone_ps, d.k_fc_per_ps, d.linearity, BAND_LO, BAND_HI, BAND_ABS_FC);
     }
-    sim::write_atomic(&crate::spec::results_dir().join("pfd_extra.toml"), &t)
+    sim::write_atomic(&crate::spec::results_dir().join(format!("{name}.toml")), &t)
 }
 
 #[cfg(test)]
@@ -334,6 +380,12 @@ mod tests {
         assert_eq!(z.resolution_ps, 1.0);
     }
     #[test]
+    fn rename_handles_continuations() {
+        let n = ".subckt inv A Y\nX0 Y A 0 0 sg13_lv_nmos w=1u\n.ends\n.subckt pfd a y\nXi a\n+ y inv\n.ends\n";
+        let r = rename_ext_subckts(n, "pfd");
+        assert!(r.contains(".subckt ext_inv A Y") && r.contains("Xi a y ext_inv") && r.contains(".subckt pfd a y"));
+    }
+    #[test]
     fn subckt_uses_kit_cells() {
         let s = Pfd::default().subckt("pfd");
         assert!(s.contains("sg13g2_dfrbp_1") && s.contains("rstb"));
@@ -341,4 +393,43 @@ mod tests {
         p.reset_delay.clear();
         assert!(p.subckt("pfd").contains("Xrst rstb qu qd"));
     }
+}
+
+/// Planted layout faults on copies of the generated PFD (never in the sources), each merged
+/// with the kit cells like the real view: `short_up_dn` (Metal3 across the up..dn tracks, LVS),
+/// `open_up` (the up track's Via2 removed, LVS), `m3_gap` (a Metal3 sliver 0.15 um from the up
+/// track, DRC M3.b).  Returns (name, caught, detail).
+pub fn layout_faults() -> Result<Vec<(String, bool, String)>> {
+    use crate::layout::{layers as ly, Metal, Rect};
+    let p = Pfd::default();
+    let l = layout::layout(&p)?;
+    let (_, cdl) = layout::write_views(&p)?;
+    let pin = |n: &str| l.pins.iter().find(|x| x.net == n).map(|x| x.rect).unwrap();
+    let (up, dn) = (pin("up"), pin("dn"));
+    let mut short = l.cell.clone();
+    short.rect(Metal::M3.draw(), Rect::new(up.x0.min(dn.x0), up.y0.min(dn.y0), up.x0.min(dn.x0) + 300, up.y1.max(dn.y1)));
+    let mut open = l.cell.clone();
+    let n0 = open.shapes.len();
+    open.shapes.retain(|s| !(s.layer == ly::VIA2 && s.rect.cy() == up.cy()));
+    if open.shapes.len() == n0 { bail!("open_up: no Via2 on the up track"); }
+    let mut gap = l.cell.clone();
+    gap.rect(Metal::M3.draw(), Rect::new(up.x0, up.y1 + 150, up.x0 + 1000, up.y1 + 350));
+    let root = sim::build_root().join("pfd/faults");
+    let mut out = vec![];
+    for (name, cell, lvs) in [("short_up_dn", short, true), ("open_up", open, true), ("m3_gap", gap, false)] {
+        let d = root.join(name);
+        std::fs::create_dir_all(&d)?;
+        let ours = d.join("pfd_ghost.gds");
+        cell.write_gds(&ours)?;
+        let merged = d.join("pfd.gds");
+        crate::layout::merge_kit_cells(&ours, &crate::layout::kit_stdcell_gds(), &merged)?;
+        if lvs {
+            let r = crate::verify::lvs::run_lvs_mode(&merged, &cdl, &d.join("lvs"), Some(layout::CELL), true)?;
+            out.push((name.to_string(), !r.outcome.is_match(), format!("{:?}", r.outcome)));
+        } else {
+            let r = crate::verify::drc::run_drc(&merged, &d.join("drc"))?;
+            out.push((name.to_string(), !r.clean(), r.summary()));
+        }
+    }
+    Ok(out)
 }

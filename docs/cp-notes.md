@@ -117,12 +117,23 @@ wiring C adds at 0.2-1.5 MHz). Planted layout faults, all caught: cp/tune short 
 cp open (LVS), Metal1 gap 150 nm (DRC M1.b). Area: devices + 2 um spacing 0.102 mm2; the layout's
 bounding box is printed by `filter::signoff`.
 
-## Layouts of pump and PFD: not done
+## PFD layout (cells/pfd/layout.rs)
+
+The 9 kit stdcells (2 dfrbp_1, nand2_1, 2 dlygate4sd1_1, 4 inv_4) as ghost instances in one abutted
+row (51.4 x 3.78 um plus the routing above it); the kit GDS fills them into a copy under
+build/pfd/views at verification time (never copied into the repo). Routing: a Via1 on each pin's
+Metal1 shape (pin rectangles read from the kit LEF at run time), a Metal2 stub up to the net's
+Metal3 track, a Via2 there; the flops' D pins go to a vdd track that drops onto the VDD rail.
+Kit DRC (full deck, no density) clean, kit LVS (deep, kit stdcell CDL included) match, Magic
+extraction (hierarchical; its stdcell subcircuits are renamed `ext_*` so they do not clash with the
+kit's in the bench). Planted faults (`pfd::layout_faults`): up/dn short on Metal3 and the up track's
+Via2 removed (LVS), a Metal3 sliver at 0.15 um (DRC).
+
+## Pump layout: not done
 
 The pump as sized has ~0.1 mm2 of gate area (2 x pmos cascode 3200/8 um, 3 x nmos cascode 1600/8 um,
-...), i.e. ~25 device rows of up to 0.7 mm; it was not drawn in this session. The PFD layout
-(kit stdcells as ghost cells + routing) was not drawn either. The pump's size is itself a finding
-for the area row (0.5 mm2 for the whole PLL).
+...), i.e. ~25 device rows of up to 0.7 mm; it was not drawn in this session. Its size is itself a
+finding for the area row (0.5 mm2 for the whole PLL).
 
 ## Pump table for the behavioural loop
 
