@@ -58,6 +58,12 @@ fn run() -> Result<bool> {
             all.extend(cells::mirror::faults());
             lobench::faults::run_all(&all)
         }
+        Some("yield") if pos.get(1) == Some(&"cp") => {
+            let n = pos.get(2).map(|s| s.parse()).transpose()?.unwrap_or(500);
+            let y = cells::cp::yield_run(n)?;
+            println!("{y:?}");
+            Ok(true)
+        }
         Some("datasheet") => { lobench::datasheet::write()?; Ok(true) }
         _ => { eprintln!("{USAGE}"); Ok(false) }
     }
@@ -73,6 +79,12 @@ fn signoff(cell: &str, short: bool) -> Result<bool> {
     }
     match cell {
         "mirror" => cells::mirror::signoff(short),
+        "cp" => cells::cp::signoff(short),
+        "pfd" => cells::pfd::signoff(short),
+        "filter" => cells::filter::signoff(short),
+        "vco" => cells::vco::signoff(short),
+        "divider" => cells::divider::signoff(short),
+        "pll" => cells::pll::signoff(short),
         _ => bail!("unknown cell `{cell}`"),
     }
 }
