@@ -58,3 +58,11 @@ fn cp_yield_by_hand() {
     let y = cp::yield_run(n).unwrap();
     assert_eq!(y.n, n);
 }
+
+/// By hand: pump layout DRC/LVS/extraction.
+#[test]
+#[ignore]
+fn cp_layout_by_hand() {
+    let (ok, ext) = cp::layout_signoff(&ChargePump::default()).unwrap();
+    println!("cp layout: {ok}, extracted {} lines", ext.map(|e| e.lines().count()).unwrap_or(0));
+}

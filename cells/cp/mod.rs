@@ -99,6 +99,9 @@ impl Default for ChargePump {
     }
 }
 
+/// Largest finger count drawn in one row; larger devices become parallel rows.
+pub const ROW_FINGERS: u32 = 80;
+
 /// Subcircuit pin order of the pump.
 pub const PINS: &str = "vdd vss iref up upb dn dnb out";
 
@@ -122,31 +125,43 @@ impl ChargePump {
         c
     }
 
+    /// Every transistor as (name, d, g, s, b, pmos, device) in netlist order; a device of more
+    /// than `ROW_FINGERS` fingers is split into equal parallel rows (`_r0`, `_r1`, ...), which
+    /// is how the layout draws it (same finger geometry, so the same model).
+    pub fn instances(&self) -> Vec<(String, &'static str, &'static str, &'static str, &'static str, bool, Mos)> {
+        let list: Vec<(&str, &'static str, &'static str, &'static str, &'static str, bool, Mos)> = vec![
+            ("nref_m", "nr", "iref", "vss", "vss", false, self.reference.mirror),
+            ("nref_c", "iref", "iref", "nr", "vss", false, self.reference.cascode),
+            ("nbias_m", "nb", "iref", "vss", "vss", false, self.bias.mirror),
+            ("nbias_c", "pref", "iref", "nb", "vss", false, self.bias.cascode),
+            ("pref_m", "pr", "pref", "vdd", "vdd", true, self.p_reference.mirror),
+            ("pref_c", "pref", "pref", "pr", "vdd", true, self.p_reference.cascode),
+            ("up_m", "pu2", "pref", "vdd", "vdd", true, self.up_mirror.mirror),
+            ("up_c", "pu1", "pref", "pu2", "vdd", true, self.up_mirror.cascode),
+            ("up_sw", "out", "upb", "pu1", "vdd", true, self.up_switch),
+            ("dn_m", "nd2", "iref", "vss", "vss", false, self.dn_mirror.mirror),
+            ("dn_c", "nd1", "iref", "nd2", "vss", false, self.dn_mirror.cascode),
+            ("dn_sw", "out", "dn", "nd1", "vss", false, self.dn_switch),
+            ("up_dump", "dump", "up", "pu1", "vdd", true, self.up_dump),
+            ("dn_dump", "dump", "dnb", "nd1", "vss", false, self.dn_dump),
+            ("hold_n", "dump", "dump", "vss", "vss", false, self.hold_n),
+            ("hold_p", "dump", "dump", "vdd", "vdd", true, self.hold_p),
+        ];
+        let mut out = vec![];
+        for (n, d, g, s, b, p, m) in list {
+            let rows = m.ng.div_ceil(ROW_FINGERS);
+            if rows <= 1 || m.ng % rows != 0 { out.push((n.to_string(), d, g, s, b, p, m)); continue; }
+            let part = Mos { w: m.w / rows as f64, l: m.l, ng: m.ng / rows };
+            for k in 0..rows { out.push((format!("{n}_r{k}"), d, g, s, b, p, part)); }
+        }
+        out
+    }
+
     /// The SPICE subcircuit `name` with pins `PINS`.
     pub fn subckt(&self, name: &str) -> String {
         let mut s = format!(".subckt {name} {PINS}\n");
-        s += "* nmos reference: iref is the shared gate (diode via the cascode drain)\n";
-        s += &mos_line("nref_m", "nr", "iref", "vss", "vss", false, &self.reference.mirror);
-        s += &mos_line("nref_c", "iref", "iref", "nr", "vss", false, &self.reference.cascode);
-        s += "* bias: nmos copy feeding the pmos reference\n";
-        s += &mos_line("nbias_m", "nb", "iref", "vss", "vss", false, &self.bias.mirror);
-        s += &mos_line("nbias_c", "pref", "iref", "nb", "vss", false, &self.bias.cascode);
-        s += "* pmos reference\n";
-        s += &mos_line("pref_m", "pr", "pref", "vdd", "vdd", true, &self.p_reference.mirror);
-        s += &mos_line("pref_c", "pref", "pref", "pr", "vdd", true, &self.p_reference.cascode);
-        s += "* up branch: mirror, cascode, switch\n";
-        s += &mos_line("up_m", "pu2", "pref", "vdd", "vdd", true, &self.up_mirror.mirror);
-        s += &mos_line("up_c", "pu1", "pref", "pu2", "vdd", true, &self.up_mirror.cascode);
-        s += &mos_line("up_sw", "out", "upb", "pu1", "vdd", true, &self.up_switch);
-        s += "* dn branch\n";
-        s += &mos_line("dn_m", "nd2", "iref", "vss", "vss", false, &self.dn_mirror.mirror);
-        s += &mos_line("dn_c", "nd1", "iref", "nd2", "vss", false, &self.dn_mirror.cascode);
-        s += &mos_line("dn_sw", "out", "dn", "nd1", "vss", false, &self.dn_switch);
-        s += "* steering into the dump node while off, and its holder\n";
-        s += &mos_line("up_dump", "dump", "up", "pu1", "vdd", true, &self.up_dump);
-        s += &mos_line("dn_dump", "dump", "dnb", "nd1", "vss", false, &self.dn_dump);
-        s += &mos_line("hold_n", "dump", "dump", "vss", "vss", false, &self.hold_n);
-        s += &mos_line("hold_p", "dump", "dump", "vdd", "vdd", true, &self.hold_p);
+        s += "* self-cascoded reference, bias copy, pmos reference, up and dn branches, switches,\n* steering into the held dump node (see the module doc)\n";
+        for (n, d, g, src, b, p, m) in self.instances() { s += &mos_line(&n, d, g, src, b, p, &m); }
         s += &format!(".ends {name}\n");
         s
     }
@@ -268,6 +283,19 @@ pub fn figures(rs: &[CornerResult], view: View) -> Vec<Figure> {
 
 pub mod mc;
 pub mod plots;
+pub mod layout;
+
+/// DRC, LVS and Magic extraction of the pump layout; (pass, extracted netlist).
+pub fn layout_signoff(cp: &ChargePump) -> Result<(bool, Option<String>)> {
+    let (gds, cdl) = layout::write_views(cp)?;
+    let dir = sim::build_root().join("cp/verify");
+    let s = crate::verify::signoff_layout(&crate::verify::LayoutJob { cell: layout::CELL, gds: &gds, cdl: &cdl, ports: &layout::PORTS, dir: &dir })?;
+    println!("  cp layout: {}", s.drc.summary());
+    println!("  cp layout: LVS {:?} ({:.1} s)", s.lvs.outcome, s.lvs.seconds);
+    if let Some(e) = &s.extract_error { println!("  cp layout: extraction FAILED: {e}"); }
+    let ok = s.pass();
+    Ok((ok, s.extracted.map(|x| x.1)))
+}
 pub mod table;
 
 /// Sign-off of the pump: mismatch bench at the corners (schematic), the Monte Carlo
@@ -319,7 +347,7 @@ mod tests {
             if l.is_empty() || l.starts_with('*') || l.starts_with(".subckt") || l.starts_with(".ends") { continue; }
             assert!(l.starts_with('X') && (l.contains("sg13_lv_nmos") || l.contains("sg13_lv_pmos")), "{l}");
         }
-        assert_eq!(s.lines().filter(|l| l.starts_with('X')).count(), 16);
+        assert_eq!(s.lines().filter(|l| l.starts_with('X')).count(), 16 + 3 * 1 + 2 * 3 + 0);
     }
     #[test]
     fn fault_halves_up_mirror_only() {
