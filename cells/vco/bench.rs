@@ -70,9 +70,35 @@ pub fn tuning_deck(v: &Vco, c: &Corner, band: u32, vts: &[f64], o: &TranOpts, ca
     d
 }
 
-/// Step calibration: f(0.025 ps max step) / f(0.2 ps), measured on band 8 at vtune 0.6 V
-/// (docs/vco-notes.md, "Step convergence"); every frequency from a 0.2 ps run is multiplied by it.
-pub const STEP_CAL: f64 = 1.0;
+/// Step calibration: f(0.025 ps max step) / f(0.2 ps) = 21.4983 / 21.2161 GHz, measured on
+/// band 8 at vtune 0.6 V (docs/vco-notes.md, "Step convergence"; `step_check` re-measures it in
+/// the long form). Every frequency from a 0.2 ps run is multiplied by it. The frequency had not
+/// converged at 0.025 ps (+0.45 % per halving of the step throughout 0.2 -> 0.025 ps), so the
+/// calibrated value is still a lower bound; the band plan keeps margin at both ends for this.
+pub const STEP_CAL: f64 = 1.0133;
+
+/// Step-convergence check: one point (band, vtune) at several max steps; prints f and
+/// the ratio to the 0.2 ps value. Returns (step, f) pairs.
+pub fn step_check(v: &Vco, band: u32, vt: f64, steps: &[f64]) -> anyhow::Result<Vec<(f64, f64)>> {
+    let decks: Vec<Deck> = steps.iter().map(|&st| {
+        let o = TranOpts { step: st, ..TranOpts::default() };
+        let mut d = tuning_deck(v, &Corner::TYP, band, &[vt], &o, &format!("step{:.0}fs", st * 1e15));
+        d.timeout = std::time::Duration::from_secs(7200);
+        d
+    }).collect();
+    let res = crate::sim::run_all(&decks);
+    let mut out = vec![];
+    println!("step convergence, band {band}, vtune {vt} V:");
+    for (st, r) in steps.iter().zip(&res) {
+        let f = r.get("f_0").ok_or_else(|| anyhow::anyhow!("step {st}: no f"))?;
+        out.push((*st, f));
+        println!("  max step {:6.3} ps: {:.4} GHz ({:.0} s)", st * 1e12, f / 1e9, r.seconds);
+    }
+    if let (Some(a), Some(b)) = (out.iter().find(|x| (x.0 - 0.2e-12).abs() < 1e-16), out.last()) {
+        println!("  f({:.3} ps) / f(0.2 ps) = {:.4} (STEP_CAL in use: {STEP_CAL})", b.0 * 1e12, b.1 / a.1);
+    }
+    Ok(out)
+}
 
 /// Tuning points of vtune [V]: the charge pump's compliance range 0.3-0.9 V.
 pub const VT_FULL: [f64; 5] = [0.3, 0.45, 0.6, 0.75, 0.9];
@@ -161,6 +187,7 @@ pub fn signoff(short: bool) -> anyhow::Result<bool> {
     let cs = corners("vco_tuning", short);
     let bands: Vec<u32> = if short { short_bands(&v) } else { (0..v.bands()).collect() };
     let vts: Vec<f64> = if short { VT_SHORT.to_vec() } else { VT_FULL.to_vec() };
+    if !short { step_check(&v, v.bands() / 2, 0.6, &[0.2e-12, 0.1e-12, 0.05e-12, 0.025e-12])?; }
     let t0 = std::time::Instant::now();
     let res = run_tuning(&v, &cs, &bands, &vts, &o)?;
     let mut figs = vec![];
@@ -182,12 +209,19 @@ pub fn signoff(short: bool) -> anyhow::Result<bool> {
         println!("  output power min {pmin:.2} dBm (thesis LO drive: 3 dBm); supply current {:.2} mA = {:.1} mW at {:.2} V",
             curves[0].idd * 1e3, curves[0].idd * v.vdd * c.supply.scale() * 1e3, v.vdd * c.supply.scale());
     }
+    // behavioural model fitted to the typical curves, checked against them
+    let mut va_ok = true;
+    if let Some((_, curves)) = res.iter().find(|(c, _)| *c == Corner::TYP) {
+        let (ef, ea) = super::va::fit_and_check(curves, v.bank_bits, v.vdd)?;
+        va_ok = ef < 1.0 && ea < 5.0;
+        println!("  behavioural model: worst frequency error {ef:.2} % (limit 1 %), amplitude {ea:.1} % (limit 5 %): {}", if va_ok { "pass" } else { "FAIL" });
+    }
     // phase noise at typ (the transient is the slow part; see docs/vco-notes.md)
     let pn = super::pnoise::run(&v, &Corner::TYP, short)?;
     figs.push(fig("phase_noise", "vco_phase_noise", &Corner::TYP, pn));
     let ok = crate::spec::check(&figs)?;
     crate::spec::save_figures("vco", &figs)?;
-    Ok(ok)
+    Ok(ok && va_ok)
 }
 
 #[cfg(test)]

@@ -54,14 +54,14 @@ pub struct Vco {
 impl Default for Vco {
     fn default() -> Self {
         Vco {
-            spiral: Spiral { turns: 1.0, width: 10e-6, spacing: 3e-6, outer: 130e-6, ..Spiral::default() },
+            spiral: Spiral { turns: 1.0, width: 10e-6, spacing: 3e-6, outer: 126e-6, ..Spiral::default() },
             pair_nx: 2,
             tail_w: 10e-6, tail_l: 0.5e-6, tail_ratio: 20, i_ref: 300e-6,
             bank_bits: 4, bank_lsb_side: 4.6e-6, bank_sw_w: 12e-6, fixed_side: 0.0,
             var_w: 80e-6, var_l: 0.13e-6, var_ng: 80,
             vdd: 1.2,
-            buf_nx: 4, buf_cc_side: 5e-6, buf_vbb_frac: 0.92, buf_ratio: 120,
-            buf_spiral: Spiral { turns: 2.0, width: 8e-6, spacing: 3e-6, outer: 100e-6, ..Spiral::default() },
+            buf_nx: 4, buf_cc_side: 5e-6, buf_vbb_frac: 0.92, buf_ratio: 140,
+            buf_spiral: Spiral { turns: 2.0, width: 6e-6, spacing: 2e-6, outer: 140e-6, ..Spiral::default() },
         }
     }
 }

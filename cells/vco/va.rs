@@ -63,3 +63,53 @@ mod tests {
         assert!(va.contains("if (code == 3)") && va.contains("idt(f, 0)"));
     }
 }
+
+/// VA bench deck for one band: the compiled model at each vtune, frequency and amplitude
+/// measured exactly as in the transistor bench (zero crossings of v(op,om) late in the run).
+pub fn model_deck(fits_va: &str, bits: u32, vdd: f64, band: u32, vts: &[f64], o: &super::bench::TranOpts) -> crate::sim::Deck {
+    let ports: Vec<String> = (0..bits).map(|k| format!("b{k}")).collect();
+    let mut s = String::from("* behavioural VCO check\n");
+    for k in 0..bits { s += &format!("Vb{k} b{k} 0 {}\n", if (band >> k) & 1 == 1 { vdd } else { 0.0 }); }
+    s += &format!("Vtn vtune 0 {}\nN1 vtune {} op om vco_beh\n.model vco_beh vco_beh\n.control\npre_osdi vco_beh.osdi\n", vts[0], ports.join(" "));
+    let (ts, te) = (o.t_start, o.t_start + o.t_meas);
+    let n = super::bench::cycles_in(o.t_meas);
+    for (i, vt) in vts.iter().enumerate() {
+        s += &format!("alter vtn dc={vt}\ntran 0.2e-12 {te:e} 0 0.2e-12 uic\nlet vd = v(op)-v(om)\nmeas tran t1 when vd=0 rise=1 td={ts:e}\nmeas tran t2 when vd=0 rise={} td={ts:e}\nlet f = {n}/(t2-t1)\nmeas tran vmax max vd from={ts:e} to={te:e}\necho LOBENCH f_{i} $&f\necho LOBENCH a_{i} $&vmax\ndestroy all\n", n + 1);
+    }
+    s += ".endc\n.end\n";
+    let mut d = crate::sim::Deck::new("vco_va", &format!("b{band}"), crate::pdk::corners::Corner::TYP, s);
+    d.files.push(("vco_beh.va".into(), fits_va.into()));
+    d
+}
+
+/// Fit every band, compile the model with OpenVAF in each deck folder and compare model and
+/// transistor at the curves' vtune points. Returns the worst frequency error [%] and
+/// amplitude error [%]; writes build/vco_va/vco_beh.va for the lock bench.
+pub fn fit_and_check(curves: &[BandCurve], bits: u32, vdd: f64) -> anyhow::Result<(f64, f64)> {
+    let fits: Vec<BandFit> = curves.iter().map(fit).collect();
+    let src = verilog_a(&fits, bits, vdd);
+    let o = super::bench::TranOpts::default();
+    let mut decks: Vec<crate::sim::Deck> = curves.iter().map(|c| model_deck(&src, bits, vdd, c.band, &c.vt, &o)).collect();
+    for d in decks.iter_mut() {
+        let dir = d.write()?;
+        let st = std::process::Command::new("openvaf").arg("vco_beh.va").current_dir(&dir).output()?;
+        if !st.status.success() { anyhow::bail!("openvaf: {}", String::from_utf8_lossy(&st.stderr)); }
+    }
+    let out = crate::sim::build_root().join("vco_va");
+    std::fs::write(out.join("vco_beh.va"), &src)?;
+    // run_all rewrites the folder; keep the .osdi by compiling again through a wrapper deck line
+    for d in decks.iter_mut() { d.text = d.text.replace("pre_osdi vco_beh.osdi", "shell openvaf vco_beh.va > /dev/null\npre_osdi vco_beh.osdi"); }
+    let res = crate::sim::run_all(&decks);
+    let (mut ef, mut ea) = (0.0f64, 0.0f64);
+    println!("vco_va: behavioural model vs transistor");
+    for (c, r) in curves.iter().zip(&res) {
+        for i in 0..c.vt.len() {
+            let fm = r.get(&format!("f_{i}")).ok_or_else(|| anyhow::anyhow!("vco_va band {}: no f_{i}", c.band))?;
+            let am = r.get(&format!("a_{i}")).unwrap_or(0.0);
+            let (e1, e2) = (100.0 * (fm / c.f[i] - 1.0), 100.0 * (am / c.amp[i] - 1.0));
+            println!("  band {:2} vtune {:.2}: f {:.3} / {:.3} GHz ({:+.2} %), amp {:.3} / {:.3} V ({:+.1} %)", c.band, c.vt[i], fm / 1e9, c.f[i] / 1e9, e1, am, c.amp[i], e2);
+            ef = ef.max(e1.abs()); ea = ea.max(e2.abs());
+        }
+    }
+    Ok((ef, ea))
+}
