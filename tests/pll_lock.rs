@@ -1,0 +1,15 @@
+//! `pll_lock` short form (typ, 0.3 % start, 80 us): transistor PFD + pump + filter with the
+//! behavioural VCO + /N locks, and the lock detector reports a time inside the run.
+use lobench::cells::pll::lock;
+
+#[test]
+fn pll_lock_short_locks() {
+    unsafe { std::env::set_var("LOBENCH_BUILD", "build/test_pll_lock"); }
+    let v = lock::run(true).unwrap();
+    for x in &v { x.print(); }
+    let x = &v[0];
+    let t = x.lock_us.expect("must lock within the run");
+    assert!(t > 5.0 && t < lock::T_SHORT * 1e6, "{t} us");
+    // the start is the stated one: 0.3 % = 3000 ppm low in the first period
+    assert!(x.periods[0].1 < -2000.0, "{:?}", x.periods[0]);
+}
