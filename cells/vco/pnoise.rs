@@ -20,7 +20,7 @@ use crate::sim::Deck;
 
 pub struct PnOpts { pub band: u32, pub vtune: f64, pub nt: f64, pub boost: f64, pub t_run: f64, pub t_skip: f64, pub step: f64 }
 impl Default for PnOpts {
-    fn default() -> Self { PnOpts { band: 8, vtune: 0.6, nt: 0.5e-12, boost: 100.0, t_run: 3.5e-9, t_skip: 1e-9, step: 0.2e-12 } }
+    fn default() -> Self { PnOpts { band: 8, vtune: 0.6, nt: 0.5e-12, boost: 1000.0, t_run: 6e-9, t_skip: 1e-9, step: 0.2e-12 } }
 }
 
 fn static_bench(v: &Vco, c: &Corner, o: &PnOpts) -> String {
@@ -78,15 +78,32 @@ pub fn osc_deck(v: &Vco, c: &Corner, o: &PnOpts, na: f64, ncross: usize) -> Deck
 pub fn jitter_slope(tc: &[f64], mmax: usize) -> (f64, f64) {
     let n = tc.len();
     let t = (tc[n - 1] - tc[0]) / (n - 1) as f64;
+    // remove a quadratic trend in k (the frequency still drifting as the amplitude settles would
+    // otherwise grow as m^2 and read as phase noise)
+    let r = detrend2(tc);
     let (mut sxy, mut sxx) = (0.0, 0.0);
     for m in 1..=mmax.min(n / 3) {
-        let d: Vec<f64> = (0..n - m).map(|k| tc[k + m] - tc[k] - m as f64 * t).collect();
+        let d: Vec<f64> = (0..n - m).map(|k| r[k + m] - r[k]).collect();
         let mean = d.iter().sum::<f64>() / d.len() as f64;
         let var = d.iter().map(|x| (x - mean).powi(2)).sum::<f64>() / d.len() as f64;
         let x = m as f64 * t;
         sxy += x * var; sxx += x * x;
     }
     (sxy / sxx, 1.0 / t)
+}
+
+/// Residuals of a least-squares quadratic in the index.
+fn detrend2(y: &[f64]) -> Vec<f64> {
+    let n = y.len() as f64;
+    let x: Vec<f64> = (0..y.len()).map(|k| k as f64 / n).collect();
+    let mut a = [[0.0f64; 4]; 3];
+    for (xi, yi) in x.iter().zip(y) {
+        let p = [1.0, *xi, xi * xi];
+        for r in 0..3 { for c in 0..3 { a[r][c] += p[r] * p[c]; } a[r][3] += p[r] * (yi - y[0]); }
+    }
+    for i in 0..3 { for r in 0..3 { if r != i { let m = a[r][i] / a[i][i]; for c in 0..4 { a[r][c] -= m * a[i][c]; } } } }
+    let co: Vec<f64> = (0..3).map(|i| a[i][3] / a[i][i]).collect();
+    x.iter().zip(y).map(|(xi, yi)| (yi - y[0]) - (co[0] + co[1] * xi + co[2] * xi * xi)).collect()
 }
 
 /// L(df) in dBc/Hz from the jitter slope c and f0 (1/f^2 region).
@@ -109,6 +126,8 @@ mod tests {
         // a clean clock has no slope (a checker that can fail)
         let clean: Vec<f64> = (0..400).map(|k| k as f64 * t0).collect();
         assert!(jitter_slope(&clean, 20).0.abs() < 1e-35);
+        let drift: Vec<f64> = (0..400).map(|k| k as f64 * t0 * (1.0 + 1e-5 * k as f64)).collect();
+        assert!(jitter_slope(&drift, 20).0.abs() < 1e-30, "{}", jitter_slope(&drift, 20).0);
         assert!((l_dbc(1e-19, 20e9, 1e6) - (-103.98)).abs() < 0.01); // 4e20 * 1e-19 / 1e12 = 4e-11
     }
 }
@@ -134,15 +153,30 @@ pub fn run(v: &Vco, c: &Corner, _short: bool) -> anyhow::Result<f64> {
     if !(0.5..2.0).contains(&ratio) { anyhow::bail!("pn: the trnoise sizing does not reproduce .noise (ratio {ratio:.2})"); }
     // 4. oscillator with the boosted source
     let ncross = ((o.t_run - o.t_skip) * f0 * 0.95) as usize;
-    let r = crate::sim::run_all(&[osc_deck(v, c, &o, na, ncross)]);
-    let tc: Vec<f64> = (0..ncross).map_while(|k| r[0].get(&format!("tc_{k}"))).collect();
-    if tc.len() < 20 { anyhow::bail!("pn: only {} crossings", tc.len()); }
-    let (cj, fosc) = jitter_slope(&tc, tc.len() / 4);
-    let c_true = cj / o.boost;
-    let l = l_dbc(c_true, f0, 1e6);
-    let p_dc = r[0].get("idd").map(|x| -x).unwrap_or(f64::NAN);
-    println!("  {} crossings, jitter slope c {:.3e} s (boost {}x in power) -> {:.3e} s; L(1 MHz) = {:.1} dBc/Hz at {:.2} GHz (crossing rate {:.2} GHz)",
-        tc.len(), cj, o.boost, c_true, l, f0 / 1e9, fosc / 1e9);
-    let _ = p_dc;
-    Ok(l)
+    // two boosts: the slope must scale with the injected power (else it is numerical noise)
+    let boosts = [o.boost, o.boost * 4.0];
+    let decks: Vec<Deck> = boosts.iter().map(|&b| { let mut d = osc_deck(v, c, &PnOpts { boost: b, ..PnOpts::default() }, na, ncross); d.case = format!("osc_x{b:.0}_{}", c.name()); d }).collect();
+    let r = crate::sim::run_all(&decks);
+    let mut ls = vec![]; let mut cs = vec![];
+    for (b, r) in boosts.iter().zip(&r) {
+        let tc: Vec<f64> = (0..ncross).map_while(|k| r.get(&format!("tc_{k}"))).collect();
+        if tc.len() < 20 { anyhow::bail!("pn: only {} crossings", tc.len()); }
+        let (cj, fosc) = jitter_slope(&tc, tc.len() / 4);
+        let c_true = cj / b;
+        let l = l_dbc(c_true, f0, 1e6);
+        println!("  boost {b:.0}x: {} crossings, jitter slope c {:.3e} s -> {:.3e} s unboosted; L(1 MHz) = {:.1} dBc/Hz at {:.2} GHz (crossing rate {:.2} GHz raw)",
+            tc.len(), cj, c_true, l, f0 / 1e9, fosc / 1e9);
+        ls.push(l); cs.push(cj);
+    }
+    // c(boost) = c_floor + boost c0: the simulator's own timing noise is the floor; the slope
+    // against the injected power is the phase noise of the sized sources
+    let c0 = (cs[1] - cs[0]) / (boosts[1] - boosts[0]);
+    let floor = cs[0] - boosts[0] * c0;
+    let ratio = cs[1] / cs[0];
+    println!("  c rises {ratio:.2}x for 4x the noise power; numerical floor {floor:.2e} s; slope c0 = {c0:.3e} s -> L(1 MHz) = {:.1} dBc/Hz",
+        l_dbc(c0.max(1e-40), f0, 1e6));
+    if !(2.0..8.0).contains(&ratio) { anyhow::bail!("pn: jitter does not scale with the injected noise (x{ratio:.2}): floor-dominated or non-linear"); }
+    // reported: the higher boost, floor not subtracted (the floor only adds: conservative)
+    println!("  reported L(1 MHz) = {:.1} dBc/Hz (boost {:.0}x run)", ls[1], boosts[1]);
+    Ok(ls[1])
 }
