@@ -7,7 +7,7 @@ use lobench::cells::stdcell_speed::slow_corner;
 #[test]
 fn counter_short_and_fault() {
     assert!(signoff(true).unwrap());
-    let b = CounterBench { fault_no_switch: true, ..Default::default() };
+    let b = CounterBench { fault_no_switch: true, periods: periods_for(9), ..Default::default() };
     let r = lobench::sim::run_all(&[b.deck(&slow_corner(), F_MAX_GHZ, 9).unwrap()]);
     assert!(!divides_by(&r[0], 9, b.periods).unwrap(), "a counter without its phase switch must not divide by 9");
 }
@@ -25,6 +25,6 @@ fn counter_probe() {
     let m: u32 = std::env::var("M").map(|s| s.parse().unwrap()).unwrap_or(9);
     let f: f64 = std::env::var("F").map(|s| s.parse().unwrap()).unwrap_or(F_MAX_GHZ);
     let c = std::env::var("CORNER").map(|s| lobench::pdk::corners::Corner::parse(&s).unwrap()).unwrap_or(slow_corner());
-    let r = lobench::sim::run_all(&[CounterBench::default().deck(&c, f, m).unwrap()]);
+    let r = lobench::sim::run_all(&[CounterBench { periods: periods_for(m), ..Default::default() }.deck(&c, f, m).unwrap()]);
     println!("{:?} {:.1} s", r[0].outcome, r[0].seconds);
 }

@@ -23,3 +23,27 @@ fn one_deck() {
 fn sens_short() {
     assert!(sens::signoff(true).unwrap());
 }
+
+#[test]
+#[ignore]
+fn chain_probe() {
+    let f: f64 = std::env::var("F").map(|s| s.parse().unwrap()).unwrap_or(27.5);
+    let a: f64 = std::env::var("A").map(|s| s.parse().unwrap()).unwrap_or(150.0);
+    let c = std::env::var("CORNER").map(|s| Corner::parse(&s).unwrap()).unwrap_or(Corner::TYP);
+    let r = lobench::sim::run_all(&[SensBench::default().chain_deck(&Divider::default(), &c, f, a)]);
+    println!("{:?} {}", r[0].outcome, r[0].seconds);
+}
+
+/// Step-size check (VBIC timing moves with the max step): the minimum amplitude at the
+/// band edges must agree between 1/40 and 1/120 of the input period.
+#[test]
+#[ignore]
+fn step_convergence() {
+    let div = Divider::default();
+    let grid = [10.0, 14.0, 20.0, 28.0, 40.0];
+    let pts = vec![(Corner::TYP, 18.75), (Corner::TYP, 27.5)];
+    let a = min_amplitudes(&SensBench::default(), &div, &pts, &grid, 0).unwrap();
+    let fine = SensBench { step_frac: 1.0 / 120.0, ..Default::default() };
+    let b = min_amplitudes(&fine, &div, &pts, &grid, 0).unwrap();
+    println!("min amplitude [mV] at 18.75/27.5 GHz: step 1/40 {a:?}, step 1/120 {b:?}");
+}

@@ -19,8 +19,16 @@
 //! - `s1`: samples TC on X (one X period for ripple + decode, ~0.7 ns of
 //!   1.16 ns at ss) and clears the ripple counter for one X period: the
 //!   restart edge is set by X, not by gate delays, so the ratio is exact at
-//!   every corner.  `s1.Q` is the divider output (one pulse per M inputs).
-//! - `sel` flop (on X): toggles when `s1.Q & odd`.
+//!   every corner.  `s1.Q` gated into the decode keeps the pulse one X
+//!   period long.  `s1.Q` (buffered) is the divider output (one pulse per
+//!   M inputs).
+//! - `sel` flop (on X): toggles when `s2.Q & odd`, s2 being s1 delayed by
+//!   one X period, so the shortened X period falls after the reload.
+//!
+//! Known limitation: for odd M the X edge comes alternately from Q0's rise
+//! and fall, so successive output periods differ by the dfrbp_1's
+//! rise/fall clock-to-Q difference (measured, see docs/divider-notes.md);
+//! their mean is exactly M.
 //!
 //! Ratio: N X periods per output cycle with N = 1025 - P, M = 2N - odd.
 //! M = 750..1100 and 747..1097 give N = 374..550, P = 475..651.
@@ -87,15 +95,27 @@ pub fn counter_subckt() -> String {
         s += &format!("Xu{i} q{i} qn{i} {clk} qn{i} rstb vdd vss sg13g2_dfrbp_1\n");
         s += &format!("Xxn{i} xn{i} q{i} p{i} vdd vss sg13g2_xnor2_1\n");
     }
-    // all-ones decode of the logical bits: every xn low
-    s += "Xt1 ta xn1 xn2 xn3 xn4 vdd vss sg13g2_nor4_1\nXt2 tb xn5 xn6 xn7 xn8 vdd vss sg13g2_nor4_1\nXt3 tc xn9 xn10 vdd vss sg13g2_nor2_1\n";
-    s += "Xt4 tc11 ta tb tc vdd vss sg13g2_and3_1\n";
-    // s1 retimes TC on X; its Q_N (and the global reset) clears the ripple counter
-    s += "Xs1 out s1n x tc11 rst_n vdd vss sg13g2_dfrbp_1\n";
+    // all-ones decode of the logical bits.  Only L1 changes on the step into
+    // all-ones (1022 -> 1023): bits 2..10 were set one X period earlier, so
+    // their decode (hA, hB, hC) is ready and only q1 -> xor -> and4 is timing-
+    // critical (a nor4 in that path missed s1's setup at ss by ~100 ps).
+    // s1.Q in hC keeps s1 high for exactly one X period whatever the
+    // reset-to-decode delay.
+    s += "Xl1 l1 q1 p1 vdd vss sg13g2_xor2_1\n";
+    s += "Xta ha xn2 xn3 xn4 xn5 vdd vss sg13g2_nor4_1\nXtb hb xn6 xn7 xn8 xn9 vdd vss sg13g2_nor4_1\nXtc hc xn10 s1q vdd vss sg13g2_nor2_1\n";
+    s += "Xt4 tc11 l1 ha hb hc vdd vss sg13g2_and4_1\n";
+    s += "Xs1 s1q s1n x tc11 rst_n vdd vss sg13g2_dfrbp_1\n";
     s += "Xr rstb s1n rst_n vdd vss sg13g2_and2_1\n";
     // phase switch for odd M
-    s += "Xsa sreq out odd vdd vss sg13g2_and2_1\nXsx snext sel sreq vdd vss sg13g2_xor2_1\n";
+    // one X period later (s2) so that the short X period never meets the
+    // counter's reset release (a slow corner would then miss that count)
+    s += "Xs2 s2q s2n x s1q rst_n vdd vss sg13g2_dfrbp_1\n";
+    s += "Xsa sreq s2q odd vdd vss sg13g2_and2_1\nXsx snext sel sreq vdd vss sg13g2_xor2_1\n";
     s += "Xsel sel seln x snext rst_n vdd vss sg13g2_dfrbp_1\n";
+    // output: s1.Q through a buffer.  (A retimer on the input clock was tried
+    // and dropped: s1.Q arrives 0.6-1.4 input cycles after its edge across
+    // corners, so some corner and band point always samples near an edge.)
+    s += "Xob out s1q vdd vss sg13g2_buf_2\n";
     s += ".ends div_counter\n";
     s
 }
@@ -131,6 +151,7 @@ let n_ = length(s_)
 let nedg = 0
 let tf_ = 0
 let tl_ = 0
+let t2_ = 0
 let dmin = 1
 let dmax = 0
 let k_ = 1
@@ -150,6 +171,9 @@ while k_ < n_
         let tf_ = tc_
       end
       let tl_ = tc_
+      if nedg = 2
+        let t2_ = tc_
+      end
       let nedg = nedg + 1
     end
   end
@@ -190,6 +214,15 @@ let nedge = nedg
 echo LOBENCH out_edges $&nedge
 echo LOBENCH period_min $&pmin
 echo LOBENCH period_max $&pmax
+let pmean = 0
+if nedg > 2
+  let pmean = (t2_ - tf_)/2*fin
+else
+  if nedg > 1
+    let pmean = (tl_ - tf_)*fin
+  end
+end
+echo LOBENCH period_mean $&pmean
 .endc
 .end
 "#,
@@ -212,33 +245,48 @@ pub fn periods(r: &RunResult) -> Result<(f64, f64, f64)> {
     }
 }
 
-/// Divides by exactly M: at least `periods` whole output periods, each M input cycles.
+/// Divides by exactly M: at least `periods` whole output periods whose mean
+/// (over the first two periods when there are two) is M input cycles (within 0.02) and each within 0.25 cycles of M (odd M
+/// alternates by the flop's rise/fall delay difference; a miscount moves a
+/// period by a whole cycle).
 pub fn divides_by(r: &RunResult, m: u32, periods_needed: usize) -> Result<bool> {
     let (n, a, b) = periods(r)?;
-    Ok(n >= periods_needed as f64 + 1.0 && (a - m as f64).abs() < 0.1 && (b - m as f64).abs() < 0.1)
+    let mean = r.get("period_mean").unwrap_or(f64::NAN);
+    Ok(n >= periods_needed as f64 + 1.0 && (mean - m as f64).abs() < 0.02 && (a - m as f64).abs() < 0.25 && (b - m as f64).abs() < 0.25)
 }
 
-/// Ratios checked: short (CI) uses small M through the same logic (odd and
-/// even, both the phase switch and the reload); long uses both sweeps' ends.
-pub fn ratios(short: bool) -> Vec<u32> {
-    if short { vec![9, 14] } else { vec![750, 1100, 747, 1097] }
+/// Cases checked (corner, M).  Short (CI): small M through the same logic
+/// (odd: phase switch + reload, even: reload) at the slow corner, and the odd
+/// one at tt and ff to show the ratio does not move with delay.  Long (make
+/// target): both sweeps' end ratios at the slow corner.
+pub fn cases(short: bool) -> Vec<(Corner, u32)> {
+    let ss = crate::cells::stdcell_speed::slow_corner();
+    if short {
+        vec![(ss, 9), (ss, 14), (Corner::TYP, 9), (Corner::parse("ff_typ_typ_typ_m40_hi").unwrap(), 9)]
+    } else {
+        vec![(ss, 750), (ss, 1100), (ss, 747), (ss, 1097)]
+    }
 }
 
+/// Counter input at the band top [GHz].
 pub const F_MAX_GHZ: f64 = 27.5 / 16.0;
 
+/// Output periods to measure: odd M alternates, so two periods.
+pub fn periods_for(m: u32) -> usize { if m % 2 == 1 { 2 } else { 1 } }
+
 pub fn signoff(short: bool) -> Result<bool> {
-    let corner = crate::cells::stdcell_speed::slow_corner();
-    let b = CounterBench::default();
-    let ms = ratios(short);
-    let decks: Vec<Deck> = ms.iter().map(|&m| b.deck(&corner, F_MAX_GHZ, m)).collect::<Result<_>>()?;
+    let cs = cases(short);
+    let decks: Vec<Deck> = cs.iter().map(|&(c, m)| {
+        CounterBench { periods: periods_for(m), ..Default::default() }.deck(&c, F_MAX_GHZ, m)
+    }).collect::<Result<_>>()?;
     let res = run_all(&decks);
     let mut ok = true;
-    for (r, &m) in res.iter().zip(&ms) {
+    for (r, &(c, m)) in res.iter().zip(&cs) {
         let (n, a, bb) = periods(r)?;
-        let pass = divides_by(r, m, b.periods)?;
+        let pass = divides_by(r, m, periods_for(m))?;
         ok &= pass;
-        println!("  divider_counter {corner} {F_MAX_GHZ:.4} GHz M={m:<5} output edges {n:.0}, period {a:.3}..{bb:.3} input cycles  {}  ({:.0} s)",
-            if pass { "pass" } else { "FAIL" }, r.seconds);
+        println!("  divider_counter {c:<24} {F_MAX_GHZ:.4} GHz M={m:<5} output edges {n:.0}, period mean {:.3} (min {a:.3}, max {bb:.3}) input cycles  {}  ({:.0} s)",
+            r.get("period_mean").unwrap_or(f64::NAN), if pass { "pass" } else { "FAIL" }, r.seconds);
     }
     let _ = rppd;
     Ok(ok)

@@ -118,6 +118,57 @@ echo LOBENCH idd $&idd
     }
 }
 
+impl SensBench {
+    /// Deck: the whole CML chain (k stages), input at `f_ghz`, `amp_mv`
+    /// differential peak; the last stage drives a copy of the CML-to-CMOS
+    /// interface's coupling load is not included (the counter bench covers it).
+    pub fn chain_deck(&self, div: &Divider, corner: &Corner, f_ghz: f64, amp_mv: f64) -> Deck {
+        let st = div.stages();
+        let k = st.len();
+        let ratio = (1u32 << k) as f64;
+        let per = 1e-9 / f_ghz;
+        let out_cycles = 8.0;
+        let t0 = 4.0 * ratio * per;
+        let tstop = t0 + out_cycles * ratio * per;
+        let a = amp_mv * 1e-3 / 2.0;
+        let mut subs = String::new();
+        let mut inst = String::new();
+        for (i, s) in st.iter().enumerate() {
+            let n = i + 1;
+            subs += &s.subckt(&format!("cml_s{n}"));
+            let (ip, inn) = if i == 0 { ("cp".to_string(), "cn".to_string()) } else { (format!("o{i}p"), format!("o{i}n")) };
+            inst += &format!("Ib{n} vdd ib{n} {}u\nX{n} vdd 0 ib{n} {ip} {inn} o{n}p o{n}n{} cml_s{n}\n", s.ibias_ua, if s.replica { " vcm" } else { "" });
+        }
+        let text = format!(r#"* divider_chain: {k} CML /2 stages, {f_ghz:.3} GHz, {amp_mv:.1} mV diff peak
+{hdr}.param vdd={{{vdd}*vscale}}
+{subs}Vdd vdd 0 {{vdd}}
+{inst}Vcp cp vcm sin(0 {a:e} {f:e})
+Vcn cn vcm sin(0 {na:e} {f:e})
+.control
+tran {ts:e} {tstop:e} 0 {tmax:e}
+linearize
+let vo = v(o{k}p) - v(o{k}n)
+{cl}meas tran vomax max vo from={t0:e} to={tstop:e}
+meas tran vomin min vo from={t0:e} to={tstop:e}
+meas tran idd avg i(vdd) from={t0:e} to={tstop:e}
+let swing = (vomax - vomin)/2
+let ncyc = {ncyc}
+echo LOBENCH out_edges $&ncr
+echo LOBENCH in_cycles $&ncyc
+echo LOBENCH lock $&lock
+echo LOBENCH out_swing $&swing
+echo LOBENCH idd $&idd
+.endc
+.end
+"#,
+            hdr = corner.spice_header(false), vdd = st[0].vdd, f = f_ghz * 1e9, na = -a, ts = per / 10.0, tmax = per * self.step_frac,
+            cl = crossing_lock("vo", 0.03, t0, f_ghz * 1e9 / ratio), ncyc = out_cycles * 2.0);
+        let mut d = Deck::new("divider_chain", &format!("{}_{f_ghz:.2}GHz_{amp_mv:.1}mV", corner.name()), *corner, text);
+        d.timeout = std::time::Duration::from_secs(900);
+        d
+    }
+}
+
 /// Did the stage divide correctly?  A failed run is an error.
 pub fn divides(r: &RunResult) -> Result<bool> {
     let (Some(n), Some(c), Some(l), Some(sw)) = (r.get("out_edges"), r.get("in_cycles"), r.get("lock"), r.get("out_swing")) else {
@@ -199,6 +250,15 @@ pub fn signoff(short: bool) -> Result<bool> {
         let ok1 = divides(r)?;
         ok &= ok1;
         println!("  {:<24} 27.5 GHz at {VCO_SWING_MV:.0} mV: divides {ok1}; supply current (stages 1+2) {:.2} mA", c.name(), -idd * 1e3);
+    }
+    // the whole /16 chain at both band edges with the required amplitude
+    let mut cd = vec![];
+    for c in &corners { for f in [18.75, 27.5] { cd.push(bench.chain_deck(&div, c, f, need)); } }
+    for r in run_all(&cd) {
+        let ok1 = divides(&r)?;
+        ok &= ok1;
+        println!("  divider_chain {:<40} /{}: divides {ok1}; CML supply current {:.2} mA ({:.1} mW)", r.case, 1 << div.k,
+            -r.get("idd").unwrap_or(f64::NAN) * 1e3, -r.get("idd").unwrap_or(f64::NAN) * 1e3 * div.first.vdd * r.corner.supply.scale());
     }
     let _ = CmlStage::default();
     Ok(ok)
