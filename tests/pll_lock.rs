@@ -13,3 +13,14 @@ fn pll_lock_short_locks() {
     // the start is the stated one: 0.3 % = 3000 ppm low in the first period
     assert!(x.periods[0].1 < -2000.0, "{:?}", x.periods[0]);
 }
+
+/// Writes docs/plots/pll_lock.svg from a finished lock run (`PLL_LOCK_DIR` = its folder).
+#[test]
+#[ignore]
+fn pll_lock_plot_from_run() {
+    let dir = std::env::var("PLL_LOCK_DIR").unwrap();
+    let l = lobench::cells::pll::common::Loop::default();
+    let x = lock::Lock::from_dir(&l, lobench::pdk::corners::Corner::TYP, lock::T_SHORT, std::path::Path::new(&dir)).unwrap();
+    x.print();
+    lock::write_plot(&x, "docs/plots/pll_lock.svg").unwrap();
+}

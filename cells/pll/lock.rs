@@ -133,6 +133,12 @@ impl Lock {
         let tune = t.iter().zip(&ys[2]).step_by(step).map(|(a, b)| (*a, *b)).collect();
         Ok(Lock { corner: r.corner, case: r.case.clone(), t_stop, periods, lock_us, seconds: r.seconds, tune })
     }
+    /// Re-read a finished run's folder (for the plot without re-simulating).
+    pub fn from_dir(l: &Loop, corner: Corner, t_stop: f64, dir: &std::path::Path) -> Result<Lock> {
+        let r = RunResult { bench: BENCH.into(), case: corner.name(), corner, outcome: sim::parse_output(&std::fs::read_to_string(dir.join("deck.log"))?),
+            seconds: f64::NAN, dir: dir.to_path_buf() };
+        Lock::from_run(l, t_stop, &r)
+    }
     pub fn print(&self) {
         let at = |us: f64| self.periods.iter().find(|p| p.0 >= us * 1e-6).map(|p| format!("{:+.1} ppm {:+.4} rad", p.1, p.2)).unwrap_or("-".into());
         println!("  {BENCH} {:<26} lock {} | at 10 us {} | 30 us {} | 50 us {} | end {} | {:.0} s for {:.0} us ({:.2} s/us)",

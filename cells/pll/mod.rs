@@ -16,8 +16,10 @@ pub mod lock;
 use crate::spec::{self, Figure};
 use anyhow::Result;
 
-/// Sign-off of the PLL benches: spur (ci corners), power (ci corners), area (typ, where
-/// layouts exist), lock (short form in `short`, ci corners in the long form).
+/// Sign-off of the PLL benches.
+/// Short form (`make test`): spur at the ci corners (table loop and transistor-pump loop),
+/// power at typ, area print; the lock bench is left out (about 4-16 min per corner here).
+/// Long form: spur and power at the ci corners, lock at the ci corners (80 us each).
 pub fn signoff(short: bool) -> Result<bool> {
     let t0 = std::time::Instant::now();
     let mut figs: Vec<Figure> = vec![];
@@ -27,20 +29,23 @@ pub fn signoff(short: bool) -> Result<bool> {
     figs.extend(spur::figures(&sp));
     println!("  pll_spur: {:.1} s", t0.elapsed().as_secs_f64());
     let t1 = std::time::Instant::now();
-    let pw = power::run_ci()?;
+    let pc = if short { vec![crate::pdk::corners::Corner::TYP] } else { power::corners() };
+    let pw = power::run(&pc)?;
     for p in &pw { p.print(); }
     figs.extend(power::figures(&pw));
     println!("  pll_power: {:.1} s", t1.elapsed().as_secs_f64());
     power::print_area();
-    let t2 = std::time::Instant::now();
-    let lk = lock::run(short)?;
-    for l in &lk { l.print(); }
-    figs.extend(lock::figures(&lk));
-    if let Some(l) = lk.first() { lock::write_plot(l, "docs/plots/pll_lock.svg").ok(); }
-    println!("  pll_lock ({}): {:.1} s", if short { "short" } else { "long" }, t2.elapsed().as_secs_f64());
+    if !short {
+        let t2 = std::time::Instant::now();
+        let lk = lock::run(false)?;
+        for l in &lk { l.print(); }
+        figs.extend(lock::figures(&lk));
+        if let Some(l) = lk.first() { lock::write_plot(l, "docs/plots/pll_lock.svg").ok(); }
+        println!("  pll_lock: {:.1} s", t2.elapsed().as_secs_f64());
+    }
     // A bench that produced no figure for a corner is a failure, not a silent pass.
     if sp.iter().any(|s| !s.spur_dbc.is_finite()) || pw.iter().any(|p| p.total_mw().is_none()) { ok = false; }
     ok &= spec::check(&figs)?;
-    spec::save_figures("pll", &figs).ok();
+    spec::save_figures(if short { "pll_short" } else { "pll" }, &figs).ok();
     Ok(ok)
 }

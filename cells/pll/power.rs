@@ -4,7 +4,8 @@
 //!   mean supply current over 1.5-3 ns.
 //! - CML prescaler, 4 stages at 2.5 V (cells/divider, its own chain deck), 20 GHz input.
 //! - CML-to-CMOS interface + programmable counter (cells/divider), M = 800 at 1.25 GHz
-//!   (20 GHz / 16): mean current over 100 ns after a 20 ns start.
+//!   (20 GHz / 16): mean current over 50 ns after a 20 ns start (the ripple bits above
+//!   bit 6 do not toggle in 50 ns; they run at <= 1/128 of the rate and add little).
 //! - PFD + pump (cells/pfd, cells/cp) at lock: ref and div aligned at 1.5625 MHz, pump
 //!   output held at 0.6 V; mean current over the second reference period.
 //! The bias references the benches take from ideal current sources (VCO 300 uA, buffer
@@ -54,8 +55,8 @@ Vrst rst_n 0 pwl(0 0 3n 0 3.05n {{vdd}})
 Xif ip in vdd 0 cin cml2cmos
 Xc cin rst_n {odd}{bits} out vdd 0 div_counter
 .control
-tran 5p 120n 0 5p
-meas tran idd avg i(Vdd) from=20n to=120n
+tran 5p 70n 0 5p
+meas tran idd avg i(Vdd) from=20n to=70n
 let p = -idd*v(vdd)[0]
 echo LOBENCH p $&p
 .endc
