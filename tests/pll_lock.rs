@@ -24,3 +24,17 @@ fn pll_lock_plot_from_run() {
     x.print();
     lock::write_plot(&x, "docs/plots/pll_lock.svg").unwrap();
 }
+
+/// Long form (`make lock`): the ci corners; slow, `--ignored`.
+#[test]
+#[ignore]
+fn pll_lock_long() {
+    unsafe { std::env::set_var("LOBENCH_BUILD", "build/test_pll_lock_long"); }
+    let v = lock::run(false).unwrap();
+    for x in &v { x.print(); }
+    let figs = lock::figures(&v);
+    let ok = lobench::spec::check(&figs).unwrap();
+    lobench::spec::save_figures("pll_lock", &figs).unwrap();
+    if let Some(x) = v.first() { lock::write_plot(x, "build/test_pll_lock_long/pll_lock.svg").unwrap(); }
+    println!("pll_lock long: {}", if ok { "PASS" } else { "FAIL" });
+}

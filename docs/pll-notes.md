@@ -1,0 +1,104 @@
+# PLL top level: spur, power, area, lock (cells/pll)
+
+Numbers below were measured on 2026-12-16 on this machine while other helpers loaded it
+(load average ~30 on 8 cores); run times are therefore 3-10x those of an idle machine.
+
+## What is behavioural, what is transistor level
+
+| bench | transistor level / kit devices | behavioural (bench only) |
+|---|---|---|
+| pll_spur, table loop | loop filter (rppd + cap_cmim, cells/filter) | VCO + /N (Verilog-A), PFD (XSPICE d_dff/d_and, reset pulse = transistor PFD's measured one), pump = B-source on the transistor pump's DC I-V tables |
+| pll_spur, transistor-pump loop | pump (cells/cp), filter | VCO + /N, PFD (XSPICE, as above), 100 uA reference source |
+| pll_lock | PFD (cells/pfd, stdcell transistor netlists), pump, filter | VCO + /N (Verilog-A), 100 uA reference source |
+| pll_power | every block's own netlist (VCO + buffer, CML /16, interface + counter, PFD + pump) | ideal bias reference currents (drawn from the block's supply, so counted) and stimuli |
+
+The VCO + /N model (`cells/pll/vcodiv.va`) is a phase-domain model: f = f0 + KVCO (V_tune - 0.6 V),
+KVCO 366 MHz/V, N = 12800 (20 GHz band design point of docs/hand-analysis.md); it draws only the
+divided edge, and outputs the divided frequency (MHz) and the VCO phase excess over N f_ref (rad).
+It integrates only the small phase excess (OpenVAF's `idtmod` ran away after its first wrap:
+phase 2e8 cycles, measured), and bounds the time step to half the time left to the next edge,
+so no edge is stepped over (before that, edges came 600/700 ns apart instead of 640 ns).
+XSPICE digital models default to 1 ns output delays (d_dff rise/fall, adc_bridge): all are set
+explicitly, else the reset pulse is 1.6 ns instead of the measured 617 ps.
+The kit's cap_cmim sits behind a 55 mohm series R: a node `.ic` does not precharge it; the
+instance parameter `ic=` does (used for every filter capacitor).
+
+## pll_spur (issue 6 item 2)
+
+Start: locked state (filter at 0.6 V, VCO on N f_ref there, edges aligned); 200 reference periods
+(128 us) of settling, then 16 periods written.  A1 = Fourier amplitude of v(tune) at f_ref per
+period, each period detrended by the line through its end points (a periodic signal is untouched,
+the slow settling remainder is removed), averaged over the periods; spur = 20 log10(KVCO A1 / 2 f_ref).
+Cross-check: the VCO phase's f_ref component, 20 log10(P1/2): agrees within 0.1-1 dB when settled.
+Figure: per corner the worse of the two loops.
+
+Measured at typ (tests/pll_spur.rs):
+
+| case | UP / DN pulse in the loop | spur (A1 halves) | phase x-check |
+|---|---|---|---|
+| table loop, nominal | 608 / 608 ps | -77.5 dBc (not converged: halves 2.2 / 1.1 uV; this is the bench's floor) | -76.5 |
+| transistor pump, nominal | 607 / 675 ps | **-69.3 dBc** (2.93 / 2.93 uV) | -69.3 |
+| table loop, up mirror halved (Iup 51.9 uA) | 1170 / 607 ps | -68.9 dBc | -69.5 |
+| transistor pump, up mirror halved | 2404 / 607 ps | **-59.0 dBc** (6.6 / 9.6 uV, still rising) | -55.0 |
+
+**The planted fault does not trip the -50 dBc limit.** Why: in lock the loop stretches the UP
+pulse (static phase offset) until the net charge per cycle is zero; what is left is a doublet of
++-30-80 fC a few ns apart, whose f_ref component is ~100x smaller than the 31 fC net-charge
+impulse the hand analysis's spur budget assumed.  By hand: fundamental current
+2/T x 2 pi f_ref x integral(t i dt) ~ 4 nA, |Z(cp->tune)| at f_ref ~ 6.4 kohm -> A1 ~ 24 uV at a
+1.6 ns reset, scaling with the reset pulse squared (-67 dBc at 617 ps): the bench agrees.  The
+test therefore asserts what is true and can fail: the fault lengthens UP by > 500 ps and raises the
+spur by > 6 dB.  The fault's transistor-pump run was not settled after 128 us (halves differ 3 dB).
+
+## pll_power (item 4)
+
+Each block's own netlist from its generator: VCO core + buffer (band 8, V_tune 0.6 V, 50 ohm load,
+mean supply current 1.5-3 ns), the divider's CML chain deck (4 stages, 2.5 V, 20 GHz), interface +
+counter (M = 800, 1.25 GHz input, mean over 20-70 ns), PFD + pump at lock (aligned 1.5625 MHz).
+
+typ (tt, 27 C, nominal supplies; measured with the counter window 20-120 ns):
+
+| block | power |
+|---|---|
+| VCO + buffer (1.2 V) | 20.17 mW |
+| CML prescaler /16 (2.5 V) | 10.16 mW |
+| interface + counter (1.2 V) | 0.36 mW |
+| PFD + pump (1.2 V) | 0.49 mW |
+| **total** | **31.19 mW (limit 30 mW: FAIL at typ)** |
+
+Not included: a bias/reference block (not designed), the 50 ohm load's own dissipation is part of the
+buffer's supply current.  The VCO buffer (120 x 100 uA tail) and the 2.5 V CML chain are the items to
+look at.
+
+## pll_area
+
+Only the loop filter and the PFD have layouts (their generators' bounding boxes are printed by the
+sign-off); the VCO, divider and pump have none, so the `area` row is **not measured**.
+
+## pll_lock (item 1) and the cost study
+
+Stated start (docs/hand-analysis.md#lock_time): band chosen, V_tune and the filter precharged to 0.6 V,
+VCO 0.3 % below 20 GHz at 0.6 V, first divided edge aligned with the reference.  Lock: frequency
+averaged over each reference period within 10 ppm and PFD phase error < 0.05 rad from then to the end
+(80 us run; >= 10 periods inside).
+
+typ: **lock 55.7 us** (hand analysis 53.8 us; limit 60 us); 182 ppm at 30 us, 19.6 ppm at 50 us,
+0.4 ppm at 80 us.  The PFD phase error settles to **-0.039 rad (~4 ns)**, not ~0: a static offset of
+the transistor PFD + pump at V_tune 0.76 V (the PFD bench reports 7.6 ps at 0.6 V at tt but -787 ps at
+ss): close to the 0.05 rad lock bound, so a slow corner may not "lock" by this definition.
+
+Cost (s of wall time per simulated us, measured here under load):
+
+| loop | s/us |
+|---|---|
+| behavioural PFD + pump table + filter + VA VCO/N | 0.02-0.05 |
+| behavioural PFD + transistor pump + filter + VA VCO/N | 0.2 (idle) - 0.65 (loaded) |
+| transistor PFD + pump + filter + VA VCO/N (pll_lock) | 12 (loaded) |
+| interface + counter alone at 1.25 GHz (power deck) | ~7 900 (946 s for 120 ns) |
+| CML /16 chain alone at 20 GHz (divider's chain deck) | ~58 000 (554 s for 9.6 ns) |
+| VCO + buffer alone (power deck, 0.5 ps steps) | ~95 000 (285 s for 3 ns) |
+
+A transistor divider in the loop would cost ~5 days (counter) to ~40 days (CML) per 60 us corner: not
+feasible.  Feasible and implemented: transistor PFD + pump + filter with the VA VCO + /N.
+`make lock` = the ci corners of pll_lock (80 us each, in parallel).  Short form: not in `make test`
+(the typ run alone took 16 min under load); the sign-off short form runs spur and power only.
