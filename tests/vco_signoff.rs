@@ -14,3 +14,24 @@ fn vco_phase_noise_typ() {
     let l = lobench::cells::vco::pnoise::run(&lobench::cells::vco::Vco::default(), &lobench::pdk::corners::Corner::TYP, true).unwrap();
     assert!(l < -90.0, "{l}");
 }
+
+/// Slow: tuning and output power at named corners (env VCO_CORNERS, comma-separated), the
+/// short-form bands; prints the table and figures (no spec check).
+#[test]
+#[ignore]
+fn vco_tuning_at_corners() {
+    use lobench::cells::vco::{bench, Vco};
+    let v = Vco::default();
+    let cs: Vec<_> = std::env::var("VCO_CORNERS").unwrap_or("ss_wcs_wcs_wcs_85_lo,ff_bcs_bcs_bcs_m40_hi".into())
+        .split(',').map(|s| lobench::pdk::corners::Corner::parse(s).unwrap()).collect();
+    let res = bench::run_tuning(&v, &cs, &bench::short_bands(&v), &bench::VT_SHORT, &bench::TranOpts::default()).unwrap();
+    for (c, curves) in &res {
+        println!("corner {c}");
+        for cv in curves {
+            println!("  band {:2}: {:.3}-{:.3} GHz, KVCO ratio {:.2}, Pout min {:.2} dBm, Idd {:.2} mA", cv.band, cv.fmin() / 1e9, cv.fmax() / 1e9,
+                cv.kvco_ratio(), cv.pout.iter().cloned().fold(f64::INFINITY, f64::min), cv.idd * 1e3);
+        }
+        for (k, x) in bench::tuning_figures(curves) { println!("  {k} {x:.3}"); }
+        assert!(curves.iter().all(|c| c.f.iter().all(|f| *f > 10e9)));
+    }
+}

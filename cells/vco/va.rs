@@ -84,21 +84,24 @@ pub fn model_deck(fits_va: &str, bits: u32, vdd: f64, band: u32, vts: &[f64], o:
 
 /// Fit every band, compile the model with OpenVAF in each deck folder and compare model and
 /// transistor at the curves' vtune points. Returns the worst frequency error [%] and
-/// amplitude error [%]; writes build/vco_va/vco_beh.va for the lock bench.
+/// amplitude error [%]; writes build/vco_va/model/vco_beh.va (+ .osdi) for the lock bench.
 pub fn fit_and_check(curves: &[BandCurve], bits: u32, vdd: f64) -> anyhow::Result<(f64, f64)> {
     let fits: Vec<BandFit> = curves.iter().map(fit).collect();
     let src = verilog_a(&fits, bits, vdd);
     let o = super::bench::TranOpts::default();
-    let mut decks: Vec<crate::sim::Deck> = curves.iter().map(|c| model_deck(&src, bits, vdd, c.band, &c.vt, &o)).collect();
-    for d in decks.iter_mut() {
-        let dir = d.write()?;
-        let st = std::process::Command::new("openvaf").arg("vco_beh.va").current_dir(&dir).output()?;
-        if !st.status.success() { anyhow::bail!("openvaf: {}", String::from_utf8_lossy(&st.stderr)); }
-    }
-    let out = crate::sim::build_root().join("vco_va");
+    // compile once beside the deck folders (Deck::write clears its own folder) and load it by
+    // absolute path; pre_osdi runs before the netlist is parsed, so it must exist by then
+    let out = std::fs::canonicalize(crate::sim::build_root())?.join("vco_va").join("model");
+    std::fs::create_dir_all(&out)?;
     std::fs::write(out.join("vco_beh.va"), &src)?;
-    // run_all rewrites the folder; keep the .osdi by compiling again through a wrapper deck line
-    for d in decks.iter_mut() { d.text = d.text.replace("pre_osdi vco_beh.osdi", "shell openvaf vco_beh.va > /dev/null\npre_osdi vco_beh.osdi"); }
+    let st = std::process::Command::new("openvaf").arg("vco_beh.va").current_dir(&out).output()?;
+    if !st.status.success() { anyhow::bail!("openvaf: {}{}", String::from_utf8_lossy(&st.stdout), String::from_utf8_lossy(&st.stderr)); }
+    let osdi = out.join("vco_beh.osdi");
+    let decks: Vec<crate::sim::Deck> = curves.iter().map(|c| {
+        let mut d = model_deck(&src, bits, vdd, c.band, &c.vt, &o);
+        d.text = d.text.replace("pre_osdi vco_beh.osdi", &format!("pre_osdi {}", osdi.display()));
+        d
+    }).collect();
     let res = crate::sim::run_all(&decks);
     let (mut ef, mut ea) = (0.0f64, 0.0f64);
     println!("vco_va: behavioural model vs transistor");
