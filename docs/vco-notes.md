@@ -44,11 +44,31 @@ A 0.025 ps run costs about 8 x a 0.2 ps run, which the CI budget does not allow.
 
 ## Tuning (typ, 0.2 ps x 1.0133; see the final table in the signoff output)
 
-RESULTS_TUNING
+Short form (`cargo test --release --test vco_signoff vco_short_signoff_passes -- --ignored --nocapture`,
+the same function as `lobench signoff vco --short`), typ corner, 4 bands x vtune 0.3/0.6/0.9 V, frequencies
+x 1.0133 step calibration:
+
+| band | fmin GHz | fmax GHz | KVCO GHz/V (min..max) | KVCO ratio | tank amp V (diff pk) |
+|---|---|---|---|---|---|
+| 0 | 26.394 | 28.415 | 3.18..3.56 | 1.12 | 0.873 |
+| 7 | 21.609 | 22.769 | 1.81..2.05 | 1.13 | 0.767 |
+| 8 | 20.954 | 22.008 | 1.63..1.88 | 1.15 | 0.754 |
+| 15 | 18.240 | 18.943 | 1.06..1.28 | 1.21 | 0.690 |
+
+Overlap band 7/8 (the MSB step, the largest): 37.8 % of the smaller band's range. tuning_low 18.240 GHz
+(limit <= 18.75, margin 2.7 %), tuning_high 28.415 GHz (limit >= 27.5, margin 3.3 %).
+Overlap is (fmax(k+1) - fmin(k)) / min(range k, range k+1). The other 12 bands and their overlaps are
+only run in the long form (`signoff(false)`, 16 bands x 5 points); **the long form has not been run in
+this session**, so the overlaps of bands 0-6 and 9-15 are not measured yet. Per-band range shrinks
+towards band 15 (0.70 GHz) while the LSB step does too; the MSB step (7/8) is the binary bank's largest.
 
 ## Output power and current
 
-RESULTS_POWER
+Output power into the 50 ohm bench load (rms of v(op,om) over the window, all harmonics):
++0.51 dBm minimum (band 15, 18.2 GHz) to +1.35 dBm (band 0), typ. Limit >= 0 dBm: pass by 0.5 dB at typ;
+the thesis's LO drive of 3 dBm is **not** reached (2.5 dB short). Supply current (core + buffer + bias)
+18.35 mA = 22.0 mW at 1.2 V, of which the buffer tail is 14 mA nominal: this VCO alone takes 73 % of the
+30 mW PLL budget. Raising the buffer to 3 dBm would cost about another 5 mA.
 
 ## Phase noise
 
@@ -64,7 +84,27 @@ by 100) runs 3.5 ns; from the rising zero crossings t_k, var(t_{k+m} - t_k) = c 
 L(df) = f0^2 c / df^2 (Demir 2000; Hajimiri & Lee 1998), reported at 1 MHz. Typ corner only (the
 transient is slow).
 
-RESULTS_PN
+Typ, band 8, vtune 0.6 V, f0 21.44 GHz (short-form run):
+
+- `.noise` static case: tank-equivalent noise current 30.6 pA/rtHz -> trnoise rms 30.6 uA at NT 0.5 ps.
+- Sizing check: rms v(tp,tm) 0.478 mV from the `.noise` integral (1-100 GHz) vs 0.470 mV from the transient with
+  the sized source (-1.7 %; earlier runs 0.421 and 0.465 mV: the transient estimate over 2.7 ns scatters by ~10 %).
+- Oscillator, 6 ns, 101 crossings after 1 ns: boost 1000x gives L(1 MHz) = -101.7 dBc/Hz, boost 4000x gives
+  -100.6 dBc/Hz; c grows 5.1x for 4x the power (ideal 4x: the estimate from ~100 crossings scatters by tens of %).
+  At boost 100x/400x c grew only 1.6x: there the simulator's own timing noise (~7e-17 s) dominated, which is
+  why the boosts are 1000x/4000x. **Reported: -100.6 dBc/Hz** (limit -90, pass). The check fails the bench if
+  c does not grow 2-8x with 4x the noise.
+- Caveats: one corner; the static-case sizing puts both pair devices at half the tail all cycle (true only
+  at the zero crossings, where the phase is most sensitive); flicker noise is not modelled (no 1/f^3
+  region); the tank spiral's Q comes from our model, which errs low at high frequency.
+- FoM = L - 20 log10(f0/df) + 10 log10(P/1 mW) with P = 22.0 mW (core + buffer; the core alone is about
+  7.6 mW): FoM = -100.6 - 86.6 + 13.4 = **-173.8 dBc/Hz** (core-only power: about -179.4).
+  FoMT = FoM - 20 log10(TR/10 %) with TR 43.6 %: **-186.6 dBc/Hz** (core-only: about -192).
+- Published K-band VCOs for scale (from their abstracts): a 19.64 GHz 65 nm CMOS VCO with gate-drain phase
+  shift, -113.2 dBc/Hz at 1 MHz, 4.18 mW, FoM -186.8 dBc/Hz (RFIC, rfic-ieee.org paper 1399); a 24.37 GHz
+  90 nm CMOS VCO with noise filtering, -97.2 dBc/Hz at 1 MHz, 6.5 % tuning range (Micromachines 16(6) 682,
+  2025). Ours is 13 dB worse in FoM than the first (narrow-band, optimised) and comparable in L to the
+  second, with a much wider tuning range.
 
 ## Behavioural model (Verilog-A)
 
@@ -76,7 +116,8 @@ The check compares model and transistor at the curves' points (3 per band). In t
 the fit points, so it checks the model's implementation (code decoding, idt, clamping), not its
 interpolation. Output: build/vco_va/vco_beh.va (compile with `openvaf vco_beh.va`, `pre_osdi vco_beh.osdi`).
 
-RESULTS_VA
+Short form: worst frequency error 0.00 % and amplitude error 0.8 % over 4 bands x 3 points (limits 1 % and
+5 %); since those are the fit points this shows the model file, its code decoding and the idt phase work.
 
 ## Not done
 
