@@ -49,3 +49,17 @@ pub fn signoff(short: bool) -> Result<bool> {
     spec::save_figures(if short { "pll_short" } else { "pll" }, &figs).ok();
     Ok(ok)
 }
+
+/// `make lock`: the lock bench at the ci corners of pll_lock (80 us each), checked, figures
+/// saved as `pll_lock`, plot of the typ run in docs/plots/pll_lock.svg.
+pub fn lock_long() -> Result<bool> {
+    let t0 = std::time::Instant::now();
+    let lk = lock::run(false)?;
+    for l in &lk { l.print(); }
+    let figs = lock::figures(&lk);
+    if let Some(l) = lk.first() { lock::write_plot(l, "docs/plots/pll_lock.svg").ok(); }
+    println!("  pll_lock: {:.1} s", t0.elapsed().as_secs_f64());
+    let ok = spec::check(&figs)?;
+    spec::save_figures("pll_lock", &figs).ok();
+    Ok(ok)
+}
