@@ -66,3 +66,12 @@ fn cp_layout_by_hand() {
     let (ok, ext) = cp::layout_signoff(&ChargePump::default()).unwrap();
     println!("cp layout: {ok}, extracted {} lines", ext.map(|e| e.lines().count()).unwrap_or(0));
 }
+
+/// By hand: the up-mirror-halved layout fails LVS and the extracted mismatch row.
+#[test]
+#[ignore]
+fn cp_layout_fault_by_hand() {
+    let (lvs, mm) = cp::layout_fault_up_mirror_halved().unwrap();
+    println!("fault: LVS caught {lvs}, extracted mismatch {mm:.2} %");
+    assert!(lvs && mm > 2.0);
+}

@@ -20,6 +20,7 @@ const ROW_GAP: i64 = 3000;
 const BAR: i64 = 500; // Metal2 bar height
 const TRUNK_W: i64 = 600;
 const TRUNK_PITCH: i64 = 2000;
+const SUPPLY_W: i64 = 4000;
 
 pub struct PumpLayout { pub cell: Cell, pub pins: Vec<LefPinSpec> }
 
@@ -30,7 +31,16 @@ pub fn layout(cp: &ChargePump) -> Result<PumpLayout> {
     let mut y = 0;
     let mut right = 0;
     let mut rows = vec![];
-    for (_name, d, g, s, b, is_p, m) in cp.instances() {
+    // Row order: the nmos mirrors (sources on vss) at the bottom next to the vss pin, the pmos
+    // mirrors at the top next to the vdd pin, everything else between: the supply trunks carry
+    // the branch currents, and a mirror whose source sits further along a trunk sees a shifted
+    // rail (the first layout, rows in netlist order, gave Idn +9 % extracted).
+    let mut inst = cp.instances();
+    let key = |n: &str, p: bool, src: &str| -> i32 {
+        match (p, src) { (false, "vss") if n.ends_with("_m") => 0, (true, "vdd") if n.ends_with("_m") => 3, (false, _) => 1, (true, _) => 2 }
+    };
+    inst.sort_by_key(|x| key(&x.0, x.5, x.3));
+    for (_name, d, g, s, b, is_p, m) in inst {
         let p = MosParams { w: m.w, l: m.l, ng: m.ng, gate: GateContact::Top, tap: true, sources_to_tap: false };
         let dev = if is_p { pmos(&p)? } else { nmos(&p)? };
         let bb = dev.cell.bbox().unwrap();
@@ -69,7 +79,12 @@ pub fn layout(cp: &ChargePump) -> Result<PumpLayout> {
     let mut nets: Vec<String> = PINS.split_whitespace().map(String::from).collect();
     for (n, _) in &lines { if !nets.contains(n) { nets.push(n.clone()); } }
     let x_t0 = right + 3000;
-    let trunk_x = |n: &str| x_t0 + nets.iter().position(|x| x == n).unwrap() as i64 * TRUNK_PITCH;
+    // vdd and vss (wide) first, then the rest
+    nets.sort_by_key(|n| if n == "vdd" { 0 } else if n == "vss" { 1 } else { 2 });
+    let trunk_x = |n: &str| {
+        let k = nets.iter().position(|x| x == n).unwrap() as i64;
+        if k < 2 { x_t0 + SUPPLY_W / 2 + k * (SUPPLY_W + 1000) } else { x_t0 + 2 * (SUPPLY_W + 1000) + (k - 2) * TRUNK_PITCH }
+    };
     let mut span: std::collections::BTreeMap<String, (i64, i64)> = Default::default();
     for (n, r) in &lines {
         let tx = trunk_x(n);
@@ -82,10 +97,12 @@ pub fn layout(cp: &ChargePump) -> Result<PumpLayout> {
     let mut pins = vec![];
     for (n, (y0, y1)) in &span {
         let tx = trunk_x(n);
-        let tr = Rect::new(tx - TRUNK_W / 2, y0 - 300, tx + TRUNK_W / 2, (*y1 + 300).max(y0 + 2000));
+        // supply trunks wide (low IR along them), pins at the end next to their mirrors
+        let w = if n == "vdd" || n == "vss" { SUPPLY_W } else { TRUNK_W };
+        let tr = Rect::new(tx - w / 2, y0 - 300, tx + w / 2, (*y1 + 300).max(y0 + 2000));
         c.rect(Metal::M3.draw(), tr);
         if PORTS.contains(&n.as_str()) {
-            let pr = Rect::new(tr.x0, tr.y1 - 1000, tr.x1, tr.y1);
+            let pr = if n == "vss" { Rect::new(tr.x0, tr.y0, tr.x1, tr.y0 + 1000) } else { Rect::new(tr.x0, tr.y1 - 1000, tr.x1, tr.y1) };
             c.pin(Metal::M3, pr, n);
             let dir = match n.as_str() { "vdd" | "vss" | "out" => Direction::Inout, _ => Direction::Input };
             pins.push(LefPinSpec { net: n.clone(), metal: Metal::M3, rect: pr, dir });

@@ -312,13 +312,29 @@ pub fn signoff(short: bool) -> Result<bool> {
             r.corner.name(), r.sweep.iup_ua[I_06], r.sweep.idn_ua[I_06], r.worst_pct, r.worst_at_v);
     }
     println!("  cp_mismatch corners: {:.1} s", t0.elapsed().as_secs_f64());
-    let figs = figures(&rs, View::Schematic);
+    let mut figs = figures(&rs, View::Schematic);
+    // Layout: DRC, LVS, extraction, and the mismatch bench again on the extracted netlist.
+    let t1 = std::time::Instant::now();
+    let (lay_ok, ext) = layout_signoff(&cp)?;
+    let mut layout_ok = lay_ok;
+    match ext {
+        Some(ext) => {
+            let re = run_mismatch(&ext, cp.inom_ua, &cs, "cp_mismatch_ext")?;
+            for (a, b) in rs.iter().zip(&re) {
+                println!("  cp_mismatch extracted {:<24} Iup {:7.2} uA  Idn {:7.2} uA at 0.6 V, worst {:.3} % at {:.2} V (schematic {:.3} %, delta {:+.3} %)",
+                    b.corner.name(), b.sweep.iup_ua[I_06], b.sweep.idn_ua[I_06], b.worst_pct, b.worst_at_v, a.worst_pct, b.worst_pct - a.worst_pct);
+            }
+            figs.extend(figures(&re, View::Extracted));
+        }
+        None => layout_ok = false,
+    }
+    println!("  cp layout + extracted mismatch: {:.1} s", t1.elapsed().as_secs_f64());
     let n = if short { 40 } else { 200 };
     let y = mc::run(&cp, Corner::TYP, mc::BASE_SEED, n, "cp_mc")?;
     y.print();
     plots::write_mismatch_plot(&rs, cp.inom_ua).ok();
     plots::write_histogram(&y).ok();
-    let mut ok = crate::spec::check(&figs)?;
+    let mut ok = crate::spec::check(&figs)? && layout_ok;
     // The yield is not a spec row; the MC must at least not be dominated by failures.
     if y.yield_lo < 0.5 { println!("  cp_mc yield lower bound {:.3} < 0.5: FAIL", y.yield_lo); ok = false; }
     mc::save(&y, "cp_mc").ok();
@@ -363,4 +379,21 @@ mod tests {
         let (w, v) = s.worst(100.0);
         assert!((w - 3.0).abs() < 1e-9 && v == 0.9);
     }
+}
+
+/// Planted layout fault: the layout drawn from a copy of the parameters with the up mirror's
+/// width halved (never in the sources).  LVS against the good netlist must fail, and the
+/// mismatch bench on the faulty layout's extraction must fail the row (typ).
+/// Returns (lvs_caught, extracted worst mismatch %).
+pub fn layout_fault_up_mirror_halved() -> Result<(bool, f64)> {
+    let good = ChargePump::default();
+    let bad = good.with_up_mirror_halved();
+    let dir = sim::build_root().join("cp/fault_up_mirror_halved");
+    let l = layout::layout(&bad)?;
+    let (gds, _) = layout::write_views_of(&bad, &l, &dir)?;
+    let (_, good_cdl) = layout::write_views_of(&good, &layout::layout(&good)?, &dir.join("good"))?;
+    let lvs = crate::verify::lvs::run_lvs(&gds, &good_cdl, &dir.join("lvs"), Some(layout::CELL))?;
+    let (_, ext) = crate::verify::extract::extract(&gds, layout::CELL, &layout::PORTS, &dir.join("ext"))?;
+    let r = run_mismatch(&ext, good.inom_ua, &[Corner::TYP], "cp_fault_ext")?;
+    Ok((!lvs.outcome.is_match(), r[0].worst_pct))
 }

@@ -129,11 +129,20 @@ extraction (hierarchical; its stdcell subcircuits are renamed `ext_*` so they do
 kit's in the bench). Planted faults (`pfd::layout_faults`): up/dn short on Metal3 and the up track's
 Via2 removed (LVS), a Metal3 sliver at 0.15 um (DRC).
 
-## Pump layout: not done
+Extracted PFD (with the schematic pump), tt, short points: dead zone 0 (resolution 1 ps),
+dQ(+-1 ps) = +0.126 / -0.125 fC, dQ(+-10) = +1.25 / -1.22 fC, dQ(+-200) = +26.3 / -20.6 fC; the reset
+pulse grows from 615 to 923 (dn) / 915 (up) ps with the extracted wiring (the delay gates drive
+Metal3 tracks); Q(0) +3.03 fC.
 
-The pump as sized has ~0.1 mm2 of gate area (2 x pmos cascode 3200/8 um, 3 x nmos cascode 1600/8 um,
-...), i.e. ~25 device rows of up to 0.7 mm; it was not drawn in this session. Its size is itself a
-finding for the area row (0.5 mm2 for the whole PLL).
+## Pump layout (cells/cp/layout.rs)
+
+Generated from `ChargePump::instances()`, the same list the netlist is written from. Devices above
+`ROW_FINGERS` = 80 fingers are split into equal parallel rows in both views (same finger geometry,
+so the same model: the typ mismatch stayed 0.993 % after the split). 25 rows stacked, each with its
+own tap strip; per row Metal2 drain/source bars (Via1 on every strip), gate and tap lines run right
+to one Metal3 trunk per net; pins on the trunks. Kit DRC clean (134 s under load), LVS match, Magic
+extraction (17 110 R, 2 744 C). The pump is large: the rows are up to ~0.7 mm long (the 8 um
+cascodes), which is a finding for the area row.
 
 ## Pump table for the behavioural loop
 
