@@ -24,13 +24,18 @@ fn vco_tuning_at_corners() {
     let v = Vco::default();
     let cs: Vec<_> = std::env::var("VCO_CORNERS").unwrap_or("ss_wcs_wcs_wcs_85_lo,ff_bcs_bcs_bcs_m40_hi".into())
         .split(',').map(|s| lobench::pdk::corners::Corner::parse(s).unwrap()).collect();
-    let res = bench::run_tuning(&v, &cs, &bench::short_bands(&v), &bench::VT_SHORT, &bench::TranOpts::default()).unwrap();
+    // VCO_FULL=1: every band at the five long-form vtune points
+    let full = std::env::var("VCO_FULL").is_ok();
+    let bands: Vec<u32> = if full { (0..v.bands()).collect() } else { bench::short_bands(&v) };
+    let vts: Vec<f64> = if full { bench::VT_FULL.to_vec() } else { bench::VT_SHORT.to_vec() };
+    let res = bench::run_tuning(&v, &cs, &bands, &vts, &bench::TranOpts::default()).unwrap();
     for (c, curves) in &res {
         println!("corner {c}");
         for cv in curves {
             println!("  band {:2}: {:.3}-{:.3} GHz, KVCO ratio {:.2}, Pout min {:.2} dBm, Idd {:.2} mA", cv.band, cv.fmin() / 1e9, cv.fmax() / 1e9,
                 cv.kvco_ratio(), cv.pout.iter().cloned().fold(f64::INFINITY, f64::min), cv.idd * 1e3);
         }
+        for w in curves.windows(2) { if w[1].band == w[0].band + 1 { println!("  overlap {}-{}: {:.1} %", w[0].band, w[1].band, bench::overlap_pct(&w[0], &w[1])); } }
         for (k, x) in bench::tuning_figures(curves) { println!("  {k} {x:.3}"); }
         assert!(curves.iter().all(|c| c.f.iter().all(|f| *f > 10e9)));
     }

@@ -75,3 +75,10 @@ w 12 um, s 3 um, outer 254 um, TopMetal2. Test: `cargo test --test inductor_fixt
 
 (From `geometry_table(20e9)`; the Mohan expressions are fitted for n >= 1.5 in the paper, so the 1-turn rows are
 extrapolations, and only the 2-turn 254 um row is checked against measurement.)
+
+## Spirals used in the VCO (cells/vco/mod.rs)
+
+- Tank: 1 turn, w 10 um, outer 126 um: L(dc) 0.238 nH, model Q(20 GHz) 12.1, SRF 164 GHz.
+- Buffer load: 2 turns, w 6 um, s 2 um, outer 140 um: L(dc) 0.956 nH, model Q(20 GHz) 19.1, SRF 47.8 GHz.
+Both are extrapolations of a model validated on one 2-turn 254 um coil; a 1-turn coil's Q is probably
+under-estimated (the eddy term), which is pessimistic for start-up and phase noise.

@@ -97,8 +97,8 @@ Typ, band 8, vtune 0.6 V, f0 21.44 GHz (short-form run):
 - Caveats: one corner; the static-case sizing puts both pair devices at half the tail all cycle (true only
   at the zero crossings, where the phase is most sensitive); flicker noise is not modelled (no 1/f^3
   region); the tank spiral's Q comes from our model, which errs low at high frequency.
-- FoM = L - 20 log10(f0/df) + 10 log10(P/1 mW) with P = 22.0 mW (core + buffer; the core alone is about
-  7.6 mW): FoM = -100.6 - 86.6 + 13.4 = **-173.8 dBc/Hz** (core-only power: about -179.4).
+- FoM = L - 20 log10(f0/df) + 10 log10(P/1 mW) with P = 22.0 mW (core + buffer; the core alone is nominally
+  6.3 mA = 7.6 mW, not measured separately): FoM = -100.6 - 86.6 + 13.4 = **-173.8 dBc/Hz** (with the nominal core power: about -179.4).
   FoMT = FoM - 20 log10(TR/10 %) with TR 43.6 %: **-186.6 dBc/Hz** (core-only: about -192).
 - Published K-band VCOs for scale (from their abstracts): a 19.64 GHz 65 nm CMOS VCO with gate-drain phase
   shift, -113.2 dBc/Hz at 1 MHz, 4.18 mW, FoM -186.8 dBc/Hz (RFIC, rfic-ieee.org paper 1399); a 24.37 GHz
