@@ -127,8 +127,9 @@ pub fn rename_ext_subckts(net: &str, top: &str) -> String {
 fn bail_free_rename(s: &mut String) { *s = s.replace("Xrst r0 ", "Xrst rstb "); }
 
 /// Phase-error steps [ps]: ref leads div by d (d > 0: UP wins).
+/// Short (CI) form: +-200 (the gain reference) and +-1 ps (the resolution) and 0: 5 points.
 pub fn steps(short: bool) -> Vec<f64> {
-    let mag: &[f64] = if short { &[200.0, 10.0, 1.0] } else { &[200.0, 100.0, 50.0, 20.0, 10.0, 5.0, 2.0, 1.0] };
+    let mag: &[f64] = if short { &[200.0, 1.0] } else { &[200.0, 100.0, 50.0, 20.0, 10.0, 5.0, 2.0, 1.0] };
     let mut v: Vec<f64> = mag.iter().flat_map(|&m| [m, -m]).collect();
     v.push(0.0);
     v.sort_by(|a, b| a.partial_cmp(b).unwrap());
