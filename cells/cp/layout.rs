@@ -17,7 +17,7 @@ pub const CELL: &str = "cp";
 pub const PORTS: [&str; 8] = ["vdd", "vss", "iref", "up", "upb", "dn", "dnb", "out"];
 
 const ROW_GAP: i64 = 3000;
-const BAR: i64 = 1500; // Metal2 bar height: the bars carry the branch current along up to 0.7 mm (0.5 um: +7 % Idn extracted at ss 0.9 V; 3 um: M2.b errors, no gain)
+const BAR: i64 = 1500; // Metal2 bar height: the bars carry the branch current along up to 0.7 mm (0.5 um: 4.4 % worst at ss 0.9 V extracted, 1.5 um: 1.96 %; 3 um: M2.b errors, no gain)
 const TRUNK_W: i64 = 600;
 const TRUNK_PITCH: i64 = 2000;
 const SUPPLY_W: i64 = 4000;

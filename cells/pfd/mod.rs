@@ -397,7 +397,7 @@ mod tests {
 }
 
 /// Planted layout faults on copies of the generated PFD (never in the sources), each merged
-/// with the kit cells like the real view: `short_up_dn` (Metal3 across the up..dn tracks, LVS),
+/// with the kit cells like the real view: `short_up_dn` (a Metal3 L from the up pin to the dn pin, LVS),
 /// `open_up` (the up track's Via2 removed, LVS), `m3_gap` (a Metal3 sliver 0.15 um from the up
 /// track, DRC M3.b).  Returns (name, caught, detail).
 pub fn layout_faults() -> Result<Vec<(String, bool, String)>> {
@@ -408,7 +408,9 @@ pub fn layout_faults() -> Result<Vec<(String, bool, String)>> {
     let pin = |n: &str| l.pins.iter().find(|x| x.net == n).map(|x| x.rect).unwrap();
     let (up, dn) = (pin("up"), pin("dn"));
     let mut short = l.cell.clone();
-    short.rect(Metal::M3.draw(), Rect::new(up.x0.min(dn.x0), up.y0.min(dn.y0), up.x0.min(dn.x0) + 300, up.y1.max(dn.y1)));
+    // an L of Metal3 from the up pin to the dn pin (it crosses other tracks too: still a short)
+    short.rect(Metal::M3.draw(), Rect::new(up.x0.min(dn.x0), up.y0, up.x1.max(dn.x1), up.y1));
+    short.rect(Metal::M3.draw(), Rect::new(dn.x0, up.y0.min(dn.y0), dn.x0 + 300, up.y1.max(dn.y1)));
     let mut open = l.cell.clone();
     let n0 = open.shapes.len();
     open.shapes.retain(|s| !(s.layer == ly::VIA2 && s.rect.cy() == up.cy()));

@@ -144,6 +144,20 @@ to one Metal3 trunk per net; pins on the trunks. Kit DRC clean (134 s under load
 extraction (17 110 R, 2 744 C). The pump is large: the rows are up to ~0.7 mm long (the 8 um
 cascodes), which is a finding for the area row.
 
+Extracted mismatch (ci corners, `cp::signoff`), three layout iterations:
+
+| layout | tt | ss 85 lo | ff -40 hi | sf 85 lo | fs -40 lo |
+|---|---|---|---|---|---|
+| rows in netlist order, 0.5 um bars | 7.58 % | 11.91 % | 8.94 % | 11.32 % | 10.79 % |
+| mirrors next to their rail pins, 4 um supply trunks | 2.17 | 4.39 | 2.54 | 3.83 | 1.35 |
+| + 1.5 um Metal2 bars (committed) | **1.90** | **1.96** | **2.50** | **2.26** | **1.35** |
+| schematic | 0.99 | 1.50 | 1.36 | 1.21 | 1.12 |
+
+Post-layout deltas +0.2 .. +1.1 %; ff and sf fail the 2 % row after layout (worst at 0.3 V). The
+extracted Iup is ~1 % above Idn at 0.6 V at every corner (schematic +0.2 %): the remaining
+layout-dependent offset; a trim of the bias copy from the extracted view (as was done for the
+schematic) or a layout with the reference and copies interleaved is the next step.
+
 ## Pump table for the behavioural loop
 
 `build/cp/pump_table_<view>.txt` (written by `cells/cp/table.rs`, `cp::table::write_schematic()`):
