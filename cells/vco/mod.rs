@@ -60,7 +60,7 @@ impl Default for Vco {
             bank_bits: 4, bank_lsb_side: 4.6e-6, bank_sw_w: 12e-6, fixed_side: 0.0,
             var_w: 80e-6, var_l: 0.13e-6, var_ng: 80,
             vdd: 1.2,
-            buf_nx: 4, buf_cc_side: 5e-6, buf_vbb_frac: 0.92, buf_ratio: 140,
+            buf_nx: 4, buf_cc_side: 5e-6, buf_vbb_frac: 0.96, buf_ratio: 140,
             buf_spiral: Spiral { turns: 2.0, width: 6e-6, spacing: 2e-6, outer: 140e-6, ..Spiral::default() },
         }
     }
@@ -116,7 +116,7 @@ impl Vco {
         s += &format!("* base bias divider and feeds\nXrt vdd vbb vss rppd w=1u l={} b=0\nXrb vbb vss vss rppd w=1u l={} b=0\n", um(rt / 260.0 * 1e-6), um(rb / 260.0 * 1e-6));
         s += "Xrbp vbb bp vss rppd w=0.5u l=10u b=0\nXrbm vbb bm vss rppd w=0.5u l=10u b=0\n";
         s += &format!("* switching pair and its load\nXb1 om bp be vss npn13G2 Nx={n}\nXb2 op bm be vss npn13G2 Nx={n}\nXld op om vdd vss vco_buf_spiral\n", n = self.buf_nx);
-        s += &format!("* tail mirror from the 100 uA reference\nXmr ibias ibias vss vss sg13_lv_nmos w=4u l=0.5u ng=1\nXmt be ibias vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m={}\n", self.buf_ratio);
+        s += &format!("* tail mirror from the 100 uA reference\nXmr ibias ibias vss vss sg13_lv_nmos w=8u l=0.5u ng=1\nXmt be ibias vss vss sg13_lv_nmos w=8u l=0.5u ng=1 m={}\n", self.buf_ratio);
         s += ".ends vco_buf\n";
         s
     }

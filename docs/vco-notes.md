@@ -106,6 +106,19 @@ Typ, band 8, vtune 0.6 V, f0 21.44 GHz (short-form run):
   2025). Ours is 13 dB worse in FoM than the first (narrow-band, optimised) and comparable in L to the
   second, with a much wider tuning range.
 
+## Corners (short-form bands, buffer bias 0.92 VDD / 4 um mirror units; run with
+`VCO_CORNERS=... cargo test --release --test vco_signoff vco_tuning_at_corners -- --ignored --nocapture`)
+
+| corner | tuning low-high GHz | overlap 7/8 | KVCO ratio | Pout min dBm | Idd mA |
+|---|---|---|---|---|---|
+| tt_typ_typ_typ_27_nom | 18.240-28.415 | 37.8 % | 1.21 | +0.51 | 18.4 |
+| ss_wcs_wcs_wcs_85_lo | 17.824-28.715 | 23.4 % | 2.01 (band 15) | -4.71 | 12.4-13.4 |
+| ff_bcs_bcs_bcs_m40_hi | 18.641-27.862 | 38.7 % | 1.77 | +2.71 | 20.4-20.8 |
+
+At ss/85 C/1.08 V the buffer loses its tail current (the nmos tail has about 0.2 V left under bases at
+0.92 VDD) and the output power fails by 4.7 dB; KVCO ratio fails by 0.01 in band 15. The buffer bias was
+then moved to 0.96 VDD with 8 um mirror units (see the final report for its re-measurement).
+
 ## Behavioural model (Verilog-A)
 
 `cells/vco/va.rs`: per band f(vt) = f0 + k1 (vt - 0.6) + k2 (vt - 0.6)^2, amplitude = the band's mean
