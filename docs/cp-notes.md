@@ -153,6 +153,10 @@ Extracted mismatch (ci corners, `cp::signoff`), three layout iterations:
 | + 1.5 um Metal2 bars (committed) | **1.90** | **1.96** | **2.50** | **2.26** | **1.35** |
 | schematic | 0.99 | 1.50 | 1.36 | 1.21 | 1.12 |
 
+Planted layout fault (`cp::layout_fault_up_mirror_halved`, a copy of the parameters): the layout
+with the up mirror's width halved fails LVS against the good netlist, and its extraction gives
+45.2 % mismatch at typ (fails the row).
+
 Post-layout deltas +0.2 .. +1.1 %; ff and sf fail the 2 % row after layout (worst at 0.3 V). The
 extracted Iup is ~1 % above Idn at 0.6 V at every corner (schematic +0.2 %): the remaining
 layout-dependent offset; a trim of the bias copy from the extracted view (as was done for the
