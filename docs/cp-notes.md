@@ -167,3 +167,15 @@ schematic) or a layout with the reference and copies interleaved is the next ste
 `build/cp/pump_table_<view>.txt` (written by `cells/cp/table.rs`, `cp::table::write_schematic()`):
 a `# dc` block (vout, Iup, Idn at typ) and a `# tran` block (t [ps] relative to the edges, output
 current [uA]) around one zero-error event, every 5 ps from -200 ps to +2000 ps, with its net charge.
+
+## Areas (layout bounding boxes, measured from the generated GDS)
+
+| cell | bounding box | area |
+|---|---|---|
+| pump (cp) | 712.6 x 362.1 um | 0.258 mm2 |
+| PFD | 49.6 x 15.8 um | 0.0008 mm2 |
+| loop filter | 370.8 x 443.6 um | 0.165 mm2 (devices + 2 um spacing: 0.102 mm2) |
+
+Pump + filter = 0.42 mm2 of the 0.5 mm2 area row: the pump's 8 um cascodes (chosen for 2 % at
+1.08 V without an amplifier) are the largest item; a replica-amplifier pump with short devices
+would be a fraction of that.
