@@ -3,13 +3,13 @@ use lobench::cells::divider::counter::*;
 use lobench::cells::stdcell_speed::slow_corner;
 
 /// CI form: small ratios (odd and even) through the same logic at 1.72 GHz, ss/85 C/1.08 V,
-/// and the planted fault (phase switch disabled) must make the odd ratio fail.
+/// and the planted fault (swallow disabled) must make the odd ratio fail.
 #[test]
 fn counter_short_and_fault() {
     assert!(signoff(true).unwrap());
     let b = CounterBench { fault_no_switch: true, periods: periods_for(9), ..Default::default() };
     let r = lobench::sim::run_all(&[b.deck(&slow_corner(), F_MAX_GHZ, 9).unwrap()]);
-    assert!(!divides_by(&r[0], 9, b.periods).unwrap(), "a counter without its phase switch must not divide by 9");
+    assert!(!divides_by(&r[0], 9, b.periods).unwrap(), "a counter without its swallow must not divide by 9");
 }
 
 /// Long form (make target): both sweeps' end ratios.

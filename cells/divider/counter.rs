@@ -6,32 +6,29 @@
 //! synchronous counter does not (toolchain-facts: 1.58 GHz).  So exactly one
 //! flop runs at the full rate and nothing else sits in a full-rate loop:
 //!
-//! - `b0`: T flip-flop on the input clock (never reset).
-//! - `X = Q0 xor sel`: the half-rate clock of the rest.  Toggling `sel`
-//!   while X is high pulls X low early, so that X period lasts one input
-//!   cycle instead of two: this swallows one input cycle per output cycle
-//!   for odd M (phase switching between Q0 and Q0_N).
+//! - `b0`: T flip-flop on the input clock, through a latch clock gate
+//!   (sg13g2_lgcp_1); `X = Q0` is the half-rate clock of everything else.
 //! - `u1..u10`: a ripple up-counter on X whose logical bits are
 //!   `L_i = Q_i xor p_i`: clearing every flop loads the program P, and each
 //!   flop is clocked by `xnor(Q_i, p_i)` (the fall of the logical bit below).
 //!   Up-counting ripple clears low bits before it sets a high one, so the
 //!   all-ones decode `TC` never glitches; it rises once, one X period wide.
-//! - `s1`: samples TC on X (one X period for ripple + decode, ~0.7 ns of
-//!   1.16 ns at ss) and clears the ripple counter for one X period: the
-//!   restart edge is set by X, not by gate delays, so the ratio is exact at
-//!   every corner.  `s1.Q` gated into the decode keeps the pulse one X
-//!   period long.  `s1.Q` (buffered) is the divider output (one pulse per
-//!   M inputs).
-//! - `sel` flop (on X): toggles when `s2.Q & odd`, s2 being s1 delayed by
-//!   one X period, so the shortened X period falls after the reload.
+//! - `s1`: samples TC on X (one X period for ripple + decode) and clears the
+//!   ripple counter for one X period: the restart edge is set by X, not by
+//!   gate delays, so the ratio is the same at every corner.  `s1.Q` in the
+//!   decode keeps the pulse one X period long.  `s1.Q` (buffered) is the
+//!   divider output (one pulse per M inputs).
+//! - odd M: `s2` (s1 one X period later) & odd requests a swallow; two
+//!   flops on the input clock (f1, f2) turn it into a gate-low window exactly
+//!   one input period long, aligned to input edges, and the clock gate
+//!   suppresses exactly one edge of b0: one X period lasts 3 input cycles.
+//!   (A first version toggled an XOR between Q0 and Q0_N from the X domain;
+//!   at ss the toggle came 110 ps after the next input edge, which lengthened
+//!   instead of shortened the period: ratio M+2 at ss, M at ff.  The clock
+//!   gate makes the swallow independent of delays.)
 //!
-//! Known limitation: for odd M the X edge comes alternately from Q0's rise
-//! and fall, so successive output periods differ by the dfrbp_1's
-//! rise/fall clock-to-Q difference (measured, see docs/divider-notes.md);
-//! their mean is exactly M.
-//!
-//! Ratio: N X periods per output cycle with N = 1025 - P, M = 2N - odd.
-//! M = 750..1100 and 747..1097 give N = 374..550, P = 475..651.
+//! Ratio: N X periods per output cycle with N = 1025 - P, M = 2N + odd.
+//! M = 750..1100 and 747..1097 give N = 373..550, P = 475..652.
 
 use super::cml::{rppd, CmlStage};
 use crate::pdk::corners::Corner;
@@ -41,7 +38,7 @@ use anyhow::{bail, Result};
 /// Program for ratio M: (P bits, odd).
 pub fn program(m: u32) -> Result<(u32, bool)> {
     let odd = m % 2 == 1;
-    let n = (m + odd as u32) / 2;
+    let n = (m - odd as u32) / 2;
     if !(3..=1025).contains(&n) { bail!("ratio {m} out of range (M = 5..2049)"); }
     Ok((1025 - n, odd))
 }
@@ -87,8 +84,9 @@ impl Interface {
 pub fn counter_subckt() -> String {
     let mut s = String::from("* programmable counter: T flip-flop + phase switch + XOR-programmed ripple counter + retimed reload\n");
     s += ".subckt div_counter cin rst_n odd p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 out vdd vss\n";
-    s += "Xb0 q0 q0n cin q0n vdd vdd vss sg13g2_dfrbp_1\n";
-    s += "Xx x q0 sel vdd vss sg13g2_xor2_1\n";
+    // full-rate part: clock gate + T flip-flop; X = Q0
+    s += "Xg gclk cin gate vdd vss sg13g2_lgcp_1\n";
+    s += "Xb0 x q0n gclk q0n vdd vdd vss sg13g2_dfrbp_1\n";
     // ripple: u1 on X, u(i+1) on xn_i = xnor(Q_i, p_i) = not(logical bit i)
     for i in 1..=10 {
         let clk = if i == 1 { "x".to_string() } else { format!("xn{}", i - 1) };
@@ -107,11 +105,11 @@ pub fn counter_subckt() -> String {
     s += "Xs1 s1q s1n x tc11 rst_n vdd vss sg13g2_dfrbp_1\n";
     s += "Xr rstb s1n rst_n vdd vss sg13g2_and2_1\n";
     // phase switch for odd M
-    // one X period later (s2) so that the short X period never meets the
-    // counter's reset release (a slow corner would then miss that count)
+    // odd M: swallow one input edge per output cycle
     s += "Xs2 s2q s2n x s1q rst_n vdd vss sg13g2_dfrbp_1\n";
-    s += "Xsa sreq s2q odd vdd vss sg13g2_and2_1\nXsx snext sel sreq vdd vss sg13g2_xor2_1\n";
-    s += "Xsel sel seln x snext rst_n vdd vss sg13g2_dfrbp_1\n";
+    s += "Xsa sreq s2q odd vdd vss sg13g2_and2_1\n";
+    s += "Xf1 f1q f1n cin sreq rst_n vdd vss sg13g2_dfrbp_1\nXf2 f2q f2n cin f1q rst_n vdd vss sg13g2_dfrbp_1\n";
+    s += "Xgn gate f1q f2n vdd vss sg13g2_nand2_1\n";
     // output: s1.Q through a buffer.  (A retimer on the input clock was tried
     // and dropped: s1.Q arrives 0.6-1.4 input cycles after its edge across
     // corners, so some corner and band point always samples near an edge.)
@@ -131,8 +129,8 @@ pub struct CounterBench {
     pub max_step_ps: f64,
     /// Output periods measured after the first output pulse.
     pub periods: usize,
-    /// Planted fault for the checker test: drop the phase switch (odd M then
-    /// divides by M+1).
+    /// Planted fault for the checker test: the odd pin tied low (the swallow
+    /// never happens; odd M then divides by M-1).
     pub fault_no_switch: bool,
 }
 
@@ -226,7 +224,7 @@ echo LOBENCH period_mean $&pmean
 .endc
 .end
 "#,
-            fault = if self.fault_no_switch { " [PLANTED FAULT: phase switch off]" } else { "" },
+            fault = if self.fault_no_switch { " [PLANTED FAULT: swallow disabled]" } else { "" },
             hdr = corner.spice_header(false), ifc = Interface::default().subckt(), cnt = counter_subckt(),
             na = -a, d0 = per / 2.0, hw = per / 2.0 - e, trst2 = trst + 50e-12,
             step = self.max_step_ps * 1e-12, es = edge_stats("v(out)"), fin = f_ghz * 1e9);
@@ -300,7 +298,7 @@ mod tests {
         for m in (747..=1100).filter(|m| (750..=1100).contains(m) || (747..=1097).contains(m)) {
             let (p, odd) = program(m).unwrap();
             assert!(p < 1024);
-            assert_eq!(2 * (1025 - p) - odd as u32, m);
+            assert_eq!(2 * (1025 - p) + odd as u32, m);
         }
         assert!(program(3000).is_err());
     }

@@ -27,10 +27,13 @@ pub struct SensBench {
     /// Max time step as a fraction of the input period (1/40: VBIC timing
     /// moves with step size; checked in docs/divider-notes.md).
     pub step_frac: f64,
+    /// Planted fault for the checker test: the master's feedback is not
+    /// crossed (the loop latches instead of toggling).
+    pub fault_uncrossed: bool,
 }
 
 impl Default for SensBench {
-    fn default() -> Self { SensBench { cycles: 32, settle: 8, step_frac: 1.0 / 40.0 } }
+    fn default() -> Self { SensBench { cycles: 32, settle: 8, step_frac: 1.0 / 40.0, fault_uncrossed: false } }
 }
 
 /// ngspice control lines: rising crossings of vector `sig` through +-hyst,
@@ -81,6 +84,11 @@ impl SensBench {
         let t0 = self.settle as f64 * per;
         let tstop = t0 + self.cycles as f64 * per;
         let a = amp_mv * 1e-3 / 2.0;
+        let mut sub1 = s1.subckt("cml_s1");
+        if self.fault_uncrossed {
+            sub1 = sub1.replace("Xmt1 mn sn met", "Xmt1 mn sp met").replace("Xmt2 mp sp met", "Xmt2 mp sn met");
+            assert!(sub1.contains("Xmt1 mn sp met"), "fault not planted");
+        }
         let text = format!(r#"* divider_sens: CML /2 first stage, {f_ghz:.3} GHz, {amp_mv:.1} mV diff peak {tag}
 {hdr}.param vdd={{{vdd}*vscale}}
 {sub1}{sub2}Vdd vdd 0 {{vdd}}
@@ -109,10 +117,10 @@ echo LOBENCH idd $&idd
 .endc
 .end
 "#,
-            hdr = corner.spice_header(false), vdd = s1.vdd, sub1 = s1.subckt("cml_s1"), sub2 = s2.subckt("cml_s2"),
+            hdr = corner.spice_header(false), vdd = s1.vdd, sub2 = s2.subckt("cml_s2"),
             ib1 = s1.ibias_ua, ib2 = s2.ibias_ua, f = f_ghz * 1e9, na = -a, ts = per / 25.0, tmax = per * self.step_frac,
             cl = crossing_lock("vo", 0.03, t0, f_ghz * 1e9 / 2.0), cyc = self.cycles);
-        let mut d = Deck::new("divider_sens", &format!("{}_{f_ghz:.2}GHz_{amp_mv:.1}mV{tag}", corner.name()), *corner, text);
+        let mut d = Deck::new("divider_sens", &format!("{}_{f_ghz:.2}GHz_{amp_mv:.1}mV{tag}{}", corner.name(), if self.fault_uncrossed { "_fault" } else { "" }), *corner, text);
         d.timeout = std::time::Duration::from_secs(300);
         d
     }

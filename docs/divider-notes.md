@@ -72,6 +72,40 @@ Short form (grid 12.5/25/50/100/150 mV), measured:
 (mV differential peak; first run with one refinement round.) Requirement: ≤ 150 mV = assumed VCO swing
 300 mV / margin 2 → margin ≥ 6× at every corner and band point.
 
-## 4. Counter
+Step-size check (`cargo test --release --test divider_sens step_convergence -- --ignored`): minimum
+amplitude at 18.75 / 27.5 GHz (typ, grid 10/14/20/28/40 mV) is 28 / 10 mV at max step 1/40 and at 1/120
+of the input period — the pass/fail figure does not move with the step.
 
-See counter.rs header for the architecture and its reasons; results below.
+Planted fault: the master's feedback not crossed → the checker rejects it at 27.5 GHz / 300 mV
+(`sens_checker_rejects_uncrossed_feedback`).
+
+Whole /16 chain (`divider_chain`, four stages, 150 mV input): typ 27.5 GHz divides by 16, phase-locked,
+CML supply current 4.06 mA = 10.2 mW at 2.5 V. (The chain at all ci corners and both band edges is
+part of the sens signoff.)
+
+## 4. CML-to-CMOS interface and counter (cells/divider/counter.rs)
+
+Interface (1.2 V): each CML output phase is AC-coupled (cap_cmim 8×8 um, ~100 fF) into a self-biased
+inverter (sg13_lv nmos 2 um / pmos 4 um, rhigh 20 kΩ feedback), then sg13g2_inv_2 ×2. The self-bias
+sits at the inverter's own trip point at every corner; the 2.5 V CML common mode is blocked by the cap.
+At ss the 250 mVpp input gives 0.18-0.92 V at the self-biased node and a rail-to-rail clock.
+
+Counter: see the header of counter.rs for the full reasoning. One dfrbp_1 T flip-flop (behind an
+sg13g2_lgcp_1 clock gate) is the only full-rate loop; a 10-bit XOR-programmed ripple counter on its
+output with a glitch-free all-ones decode, a retiming/reload flop `s1` on the half-rate clock, and an
+odd-M swallow made by two input-clocked flops and the clock gate. M = 2·(1025 − P) + odd.
+
+History (why the final form): (a) a full 11-bit decode had a nor4 in the critical path and missed s1's
+setup at ss by ~100 ps → counter overflowed; fixed by precomputing the bits 2..10 decode.
+(b) an XOR phase switch between Q0 and Q0_N driven from the half-rate domain gave M at ff, M+2 at ss and
+alternating 9/11 at tt (the toggle arrived after the next input edge at ss); replaced by the clock-gate
+swallow, whose timing is set by input edges only.
+
+Measured at the counter's maximum input frequency 27.5/16 = 1.71875 GHz (interface driven by an ideal
+CML-like 250 mVpp differential square, 50 ps edges):
+
+| corner | M | period (input cycles) |
+|---|---|---|
+| ss 85 C 1.08 V | 9 | 9.0000 (3 periods, min 8.99993 max 9.0) |
+| tt 27 C 1.2 V | 9 | 9.0000 |
+| ff -40 C 1.32 V | 9 | 9.0000 |
