@@ -91,7 +91,8 @@ echo LOBENCH wup $&wup
         // Tight tolerances (the ripple is uV on 0.6 V); the transistor pump does not converge at 1e-7.
         opts = if transistor.is_some() { ".options reltol=1e-5 abstol=1e-14 vntol=1e-8 method=gear" } else { ".options reltol=1e-7 abstol=1e-15 vntol=1e-9" }, dac = dac, ics = ic.join(" "), osdi = osdi.display());
     let mut d = Deck::new(BENCH, case, c, text);
-    d.timeout = std::time::Duration::from_secs(1200);
+    // the transistor-pump loop took 28 s idle but > 20 min on a loaded machine
+    d.timeout = std::time::Duration::from_secs(3600);
     d
 }
 
@@ -185,6 +186,16 @@ impl Spur {
         println!("  {BENCH} {:<30} Iup {:6.2} uA Idn {:6.2} uA reset {:4.0} ps (loop: dn {:.0} up {:.0} ps) | A1 {:.3e} / {:.3e} V | spur {:7.2} dBc (phase x-check {:7.2}) | vtune {:.4} V | {:.0} s",
             self.case, self.iup_ua, self.idn_ua, self.reset_ps, self.wdn_ps, self.wup_ps, self.a1.0, self.a1.1, self.spur_dbc, self.spur_phase_dbc, self.vtune_end, self.seconds);
     }
+}
+
+/// Re-read a finished run (deck folder) with its pump table's run folder.
+pub fn from_dirs(l: &Loop, corner: Corner, run_dir: &std::path::Path, table_dir: &std::path::Path, reset_s: f64) -> Result<Spur> {
+    let rr = |d: &std::path::Path| -> Result<RunResult> {
+        Ok(RunResult { bench: BENCH.into(), case: d.file_name().map(|x| x.to_string_lossy().to_string()).unwrap_or_default(), corner,
+            outcome: sim::parse_output(&std::fs::read_to_string(d.join("deck.log"))?), seconds: f64::NAN, dir: d.to_path_buf() })
+    };
+    let t = PumpTable::from_run(&rr(table_dir)?)?;
+    Spur::from_run(l, &t, reset_s, &rr(run_dir)?)
 }
 
 /// Spur for each (table, reset pulse) pair, run in parallel.
