@@ -41,6 +41,12 @@ Measured at typ (tests/pll_spur.rs):
 | table loop, up mirror halved (Iup 51.9 uA) | 1170 / 607 ps | -68.9 dBc | -69.5 |
 | transistor pump, up mirror halved | 2404 / 607 ps | **-59.0 dBc** (6.6 / 9.6 uV, still rising) | -55.0 |
 
+Table loop at the other ci corners (sign-off run; not converged, the halves differ, i.e. these
+are the bench's floor, not a ripple): ff_typ_typ_typ_85_hi -74.8 dBc (reset 437 ps, Iup/Idn
+101.6/100.8 uA), sf_typ_typ_typ_85_lo -65.6 dBc (reset 762 ps, 100.5/100.4 uA).  The transistor-pump
+runs at those corners did not finish: the machine was loaded to ~30 and they exceeded the 20 min
+deck timeout then in force (now 1 h); they took 28 s at typ on a lighter load.
+
 **The planted fault does not trip the -50 dBc limit.** Why: in lock the loop stretches the UP
 pulse (static phase offset) until the net charge per cycle is zero; what is left is a doublet of
 +-30-80 fC a few ns apart, whose f_ref component is ~100x smaller than the 31 fC net-charge
