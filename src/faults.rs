@@ -10,21 +10,25 @@ pub struct Fault {
     pub cell: &'static str,
     /// The checker that must catch it: mismatch, spur, LVS, DRC, rule script.
     pub checker: &'static str,
-    /// Plants the fault in a copy and runs the checker: Ok(true) when the
-    /// checker FAILED the faulty copy (the fault was caught).
-    pub run: Box<dyn Fn() -> Result<bool> + Send + Sync>,
+    /// Plants the fault(s) in a copy and runs the checker: one row per fault,
+    /// (fault, checker, caught), caught = the checker FAILED the faulty copy.
+    pub run: Box<dyn Fn() -> Result<Vec<(String, String, bool)>> + Send + Sync>,
 }
 
 impl Fault {
     pub fn new(name: &'static str, cell: &'static str, checker: &'static str, run: impl Fn() -> Result<bool> + Send + Sync + 'static) -> Fault {
-        Fault { name, cell, checker, run: Box::new(run) }
+        Fault { name, cell, checker, run: Box::new(move || Ok(vec![(name.to_string(), checker.to_string(), run()?)])) }
+    }
+    /// A cell's set of faults planted and checked together (they share the good views).
+    pub fn group(name: &'static str, cell: &'static str, run: impl Fn() -> Result<Vec<(String, String, bool)>> + Send + Sync + 'static) -> Fault {
+        Fault { name, cell, checker: "-", run: Box::new(run) }
     }
 }
 
 /// Run every fault, print the table; Ok(false) on any miss or error.
 pub fn run_all(faults: &[Fault]) -> Result<bool> {
     use rayon::prelude::*;
-    let res: Vec<(usize, Result<bool>, f64)> = faults.par_iter().enumerate().map(|(i, f)| {
+    let res: Vec<(usize, Result<Vec<(String, String, bool)>>, f64)> = faults.par_iter().enumerate().map(|(i, f)| {
         let t0 = std::time::Instant::now();
         let r = (f.run)();
         (i, r, t0.elapsed().as_secs_f64())
@@ -33,9 +37,14 @@ pub fn run_all(faults: &[Fault]) -> Result<bool> {
     let mut all = true;
     for (i, r, t) in res {
         let f = &faults[i];
-        let word = match &r { Ok(true) => "caught".to_string(), Ok(false) => { all = false; "MISSED".into() }
-            Err(e) => { all = false; format!("ERROR: {e:#}") } };
-        println!("{:<44} {:<10} {:<12} {:<8} {:.1} s", f.name, f.cell, f.checker, word, t);
+        match r {
+            Ok(rows) if !rows.is_empty() => for (name, checker, caught) in rows {
+                all &= caught;
+                println!("{:<44} {:<10} {:<12} {:<8} {:.1} s", name, f.cell, checker, if caught { "caught" } else { "MISSED" }, t);
+            },
+            Ok(_) => { all = false; println!("{:<44} {:<10} {:<12} {:<8}", f.name, f.cell, f.checker, "ERROR: no fault was planted"); }
+            Err(e) => { all = false; println!("{:<44} {:<10} {:<12} ERROR: {e:#}", f.name, f.cell, f.checker); }
+        }
     }
     Ok(all)
 }

@@ -1,6 +1,7 @@
 //! `lobench`: the command line of the verification kit.  See README.md.
 use anyhow::{bail, Result};
 use lobench::{cells, spec};
+use lobench::faults::Fault;
 
 const USAGE: &str = "usage: lobench <command>
   spec                         print the specification table (limit beside the brief's figure)
@@ -56,6 +57,18 @@ fn run() -> Result<bool> {
         Some("faults") => {
             let mut all = vec![];
             all.extend(cells::mirror::faults());
+            all.push(Fault::group("filter layout faults", "filter", || Ok(cells::filter::layout_faults()?.into_iter()
+                .map(|r| (r.name, format!("{:?}", r.checker).to_uppercase(), r.caught)).collect())));
+            all.push(Fault::group("pfd layout faults", "pfd", || Ok(cells::pfd::layout_faults()?.into_iter()
+                // pfd::layout_faults: m3_gap goes to DRC, the short and the open to LVS.
+                .map(|(n, c, _)| { let ch = if n == "m3_gap" { "DRC" } else { "LVS" }; (n, ch.to_string(), c) }).collect())));
+            all.push(Fault::group("up mirror width halved", "cp", || {
+                let (lvs, mm) = cells::cp::layout_fault_up_mirror_halved()?;
+                let row = lobench::spec::table()?;
+                let mismatch_fails = !row.row("pump_mismatch").unwrap().passes(mm);
+                Ok(vec![("up mirror width halved (layout)".into(), "LVS".into(), lvs),
+                        (format!("up mirror width halved ({mm:.1} % extracted)"), "mismatch".into(), mismatch_fails)])
+            }));
             lobench::faults::run_all(&all)
         }
         Some("yield") if pos.get(1) == Some(&"cp") => {
