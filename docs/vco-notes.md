@@ -50,13 +50,15 @@ x 1.0133 step calibration:
 
 | band | fmin GHz | fmax GHz | KVCO GHz/V (min..max) | KVCO ratio | tank amp V (diff pk) |
 |---|---|---|---|---|---|
-| 0 | 26.394 | 28.415 | 3.18..3.56 | 1.12 | 0.873 |
-| 7 | 21.609 | 22.769 | 1.81..2.05 | 1.13 | 0.767 |
-| 8 | 20.954 | 22.008 | 1.63..1.88 | 1.15 | 0.754 |
-| 15 | 18.240 | 18.943 | 1.06..1.28 | 1.21 | 0.690 |
+| 0 | 26.364 | 28.376 | 3.18..3.53 | 1.11 | 0.873 |
+| 7 | 21.602 | 22.759 | 1.81..2.05 | 1.13 | 0.767 |
+| 8 | 20.948 | 22.000 | 1.63..1.88 | 1.15 | 0.754 |
+| 15 | 18.236 | 18.939 | 1.06..1.29 | 1.21 | 0.690 |
 
-Overlap band 7/8 (the MSB step, the largest): 37.8 % of the smaller band's range. tuning_low 18.240 GHz
-(limit <= 18.75, margin 2.7 %), tuning_high 28.415 GHz (limit >= 27.5, margin 3.3 %).
+Overlap band 7/8 (the MSB step, the largest): 37.8 % of the smaller band's range. tuning_low 18.236 GHz
+(limit <= 18.75, margin 2.7 %), tuning_high 28.376 GHz (limit >= 27.5, margin 3.2 %).
+(Final design, buffer bias 0.96 VDD; run time 11 min wall / 20 min CPU on a heavily loaded 8-core machine
+with 4 jobs; the same run took 108 s wall / 4.1 min CPU with 2 jobs when the machine was quiet.)
 Overlap is (fmax(k+1) - fmin(k)) / min(range k, range k+1). The other 12 bands and their overlaps are
 only run in the long form (`signoff(false)`, 16 bands x 5 points); **the long form has not been run in
 this session**, so the overlaps of bands 0-6 and 9-15 are not measured yet. Per-band range shrinks
@@ -64,11 +66,12 @@ towards band 15 (0.70 GHz) while the LSB step does too; the MSB step (7/8) is th
 
 ## Output power and current
 
-Output power into the 50 ohm bench load (rms of v(op,om) over the window, all harmonics):
-+0.51 dBm minimum (band 15, 18.2 GHz) to +1.35 dBm (band 0), typ. Limit >= 0 dBm: pass by 0.5 dB at typ;
-the thesis's LO drive of 3 dBm is **not** reached (2.5 dB short). Supply current (core + buffer + bias)
-18.35 mA = 22.0 mW at 1.2 V, of which the buffer tail is 14 mA nominal: this VCO alone takes 73 % of the
-30 mW PLL budget. Raising the buffer to 3 dBm would cost about another 5 mA.
+Output power into the 50 ohm bench load (rms of v(op,om) over the window, all harmonics), typ:
++1.18 dBm minimum (band 15, 18.2 GHz) to +1.87 dBm (band 0). Limit >= 0 dBm: pass by 1.2 dB at typ;
+the thesis's LO drive of 3 dBm is **not** reached (1.8 dB short). Supply current (core + buffer + bias)
+19.44 mA = 23.3 mW at 1.2 V, of which the buffer tail is 14 mA nominal: this VCO alone takes 78 % of the
+30 mW PLL budget. At ss/wcs/85 C/1.08 V the new bias was only re-measured at one point (band 0, vtune 0.3):
+-1.38 dBm (was -2.75 with the old bias): **fails** the 0 dBm limit at that corner.
 
 ## Phase noise
 
@@ -84,26 +87,27 @@ by 100) runs 3.5 ns; from the rising zero crossings t_k, var(t_{k+m} - t_k) = c 
 L(df) = f0^2 c / df^2 (Demir 2000; Hajimiri & Lee 1998), reported at 1 MHz. Typ corner only (the
 transient is slow).
 
-Typ, band 8, vtune 0.6 V, f0 21.44 GHz (short-form run):
+Typ, band 8, vtune 0.6 V, f0 21.44 GHz (final short-form run; the earlier run gave -100.6 dBc/Hz):
 
 - `.noise` static case: tank-equivalent noise current 30.6 pA/rtHz -> trnoise rms 30.6 uA at NT 0.5 ps.
-- Sizing check: rms v(tp,tm) 0.478 mV from the `.noise` integral (1-100 GHz) vs 0.470 mV from the transient with
-  the sized source (-1.7 %; earlier runs 0.421 and 0.465 mV: the transient estimate over 2.7 ns scatters by ~10 %).
-- Oscillator, 6 ns, 101 crossings after 1 ns: boost 1000x gives L(1 MHz) = -101.7 dBc/Hz, boost 4000x gives
-  -100.6 dBc/Hz; c grows 5.1x for 4x the power (ideal 4x: the estimate from ~100 crossings scatters by tens of %).
+- Sizing check: rms v(tp,tm) 0.478 mV from the `.noise` integral (1-100 GHz) vs 0.454 mV from the transient with
+  the sized source (-5 %; other runs 0.421, 0.465, 0.470 mV: the transient estimate over 2.7 ns scatters by ~10 %).
+- Oscillator, 6 ns, 101 crossings after 1 ns: boost 1000x gives L(1 MHz) = -100.0 dBc/Hz, boost 4000x gives
+  -98.4 dBc/Hz; c grows 5.75x for 4x the power (ideal 4x: the estimate from ~100 crossings scatters by tens of %;
+  the previous run gave -101.7 / -100.6 dBc/Hz).
   At boost 100x/400x c grew only 1.6x: there the simulator's own timing noise (~7e-17 s) dominated, which is
-  why the boosts are 1000x/4000x. **Reported: -100.6 dBc/Hz** (limit -90, pass). The check fails the bench if
+  why the boosts are 1000x/4000x. **Reported: -98.4 dBc/Hz** (limit -90, pass; run-to-run scatter about 2 dB). The check fails the bench if
   c does not grow 2-8x with 4x the noise.
 - Caveats: one corner; the static-case sizing puts both pair devices at half the tail all cycle (true only
   at the zero crossings, where the phase is most sensitive); flicker noise is not modelled (no 1/f^3
   region); the tank spiral's Q comes from our model, which errs low at high frequency.
-- FoM = L - 20 log10(f0/df) + 10 log10(P/1 mW) with P = 22.0 mW (core + buffer; the core alone is nominally
-  6.3 mA = 7.6 mW, not measured separately): FoM = -100.6 - 86.6 + 13.4 = **-173.8 dBc/Hz** (with the nominal core power: about -179.4).
-  FoMT = FoM - 20 log10(TR/10 %) with TR 43.6 %: **-186.6 dBc/Hz** (core-only: about -192).
+- FoM = L - 20 log10(f0/df) + 10 log10(P/1 mW) with P = 23.3 mW (core + buffer; the core alone is nominally
+  6.3 mA = 7.6 mW, not measured separately): FoM = -98.4 - 86.6 + 13.7 = **-171.4 dBc/Hz** (with the nominal core power: about -176.2).
+  FoMT = FoM - 20 log10(TR/10 %) with TR 43.5 %: **-184.1 dBc/Hz** (core-only: about -189.0).
 - Published K-band VCOs for scale (from their abstracts): a 19.64 GHz 65 nm CMOS VCO with gate-drain phase
   shift, -113.2 dBc/Hz at 1 MHz, 4.18 mW, FoM -186.8 dBc/Hz (RFIC, rfic-ieee.org paper 1399); a 24.37 GHz
   90 nm CMOS VCO with noise filtering, -97.2 dBc/Hz at 1 MHz, 6.5 % tuning range (Micromachines 16(6) 682,
-  2025). Ours is 13 dB worse in FoM than the first (narrow-band, optimised) and comparable in L to the
+  2025). Ours is 15 dB worse in FoM than the first (narrow-band, optimised) and comparable in L to the
   second, with a much wider tuning range.
 
 ## Corners (short-form bands, buffer bias 0.92 VDD / 4 um mirror units; run with
