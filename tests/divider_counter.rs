@@ -28,3 +28,11 @@ fn counter_probe() {
     let r = lobench::sim::run_all(&[CounterBench { periods: periods_for(m), ..Default::default() }.deck(&c, f, m).unwrap()]);
     println!("{:?} {:.1} s", r[0].outcome, r[0].seconds);
 }
+
+#[test]
+#[ignore]
+fn counter_fault_probe() {
+    let b = CounterBench { fault_no_switch: true, periods: periods_for(9), ..Default::default() };
+    let r = lobench::sim::run_all(&[b.deck(&slow_corner(), F_MAX_GHZ, 9).unwrap()]);
+    println!("{:?} divides_by(9) = {:?}", r[0].outcome, divides_by(&r[0], 9, b.periods));
+}

@@ -230,7 +230,7 @@ echo LOBENCH period_mean $&pmean
             step = self.max_step_ps * 1e-12, es = edge_stats("v(out)"), fin = f_ghz * 1e9);
         let tag = if self.fault_no_switch { "_fault" } else { "" };
         let mut d = Deck::new("divider_counter", &format!("{}_{f_ghz:.4}GHz_M{m}{tag}", corner.name()), *corner, text);
-        d.timeout = std::time::Duration::from_secs(if m > 100 { 4 * 3600 } else { 900 });
+        d.timeout = std::time::Duration::from_secs(if m > 100 { 6 * 3600 } else { 3600 });
         Ok(d)
     }
 }
@@ -254,15 +254,15 @@ pub fn divides_by(r: &RunResult, m: u32, periods_needed: usize) -> Result<bool> 
 }
 
 /// Cases checked (corner, M).  Short (CI): small M through the same logic
-/// (odd: phase switch + reload, even: reload) at the slow corner, and the odd
-/// one at tt and ff to show the ratio does not move with delay.  Long (make
-/// target): both sweeps' end ratios at the slow corner.
+/// (odd: swallow + reload, even: reload) at the slow corner, and the odd
+/// one at tt to show the ratio does not move with delay.  Long (make
+/// target): both sweeps' end ratios at the slow corner, and M=9 at ff.
 pub fn cases(short: bool) -> Vec<(Corner, u32)> {
     let ss = crate::cells::stdcell_speed::slow_corner();
     if short {
-        vec![(ss, 9), (ss, 14), (Corner::TYP, 9), (Corner::parse("ff_typ_typ_typ_m40_hi").unwrap(), 9)]
+        vec![(ss, 9), (ss, 14), (Corner::TYP, 9)]
     } else {
-        vec![(ss, 750), (ss, 1100), (ss, 747), (ss, 1097)]
+        vec![(ss, 750), (ss, 1100), (ss, 747), (ss, 1097), (Corner::TYP, 9), (Corner::parse("ff_typ_typ_typ_m40_hi").unwrap(), 9)]
     }
 }
 

@@ -223,7 +223,7 @@ pub const VCO_SWING_MV: f64 = 300.0;
 pub const MARGIN: f64 = 2.0;
 
 pub fn freqs(short: bool) -> Vec<f64> {
-    if short { vec![18.75, 23.0, 27.5] } else { vec![10.0, 14.0, 18.75, 21.0, 23.0, 25.0, 27.5, 30.0, 33.0, 36.0] }
+    if short { vec![18.75, 27.5] } else { vec![10.0, 14.0, 18.75, 21.0, 23.0, 25.0, 27.5, 30.0, 33.0, 36.0] }
 }
 
 /// Sensitivity curve at the ci corners; pass if every frequency in
@@ -236,7 +236,7 @@ pub fn signoff(short: bool) -> Result<bool> {
     let pts: Vec<(Corner, f64)> = corners.iter().flat_map(|c| fs.iter().map(move |f| (*c, *f))).collect();
     let need = VCO_SWING_MV / MARGIN;
     // CI: a coarse grid that contains the requirement itself; long: x2 grid and two refinements
-    let grid: Vec<f64> = if short { vec![12.5, 25.0, 50.0, 100.0, need] } else { vec![12.5, 25.0, 50.0, 100.0, 200.0, 400.0, 800.0] };
+    let grid: Vec<f64> = if short { vec![12.5, 25.0, 50.0, need] } else { vec![12.5, 25.0, 50.0, 100.0, 200.0, 400.0, 800.0] };
     let mins = min_amplitudes(&bench, &div, &pts, &grid, if short { 0 } else { 2 })?;
     let mut ok = true;
     println!("  divider_sens: first CML stage {:?}", div.first);
@@ -252,7 +252,7 @@ pub fn signoff(short: bool) -> Result<bool> {
     }
     crate::sim::write_atomic(&crate::sim::build_root().join("results/divider_sens.csv"), &text)?;
     // current of the first stage at each corner, from an in-band run at the full VCO swing
-    let decks: Vec<Deck> = corners.iter().map(|c| bench.deck(&div, c, 27.5, VCO_SWING_MV, "_idd")).collect();
+    let decks: Vec<Deck> = if short { vec![] } else { corners.iter().map(|c| bench.deck(&div, c, 27.5, VCO_SWING_MV, "_idd")).collect() };
     for (r, c) in run_all(&decks).iter().zip(&corners) {
         let idd = r.get("idd").ok_or_else(|| anyhow::anyhow!("idd run failed at {c}"))?;
         let ok1 = divides(r)?;

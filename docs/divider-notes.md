@@ -58,19 +58,33 @@ differential peak. Pass = 2·(output rising crossings) = input cycles (±2) over
 crossings phase-locked to f/2 (mean phasor > 0.9; a free-running stage scores < 0.1), output swing
 > 100 mV. Max step 1/40 of the input period.
 
-CI corners (typ + HBT/res extremes; MOS plays no part): `tt_typ_typ_typ_27_nom`,
-`tt_wcs_wcs_typ_85_lo`, `tt_bcs_bcs_typ_m40_hi` (used when spec/corners.toml has no `divider_sens`).
+CI corners (spec/corners.toml `divider_sens`): `tt_typ_typ_typ_27_nom`, `ss_wcs_wcs_wcs_85_lo`,
+`ff_bcs_bcs_bcs_m40_hi` (fallback in code: the HBT/res extremes at tt MOS).
 
-Short form (grid 12.5/25/50/100/150 mV), measured:
+Measured, grid 12.5/25/50/100/150 mV (mV differential peak; "≤12.5" = divides at the lowest grid point):
 
 | corner | 18.75 GHz | 23 GHz | 27.5 GHz |
 |---|---|---|---|
-| typ | 25 | 17.7 (refined run) | ≤12.5 |
-| wcs 85 C lo | 25 | ≤12.5 | ≤12.5 |
-| bcs -40 C hi | 21 | 17.7 | 14.9 |
+| typ | 25 | 25 | ≤12.5 |
+| ss wcs 85 C lo | 25 | ≤12.5 | ≤12.5 |
+| ff bcs -40 C hi | 25 | 25 | 25 |
 
-(mV differential peak; first run with one refinement round.) Requirement: ≤ 150 mV = assumed VCO swing
-300 mV / margin 2 → margin ≥ 6× at every corner and band point.
+Requirement: ≤ 150 mV = assumed VCO swing 300 mV / margin 2 → ≥ 6× margin at every corner and band
+point; at the full 300 mV every corner divides at 27.5 GHz. Stage 1+2 supply current 2.68 / 2.63 / 2.67 mA.
+(The short form now uses 18.75 and 27.5 GHz and 12.5/25/50/150 mV only; the long form the 10-36 GHz curve
+with two refinement rounds — not run in this session.)
+
+Whole /16 chain (`divider_chain`, four stages, 150 mV input, 8 output periods phase-locked):
+
+| corner | 18.75 GHz | 27.5 GHz | CML current | power |
+|---|---|---|---|---|
+| typ | /16 ok | /16 ok | 4.06 mA | 10.2 mW (2.5 V) |
+| ss wcs 85 C lo | /16 ok | /16 ok | 4.00 mA | 9.0 mW (2.25 V) |
+| ff bcs -40 C hi | /16 ok | /16 ok | 4.07 mA | 11.2 mW (2.75 V) |
+
+Maximum division frequency per corner: not searched (the sweep stops at what the band needs); stage 1
+alone divided at 45 GHz / 200 mV and 35 GHz / 25 mV at typ in the first probes (tail 800 uA version) —
+with tail 500 uA, the 36 GHz point is in the long-form curve.
 
 Step-size check (`cargo test --release --test divider_sens step_convergence -- --ignored`): minimum
 amplitude at 18.75 / 27.5 GHz (typ, grid 10/14/20/28/40 mV) is 28 / 10 mV at max step 1/40 and at 1/120
@@ -109,3 +123,26 @@ CML-like 250 mVpp differential square, 50 ps edges):
 | ss 85 C 1.08 V | 9 | 9.0000 (3 periods, min 8.99993 max 9.0) |
 | tt 27 C 1.2 V | 9 | 9.0000 |
 | ff -40 C 1.32 V | 9 | 9.0000 |
+| ss 85 C 1.08 V | 14 | 14.0000 |
+| ss, planted fault (odd pin low) | 9 | 8.0000 → rejected |
+
+Run times under the shared machine's load (25-45): 4-10 min per 25 ns deck; a quiet core does ~1 min.
+
+CI (short) form checks M = 9 (odd: swallow + reload) and 14 (even) at ss, and 9 at tt (ff in the long form); every
+deck runs the same 11-flop logic as the full range (only P differs). Planted fault: the odd pin tied low
+(no swallow) must fail M = 9 (`counter_short_and_fault`).
+
+Full ratios (M = 750, 1100, 747, 1097 at ss, 1.71875 GHz): one output period needs ~M input cycles after
+the first pulse, i.e. 2M+12 cycles (even) or 3M+12 (odd) of simulation = 0.9-1.9 us at ~2.5 s per
+simulated ns (11 flops + gates, 5 ps step) ≈ 40-80 min per deck on a quiet core; behind
+`cargo test --release --test divider_counter counter_long -- --ignored` (4 decks in parallel).
+NOT run in this session (the shared machine ran at load 25-45; a 25 ns deck took 6-10 min).
+
+## 5. Not done
+
+- Layout (CML stage in gds21, counter from kit stdcells), DRC/LVS/extraction, via-opened fault: not started.
+- Counter long form (full M) not run; the whole chain CML → interface → counter not simulated together
+  (the counter bench drives the interface with an ideal CML-like square at the last stage's swing).
+- spec: no row holds divider figures; the divider's pass/fail is its own (division at 150 mV over
+  18.75-27.5 GHz at the ci corners; exact ratio at ss). Its power (CML ~10 mW at 2.5 V + counter) belongs
+  in the total_power budget.
