@@ -93,13 +93,25 @@ typ: **lock 55.7 us** (hand analysis 53.8 us; limit 60 us); 182 ppm at 30 us, 19
 the transistor PFD + pump at V_tune 0.76 V (the PFD bench reports 7.6 ps at 0.6 V at tt but -787 ps at
 ss): close to the 0.05 rad lock bound, so a slow corner may not "lock" by this definition.
 
+Long form, ci corners of pll_lock (one run, 3 in parallel, 2316 s wall, 28.9 s/us each under load):
+
+| corner | lock time | 30 us | 50 us | end (80 us) |
+|---|---|---|---|---|
+| tt_typ_typ_typ_27_nom | **55.7 us** | +183 ppm, -0.055 rad | +19.6 ppm, -0.041 rad | +0.4 ppm, -0.039 rad |
+| ss_wcs_wcs_wcs_85_lo | **67.8 us (FAIL, limit 60 us)** | +173 ppm, -0.069 rad | +37.9 ppm, -0.052 rad | +4.2 ppm, -0.047 rad |
+| ff_bcs_bcs_bcs_m40_hi | **44.8 us** | +193 ppm, -0.038 rad | -3.8 ppm, -0.027 rad | -0.5 ppm, -0.028 rad |
+
+At ss the lock time is set by the phase bound, not the frequency: the static PFD+pump offset
+(-0.047 rad) sits just inside 0.05 rad.  KVCO is the same 366 MHz/V at every corner (behavioural
+VCO); only the PFD, pump and filter follow the corner.
+
 Cost (s of wall time per simulated us, measured here under load):
 
 | loop | s/us |
 |---|---|
 | behavioural PFD + pump table + filter + VA VCO/N | 0.02-0.05 |
 | behavioural PFD + transistor pump + filter + VA VCO/N | 0.2 (idle) - 0.65 (loaded) |
-| transistor PFD + pump + filter + VA VCO/N (pll_lock) | 12 (loaded) |
+| transistor PFD + pump + filter + VA VCO/N (pll_lock) | 12 (one run) - 29 (three in parallel), loaded |
 | interface + counter alone at 1.25 GHz (power deck) | ~7 900 (946 s for 120 ns) |
 | CML /16 chain alone at 20 GHz (divider's chain deck) | ~58 000 (554 s for 9.6 ns) |
 | VCO + buffer alone (power deck, 0.5 ps steps) | ~95 000 (285 s for 3 ns) |
