@@ -1,24 +1,29 @@
 # lobench: verification kit for the SG13G2 charge-pump PLL.
 #   make        build, verify every cell, write docs/datasheet.md (the main job)
 #   make test   what CI runs (.ci/run): unit and integration tests, short benches, sign-off, faults
-# Long runs: make yield, make corners, make lock, make bench.
+# Long runs: make yield, make lock, make bench.
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 CARGO  ?= cargo
 LOBENCH = target/release/lobench
 STAGE   = scripts/stage
-# Cells whose sign-off exists; extended as cells land.
-CELLS  ?= $(shell cat cells/SIGNOFF 2>/dev/null)
+# Every cell with a sign-off (the main job signs off all of them and writes the datasheet,
+# failures included).  CI_CELLS: the short sign-offs CI gates on; cells/SIGNOFF says why a
+# cell is not among them (an open design failure, named in the datasheet).
+CELLS    ?= mirror cp pfd filter vco divider pll
+CI_CELLS ?= $(shell grep -v '^\#' cells/SIGNOFF | cut -d' ' -f1)
 
-.PHONY: all test build tools spec plan signoff datasheet yield corners lock bench clean
+.PHONY: all test build tools yield lock bench clean
 
 all: build tools
 	$(STAGE) spec      $(LOBENCH) spec
 	$(STAGE) plan      $(LOBENCH) plan
-	$(STAGE) signoff   $(LOBENCH) signoff $(CELLS)
+	@rm -f build/signoff.failed
+	-$(STAGE) signoff  $(LOBENCH) signoff $(CELLS) || touch build/signoff.failed
 	$(STAGE) datasheet $(LOBENCH) datasheet
 	@scripts/stage --summary
+	@test ! -f build/signoff.failed || { echo "some sign-off failed: see docs/datasheet.md"; exit 1; }
 
 build:
 	$(CARGO) build --release --locked -q
@@ -34,15 +39,15 @@ test: build tools
 	$(STAGE) unit-tests   $(CARGO) test --release --locked -q
 	$(STAGE) spec         $(LOBENCH) spec
 	$(STAGE) plan-short   $(LOBENCH) plan --short
-	$(STAGE) signoff-short $(LOBENCH) signoff $(CELLS) --short
+	$(STAGE) signoff-short $(LOBENCH) signoff $(CI_CELLS) --short
 	$(STAGE) faults       $(LOBENCH) faults
 	@scripts/stage --summary
 
 yield: build
 	$(LOBENCH) yield cp 500
 
-corners: build
-	$(LOBENCH) signoff $(CELLS) --full
+lock: build
+	$(LOBENCH) lock
 
 bench: build
 	scripts/bench

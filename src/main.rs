@@ -10,6 +10,8 @@ const USAGE: &str = "usage: lobench <command>
   mc mirror [N]                fixed-seed mismatch Monte Carlo on the sg13_lv mirror (two seeds)
   signoff <cell>... [--short]  run a cell's benches, DRC, LVS, extraction and hold figures against the table
   faults                       plant every fault in a copy and run the checker that must catch it
+  lock                         top-level lock at the pll_lock ci corners (long; make lock)
+  yield cp [N]                 pump Monte Carlo yield, N samples (make yield)
   datasheet                    write docs/datasheet.md from the saved figures";
 
 fn main() {
@@ -77,6 +79,7 @@ fn run() -> Result<bool> {
             println!("{y:?}");
             Ok(true)
         }
+        Some("lock") => cells::pll::lock_long(),
         Some("datasheet") => { lobench::datasheet::write()?; Ok(true) }
         _ => { eprintln!("{USAGE}"); Ok(false) }
     }
