@@ -18,8 +18,11 @@ pub const PORTS: [&str; 8] = ["vdd", "vss", "iref", "up", "upb", "dn", "dnb", "o
 
 const ROW_GAP: i64 = 3000;
 const BAR: i64 = 1500; // Metal2 bar height: the bars carry the branch current along up to 0.7 mm (0.5 um: 4.4 % worst at ss 0.9 V extracted, 1.5 um: 1.96 %; 3 um: M2.b errors, no gain)
-const TRUNK_W: i64 = 600;
-const TRUNK_PITCH: i64 = 2000;
+// Internal trunks carry the branch current between a mirror row and its cascode rows; the
+// mirror runs in triode at Vds ~35 mV, so a few ohms there matter (0.6 um trunks: 4-5 mV drop
+// per branch, 0.6 mV different between the up and the p_reference branch = ~1 % of Iup).
+const TRUNK_W: i64 = 1500;
+const TRUNK_PITCH: i64 = 2500;
 const SUPPLY_W: i64 = 4000;
 
 pub struct PumpLayout { pub cell: Cell, pub pins: Vec<LefPinSpec> }
@@ -36,17 +39,56 @@ pub fn layout(cp: &ChargePump) -> Result<PumpLayout> {
     // the branch currents, and a mirror whose source sits further along a trunk sees a shifted
     // rail (the first layout, rows in netlist order, gave Idn +9 % extracted).
     let mut inst = cp.instances();
-    let key = |n: &str, p: bool, src: &str| -> i32 {
-        match (p, src) { (false, "vss") if n.ends_with("_m") => 0, (true, "vdd") if n.ends_with("_m") => 3, (false, _) => 1, (true, _) => 2 }
+    //
+    // The cascode rows of the matched branches are interleaved round-robin (row 0 of every
+    // branch, then row 1, ...) in the same branch order as their mirror rows: then the distance
+    // from each mirror row to the centroid of its cascode rows is the same for every branch, so
+    // the internal trunk (nr / nb / nd2, pr / pu2) drops the same voltage in each.  In the
+    // mirror's 35 mV triode Vds that drop matters: grouped by branch, nr and nd2 differed by
+    // 0.22 mV and pr and pu2 by 0.2 mV, Iup +0.7 % over Idn extracted.
+    let row_of = |n: &str| -> i32 { n.rsplit_once("_r").and_then(|(_, k)| k.parse().ok()).unwrap_or(0) };
+    //
+    // Supply side: the mirror rows' source bars do not drop onto the shared supply trunk (which
+    // also carries the holder's and the other mirrors' currents, so each row saw a different
+    // rail: dn_m's source sat 0.15 mV above nref_m's, Idn -0.3 %).  They go to a star trunk of
+    // their own (`vss_star` / `vdd_star`) that meets the supply trunk at one point, on Metal4,
+    // at the middle of the mirror group.  Branch order bias, reference, dn (the reference in
+    // the middle): the two copies sit symmetric about the star point and carry the same
+    // current, so both see the same source voltage; p side: p_reference, up, star point
+    // between them.
+    let rank = |base: &str| -> i32 {
+        match base { "nbias_m" | "nbias_c" | "pref_m" | "pref_c" => 0, "nref_m" | "nref_c" | "up_m" | "up_c" => 1, _ => 2 }
+    };
+    let key = |n: &str, p: bool, src: &str| -> (i32, i32, i32) {
+        let base = n.split("_r").next().unwrap_or(n);
+        let cascode = base.ends_with("_c");
+        match (p, src) {
+            (false, "vss") if base.ends_with("_m") => (0, 0, rank(base)),
+            (false, _) if cascode => (1, row_of(n), rank(base)),
+            (false, _) => (2, 0, 0),
+            (true, _) if cascode => (4, row_of(n), rank(base)),
+            (true, "vdd") if base.ends_with("_m") => (5, 0, rank(base)),
+            (true, _) => (3, 0, 0),
+        }
     };
     inst.sort_by_key(|x| key(&x.0, x.5, x.3));
-    for (_name, d, g, s, b, is_p, m) in inst {
+    let mut devs: Vec<(_, &str, &str, &str, &str)> = vec![];
+    for (name, d, g, s, b, is_p, m) in inst {
+        let star = name.ends_with("_m") && (s == "vss" || s == "vdd");
+        let s: &str = if star { if s == "vss" { "vss_star" } else { "vdd_star" } } else { s };
         let p = MosParams { w: m.w, l: m.l, ng: m.ng, gate: GateContact::Top, tap: true, sources_to_tap: false };
         let dev = if is_p { pmos(&p)? } else { nmos(&p)? };
+        right = right.max(dev.cell.bbox().unwrap().w());
+        devs.push((dev, d, g, s, b));
+    }
+    // Rows right-aligned against the trunk channel: every Metal2 bar runs only over its own
+    // row.  Left-aligned, the short rows (mirrors: 4 and 80 fingers of 2 um) reached the
+    // channel through ~0.5 mm of bare 1.5 um Metal2 (~30 ohm), a drop that the mirrors'
+    // 35 mV triode Vds turned into a layout-only current error.
+    for (dev, d, g, s, b) in devs {
         let bb = dev.cell.bbox().unwrap();
-        let dev = dev.shifted(-bb.x0, y - bb.y0);
+        let dev = dev.shifted(right - bb.w() - bb.x0, y - bb.y0);
         c.add(&dev.cell, 0, 0);
-        right = right.max(bb.w());
         rows.push((dev, d, g, s, b));
         y += bb.h() + ROW_GAP;
     }
@@ -93,6 +135,17 @@ pub fn layout(cp: &ChargePump) -> Result<PumpLayout> {
         let e = span.entry(n.clone()).or_insert((r.y0, r.y1));
         e.0 = e.0.min(r.y0);
         e.1 = e.1.max(r.y1);
+    }
+    // star points: the star trunk meets its supply trunk on Metal4 at the middle of its span
+    for (star, rail) in [("vss_star", "vss"), ("vdd_star", "vdd")] {
+        if let Some(&(y0, y1)) = span.get(star) {
+            let ym = ((y0 + y1) / 2 / 5) * 5;
+            let (xs, xr) = (trunk_x(star), trunk_x(rail));
+            let (wr, ws) = (SUPPLY_W, TRUNK_W);
+            via::via_stack(&mut c, Metal::M3, Metal::M4, Rect::new(xr - wr / 2, ym - 1000, xr + wr / 2, ym + 1000))?;
+            via::via_stack(&mut c, Metal::M3, Metal::M4, Rect::new(xs - ws / 2, ym - 1000, xs + ws / 2, ym + 1000))?;
+            c.rect(Metal::M4.draw(), Rect::new(xr.min(xs) - wr / 2, ym - 1000, xr.max(xs) + wr / 2, ym + 1000));
+        }
     }
     let mut pins = vec![];
     for (n, (y0, y1)) in &span {
