@@ -146,3 +146,10 @@ NOT run in this session (the shared machine ran at load 25-45; a 25 ns deck took
 - spec: no row holds divider figures; the divider's pass/fail is its own (division at 150 mV over
   18.75-27.5 GHz at the ci corners; exact ratio at ss). Its power (CML ~10 mW at 2.5 V + counter) belongs
   in the total_power budget.
+
+## 6. Timing of the short signoff
+
+`cargo test --release --test divider_signoff` (= `divider::signoff(true)`), LOBENCH_JOBS=2, shared
+machine at load ~14: PASS in 186 s wall, 530 s CPU (ngspice uses more than one thread) → about 4.5 min
+on 2 free cores. Counter decks (25 ns each) took 63-73 s. The planted-fault tests add one counter deck
+(~70 s) and two stage decks (~10 s).
