@@ -90,7 +90,10 @@ fn signoff(cell: &str, short: bool) -> Result<bool> {
     // that stops half-way leaves nothing behind for the datasheet to pick up.
     if let Ok(rd) = std::fs::read_dir(spec::results_dir()) {
         for e in rd.flatten() {
-            if e.file_name().to_string_lossy().starts_with(cell) { std::fs::remove_file(e.path()).ok(); }
+            // `<cell>` and `<cell>_short` belong to the sign-off; other records
+            // (e.g. `pll_lock` from make lock) are kept.
+            let stem = e.path().file_stem().map(|x| x.to_string_lossy().into_owned()).unwrap_or_default();
+            if stem == cell || stem == format!("{cell}_short") { std::fs::remove_file(e.path()).ok(); }
         }
     }
     match cell {
