@@ -7,13 +7,16 @@ corners and mismatch, and lobench writes the datasheet (`docs/datasheet.md`).
 
 ## The two commands
 
-    make          # main job: build, frequency plan, sign off every cell, write docs/datasheet.md
-    make test     # what CI (.ci/run) runs: unit/integration tests, short benches at the ci corners, sign-off short forms
+    make          # main job: build, frequency plan, sign off every cell (long forms), write docs/datasheet.md
+    make test     # what CI (.ci/run) runs: unit/integration tests, spec, plan (short), the short sign-off of
+                  # every cell listed in cells/SIGNOFF, and `lobench faults`; prints a time per stage
 
 Both do all set-up on a fresh machine: Rust crates come from crates.io through cargo (`Cargo.lock` is committed);
 the EDA tools (ngspice 45, KLayout 0.30 with /opt/eda/bin/python, Magic 8.3, OpenVAF) and the IHP SG13G2 kit under
 `$PDK_ROOT` (default /opt/pdk) are expected on the machine, and `make tools` says which one is missing.
-Long runs: `make yield` (>= 500-sample pump Monte Carlo), `make corners` (full corner sets), `make lock`, `make bench`.
+Long runs: `make yield` (500-sample pump Monte Carlo), `make lock` (top-level lock at the ci corners),
+`make bench` (the CI set on one core and on all cores, with per-stage times).  `make` writes the datasheet even when a
+sign-off fails (the failing rows say FAIL) and then exits non-zero.
 
 ## Commands
 
@@ -21,7 +24,10 @@ Long runs: `make yield` (>= 500-sample pump Monte Carlo), `make corners` (full c
     lobench plan [--short]          reference and division ratios, with the counter speed simulated at typ and slow corner
     lobench corners <bench> <set>   corners of a set (typ | ci | full) for a bench (spec/corners.toml)
     lobench mc mirror [N]           fixed-seed mismatch Monte Carlo on an sg13_lv mirror, two seeds
-    lobench signoff <cell>... [--short]
+    lobench signoff <cell>... [--short]   cells: mirror cp pfd filter vco divider pll
+    lobench faults                  plant every fault in a copy, run the checker that must catch it, print the table
+    lobench yield cp [N]            pump mismatch Monte Carlo yield with its 95 % interval
+    lobench lock                    top-level lock (transistor PFD and pump, behavioural VCO and divider)
     lobench datasheet
 
 Every deck is written to `build/<bench>/<case>/deck.sp` with the kit's `.spiceinit` beside it and runs by hand:
@@ -41,4 +47,11 @@ does not stop the others.
 
 ## Packages standing in
 
-None so far: every named package (gds21, lef21, ngspice, KLayout, Magic, OpenVAF) is served.
+None: every named package (gds21, lef21 from crates.io; ngspice, KLayout, Magic, OpenVAF on the machine) is served.
+
+## State (what is and is not signed off)
+
+See docs/datasheet.md for measured figures.  Cell notes: docs/cp-notes.md, docs/divider-notes.md,
+docs/vco-notes.md, docs/inductor-model.md, docs/pll-notes.md.  Not yet drawn: VCO and divider layouts (so no
+VCO tail-short, divider-via, cap-bank-spacing or guard-ring faults yet), the whole-PLL layout.  `cells/SIGNOFF`
+lists what CI gates on and why a cell is left out.
