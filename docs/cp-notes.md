@@ -150,17 +150,42 @@ Extracted mismatch (ci corners, `cp::signoff`), three layout iterations:
 |---|---|---|---|---|---|
 | rows in netlist order, 0.5 um bars | 7.58 % | 11.91 % | 8.94 % | 11.32 % | 10.79 % |
 | mirrors next to their rail pins, 4 um supply trunks | 2.17 | 4.39 | 2.54 | 3.83 | 1.35 |
-| + 1.5 um Metal2 bars (committed) | **1.90** | **1.96** | **2.50** | **2.26** | **1.35** |
+| + 1.5 um Metal2 bars | 1.90 | 1.96 | 2.50 | 2.26 | 1.35 |
+| + rows right-aligned, 1.5 um internal trunks | 1.49 | 1.37 | 2.07 | 1.68 | 0.93 |
+| + cascode rows interleaved (tt/ff/sf only) | 1.24 | - | 1.76 | 1.44 | - |
+| + star-connected mirror sources (committed) | **0.98** | **1.82** | **1.34** | **1.50** | **1.21** |
 | schematic | 0.99 | 1.50 | 1.36 | 1.21 | 1.12 |
 
 Planted layout fault (`cp::layout_fault_up_mirror_halved`, a copy of the parameters): the layout
 with the up mirror's width halved fails LVS against the good netlist, and its extraction gives
 45.2 % mismatch at typ (fails the row).
 
-Post-layout deltas +0.2 .. +1.1 %; ff and sf fail the 2 % row after layout (worst at 0.3 V). The
-extracted Iup is ~1 % above Idn at 0.6 V at every corner (schematic +0.2 %): the remaining
-layout-dependent offset; a trim of the bias copy from the extracted view (as was done for the
-schematic) or a layout with the reference and copies interleaved is the next step.
+**Cause of the extracted Iup > Idn offset (found 2026-12-16, DC operating point of the extracted
+tt netlist, UP and DN on, out held at 0.6 V, node voltages averaged over each device's fingers).**
+The mirror devices run in triode at Vds ~35 mV (p) and ~160 mV (n), so the series resistance of
+the node between a mirror and its cascode acts like source degeneration with a sensitivity of
+roughly 1/Vds: a 0.3 mV difference there is ~1 % of current. In the old layout:
+- mirror -> cascode internal nets dropped 4.3-5.0 mV each (0.6 um Metal3 trunks up to ~0.3 mm,
+  and rows left-aligned, so the short mirror rows reached the trunk channel through ~0.5 mm of
+  bare 1.5 um Metal2); pr (p_reference) 4.93 mV vs pu2 (up) 4.31 mV: the up mirror had 0.3 mV
+  more Vds -> Iup ~+1 %. nr 4.61, nb 4.86, nd2 5.05 mV (by row distance to the cascodes).
+- mirror sources on the shared supply trunks at different heights: vss at nref_m 3.04 mV, nbias_m
+  3.15, dn_m 3.21 mV (the trunk also carries the dump holder's current); vdd up_m 0.04 mV above
+  pref_m.
+Fix (layout generator only, cells/cp/layout.rs; ChargePump parameters unchanged): (1) rows
+right-aligned against the trunk channel, internal trunks 1.5 um (drops 2.7-3.0 mV); (2) cascode
+rows of the matched branches interleaved round-robin in the same branch order as their mirror
+rows, so each mirror sees the same trunk length to its cascodes' centroid; (3) mirror source bars
+go to a star trunk (`vss_star`, `vdd_star`) joined to the supply trunk at one point on Metal4 in
+the middle of the mirror group, branch order bias / reference / dn (copies symmetric about the
+star point) and p_reference / up. Now extracted Iup/Idn at 0.6 V track the schematic within
+0.15-0.2 uA (tt 100.53/100.37 vs 100.68/100.45). DRC clean, LVS match, `lobench signoff cp --short`
+PASS in 2 min 41 s (LOBENCH_JOBS=4; DRC 33 s, layout + extracted benches 142 s). Planted layout
+fault (up mirror halved): LVS caught, extracted mismatch 47.6 % (fails). Bounding box 726.3 x
+362.1 um = 0.263 mm2 (wider trunk channel, was 0.258).
+Remaining: ss and sf at 0.9 V are +0.31 / +0.29 % worse than the schematic (Iup low at the top of
+the sweep: the pmos headroom, the extracted vdd drop ~1.3 mV and the up drain path); ss has
+0.18 % margin to the 2 % row. Not investigated further.
 
 ## Pump table for the behavioural loop
 
