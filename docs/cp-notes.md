@@ -185,7 +185,9 @@ fault (up mirror halved): LVS caught, extracted mismatch 47.6 % (fails). Boundin
 362.1 um = 0.263 mm2 (wider trunk channel, was 0.258).
 Remaining: ss and sf at 0.9 V are +0.31 / +0.29 % worse than the schematic (Iup low at the top of
 the sweep: the pmos headroom, the extracted vdd drop ~1.3 mV and the up drain path); ss has
-0.18 % margin to the 2 % row. Not investigated further.
+0.18 % margin to the 2 % row. At ss 0.9 V the extracted up path drops 2.3 mV on pu1 (cascode drains
+to the switch) and 1.1 mV on out; a Metal3 shadow over every row bar (tried, not committed) only
+moved ss 1.816 -> 1.797 %, so the rest is mostly the schematic's own pmos headroom.
 
 ## Pump table for the behavioural loop
 
