@@ -325,6 +325,12 @@ pub fn signoff(short: bool) -> Result<bool> {
                     b.corner.name(), b.sweep.iup_ua[I_06], b.sweep.idn_ua[I_06], b.worst_pct, b.worst_at_v, a.worst_pct, b.worst_pct - a.worst_pct);
             }
             figs.extend(figures(&re, View::Extracted));
+            // The extracted pump's I-V and reset-pulse transient, for the behavioural loop.
+            // Long form only: the extracted transient costs about four minutes.
+            if !short { match table::write(&ext, cp.inom_ua, "extracted") {
+                Ok(p) => println!("  cp table (extracted view): {}", p.display()),
+                Err(e) => { println!("  cp table (extracted view) FAILED: {e:#}"); layout_ok = false; }
+            } }
         }
         None => layout_ok = false,
     }
