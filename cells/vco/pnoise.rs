@@ -20,7 +20,7 @@ use crate::sim::Deck;
 
 pub struct PnOpts { pub band: u32, pub vtune: f64, pub nt: f64, pub boost: f64, pub t_run: f64, pub t_skip: f64, pub step: f64 }
 impl Default for PnOpts {
-    fn default() -> Self { PnOpts { band: 8, vtune: 0.6, nt: 0.5e-12, boost: 1000.0, t_run: 6e-9, t_skip: 1e-9, step: 0.2e-12 } }
+    fn default() -> Self { PnOpts { band: 8, vtune: 0.6, nt: 0.5e-12, boost: 1000.0, t_run: 12e-9, t_skip: 1e-9, step: 0.2e-12 } }
 }
 
 fn static_bench(v: &Vco, c: &Corner, o: &PnOpts) -> String {
