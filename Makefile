@@ -34,14 +34,10 @@ tools:
 	@test -x /opt/eda/bin/python || { echo "missing /opt/eda/bin/python (the kit's DRC/LVS runner)"; exit 1; }
 	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "missing PDK at $(PDK_ROOT)/ihp-sg13g2"; exit 1; }
 
+# The stages run side by side (scripts/ci; CI_SERIAL=1 for one after the other), sharing the
+# cores through one simulator/tool gate; each prints its wall and CPU time.
 test: build tools
-	@rm -f build/timing.txt
-	$(STAGE) unit-tests   $(CARGO) test --release --locked -q
-	$(STAGE) spec         $(LOBENCH) spec
-	$(STAGE) plan-short   $(LOBENCH) plan --short
-	$(STAGE) signoff-short $(LOBENCH) signoff $(CI_CELLS) --short
-	$(STAGE) faults       $(LOBENCH) faults
-	@scripts/stage --summary
+	CI_CELLS="$(CI_CELLS)" scripts/ci
 
 yield: build
 	$(LOBENCH) yield cp 500

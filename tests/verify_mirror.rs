@@ -3,21 +3,23 @@ use lobench::cells::mirror;
 use lobench::verify::lvs::{judge, LvsOutcome};
 use std::path::Path;
 
-/// Clean cell: DRC zero, LVS match, extraction runs and its op current is within 1 % of the schematic.
+// The clean cell's sign-off (DRC zero, LVS match, extraction, op current within 1 %) and its five
+// planted faults (with the +1 % check of the widened copy) run once in CI, in the stages
+// `signoff-mirror` (`lobench signoff mirror --short`) and `faults` (`lobench faults`), which fails
+// on any miss; they were run a second time here.  By hand: `cargo test --release --test
+// verify_mirror -- --ignored`.
 #[test]
+#[ignore = "CI runs it as `lobench signoff mirror --short`"]
 fn clean_mirror_signs_off() {
     assert!(mirror::signoff(true).unwrap());
 }
 
-/// Every planted fault is caught by its checker (through the fault-table runner the CLI uses).
 #[test]
+#[ignore = "CI runs it in `lobench faults`"]
 fn planted_faults_are_caught() {
     let f = mirror::faults();
     assert_eq!(f.len(), 5);
     assert!(lobench::faults::run_all(&f).unwrap(), "a planted fault was missed (see the table above)");
-    // the widened copy really is the +1 % device (and not some other breakage)
-    let ext = std::fs::read_to_string(lobench::sim::build_root().join("mirror/faults_table/widen_device/lvs/mirror_extracted.cir")).unwrap();
-    assert!(ext.contains("W=4.04u") && ext.contains("W=4u"), "{ext}");
 }
 
 fn copy_dir(from: &Path, to: &Path) {

@@ -179,7 +179,14 @@ pub fn faults() -> Vec<crate::faults::Fault> {
         let root = build_root().join("mirror/faults_table");
         let v = write_views_of(&p, &l.cell, &root.join(format!("source_{name}")))?;
         let case = mirror_fault_cases(&l)?.into_iter().find(|c| c.name == name).expect("known fault");
-        Ok(crate::verify::faults::check_one(&case, &v.cdl, "mirror", &root)?.caught)
+        let caught = crate::verify::faults::check_one(&case, &v.cdl, "mirror", &root)?.caught;
+        if name != "widen_device" { return Ok(caught); }
+        // caught for the right reason: the widened copy really is the +1 % device beside the
+        // untouched 4 um one (and not some other breakage)
+        let ext = std::fs::read_to_string(root.join("widen_device/lvs/mirror_extracted.cir"))?;
+        let plus_1pct = ext.contains("W=4.04u") && ext.contains("W=4u");
+        if !plus_1pct { eprintln!("mirror widen_device: extracted copy is not the +1 % device:\n{ext}"); }
+        Ok(caught && plus_1pct)
     });
     vec![mk("widen_device", "LVS"), mk("short_nets", "LVS"), mk("open_net", "LVS"), mk("remove_via", "LVS"), mk("cut_spacing", "DRC")]
 }

@@ -70,6 +70,28 @@ pub fn jobs() -> usize {
         .unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1))
 }
 
+/// A run slot shared by every lobench process of one job (CI runs its stages and test binaries
+/// side by side): with `LOBENCH_SLOTS=<dir>` set, at most `jobs()` simulator or layout-tool
+/// processes run at once over all processes, each holding an flock on `<dir>/slot<i>`
+/// (released when the guard drops or the process dies).  Unset: no gate (None at once).
+pub struct Slot(#[allow(dead_code)] Option<std::fs::File>);
+
+pub fn slot() -> Slot {
+    match std::env::var_os("LOBENCH_SLOTS") { Some(d) => slot_in(Path::new(&d), jobs()), None => Slot(None) }
+}
+
+fn slot_in(dir: &Path, n: usize) -> Slot {
+    if std::fs::create_dir_all(dir).is_err() { return Slot(None); }
+    let n = n.max(1);
+    loop {
+        for i in 0..n {
+            let Ok(f) = std::fs::OpenOptions::new().create(true).truncate(false).write(true).open(dir.join(format!("slot{i}"))) else { return Slot(None) };
+            if f.try_lock().is_ok() { return Slot(Some(f)); }
+        }
+        std::thread::sleep(Duration::from_millis(100));
+    }
+}
+
 impl Deck {
     pub fn new(bench: &str, case: &str, corner: Corner, text: String) -> Deck {
         Deck { bench: bench.into(), case: case.into(), corner, text, files: vec![], timeout: Duration::from_secs(600) }
@@ -114,6 +136,8 @@ pub fn parse_output(out: &str) -> Outcome {
 }
 
 fn run_one(d: &Deck) -> RunResult {
+    // The timeout and the reported time count from when this deck has a slot to run in.
+    let _slot = slot();
     let t0 = Instant::now();
     let mk = |outcome, dir: PathBuf| RunResult { bench: d.bench.clone(), case: d.case.clone(), corner: d.corner,
         outcome, seconds: t0.elapsed().as_secs_f64(), dir };
@@ -200,5 +224,18 @@ mod tests {
         assert!(matches!(parse_output("doAnalyses: TRAN:  Timestep too small\nLOBENCH f 1\n"), Outcome::Failed(_)));
         assert!(matches!(parse_output("nothing here\n"), Outcome::Failed(_)));
         assert!(matches!(parse_output("LOBENCH f nan\n"), Outcome::Failed(_)));
+    }
+    #[test]
+    fn slots_gate_across_holders() {
+        // One slot: a second holder must wait until the first drops it.
+        let dir = std::env::temp_dir().join(format!("lobench_slots_{}", std::process::id()));
+        let a = slot_in(&dir, 1);
+        assert!(a.0.is_some());
+        let f = std::fs::OpenOptions::new().write(true).open(dir.join("slot0")).unwrap();
+        assert!(f.try_lock().is_err(), "the slot must be held");
+        drop(a);
+        assert!(f.try_lock().is_ok(), "a dropped slot is free again");
+        drop(f);
+        std::fs::remove_dir_all(dir).ok();
     }
 }

@@ -39,6 +39,7 @@ pub(crate) struct ToolOut { pub code: Option<i32>, pub text: String }
 pub(crate) fn run_tool(prog: &str, args: &[&str], dir: &Path, log: &str) -> Result<ToolOut> {
     let logp = dir.join(log);
     let f = std::fs::File::create(&logp)?;
+    let _slot = crate::sim::slot();
     let mut child = Command::new(prog).args(args).current_dir(dir)
         .env("KLAYOUT_PATH", crate::sim::pdk_root().join("ihp-sg13g2/libs.tech/klayout"))
         .env("PDK_ROOT", crate::sim::pdk_root()).env("PDK", "ihp-sg13g2")
