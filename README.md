@@ -9,7 +9,10 @@ corners and mismatch, and lobench writes the datasheet (`docs/datasheet.md`).
 
     make          # main job: build, frequency plan, sign off every cell (long forms), write docs/datasheet.md
     make test     # what CI (.ci/run) runs: unit/integration tests, spec, plan (short), the short sign-off of
-                  # every cell listed in cells/SIGNOFF, and `lobench faults`; prints a time per stage
+                  # every cell listed in cells/SIGNOFF, and `lobench faults`; the stages and the test
+                  # binaries run side by side (scripts/ci, scripts/unit-tests) under one gate that lets
+                  # at most LOBENCH_JOBS simulators/layout tools run at once; prints each stage's wall
+                  # and CPU time and each test binary's time (CI_SERIAL=1: stages one after the other)
 
 Both do all set-up on a fresh machine: Rust crates come from crates.io through cargo (`Cargo.lock` is committed);
 the EDA tools (ngspice 45, KLayout 0.30 with /opt/eda/bin/python, Magic 8.3, OpenVAF) and the IHP SG13G2 kit under
