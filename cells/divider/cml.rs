@@ -55,12 +55,13 @@ impl Default for CmlStage {
 /// current density (rppd ~0.5 mA/um is plenty at <= 1 mA).
 pub fn rppd(name: &str, a: &str, b: &str, r: f64) -> String {
     let w = 1.0;
-    let l = ((r * w - 70.0) / 257.0).max(0.4);
+    // 0.5 um: the shortest legal body (Rppd.e); 5 nm: the layout grid (LVS compares l exactly)
+    let l = (((r * w - 70.0) / 257.0).max(0.5) * 200.0).round() / 200.0;
     format!("X{name} {a} {b} gnd rppd w={w}u l={l:.3}u b=0 m=1\n")
 }
 
 pub fn npn(name: &str, c: &str, b: &str, e: &str, nx: u32) -> String {
-    format!("X{name} {c} {b} {e} gnd npn13G2 Nx={nx}\n")
+    format!("X{name} {c} {b} {e} gnd npn13G2 Nx={nx} le=0.9u we=0.07u\n") // the drawn emitter (the LVS compares le/we; the model scales with Nx only, so simulation is unchanged)
 }
 
 impl CmlStage {

@@ -13,6 +13,7 @@
 pub mod cml;
 pub mod sens;
 pub mod counter;
+pub mod layout;
 
 use crate::pdk::corners::Corner;
 use anyhow::Result;
@@ -57,6 +58,39 @@ pub fn signoff(short: bool) -> Result<bool> {
     let mut ok = true;
     ok &= sens::signoff(short)?;
     ok &= counter::signoff(short)?;
+    let (lay_ok, _ext) = layout_signoff(&Divider::default())?;
+    ok &= lay_ok;
     println!("divider signoff: {}", if ok { "PASS" } else { "FAIL" });
     Ok(ok)
+}
+
+/// DRC (full deck, no density), LVS (sizes and pins, CDL from the simulation's generator) and
+/// Magic RC extraction (npn le/we swapped back, emitters reconnected, Nx restored) of the CML
+/// chain layout.  Returns (pass, extracted netlist with the fixes).
+pub fn layout_signoff(div: &Divider) -> Result<(bool, Option<String>)> {
+    let t0 = std::time::Instant::now();
+    let l = layout::layout(div)?;
+    let dir = crate::sim::build_root().join("divider/layout");
+    let (gds, cdl) = layout::write_views(div, &l, &dir.join("views"))?;
+    let bb = l.cell.bbox().unwrap();
+    println!("  divider layout: CML chain {} stages, {} columns, {:.1} x {:.1} um = {:.4} mm2", div.k, l.columns,
+        bb.w() as f64 / 1e3, bb.h() as f64 / 1e3, bb.area() as f64 * 1e-12);
+    let ports = layout::chain_ports(div);
+    let pr: Vec<&str> = ports.iter().map(|s| s.as_str()).collect();
+    let s = crate::verify::signoff_layout(&crate::verify::LayoutJob { cell: layout::CELL, gds: &gds, cdl: &cdl, ports: &pr, dir: &dir.join("verify") })?;
+    println!("  divider layout: {}", s.drc.summary());
+    println!("  divider layout: LVS {:?} ({:.1} s)", s.lvs.outcome, s.lvs.seconds);
+    let mut ok = s.drc.clean() && s.lvs.outcome.is_match();
+    let ext = match &s.extracted {
+        Some((_, text)) => match layout::fix_extracted(div, text) {
+            Ok((t, n_e, n_x)) => {
+                println!("  divider layout: extracted ({:.1} s), {n_e} npn emitters reconnected, {n_x} npn Nx restored", s.extract_seconds);
+                Some(t)
+            }
+            Err(e) => { println!("  divider layout: extraction fix-up FAILED: {e:#}"); ok = false; None }
+        },
+        None => { println!("  divider layout: extraction FAILED: {}", s.extract_error.clone().unwrap_or_default()); ok = false; None }
+    };
+    println!("  divider layout: {:.1} s", t0.elapsed().as_secs_f64());
+    Ok((ok, ext))
 }
