@@ -154,7 +154,11 @@ fn draw_dev(d: &Dev) -> Result<Drawn> {
     }
 }
 
-pub struct DivLayout { pub cell: Cell, pub pins: Vec<LefPinSpec>, pub columns: usize }
+pub struct DivLayout {
+    pub cell: Cell, pub pins: Vec<LefPinSpec>, pub columns: usize,
+    /// (net, region) of every Via3 join of a trunk to its Metal4 track (one cut each on signal nets).
+    pub joins: Vec<(String, Rect)>,
+}
 
 fn is_supply(n: &str) -> bool { SUPPLIES.contains(&n) }
 fn trunk_w(n: &str) -> i64 { if is_supply(n) { SUPPLY_W } else { TRUNK_W } }
@@ -273,11 +277,14 @@ pub fn draw(groups: &[Vec<Dev>], ports: &[String], name: &str) -> Result<DivLayo
         c.rect(Metal::M4.draw(), tr);
         track_of.insert(n, tr);
     }
+    let mut joins = vec![];
     for (n, x, y0, y1) in &trunks {
         let w = trunk_w(n);
         let y1 = match track_of.get(n) {
             Some(tr) => {
-                via::via_stack(&mut c, Metal::M3, Metal::M4, Rect::new(x - w / 2, tr.y0, x + w / 2, tr.y1))?;
+                let j = Rect::new(x - w / 2, tr.y0, x + w / 2, tr.y1);
+                via::via_stack(&mut c, Metal::M3, Metal::M4, j)?;
+                joins.push((n.clone(), j));
                 tr.y1
             }
             None => *y1,
@@ -295,12 +302,34 @@ pub fn draw(groups: &[Vec<Dev>], ports: &[String], name: &str) -> Result<DivLayo
         pins.push(LefPinSpec { net: p.clone(), metal: Metal::M4, rect: pr, dir });
     }
     c.boundary();
-    Ok(DivLayout { cell: c, pins, columns: cols.len() })
+    Ok(DivLayout { cell: c, pins, columns: cols.len(), joins })
 }
 
 /// The CML chain of `div`.
 pub fn layout(div: &Divider) -> Result<DivLayout> {
     draw(&chain_devices(div)?, &chain_ports(div), CELL)
+}
+
+/// Planted fault (issue 5 item 4): the layout with the single Via3 that joins stage 1's output `o1p`
+/// trunk (in the column of stage 2's clock pair) to its Metal4 track removed: stage 2's clock input
+/// opens from stage 1.  Returns the faulty flat cell and the number of cuts removed (1).
+pub fn via_opened(l: &DivLayout) -> Result<(Cell, usize)> {
+    let joins: Vec<&Rect> = l.joins.iter().filter(|(n, _)| n == "o1p").map(|(_, r)| r).collect();
+    // the last column that joins o1p holds stage 2's devices (columns run in stage order)
+    let j = **joins.iter().max_by_key(|r| r.x0).ok_or_else(|| anyhow!("no o1p join"))?;
+    let f = l.cell.flatten();
+    let n = f.shapes.iter().filter(|s| s.layer == crate::layout::layers::VIA3 && s.rect.intersects(&j)).count();
+    Ok((crate::layout::faults::remove_via(&f, crate::layout::layers::VIA3, j)?, n))
+}
+
+/// Planted fault: the chain drawn from a copy of its devices with stage 1's master load resistor 5 %
+/// longer (the CDL stays the good one): LVS must report the size.
+pub fn missized(div: &Divider) -> Result<DivLayout> {
+    let mut g = chain_devices(div)?;
+    let d = g[0].iter_mut().find(|d| d.name == "s1_mrlp").ok_or_else(|| anyhow!("no s1_mrlp"))?;
+    let l = d.um("l")?;
+    d.params.insert("l".into(), format!("{:.3}u", ((l * 1.05) * 200.0).round() / 200.0));
+    draw(&g, &chain_ports(div), CELL)
 }
 
 /// Write GDS, CDL (from `chain_subckt`), LEF and SPICE into `dir`; returns (gds, cdl).
@@ -335,6 +364,14 @@ mod tests {
         assert_eq!(r.nodes, vec!["vdd", "s1_mp", "gnd"]);
         // stage 2 is clocked by stage 1's outputs
         assert!(g[1].iter().any(|x| x.nodes.contains(&"o1p".to_string())));
+    }
+    /// The layout faults alone: `cargo test --release --lib divider_layout_faults -- --ignored --nocapture`.
+    #[test]
+    #[ignore]
+    fn divider_layout_faults() {
+        let r = crate::cells::divider::layout_faults().unwrap();
+        for f in &r { println!("{:<20} {:?} caught={} {}", f.name, f.checker, f.caught, f.detail); }
+        assert!(r.len() >= 5 && r.iter().all(|f| f.caught));
     }
     /// The layout sign-off alone (DRC, LVS, extraction): `cargo test --release chain_layout_signs_off -- --ignored`.
     #[test]

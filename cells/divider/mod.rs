@@ -94,3 +94,23 @@ pub fn layout_signoff(div: &Divider) -> Result<(bool, Option<String>)> {
     println!("  divider layout: {:.1} s", t0.elapsed().as_secs_f64());
     Ok((ok, ext))
 }
+
+/// Planted layout faults on copies of the CML chain (never the sources): one via opened (issue 5
+/// item 4) and the standard set (a resistor mis-sized, cp/cn shorted, cp opened -> LVS; a Metal1
+/// gap cut to 150 nm -> DRC).  At most three KLayout runs at a time.  Returns each fault with `caught`.
+pub fn layout_faults() -> Result<Vec<crate::verify::faults::FaultResult>> {
+    use crate::verify::faults::{check_faults, standard_faults, Checker, FaultCase};
+    let div = Divider::default();
+    let l = layout::layout(&div)?;
+    let dir = crate::sim::build_root().join("divider/faults");
+    let (_, cdl) = layout::write_views(&div, &l, &dir.join("good"))?;
+    let (via, n) = layout::via_opened(&l)?;
+    if n != 1 { anyhow::bail!("via fault: {n} cuts removed, meant one"); }
+    let mut cases = vec![FaultCase { name: "via_opened_o1p".into(), checker: Checker::Lvs, cell: via },
+        FaultCase { name: "missized_load_r".into(), checker: Checker::Lvs, cell: layout::missized(&div)?.cell }];
+    // widen_device needs a MOS channel (the chain has none): the resistor above stands for it
+    cases.extend(standard_faults(&l.cell, "cp", "cn").into_iter().filter(|c| c.name != "widen_device"));
+    let mut out = vec![];
+    for ch in cases.chunks(3) { out.extend(check_faults(ch, &cdl, layout::CELL, &dir)?); }
+    Ok(out)
+}
