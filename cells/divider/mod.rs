@@ -14,6 +14,7 @@ pub mod cml;
 pub mod sens;
 pub mod counter;
 pub mod layout;
+pub mod counter_layout;
 
 use crate::pdk::corners::Corner;
 use anyhow::Result;
@@ -113,4 +114,30 @@ pub fn layout_faults() -> Result<Vec<crate::verify::faults::FaultResult>> {
     let mut out = vec![];
     for ch in cases.chunks(3) { out.extend(check_faults(ch, &cdl, layout::CELL, &dir)?); }
     Ok(out)
+}
+
+/// DRC, LVS (deep; the kit stdcell CDL included) and Magic extraction of the counter row.
+pub fn counter_layout_signoff() -> Result<(bool, Option<String>)> {
+    let t0 = std::time::Instant::now();
+    let l = counter_layout::layout()?;
+    let dir = crate::sim::build_root().join("divider/counter_layout");
+    let (gds, cdl) = counter_layout::write_views(&l, &dir.join("views"))?;
+    println!("  divider counter layout: one stdcell row {:.1} x {:.1} um (tracks included) = {:.4} mm2",
+        l.width as f64 / 1e3, l.height as f64 / 1e3, (l.width * l.height) as f64 * 1e-12);
+    let (drc, lvs) = std::thread::scope(|s| {
+        let a = s.spawn(|| crate::verify::drc::run_drc(&gds, &dir.join("drc")));
+        let b = s.spawn(|| crate::verify::lvs::run_lvs_mode(&gds, &cdl, &dir.join("lvs"), Some(counter_layout::CELL), true));
+        (a.join().expect("drc thread"), b.join().expect("lvs thread"))
+    });
+    let (drc, lvs) = (drc?, lvs?);
+    println!("  divider counter layout: {}", drc.summary());
+    println!("  divider counter layout: LVS {:?} ({:.1} s)", lvs.outcome, lvs.seconds);
+    let ports: Vec<String> = counter_layout::instances(&counter::counter_subckt())?.1;
+    let pr: Vec<&str> = ports.iter().map(|s| s.as_str()).collect();
+    let ext = match crate::verify::extract::extract(&gds, counter_layout::CELL, &pr, &dir.join("ext")) {
+        Ok((_, t)) => Some(t),
+        Err(e) => { println!("  divider counter layout: extraction FAILED: {e:#}"); None }
+    };
+    println!("  divider counter layout: {:.1} s", t0.elapsed().as_secs_f64());
+    Ok((drc.clean() && lvs.outcome.is_match() && ext.is_some(), ext))
 }
