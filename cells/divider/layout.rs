@@ -401,5 +401,32 @@ pub fn fix_extracted(div: &Divider, text: &str) -> Result<(String, usize, usize)
         v.iter().all(|d| d.count("Nx").ok() == Some(n)).then_some(n)
     };
     let (t, nn) = crate::verify::extract::fix_npn_nx(&t, &nx_of);
-    Ok((t, ne, nn))
+    Ok((tie_floating(&t, "gnd"), ne, nn))
+}
+
+/// Magic marks nodes that only have capacitance `$ **FLOATING`: here the side pieces of the npn13G2
+/// substrate rings (p+ Activ without contacts, physically one with the contacted bottom side on
+/// `gnd`).  They would leave the simulator's matrix singular: they join `net`; capacitors that
+/// then short on themselves, or are 0 F, are dropped.
+pub fn tie_floating(text: &str, net: &str) -> String {
+    let floating: std::collections::BTreeSet<String> = text.lines().filter(|l| l.starts_with('C') && l.contains("**FLOATING"))
+        .filter_map(|l| { let t: Vec<&str> = l.split_whitespace().collect(); if t.len() >= 4 { Some(if t[1] == net { t[2] } else { t[1] }.to_string()) } else { None } })
+        .collect();
+    let mut out = String::new();
+    for l in text.lines() {
+        let t: Vec<&str> = l.split_whitespace().collect();
+        if l.starts_with('C') && t.len() >= 4 {
+            let a = if floating.contains(t[1]) { net } else { t[1] };
+            let b = if floating.contains(t[2]) { net } else { t[2] };
+            if a == b || t[3] == "0" { continue; }
+            out += &format!("{} {a} {b} {}\n", t[0], t[3..].join(" "));
+            continue;
+        }
+        if floating.iter().any(|f| t.iter().any(|x| x == f)) && !l.starts_with('*') {
+            let nt: Vec<&str> = t.iter().map(|x| if floating.contains(*x) { net } else { *x }).collect();
+            out += &nt.join(" ");
+        } else { out += l; }
+        out.push('\n');
+    }
+    out
 }

@@ -15,6 +15,7 @@ pub mod sens;
 pub mod counter;
 pub mod layout;
 pub mod counter_layout;
+pub mod postlayout;
 
 use crate::pdk::corners::Corner;
 use anyhow::Result;

@@ -1,0 +1,95 @@
+//! The first CML stage re-checked on its extracted netlist: stage 1 drawn alone by the chain's
+//! generator (`layout::draw` on stage 1's devices: the same columns, lines and trunks as in the
+//! chain; only the chain's Metal4 tracks towards the later stages are missing), Magic RC
+//! extraction with the npn13G2 fixes, and the `divider_sens` bench (stage 1 loaded by the
+//! schematic stage 2) with the schematic `cml_s1` replaced by the extracted one.  At 27.5 GHz at
+//! the slow ci corner: the minimum input amplitude that divides, schematic and extracted, on
+//! one amplitude grid, and the output swing at the required amplitude.
+
+use super::sens::{divides, SensBench, MARGIN, VCO_SWING_MV};
+use super::{layout, Divider};
+use crate::pdk::corners::Corner;
+use crate::sim::run_all;
+use anyhow::{anyhow, bail, Result};
+
+/// The extracted stage 1 as `.subckt cml_s1` with the schematic's pin order.
+pub fn extracted_stage1(div: &Divider) -> Result<String> {
+    let st = div.stages();
+    let g = layout::chain_devices(div)?;
+    let mut ports: Vec<String> = ["vdd", "gnd", "ib1", "cp", "cn", "o1p", "o1n"].iter().map(|s| s.to_string()).collect();
+    if st[0].replica { ports.push("vcm".into()); }
+    let l = layout::draw(&g[..1], &ports, "cml_s1_x")?;
+    let dir = crate::sim::build_root().join("divider/postlayout");
+    let gds = dir.join("cml_s1_x.gds");
+    l.cell.write_gds(&gds)?;
+    let pr: Vec<&str> = ports.iter().map(|s| s.as_str()).collect();
+    let (_, text) = crate::verify::extract::extract(&gds, "cml_s1_x", &pr, &dir.join("ext"))?;
+    let (text, ne, nn) = layout::fix_extracted(div, &text)?;
+    let head = format!(".subckt cml_s1_x {}", ports.join(" "));
+    if !text.contains(&head) { bail!("extracted stage 1 has no '{head}'"); }
+    println!("  divider post-layout: stage 1 extracted ({ne} emitters reconnected, {nn} Nx restored, {} R, {} C)",
+        text.lines().filter(|l| l.starts_with('R')).count(), text.lines().filter(|l| l.starts_with('C')).count());
+    Ok(text.replace(&head, &format!(".subckt cml_s1 {}", ports.join(" "))).replace(".ends cml_s1_x", ".ends cml_s1"))
+}
+
+/// Minimum dividing amplitude at 27.5 GHz, slow corner, schematic vs extracted.  Pass: the extracted
+/// stage divides at the required amplitude (VCO swing / margin).  Prints the post-layout delta.
+pub fn check(div: &Divider, short: bool) -> Result<bool> {
+    let t0 = std::time::Instant::now();
+    let ext = extracted_stage1(div)?;
+    let sch = div.stages()[0].subckt("cml_s1");
+    let corner: Corner = *super::ci_corners("divider_sens").iter().find(|c| c.name().contains("wcs"))
+        .ok_or_else(|| anyhow!("no slow (wcs) corner in the divider_sens ci set"))?;
+    let f = 27.5;
+    let need = VCO_SWING_MV / MARGIN;
+    let grid: Vec<f64> = if short { vec![25.0, 50.0, 100.0, need] } else { vec![12.5, 25.0, 35.0, 50.0, 70.0, 100.0, need, 200.0, 300.0] };
+    let bench = SensBench::default();
+    let mut decks = vec![];
+    for (tag, is_ext) in [("_sch", false), ("_ext", true)] {
+        for &a in &grid {
+            let mut d = bench.deck(div, &corner, f, a, tag);
+            if is_ext {
+                if !d.text.contains(&sch) { bail!("sens deck does not hold the schematic stage 1"); }
+                d.text = d.text.replace(&sch, &ext);
+                d.timeout = std::time::Duration::from_secs(1200);
+            }
+            decks.push(d);
+        }
+    }
+    let res = run_all(&decks);
+    let n = grid.len();
+    let mut min = [f64::INFINITY; 2];
+    let mut swing_need = [f64::NAN; 2];
+    for (k, r) in res.iter().enumerate() {
+        let (view, a) = (k / n, grid[k % n]);
+        let ok = divides(r)?;
+        // the lowest amplitude above which every grid point divides
+        if a == need { swing_need[view] = r.get("out_swing").unwrap_or(f64::NAN); }
+        let _ = ok;
+    }
+    for view in 0..2 {
+        let oks: Vec<(f64, bool)> = (0..n).map(|i| Ok((grid[i], divides(&res[view * n + i])?))).collect::<Result<_>>()?;
+        let mut sorted = oks.clone();
+        sorted.sort_by(|a, b| a.0.partial_cmp(&b.0).unwrap());
+        let hi_fail = sorted.iter().filter(|x| !x.1).map(|x| x.0).fold(0.0, f64::max);
+        min[view] = sorted.iter().filter(|x| x.1 && x.0 > hi_fail).map(|x| x.0).fold(f64::INFINITY, f64::min);
+    }
+    let ok_ext = divides(&res[n + grid.iter().position(|&a| a == need).unwrap()])?;
+    let show = |m: f64| if m.is_finite() { format!("{m:.1}") } else { format!(">{:.0}", grid.iter().cloned().fold(0.0, f64::max)) };
+    println!("  divider post-layout: stage 1 at {f} GHz, {}: min amplitude schematic {} mV, extracted {} mV (grid {:?})",
+        corner.name(), show(min[0]), show(min[1]), grid);
+    println!("  divider post-layout: at {need:.0} mV: output swing schematic {:.0} mV, extracted {:.0} mV (delta {:+.1} %); extracted divides: {ok_ext}",
+        swing_need[0] * 1e3, swing_need[1] * 1e3, (swing_need[1] / swing_need[0] - 1.0) * 100.0);
+    println!("  divider post-layout: {:.1} s", t0.elapsed().as_secs_f64());
+    Ok(ok_ext)
+}
+
+#[cfg(test)]
+mod tests {
+    /// `cargo test --release --lib divider_postlayout -- --ignored --nocapture`
+    #[test]
+    #[ignore]
+    fn divider_postlayout() {
+        assert!(super::check(&super::Divider::default(), true).unwrap());
+    }
+}
