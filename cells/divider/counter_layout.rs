@@ -206,6 +206,13 @@ mod tests {
         assert!(ok);
     }
     #[test]
+    #[ignore]
+    fn counter_faults_caught() {
+        let r = crate::cells::divider::counter_layout_faults().unwrap();
+        for f in &r { println!("{:<26} {:?} caught={} {}", f.name, f.checker, f.caught, f.detail); }
+        assert!(r.len() == 3 && r.iter().all(|f| f.caught));
+    }
+    #[test]
     fn counter_instances_are_the_netlists() {
         let (n, ports, v) = instances(&crate::cells::divider::counter::counter_subckt()).unwrap();
         assert_eq!(n, CELL);

@@ -62,6 +62,10 @@ pub fn signoff(short: bool) -> Result<bool> {
     ok &= counter::signoff(short)?;
     let (lay_ok, _ext) = layout_signoff(&Divider::default())?;
     ok &= lay_ok;
+    ok &= counter_layout_signoff()?.0;
+    // Stage 1 on its extracted netlist at 27.5 GHz, slow corner (long form: ~2 min).  It FAILS with
+    // this layout (docs/divider-notes.md, Layout): the channel-routed latch nodes carry ~30 fF.
+    if !short { ok &= postlayout::check(&Divider::default(), false)?; }
     println!("divider signoff: {}", if ok { "PASS" } else { "FAIL" });
     Ok(ok)
 }
@@ -114,7 +118,45 @@ pub fn layout_faults() -> Result<Vec<crate::verify::faults::FaultResult>> {
     cases.extend(standard_faults(&l.cell, "cp", "cn").into_iter().filter(|c| c.name != "widen_device"));
     let mut out = vec![];
     for ch in cases.chunks(3) { out.extend(check_faults(ch, &cdl, layout::CELL, &dir)?); }
+    out.extend(counter_layout_faults()?);
     Ok(out)
+}
+
+/// Planted faults in the counter row (kit cells merged into each faulty copy): p1/p2 shorted and
+/// cin opened -> LVS (deep, kit CDL); a Metal2 gap cut to 150 nm -> DRC.
+pub fn counter_layout_faults() -> Result<Vec<crate::verify::faults::FaultResult>> {
+    use crate::layout::{faults, Metal};
+    use crate::verify::faults::{Checker, FaultResult};
+    let l = counter_layout::layout()?;
+    let dir = crate::sim::build_root().join("divider/counter_faults");
+    let (_, cdl) = counter_layout::write_views(&l, &dir.join("good"))?;
+    let cases = vec![("counter_short_p1_p2", Checker::Lvs, faults::short_nets(&l.cell, "p1", "p2")?),
+        ("counter_open_cin", Checker::Lvs, faults::open_net(&l.cell, "cin")?),
+        ("counter_cut_spacing_m2", Checker::Drc, faults::cut_spacing(&l.cell, Metal::M2, 150)?)];
+    std::thread::scope(|s| {
+        let hs: Vec<_> = cases.iter().map(|(name, ch, cell)| { let (dir, cdl, l) = (&dir, &cdl, &l); s.spawn(move || -> Result<FaultResult> {
+            let d = dir.join(name);
+            let ours = d.join("ghost.gds");
+            // the fault helpers flatten (ghosts flatten to nothing): the kit-cell references go back in
+            let mut c = cell.clone();
+            if !c.insts.is_empty() { anyhow::bail!("{name}: expected a flat faulty copy"); }
+            c.insts = l.cell.insts.clone();
+            c.name = counter_layout::CELL.into();
+            c.write_gds(&ours)?;
+            let merged = d.join(format!("{}.gds", counter_layout::CELL));
+            crate::layout::merge_kit_cells(&ours, &crate::layout::kit_stdcell_gds(), &merged)?;
+            let (caught, detail) = match ch {
+                Checker::Lvs => {
+                    let r = crate::verify::lvs::run_lvs_mode(&merged, cdl, &d.join("lvs"), Some(counter_layout::CELL), true)?;
+                    if let crate::verify::lvs::LvsOutcome::ToolFailure(w) = &r.outcome { anyhow::bail!("LVS tool failure on {name}: {w}"); }
+                    (matches!(r.outcome, crate::verify::lvs::LvsOutcome::Mismatch(_)), format!("{:?}", r.outcome))
+                }
+                Checker::Drc => { let r = crate::verify::drc::run_drc(&merged, &d.join("drc"))?; (!r.clean(), r.summary()) }
+            };
+            Ok(FaultResult { name: name.to_string(), checker: *ch, caught, detail })
+        }) }).collect();
+        hs.into_iter().map(|h| h.join().expect("fault thread")).collect()
+    })
 }
 
 /// DRC, LVS (deep; the kit stdcell CDL included) and Magic extraction of the counter row.
