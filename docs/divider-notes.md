@@ -140,7 +140,8 @@ NOT run in this session (the shared machine ran at load 25-45; a 25 ns deck took
 
 ## 5. Not done
 
-- Layout (CML stage in gds21, counter from kit stdcells), DRC/LVS/extraction, via-opened fault: not started.
+- Layout: see "Layout" below (CML chain and counter drawn and signed off; interface not drawn, not assembled;
+  the extracted first stage does NOT divide at 27.5 GHz at the slow corner).
 - Counter long form (full M) not run; the whole chain CML → interface → counter not simulated together
   (the counter bench drives the interface with an ideal CML-like square at the last stage's swing).
 - spec: no row holds divider figures; the divider's pass/fail is its own (division at 150 mV over
@@ -153,3 +154,85 @@ NOT run in this session (the shared machine ran at load 25-45; a 25 ns deck took
 machine at load ~14: PASS in 186 s wall, 530 s CPU (ngspice uses more than one thread) → about 4.5 min
 on 2 free cores. Counter decks (25 ns each) took 63-73 s. The planted-fault tests add one counter deck
 (~70 s) and two stage decks (~10 s).
+
+## Layout
+
+Code: `cells/divider/layout.rs` (CML chain), `cells/divider/counter_layout.rs` (counter row),
+`cells/divider/postlayout.rs` (stage 1 on its extracted netlist); `divider::layout_signoff`,
+`divider::counter_layout_signoff`, `divider::layout_faults` (in `lobench faults`).  Views are written to
+`build/divider/layout/views` and `build/divider/counter_layout/views` (GDS, CDL, SPICE, LEF; nothing committed).
+
+**Source of the geometry.** The chain is drawn from the text of `CmlStage::subckt()` of every stage of
+`Divider::stages()`, parsed (npn13G2 Nx, rppd w/l), so a change of currents or values in `cml.rs`
+changes the layout and the LVS reference together; the CDL is `spice_to_cdl` of the same text
+(`layout::chain_subckt`: the stage subcircuits plus `.subckt divider_cml vdd gnd cp cn ib1..ib4 o4p o4n vcm`).
+Two changes in `cml.rs` were needed for that and do not change simulation: npn lines now say
+`le=0.9u we=0.07u` (the drawn emitter; the kit LVS compares them; the ngspice model scales with Nx only),
+and rppd lengths are rounded to the 5 nm grid with a 0.5 um floor (Rppd.e: the bias-line resistor was
+l = 0.4 um, illegal; the rounding moves a value by < 0.3 %).
+
+**Placement and routing (generic, no hand coordinates).** Each stage's devices are stacked in netlist
+order in columns of about 60 um; every terminal gets a horizontal Metal2 line (Via1 on its Metal1
+contact; the npn emitter strap is already Metal2, lines keep 0.245 um from it for M2.e) to a channel of
+vertical Metal3 trunks, one per net; nets that leave a column (pins, supplies, stage-to-stage clocks)
+rise to a band of packed Metal4 tracks above the columns; pins are Metal4 at the track's left end;
+every internal net is labelled on its trunk (LVS and Magic keep the schematic names).
+
+**Counter.** The kit stdcells of `counter::counter_subckt()` (parsed, pin order from the kit CDL) as ghost
+instances in one abutted row, merged from the kit GDS into a copy before DRC/LVS (never copied into the
+repo); routing as the PFD (Via1 on the LEF pin, Metal2 stub up to the net's Metal3 track).  The stub
+position on each pin is searched (depth-first) so that all stubs keep 0.41 um apart; where a cell
+cannot fit, a `sg13g2_fill_1` (no devices) goes in before it.  The kit cell `sg13g2_dfrbp_1` RESET_B tied
+to vdd reaches the rail through its own track.
+
+**Results** (`cargo test --release --lib chain_layout_signs_off -- --ignored --nocapture`,
+`... counter_layout_signs_off ...`; both are part of `lobench signoff divider [--short]`):
+
+| block | size | DRC (full deck, no density) | LVS (sizes + pins) | Magic RC |
+|---|---|---|---|---|
+| CML chain, 4 stages, 17 columns, 130 devices (79 npn13G2, 51 rppd) | 405.0 x 79.5 um = 0.0322 mm2 | clean, 43-55 s | Match (flat), 12-15 s | 2.8 s; 79 emitters reconnected, 79 Nx restored, floating ring pieces tied |
+| counter, 31 stdcells + fills, one row | 278.9 x 56.2 um (tracks incl.) = 0.0157 mm2 | clean, 68 s | Match (deep, kit CDL), 13 s | 3 s |
+
+Extraction fixes (`layout::fix_extracted`): `fix_npn_le_we` (in `extract`), `fix_npn_emitters` and
+`fix_npn_nx` keyed on each npn's (collector, base) nets from the schematic devices, and
+`tie_floating`: Magic marks the uncontacted side pieces of the npn substrate rings `**FLOATING` (caps
+only); they left ngspice's matrix singular (first run: all nodes NaN) and are joined to gnd.
+
+**Planted faults** (`cargo test --release --lib divider_layout_faults -- --ignored --nocapture`,
+`... counter_faults_caught ...`, and the `divider layout faults` row group of `lobench faults`):
+
+| fault | checker | result |
+|---|---|---|
+| via_opened_o1p: the one Via3 joining stage 1's output o1p to its track in stage 2's column removed (issue 5 item 4; also `tests/divider_layout.rs`, which also shows the good layout matching) | LVS | caught (o1p not matching) |
+| missized_load_r: stage 1 master load rppd drawn 5 % longer (stands for widen_device, which needs a MOS channel) | LVS | caught |
+| short_nets cp/cn (Metal5 strap) | LVS | caught |
+| open_net cp | LVS | caught |
+| cut_spacing Metal1 to 150 nm | DRC | caught (M1.b 1) |
+| counter_short_p1_p2 | LVS (deep) | caught |
+| counter_open_cin | LVS (deep) | caught |
+| counter_cut_spacing_m2 | DRC | caught (M2.b 1) |
+
+A first version of the counter faults flattened the cell, which drops the ghost references: the faulty
+copies had no kit cells, and "caught" meant nothing (DRC showed 140 V1.c1 from vias on missing pins).
+The kit-cell references are now put back in each faulty copy and the reasons read as above.
+
+**Post-layout: stage 1 at 27.5 GHz, slow corner `ss_wcs_wcs_wcs_85_lo` — FAILS.**
+`cargo test --release --lib divider_postlayout -- --ignored --nocapture` (short grid 25/50/100/150 mV):
+stage 1 drawn alone by the same generator, extracted, in the `divider_sens` deck in place of the
+schematic `cml_s1` (stage 2 schematic as load).
+
+| view | min amplitude | at 150 mV: out edges / 16, lock, swing | supply (stages 1+2) |
+|---|---|---|---|
+| schematic | <= 25 mV | 16, 1.000, 209 mV | 2.62 mA |
+| extracted, 5 columns (as in the chain) | > 150 mV | 6, 0.72, 94 mV (-55 %) | 2.43 mA |
+| extracted, 1 column (experiment, 400 um column) | > 150 mV | 6, 0.15, 123 mV (-41 %) | 2.52 mA |
+
+The extracted stage free-runs at about 27.5 x 6/32 = 5 GHz output instead of dividing.  Cause: the
+channel routing puts 27-34 fF on each latch output (s1_mp 27.2, s1_mn 28.1, s1_sp 31.4, s1_sn 34.1 fF
+summed from Magic's capacitors) and 16-18 fF on the pair emitters, against roughly 10 fF of device
+capacitance: with the 500 ohm loads the latch time constant grows ~4x.  Also the DC current falls 7 %
+(gnd network drop between the reference's and the sinks' emitter resistors).  Fix (not done): a compact
+hand-arranged latch core (the six npn13G2 of a latch abutted, collectors and loads joined on short
+Metal2, no trunk/band on the four latch nets) and a star gnd for the bias reference and its sinks.
+The check is in the long sign-off (`divider::signoff(false)`), so `make` reports it; the short form
+(CI) does not run it.
