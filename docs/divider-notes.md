@@ -236,3 +236,9 @@ hand-arranged latch core (the six npn13G2 of a latch abutted, collectors and loa
 Metal2, no trunk/band on the four latch nets) and a star gnd for the bias reference and its sinks.
 The check is in the long sign-off (`divider::signoff(false)`), so `make` reports it; the short form
 (CI) does not run it.
+
+**Cost in CI.** `LOBENCH_JOBS=3 lobench signoff divider --short` PASS, 30 min 44 s wall on the shared
+machine at load 42-47 (8 cores); of that the layout part took 69 s (chain: DRC 66.6 s and LVS 12.4 s in
+parallel, extraction 2.2 s) + 71 s (counter: DRC 67.7 s, LVS 7.0 s, extraction).  `tests/divider_layout.rs`
+(good LVS + via-opened LVS in parallel) 11-12 s.  The divider fault group of `lobench faults`: chain
+faults in chunks of three (~60 s on a quieter machine) then the counter's three (~65-82 s).
