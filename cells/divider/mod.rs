@@ -13,6 +13,9 @@
 pub mod cml;
 pub mod sens;
 pub mod counter;
+pub mod layout;
+pub mod counter_layout;
+pub mod postlayout;
 
 use crate::pdk::corners::Corner;
 use anyhow::Result;
@@ -57,6 +60,127 @@ pub fn signoff(short: bool) -> Result<bool> {
     let mut ok = true;
     ok &= sens::signoff(short)?;
     ok &= counter::signoff(short)?;
+    let (lay_ok, _ext) = layout_signoff(&Divider::default())?;
+    ok &= lay_ok;
+    ok &= counter_layout_signoff()?.0;
+    // Stage 1 on its extracted netlist at 27.5 GHz, slow corner (long form: ~2 min).  It FAILS with
+    // this layout (docs/divider-notes.md, Layout): the channel-routed latch nodes carry ~30 fF.
+    if !short { ok &= postlayout::check(&Divider::default(), false)?; }
     println!("divider signoff: {}", if ok { "PASS" } else { "FAIL" });
     Ok(ok)
+}
+
+/// DRC (full deck, no density), LVS (sizes and pins, CDL from the simulation's generator) and
+/// Magic RC extraction (npn le/we swapped back, emitters reconnected, Nx restored) of the CML
+/// chain layout.  Returns (pass, extracted netlist with the fixes).
+pub fn layout_signoff(div: &Divider) -> Result<(bool, Option<String>)> {
+    let t0 = std::time::Instant::now();
+    let l = layout::layout(div)?;
+    let dir = crate::sim::build_root().join("divider/layout");
+    let (gds, cdl) = layout::write_views(div, &l, &dir.join("views"))?;
+    let bb = l.cell.bbox().unwrap();
+    println!("  divider layout: CML chain {} stages, {} columns, {:.1} x {:.1} um = {:.4} mm2", div.k, l.columns,
+        bb.w() as f64 / 1e3, bb.h() as f64 / 1e3, bb.area() as f64 * 1e-12);
+    let ports = layout::chain_ports(div);
+    let pr: Vec<&str> = ports.iter().map(|s| s.as_str()).collect();
+    let s = crate::verify::signoff_layout(&crate::verify::LayoutJob { cell: layout::CELL, gds: &gds, cdl: &cdl, ports: &pr, dir: &dir.join("verify") })?;
+    println!("  divider layout: {}", s.drc.summary());
+    println!("  divider layout: LVS {:?} ({:.1} s)", s.lvs.outcome, s.lvs.seconds);
+    let mut ok = s.drc.clean() && s.lvs.outcome.is_match();
+    let ext = match &s.extracted {
+        Some((_, text)) => match layout::fix_extracted(div, text) {
+            Ok((t, n_e, n_x)) => {
+                println!("  divider layout: extracted ({:.1} s), {n_e} npn emitters reconnected, {n_x} npn Nx restored", s.extract_seconds);
+                Some(t)
+            }
+            Err(e) => { println!("  divider layout: extraction fix-up FAILED: {e:#}"); ok = false; None }
+        },
+        None => { println!("  divider layout: extraction FAILED: {}", s.extract_error.clone().unwrap_or_default()); ok = false; None }
+    };
+    println!("  divider layout: {:.1} s", t0.elapsed().as_secs_f64());
+    Ok((ok, ext))
+}
+
+/// Planted layout faults on copies of the CML chain (never the sources): one via opened (issue 5
+/// item 4) and the standard set (a resistor mis-sized, cp/cn shorted, cp opened -> LVS; a Metal1
+/// gap cut to 150 nm -> DRC).  At most three KLayout runs at a time.  Returns each fault with `caught`.
+pub fn layout_faults() -> Result<Vec<crate::verify::faults::FaultResult>> {
+    use crate::verify::faults::{check_faults, standard_faults, Checker, FaultCase};
+    let div = Divider::default();
+    let l = layout::layout(&div)?;
+    let dir = crate::sim::build_root().join("divider/faults");
+    let (_, cdl) = layout::write_views(&div, &l, &dir.join("good"))?;
+    let (via, n) = layout::via_opened(&l)?;
+    if n != 1 { anyhow::bail!("via fault: {n} cuts removed, meant one"); }
+    let mut cases = vec![FaultCase { name: "via_opened_o1p".into(), checker: Checker::Lvs, cell: via },
+        FaultCase { name: "missized_load_r".into(), checker: Checker::Lvs, cell: layout::missized(&div)?.cell }];
+    // widen_device needs a MOS channel (the chain has none): the resistor above stands for it
+    cases.extend(standard_faults(&l.cell, "cp", "cn").into_iter().filter(|c| c.name != "widen_device"));
+    let mut out = vec![];
+    for ch in cases.chunks(3) { out.extend(check_faults(ch, &cdl, layout::CELL, &dir)?); }
+    out.extend(counter_layout_faults()?);
+    Ok(out)
+}
+
+/// Planted faults in the counter row (kit cells merged into each faulty copy): p1/p2 shorted and
+/// cin opened -> LVS (deep, kit CDL); a Metal2 gap cut to 150 nm -> DRC.
+pub fn counter_layout_faults() -> Result<Vec<crate::verify::faults::FaultResult>> {
+    use crate::layout::{faults, Metal};
+    use crate::verify::faults::{Checker, FaultResult};
+    let l = counter_layout::layout()?;
+    let dir = crate::sim::build_root().join("divider/counter_faults");
+    let (_, cdl) = counter_layout::write_views(&l, &dir.join("good"))?;
+    let cases = vec![("counter_short_p1_p2", Checker::Lvs, faults::short_nets(&l.cell, "p1", "p2")?),
+        ("counter_open_cin", Checker::Lvs, faults::open_net(&l.cell, "cin")?),
+        ("counter_cut_spacing_m2", Checker::Drc, faults::cut_spacing(&l.cell, Metal::M2, 150)?)];
+    std::thread::scope(|s| {
+        let hs: Vec<_> = cases.iter().map(|(name, ch, cell)| { let (dir, cdl, l) = (&dir, &cdl, &l); s.spawn(move || -> Result<FaultResult> {
+            let d = dir.join(name);
+            let ours = d.join("ghost.gds");
+            // the fault helpers flatten (ghosts flatten to nothing): the kit-cell references go back in
+            let mut c = cell.clone();
+            if !c.insts.is_empty() { anyhow::bail!("{name}: expected a flat faulty copy"); }
+            c.insts = l.cell.insts.clone();
+            c.name = counter_layout::CELL.into();
+            c.write_gds(&ours)?;
+            let merged = d.join(format!("{}.gds", counter_layout::CELL));
+            crate::layout::merge_kit_cells(&ours, &crate::layout::kit_stdcell_gds(), &merged)?;
+            let (caught, detail) = match ch {
+                Checker::Lvs => {
+                    let r = crate::verify::lvs::run_lvs_mode(&merged, cdl, &d.join("lvs"), Some(counter_layout::CELL), true)?;
+                    if let crate::verify::lvs::LvsOutcome::ToolFailure(w) = &r.outcome { anyhow::bail!("LVS tool failure on {name}: {w}"); }
+                    (matches!(r.outcome, crate::verify::lvs::LvsOutcome::Mismatch(_)), format!("{:?}", r.outcome))
+                }
+                Checker::Drc => { let r = crate::verify::drc::run_drc(&merged, &d.join("drc"))?; (!r.clean(), r.summary()) }
+            };
+            Ok(FaultResult { name: name.to_string(), checker: *ch, caught, detail })
+        }) }).collect();
+        hs.into_iter().map(|h| h.join().expect("fault thread")).collect()
+    })
+}
+
+/// DRC, LVS (deep; the kit stdcell CDL included) and Magic extraction of the counter row.
+pub fn counter_layout_signoff() -> Result<(bool, Option<String>)> {
+    let t0 = std::time::Instant::now();
+    let l = counter_layout::layout()?;
+    let dir = crate::sim::build_root().join("divider/counter_layout");
+    let (gds, cdl) = counter_layout::write_views(&l, &dir.join("views"))?;
+    println!("  divider counter layout: one stdcell row {:.1} x {:.1} um (tracks included) = {:.4} mm2",
+        l.width as f64 / 1e3, l.height as f64 / 1e3, (l.width * l.height) as f64 * 1e-12);
+    let (drc, lvs) = std::thread::scope(|s| {
+        let a = s.spawn(|| crate::verify::drc::run_drc(&gds, &dir.join("drc")));
+        let b = s.spawn(|| crate::verify::lvs::run_lvs_mode(&gds, &cdl, &dir.join("lvs"), Some(counter_layout::CELL), true));
+        (a.join().expect("drc thread"), b.join().expect("lvs thread"))
+    });
+    let (drc, lvs) = (drc?, lvs?);
+    println!("  divider counter layout: {}", drc.summary());
+    println!("  divider counter layout: LVS {:?} ({:.1} s)", lvs.outcome, lvs.seconds);
+    let ports: Vec<String> = counter_layout::instances(&counter::counter_subckt())?.1;
+    let pr: Vec<&str> = ports.iter().map(|s| s.as_str()).collect();
+    let ext = match crate::verify::extract::extract(&gds, counter_layout::CELL, &pr, &dir.join("ext")) {
+        Ok((_, t)) => Some(t),
+        Err(e) => { println!("  divider counter layout: extraction FAILED: {e:#}"); None }
+    };
+    println!("  divider counter layout: {:.1} s", t0.elapsed().as_secs_f64());
+    Ok((drc.clean() && lvs.outcome.is_match() && ext.is_some(), ext))
 }
