@@ -8,6 +8,8 @@ pub mod inductor;
 pub mod bench;
 pub mod va;
 pub mod pnoise;
+pub mod layout;
+pub mod signoff_layout;
 
 use inductor::Spiral;
 
@@ -123,7 +125,12 @@ impl Vco {
 }
 
 /// Run the VCO benches (typ or ci corners) and check the figures; see bench.rs.
-pub fn signoff(short: bool) -> anyhow::Result<bool> { bench::signoff(short) }
+pub fn signoff(short: bool) -> anyhow::Result<bool> {
+    let benches = bench::signoff(short)?;
+    // layout: DRC, LVS, extraction and the guard-ring rule script (cells/vco/signoff_layout.rs)
+    let layout = signoff_layout::run()?;
+    Ok(benches && layout)
+}
 
 #[cfg(test)]
 mod tests {

@@ -1,0 +1,186 @@
+//! VCO layout sign-off: the kit's DRC (full deck, no density) and LVS, Magic RC extraction with the npn13G2
+//! fixes (le/we swap, dangling emitter, Nx), and our guard-ring rule script (cells/vco/guard_ring.py);
+//! and the VCO's planted layout faults (tail shorted -> LVS, cap-bank spacing cut -> DRC, guard ring deleted
+//! -> rule script).  Everything runs on copies under build/vco/; the sources are never touched.
+
+use super::layout::{self, VcoLayout, CELL};
+use super::Vco;
+use crate::layout::{layers as ly, Cell, Metal};
+use crate::sim;
+use crate::verify::{self, extract, lvs, script};
+use anyhow::{bail, Result};
+use std::path::{Path, PathBuf};
+
+/// The guard-ring rule script.
+pub fn ring_script() -> PathBuf { PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("cells/vco/guard_ring.py") }
+
+/// Views of the default VCO core in build/vco/views: (layout, gds, cdl).
+pub fn views() -> Result<(VcoLayout, PathBuf, PathBuf)> {
+    let v = Vco::default();
+    let l = layout::layout(&v)?;
+    let (g, c) = layout::write_views(&v, &l, &sim::build_root().join("vco/views"))?;
+    Ok((l, g, c))
+}
+
+/// Run the guard-ring script on `gds`; its violations.
+pub fn check_ring(gds: &Path, run_dir: &Path) -> Result<Vec<script::Violation>> {
+    script::run_layout_script(&ring_script(), gds, &[("top", CELL)], run_dir)
+}
+
+/// The npn fixes on Magic's netlist: the pair's emitters join `tail` (found from the collector: tp / tm), and
+/// their Nx is restored.  Errors if Magic's output does not show the known defects as expected.
+pub fn fix_extracted(text: &str, v: &Vco) -> Result<(String, usize, usize)> {
+    let pair = |c: &str| c == "tp" || c == "tm";
+    let (t, ne) = extract::fix_npn_emitters(text, &|c, _b| pair(c).then(|| "tail".to_string()))?;
+    let nx = v.pair_nx;
+    let (t, nn) = extract::fix_npn_nx(&t, &|c, _b| pair(c).then_some(nx));
+    Ok((t, ne, nn))
+}
+
+/// DRC + LVS + extraction + guard-ring script of the default core.  Prints a summary; true if all pass.
+pub fn run() -> Result<bool> {
+    let v = Vco::default();
+    let (l, gds, cdl) = views()?;
+    let bb = l.cell.bbox().unwrap();
+    let ports = layout::ports(&v);
+    let pr: Vec<&str> = ports.iter().map(|s| s.as_str()).collect();
+    println!("  vco layout: {} x {} um = {:.4} mm2 (guard ring {:.1} x {:.1} um)", bb.w() / 1000, bb.h() / 1000, bb.area() as f64 * 1e-12,
+        l.ring_outer.w() as f64 / 1e3, l.ring_outer.h() as f64 / 1e3);
+    let dir = sim::build_root().join("vco/verify");
+    // Magic gets the copy without the spiral (it has no inductor device and would short tp, tm, vdd)
+    let ext_gds = sim::build_root().join("vco/views/vco_core_nospiral.gds");
+    layout::layout_with(&v, false)?.cell.write_gds(&ext_gds)?;
+    let (drc, lvsr, ext) = std::thread::scope(|s| {
+        let a = s.spawn(|| verify::drc::run_drc(&gds, &dir.join("drc")));
+        let b = s.spawn(|| lvs::run_lvs_mode(&gds, &cdl, &dir.join("lvs"), Some(CELL), true));
+        let c = s.spawn(|| { let t0 = std::time::Instant::now(); (extract::extract(&ext_gds, CELL, &pr, &dir.join("ext")), t0.elapsed().as_secs_f64()) });
+        (a.join().expect("drc"), b.join().expect("lvs"), c.join().expect("ext"))
+    });
+    let (drc, lvsr) = (drc?, lvsr?);
+    println!("  vco layout: {}", drc.summary());
+    println!("  vco layout: LVS {:?} ({:.1} s)", lvsr.outcome, lvsr.seconds);
+    let mut ok = drc.clean() && lvsr.outcome.is_match();
+    let (ext, ext_s) = ext;
+    match &ext {
+        Ok((p, text)) => {
+            let (t, ne, nn) = fix_extracted(text, &v)?;
+            let out = p.with_file_name(format!("{CELL}.fixed.spice"));
+            std::fs::write(&out, &t)?;
+            let nr = t.lines().filter(|l| l.starts_with(['R', 'r'])).count();
+            let nc = t.lines().filter(|l| l.starts_with(['C', 'c'])).count();
+            println!("  vco layout: extracted ({:.1} s) {nr} R, {nc} C; npn fixes: {ne} dangling emitters joined to tail, {nn} Nx restored -> {}",
+                ext_s, out.display());
+            if ne != 2 || nn != 2 { println!("  vco layout: extraction fixes did not apply to both pair devices"); ok = false; }
+        }
+        Err(e) => { println!("  vco layout: extraction FAILED: {e:#}"); ok = false; }
+    }
+    let t0 = std::time::Instant::now();
+    let vio = check_ring(&gds, &dir.join("ring"))?;
+    println!("  vco layout: guard-ring script {} ({:.1} s)", if vio.is_empty() { "clean".to_string() } else { format!("{} violations: {:?}", vio.len(), vio) },
+        t0.elapsed().as_secs_f64());
+    ok &= vio.is_empty();
+    Ok(ok)
+}
+
+/// The core with the tail node shorted to vss (a Metal5 strap between the `tail` and `vss` labels).
+pub fn fault_tail_short(l: &VcoLayout) -> Result<Cell> { crate::layout::faults::short_nets(&l.cell, "tail", "vss") }
+
+/// The core with two neighbouring bank capacitors' TopMetal1 plates brought to 1.0 um (TM1.b: 1.64 um).
+pub fn fault_bank_spacing(l: &VcoLayout) -> Result<Cell> {
+    let mut c = l.cell.flatten();
+    // the closest pair of bank plates, one above the other
+    let mut best: Option<(i64, usize, usize)> = None;
+    for (i, (_, a)) in l.bank_plates.iter().enumerate() {
+        for (j, (_, b)) in l.bank_plates.iter().enumerate() {
+            if b.y0 > a.y1 && b.x0 < a.x1 && a.x0 < b.x1 {
+                let g = b.y0 - a.y1;
+                if best.map(|(bg, ..)| g < bg).unwrap_or(true) { best = Some((g, i, j)); }
+            }
+        }
+    }
+    let Some((_, i, j)) = best else { bail!("no pair of bank plates facing each other") };
+    let (a, b) = (l.bank_plates[i].1, l.bank_plates[j].1);
+    let k = c.shapes.iter().position(|s| s.layer == Metal::TM1.draw() && s.rect == a).ok_or_else(|| anyhow::anyhow!("bank plate {} not found", l.bank_plates[i].0))?;
+    c.shapes[k].rect.y1 = b.y0 - 1000;
+    Ok(c)
+}
+
+/// The core with the guard ring deleted (every p+ Activ piece that encloses the ring's inner edge removed).
+pub fn fault_ring_deleted(l: &VcoLayout) -> Result<Cell> {
+    let mut c = l.cell.flatten();
+    let n0 = c.shapes.len();
+    let (o, i) = (l.ring_outer, l.ring_inner);
+    c.shapes.retain(|s| !(s.layer == ly::ACTIV && o.contains(&s.rect) && !i.intersects(&s.rect)));
+    if c.shapes.len() == n0 { bail!("no guard-ring Activ found"); }
+    Ok(c)
+}
+
+/// Plant the three VCO layout faults in copies and run their checkers: (fault, checker, caught).
+pub fn layout_faults() -> Result<Vec<(String, String, bool)>> {
+    let (l, _gds, cdl) = views()?;
+    let dir = sim::build_root().join("vco/faults");
+    let write = |name: &str, c: &Cell| -> Result<PathBuf> {
+        let mut c = c.clone();
+        c.name = CELL.into();
+        let p = dir.join(name).join(format!("{CELL}.gds"));
+        c.write_gds(&p)?;
+        Ok(p)
+    };
+    let g_short = write("tail_short", &fault_tail_short(&l)?)?;
+    let g_space = write("bank_spacing", &fault_bank_spacing(&l)?)?;
+    let g_ring = write("ring_deleted", &fault_ring_deleted(&l)?)?;
+    let (r_lvs, r_drc, r_ring) = std::thread::scope(|s| {
+        let a = s.spawn(|| lvs::run_lvs_mode(&g_short, &cdl, &dir.join("tail_short/lvs"), Some(CELL), true));
+        let b = s.spawn(|| verify::drc::run_drc(&g_space, &dir.join("bank_spacing/drc")));
+        let c = s.spawn(|| check_ring(&g_ring, &dir.join("ring_deleted/ring")));
+        (a.join().expect("lvs"), b.join().expect("drc"), c.join().expect("ring"))
+    });
+    let r_lvs = r_lvs?;
+    if let lvs::LvsOutcome::ToolFailure(w) = &r_lvs.outcome { bail!("LVS tool failure on the tail short: {w}"); }
+    let r_drc = r_drc?;
+    let r_ring = r_ring?;
+    println!("  vco faults: tail short -> LVS {:?}", r_lvs.outcome);
+    println!("  vco faults: bank spacing -> {} (TM1.b {})", r_drc.summary(), r_drc.count("TM1.b"));
+    println!("  vco faults: ring deleted -> {} script violations {:?}", r_ring.len(), r_ring.iter().map(|v| &v.rule).collect::<Vec<_>>());
+    Ok(vec![
+        ("VCO tail node shorted in layout".into(), "LVS".into(), matches!(r_lvs.outcome, lvs::LvsOutcome::Mismatch(_))),
+        ("VCO cap bank spacing cut (TM1 1.0 um)".into(), "DRC".into(), r_drc.count("TM1.b") > 0),
+        ("VCO guard ring deleted".into(), "ring script".into(), r_ring.iter().any(|v| v.rule == "GR.1")),
+    ])
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    #[test]
+    fn cdl_has_the_kit_inductor_and_expanded_devices() {
+        let v = Vco::default();
+        let c = layout::cdl(&v).unwrap();
+        assert!(c.contains("\nLind tp tm vdd vss inductor3 w=10.000u s=3.000u"), "{c}");
+        assert_eq!(c.lines().filter(|l| l.starts_with("Mmt_")).count(), v.tail_ratio as usize);
+        assert!(c.contains("Qq1 tp tm tail vss npn13G2 Nx=2 le=0.9u we=0.07u"));
+        assert!(!c.contains("vco_spiral"));
+    }
+    #[test]
+    fn write_nospiral() { layout::layout_with(&Vco::default(), false).unwrap().cell.write_gds(&sim::build_root().join("vco/views/vco_core_nospiral.gds")).unwrap(); views().unwrap(); }
+    #[test]
+    fn faults_change_the_layout() {
+        let (l, _, _) = views().unwrap();
+        let n = l.cell.flatten().shapes.len();
+        assert!(fault_tail_short(&l).unwrap().shapes.len() > n);
+        assert!(fault_ring_deleted(&l).unwrap().shapes.len() < n);
+        let f = fault_bank_spacing(&l).unwrap();
+        assert_eq!(f.shapes.len(), n);
+        assert_ne!(f.shapes, l.cell.flatten().shapes);
+    }
+    /// Slow (DRC + LVS + extraction + script, about 2 min): `cargo test --release -- --ignored vco_layout_signoff`.
+    #[test]
+    #[ignore]
+    fn vco_layout_signoff() { assert!(run().unwrap()); }
+    /// Slow: each planted fault is caught by its checker.
+    #[test]
+    #[ignore]
+    fn vco_layout_faults_are_caught() {
+        for (n, c, caught) in layout_faults().unwrap() { assert!(caught, "{n} missed by {c}"); }
+    }
+}
