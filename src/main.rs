@@ -64,6 +64,7 @@ fn run() -> Result<bool> {
             all.push(Fault::group("pfd layout faults", "pfd", || Ok(cells::pfd::layout_faults()?.into_iter()
                 // pfd::layout_faults: m3_gap goes to DRC, the short and the open to LVS.
                 .map(|(n, c, _)| { let ch = if n == "m3_gap" { "DRC" } else { "LVS" }; (n, ch.to_string(), c) }).collect())));
+            all.push(Fault::group("vco layout faults", "vco", cells::vco::signoff_layout::layout_faults));
             all.push(Fault::group("up mirror width halved", "cp", || {
                 let (lvs, mm) = cells::cp::layout_fault_up_mirror_halved()?;
                 let row = lobench::spec::table()?;

@@ -134,6 +134,10 @@ pub fn cdl(v: &Vco) -> Result<String> {
 
 pub struct VcoLayout {
     pub cell: Cell,
+    /// Everything but the spiral, and the spiral cell (`cell` = `body` + an instance of `spiral` + boundary).
+    /// Faults are planted in a flat copy of `body` and the spiral instance put back, so the LVS of a faulty copy
+    /// runs on the same hierarchy as the good one.
+    pub body: Cell, pub spiral: std::sync::Arc<Cell>,
     /// Guard ring outer and inner edge, core region (devices) it must enclose.
     pub ring_outer: Rect, pub ring_inner: Rect,
     /// TopMetal1 plates of the bank capacitors, per instance name (for the spacing fault).
@@ -392,7 +396,7 @@ pub fn layout_with(v: &Vco, spiral: bool) -> Result<VcoLayout> {
     spc.label(ly::TEXT, cx, cy, "inductor3");
     // kept as a child cell: the IND texts (LA, LB, LC) then name nets only inside it, and the deep-mode LVS keeps
     // the top-level port names (flat, the ports come out as 'LA,tp' and mismatch)
-    if spiral { c.inst(&std::sync::Arc::new(spc), 0, 0, crate::layout::Orient::R0); }
+    let spc = std::sync::Arc::new(spc);
 
     // --- trunks, labels, pins
     let mut pins = vec![];
@@ -409,8 +413,10 @@ pub fn layout_with(v: &Vco, spiral: bool) -> Result<VcoLayout> {
             c.net_label(Metal::M3, tr.cx(), tr.y0 + 500, n);
         }
     }
+    let body = c.clone();
+    if spiral { c.inst(&spc, 0, 0, crate::layout::Orient::R0); }
     c.boundary();
-    Ok(VcoLayout { cell: c, ring_outer, ring_inner, bank_plates: plates.into_iter().filter(|(n, _)| n.starts_with("c") && !n.starts_with("cf")).collect(), pins })
+    Ok(VcoLayout { cell: c, body, spiral: spc, ring_outer, ring_inner, bank_plates: plates.into_iter().filter(|(n, _)| n.starts_with("c") && !n.starts_with("cf")).collect(), pins })
 }
 
 /// Write GDS and CDL to `dir`; returns (gds, cdl).

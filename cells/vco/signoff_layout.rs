@@ -8,7 +8,7 @@ use super::Vco;
 use crate::layout::{layers as ly, Cell, Metal};
 use crate::sim;
 use crate::verify::{self, extract, lvs, script};
-use anyhow::{bail, Result};
+use anyhow::{bail, Context, Result};
 use std::path::{Path, PathBuf};
 
 /// The guard-ring rule script.
@@ -37,6 +37,31 @@ pub fn fix_extracted(text: &str, v: &Vco) -> Result<(String, usize, usize)> {
     Ok((t, ne, nn))
 }
 
+/// Magic extraction of the core without the spiral: devices and every parasitic capacitance (cthresh 0), no
+/// resistance.  `extresist all` (the RC flow of `verify::extract`) did not finish in 10 min on this layout (nor
+/// with `extresist include tp tm tail vtune`: 2.5 min and still running), while C extraction takes about 5 s.
+/// The npn13G2 defects are checked and fixed: le/we swapped (`extract::fix_npn_le_we`), then the caller's
+/// `fix_extracted` (dangling emitters, Nx).  Returns (path, text after wrap_ports + le/we fix, npn lines swapped).
+pub fn extract_c(gds: &Path, ports: &[&str], dir: &Path) -> Result<(PathBuf, String, usize)> {
+    if dir.exists() { std::fs::remove_dir_all(dir).ok(); }
+    std::fs::create_dir_all(dir)?;
+    let dir = &std::fs::canonicalize(dir)?;
+    let gds = std::fs::canonicalize(gds)?;
+    let raw = format!("{CELL}.magic.spice");
+    std::fs::write(dir.join("extract.tcl"), format!("gds read {}\nload {CELL}\nselect top cell\nextract all\next2spice lvs\next2spice cthresh 0\next2spice -o {raw}\nquit -noprompt\n", gds.display()))?;
+    let rc = extract::magicrc();
+    let out = verify::run_tool("magic", &["-dnull", "-noconsole", "-rcfile", rc.to_str().unwrap(), "extract.tcl"], dir, "magic.log")?;
+    if out.code != Some(0) { bail!("magic exited with {:?}; see {}/magic.log", out.code, dir.display()); }
+    let text = std::fs::read_to_string(dir.join(&raw)).with_context(|| format!("magic wrote no {raw}; see {}/magic.log", dir.display()))?;
+    // the known le/we defect: Magic writes le=70n (the emitter width) on every npn13G2
+    let npn: Vec<&str> = text.lines().filter(|l| l.to_lowercase().contains("npn13g2")).collect();
+    let swapped = npn.iter().filter(|l| l.contains("le=70n") && l.contains("we=0.9u")).count();
+    let fixed = extract::fix_npn_le_we(&extract::wrap_ports(&text, CELL, ports)?);
+    let p = dir.join(format!("{CELL}.spice"));
+    std::fs::write(&p, &fixed)?;
+    Ok((p, fixed, swapped))
+}
+
 /// DRC + LVS + extraction + guard-ring script of the default core.  Prints a summary; true if all pass.
 pub fn run() -> Result<bool> {
     let v = Vco::default();
@@ -53,7 +78,7 @@ pub fn run() -> Result<bool> {
     let (drc, lvsr, ext) = std::thread::scope(|s| {
         let a = s.spawn(|| verify::drc::run_drc(&gds, &dir.join("drc")));
         let b = s.spawn(|| lvs::run_lvs_mode(&gds, &cdl, &dir.join("lvs"), Some(CELL), true));
-        let c = s.spawn(|| { let t0 = std::time::Instant::now(); (extract::extract(&ext_gds, CELL, &pr, &dir.join("ext")), t0.elapsed().as_secs_f64()) });
+        let c = s.spawn(|| { let t0 = std::time::Instant::now(); (extract_c(&ext_gds, &pr, &dir.join("ext")), t0.elapsed().as_secs_f64()) });
         (a.join().expect("drc"), b.join().expect("lvs"), c.join().expect("ext"))
     });
     let (drc, lvsr) = (drc?, lvsr?);
@@ -62,13 +87,15 @@ pub fn run() -> Result<bool> {
     let mut ok = drc.clean() && lvsr.outcome.is_match();
     let (ext, ext_s) = ext;
     match &ext {
-        Ok((p, text)) => {
+        Ok((p, text, swapped)) => {
             let (t, ne, nn) = fix_extracted(text, &v)?;
+            let npn_ok = t.lines().filter(|l| l.to_lowercase().contains("npn13g2")).all(|l| l.contains("le=0.9u") && l.contains("we=70n") && l.contains("tail"));
+            println!("  vco layout: npn13G2 le/we swap seen on {swapped} devices and swapped back; after all fixes every npn has le=0.9u we=70n and its emitter on tail: {npn_ok}");
+            ok &= *swapped == 2 && npn_ok;
             let out = p.with_file_name(format!("{CELL}.fixed.spice"));
             std::fs::write(&out, &t)?;
-            let nr = t.lines().filter(|l| l.starts_with(['R', 'r'])).count();
             let nc = t.lines().filter(|l| l.starts_with(['C', 'c'])).count();
-            println!("  vco layout: extracted ({:.1} s) {nr} R, {nc} C; npn fixes: {ne} dangling emitters joined to tail, {nn} Nx restored -> {}",
+            println!("  vco layout: extracted ({:.1} s) {nc} parasitic C (no R); npn fixes: {ne} dangling emitters joined to tail, {nn} Nx restored -> {}",
                 ext_s, out.display());
             if ne != 2 || nn != 2 { println!("  vco layout: extraction fixes did not apply to both pair devices"); ok = false; }
         }
@@ -82,12 +109,23 @@ pub fn run() -> Result<bool> {
     Ok(ok)
 }
 
+/// A flat copy of the body after `f`, with the spiral instance put back (the hierarchy the LVS needs).
+fn with_spiral(l: &VcoLayout, c: Cell) -> Cell {
+    let mut c = c;
+    c.name = CELL.into();
+    c.inst(&l.spiral, 0, 0, crate::layout::Orient::R0);
+    c
+}
+
+/// The good core rebuilt the way the faults are (flat body + spiral): the LVS control of the fault runs.
+pub fn rebuilt_good(l: &VcoLayout) -> Cell { with_spiral(l, l.body.flatten()) }
+
 /// The core with the tail node shorted to vss (a Metal5 strap between the `tail` and `vss` labels).
-pub fn fault_tail_short(l: &VcoLayout) -> Result<Cell> { crate::layout::faults::short_nets(&l.cell, "tail", "vss") }
+pub fn fault_tail_short(l: &VcoLayout) -> Result<Cell> { Ok(with_spiral(l, crate::layout::faults::short_nets(&l.body, "tail", "vss")?)) }
 
 /// The core with two neighbouring bank capacitors' TopMetal1 plates brought to 1.0 um (TM1.b: 1.64 um).
 pub fn fault_bank_spacing(l: &VcoLayout) -> Result<Cell> {
-    let mut c = l.cell.flatten();
+    let mut c = l.body.flatten();
     // the closest pair of bank plates, one above the other
     let mut best: Option<(i64, usize, usize)> = None;
     for (i, (_, a)) in l.bank_plates.iter().enumerate() {
@@ -102,17 +140,17 @@ pub fn fault_bank_spacing(l: &VcoLayout) -> Result<Cell> {
     let (a, b) = (l.bank_plates[i].1, l.bank_plates[j].1);
     let k = c.shapes.iter().position(|s| s.layer == Metal::TM1.draw() && s.rect == a).ok_or_else(|| anyhow::anyhow!("bank plate {} not found", l.bank_plates[i].0))?;
     c.shapes[k].rect.y1 = b.y0 - 1000;
-    Ok(c)
+    Ok(with_spiral(l, c))
 }
 
 /// The core with the guard ring deleted (every p+ Activ piece that encloses the ring's inner edge removed).
 pub fn fault_ring_deleted(l: &VcoLayout) -> Result<Cell> {
-    let mut c = l.cell.flatten();
+    let mut c = l.body.flatten();
     let n0 = c.shapes.len();
     let (o, i) = (l.ring_outer, l.ring_inner);
     c.shapes.retain(|s| !(s.layer == ly::ACTIV && o.contains(&s.rect) && !i.intersects(&s.rect)));
     if c.shapes.len() == n0 { bail!("no guard-ring Activ found"); }
-    Ok(c)
+    Ok(with_spiral(l, c))
 }
 
 /// Plant the three VCO layout faults in copies and run their checkers: (fault, checker, caught).
@@ -129,6 +167,11 @@ pub fn layout_faults() -> Result<Vec<(String, String, bool)>> {
     let g_short = write("tail_short", &fault_tail_short(&l)?)?;
     let g_space = write("bank_spacing", &fault_bank_spacing(&l)?)?;
     let g_ring = write("ring_deleted", &fault_ring_deleted(&l)?)?;
+    // control: the good core rebuilt the same way must match, or a "caught" fault proves nothing
+    let g_good = write("control", &rebuilt_good(&l))?;
+    let ctl = lvs::run_lvs_mode(&g_good, &cdl, &dir.join("control/lvs"), Some(CELL), true)?;
+    println!("  vco faults: control (good core rebuilt as the faults are) -> LVS {:?}", ctl.outcome);
+    if !ctl.outcome.is_match() { bail!("the rebuilt good core does not pass LVS: fault results would mean nothing"); }
     let (r_lvs, r_drc, r_ring) = std::thread::scope(|s| {
         let a = s.spawn(|| lvs::run_lvs_mode(&g_short, &cdl, &dir.join("tail_short/lvs"), Some(CELL), true));
         let b = s.spawn(|| verify::drc::run_drc(&g_space, &dir.join("bank_spacing/drc")));
@@ -166,12 +209,12 @@ mod tests {
     #[test]
     fn faults_change_the_layout() {
         let (l, _, _) = views().unwrap();
-        let n = l.cell.flatten().shapes.len();
-        assert!(fault_tail_short(&l).unwrap().shapes.len() > n);
-        assert!(fault_ring_deleted(&l).unwrap().shapes.len() < n);
-        let f = fault_bank_spacing(&l).unwrap();
+        let n = rebuilt_good(&l).flatten().shapes.len();
+        assert!(fault_tail_short(&l).unwrap().flatten().shapes.len() > n);
+        assert!(fault_ring_deleted(&l).unwrap().flatten().shapes.len() < n);
+        let f = fault_bank_spacing(&l).unwrap().flatten();
         assert_eq!(f.shapes.len(), n);
-        assert_ne!(f.shapes, l.cell.flatten().shapes);
+        assert_ne!(f.shapes, rebuilt_good(&l).flatten().shapes);
     }
     /// Slow (DRC + LVS + extraction + script, about 2 min): `cargo test --release -- --ignored vco_layout_signoff`.
     #[test]
