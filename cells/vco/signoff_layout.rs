@@ -227,3 +227,57 @@ mod tests {
         for (n, c, caught) in layout_faults().unwrap() { assert!(caught, "{n} missed by {c}"); }
     }
 }
+
+/// Post-layout tuning at typ: the bench's tuning decks with `vco_core` replaced by the extracted core (Magic
+/// devices + parasitic C, npn fixes applied) plus our spiral model between tp, tm and vdd (the spiral is not in
+/// Magic's copy).  Needs `run()` first (reads build/vco/verify/ext/vco_core.fixed.spice).  Prints and returns
+/// (band, vtune, f schematic, f extracted) with the bench's step calibration applied to both.
+pub fn post_layout_shift(bands: &[u32]) -> Result<Vec<(u32, f64, f64, f64)>> {
+    use super::bench::{self, TranOpts};
+    use crate::pdk::corners::Corner;
+    let v = Vco::default();
+    let ext = std::fs::read_to_string(sim::build_root().join("vco/verify/ext/vco_core.fixed.spice"))
+        .context("no extracted core: run the layout sign-off first")?;
+    let start = ext.find(".subckt vco_core").ok_or_else(|| anyhow::anyhow!("no .subckt vco_core in the extracted netlist"))?;
+    let end = ext[start..].find(".ends").map(|i| start + i).ok_or_else(|| anyhow::anyhow!("no .ends"))?;
+    let body = &ext[start..end];
+    let post = format!("{}{body}* the spiral (not in the extracted copy): our model, as in the schematic\nXind tp tm vdd vss vco_spiral\n.ends vco_core\n",
+        v.spiral.lumped().subckt_ct("vco_spiral"));
+    let sch = v.core_subckt();
+    let vts = bench::VT_SHORT;
+    let o = TranOpts::default();
+    let mut decks = vec![];
+    for &b in bands {
+        decks.push(bench::tuning_deck(&v, &Corner::TYP, b, &vts, &o, "sch"));
+        let mut d = bench::tuning_deck(&v, &Corner::TYP, b, &vts, &o, "post");
+        if !d.text.contains(&sch) { bail!("tuning deck does not hold the schematic core verbatim"); }
+        d.text = d.text.replace(&sch, &post);
+        decks.push(d);
+    }
+    let res = sim::run_all(&decks);
+    let mut out = vec![];
+    println!("  vco post-layout tuning at typ (extracted core + spiral model; f x {:.4} step calibration):", bench::STEP_CAL);
+    println!("  band  vtune  f sch GHz  f ext GHz  shift %");
+    for &b in bands {
+        let get = |case: &str| res.iter().find(|r| r.case.starts_with(case) && r.case.ends_with(&format!("_b{b}"))).ok_or_else(|| anyhow::anyhow!("no result {case} b{b}"));
+        let (rs, rp) = (get("sch")?, get("post")?);
+        for (i, vt) in vts.iter().enumerate() {
+            let fs = rs.get(&format!("f_{i}")).ok_or_else(|| anyhow::anyhow!("{}: no f_{i}", rs.dir.display()))? * bench::STEP_CAL;
+            let fp = rp.get(&format!("f_{i}")).ok_or_else(|| anyhow::anyhow!("{}: no f_{i} (did the extracted core oscillate?)", rp.dir.display()))? * bench::STEP_CAL;
+            println!("  {b:4}  {vt:5.2}  {:9.3}  {:9.3}  {:7.2}", fs / 1e9, fp / 1e9, (fp / fs - 1.0) * 100.0);
+            out.push((b, *vt, fs, fp));
+        }
+    }
+    Ok(out)
+}
+
+#[cfg(test)]
+mod post {
+    /// Slow (bands 0 and 15, the ends of the range): `cargo test --release -- --ignored vco_post_layout_shift --nocapture`.
+    #[test]
+    #[ignore]
+    fn vco_post_layout_shift() {
+        let r = super::post_layout_shift(&[0, 15]).unwrap();
+        assert_eq!(r.len(), 6);
+    }
+}
