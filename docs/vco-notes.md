@@ -136,10 +136,55 @@ interpolation. Output: build/vco_va/vco_beh.va (compile with `openvaf vco_beh.va
 Short form: worst frequency error 0.00 % and amplitude error 0.8 % over 4 bands x 3 points (limits 1 % and
 5 %); since those are the fit points this shows the model file, its code decoding and the idt phase work.
 
+## Layout (cells/vco/layout.rs, cells/vco/signoff_layout.rs, cells/vco/guard_ring.py)
+
+Generated with gds21 from `Vco::core_subckt()` (the netlist the benches simulate): every kit-device
+instance is drawn by `src/layout/devices` (an `m=K` instance as K devices; the CDL expands `m` the same
+way), one device per row, each terminal out on a Metal2 line to a channel of Metal3 trunks (one per net).
+Drawn: the cross-coupled npn13G2 pair (Nx=2), the tail mirror (1 + 20 sg13_lv_nmos 10/0.5), the 4-bit
+bank (30 cap_cmim 4.6 x 4.6 um units, 4 sg13_lv switches, 8 pull-downs, 8 rppd 0.5/20 with ties), the two
+80-finger varactors, the spiral, and a closed ptap guard ring (1.5 um Activ/pSD, contacts, Metal1) around
+rows and trunks, tied to vss. This is a sign-off floor plan, not an RF one: the tank nets run on Metal3
+trunks several hundred um long. The buffer is not drawn.
+
+- Size: 149 x 1045 um bounding box = 0.156 mm2 (spiral included); guard ring 149.5 x 883.4 um.
+- Spiral: one octagonal turn on TopMetal2 (outer 126, width 10, gap 3 um = the `Spiral` fields); its ends
+  go down through TopVia2 to TopMetal1 leads (ports LA/LB -> tp/tm); the centre tap leaves the top of the
+  turn on TopMetal2 and comes down beside it to the same bottom edge (LC -> vdd). The kit's recognition
+  layers are drawn (IND 27/0, pins 27/2, texts LA/LB/LC 27/25, TEXT "inductor3"), and the kit LVS extracts
+  `inductor3 w=10u s=3u d=124u nr_r=1`. The CDL's `d` is derived as the kit's extractor measures it
+  (custom_extractor.lvs `calc_ind_params`): the length of the marker-extent edges that touch no port,
+  minus 2(n-1)s + 2nw. Measured while building it: with LC on the top edge the extractor gives d = 0 (edges
+  sharing a corner with a port edge are dropped too), and a pin touching the side of the extent does the
+  same; hence all three ports on the bottom edge and the LC pin kept 1 um off the lead's outer side.
+  d = outer + 8 um (tap clearance) + w - 2w = 124 um.
+- The spiral is a child cell (`vco_spiral`) and LVS runs in deep mode: flat, the IND texts also name the
+  nets and the ports come out as `LA,tp` and mismatch (measured: Outcome FAIL, 3 port mismatches).
+- Sign-off (`cargo test --release -- --ignored vco_layout_signoff --nocapture`, also in
+  `lobench signoff vco`, short form included), 8-core machine shared with other helpers:
+  DRC full deck, no density: clean, 82 s; LVS deep: Match, 16 s; Magic extraction 6 s (95 parasitic C);
+  guard-ring script clean, 3.3 s; 85 s wall in all (DRC, LVS, extraction in parallel).
+- Magic: `extresist all` (the RC flow of src/verify/extract.rs) did not finish in 10 min on this layout, nor
+  in 2.5 min with `extresist include tp tm tail vtune`; without it the extraction takes 5-6 s. So the
+  extraction here is devices + parasitic C only (`extract_c`), no series R. The npn defects are checked and
+  fixed on it: le/we came out swapped on both pair devices (le=70n we=0.9u) and are swapped back; both
+  emitters were dangling (a_1033_2498#, a_1033_576#) and are joined to `tail` (named from the collector);
+  Nx=2 is restored. The run fails unless exactly the two pair devices show and lose each defect.
+  Magic gets a copy without the spiral (it has no inductor device; with the spiral it reports tp, tm and
+  vdd shorted).
+- Guard-ring rule script (cells/vco/guard_ring.py, run by src/verify/script.rs): GR.1 a merged p+ (Activ
+  AND pSD) polygon whose hole contains every core device (GatPoly, TRANS, MIM, PolyRes); GR.2 ring width
+  >= 1 um; GR.3 contacted and covered by Metal1.
+- Planted faults (`lobench faults`, group "vco layout faults"; test `vco_layout_faults_are_caught`), each
+  in a flat copy of the body with the spiral instance put back; a control (the good body rebuilt the same
+  way) must match LVS first, so a catch is the fault's and not the rebuild's:
+  control: LVS Match; tail shorted to vss (Metal5 strap between the labels): LVS Mismatch (caught);
+  two bank TopMetal1 plates brought to 1.0 um: DRC TM1.b 1 (caught); guard ring's Activ deleted: GR.1
+  (caught). 100 s for the three plus the control (228 s under load in the full `lobench faults`).
+
 ## Not done
 
-- Layout (spiral, pair, tail, bank, buffer, guard ring), DRC/LVS/extraction and the guard-ring rule
-  script: not started.
+- Layout: the buffer is not drawn (core only; see "Layout"); Magic extraction is C-only (no R).
 - Corners: the `ci` set for vco_tuning / vco_output / vco_phase_noise is not in spec/corners.toml yet; the
   code falls back to typ with a message. Suggested (hand analysis): tt typ 27 nom; ss wcs wcs wcs 85 lo
   (low gm, high C: low end of the range, lowest power); ff bcs bcs bcs m40 hi (high end).
