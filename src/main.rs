@@ -103,6 +103,8 @@ fn signoff(cell: &str, short: bool) -> Result<bool> {
         "pfd" => cells::pfd::signoff(short),
         "filter" => cells::filter::signoff(short),
         "vco" => cells::vco::signoff(short),
+        // the VCO's layout checks alone (DRC, LVS, extraction, guard-ring script; also part of `vco`)
+        "vco_layout" => cells::vco::signoff_layout::run(),
         "divider" => cells::divider::signoff(short),
         "pll" => cells::pll::signoff(short),
         _ => bail!("unknown cell `{cell}`"),
