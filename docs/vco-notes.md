@@ -180,7 +180,8 @@ trunks several hundred um long. The buffer is not drawn.
   way) must match LVS first, so a catch is the fault's and not the rebuild's:
   control: LVS Match; tail shorted to vss (Metal5 strap between the labels): LVS Mismatch (caught);
   two bank TopMetal1 plates brought to 1.0 um: DRC TM1.b 1 (caught); guard ring's Activ deleted: GR.1
-  (caught). 100 s for the three plus the control (228 s under load in the full `lobench faults`).
+  (caught). 100 s for the three plus the control alone; in the full `lobench faults` (rc 0, every fault of
+  every cell caught) the vco group took 295.6 s on the shared, loaded machine.
 
 ## Not done
 
