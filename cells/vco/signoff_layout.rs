@@ -263,8 +263,11 @@ pub fn post_layout_shift(bands: &[u32]) -> Result<Vec<(u32, f64, f64, f64)>> {
         let (rs, rp) = (get("sch")?, get("post")?);
         for (i, vt) in vts.iter().enumerate() {
             let fs = rs.get(&format!("f_{i}")).ok_or_else(|| anyhow::anyhow!("{}: no f_{i}", rs.dir.display()))? * bench::STEP_CAL;
-            let fp = rp.get(&format!("f_{i}")).ok_or_else(|| anyhow::anyhow!("{}: no f_{i} (did the extracted core oscillate?)", rp.dir.display()))? * bench::STEP_CAL;
-            println!("  {b:4}  {vt:5.2}  {:9.3}  {:9.3}  {:7.2}", fs / 1e9, fp / 1e9, (fp / fs - 1.0) * 100.0);
+            // no f: the bench counts cycles_in() crossings (sized for f > 15 GHz) inside its window, so a core
+            // that oscillates (a_i is printed) below about 12 GHz gives none; reported as NaN
+            let fp = rp.get(&format!("f_{i}")).map(|f| f * bench::STEP_CAL).unwrap_or(f64::NAN);
+            let ap = rp.get(&format!("a_{i}")).unwrap_or(f64::NAN);
+            println!("  {b:4}  {vt:5.2}  {:9.3}  {:9.3}  {:7.2}  (extracted amplitude {ap:.3} V)", fs / 1e9, fp / 1e9, (fp / fs - 1.0) * 100.0);
             out.push((b, *vt, fs, fp));
         }
     }

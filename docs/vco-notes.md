@@ -182,6 +182,24 @@ trunks several hundred um long. The buffer is not drawn.
   two bank TopMetal1 plates brought to 1.0 um: DRC TM1.b 1 (caught); guard ring's Activ deleted: GR.1
   (caught). 100 s for the three plus the control alone; in the full `lobench faults` (rc 0, every fault of
   every cell caught) the vco group took 295.6 s on the shared, loaded machine.
+- Post-layout tuning at typ (`post_layout_shift`, test `vco_post_layout_shift`; the bench's tuning deck with
+  `vco_core` replaced by Magic's devices + parasitic C, npn fixes applied, plus our spiral model; raw
+  0.2 ps-step frequencies from build/vco_tuning/{sch,post}_*/deck.log, the step calibration cancels in the
+  ratio):
+
+  | band | vtune V | f schematic GHz | f extracted GHz | shift |
+  |---|---|---|---|---|
+  | 0 | 0.3 | 26.018 | 16.737 | -35.7 % |
+  | 0 | 0.6 | 26.959 | 16.976 | -37.0 % |
+  | 0 | 0.9 | 28.003 | 17.231 | -38.5 % |
+  | 15 | 0.3-0.9 | 18.00-18.69 | none measured | oscillates (0.73 V amplitude) below the bench's count window (about 12 GHz) |
+
+  This floor plan does not meet the band plan after layout: the parasitic capacitance of the tank nets
+  (Metal3 trunks and Metal2 lines running the length of a 0.88 mm device column, to every bank and
+  varactor row) pulls the top band from 26-28 GHz to 16.7-17.2 GHz. A usable VCO layout needs the pair,
+  bank and varactors clustered under the spiral's leads with short symmetric tank wiring; the generator,
+  checks, faults and the post-layout bench here are ready for that floor plan. Post-layout coverage,
+  overlap and output power are therefore NOT met (not re-run beyond these six points; R not extracted).
 
 ## Not done
 
