@@ -66,6 +66,7 @@ fn run() -> Result<bool> {
                 .map(|(n, c, _)| { let ch = if n == "m3_gap" { "DRC" } else { "LVS" }; (n, ch.to_string(), c) }).collect())));
             all.push(Fault::group("divider layout faults", "divider", || Ok(cells::divider::layout_faults()?.into_iter()
                 .map(|r| (r.name, format!("{:?}", r.checker).to_uppercase(), r.caught)).collect())));
+            all.push(Fault::group("vco layout faults", "vco", cells::vco::signoff_layout::layout_faults));
             all.push(Fault::group("up mirror width halved", "cp", || {
                 let (lvs, mm) = cells::cp::layout_fault_up_mirror_halved()?;
                 let row = lobench::spec::table()?;
@@ -104,6 +105,8 @@ fn signoff(cell: &str, short: bool) -> Result<bool> {
         "pfd" => cells::pfd::signoff(short),
         "filter" => cells::filter::signoff(short),
         "vco" => cells::vco::signoff(short),
+        // the VCO's layout checks alone (DRC, LVS, extraction, guard-ring script; also part of `vco`)
+        "vco_layout" => cells::vco::signoff_layout::run(),
         "divider" => cells::divider::signoff(short),
         "pll" => cells::pll::signoff(short),
         _ => bail!("unknown cell `{cell}`"),

@@ -1,0 +1,286 @@
+//! VCO layout sign-off: the kit's DRC (full deck, no density) and LVS, Magic RC extraction with the npn13G2
+//! fixes (le/we swap, dangling emitter, Nx), and our guard-ring rule script (cells/vco/guard_ring.py);
+//! and the VCO's planted layout faults (tail shorted -> LVS, cap-bank spacing cut -> DRC, guard ring deleted
+//! -> rule script).  Everything runs on copies under build/vco/; the sources are never touched.
+
+use super::layout::{self, VcoLayout, CELL};
+use super::Vco;
+use crate::layout::{layers as ly, Cell, Metal};
+use crate::sim;
+use crate::verify::{self, extract, lvs, script};
+use anyhow::{bail, Context, Result};
+use std::path::{Path, PathBuf};
+
+/// The guard-ring rule script.
+pub fn ring_script() -> PathBuf { PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("cells/vco/guard_ring.py") }
+
+/// Views of the default VCO core in build/vco/views: (layout, gds, cdl).
+pub fn views() -> Result<(VcoLayout, PathBuf, PathBuf)> {
+    let v = Vco::default();
+    let l = layout::layout(&v)?;
+    let (g, c) = layout::write_views(&v, &l, &sim::build_root().join("vco/views"))?;
+    Ok((l, g, c))
+}
+
+/// Run the guard-ring script on `gds`; its violations.
+pub fn check_ring(gds: &Path, run_dir: &Path) -> Result<Vec<script::Violation>> {
+    script::run_layout_script(&ring_script(), gds, &[("top", CELL)], run_dir)
+}
+
+/// The npn fixes on Magic's netlist: the pair's emitters join `tail` (found from the collector: tp / tm), and
+/// their Nx is restored.  Errors if Magic's output does not show the known defects as expected.
+pub fn fix_extracted(text: &str, v: &Vco) -> Result<(String, usize, usize)> {
+    let pair = |c: &str| c == "tp" || c == "tm";
+    let (t, ne) = extract::fix_npn_emitters(text, &|c, _b| pair(c).then(|| "tail".to_string()))?;
+    let nx = v.pair_nx;
+    let (t, nn) = extract::fix_npn_nx(&t, &|c, _b| pair(c).then_some(nx));
+    Ok((t, ne, nn))
+}
+
+/// Magic extraction of the core without the spiral: devices and every parasitic capacitance (cthresh 0), no
+/// resistance.  `extresist all` (the RC flow of `verify::extract`) did not finish in 10 min on this layout (nor
+/// with `extresist include tp tm tail vtune`: 2.5 min and still running), while C extraction takes about 5 s.
+/// The npn13G2 defects are checked and fixed: le/we swapped (`extract::fix_npn_le_we`), then the caller's
+/// `fix_extracted` (dangling emitters, Nx).  Returns (path, text after wrap_ports + le/we fix, npn lines swapped).
+pub fn extract_c(gds: &Path, ports: &[&str], dir: &Path) -> Result<(PathBuf, String, usize)> {
+    if dir.exists() { std::fs::remove_dir_all(dir).ok(); }
+    std::fs::create_dir_all(dir)?;
+    let dir = &std::fs::canonicalize(dir)?;
+    let gds = std::fs::canonicalize(gds)?;
+    let raw = format!("{CELL}.magic.spice");
+    std::fs::write(dir.join("extract.tcl"), format!("gds read {}\nload {CELL}\nselect top cell\nextract all\next2spice lvs\next2spice cthresh 0\next2spice -o {raw}\nquit -noprompt\n", gds.display()))?;
+    let rc = extract::magicrc();
+    let out = verify::run_tool("magic", &["-dnull", "-noconsole", "-rcfile", rc.to_str().unwrap(), "extract.tcl"], dir, "magic.log")?;
+    if out.code != Some(0) { bail!("magic exited with {:?}; see {}/magic.log", out.code, dir.display()); }
+    let text = std::fs::read_to_string(dir.join(&raw)).with_context(|| format!("magic wrote no {raw}; see {}/magic.log", dir.display()))?;
+    // the known le/we defect: Magic writes le=70n (the emitter width) on every npn13G2
+    let npn: Vec<&str> = text.lines().filter(|l| l.to_lowercase().contains("npn13g2")).collect();
+    let swapped = npn.iter().filter(|l| l.contains("le=70n") && l.contains("we=0.9u")).count();
+    let fixed = extract::fix_npn_le_we(&extract::wrap_ports(&text, CELL, ports)?);
+    let p = dir.join(format!("{CELL}.spice"));
+    std::fs::write(&p, &fixed)?;
+    Ok((p, fixed, swapped))
+}
+
+/// DRC + LVS + extraction + guard-ring script of the default core.  Prints a summary; true if all pass.
+pub fn run() -> Result<bool> {
+    let v = Vco::default();
+    let (l, gds, cdl) = views()?;
+    let bb = l.cell.bbox().unwrap();
+    let ports = layout::ports(&v);
+    let pr: Vec<&str> = ports.iter().map(|s| s.as_str()).collect();
+    println!("  vco layout: {} x {} um = {:.4} mm2 (guard ring {:.1} x {:.1} um)", bb.w() / 1000, bb.h() / 1000, bb.area() as f64 * 1e-12,
+        l.ring_outer.w() as f64 / 1e3, l.ring_outer.h() as f64 / 1e3);
+    let dir = sim::build_root().join("vco/verify");
+    // Magic gets the copy without the spiral (it has no inductor device and would short tp, tm, vdd)
+    let ext_gds = sim::build_root().join("vco/views/vco_core_nospiral.gds");
+    layout::layout_with(&v, false)?.cell.write_gds(&ext_gds)?;
+    let (drc, lvsr, ext) = std::thread::scope(|s| {
+        let a = s.spawn(|| verify::drc::run_drc(&gds, &dir.join("drc")));
+        let b = s.spawn(|| lvs::run_lvs_mode(&gds, &cdl, &dir.join("lvs"), Some(CELL), true));
+        let c = s.spawn(|| { let t0 = std::time::Instant::now(); (extract_c(&ext_gds, &pr, &dir.join("ext")), t0.elapsed().as_secs_f64()) });
+        (a.join().expect("drc"), b.join().expect("lvs"), c.join().expect("ext"))
+    });
+    let (drc, lvsr) = (drc?, lvsr?);
+    println!("  vco layout: {}", drc.summary());
+    println!("  vco layout: LVS {:?} ({:.1} s)", lvsr.outcome, lvsr.seconds);
+    let mut ok = drc.clean() && lvsr.outcome.is_match();
+    let (ext, ext_s) = ext;
+    match &ext {
+        Ok((p, text, swapped)) => {
+            let (t, ne, nn) = fix_extracted(text, &v)?;
+            let npn_ok = t.lines().filter(|l| l.to_lowercase().contains("npn13g2")).all(|l| l.contains("le=0.9u") && l.contains("we=70n") && l.contains("tail"));
+            println!("  vco layout: npn13G2 le/we swap seen on {swapped} devices and swapped back; after all fixes every npn has le=0.9u we=70n and its emitter on tail: {npn_ok}");
+            ok &= *swapped == 2 && npn_ok;
+            let out = p.with_file_name(format!("{CELL}.fixed.spice"));
+            std::fs::write(&out, &t)?;
+            let nc = t.lines().filter(|l| l.starts_with(['C', 'c'])).count();
+            println!("  vco layout: extracted ({:.1} s) {nc} parasitic C (no R); npn fixes: {ne} dangling emitters joined to tail, {nn} Nx restored -> {}",
+                ext_s, out.display());
+            if ne != 2 || nn != 2 { println!("  vco layout: extraction fixes did not apply to both pair devices"); ok = false; }
+        }
+        Err(e) => { println!("  vco layout: extraction FAILED: {e:#}"); ok = false; }
+    }
+    let t0 = std::time::Instant::now();
+    let vio = check_ring(&gds, &dir.join("ring"))?;
+    println!("  vco layout: guard-ring script {} ({:.1} s)", if vio.is_empty() { "clean".to_string() } else { format!("{} violations: {:?}", vio.len(), vio) },
+        t0.elapsed().as_secs_f64());
+    ok &= vio.is_empty();
+    Ok(ok)
+}
+
+/// A flat copy of the body after `f`, with the spiral instance put back (the hierarchy the LVS needs).
+fn with_spiral(l: &VcoLayout, c: Cell) -> Cell {
+    let mut c = c;
+    c.name = CELL.into();
+    c.inst(&l.spiral, 0, 0, crate::layout::Orient::R0);
+    c
+}
+
+/// The good core rebuilt the way the faults are (flat body + spiral): the LVS control of the fault runs.
+pub fn rebuilt_good(l: &VcoLayout) -> Cell { with_spiral(l, l.body.flatten()) }
+
+/// The core with the tail node shorted to vss (a Metal5 strap between the `tail` and `vss` labels).
+pub fn fault_tail_short(l: &VcoLayout) -> Result<Cell> { Ok(with_spiral(l, crate::layout::faults::short_nets(&l.body, "tail", "vss")?)) }
+
+/// The core with two neighbouring bank capacitors' TopMetal1 plates brought to 1.0 um (TM1.b: 1.64 um).
+pub fn fault_bank_spacing(l: &VcoLayout) -> Result<Cell> {
+    let mut c = l.body.flatten();
+    // the closest pair of bank plates, one above the other
+    let mut best: Option<(i64, usize, usize)> = None;
+    for (i, (_, a)) in l.bank_plates.iter().enumerate() {
+        for (j, (_, b)) in l.bank_plates.iter().enumerate() {
+            if b.y0 > a.y1 && b.x0 < a.x1 && a.x0 < b.x1 {
+                let g = b.y0 - a.y1;
+                if best.map(|(bg, ..)| g < bg).unwrap_or(true) { best = Some((g, i, j)); }
+            }
+        }
+    }
+    let Some((_, i, j)) = best else { bail!("no pair of bank plates facing each other") };
+    let (a, b) = (l.bank_plates[i].1, l.bank_plates[j].1);
+    let k = c.shapes.iter().position(|s| s.layer == Metal::TM1.draw() && s.rect == a).ok_or_else(|| anyhow::anyhow!("bank plate {} not found", l.bank_plates[i].0))?;
+    c.shapes[k].rect.y1 = b.y0 - 1000;
+    Ok(with_spiral(l, c))
+}
+
+/// The core with the guard ring deleted (every p+ Activ piece that encloses the ring's inner edge removed).
+pub fn fault_ring_deleted(l: &VcoLayout) -> Result<Cell> {
+    let mut c = l.body.flatten();
+    let n0 = c.shapes.len();
+    let (o, i) = (l.ring_outer, l.ring_inner);
+    c.shapes.retain(|s| !(s.layer == ly::ACTIV && o.contains(&s.rect) && !i.intersects(&s.rect)));
+    if c.shapes.len() == n0 { bail!("no guard-ring Activ found"); }
+    Ok(with_spiral(l, c))
+}
+
+/// Plant the three VCO layout faults in copies and run their checkers: (fault, checker, caught).
+pub fn layout_faults() -> Result<Vec<(String, String, bool)>> {
+    let (l, _gds, cdl) = views()?;
+    let dir = sim::build_root().join("vco/faults");
+    let write = |name: &str, c: &Cell| -> Result<PathBuf> {
+        let mut c = c.clone();
+        c.name = CELL.into();
+        let p = dir.join(name).join(format!("{CELL}.gds"));
+        c.write_gds(&p)?;
+        Ok(p)
+    };
+    let g_short = write("tail_short", &fault_tail_short(&l)?)?;
+    let g_space = write("bank_spacing", &fault_bank_spacing(&l)?)?;
+    let g_ring = write("ring_deleted", &fault_ring_deleted(&l)?)?;
+    // control: the good core rebuilt the same way must match, or a "caught" fault proves nothing
+    let g_good = write("control", &rebuilt_good(&l))?;
+    let ctl = lvs::run_lvs_mode(&g_good, &cdl, &dir.join("control/lvs"), Some(CELL), true)?;
+    println!("  vco faults: control (good core rebuilt as the faults are) -> LVS {:?}", ctl.outcome);
+    if !ctl.outcome.is_match() { bail!("the rebuilt good core does not pass LVS: fault results would mean nothing"); }
+    let (r_lvs, r_drc, r_ring) = std::thread::scope(|s| {
+        let a = s.spawn(|| lvs::run_lvs_mode(&g_short, &cdl, &dir.join("tail_short/lvs"), Some(CELL), true));
+        let b = s.spawn(|| verify::drc::run_drc(&g_space, &dir.join("bank_spacing/drc")));
+        let c = s.spawn(|| check_ring(&g_ring, &dir.join("ring_deleted/ring")));
+        (a.join().expect("lvs"), b.join().expect("drc"), c.join().expect("ring"))
+    });
+    let r_lvs = r_lvs?;
+    if let lvs::LvsOutcome::ToolFailure(w) = &r_lvs.outcome { bail!("LVS tool failure on the tail short: {w}"); }
+    let r_drc = r_drc?;
+    let r_ring = r_ring?;
+    println!("  vco faults: tail short -> LVS {:?}", r_lvs.outcome);
+    println!("  vco faults: bank spacing -> {} (TM1.b {})", r_drc.summary(), r_drc.count("TM1.b"));
+    println!("  vco faults: ring deleted -> {} script violations {:?}", r_ring.len(), r_ring.iter().map(|v| &v.rule).collect::<Vec<_>>());
+    Ok(vec![
+        ("VCO tail node shorted in layout".into(), "LVS".into(), matches!(r_lvs.outcome, lvs::LvsOutcome::Mismatch(_))),
+        ("VCO cap bank spacing cut (TM1 1.0 um)".into(), "DRC".into(), r_drc.count("TM1.b") > 0),
+        ("VCO guard ring deleted".into(), "ring script".into(), r_ring.iter().any(|v| v.rule == "GR.1")),
+    ])
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    #[test]
+    fn cdl_has_the_kit_inductor_and_expanded_devices() {
+        let v = Vco::default();
+        let c = layout::cdl(&v).unwrap();
+        assert!(c.contains("\nLind tp tm vdd vss inductor3 w=10.000u s=3.000u"), "{c}");
+        assert_eq!(c.lines().filter(|l| l.starts_with("Mmt_")).count(), v.tail_ratio as usize);
+        assert!(c.contains("Qq1 tp tm tail vss npn13G2 Nx=2 le=0.9u we=0.07u"));
+        assert!(!c.contains("vco_spiral"));
+    }
+    #[test]
+    fn write_nospiral() { layout::layout_with(&Vco::default(), false).unwrap().cell.write_gds(&sim::build_root().join("vco/views/vco_core_nospiral.gds")).unwrap(); views().unwrap(); }
+    #[test]
+    fn faults_change_the_layout() {
+        let (l, _, _) = views().unwrap();
+        let n = rebuilt_good(&l).flatten().shapes.len();
+        assert!(fault_tail_short(&l).unwrap().flatten().shapes.len() > n);
+        assert!(fault_ring_deleted(&l).unwrap().flatten().shapes.len() < n);
+        let f = fault_bank_spacing(&l).unwrap().flatten();
+        assert_eq!(f.shapes.len(), n);
+        assert_ne!(f.shapes, rebuilt_good(&l).flatten().shapes);
+    }
+    /// Slow (DRC + LVS + extraction + script, about 2 min): `cargo test --release -- --ignored vco_layout_signoff`.
+    #[test]
+    #[ignore]
+    fn vco_layout_signoff() { assert!(run().unwrap()); }
+    /// Slow: each planted fault is caught by its checker.
+    #[test]
+    #[ignore]
+    fn vco_layout_faults_are_caught() {
+        for (n, c, caught) in layout_faults().unwrap() { assert!(caught, "{n} missed by {c}"); }
+    }
+}
+
+/// Post-layout tuning at typ: the bench's tuning decks with `vco_core` replaced by the extracted core (Magic
+/// devices + parasitic C, npn fixes applied) plus our spiral model between tp, tm and vdd (the spiral is not in
+/// Magic's copy).  Needs `run()` first (reads build/vco/verify/ext/vco_core.fixed.spice).  Prints and returns
+/// (band, vtune, f schematic, f extracted) with the bench's step calibration applied to both.
+pub fn post_layout_shift(bands: &[u32]) -> Result<Vec<(u32, f64, f64, f64)>> {
+    use super::bench::{self, TranOpts};
+    use crate::pdk::corners::Corner;
+    let v = Vco::default();
+    let ext = std::fs::read_to_string(sim::build_root().join("vco/verify/ext/vco_core.fixed.spice"))
+        .context("no extracted core: run the layout sign-off first")?;
+    let start = ext.find(".subckt vco_core").ok_or_else(|| anyhow::anyhow!("no .subckt vco_core in the extracted netlist"))?;
+    let end = ext[start..].find(".ends").map(|i| start + i).ok_or_else(|| anyhow::anyhow!("no .ends"))?;
+    let body = &ext[start..end];
+    let post = format!("{}{body}* the spiral (not in the extracted copy): our model, as in the schematic\nXind tp tm vdd vss vco_spiral\n.ends vco_core\n",
+        v.spiral.lumped().subckt_ct("vco_spiral"));
+    let sch = v.core_subckt();
+    let vts = bench::VT_SHORT;
+    let o = TranOpts::default();
+    let mut decks = vec![];
+    for &b in bands {
+        decks.push(bench::tuning_deck(&v, &Corner::TYP, b, &vts, &o, "sch"));
+        let mut d = bench::tuning_deck(&v, &Corner::TYP, b, &vts, &o, "post");
+        if !d.text.contains(&sch) { bail!("tuning deck does not hold the schematic core verbatim"); }
+        d.text = d.text.replace(&sch, &post);
+        decks.push(d);
+    }
+    let res = sim::run_all(&decks);
+    let mut out = vec![];
+    println!("  vco post-layout tuning at typ (extracted core + spiral model; f x {:.4} step calibration):", bench::STEP_CAL);
+    println!("  band  vtune  f sch GHz  f ext GHz  shift %");
+    for &b in bands {
+        let get = |case: &str| res.iter().find(|r| r.case.starts_with(case) && r.case.ends_with(&format!("_b{b}"))).ok_or_else(|| anyhow::anyhow!("no result {case} b{b}"));
+        let (rs, rp) = (get("sch")?, get("post")?);
+        for (i, vt) in vts.iter().enumerate() {
+            let fs = rs.get(&format!("f_{i}")).ok_or_else(|| anyhow::anyhow!("{}: no f_{i}", rs.dir.display()))? * bench::STEP_CAL;
+            // no f: the bench counts cycles_in() crossings (sized for f > 15 GHz) inside its window, so a core
+            // that oscillates (a_i is printed) below about 12 GHz gives none; reported as NaN
+            let fp = rp.get(&format!("f_{i}")).map(|f| f * bench::STEP_CAL).unwrap_or(f64::NAN);
+            let ap = rp.get(&format!("a_{i}")).unwrap_or(f64::NAN);
+            println!("  {b:4}  {vt:5.2}  {:9.3}  {:9.3}  {:7.2}  (extracted amplitude {ap:.3} V)", fs / 1e9, fp / 1e9, (fp / fs - 1.0) * 100.0);
+            out.push((b, *vt, fs, fp));
+        }
+    }
+    Ok(out)
+}
+
+#[cfg(test)]
+mod post {
+    /// Slow (bands 0 and 15, the ends of the range): `cargo test --release -- --ignored vco_post_layout_shift --nocapture`.
+    #[test]
+    #[ignore]
+    fn vco_post_layout_shift() {
+        let r = super::post_layout_shift(&[0, 15]).unwrap();
+        assert_eq!(r.len(), 6);
+    }
+}
