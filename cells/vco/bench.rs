@@ -139,9 +139,9 @@ pub fn tuning_figures(curves: &[BandCurve]) -> Vec<(&'static str, f64)> {
     vec![("tuning_low", low / 1e9), ("tuning_high", high / 1e9), ("band_overlap", ov), ("kvco_ratio", kr)]
 }
 
-/// Corners of a bench: the spec's set, or typical if the bench is not listed yet.
-pub fn corners(bench: &str, short: bool) -> Vec<Corner> {
-    if short { return vec![Corner::TYP]; }
+/// Corners of a bench: the spec's `ci` set (short and long form alike), or typical if the
+/// bench is not listed.
+pub fn corners(bench: &str, _short: bool) -> Vec<Corner> {
     match crate::spec::corner_set(bench, "ci") {
         Ok(c) => c,
         Err(e) => { eprintln!("  {bench}: {e:#}; using the typical corner only"); vec![Corner::TYP] }
@@ -184,7 +184,11 @@ pub fn signoff(short: bool) -> anyhow::Result<bool> {
     use crate::spec::{Figure, View};
     let v = Vco::default();
     let o = TranOpts::default();
-    let cs = corners("vco_tuning", short);
+    // tuning and output come from the same decks: run the union of the two benches' ci sets
+    // (they differ in the resistor library only) and take each figure at its own bench's set
+    let (ct, co) = (corners("vco_tuning", short), corners("vco_output", short));
+    let mut cs = ct.clone();
+    for c in &co { if !cs.contains(c) { cs.push(*c); } }
     let bands: Vec<u32> = if short { short_bands(&v) } else { (0..v.bands()).collect() };
     let vts: Vec<f64> = if short { VT_SHORT.to_vec() } else { VT_FULL.to_vec() };
     if !short { step_check(&v, v.bands() / 2, 0.6, &[0.2e-12, 0.1e-12, 0.05e-12, 0.025e-12])?; }
@@ -203,9 +207,9 @@ pub fn signoff(short: bool) -> anyhow::Result<bool> {
                 cv.pout.iter().cloned().fold(f64::INFINITY, f64::min), cv.idd * 1e3);
         }
         for w in curves.windows(2) { if w[1].band == w[0].band + 1 { println!("  overlap {}-{}: {:.1} %", w[0].band, w[1].band, overlap_pct(&w[0], &w[1])); } }
-        for (row, val) in tuning_figures(curves) { figs.push(fig(row, "vco_tuning", c, val)); }
+        if ct.contains(c) { for (row, val) in tuning_figures(curves) { figs.push(fig(row, "vco_tuning", c, val)); } }
         let pmin = curves.iter().flat_map(|c| c.pout.iter().cloned()).fold(f64::INFINITY, f64::min);
-        figs.push(fig("output_power", "vco_output", c, pmin));
+        if co.contains(c) { figs.push(fig("output_power", "vco_output", c, pmin)); }
         println!("  output power min {pmin:.2} dBm (thesis LO drive: 3 dBm); supply current {:.2} mA = {:.1} mW at {:.2} V",
             curves[0].idd * 1e3, curves[0].idd * v.vdd * c.supply.scale() * 1e3, v.vdd * c.supply.scale());
     }
