@@ -24,11 +24,14 @@ use super::Vco;
 use crate::pdk::corners::Corner;
 use crate::sim::Deck;
 
+/// NT 2 ps: white to well above 3 f0 (the sample-and-interpolate spectrum is sinc^4(f NT):
+/// -0.1 dB at 21 GHz, -0.4 dB at 63 GHz); at 0.5 ps the forced time points made an 8 ns
+/// oscillator run cost about 11 CPU-minutes.
 pub struct PnOpts { pub band: u32, pub vtune: f64, pub nt: f64, pub boost: f64, pub t_run: f64, pub t_skip: f64, pub step: f64,
     /// Noise seeds of the oscillator runs; L is the mean of their estimates.
     pub seeds: Vec<u64> }
 impl Default for PnOpts {
-    fn default() -> Self { PnOpts { band: 8, vtune: 0.6, nt: 0.5e-12, boost: 4000.0, t_run: 8e-9, t_skip: 1e-9, step: 0.2e-12, seeds: vec![1, 2, 3] } }
+    fn default() -> Self { PnOpts { band: 8, vtune: 0.6, nt: 2e-12, boost: 4000.0, t_run: 8e-9, t_skip: 1e-9, step: 0.2e-12, seeds: vec![1, 2, 3] } }
 }
 
 /// `n` iid N(0, 1) samples from seed `seed` (splitmix64 + Box-Muller; no dependency, stable

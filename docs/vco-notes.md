@@ -79,36 +79,44 @@ Method (cells/vco/pnoise.rs): (1) static case = same devices and bias with the p
 source (no loop gain); `.noise` with a 1 A AC source across the tank gives the tank-equivalent noise
 current i_n at f0 (tank losses + pair shot noise + tail). Both pair devices carry half the tail here, as
 at the zero crossing of the oscillation, so this over-states the pair's noise averaged over a cycle
-(conservative). (2) `trnoise` rms NA = i_n / sqrt(2 NT) (one-sided density 2 NA^2 NT). (3) Check: the
-static case in transient with only that source gives rms v(tp,tm), compared with the `.noise` integral
-over 1-100 GHz. (4) The oscillator with the source boosted 100x in power (so the phase walk stands above
-the simulator's timing noise; the 1/f^2 phase noise is linear in the noise power, the result is divided
-by 100) runs 3.5 ns; from the rising zero crossings t_k, var(t_{k+m} - t_k) = c m T, and
-L(df) = f0^2 c / df^2 (Demir 2000; Hajimiri & Lee 1998), reported at 1 MHz. Typ corner only (the
-transient is slow).
+(conservative). (2) A white current source across the tank, rms NA = i_n / sqrt(2 NT) (Gaussian samples
+every NT = 2 ps, linearly interpolated: what `trnoise(NA NT 0 0)` draws; one-sided density 2 NA^2 NT).
+(3) Check: the static case in transient with only that source gives rms v(tp,tm) (6 ns), compared with
+the `.noise` integral over 1-100 GHz; the bench fails outside 0.5-2x. (4) The oscillator with the source
+boosted 4000x in power (so the phase walk stands above the simulator's timing noise; the 1/f^2 phase
+noise is linear in the noise power, the result is divided by 4000) runs 8 ns; from the rising zero
+crossings t_k after 1 ns (about 150), s^2(m) = var(t_{k+m} - t_k) = a + c m T, and L(df) = f0^2 c / df^2
+(Demir 2000; Hajimiri & Lee 1998), reported at 1 MHz. Typ corner only (the transient is the slow part).
 
-Typ, band 8, vtune 0.6 V, f0 21.44 GHz (final short-form run; the earlier run gave -100.6 dBc/Hz):
+**Seeding.** ngspice 45's `trnoise` cannot be seeded: on a 1 mA trnoise into 1 kohm || 1 pF (200 ps,
+rms printed) two runs of the same deck differed with `setseed 7` + `reset` in the control block (0.00301
+/ 0.00372 V), with `.option seed=7` (0.00584 / 0.00951), with `set rndseed=7` in .spiceinit, with
+`setseed 7` before `source`-ing the circuit, and two `setseed 7; reset; tran` in one run gave 0.00482
+and 0.00299 V, the next run of the same deck 0.00586 and 0.00672 V. So the samples now come from our own seeded generator
+(`noise_samples`: splitmix64 + Box-Muller) through an XSPICE `filesource` current source (a bench
+stimulus; an inline PWL of 24000 samples cost 9 s CPU on a bare RC against 0.3 s). The deck text and
+sample file are a function of the seed only (unit test `seeded_noise_repeats_and_has_its_rms`), and a
+re-run of the same decks printed identical figures (see "Repeatability" below).
 
-- `.noise` static case: tank-equivalent noise current 30.6 pA/rtHz -> trnoise rms 30.6 uA at NT 0.5 ps.
-- Sizing check: rms v(tp,tm) 0.478 mV from the `.noise` integral (1-100 GHz) vs 0.454 mV from the transient with
-  the sized source (-5 %; other runs 0.421, 0.465, 0.470 mV: the transient estimate over 2.7 ns scatters by ~10 %).
-- Oscillator, 6 ns, 101 crossings after 1 ns: boost 1000x gives L(1 MHz) = -100.0 dBc/Hz, boost 4000x gives
-  -98.4 dBc/Hz; c grows 5.75x for 4x the power (ideal 4x: the estimate from ~100 crossings scatters by tens of %;
-  the previous run gave -101.7 / -100.6 dBc/Hz).
-  At boost 100x/400x c grew only 1.6x: there the simulator's own timing noise (~7e-17 s) dominated, which is
-  why the boosts are 1000x/4000x. **Reported: -98.4 dBc/Hz** (limit -90, pass; run-to-run scatter about 2 dB). The check fails the bench if
-  c does not grow 2-8x with 4x the noise.
-- Caveats: one corner; the static-case sizing puts both pair devices at half the tail all cycle (true only
-  at the zero crossings, where the phase is most sensitive); flicker noise is not modelled (no 1/f^3
-  region); the tank spiral's Q comes from our model, which errs low at high frequency.
-- FoM = L - 20 log10(f0/df) + 10 log10(P/1 mW) with P = 23.3 mW (core + buffer; the core alone is nominally
-  6.3 mA = 7.6 mW, not measured separately): FoM = -98.4 - 86.6 + 13.7 = **-171.4 dBc/Hz** (with the nominal core power: about -176.2).
-  FoMT = FoM - 20 log10(TR/10 %) with TR 43.5 %: **-184.1 dBc/Hz** (core-only: about -189.0).
-- Published K-band VCOs for scale (from their abstracts): a 19.64 GHz 65 nm CMOS VCO with gate-drain phase
-  shift, -113.2 dBc/Hz at 1 MHz, 4.18 mW, FoM -186.8 dBc/Hz (RFIC, rfic-ieee.org paper 1399); a 24.37 GHz
-  90 nm CMOS VCO with noise filtering, -97.2 dBc/Hz at 1 MHz, 6.5 % tuning range (Micromachines 16(6) 682,
-  2025). Ours is 15 dB worse in FoM than the first (narrow-band, optimised) and comparable in L to the
-  second, with a much wider tuning range.
+**Estimator.** The old fit (through the origin, lags up to n/4) of ~100-220 crossings is what scattered
+(boost-ratio 8.4x / 4.43x / 0.64x). Measured on 400 synthetic random walks of 150 crossings
+(`estimator_scatter`), with white crossing error of w x the period-jitter variance added:
+
+| fit | w = 0 | w = 1 | w = 5 | bias |
+|---|---|---|---|---|
+| lags 1-2, intercept | 20 % | 37 % | 124 % | -3 % |
+| lags 1-4, intercept (used) | 22 % | 26 % | 50 % | -5 % |
+| lags 1-16, intercept | 37 % | 37 % | 39 % | -22 % |
+
+The intercept takes the white (non-accumulating) crossing error, e.g. the simulator's interpolation of
+the zero crossing; the quadratic detrend's bias (-5 %) is divided out. L is the mean over 3 fixed seeds
+(1, 2, 3), so the standard error is about 27 % / sqrt(3) = 16 % of c (about +-0.7 dB at 1 sigma,
++1.3/-1.6 dB at 95 %); the bench prints both the seed-to-seed standard error and this synthetic value
+and uses the larger. **Boost check**: seed 1 is also run at 1000x with the same samples scaled (common
+random numbers), so the ratio c(4000x)/c(1000x) is not diluted by sampling scatter: it must be 3-5
+(ideal 4), else the result is the simulator's floor or non-linear.
+
+@@PNRESULTS@@
 
 ## Corners (short-form bands, buffer bias 0.92 VDD / 4 um mirror units; run with
 `VCO_CORNERS=... cargo test --release --test vco_signoff vco_tuning_at_corners -- --ignored --nocapture`)
@@ -119,9 +127,42 @@ Typ, band 8, vtune 0.6 V, f0 21.44 GHz (final short-form run; the earlier run ga
 | ss_wcs_wcs_wcs_85_lo | 17.824-28.715 | 23.4 % | 2.01 (band 15) | -4.71 | 12.4-13.4 |
 | ff_bcs_bcs_bcs_m40_hi | 18.641-27.862 | 38.7 % | 1.77 | +2.71 | 20.4-20.8 |
 
-At ss/85 C/1.08 V the buffer loses its tail current (the nmos tail has about 0.2 V left under bases at
-0.92 VDD) and the output power fails by 4.7 dB; KVCO ratio fails by 0.01 in band 15. The buffer bias was
-then moved to 0.96 VDD with 8 um mirror units (see the final report for its re-measurement).
+The short form (`lobench signoff vco --short`) now runs the `ci` sets of spec/corners.toml: the union of
+vco_tuning's and vco_output's (they differ in the resistor library only), each figure taken at its own
+bench's set. Before, it ran typ only, so the ss failure was not in it.
+
+### ss_wcs_wcs_wcs_85_lo: cause of the output-power failure, and what was tried (not fixed)
+
+Current design (buffer bias 0.96 VDD, 8 um mirror units), band 15, vtune 0.3 V, at ss/wcs/85 C/1.08 V:
+Pout **-3.14 dBm**, tank amplitude 0.51 V, Idd 13.9 mA. The DC point (`op` of the same bench) shows why:
+the buffer's emitters sit at **0.082 V**: vbb 1.014 V, 90 mV lost across the 5.2 kohm base feeds
+(wcs beta), and Vbe about 0.84 V (wcs, 1.75 mA per emitter); the nmos tail is in triode and carries
+about 6.5 of its 14 mA. Variants measured by editing the deck of that point (all at ss, band 15; f raw,
+x1.0133 for the calibrated value):
+
+| variant | Pout dBm (vt 0.3/0.6/0.9) | f GHz raw (0.3/0.6/0.9) | KVCO ratio | Idd mA |
+|---|---|---|---|---|
+| current design | -3.14 / - / - | 17.581 / - / - | (2.01 earlier) | 13.9 |
+| A: vbb 0.99 VDD, feeds 1.6 kohm, mirror units 16/0.25 um | -1.43 / -1.60 / - | 17.566 / 17.957 / - | - | 16.9 |
+| B: A + core tail 24 x, buffer 130 x | -1.02 / - / - | 17.376 | - | 17.6 |
+| C: A + coupling MIM 7 um | +0.02 / - / - | 17.462 | - | 17.3 |
+| D: vbb 0.99, feeds 1 kohm, units 32/0.25 um, core 24 x, buffer 130 x, MIM 6.5 um | +0.41 / +0.25 / +0.39 | 17.294 / 17.660 / 17.850 | 1.92 | 18.6 |
+| E: as D with vbb 0.985, buffer 120 x, MIM 7.5 um | +0.41 / - / - | 17.257 | - | 18.0 |
+| F: as E with units 64/0.5 um | +0.84 / +0.69 / +0.82 | 17.253 / 17.619 / 17.801 | 2.00 | 18.8 |
+
+So headroom (bias, feeds, a low-Vdsat mirror) plus more drive (coupling MIM, core current) brings the
+ss output power above 0 dBm, and 24 x core current brings the ss KVCO ratio to 1.92 (D). But each
+variant that passes at ss costs power and band top:
+- typ supply current: D 21.8 mA (band 8, vtune 0.6, Pout +2.67 dBm), F 22.1 mA (band 15, vtune 0.3,
+  Pout +2.90 dBm), against 19.4 mA now: +2.9 mW, which the PLL budget (31.2 mW against 30 mW) cannot take;
+- band top: E at ff_bcs_typ_bcs_m40_hi, band 0, vtune 0.9: 26.19 GHz raw = **26.54 GHz calibrated,
+  below the 27.5 GHz limit** (the larger core swing and coupling MIM pull the tank down; the current
+  design gave 27.86 GHz at ff_bcs_bcs_bcs_m40_hi; the same-run baseline at ff was stopped for time).
+None of these was committed: the design in cells/vco/mod.rs is unchanged, and the VCO stays out of
+cells/SIGNOFF. A fix needs a structural change that this session did not reach, e.g. a buffer whose tail
+does not sit under the base bias (resistor/inductor-fed emitters or an AC-coupled, lower-biased pair with
+the load spiral taking the headroom), and a re-centred bank (fixed MIM down / top band up) to buy back
+the ff band top before adding drive.
 
 ## Behavioural model (Verilog-A)
 
@@ -138,8 +179,11 @@ Short form: worst frequency error 0.00 % and amplitude error 0.8 % over 4 bands 
 
 ## Not done
 
+- **The ss_wcs_wcs_wcs_85_lo failures are not fixed** (output power -3.1 dBm in band 15, KVCO ratio 2.01):
+  see "Corners" for the cause and the measured variants; each passing variant added about 2.9 mW at typ
+  and one lost the ff band top. So `vco` is still not in cells/SIGNOFF, and `lobench signoff vco
+  --short` (which now runs the ci corners) fails at that corner.
+- Phase noise is measured at typ only (the spec row asks for the ci corners); one oscillator run costs
+  about 8 CPU-minutes (8 ns, 0.2 ps step, noise samples every 2 ps), 4 runs per corner.
 - Layout (spiral, pair, tail, bank, buffer, guard ring), DRC/LVS/extraction and the guard-ring rule
-  script: not started.
-- Corners: the `ci` set for vco_tuning / vco_output / vco_phase_noise is not in spec/corners.toml yet; the
-  code falls back to typ with a message. Suggested (hand analysis): tt typ 27 nom; ss wcs wcs wcs 85 lo
-  (low gm, high C: low end of the range, lowest power); ff bcs bcs bcs m40 hi (high end).
+  script: another session.
