@@ -186,6 +186,9 @@ fn detrend2(y: &[f64]) -> Vec<f64> {
     x.iter().zip(y).map(|(xi, yi)| (yi - y[0]) - (co[0] + co[1] * xi + co[2] * xi * xi)).collect()
 }
 
+/// The boost check: slopes of the same samples at 4x and 1x the noise power must differ 3-5x.
+pub fn boost_ratio_ok(ratio: f64) -> bool { (3.0..5.0).contains(&ratio) }
+
 /// L(df) in dBc/Hz from the jitter slope c and f0 (1/f^2 region).
 pub fn l_dbc(c: f64, f0: f64, df: f64) -> f64 { 10.0 * (f0 * f0 * c / (df * df)).log10() }
 
@@ -229,6 +232,20 @@ mod tests {
         // neighbouring samples uncorrelated (white)
         let r1 = x.windows(2).map(|w| w[0] * w[1]).sum::<f64>() / x.len() as f64;
         assert!(r1.abs() < 0.01, "{r1}");
+    }
+    #[test]
+    fn boost_check_catches_a_floor() {
+        // same samples scaled 2x in amplitude: a phase walk scales 4x and passes
+        let (t0, s2, w2) = (50e-12, 1e-28, 1e-28);
+        let g = noise_samples(11, 302);
+        let walk = |amp2: f64, floor2: f64| -> Vec<f64> { let mut x = 0.0; (0..150).map(|k| { x += t0 + (amp2 * s2).sqrt() * g[2 * k]; x + floor2.sqrt() * g[2 * k + 1] }).collect() };
+        let r = jitter_slope(&walk(4.0, w2), MFIT).0 / jitter_slope(&walk(1.0, w2), MFIT).0;
+        assert!(boost_ratio_ok(r), "{r}");
+        // planted fault: a numerical floor that accumulates (a walk that does not scale) dominates
+        let floor = |amp2: f64| -> Vec<f64> { let h = noise_samples(12, 151); let mut x = 0.0;
+            (0..150).map(|k| { x += t0 + (amp2 * s2).sqrt() * g[2 * k] + (20.0 * s2).sqrt() * h[k]; x }).collect() };
+        let r = jitter_slope(&floor(4.0), MFIT).0 / jitter_slope(&floor(1.0), MFIT).0;
+        assert!(!boost_ratio_ok(r), "{r}");
     }
     #[test]
     fn estimator_scatter_is_small() {
@@ -295,7 +312,7 @@ pub fn run(v: &Vco, c: &Corner, _short: bool) -> anyhow::Result<f64> {
     // boost check, same samples: c(boost) / c(boost/4) with c unscaled = 4 ideally
     let ratio = (cs[0] * o.boost) / (cs[k] * o.boost / 4.0);
     println!("  boost check (seed {}, same samples): c rises {ratio:.2}x for 4x the noise power (ideal 4; window 3-5)", o.seeds[0]);
-    if !(3.0..5.0).contains(&ratio) { anyhow::bail!("pn: jitter does not scale with the injected noise (x{ratio:.2}): floor-dominated or non-linear"); }
+    if !boost_ratio_ok(ratio) { anyhow::bail!("pn: jitter does not scale with the injected noise (x{ratio:.2}): floor-dominated or non-linear"); }
     println!("  reported L(1 MHz) = {l:.1} dBc/Hz (mean of {k} seeds at boost {:.0}x)", o.boost);
     Ok(l)
 }
