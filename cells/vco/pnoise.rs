@@ -286,15 +286,36 @@ pub fn run(v: &Vco, c: &Corner, _short: bool) -> anyhow::Result<f64> {
         d.case = format!("osc_x{b:.0}_s{sd}_{}", c.name()); d }).collect();
     let t0 = std::time::Instant::now();
     let r = crate::sim::run_all(&decks);
-    let mut cs = vec![];
-    let mut nmin = usize::MAX;
+    let mut tcs = vec![];
     for ((b, sd), r) in runs.iter().zip(&r) {
         let tc: Vec<f64> = (0..ncross).map_while(|k| r.get(&format!("tc_{k}"))).collect();
-        if tc.len() < 50 { anyhow::bail!("pn: only {} crossings ({})", tc.len(), r.dir.display()); }
+        println!("  boost {b:.0}x seed {sd}: {} crossings ({:.0} s)", tc.len(), r.seconds);
+        tcs.push(tc);
+    }
+    let l = estimate(&o, f0, &runs, &tcs)?;
+    println!("  oscillator runs: {:.0} s wall", t0.elapsed().as_secs_f64());
+    Ok(l)
+}
+
+/// Crossing times of `ncross` crossings from a finished oscillator deck's log (dev aid).
+pub fn crossings_from_log(log: &str) -> Vec<f64> {
+    let mut v: Vec<(usize, f64)> = log.lines().filter_map(|l| { let r = l.trim().strip_prefix("LOBENCH tc_")?; let mut it = r.split_whitespace();
+        Some((it.next()?.parse().ok()?, it.next()?.parse().ok()?)) }).collect();
+    v.sort_by_key(|x| x.0);
+    v.into_iter().enumerate().map_while(|(i, (k, t))| if i == k { Some(t) } else { None }).collect()
+}
+
+/// Jitter slopes of the runs (`runs[i]` = (boost, seed), crossing times `tcs[i]`; the seeds of
+/// `o` at `o.boost` first, then the first seed at boost/4) -> L(1 MHz), with the boost check.
+pub fn estimate(o: &PnOpts, f0: f64, runs: &[(f64, u64)], tcs: &[Vec<f64>]) -> anyhow::Result<f64> {
+    let mut cs = vec![];
+    let mut nmin = usize::MAX;
+    for ((b, sd), tc) in runs.iter().zip(tcs) {
+        if tc.len() < 50 { anyhow::bail!("pn: only {} crossings (boost {b}, seed {sd})", tc.len()); }
         nmin = nmin.min(tc.len());
-        let (cj, fosc) = jitter_slope(&tc, MFIT);
-        println!("  boost {b:.0}x seed {sd}: {} crossings, jitter slope c {:.3e} s -> L(1 MHz) = {:.2} dBc/Hz (crossing rate {:.2} GHz raw, {:.0} s)",
-            tc.len(), cj, l_dbc((cj / b).max(1e-40), f0, 1e6), fosc / 1e9, r.seconds);
+        let (cj, fosc) = jitter_slope(tc, MFIT);
+        println!("  boost {b:.0}x seed {sd}: {} crossings, jitter slope c {:.3e} s -> L(1 MHz) = {:.2} dBc/Hz (crossing rate {:.2} GHz raw)",
+            tc.len(), cj, l_dbc((cj / b).max(1e-40), f0, 1e6), fosc / 1e9);
         cs.push(cj / b);
     }
     let k = o.seeds.len();
@@ -306,13 +327,38 @@ pub fn run(v: &Vco, c: &Corner, _short: bool) -> anyhow::Result<f64> {
     let sem = sd / (k as f64).sqrt();
     let model_sem = model_rel / (k as f64).sqrt();
     let l = l_dbc(mean, f0, 1e6);
-    println!("  {k} seeds: c = {:.3e} s, seed-to-seed std {:.0} % (synthetic-walk estimator std per run {:.0} %, bias {:+.0} % corrected), standard error of the mean {:.0} % -> L(1 MHz) = {l:.2} dBc/Hz, 95 % interval {:+.2}/{:+.2} dB ({:.0} s wall)",
+    println!("  {k} seeds: c = {:.3e} s, seed-to-seed std {:.0} % (synthetic-walk estimator std per run {:.0} %, bias {:+.0} % corrected), standard error of the mean {:.0} % -> L(1 MHz) = {l:.2} dBc/Hz, 95 % interval {:+.2}/{:+.2} dB",
         mean, 100.0 * sd / mean, 100.0 * model_rel, 100.0 * (bias - 1.0), 100.0 * sem.max(model_sem) / mean,
-        10.0 * (1.0 - 1.96 * sem.max(model_sem) / mean).max(1e-3).log10(), 10.0 * (1.0 + 1.96 * sem.max(model_sem) / mean).log10(), t0.elapsed().as_secs_f64());
+        10.0 * (1.0 - 1.96 * sem.max(model_sem) / mean).max(1e-3).log10(), 10.0 * (1.0 + 1.96 * sem.max(model_sem) / mean).log10());
     // boost check, same samples: c(boost) / c(boost/4) with c unscaled = 4 ideally
     let ratio = (cs[0] * o.boost) / (cs[k] * o.boost / 4.0);
     println!("  boost check (seed {}, same samples): c rises {ratio:.2}x for 4x the noise power (ideal 4; window 3-5)", o.seeds[0]);
     if !boost_ratio_ok(ratio) { anyhow::bail!("pn: jitter does not scale with the injected noise (x{ratio:.2}): floor-dominated or non-linear"); }
     println!("  reported L(1 MHz) = {l:.1} dBc/Hz (mean of {k} seeds at boost {:.0}x)", o.boost);
     Ok(l)
+}
+
+#[cfg(test)]
+mod dev {
+    /// Dev aid: writes the sample file of seed $PN_SEED (rms 1, NT 2 ps, 8 ns) to $PN_OUT.
+    #[test]
+    #[ignore]
+    fn write_noise_file() {
+        let seed: u64 = std::env::var("PN_SEED").unwrap().parse().unwrap();
+        let (_, (_, t)) = super::noise_source("trn", "tm", "tp", 1.0, 2e-12, 8e-9, seed);
+        std::fs::write(std::env::var("PN_OUT").unwrap(), t).unwrap();
+    }
+    /// Dev aid: the estimate from finished oscillator logs: $PN_LOGS = comma-separated logs of
+    /// the seeds at 4000x, then seed 1 at 1000x; $PN_F0 in Hz.
+    #[test]
+    #[ignore]
+    fn estimate_from_logs() {
+        let o = super::PnOpts::default();
+        let logs: Vec<String> = std::env::var("PN_LOGS").unwrap().split(',').map(|p| std::fs::read_to_string(p).unwrap()).collect();
+        let tcs: Vec<Vec<f64>> = logs.iter().map(|l| super::crossings_from_log(l)).collect();
+        let mut runs: Vec<(f64, u64)> = o.seeds.iter().map(|&s| (o.boost, s)).collect();
+        runs.push((o.boost / 4.0, o.seeds[0]));
+        let f0: f64 = std::env::var("PN_F0").unwrap().parse().unwrap();
+        println!("{}", super::estimate(&o, f0, &runs, &tcs).unwrap());
+    }
 }
