@@ -353,7 +353,8 @@ mod dev {
     #[test]
     #[ignore]
     fn estimate_from_logs() {
-        let o = super::PnOpts::default();
+        let mut o = super::PnOpts::default();
+        if let Ok(x) = std::env::var("PN_SEEDS") { o.seeds = x.split(',').map(|s| s.parse().unwrap()).collect(); }
         let logs: Vec<String> = std::env::var("PN_LOGS").unwrap().split(',').map(|p| std::fs::read_to_string(p).unwrap()).collect();
         let tcs: Vec<Vec<f64>> = logs.iter().map(|l| super::crossings_from_log(l)).collect();
         let mut runs: Vec<(f64, u64)> = o.seeds.iter().map(|&s| (o.boost, s)).collect();
