@@ -116,7 +116,24 @@ and uses the larger. **Boost check**: seed 1 is also run at 1000x with the same 
 random numbers), so the ratio c(4000x)/c(1000x) is not diluted by sampling scatter: it must be 3-5
 (ideal 4), else the result is the simulator's floor or non-linear.
 
-@@PNRESULTS@@
+Measured with this bench (typ, band 8, vtune 0.6 V, f0 21.437 GHz; `cargo test --release --test
+vco_signoff vco_phase_noise_typ -- --ignored --nocapture`):
+
+- `.noise` static case: tank-equivalent noise current 30.60 pA/rtHz -> rms 15.30 uA at NT 2 ps.
+- Sizing check: rms v(tp,tm) 0.478 mV from the `.noise` integral (1-100 GHz) vs **0.479 mV** from the
+  6 ns transient with the seeded source (+0.1 %); the same deck re-run gave 0.478535 mV again, to the
+  last printed digit (with trnoise this figure had scattered 0.421-0.470 mV run to run).
+- Oscillator: **not measured in this session**. One 8 ns run took about 8 CPU-minutes, and on the
+  machine as loaded here (load 35-47 on 8 cores) more than 40 min wall; the runs did not finish before the
+  session's deadline. So there is no L(1 MHz) from the seeded bench yet, nor a measured boost ratio.
+- The last figure from the old unseeded bench was -98.4 dBc/Hz (run-to-run scatter about 2 dB, the
+  boost check failing on one run in three). For scale only, with it: FoM = L - 20 log10(f0/df) +
+  10 log10(P/1 mW) with P = 23.3 mW (core + buffer): -98.4 - 86.6 + 13.7 = -171.4 dBc/Hz; FoMT with TR
+  43.5 %: -184.1 dBc/Hz. Published K-band VCOs: 19.64 GHz 65 nm CMOS, -113.2 dBc/Hz at 1 MHz, 4.18 mW,
+  FoM -186.8 dBc/Hz (RFIC paper 1399); 24.37 GHz 90 nm CMOS, -97.2 dBc/Hz, 6.5 % tuning range
+  (Micromachines 16(6) 682, 2025).
+- Caveats (unchanged): one corner; the static-case sizing puts both pair devices at half the tail all
+  cycle; flicker noise is not modelled; the tank spiral's Q comes from our model, which errs low.
 
 ## Corners (short-form bands, buffer bias 0.92 VDD / 4 um mirror units; run with
 `VCO_CORNERS=... cargo test --release --test vco_signoff vco_tuning_at_corners -- --ignored --nocapture`)
