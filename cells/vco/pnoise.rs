@@ -324,12 +324,12 @@ pub fn estimate(o: &PnOpts, f0: f64, runs: &[(f64, u64)], tcs: &[Vec<f64>]) -> a
     let (bias, model_rel) = estimator_scatter(nmin, 1.0);
     let mean = main.iter().sum::<f64>() / k as f64 / bias;
     let sd = if k > 1 { (main.iter().map(|x| (x / bias - mean).powi(2)).sum::<f64>() / (k - 1) as f64).sqrt() } else { f64::NAN };
-    let sem = sd / (k as f64).sqrt();
+    let sem = sd / (k as f64).sqrt() / mean; // relative
     let model_sem = model_rel / (k as f64).sqrt();
     let l = l_dbc(mean, f0, 1e6);
     println!("  {k} seeds: c = {:.3e} s, seed-to-seed std {:.0} % (synthetic-walk estimator std per run {:.0} %, bias {:+.0} % corrected), standard error of the mean {:.0} % -> L(1 MHz) = {l:.2} dBc/Hz, 95 % interval {:+.2}/{:+.2} dB",
-        mean, 100.0 * sd / mean, 100.0 * model_rel, 100.0 * (bias - 1.0), 100.0 * sem.max(model_sem) / mean,
-        10.0 * (1.0 - 1.96 * sem.max(model_sem) / mean).max(1e-3).log10(), 10.0 * (1.0 + 1.96 * sem.max(model_sem) / mean).log10());
+        mean, 100.0 * sd / mean, 100.0 * model_rel, 100.0 * (bias - 1.0), 100.0 * sem.max(model_sem),
+        10.0 * (1.0 - 1.96 * sem.max(model_sem)).max(1e-3).log10(), 10.0 * (1.0 + 1.96 * sem.max(model_sem)).log10());
     // boost check, same samples: c(boost) / c(boost/4) with c unscaled = 4 ideally
     let ratio = (cs[0] * o.boost) / (cs[k] * o.boost / 4.0);
     println!("  boost check (seed {}, same samples): c rises {ratio:.2}x for 4x the noise power (ideal 4; window 3-5)", o.seeds[0]);
