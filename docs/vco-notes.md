@@ -123,9 +123,21 @@ vco_signoff vco_phase_noise_typ -- --ignored --nocapture`):
 - Sizing check: rms v(tp,tm) 0.478 mV from the `.noise` integral (1-100 GHz) vs **0.479 mV** from the
   6 ns transient with the seeded source (+0.1 %); the same deck re-run gave 0.478535 mV again, to the
   last printed digit (with trnoise this figure had scattered 0.421-0.470 mV run to run).
-- Oscillator: **not measured in this session**. One 8 ns run took about 8 CPU-minutes, and on the
-  machine as loaded here (load 35-47 on 8 cores) more than 40 min wall; the runs did not finish before the
-  session's deadline. So there is no L(1 MHz) from the seeded bench yet, nor a measured boost ratio.
+- Oscillator, 8 ns, 142 crossings after 1 ns per run (each run about 8 CPU-minutes; 27-29 min wall on
+  the loaded machine). Boost 4000x: seed 1 -97.55, seed 2 -95.96, seed 3 -94.45 dBc/Hz. Mean of c over
+  the 3 seeds: **L(1 MHz) = -95.6 dBc/Hz**, seed-to-seed std of c 35 % (larger than the 28 % the
+  synthetic random walk predicts for 142 crossings: the real phase increments are correlated over a few
+  cycles), standard error 20 % -> **95 % interval -97.8 to -94.1 dBc/Hz**: passes -90 dBc/Hz by more than
+  4 dB at the interval's upper end. (Seed 2 ran as a hand copy of the bench's deck with the seed-2 sample
+  file, because the bench ran the 4 decks 3 at a time and the 4th could not finish before the deadline;
+  the estimate is `estimate()` applied to the 4 logs by the dev test `estimate_from_logs`.)
+- **Boost check: 2.98x for 4x the noise power (seed 1, same samples at 1000x): just outside the 3-5
+  window, so the bench as committed FAILS its own check.** Read as c = floor + k x boost, the floor is
+  about 11 % of c at 4000x (makes the reported L about 0.5 dB pessimistic), so the 1000x run is too close to
+  the simulator's floor for a 3-5 window. Not fixed: the options are a larger boost pair (e.g. 4000x/16000x,
+  after checking linearity) or a 0x run that measures the floor directly; the window was not widened.
+- Repeatability of the oscillator runs was not shown by a second run (a re-run was stopped for time);
+  the deck and its sample file are functions of the seed only, and the static deck re-ran identically.
 - The last figure from the old unseeded bench was -98.4 dBc/Hz (run-to-run scatter about 2 dB, the
   boost check failing on one run in three). For scale only, with it: FoM = L - 20 log10(f0/df) +
   10 log10(P/1 mW) with P = 23.3 mW (core + buffer): -98.4 - 86.6 + 13.7 = -171.4 dBc/Hz; FoMT with TR
@@ -200,6 +212,8 @@ Short form: worst frequency error 0.00 % and amplitude error 0.8 % over 4 bands 
   see "Corners" for the cause and the measured variants; each passing variant added about 2.9 mW at typ
   and one lost the ff band top. So `vco` is still not in cells/SIGNOFF, and `lobench signoff vco
   --short` (which now runs the ci corners) fails at that corner.
+- The phase-noise boost check fails (2.98x against 3-5x, see "Phase noise"); a second oscillator run
+  showing identical crossings was not completed.
 - Phase noise is measured at typ only (the spec row asks for the ci corners); one oscillator run costs
   about 8 CPU-minutes (8 ns, 0.2 ps step, noise samples every 2 ps), 4 runs per corner.
 - Layout (spiral, pair, tail, bank, buffer, guard ring), DRC/LVS/extraction and the guard-ring rule
