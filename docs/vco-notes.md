@@ -128,16 +128,17 @@ vco_signoff vco_phase_noise_typ -- --ignored --nocapture`):
   the 3 seeds: **L(1 MHz) = -95.6 dBc/Hz**, seed-to-seed std of c 35 % (larger than the 28 % the
   synthetic random walk predicts for 142 crossings: the real phase increments are correlated over a few
   cycles), standard error 20 % -> **95 % interval -97.8 to -94.1 dBc/Hz**: passes -90 dBc/Hz by more than
-  4 dB at the interval's upper end. (Seed 2 ran as a hand copy of the bench's deck with the seed-2 sample
-  file, because the bench ran the 4 decks 3 at a time and the 4th could not finish before the deadline;
-  the estimate is `estimate()` applied to the 4 logs by the dev test `estimate_from_logs`.)
+  4 dB at the interval's upper end. (The bench's own run printed the same per-run figures and then failed on the boost check below;
+  the mean/interval line is `estimate()` applied to the 4 logs by the dev test `estimate_from_logs`.)
 - **Boost check: 2.98x for 4x the noise power (seed 1, same samples at 1000x): just outside the 3-5
   window, so the bench as committed FAILS its own check.** Read as c = floor + k x boost, the floor is
   about 11 % of c at 4000x (makes the reported L about 0.5 dB pessimistic), so the 1000x run is too close to
   the simulator's floor for a 3-5 window. Not fixed: the options are a larger boost pair (e.g. 4000x/16000x,
   after checking linearity) or a 0x run that measures the floor directly; the window was not widened.
-- Repeatability of the oscillator runs was not shown by a second run (a re-run was stopped for time);
-  the deck and its sample file are functions of the seed only, and the static deck re-ran identically.
+- **Repeatability**: seed 2 at 4000x was run twice (the bench's deck, and a hand copy of the deck with
+  the seed-2 sample file written by the dev test `write_noise_file`): all 142 crossing times were
+  identical to the printed 6 digits (`diff` of the `LOBENCH tc_` lines empty) and so was c (2.204e-15 s);
+  the static sizing deck re-ran to the same 0.478535 mV.
 - The last figure from the old unseeded bench was -98.4 dBc/Hz (run-to-run scatter about 2 dB, the
   boost check failing on one run in three). For scale only, with it: FoM = L - 20 log10(f0/df) +
   10 log10(P/1 mW) with P = 23.3 mW (core + buffer): -98.4 - 86.6 + 13.7 = -171.4 dBc/Hz; FoMT with TR
@@ -212,8 +213,8 @@ Short form: worst frequency error 0.00 % and amplitude error 0.8 % over 4 bands 
   see "Corners" for the cause and the measured variants; each passing variant added about 2.9 mW at typ
   and one lost the ff band top. So `vco` is still not in cells/SIGNOFF, and `lobench signoff vco
   --short` (which now runs the ci corners) fails at that corner.
-- The phase-noise boost check fails (2.98x against 3-5x, see "Phase noise"); a second oscillator run
-  showing identical crossings was not completed.
+- The phase-noise boost check fails (2.98x against 3-5x, see "Phase noise"), so `vco_phase_noise_typ`
+  and the short sign-off fail on it.
 - Phase noise is measured at typ only (the spec row asks for the ci corners); one oscillator run costs
   about 8 CPU-minutes (8 ns, 0.2 ps step, noise samples every 2 ps), 4 runs per corner.
 - Layout (spiral, pair, tail, bank, buffer, guard ring), DRC/LVS/extraction and the guard-ring rule
