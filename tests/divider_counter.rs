@@ -2,17 +2,24 @@
 use lobench::cells::divider::counter::*;
 use lobench::cells::stdcell_speed::slow_corner;
 
-/// CI form: small ratios (odd and even) through the same logic at 1.72 GHz, ss/85 C/1.08 V,
-/// and the planted fault (swallow disabled) must make the odd ratio fail.
+/// The planted fault (swallow disabled) must make the odd ratio fail at 1.72 GHz, ss/85 C/1.08 V.
+/// The good counter (small odd and even ratios through the same logic) is CI's signoff-divider
+/// stage, `counter::signoff(true)`; it is not run a second time here.
 #[test]
-fn counter_short_and_fault() {
-    assert!(signoff(true).unwrap());
+fn counter_fault() {
     let b = CounterBench { fault_no_switch: true, periods: periods_for(9), ..Default::default() };
     let r = lobench::sim::run_all(&[b.deck(&slow_corner(), F_MAX_GHZ, 9).unwrap()]);
     assert!(!divides_by(&r[0], 9, b.periods).unwrap(), "a counter without its swallow must not divide by 9");
 }
 
 /// Long form (make target): both sweeps' end ratios.
+/// The good counter's short form (the call CI's signoff-divider stage makes).
+#[test]
+#[ignore = "the same call is CI's signoff-divider stage"]
+fn counter_short() {
+    assert!(signoff(true).unwrap());
+}
+
 #[test]
 #[ignore]
 fn counter_long() {

@@ -18,8 +18,11 @@ fn one_deck() {
     println!("{:?} {}", r[0].outcome, r[0].seconds);
 }
 
-/// The short sensitivity signoff at the ci corners (CI form).
+/// The short sensitivity signoff at the ci corners.  Not run by `make test`: CI's
+/// signoff-divider stage makes this very call (`lobench signoff divider --short`); running it
+/// twice cost ~35 min of a 2-core CI.  Run by hand with `--ignored`.
 #[test]
+#[ignore = "the same call is CI's signoff-divider stage"]
 fn sens_short() {
     assert!(sens::signoff(true).unwrap());
 }
