@@ -18,6 +18,10 @@
 //!   vcm     replica of the output common mode (for biasing the first
 //!           stage's AC-coupled input); one small emitter follower.
 
+/// Current of each of the two replica branches (first stage only) [uA]: it only sets a DC
+/// level (the input's common mode), so it is kept small.
+pub const REPLICA_UA: f64 = 50.0;
+
 /// One CML divide-by-2 stage.  Defaults: the first stage at 18.75-27.5 GHz.
 #[derive(Clone, Debug)]
 pub struct CmlStage {
@@ -46,7 +50,7 @@ pub struct CmlStage {
 
 impl Default for CmlStage {
     fn default() -> Self {
-        CmlStage { tail_ua: 500.0, swing_mv: 250.0, nx: 1, ef_ua: 250.0, ibias_ua: 100.0, degen_mv: 100.0, vdd: 2.5, replica: true }
+        CmlStage { tail_ua: 500.0, swing_mv: 250.0, nx: 1, ef_ua: 100.0, ibias_ua: 100.0, degen_mv: 100.0, vdd: 2.5, replica: true }
     }
 }
 
@@ -68,12 +72,18 @@ impl CmlStage {
 
     /// A halved stage (next in the chain): current halves down to `floor_ua`.
     pub fn scaled(&self, k: f64, floor_ua: f64) -> CmlStage {
-        CmlStage { tail_ua: (self.tail_ua * k).max(floor_ua), ef_ua: (self.ef_ua * k).max(floor_ua / 2.0), replica: false, ..self.clone() }
+        CmlStage {
+            tail_ua: (self.tail_ua * k).max(floor_ua),
+            ef_ua: (self.ef_ua * k).max(floor_ua / 2.0),
+            ibias_ua: (self.ibias_ua * k).max(floor_ua / 4.0),
+            replica: false,
+            ..self.clone()
+        }
     }
 
     /// Total supply current [uA] (2 tails, 2 followers, replica, reference).
     pub fn current_ua(&self) -> f64 { 2.0 * self.tail_ua + 2.0 * self.ef_ua + 2.0 * self.replica_ua() + self.ibias_ua }
-    fn replica_ua(&self) -> f64 { if self.replica { 100.0 } else { 0.0 } }
+    fn replica_ua(&self) -> f64 { if self.replica { REPLICA_UA } else { 0.0 } }
 
     fn latch(&self, p: &str, dp: &str, dn: &str, ckp: &str, ckn: &str, qp: &str, qn: &str) -> String {
         let r = self.load_ohm();

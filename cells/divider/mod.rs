@@ -32,7 +32,7 @@ pub struct Divider {
 }
 
 impl Default for Divider {
-    fn default() -> Self { Divider { first: CmlStage::default(), stage_scale: 0.5, tail_floor_ua: 200.0, k: 4 } }
+    fn default() -> Self { Divider { first: CmlStage::default(), stage_scale: 0.5, tail_floor_ua: 60.0, k: 4 } }
 }
 
 impl Divider {
