@@ -10,6 +10,18 @@
 //! 2.75 V), below BVceo 1.4-1.6 V of npn13G2, and the tail source keeps
 //! Vce >= ~0.3 V at 2.25 V and 85 C.  See docs/divider-notes.md.
 //!
+//! Why not 2.0 V: every node of the stack hangs from vdd, so the measured 2.5 V
+//! operating point (tail collector 0.76 V, tail emitter 0.11 V at typ) moves down
+//! by 0.5 V: the tail collector would sit at ~0.26 V, below its own emitter plus
+//! Vce,sat — the npn tail saturates already at typ, and at 1.8 V / 85 C or
+//! 2.2 V / -40 C (Vbe +0.1 V per level) the same holds.  A 2.0 V chain needs a
+//! different tail (an nmos mirror with Vds,sat ~0.1 V and no degeneration) or one
+//! level fewer; that is a topology change (new devices in the layout), not done.
+//!
+//! Currents: only the first stage (18.75-27.5 GHz) needs 500 uA tails; its
+//! followers drive only stage 2's clock pair (100 uA), the later stages halve
+//! their tails, followers and reference down to a 60 uA tail floor.
+//!
 //! Pins: `vdd gnd ibias cp cn op on [vcm]`
 //!   cp/cn   clock input (differential, common mode = vcm)
 //!   op/on   divided output after the emitter followers (common mode ~ vcm),
@@ -35,7 +47,8 @@ pub struct CmlStage {
     pub swing_mv: f64,
     /// Emitters (Nx) of the data, latch and clock pairs.
     pub nx: u32,
-    /// Emitter-follower current per side [uA].
+    /// Emitter-follower current per side [uA] (first stage: 100 uA drives stage 2's
+    /// clock pair; it was 250 uA before the power cut, see docs/divider-notes.md).
     pub ef_ua: f64,
     /// Reference current into `ibias` [uA]; tails mirror it by emitter-resistor ratio.
     pub ibias_ua: f64,

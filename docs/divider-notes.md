@@ -36,16 +36,37 @@ latch out 2.40 V, data-pair emitters 1.60 V, tail node 0.76 V, tail emitter 0.11
 0.8 V, clock pair 0.85 V, tail 0.65 V, followers 0.93 V. At 2.75 V every Vce grows by at most 0.25 V
 (≤ 1.2 V) — below BVceo 1.4-1.6 V; at 2.25 V the tail keeps ~0.4 V. Vcb is ≤ 0.25 V forward at worst.
 
-**Current per stage** (tail per latch / follower per side; bias via 100 uA reference per stage):
+**Current per stage** (tail per latch / follower per side / reference; design values, `Divider::stages()`).
+Power cut of 2026-12-16 (pll-power branch): only the first stage runs at 18.75-27.5 GHz and needs its
+500 uA tails; its followers drive nothing but stage 2's clock pair (one Nx=1 pair), so 100 uA per side
+instead of 250; the input common-mode replica runs at 2 x 50 uA instead of 2 x 100; the later stages
+halve tail, follower and reference current per stage down to a 60 uA tail floor (30 uA followers,
+15 uA reference) instead of the 200 uA floor:
 
-| stage | input | tail | follower | stage current (design) |
-|---|---|---|---|---|
-| 1 | 18.7-27.5 GHz | 500 uA | 250 uA | 1.8 mA (incl. 0.2 mA vcm replica, 0.1 mA ref) |
-| 2 | ≤13.75 GHz | 250 uA | 125 uA | 0.85 mA |
-| 3 | ≤6.9 GHz | 200 uA | 100 uA | 0.7 mA |
-| 4 | ≤3.4 GHz | 200 uA | 100 uA | 0.7 mA |
+| stage | input | tail | follower | ref | stage current (design) | before |
+|---|---|---|---|---|---|---|
+| 1 | 18.7-27.5 GHz | 500 uA | 100 uA | 100 uA | 1.40 mA (incl. 2 x 50 uA replica) | 1.80 mA |
+| 2 | <=13.75 GHz | 250 uA | 50 uA | 50 uA | 0.65 mA | 0.85 mA |
+| 3 | <=6.9 GHz | 125 uA | 37.5 uA | 25 uA | 0.35 mA | 0.70 mA |
+| 4 | <=3.4 GHz | 62.5 uA | 30 uA | 15 uA | 0.20 mA | 0.70 mA |
+| chain | | | | | **2.60 mA** (6.5 mW at 2.5 V) | 4.05 mA |
 
-Measured: stages 1+2 2.68/2.63/2.67 mA (typ / wcs 85 C lo / bcs -40 C hi); whole /16 chain see §4.
+Measured (divider_sens decks, stages 1+2): 2.05 / 2.03 / 2.03 mA at typ / ss wcs 85 lo / ff bcs -40 hi
+(before: 2.68 / 2.63 / 2.67 mA). Whole chain: see §3 (chain table).
+
+A first stage at 300 uA tails (with 75 uA followers, 150/75/60 uA later tails) was tried and rejected:
+at ss wcs 85 C lo, 27.5 GHz, 150 mV it still divides (lock 0.99) but the output swing is 92 mV,
+below the 100 mV the checker asks (typ 27.5 GHz: 117 mV).  With 500 uA it is 163 mV there.
+
+**Why not 2.0 V** (asked in the power brief): every node of the stack hangs from vdd.  The measured
+2.5 V operating point (below) has the tail collector at 0.76 V over an emitter at 0.11 V; at 2.0 V the
+collector moves to ~0.26 V (a little higher at the smaller later-stage currents, ~+30 mV per level),
+i.e. the npn tail saturates already at typ; at 1.8 V / 85 C it is worse and at 2.2 V / -40 C the
+Vbe's grow by ~0.1 V per level, which eats the +0.2 V of supply.  2.0 V needs one level fewer or an
+nmos tail (Vds,sat ~0.1 V, no degeneration): a topology change with new devices in the layout that the
+divider layout (written in parallel from these stages) would have to follow; not done.  The BVceo
+argument for 2.5 V below is unchanged (highest Vce <= 1.2 V at 2.75 V; the smaller currents lower the
+Vbe's by at most 26 mV ln(500/62.5) = 54 mV [calc], so every Vce moves by less than that).
 
 Tail 500 uA puts the first stage's self-oscillation at ~33 GHz input (typ; with 800 uA it was ~45 GHz
 and 10 GHz needed a large swing), so the most sensitive region sits just above the band and the slow
@@ -60,6 +81,25 @@ crossings phase-locked to f/2 (mean phasor > 0.9; a free-running stage scores < 
 
 CI corners (spec/corners.toml `divider_sens`): `tt_typ_typ_typ_27_nom`, `ss_wcs_wcs_wcs_85_lo`,
 `ff_bcs_bcs_bcs_m40_hi` (fallback in code: the HBT/res extremes at tt MOS).
+
+**After the power cut (2026-12-16)**, short sign-off grid 12.5/25/50/150 mV
+(`LOBENCH_JOBS=2 lobench signoff divider --short`), mV differential peak:
+
+| corner | 18.75 GHz | 27.5 GHz |
+|---|---|---|
+| typ | 25 | <=12.5 |
+| ss wcs 85 C lo | 25 | <=12.5 |
+| ff bcs -40 C hi | 25 | 25 |
+
+Unchanged from before the cut (the first stage's tail is unchanged; its lighter followers and the
+lighter stage 2 load it less).  **VCO's actual swing**: the VCO notes give a tank amplitude of
+0.69-0.87 V differential peak (typ, bands 15..0).  Stage 1 driven at 690 mV (one deck each,
+`CORNER=.. F=.. A=690 cargo test --release --test divider_sens one_deck -- --ignored`): typ 27.5 GHz
+divides (swing 209 mV), ss wcs 85 lo 27.5 GHz divides (170 mV), ff bcs -40 hi 18.75 GHz divides
+(265 mV), ss wcs 85 lo 18.75 GHz divides (243 mV).  So no overdrive problem at the full tank swing; the sign-off keeps
+its 300 mV / margin 2 = 150 mV requirement, which is 4.6x below the smallest measured tank swing.
+
+Before the cut:
 
 Measured, grid 12.5/25/50/100/150 mV (mV differential peak; "≤12.5" = divides at the lowest grid point):
 
