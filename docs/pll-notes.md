@@ -73,8 +73,31 @@ typ (tt, 27 C, nominal supplies; measured with the counter window 20-120 ns):
 | **total** | **31.19 mW (limit 30 mW: FAIL at typ)** |
 
 Not included: a bias/reference block (not designed), the 50 ohm load's own dissipation is part of the
-buffer's supply current.  The VCO buffer (120 x 100 uA tail) and the 2.5 V CML chain are the items to
-look at.
+buffer's supply current.
+
+### Power per ci corner after the CML power cut (2026-12-16, pll-power branch)
+
+The CML chain was cut from 4.05 to 2.60 mA (design; see docs/divider-notes.md §2: first-stage
+followers 250 -> 100 uA, replica 2 x 100 -> 2 x 50 uA, later stages to a 60 uA tail floor with their
+references scaled) while the first stage keeps its 500 uA tails, the sensitivity
+(<= 25 mV needed, 150 mV required) and the /16 chain.  Measured blocks (each deck as in `power.rs`;
+`cargo test --release --test zz_explore`-style runs of `power::run` on the ci corners, one run under
+load ~30-45; the VCO is the VCO cell as on this branch, not touched here):
+
+| block | tt 27 C nom | ff bcs 85 C hi | ff bcs -40 C hi |
+|---|---|---|---|
+| VCO + buffer (1.2 V) | **22.86 mW** (was 20.17 on the earlier VCO) | FF85_VCO | **27.95 mW** |
+| CML /16, before (2.5 V) | 10.16 mW | FF85_CML_OLD | FFM40_CML_OLD |
+| CML /16, after | TT_CML_NEW | FF85_CML_NEW | FFM40_CML_NEW |
+| interface + counter (1.2 V) | TT_CNT | FF85_CNT | FFM40_CNT |
+| PFD + pump (1.2 V) | 0.49 mW | 0.63 mW | FFM40_PFD |
+| **total (after)** | TT_TOT | FF85_TOT | FFM40_TOT |
+
+**The 30 mW limit cannot be met by the divider alone.**  The VCO + buffer alone takes 22.86 mW at
+typ and 27.95 mW at ff bcs -40 C hi (1.32 V), leaving 2.05 mW at that corner for the CML chain, the
+counter and the PFD + pump — less than the CML first stage's two 500 uA tails alone draw at 2.75 V
+(2.75 mW).  The VCO's buffer (14 mA tail, docs/vco-notes.md) is the item that has to move; the VCO is
+another helper's cell.  The short sign-off (power at typ) also fails while the VCO draws 22.86 mW.
 
 ## pll_area
 
@@ -104,6 +127,19 @@ Long form, ci corners of pll_lock (one run, 3 in parallel, 2316 s wall, 28.9 s/u
 At ss the lock time is set by the phase bound, not the frequency: the static PFD+pump offset
 (-0.047 rad) sits just inside 0.05 rad.  KVCO is the same 366 MHz/V at every corner (behavioural
 VCO); only the PFD, pump and filter follow the corner.
+
+**Lock at ss (67.8 us > 60 us): not fixed, and why** (no new lock run in this session).  At ss the
+lock time is set by two things the loop filter cannot change within the hand analysis:
+(1) the phase bound: the PFD + pump's static phase offset at ss is -0.047 rad (end of the run), 94 %
+of the 0.05 rad lock bound, so any residual ringing keeps the phase outside the bound; the offset is a
+static charge error of the transistor PFD + pump (cells/pfd, cells/cp) divided by Icp, and only a
+larger Icp or a smaller charge error moves it.  (2) The frequency settling is slower too (37.9 ppm at
+50 us against 19.6 at typ): at ss the rppd is +10 % and the MIM +10 % (res_wcs/cap_wcs), so the
+zero R1 C1 sits ~20 % lower and its slow settling tail lengthens.  Raising the pump current or the
+bandwidth to compensate changes the pump row (100 uA) and the f_c ~ 50 kHz choice, which the hand
+analysis (docs/hand-analysis.md#lock_time, loop filter design) fixes against the spur, the phase
+margin over the KVCO/N spread and the filter noise; a narrower R1 C1 nominally costs phase margin in
+the top band.  So lock at ss stays a failure of the long form; the limit is not revised again.
 
 Cost (s of wall time per simulated us, measured here under load):
 
