@@ -81,17 +81,19 @@ The CML chain was cut from 4.05 to 2.60 mA (design; see docs/divider-notes.md §
 followers 250 -> 100 uA, replica 2 x 100 -> 2 x 50 uA, later stages to a 60 uA tail floor with their
 references scaled) while the first stage keeps its 500 uA tails, the sensitivity
 (<= 25 mV needed, 150 mV required) and the /16 chain.  Measured blocks (each deck as in `power.rs`;
-`cargo test --release --test zz_explore`-style runs of `power::run` on the ci corners, one run under
-load ~30-45; the VCO is the VCO cell as on this branch, not touched here):
+`power::run` on the ci corners for the VCO, counter and PFD + pump, and the chain deck of `power.rs`
+(20 GHz, 300 mV) for the new CML; machine load 30-45, so the counter decks (70 ns of 11 stdcell flops)
+did not finish in the session; the VCO is the VCO cell as on this branch, not touched here).
+Each new-CML deck also divides by 16, phase-locked (output swing 242 / 222 / 221 mV).
 
 | block | tt 27 C nom | ff bcs 85 C hi | ff bcs -40 C hi |
 |---|---|---|---|
-| VCO + buffer (1.2 V) | **22.86 mW** (was 20.17 on the earlier VCO) | FF85_VCO | **27.95 mW** |
-| CML /16, before (2.5 V) | 10.16 mW | FF85_CML_OLD | FFM40_CML_OLD |
-| CML /16, after | TT_CML_NEW | FF85_CML_NEW | FFM40_CML_NEW |
-| interface + counter (1.2 V) | TT_CNT | FF85_CNT | FFM40_CNT |
-| PFD + pump (1.2 V) | 0.49 mW | 0.63 mW | FFM40_PFD |
-| **total (after)** | TT_TOT | FF85_TOT | FFM40_TOT |
+| VCO + buffer (1.2 V) | **22.86 mW** (was 20.17 on the earlier VCO) | not finished (run under load) | **27.95 mW** |
+| CML /16, before (2.5 V) | 10.16 mW | 11.65 mW | not finished |
+| CML /16, after | **6.44 mW** (2.574 mA) | **7.30 mW** (2.656 mA at 2.75 V) | **7.05 mW** (2.563 mA) |
+| interface + counter (1.2 V) | 0.36 mW (earlier run; this session's deck did not finish) | not finished | not finished |
+| PFD + pump (1.2 V) | 0.49 mW | 0.63 mW | 0.69 mW |
+| **total (after)** | **30.15 mW (FAIL)** with the earlier counter figure | not complete: >= 7.93 mW without the VCO and counter | **>= 35.69 mW (FAIL)** without the counter |
 
 **The 30 mW limit cannot be met by the divider alone.**  The VCO + buffer alone takes 22.86 mW at
 typ and 27.95 mW at ff bcs -40 C hi (1.32 V), leaving 2.05 mW at that corner for the CML chain, the
