@@ -54,8 +54,9 @@ halve tail, follower and reference current per stage down to a 60 uA tail floor 
 Measured (divider_sens decks, stages 1+2): 2.05 / 2.03 / 2.03 mA at typ / ss wcs 85 lo / ff bcs -40 hi
 (before: 2.68 / 2.63 / 2.67 mA).  Whole /16 chain after the cut (chain decks, /16 phase-locked in every
 case): 20 GHz 300 mV: typ 2.574 mA (6.44 mW), ff bcs 85 C hi 2.656 mA (7.30 mW at 2.75 V), ff bcs -40 C hi
-2.563 mA (7.05 mW); sign-off decks at 150 mV: typ 18.75 GHz 2.573 mA, ss wcs 85 C lo 27.5 GHz 2.540 mA
-(5.72 mW at 2.25 V, output swing 228 mV).  Saving against the 4.06 mA chain: 3.7 mW at typ.
+2.563 mA (7.05 mW); sign-off decks at 150 mV (`lobench signoff divider --short`): all six (typ, ss wcs 85 C lo, ff bcs -40 C
+hi x 18.75 / 27.5 GHz) divide by 16, phase-locked; CML current 2.57 / 2.54 / 2.56 mA (6.4 / 5.7 / 7.0 mW),
+last-stage output swing 221-257 mV.  Saving against the 4.06 mA chain: 3.7 mW at typ.
 The last stage's 30 uA followers drive the interface's 100 fF coupling cap in series with the
 self-biased inverter's gate (~10 fF): ~3 V/ns, 0.25 V in ~80 ps of the 290 ps half period at
 1.72 GHz [calc; the counter bench still drives the interface with an ideal 250 mVpp square, and the
