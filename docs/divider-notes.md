@@ -201,3 +201,7 @@ NOT run in this session (the shared machine ran at load 25-45; a 25 ns deck took
 machine at load ~14: PASS in 186 s wall, 530 s CPU (ngspice uses more than one thread) → about 4.5 min
 on 2 free cores. Counter decks (25 ns each) took 63-73 s. The planted-fault tests add one counter deck
 (~70 s) and two stage decks (~10 s).
+
+Short sign-off after the CML power cut (2026-12-16, pll-power branch): `LOBENCH_JOBS=2 lobench signoff divider --short`
+**PASS** (sens 6/6, chain 6/6, counter M=9/14 at ss and 9 at tt) in 55 min 38 s wall / 41 min CPU — with the machine
+at load 30-45 (five helpers); the same sign-off took 186 s wall at load ~14 before, and its deck count is unchanged.
