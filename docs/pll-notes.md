@@ -84,6 +84,9 @@ references scaled) while the first stage keeps its 500 uA tails, the sensitivity
 `power::run` on the ci corners for the VCO, counter and PFD + pump, and the chain deck of `power.rs`
 (20 GHz, 300 mV) for the new CML; machine load 30-45, so the counter decks (70 ns of 11 stdcell flops)
 did not finish in the session; the VCO is the VCO cell as on this branch, not touched here).
+The missing cells are deck timeouts, not design failures: counter decks hit their 1500 s timeout at
+all three corners, the ff bcs 85 C VCO deck its 600 s one (the same decks ran in 195-950 s at lighter
+load); under such load the short sign-off's typ power would time out the same way.
 Each new-CML deck also divides by 16, phase-locked (output swing 242 / 222 / 221 mV).
 
 | block | tt 27 C nom | ff bcs 85 C hi | ff bcs -40 C hi |
