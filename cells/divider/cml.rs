@@ -10,6 +10,18 @@
 //! 2.75 V), below BVceo 1.4-1.6 V of npn13G2, and the tail source keeps
 //! Vce >= ~0.3 V at 2.25 V and 85 C.  See docs/divider-notes.md.
 //!
+//! Why not 2.0 V: every node of the stack hangs from vdd, so the measured 2.5 V
+//! operating point (tail collector 0.76 V, tail emitter 0.11 V at typ) moves down
+//! by 0.5 V: the tail collector would sit at ~0.26 V, below its own emitter plus
+//! Vce,sat — the npn tail saturates already at typ, and at 1.8 V / 85 C or
+//! 2.2 V / -40 C (Vbe +0.1 V per level) the same holds.  A 2.0 V chain needs a
+//! different tail (an nmos mirror with Vds,sat ~0.1 V and no degeneration) or one
+//! level fewer; that is a topology change (new devices in the layout), not done.
+//!
+//! Currents: only the first stage (18.75-27.5 GHz) needs 500 uA tails; its
+//! followers drive only stage 2's clock pair (100 uA), the later stages halve
+//! their tails, followers and reference down to a 60 uA tail floor.
+//!
 //! Pins: `vdd gnd ibias cp cn op on [vcm]`
 //!   cp/cn   clock input (differential, common mode = vcm)
 //!   op/on   divided output after the emitter followers (common mode ~ vcm),
@@ -17,6 +29,10 @@
 //!   ibias   reference current into a diode-connected npn (tails mirror it)
 //!   vcm     replica of the output common mode (for biasing the first
 //!           stage's AC-coupled input); one small emitter follower.
+
+/// Current of each of the two replica branches (first stage only) [uA]: it only sets a DC
+/// level (the input's common mode), so it is kept small.
+pub const REPLICA_UA: f64 = 50.0;
 
 /// One CML divide-by-2 stage.  Defaults: the first stage at 18.75-27.5 GHz.
 #[derive(Clone, Debug)]
@@ -31,7 +47,8 @@ pub struct CmlStage {
     pub swing_mv: f64,
     /// Emitters (Nx) of the data, latch and clock pairs.
     pub nx: u32,
-    /// Emitter-follower current per side [uA].
+    /// Emitter-follower current per side [uA] (first stage: 100 uA drives stage 2's
+    /// clock pair; it was 250 uA before the power cut, see docs/divider-notes.md).
     pub ef_ua: f64,
     /// Reference current into `ibias` [uA]; tails mirror it by emitter-resistor ratio.
     pub ibias_ua: f64,
@@ -46,7 +63,7 @@ pub struct CmlStage {
 
 impl Default for CmlStage {
     fn default() -> Self {
-        CmlStage { tail_ua: 500.0, swing_mv: 250.0, nx: 1, ef_ua: 250.0, ibias_ua: 100.0, degen_mv: 100.0, vdd: 2.5, replica: true }
+        CmlStage { tail_ua: 500.0, swing_mv: 250.0, nx: 1, ef_ua: 100.0, ibias_ua: 100.0, degen_mv: 100.0, vdd: 2.5, replica: true }
     }
 }
 
@@ -69,12 +86,18 @@ impl CmlStage {
 
     /// A halved stage (next in the chain): current halves down to `floor_ua`.
     pub fn scaled(&self, k: f64, floor_ua: f64) -> CmlStage {
-        CmlStage { tail_ua: (self.tail_ua * k).max(floor_ua), ef_ua: (self.ef_ua * k).max(floor_ua / 2.0), replica: false, ..self.clone() }
+        CmlStage {
+            tail_ua: (self.tail_ua * k).max(floor_ua),
+            ef_ua: (self.ef_ua * k).max(floor_ua / 2.0),
+            ibias_ua: (self.ibias_ua * k).max(floor_ua / 4.0),
+            replica: false,
+            ..self.clone()
+        }
     }
 
     /// Total supply current [uA] (2 tails, 2 followers, replica, reference).
     pub fn current_ua(&self) -> f64 { 2.0 * self.tail_ua + 2.0 * self.ef_ua + 2.0 * self.replica_ua() + self.ibias_ua }
-    fn replica_ua(&self) -> f64 { if self.replica { 100.0 } else { 0.0 } }
+    fn replica_ua(&self) -> f64 { if self.replica { REPLICA_UA } else { 0.0 } }
 
     fn latch(&self, p: &str, dp: &str, dn: &str, ckp: &str, ckn: &str, qp: &str, qn: &str) -> String {
         let r = self.load_ohm();

@@ -73,8 +73,36 @@ typ (tt, 27 C, nominal supplies; measured with the counter window 20-120 ns):
 | **total** | **31.19 mW (limit 30 mW: FAIL at typ)** |
 
 Not included: a bias/reference block (not designed), the 50 ohm load's own dissipation is part of the
-buffer's supply current.  The VCO buffer (120 x 100 uA tail) and the 2.5 V CML chain are the items to
-look at.
+buffer's supply current.
+
+### Power per ci corner after the CML power cut (2026-12-16, pll-power branch)
+
+The CML chain was cut from 4.05 to 2.60 mA (design; see docs/divider-notes.md §2: first-stage
+followers 250 -> 100 uA, replica 2 x 100 -> 2 x 50 uA, later stages to a 60 uA tail floor with their
+references scaled) while the first stage keeps its 500 uA tails, the sensitivity
+(<= 25 mV needed, 150 mV required) and the /16 chain.  Measured blocks (each deck as in `power.rs`;
+`power::run` on the ci corners for the VCO, counter and PFD + pump, and the chain deck of `power.rs`
+(20 GHz, 300 mV) for the new CML; machine load 30-45, so the counter decks (70 ns of 11 stdcell flops)
+did not finish in the session; the VCO is the VCO cell as on this branch, not touched here).
+The missing cells are deck timeouts, not design failures: counter decks hit their 1500 s timeout at
+all three corners, the ff bcs 85 C VCO deck its 600 s one (the same decks ran in 195-950 s at lighter
+load); under such load the short sign-off's typ power would time out the same way.
+Each new-CML deck also divides by 16, phase-locked (output swing 242 / 222 / 221 mV).
+
+| block | tt 27 C nom | ff bcs 85 C hi | ff bcs -40 C hi |
+|---|---|---|---|
+| VCO + buffer (1.2 V) | **22.86 mW** (was 20.17 on the earlier VCO) | not finished (run under load) | **27.95 mW** |
+| CML /16, before (2.5 V) | 10.16 mW | 11.65 mW | not finished |
+| CML /16, after | **6.44 mW** (2.574 mA) | **7.30 mW** (2.656 mA at 2.75 V) | **7.05 mW** (2.563 mA) |
+| interface + counter (1.2 V) | 0.36 mW (earlier run; this session's deck did not finish) | not finished | not finished |
+| PFD + pump (1.2 V) | 0.49 mW | 0.63 mW | 0.69 mW |
+| **total (after)** | **30.15 mW (FAIL)** with the earlier counter figure | not complete: >= 7.93 mW without the VCO and counter | **>= 35.69 mW (FAIL)** without the counter |
+
+**The 30 mW limit cannot be met by the divider alone.**  The VCO + buffer alone takes 22.86 mW at
+typ and 27.95 mW at ff bcs -40 C hi (1.32 V), leaving 2.05 mW at that corner for the CML chain, the
+counter and the PFD + pump — less than the CML first stage's two 500 uA tails alone draw at 2.75 V
+(2.75 mW).  The VCO's buffer (14 mA tail, docs/vco-notes.md) is the item that has to move; the VCO is
+another helper's cell.  The short sign-off (power at typ) also fails while the VCO draws 22.86 mW.
 
 ## pll_area
 
@@ -104,6 +132,19 @@ Long form, ci corners of pll_lock (one run, 3 in parallel, 2316 s wall, 28.9 s/u
 At ss the lock time is set by the phase bound, not the frequency: the static PFD+pump offset
 (-0.047 rad) sits just inside 0.05 rad.  KVCO is the same 366 MHz/V at every corner (behavioural
 VCO); only the PFD, pump and filter follow the corner.
+
+**Lock at ss (67.8 us > 60 us): not fixed, and why** (no new lock run in this session).  At ss the
+lock time is set by two things the loop filter cannot change within the hand analysis:
+(1) the phase bound: the PFD + pump's static phase offset at ss is -0.047 rad (end of the run), 94 %
+of the 0.05 rad lock bound, so any residual ringing keeps the phase outside the bound; the offset is a
+static charge error of the transistor PFD + pump (cells/pfd, cells/cp) divided by Icp, and only a
+larger Icp or a smaller charge error moves it.  (2) The frequency settling is slower too (37.9 ppm at
+50 us against 19.6 at typ): at ss the rppd is +10 % and the MIM +10 % (res_wcs/cap_wcs), so the
+zero R1 C1 sits ~20 % lower and its slow settling tail lengthens.  Raising the pump current or the
+bandwidth to compensate changes the pump row (100 uA) and the f_c ~ 50 kHz choice, which the hand
+analysis (docs/hand-analysis.md#lock_time, loop filter design) fixes against the spur, the phase
+margin over the KVCO/N spread and the filter noise; a narrower R1 C1 nominally costs phase margin in
+the top band.  So lock at ss stays a failure of the long form; the limit is not revised again.
 
 Cost (s of wall time per simulated us, measured here under load):
 
