@@ -55,6 +55,15 @@ None: every named package (gds21, lef21 from crates.io; ngspice, KLayout, Magic,
 ## State (what is and is not signed off)
 
 See docs/datasheet.md for measured figures.  Cell notes: docs/cp-notes.md, docs/divider-notes.md,
-docs/vco-notes.md, docs/inductor-model.md, docs/pll-notes.md.  Not yet drawn: VCO and divider layouts (so no
-VCO tail-short, divider-via, cap-bank-spacing or guard-ring faults yet), the whole-PLL layout.  `cells/SIGNOFF`
-lists what CI gates on and why a cell is left out.
+docs/vco-notes.md, docs/inductor-model.md, docs/pll-notes.md.  `cells/SIGNOFF` lists what CI gates on and why a
+cell is left out.
+
+- Drawn and checked (DRC full deck without density, LVS with pins and sizes, Magic extraction): mirror, pump, PFD,
+  filter, the divider's CML /16 chain and its stdcell counter row (kit cells as ghosts), the VCO core (spiral as the
+  kit's inductor3, pair, tail, bank, varactors, ptap guard ring with its rule script `cells/vco/guard_ring.py`).
+- Planted in `lobench faults`: VCO tail shorted (LVS), cap-bank top plates 1 um apart (DRC), guard ring deleted
+  (rule script), divider via opened (LVS), plus mis-size/short/open/spacing per cell.
+- Open design failures (reported, not gated): VCO at ss (output -3.1 dBm, KVCO ratio 2.01); VCO post-layout top band
+  falls from 26-28 to 17 GHz (one-device-per-row floor plan: tank wiring capacitance); divider stage 1 extracted does
+  not divide at 27.5 GHz at ss (latch-output wiring capacitance); PLL power 30.2 mW at typ (> 30 mW); lock 67.8 us at
+  ss (> 60 us).  Not drawn: the VCO buffer, the CML-to-CMOS interface, the assembled divider and the whole-PLL layout.
