@@ -54,6 +54,10 @@ None: every named package (gds21, lef21 from crates.io; ngspice, KLayout, Magic,
 
 ## State (what is and is not signed off)
 
+CI time: a clean clone's `.ci/run` on 6 cores (`taskset -c 2-7`) passed in 28 min 39 s wall, 156 CPU-min (2026-12-16),
+so 2 cores need at least 78 min: the 60-minute 2-core target is NOT met yet (largest: unit tests 62 CPU-min, divider
+sign-off 40, pfd 21, plan 13).
+
 See docs/datasheet.md for measured figures.  Cell notes: docs/cp-notes.md, docs/divider-notes.md,
 docs/vco-notes.md, docs/inductor-model.md, docs/pll-notes.md.  `cells/SIGNOFF` lists what CI gates on and why a
 cell is left out.
