@@ -1,17 +1,23 @@
-//! `pll_lock` short form (typ, 0.3 % start, 80 us): transistor PFD + pump + filter with the
-//! behavioural VCO + /N locks, and the lock detector reports a time inside the run.
+//! `pll_lock` short form (typ, 0.3 % start, 20 us): transistor PFD + pump + filter with the
+//! behavioural VCO + /N acquire: the frequency error is pulled from -3000 ppm through zero,
+//! overshoots by less than a quarter of the start error (the damping of the hand analysis,
+//! zeta 0.5, gives ~16 %) and is on its way back at the end.  Lock itself (~56 us at typ) is
+//! `make lock` (80 us at the ci corners).
 use lobench::cells::pll::lock;
 
 #[test]
-fn pll_lock_short_locks() {
+fn pll_lock_short_acquires() {
     unsafe { std::env::set_var("LOBENCH_BUILD", "build/test_pll_lock"); }
     let v = lock::run(true).unwrap();
     for x in &v { x.print(); }
     let x = &v[0];
-    let t = x.lock_us.expect("must lock within the run");
-    assert!(t > 5.0 && t < lock::T_SHORT * 1e6, "{t} us");
     // the start is the stated one: 0.3 % = 3000 ppm low in the first period
     assert!(x.periods[0].1 < -2000.0, "{:?}", x.periods[0]);
+    let (t0, peak, end) = x.acquisition().expect("the frequency error must cross zero within the run");
+    println!("  acquisition: error crosses zero at {t0:.2} us, peak {peak:+.1} ppm, end {end:+.1} ppm");
+    assert!(t0 > 2.0 && t0 < 15.0, "zero crossing at {t0} us");
+    assert!(peak < 750.0, "overshoot {peak} ppm: more than a quarter of the 3000 ppm start");
+    assert!(end < peak && end > 0.0, "not turning back: end {end} ppm, peak {peak} ppm");
 }
 
 /// Writes docs/plots/pll_lock.svg from a finished lock run (`PLL_LOCK_DIR` = its folder).
@@ -20,7 +26,7 @@ fn pll_lock_short_locks() {
 fn pll_lock_plot_from_run() {
     let dir = std::env::var("PLL_LOCK_DIR").unwrap();
     let l = lobench::cells::pll::common::Loop::default();
-    let x = lock::Lock::from_dir(&l, lobench::pdk::corners::Corner::TYP, lock::T_SHORT, std::path::Path::new(&dir)).unwrap();
+    let x = lock::Lock::from_dir(&l, lobench::pdk::corners::Corner::TYP, lock::T_LONG, std::path::Path::new(&dir)).unwrap();
     x.print();
     lock::write_plot(&x, "docs/plots/pll_lock.svg").unwrap();
 }

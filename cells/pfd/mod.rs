@@ -141,8 +141,11 @@ pub fn steps(short: bool) -> Vec<f64> {
 /// checked to carry (almost) no current.  The dead-zone figure uses Q(d) - Q(0), which does
 /// not depend on the period; Q(0) itself does a little (measured at tt, d = +10 ps: 2.20 fC
 /// with 12 ns, 1.92 fC with 8 ns: the pump's internal nodes are still settling), so the static
-/// offset is indicative only.
-pub const T_NS: f64 = 12.0;
+/// offset is indicative only.  8 ns (was 12 ns, cut for the CI budget: a third less simulated
+/// time per deck) gives the same dead-zone figures: at tt, Q-Q0 at -200/-1/+1/+200 ps was
+/// -20.901/-0.1382/+0.1230/+26.919 fC with 12 ns and -20.907/-0.1360/+0.1257/+26.916 fC with 8 ns,
+/// K 0.1196 fC/ps both, resolution 1 ps, dead zone 0 ps both (offset +7.55 -> +5.17 ps).
+pub const T_NS: f64 = 8.0;
 /// Event times: conditioning at zero error, then the measured one.
 pub const T_COND_NS: f64 = 1.0;
 pub const T_MEAS_NS: f64 = 1.0 + T_NS;

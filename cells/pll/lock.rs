@@ -29,9 +29,12 @@ pub const BENCH: &str = "pll_lock";
 pub const START_ERR: f64 = 0.003;
 pub const LOCK_PPM: f64 = 10.0;
 pub const LOCK_RAD: f64 = 0.05;
-/// Simulated time: long form and short form [s].
+/// Simulated time: long form and short form [s].  The short form (CI) is an acquisition check,
+/// not a lock: 20 us show the frequency pulled from -3000 ppm through zero (at ~9 us at typ) to
+/// its overshoot peak (~+450 ppm at ~16 us) and back down; lock (10 ppm, 0.05 rad) takes ~56 us
+/// at typ, so the 80 us run (35 CPU-min at typ) is `make lock`'s.
 pub const T_LONG: f64 = 80e-6;
-pub const T_SHORT: f64 = 80e-6;
+pub const T_SHORT: f64 = 20e-6;
 
 pub fn deck(l: &Loop, c: Corner, start_err: f64, t_stop: f64, osdi: &std::path::Path, case: &str) -> Deck {
     let vdd = cp::supply(c);
@@ -134,6 +137,14 @@ impl Lock {
         let tune = t.iter().zip(&ys[2]).step_by(step).map(|(a, b)| (*a, *b)).collect();
         Ok(Lock { corner: r.corner, case: r.case.clone(), t_stop, periods, lock_us, seconds: r.seconds, tune })
     }
+    /// Acquisition figures of a (short) run: the time the period-mean frequency error first
+    /// turns positive [us] (the VCO starts below the target), the peak positive error after it
+    /// [ppm], and the error of the last period [ppm].  None if it never crosses zero.
+    pub fn acquisition(&self) -> Option<(f64, f64, f64)> {
+        let k = self.periods.iter().position(|p| p.1 > 0.0)?;
+        let peak = self.periods[k..].iter().map(|p| p.1).fold(f64::MIN, f64::max);
+        Some((self.periods[k].0 * 1e6, peak, self.periods.last()?.1))
+    }
     /// Re-read a finished run's folder (for the plot without re-simulating).
     pub fn from_dir(l: &Loop, corner: Corner, t_stop: f64, dir: &std::path::Path) -> Result<Lock> {
         let r = RunResult { bench: BENCH.into(), case: corner.name(), corner, outcome: sim::parse_output(&std::fs::read_to_string(dir.join("deck.log"))?),
@@ -152,7 +163,7 @@ pub fn corners(short: bool) -> Vec<Corner> {
     if short { vec![Corner::TYP] } else { crate::spec::corner_set(BENCH, "ci").unwrap_or_else(|_| vec![Corner::TYP]) }
 }
 
-/// Short form: typ only, 0.3 % start, 80 us.  Long form (`make lock`): the ci corners.
+/// Short form: typ only, 0.3 % start, 20 us (acquisition).  Long form (`make lock`): the ci corners.
 pub fn run(short: bool) -> Result<Vec<Lock>> {
     let l = Loop::default();
     let osdi = common::osdi()?;

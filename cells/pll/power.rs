@@ -4,8 +4,11 @@
 //!   mean supply current over 1.5-3 ns.
 //! - CML prescaler, 4 stages at 2.5 V (cells/divider, its own chain deck), 20 GHz input.
 //! - CML-to-CMOS interface + programmable counter (cells/divider), M = 800 at 1.25 GHz
-//!   (20 GHz / 16): mean current over 50 ns after a 20 ns start (the ripple bits above
-//!   bit 6 do not toggle in 50 ns; they run at <= 1/128 of the rate and add little).
+//!   (20 GHz / 16): mean current over 30 ns after a 10 ns start (reset released at 3 ns;
+//!   37 input periods, in which the fast bits, which draw nearly all of the current, toggle
+//!   many times; the ripple bits above bit 5 run at <= 1/64 of the rate and add little).
+//!   It was 50 ns after 20 ns (0.36 mW at typ); shortened for the CI budget: that deck alone
+//!   timed out at 1500 s on a loaded machine.
 //! - PFD + pump (cells/pfd, cells/cp) at lock: ref and div aligned at 1.5625 MHz, pump
 //!   output held at 0.6 V; mean current over the second reference period.
 //! The bias references the benches take from ideal current sources (VCO 300 uA, buffer
@@ -55,8 +58,8 @@ Vrst rst_n 0 pwl(0 0 3n 0 3.05n {{vdd}})
 Xif ip in vdd 0 cin cml2cmos
 Xc cin rst_n {odd}{bits} out vdd 0 div_counter
 .control
-tran 5p 70n 0 5p
-meas tran idd avg i(Vdd) from=20n to=70n
+tran 5p 40n 0 5p
+meas tran idd avg i(Vdd) from=10n to=40n
 let p = -idd*v(vdd)[0]
 echo LOBENCH p $&p
 .endc

@@ -170,9 +170,12 @@ pub fn max_freq(corner: &Corner) -> Result<f64> {
     Ok(max_freqs(&SpeedBench::default(), &[*corner], false)?[0].1)
 }
 
-/// Typ and the slow corner (for `lobench plan`), in GHz.  `short` refines one round less.
+/// Typ and the slow corner (for `lobench plan`), in GHz.  `short` (CI) refines one round less
+/// and runs the slow corner only: the choice of k rests on the slow-corner figure alone, and
+/// typ was half of the CI stage's cost for a figure the plan only prints.
 pub fn run(short: bool) -> Result<Vec<(Corner, f64)>> {
-    let res = max_freqs(&SpeedBench::default(), &[Corner::TYP, slow_corner()], short)?;
+    let cs = if short { vec![slow_corner()] } else { vec![Corner::TYP, slow_corner()] };
+    let res = max_freqs(&SpeedBench::default(), &cs, short)?;
     for (c, f) in &res { println!("  stdcell_speed  {c:<24} dfrbp_1 T-flop max input {f:.3} GHz"); }
     Ok(res)
 }
