@@ -12,6 +12,7 @@ pub mod common;
 pub mod spur;
 pub mod power;
 pub mod lock;
+pub mod layout;
 
 use crate::spec::{self, Figure};
 use anyhow::Result;

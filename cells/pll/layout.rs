@@ -1,0 +1,691 @@
+//! Whole-PLL layout: every block is a child cell from its own cell's public generator (hierarchy
+//! kept: `vco_core`, `divider_cml`, `div_counter`, `pfd`, `cp`, `loop_filter`), placed by a floor
+//! plan computed from their bounding boxes and pins, and joined by top-level routes.  No block
+//! geometry is copied: when a block's generator changes, the plan and the routes follow.
+//!
+//! Floor plan (y up), two rows of columns around one horizontal routing channel:
+//!
+//! ```text
+//!   upper row:  | VCO core | interface slot (next to the channel), divider CML, counter, loop filter | PFD |
+//!   ------------  stack band / channel (one horizontal Metal4 track per net) / stack band  ----
+//!   lower row:  | VCO buffer slot | pump |
+//! ```
+//!
+//! The VCO sits at the left edge with its tank pins (tp/tm) facing the channel; the buffer slot below
+//! it takes the tank and drives the left (pad) edge and the divider input.  The divider's CML chain
+//! is next to the VCO above the interface slot, the counter above it, the filter on top of that
+//! column; the PFD next to the channel beside that column, the pump below the channel under the
+//! PFD (up/dn short) and the divider column.
+//!
+//! Routing: every block pin leaves its block on one layer ("escape") towards the channel if the
+//! block is the one next to the channel in its column and that way is free, else sideways into the
+//! gap beside its column; a via stack takes it to Metal5, a Metal5 vertical runs to the net's Metal4
+//! track in the channel, and a Via4 stack joins them.  Escapes are checked against the block's own
+//! (flattened) geometry before they are drawn (`free`): a path that would touch another net's metal
+//! is not taken.  The top cell carries a pin (metal, pin shape, text) for every port net and a text
+//! for every internal one.  Two pieces are not drawn yet (their generators do not exist on this
+//! branch): the VCO buffer and the CML-to-CMOS interface; each has an empty reserved slot (counted
+//! in the area) and the nets that would reach it end in top-level pins at the slot's edge.
+use crate::cells::pfd::layout::{kit_lef, read_lef_cell};
+use crate::layout::{via, Cell, Metal, Orient, Rect};
+use anyhow::{anyhow, bail, Result};
+use std::collections::BTreeMap;
+use std::sync::Arc;
+
+pub const CELL: &str = "pll_top";
+
+/// Clearance from a block's (effective) bounding box to any top-level shape.
+const MARGIN: i64 = 3000;
+/// Signal and supply wire widths on the top level.
+const W_SIG: i64 = 800;
+const W_SUP: i64 = 4000;
+/// Space between top-level wires (well above every Metal2-Metal5 rule, wide-metal ones included).
+const SPACE: i64 = 1000;
+/// Nets drawn with supply width.
+const SUPPLIES: [&str; 3] = ["vdd", "vdd_cml", "vss"];
+
+/// One block as the top level sees it.
+pub struct Block {
+    pub name: &'static str,
+    pub cell: Arc<Cell>,
+    /// (block pin, metal, rect) in the cell's coordinates.
+    pub pins: Vec<(String, Metal, Rect)>,
+    /// The block's SPICE subcircuits (the ones its own sign-off turns into CDL) and its subckt name.
+    pub spice: String,
+    pub subckt: String,
+    /// block pin -> top-level net (every port of the subckt).
+    pub map: BTreeMap<String, String>,
+    /// True if it holds kit stdcells as ghost instances (their extent comes from the kit LEF).
+    pub ghosts: bool,
+    /// Kit device models that the kit LVS extracts in the top cell, not in this block (see `hoisted`).
+    pub hoist: Vec<String>,
+}
+
+/// The kit's inductor3 takes its substrate terminal from the chip-wide pwell (ind_derivations.lvs:
+/// `pwell.and(ind_drw)`), so in a hierarchy its device comes out in the top cell, whatever cell the
+/// spiral is drawn in (measured: `L$1 vco_tp vco_tm vdd vss inductor3` in pll_top, vco_core without
+/// it and without a vdd pin).  The reference says the same: the device lines of `models` move out of
+/// `.subckt name` (returned, in the block's pin names), and ports no device of the block uses any
+/// more leave its header.  Returns (new text, hoisted lines, ports kept).
+pub fn hoisted(cdl: &str, name: &str, models: &[String]) -> Result<(String, Vec<String>, Vec<String>)> {
+    let ports = subckt_ports(cdl, name)?;
+    let mut body = vec![];
+    let mut moved = vec![];
+    let mut inside = false;
+    for l in cdl.lines() {
+        let t: Vec<&str> = l.split_whitespace().collect();
+        if t.len() > 1 && t[0].eq_ignore_ascii_case(".subckt") { inside = t[1] == name; }
+        if inside && !t.is_empty() && !t[0].starts_with(['.', '*']) && t.iter().any(|x| models.iter().any(|m| x.eq_ignore_ascii_case(m))) {
+            moved.push(l.to_string());
+            continue;
+        }
+        if t.first().map(|x| x.eq_ignore_ascii_case(".ends")).unwrap_or(false) { inside = false; }
+        body.push(l.to_string());
+    }
+    // ports still used by a device line of the subckt
+    let mut used = std::collections::BTreeSet::new();
+    let mut inside = false;
+    for l in &body {
+        let t: Vec<&str> = l.split_whitespace().collect();
+        if t.len() > 1 && t[0].eq_ignore_ascii_case(".subckt") { inside = t[1] == name; continue; }
+        if t.first().map(|x| x.eq_ignore_ascii_case(".ends")).unwrap_or(false) { inside = false; }
+        if inside { for x in &t { used.insert(x.to_string()); } }
+    }
+    let keep: Vec<String> = ports.iter().filter(|p| used.contains(*p)).cloned().collect();
+    let text = body.iter().map(|l| {
+        let t: Vec<&str> = l.split_whitespace().collect();
+        if t.len() > 1 && t[0].eq_ignore_ascii_case(".subckt") && t[1] == name { format!(".subckt {name} {}", keep.join(" ")) } else { l.clone() }
+    }).collect::<Vec<_>>().join("\n") + "\n";
+    Ok((text, moved, keep))
+}
+
+/// A reserved, empty slot for a block that is not drawn yet; `nets` end at its channel-facing edge.
+pub struct Slot { pub name: &'static str, pub w: i64, pub h: i64, pub nets: Vec<String>, pub why: &'static str }
+
+pub enum Item { B(Block), S(Slot) }
+
+fn lef_pins(p: &[crate::layout::lef::LefPinSpec]) -> Vec<(String, Metal, Rect)> { p.iter().map(|x| (x.net.clone(), x.metal, x.rect)).collect() }
+
+/// Port names of `.subckt name` in `text`.
+pub fn subckt_ports(text: &str, name: &str) -> Result<Vec<String>> {
+    let mut joined = String::new();
+    for l in text.lines() { if let Some(c) = l.strip_prefix('+') { joined.push(' '); joined.push_str(c); } else { joined.push('\n'); joined.push_str(l); } }
+    joined.lines().find_map(|l| {
+        let t: Vec<&str> = l.split_whitespace().collect();
+        (t.len() > 1 && t[0].eq_ignore_ascii_case(".subckt") && t[1] == name).then(|| t[2..].iter().filter(|x| !x.contains('=')).map(|s| s.to_string()).collect())
+    }).ok_or_else(|| anyhow!(".subckt {name} not found"))
+}
+
+fn mapping(ports: &[String], f: impl Fn(&str) -> String) -> BTreeMap<String, String> { ports.iter().map(|p| (p.clone(), f(p))).collect() }
+
+/// Every drawn block, from its cell's own public generator, with its pins mapped to top-level nets.
+pub fn blocks() -> Result<Vec<Block>> {
+    use crate::cells::{cp, divider, filter, pfd, vco};
+    let v = vco::Vco::default();
+    let vl = vco::layout::layout(&v)?;
+    let div = divider::Divider::default();
+    let dl = divider::layout::layout(&div)?;
+    let cl = divider::counter_layout::layout()?;
+    let pump = cp::ChargePump::default();
+    let pl = cp::layout::layout(&pump)?;
+    let pf = pfd::Pfd::default();
+    let fl = pfd::layout::layout(&pf)?;
+    let lf = filter::LoopFilter::default();
+    let ll = filter::layout::layout(&lf)?;
+    let mut out = vec![];
+    // VCO core: the CDL of its own sign-off (the spiral as the kit's inductor3), already CDL.
+    let sp = vco::layout::cdl(&v)?;
+    let ports = subckt_ports(&sp, vco::layout::CELL)?;
+    out.push(Block { name: "vco", cell: Arc::new(vl.cell), pins: vl.pins.clone(), subckt: vco::layout::CELL.into(), ghosts: false,
+        map: mapping(&ports, |p| match p { "tp" => "vco_tp".into(), "tm" => "vco_tm".into(), "iref" => "vco_iref".into(), "vtune" => "vtune".into(),
+            "vdd" => "vdd".into(), "vss" => "vss".into(), b => format!("band_{b}") }), spice: sp, hoist: vec!["inductor3".into()] });
+    let sp = divider::layout::chain_subckt(&div);
+    let ports = subckt_ports(&sp, divider::layout::CELL)?;
+    out.push(Block { name: "divider_cml", cell: Arc::new(dl.cell), pins: lef_pins(&dl.pins), subckt: divider::layout::CELL.into(), ghosts: false,
+        map: mapping(&ports, |p| match p { "vdd" => "vdd_cml".into(), "gnd" => "vss".into(), "cp" => "div_inp".into(), "cn" => "div_inn".into(),
+            "o4p" => "cml_outp".into(), "o4n" => "cml_outn".into(), x => format!("cml_{x}") }), spice: sp, hoist: vec![] });
+    let sp = divider::counter::counter_subckt();
+    let ports = subckt_ports(&sp, divider::counter_layout::CELL)?;
+    out.push(Block { name: "div_counter", cell: Arc::new(cl.cell), pins: lef_pins(&cl.pins), subckt: divider::counter_layout::CELL.into(), ghosts: true,
+        map: mapping(&ports, |p| match p { "cin" => "cnt_cin".into(), "out" => "fb".into(), "vdd" => "vdd".into(), "vss" => "vss".into(), x => format!("cnt_{x}") }), spice: sp, hoist: vec![] });
+    let sp = pf.subckt(pfd::layout::CELL);
+    let ports = subckt_ports(&sp, pfd::layout::CELL)?;
+    out.push(Block { name: "pfd", cell: Arc::new(fl.cell), pins: lef_pins(&fl.pins), subckt: pfd::layout::CELL.into(), ghosts: true,
+        map: mapping(&ports, |p| match p { "div" => "fb".into(), x => x.into() }), spice: sp, hoist: vec![] });
+    let sp = pump.subckt(cp::layout::CELL);
+    let ports = subckt_ports(&sp, cp::layout::CELL)?;
+    out.push(Block { name: "cp", cell: Arc::new(pl.cell), pins: lef_pins(&pl.pins), subckt: cp::layout::CELL.into(), ghosts: false,
+        map: mapping(&ports, |p| match p { "iref" => "cp_iref".into(), "out" => "cpout".into(), x => x.into() }), spice: sp, hoist: vec![] });
+    let sp = lf.subckt(filter::layout::CELL);
+    let ports = subckt_ports(&sp, filter::layout::CELL)?;
+    out.push(Block { name: "loop_filter", cell: Arc::new(ll.cell), pins: lef_pins(&ll.pins), subckt: filter::layout::CELL.into(), ghosts: false,
+        map: mapping(&ports, |p| match p { "cp" => "cpout".into(), "tune" => "vtune".into(), x => x.into() }), spice: sp, hoist: vec![] });
+    for b in &out {
+        for (p, _, _) in &b.pins { if !b.map.contains_key(p) { bail!("{}: pin {p} is not a port of .subckt {}", b.name, b.subckt); } }
+        for p in b.map.keys() { if !b.pins.iter().any(|(q, _, _)| q == p) { bail!("{}: port {p} has no pin in the layout", b.name); } }
+    }
+    Ok(out)
+}
+
+/// The slots of the blocks not drawn yet.
+pub fn slots() -> Vec<Slot> {
+    vec![
+        Slot { name: "slot_vco_buffer", w: 150_000, h: 150_000, nets: ["vco_tp", "vco_tm", "div_inp", "div_inn"].iter().map(|s| s.to_string()).collect(),
+            why: "VCO output buffer (vco_buf: tank in, 50 ohm output to the pad edge, divider input): no layout generator on this branch; 150 x 150 um reserved (guess)" },
+        Slot { name: "slot_cml2cmos", w: 60_000, h: 40_000, nets: ["cml_outp", "cml_outn", "cnt_cin"].iter().map(|s| s.to_string()).collect(),
+            why: "CML-to-CMOS interface (cml2cmos): no layout generator on this branch; 60 x 40 um reserved (guess)" },
+    ]
+}
+
+/// Nets that are ports of the top cell (everything but the internal loop nets).
+pub fn is_port(net: &str) -> bool { !matches!(net, "fb" | "up" | "upb" | "dn" | "dnb" | "cpout" | "vtune") }
+
+/// Where one pin leaves its block.
+#[derive(Clone, Debug)]
+struct Escape {
+    net: String,
+    /// Shapes in block coordinates: (metal or cut layer drawn via `via_stack`, rect).
+    stack_at_pin: Option<(Metal, Metal, Rect)>,
+    layer: Metal,
+    /// The wire from the pin to the block edge + MARGIN, block coordinates.
+    wire: Rect,
+    dir: Dir,
+    /// Width of the wire across its direction.
+    width: i64,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+enum Dir { Down, Up, Left, Right }
+
+fn space_of(m: Metal) -> i64 { match m { Metal::TM1 => 1700, Metal::TM2 => 2100, _ => 500 } }
+
+/// The block's flattened shapes per metal (polygons by their bounding box), block coordinates.
+fn metal_shapes(c: &Cell) -> BTreeMap<i16, Vec<Rect>> {
+    let f = c.flatten();
+    let mut m: BTreeMap<i16, Vec<Rect>> = BTreeMap::new();
+    for s in &f.shapes { if Metal::from_gds(s.layer.layer).is_some() && s.layer.datatype == 0 { m.entry(s.layer.layer).or_default().push(s.rect); } }
+    for p in &f.polys {
+        if p.pts.is_empty() || Metal::from_gds(p.layer.layer).is_none() || p.layer.datatype != 0 { continue; }
+        let (mut a, mut b) = (p.pts[0], p.pts[0]);
+        for (x, y) in &p.pts { a.0 = a.0.min(*x); a.1 = a.1.min(*y); b.0 = b.0.max(*x); b.1 = b.1.max(*y); }
+        m.entry(p.layer.layer).or_default().push(Rect::new(a.0, a.1, b.0, b.1));
+    }
+    m
+}
+
+/// True if `r` on `m` keeps its space to every shape of the block on `m` except those of the pin's
+/// own net that touch the pin (`pin`) or the shapes touching those (one level: trunk + its pin).
+fn free(shapes: &BTreeMap<i16, Vec<Rect>>, m: Metal, r: Rect, pin: &Rect) -> bool {
+    let Some(v) = shapes.get(&m.gds()) else { return true };
+    let own: Vec<&Rect> = v.iter().filter(|s| s.touches(pin)).collect();
+    v.iter().all(|s| !s.intersects(&r.grow(space_of(m))) || s.touches(pin) || own.iter().any(|o| o.contains(s)))
+}
+
+fn metals_between(a: Metal, b: Metal) -> Vec<Metal> {
+    let (lo, hi) = if a < b { (a, b) } else { (b, a) };
+    crate::layout::layers::METALS.iter().copied().filter(|m| *m >= lo && *m <= hi).collect()
+}
+
+/// Smallest square a stack between a and b needs (min area of each metal, cut + enclosures).
+fn stack_min(a: Metal, b: Metal) -> i64 {
+    let ms = metals_between(a, b);
+    let mut s = ms.iter().map(|m| via::min_square(*m)).max().unwrap_or(0);
+    for m in &ms[..ms.len() - 1] { let c = via::cut_above(*m).unwrap(); s = s.max(c.size + 2 * c.encl_below.max(c.encl_above)); }
+    s
+}
+
+/// Find an escape for every pin of a block whose effective bbox is `eff`, trying `dirs` in order
+/// (and for each direction the pin's own metal first, then the free metals Metal2-Metal5).
+fn escapes(b: &Block, eff: Rect, dirs: &[Dir]) -> Result<Vec<Escape>> {
+    let shapes = metal_shapes(&b.cell);
+    let mut out = vec![];
+    for (pin, pm, pr) in &b.pins {
+        let net = &b.map[pin];
+        let sup = SUPPLIES.contains(&net.as_str());
+        let mut found = None;
+        'dirs: for d in dirs {
+            let horiz = matches!(d, Dir::Left | Dir::Right);
+            let across = if horiz { pr.h() } else { pr.w() };
+            let mut cands = vec![*pm];
+            for m in [Metal::M3, Metal::M4, Metal::M2, Metal::M5, Metal::TM1] { if !cands.contains(&m) { cands.push(m); } }
+            for m in cands {
+                if m == Metal::M1 && *pm != Metal::M1 { continue; }
+                // Metal5 carries the verticals in the gaps: no sideways escape on it
+                if horiz && m == Metal::M5 { continue; }
+                let want = if sup { W_SUP } else { W_SIG };
+                let mut w = want.min(across.max(m.min_width()));
+                if m != *pm { w = w.max(stack_min(*pm, m)); }
+                w = w.max(stack_min(m, Metal::M5)).max(m.min_width());
+                let w = (w + 9) / 10 * 10;
+                let (cx, cy) = ((pr.cx() / 5) * 5, (pr.cy() / 5) * 5);
+                let wire = match d {
+                    Dir::Down => Rect::new(cx - w / 2, eff.y0 - MARGIN, cx - w / 2 + w, cy + w / 2),
+                    Dir::Up => Rect::new(cx - w / 2, cy - w / 2, cx - w / 2 + w, eff.y1 + MARGIN),
+                    Dir::Left => Rect::new(eff.x0 - MARGIN, cy - w / 2, cx + w / 2, cy - w / 2 + w),
+                    Dir::Right => Rect::new(cx - w / 2, cy - w / 2, eff.x1 + MARGIN, cy - w / 2 + w),
+                };
+                // a kit-stdcell block: Metal1 only straight out of an edge pin (the cells' Metal1 is not in `shapes`)
+                if m == Metal::M1 || b.ghosts && m == Metal::M1 {
+                    let inside = match d { Dir::Down => pr.y0 - eff.y0, Dir::Up => eff.y1 - pr.y1, Dir::Left => pr.x0 - eff.x0, Dir::Right => eff.x1 - pr.x1 };
+                    if inside > 1500 { continue; }
+                }
+                if !free(&shapes, m, wire, pr) { continue; }
+                let mut stack = None;
+                if m != *pm {
+                    let s = Rect::centered(cx, cy, w, w);
+                    if metals_between(*pm, m).iter().filter(|x| **x != *pm).any(|x| !free(&shapes, *x, s, pr)) { continue; }
+                    stack = Some((*pm.min(&m), *pm.max(&m), s));
+                }
+                found = Some(Escape { net: net.clone(), stack_at_pin: stack, layer: m, wire, dir: *d, width: w });
+                break 'dirs;
+            }
+        }
+        out.push(found.ok_or_else(|| anyhow!("{}: no free escape for pin {pin} ({:?} {:?}) in {:?}", b.name, pm, pr, dirs))?);
+    }
+    Ok(out)
+}
+
+/// Effective bounding box: the cell's, with the kit stdcells' outlines (kit LEF) for ghost instances.
+fn eff_bbox(b: &Block) -> Result<Rect> {
+    let mut bb = b.cell.bbox().ok_or_else(|| anyhow!("{} is empty", b.name))?;
+    if b.ghosts {
+        let lef = std::fs::read_to_string(kit_lef())?;
+        for i in &b.cell.insts {
+            if !i.cell.shapes.is_empty() || i.orient != Orient::R0 { continue; }
+            let lc = read_lef_cell(&lef, &i.cell.name)?;
+            bb = bb.union(&Rect::new(i.dx, i.dy, i.dx + lc.w, i.dy + lc.h).grow(1000));
+        }
+    }
+    Ok(bb)
+}
+
+/// The floor plan: upper row columns (each bottom-up), lower row columns (each top-down).
+pub struct Plan { pub upper: Vec<Vec<Item>>, pub lower: Vec<Vec<Item>> }
+
+pub fn plan() -> Result<Plan> {
+    let mut bl: BTreeMap<&str, Block> = blocks()?.into_iter().map(|b| (b.name, b)).collect();
+    let mut sl: BTreeMap<&str, Slot> = slots().into_iter().map(|s| (s.name, s)).collect();
+    let mut b = |n: &str| Item::B(bl.remove(n).unwrap());
+    let upper = vec![vec![b("vco")], vec![Item::S(sl.remove("slot_cml2cmos").unwrap()), b("divider_cml"), b("div_counter"), b("loop_filter")], vec![b("pfd")]];
+    let lower = vec![vec![Item::S(sl.remove("slot_vco_buffer").unwrap())], vec![b("cp")]];
+    Ok(Plan { upper, lower })
+}
+
+/// A routed top level.
+pub struct PllLayout {
+    pub cell: Cell,
+    /// Every top-level routing shape with its net: (net, metal, rect) (stacks not listed).
+    pub routes: Vec<(String, Metal, Rect)>,
+    /// Metal4 channel track of each net.
+    pub tracks: BTreeMap<String, Rect>,
+    /// Placed blocks (name, bbox in top coordinates incl. kit cells) and slots.
+    pub placed: Vec<(String, Rect)>,
+    pub slots: Vec<(String, Rect, String)>,
+    /// The top netlist (CDL) for LVS: every block's subckts + `.subckt pll_top`.
+    pub cdl: String,
+    pub ports: Vec<String>,
+    /// Bounding box of everything (kit cells included) [nm].
+    pub bbox: Rect,
+}
+
+/// One vertical of the channel: (net, x centre, width, y from, y to).
+struct Vert { net: String, x: i64, w: i64, y0: i64, y1: i64 }
+
+pub fn layout() -> Result<PllLayout> { layout_from(plan()?) }
+
+pub fn layout_from(p: Plan) -> Result<PllLayout> {
+    let mut top = Cell::new(CELL);
+    // --- 1. escapes per item, in item coordinates
+    struct Placed<'a> { item: &'a Item, eff: Rect, esc: Vec<Escape>, upper: bool, col: usize, x: i64, y: i64 }
+    let mut pl: Vec<Placed> = vec![];
+    for (upper, row) in [(true, &p.upper), (false, &p.lower)] {
+        for (ci, col) in row.iter().enumerate() {
+            for (k, it) in col.iter().enumerate() {
+                let toward = if upper { Dir::Down } else { Dir::Up };
+                let (eff, esc) = match it {
+                    Item::B(b) => {
+                        let eff = eff_bbox(b)?;
+                        let dirs: Vec<Dir> = if k == 0 { vec![toward, Dir::Left, Dir::Right] } else { vec![Dir::Left, Dir::Right] };
+                        (eff, escapes(b, eff, &dirs)?)
+                    }
+                    Item::S(s) => {
+                        if k != 0 && !s.nets.is_empty() { bail!("slot {} with nets must sit next to the channel", s.name); }
+                        (Rect::new(0, 0, s.w, s.h), vec![])
+                    }
+                };
+                pl.push(Placed { item: it, eff, esc, upper, col: ci, x: 0, y: 0 });
+            }
+        }
+    }
+    // --- 2. columns: widths, side-escape counts, x positions
+    let ncol = |upper: bool| if upper { p.upper.len() } else { p.lower.len() };
+    let mut col_x: BTreeMap<(bool, usize), (i64, i64)> = BTreeMap::new(); // (x0, width)
+    let mut gap_tracks: BTreeMap<(bool, usize, Dir), Vec<usize>> = BTreeMap::new();
+    let _ = &mut gap_tracks;
+    for upper in [true, false] {
+        let mut x = 0;
+        for ci in 0..ncol(upper) {
+            let mine: Vec<&Placed> = pl.iter().filter(|q| q.upper == upper && q.col == ci).collect();
+            let n_left: i64 = mine.iter().map(|q| q.esc.iter().filter(|e| e.dir == Dir::Left).map(|e| e.width + SPACE).sum::<i64>()).sum();
+            let n_right: i64 = mine.iter().map(|q| q.esc.iter().filter(|e| e.dir == Dir::Right).map(|e| e.width + SPACE).sum::<i64>()).sum();
+            let wmax = mine.iter().map(|q| q.eff.w()).max().unwrap_or(0);
+            x += MARGIN + n_left + if n_left > 0 { MARGIN } else { 0 };
+            col_x.insert((upper, ci), (x, wmax));
+            x += wmax + MARGIN + n_right + if n_right > 0 { MARGIN } else { 0 };
+        }
+    }
+    // The lower row moves right in 1 um steps until no two channel verticals of different nets collide.
+    let mut last_err = String::new();
+    let mut found = None;
+    'shift: for shift in (0..=200).map(|k| k * 1000) {
+        let mut top = top.clone();
+        for q in pl.iter_mut() { let (x0, _) = col_x[&(q.upper, q.col)]; q.x = x0 - q.eff.x0 + if q.upper { 0 } else { shift }; }
+        // --- 3. verticals (x known; y relative to the channel edges: filled after the channel is sized)
+        // endpoints: (net, x, w, upper, y_start_rel) where for upper items y is in item coordinates + offset later
+        // Gap track x of each side escape, assigned outward from the column edge.
+        let mut side_next: BTreeMap<(bool, usize, bool), i64> = BTreeMap::new();
+        struct Ep { q: usize, e: usize, x: i64, w: i64 }
+        let mut eps: Vec<Ep> = vec![];
+        for (qi, q) in pl.iter().enumerate() {
+            let (x0, wmax) = col_x[&(q.upper, q.col)];
+            let x0 = x0 + if q.upper { 0 } else { shift };
+            for (ei, e) in q.esc.iter().enumerate() {
+                let x = match e.dir {
+                    Dir::Down | Dir::Up => q.x + e.wire.cx(),
+                    Dir::Left => { let k = side_next.entry((q.upper, q.col, false)).or_insert(0); let x = x0 - MARGIN - *k - e.width / 2; *k += e.width + SPACE; x }
+                    Dir::Right => { let k = side_next.entry((q.upper, q.col, true)).or_insert(0); let x = x0 + wmax + MARGIN + *k + e.width / 2; *k += e.width + SPACE; x }
+                };
+                eps.push(Ep { q: qi, e: ei, x, w: e.width });
+            }
+        }
+        // slot endpoints: spread along the slot's channel edge
+        struct SlotEp { q: usize, net: String, x: i64 }
+        let mut seps: Vec<SlotEp> = vec![];
+        for (qi, q) in pl.iter().enumerate() {
+            if let Item::S(s) = q.item {
+                let n = s.nets.len() as i64;
+                for (k, net) in s.nets.iter().enumerate() { seps.push(SlotEp { q: qi, net: net.clone(), x: q.x + s.w * (k as i64 + 1) / (n + 1) }); }
+            }
+        }
+        // --- 4. tracks: one lane per net's x span, packed greedily (supplies wide)
+        let mut span: BTreeMap<String, (i64, i64, i64)> = BTreeMap::new(); // x0, x1, width
+        let net_of = |ep: &Ep| pl[ep.q].esc[ep.e].net.clone();
+        for ep in &eps {
+            let n = net_of(ep);
+            let w = if SUPPLIES.contains(&n.as_str()) { W_SUP } else { W_SIG };
+            let e = span.entry(n).or_insert((ep.x - ep.w, ep.x + ep.w, w));
+            e.0 = e.0.min(ep.x - ep.w); e.1 = e.1.max(ep.x + ep.w);
+        }
+        for s in &seps {
+            let e = span.entry(s.net.clone()).or_insert((s.x - W_SIG, s.x + W_SIG, W_SIG));
+            e.0 = e.0.min(s.x - W_SIG); e.1 = e.1.max(s.x + W_SIG);
+        }
+        // room for the port pin at the left end of each port net's track
+        for (n, e) in span.iter_mut() { if is_port(n) { e.0 -= 3000; } e.1 = e.1.max(e.0 + 4000); }
+        let mut order: Vec<(&String, &(i64, i64, i64))> = span.iter().collect();
+        order.sort_by_key(|(n, e)| (-(e.2), e.0, (*n).clone()));
+        let mut lanes: Vec<(i64, i64, Vec<String>)> = vec![]; // (width, last x1, nets)
+        for (n, e) in order {
+            match lanes.iter_mut().find(|l| l.0 == e.2 && l.1 + SPACE + W_SIG < e.0) {
+                Some(l) => { l.1 = e.1; l.2.push(n.clone()); }
+                None => lanes.push((e.2, e.1, vec![n.clone()])),
+            }
+        }
+        // channel y: lanes from the top (y = 0) downwards
+        let mut track_y: BTreeMap<String, (i64, i64)> = BTreeMap::new(); // centre, width
+        let mut y = 0;
+        for (w, _, nets) in &lanes {
+            y -= SPACE + w / 2;
+            for n in nets { track_y.insert(n.clone(), (y, *w)); }
+            y -= w / 2;
+        }
+        let ch_top = 0;
+        let ch_bot = y - SPACE;
+        // stack bands: the widest escape's stack + margins
+        let band = MARGIN + W_SUP + SPACE;
+        let upper_base = ch_top + band; // upper row items' eff.y0 go here
+        let lower_top = ch_bot - band;
+        for q in pl.iter_mut() {
+            let col_items: Vec<i64> = vec![];
+            let _ = col_items;
+            q.y = 0;
+        }
+        // stack within columns: upper bottom-up from upper_base; lower top-down from lower_top
+        for upper in [true, false] {
+            for ci in 0..ncol(upper) {
+                let mut yy = if upper { upper_base } else { lower_top };
+                for q in pl.iter_mut().filter(|q| q.upper == upper && q.col == ci) {
+                    if upper { q.y = yy - q.eff.y0; yy += q.eff.h() + 2 * MARGIN + 2 * W_SUP; } else { q.y = yy - q.eff.y1; yy -= q.eff.h() + 2 * MARGIN + 2 * W_SUP; }
+                }
+            }
+        }
+        // --- 5. draw: instances, escapes, verticals, tracks
+        let mut routes: Vec<(String, Metal, Rect)> = vec![];
+        let mut verts: Vec<Vert> = vec![];
+        let mut placed = vec![];
+        let mut slot_rects = vec![];
+        for q in &pl {
+            let r = q.eff.shift(q.x, q.y);
+            match q.item {
+                Item::B(b) => { top.inst(&b.cell, q.x, q.y, Orient::R0); placed.push((b.name.to_string(), r)); }
+                Item::S(s) => {
+                    slot_rects.push((s.name.to_string(), r, s.why.to_string()));
+                    top.label(crate::layout::layers::TEXT, r.cx(), r.cy(), s.name);
+                }
+            }
+        }
+        for ep in &eps {
+            let q = &pl[ep.q];
+            let e = &q.esc[ep.e];
+            let wire = e.wire.shift(q.x, q.y);
+            if let Some((a, b, s)) = e.stack_at_pin { via::via_stack(&mut top, a, b, s.shift(q.x, q.y))?; }
+            let w = e.width;
+            match e.dir {
+                Dir::Down | Dir::Up => {
+                    top.rect(e.layer.draw(), wire);
+                    routes.push((e.net.clone(), e.layer, wire));
+                    // stack to Metal5 at the wire's end, in the band
+                    let (sy0, sy1) = if e.dir == Dir::Down { (wire.y0 - w, wire.y0 + 0) } else { (wire.y1, wire.y1 + w) };
+                    let s = Rect::new(wire.x0, sy0, wire.x1, sy1);
+                    if e.layer != Metal::M5 {
+                        via::via_stack(&mut top, e.layer.min(Metal::M5), e.layer.max(Metal::M5), s)?;
+                    } else { top.rect(Metal::M5.draw(), s); }
+                    let (ty, _) = track_y[&e.net];
+                    let (ya, yb) = if e.dir == Dir::Down { (ty, sy1) } else { (sy0, ty) };
+                    verts.push(Vert { net: e.net.clone(), x: wire.cx(), w, y0: ya.min(yb), y1: ya.max(yb) });
+                }
+                Dir::Left | Dir::Right => {
+                    let r = if e.dir == Dir::Left { Rect::new(ep.x - w / 2, wire.y0, wire.x1, wire.y1) } else { Rect::new(wire.x0, wire.y0, ep.x - w / 2 + w, wire.y1) };
+                    top.rect(e.layer.draw(), r);
+                    routes.push((e.net.clone(), e.layer, r));
+                    let s = Rect::new(ep.x - w / 2, wire.y0, ep.x - w / 2 + w, wire.y1);
+                    via::via_stack(&mut top, e.layer.min(Metal::M5), e.layer.max(Metal::M5), s)?;
+                    let (ty, _) = track_y[&e.net];
+                    verts.push(Vert { net: e.net.clone(), x: ep.x, w, y0: ty.min(s.y1), y1: ty.max(s.y0) });
+                }
+            }
+        }
+        for s in &seps {
+            let q = &pl[s.q];
+            let r = q.eff.shift(q.x, q.y);
+            let (ty, _) = track_y[&s.net];
+            let upper = q.upper;
+            let edge = if upper { r.y0 - MARGIN } else { r.y1 + MARGIN };
+            verts.push(Vert { net: s.net.clone(), x: s.x, w: W_SIG, y0: ty.min(edge), y1: ty.max(edge) });
+            // the slot's port: a Metal5 pin at the slot edge
+            let pr = if upper { Rect::new(s.x - W_SIG / 2, edge - 2000, s.x + W_SIG / 2, edge) } else { Rect::new(s.x - W_SIG / 2, edge, s.x + W_SIG / 2, edge + 2000) };
+            top.pin(Metal::M5, pr, &s.net);
+        }
+        // channel conflicts between verticals of different nets
+        for (i, a) in verts.iter().enumerate() {
+            for b in &verts[i + 1..] {
+                if a.net == b.net { continue; }
+                let dx = (a.x - b.x).abs() - (a.w + b.w) / 2;
+                if dx < 500 && a.y0 < b.y1 + 500 && b.y0 < a.y1 + 500 {
+                    last_err = format!("verticals of {} (x {}) and {} (x {}) collide", a.net, a.x, b.net, b.x);
+                    continue 'shift;
+                }
+            }
+        }
+        let mut tracks = BTreeMap::new();
+        for v in &verts {
+            let r = Rect::new(v.x - v.w / 2, v.y0 - 0, v.x - v.w / 2 + v.w, v.y1);
+            top.rect(Metal::M5.draw(), r);
+            routes.push((v.net.clone(), Metal::M5, r));
+            let (ty, tw) = track_y[&v.net];
+            let w = v.w.min(tw);
+            via::via_stack(&mut top, Metal::M4, Metal::M5, Rect::new(v.x - v.w / 2, ty - w / 2, v.x - v.w / 2 + v.w, ty - w / 2 + w))?;
+        }
+        for (n, (x0, x1, _)) in &span {
+            let (ty, tw) = track_y[n];
+            let r = Rect::new(*x0, ty - tw / 2, *x1, ty - tw / 2 + tw);
+            top.rect(Metal::M4.draw(), r);
+            routes.push((n.clone(), Metal::M4, r));
+            tracks.insert(n.clone(), r);
+            if is_port(n) { top.pin(Metal::M4, Rect::new(*x0, r.y0, *x0 + 2000, r.y1), n); } else { top.net_label(Metal::M4, x0 + 1000, ty, n); }
+        }
+        found = Some((top, routes, tracks, placed, slot_rects, span));
+        break;
+    }
+    let (mut top, routes, tracks, placed, slot_rects, span) = found.ok_or_else(|| anyhow!("pll layout: no lower-row shift avoids collisions: {last_err}"))?;
+    // --- 6. CDL
+    let mut cdl = String::from("* pll_top: CDL written by lobench (each block's own CDL + the top netlist)\n");
+    cdl += &format!(".INCLUDE \"{}\"\n", crate::layout::kit_stdcell_cdl().display());
+    let mut inst = String::new();
+    let mut ports: Vec<String> = span.keys().filter(|n| is_port(n)).cloned().collect();
+    ports.sort();
+    for q in &pl {
+        if let Item::B(b) = q.item {
+            let body = crate::verify::lvs::spice_to_cdl(&b.spice, &[]);
+            let (body, moved, ps) = hoisted(&body, &b.subckt, &b.hoist)?;
+            cdl += body.lines().skip(1).collect::<Vec<_>>().join("\n").as_str();
+            cdl.push('\n');
+            for l in moved {
+                let t: Vec<String> = l.split_whitespace().enumerate().map(|(k, x)| match b.map.get(x) {
+                    Some(n) if k > 0 => n.clone(), _ if k == 0 => format!("{x}_{}", b.name), _ => x.to_string() }).collect();
+                inst += &t.join(" ");
+                inst.push('\n');
+            }
+            inst += &format!("X{} {} {}\n", b.name, ps.iter().map(|p| b.map[p].as_str()).collect::<Vec<_>>().join(" "), b.subckt);
+        }
+    }
+    cdl += &format!(".SUBCKT {CELL} {}\n{inst}.ENDS\n", ports.join(" "));
+
+    let mut bbox = top.bbox().unwrap();
+    for (_, r) in &placed { bbox = bbox.union(r); }
+    for (_, r, _) in &slot_rects { bbox = bbox.union(r); }
+    Ok(PllLayout { cell: top, routes, tracks, placed, slots: slot_rects, cdl, ports, bbox })
+}
+
+impl PllLayout {
+    pub fn area_mm2(&self) -> f64 { self.bbox.area() as f64 * 1e-12 }
+    pub fn names(&self) -> Vec<&str> { self.placed.iter().map(|(n, _)| n.as_str()).collect() }
+}
+
+/// Write our GDS (ghosts), the merged copy (kit cells filled in) and the CDL into `dir`; (merged gds, cdl).
+pub fn write_views(l: &PllLayout, dir: &std::path::Path) -> Result<(std::path::PathBuf, std::path::PathBuf)> {
+    write_cell(&l.cell, &l.cdl, dir)
+}
+
+pub fn write_cell(c: &Cell, cdl_text: &str, dir: &std::path::Path) -> Result<(std::path::PathBuf, std::path::PathBuf)> {
+    std::fs::create_dir_all(dir)?;
+    let ours = dir.join(format!("{CELL}_ghost.gds"));
+    c.write_gds(&ours)?;
+    let merged = dir.join(format!("{CELL}.gds"));
+    crate::layout::merge_kit_cells(&ours, &crate::layout::kit_stdcell_gds(), &merged)?;
+    let cdl = dir.join(format!("{CELL}.cdl"));
+    std::fs::write(&cdl, cdl_text)?;
+    Ok((merged, cdl))
+}
+
+/// The blocks drawn in the top level and the ones missing, for reports.
+pub fn contents(l: &PllLayout) -> (String, String) {
+    (l.placed.iter().map(|(n, _)| n.as_str()).collect::<Vec<_>>().join(", "),
+     l.slots.iter().map(|(n, r, _)| format!("{n} ({:.0} x {:.0} um reserved, not drawn)", r.w() as f64 / 1e3, r.h() as f64 / 1e3)).collect::<Vec<_>>().join(", "))
+}
+
+/// Result of the top-level checks.
+pub struct TopCheck { pub drc: crate::verify::drc::DrcReport, pub lvs: crate::verify::lvs::LvsResult, pub area_mm2: f64 }
+impl TopCheck { pub fn pass(&self) -> bool { self.drc.clean() && self.lvs.outcome.is_match() } }
+
+/// DRC (full deck, no density) and deep LVS of `cell` against `cdl` in `dir` (both in parallel).
+pub fn check_cell(c: &Cell, cdl: &str, dir: &std::path::Path, drc: bool) -> Result<(Option<crate::verify::drc::DrcReport>, crate::verify::lvs::LvsResult)> {
+    let (gds, cdl) = write_cell(c, cdl, &dir.join("views"))?;
+    let (d, l) = std::thread::scope(|s| {
+        let a = drc.then(|| s.spawn(|| crate::verify::drc::run_drc(&gds, &dir.join("drc"))));
+        let b = s.spawn(|| crate::verify::lvs::run_lvs_mode(&gds, &cdl, &dir.join("lvs"), Some(CELL), true));
+        (a.map(|a| a.join().expect("drc thread")), b.join().expect("lvs thread"))
+    });
+    Ok((d.transpose()?, l?))
+}
+
+/// The whole-PLL layout: build, DRC, deep LVS; prints the floor plan and the area.
+pub fn check() -> Result<(PllLayout, TopCheck)> {
+    let t0 = std::time::Instant::now();
+    let l = layout()?;
+    let (inc, missing) = contents(&l);
+    println!("  pll layout: {:.1} x {:.1} um = {:.4} mm2 (bounding box, kit cells included); blocks: {inc}; not drawn: {missing}",
+        l.bbox.w() as f64 / 1e3, l.bbox.h() as f64 / 1e3, l.area_mm2());
+    let dir = crate::sim::build_root().join("pll/layout");
+    let (d, lv) = check_cell(&l.cell, &l.cdl, &dir, true)?;
+    let d = d.unwrap();
+    println!("  pll layout: {}", d.summary());
+    println!("  pll layout: LVS (deep, {} ports) {:?} ({:.1} s)", l.ports.len(), lv.outcome, lv.seconds);
+    println!("  pll layout: {:.1} s", t0.elapsed().as_secs_f64());
+    let area_mm2 = l.area_mm2();
+    Ok((l, TopCheck { drc: d, lvs: lv, area_mm2 }))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    #[test]
+    fn ports_of_a_subckt() {
+        let p = subckt_ports("* x\n.subckt a p q\n+ r\n.ends\n.subckt b x y\n", "a").unwrap();
+        assert_eq!(p, vec!["p", "q", "r"]);
+        assert!(subckt_ports(".subckt b x\n", "a").is_err());
+    }
+    #[test]
+    fn hoisting_moves_the_device_and_its_only_port() {
+        let c = ".subckt v tp tm vdd vss\nLind tp tm vdd vss inductor3 w=1u\nMq tp tm vss vss sg13_lv_nmos w=1u\n.ends\n";
+        let (t, m, p) = hoisted(c, "v", &["inductor3".to_string()]).unwrap();
+        assert_eq!(m, vec!["Lind tp tm vdd vss inductor3 w=1u"]);
+        assert_eq!(p, vec!["tp", "tm", "vss"]);
+        assert!(t.contains(".subckt v tp tm vss\n") && !t.contains("inductor3"));
+    }
+    #[test]
+    fn free_sees_other_nets_only() {
+        let mut c = Cell::new("t");
+        c.rect(Metal::M3.draw(), Rect::new(0, 0, 1000, 10_000)); // trunk of the pin's net
+        c.rect(Metal::M3.draw(), Rect::new(3000, 0, 4000, 10_000)); // another net
+        let s = metal_shapes(&c);
+        let pin = Rect::new(0, 0, 1000, 1000);
+        assert!(free(&s, Metal::M3, Rect::new(0, -5000, 1000, 500), &pin));
+        assert!(!free(&s, Metal::M3, Rect::new(0, -5000, 3200, 500), &pin));
+        assert!(free(&s, Metal::M4, Rect::new(0, -5000, 3200, 500), &pin));
+    }
+    #[test]
+    #[ignore]
+    fn top_layout_checks() {
+        let (_, c) = check().unwrap();
+        assert!(c.pass());
+    }
+    #[test]
+    #[ignore]
+    fn top_lvs_only() {
+        let l = layout().unwrap();
+        let (_, lv) = check_cell(&l.cell, &l.cdl, &crate::sim::build_root().join("pll/layout_lvs"), false).unwrap();
+        println!("LVS {:?} {:.1} s", lv.outcome, lv.seconds);
+        assert!(lv.outcome.is_match());
+    }
+    #[test]
+    #[ignore]
+    fn probe_layout() {
+        let l = layout().unwrap();
+        println!("bbox {:?} {:.3} mm2", l.bbox, l.area_mm2());
+        for (n, r) in &l.placed { println!("  {n} {:?}", r); }
+        for (n, r) in &l.tracks { println!("  track {n} {:?}", r); }
+        let dir = crate::sim::build_root().join("pll/layout/views");
+        write_views(&l, &dir).unwrap();
+    }
+}
