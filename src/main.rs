@@ -8,7 +8,7 @@ const USAGE: &str = "usage: lobench <command>
   plan [--short]               frequency plan, with the counter speed measured at typ and the slow corner
   corners <bench> <typ|ci|full>  list a bench's corner set
   mc mirror [N]                fixed-seed mismatch Monte Carlo on the sg13_lv mirror (two seeds)
-  signoff <cell>... [--short]  run a cell's benches, DRC, LVS, extraction and hold figures against the table
+  signoff <cell>... [--short]  (cells: mirror cp pfd filter vco vco_layout divider pll pll_layout) run a cell's benches, DRC, LVS, extraction and hold figures against the table
   faults                       plant every fault in a copy and run the checker that must catch it
   lock                         top-level lock at the pll_lock ci corners (long; make lock)
   yield cp [N]                 pump Monte Carlo yield, N samples (make yield)
@@ -67,6 +67,7 @@ fn run() -> Result<bool> {
             all.push(Fault::group("divider layout faults", "divider", || Ok(cells::divider::layout_faults()?.into_iter()
                 .map(|r| (r.name, format!("{:?}", r.checker).to_uppercase(), r.caught)).collect())));
             all.push(Fault::group("vco layout faults", "vco", cells::vco::signoff_layout::layout_faults));
+            all.push(Fault::group("pll top-level layout faults", "pll", cells::pll::layout::layout_faults));
             all.push(Fault::group("up mirror width halved", "cp", || {
                 let (lvs, mm) = cells::cp::layout_fault_up_mirror_halved()?;
                 let row = lobench::spec::table()?;
@@ -109,6 +110,8 @@ fn signoff(cell: &str, short: bool) -> Result<bool> {
         "vco_layout" => cells::vco::signoff_layout::run(),
         "divider" => cells::divider::signoff(short),
         "pll" => cells::pll::signoff(short),
+        // the whole-PLL layout alone (DRC + deep LVS; short: LVS), also part of `pll`
+        "pll_layout" => cells::pll::layout::signoff(short).map(|(ok, f, _)| { lobench::spec::check(&[f]).ok(); ok }),
         _ => bail!("unknown cell `{cell}`"),
     }
 }

@@ -334,7 +334,7 @@ struct Vert { net: String, x: i64, w: i64, y0: i64, y1: i64 }
 pub fn layout() -> Result<PllLayout> { layout_from(plan()?) }
 
 pub fn layout_from(p: Plan) -> Result<PllLayout> {
-    let mut top = Cell::new(CELL);
+    let top = Cell::new(CELL);
     // --- 1. escapes per item, in item coordinates
     struct Placed<'a> { item: &'a Item, eff: Rect, esc: Vec<Escape>, upper: bool, col: usize, x: i64, y: i64 }
     let mut pl: Vec<Placed> = vec![];
@@ -547,7 +547,7 @@ pub fn layout_from(p: Plan) -> Result<PllLayout> {
         found = Some((top, routes, tracks, placed, slot_rects, span));
         break;
     }
-    let (mut top, routes, tracks, placed, slot_rects, span) = found.ok_or_else(|| anyhow!("pll layout: no lower-row shift avoids collisions: {last_err}"))?;
+    let (top, routes, tracks, placed, slot_rects, span) = found.ok_or_else(|| anyhow!("pll layout: no lower-row shift avoids collisions: {last_err}"))?;
     // --- 6. CDL
     let mut cdl = String::from("* pll_top: CDL written by lobench (each block's own CDL + the top netlist)\n");
     cdl += &format!(".INCLUDE \"{}\"\n", crate::layout::kit_stdcell_cdl().display());
@@ -636,6 +636,71 @@ pub fn check() -> Result<(PllLayout, TopCheck)> {
     Ok((l, TopCheck { drc: d, lvs: lv, area_mm2 }))
 }
 
+/// Planted fault: the vtune channel track cut open (a 2 um gap half-way between its two joins, so
+/// the filter's tune output no longer reaches the VCO's varactors).  Returns the faulty top cell.
+pub fn vtune_opened(l: &PllLayout) -> Result<Cell> {
+    let t = *l.tracks.get("vtune").ok_or_else(|| anyhow!("no vtune track"))?;
+    let joins: Vec<i64> = l.routes.iter().filter(|(n, m, r)| n == "vtune" && *m == Metal::M5 && r.intersects(&t)).map(|(_, _, r)| r.cx()).collect();
+    let (a, b) = (joins.iter().min().copied().ok_or_else(|| anyhow!("vtune has no join"))?, joins.iter().max().copied().unwrap());
+    if b - a < 20_000 { bail!("vtune joins only {} nm apart", b - a); }
+    let xm = (a + b) / 2 / 5 * 5;
+    let mut c = l.cell.clone();
+    let k = c.shapes.iter().position(|s| s.layer == Metal::M4.draw() && s.rect == t).ok_or_else(|| anyhow!("vtune track shape not found"))?;
+    c.shapes.remove(k);
+    c.rect(Metal::M4.draw(), Rect::new(t.x0, t.y0, xm - 1000, t.y1));
+    c.rect(Metal::M4.draw(), Rect::new(xm + 1000, t.y0, t.x1, t.y1));
+    Ok(c)
+}
+
+/// The top level's planted layout faults (`lobench faults`): vtune route opened -> deep LVS must
+/// report a mismatch.  Rows (fault, checker, caught).
+pub fn layout_faults() -> Result<Vec<(String, String, bool)>> {
+    let l = layout()?;
+    let dir = crate::sim::build_root().join("pll/faults");
+    let f = vtune_opened(&l)?;
+    let (_, lv) = check_cell(&f, &l.cdl, &dir.join("vtune_opened"), false)?;
+    if let crate::verify::lvs::LvsOutcome::ToolFailure(w) = &lv.outcome { bail!("LVS tool failure on the vtune fault: {w}"); }
+    let caught = matches!(lv.outcome, crate::verify::lvs::LvsOutcome::Mismatch(_));
+    Ok(vec![("top level: vtune route opened".into(), "LVS".into(), caught)])
+}
+
+/// `area` figure of the laid-out PLL (bounding box, mm2) at the typ corner, and a note for the datasheet.
+pub fn area_figure(l: &PllLayout) -> crate::spec::Figure {
+    crate::spec::Figure { row: "area".into(), bench: "pll_area".into(), corner: crate::pdk::corners::Corner::TYP.name(),
+        view: crate::spec::View::Extracted, value: l.area_mm2() }
+}
+
+pub fn area_note(l: &PllLayout, c: Option<&TopCheck>) -> String {
+    let (inc, missing) = contents(l);
+    let mut s = format!("Bounding box of the whole laid-out PLL (`cells/pll/layout.rs`, kit stdcells included): {:.1} x {:.1} um = **{:.4} mm2** (limit 0.5 mm2).\n\n",
+        l.bbox.w() as f64 / 1e3, l.bbox.h() as f64 / 1e3, l.area_mm2());
+    s += &format!("- In it, drawn: {inc}.\n- In it as empty reserved slots (sizes guessed, not drawn): {missing}.\n");
+    s += "- Blocks and their bounding boxes [um]:\n";
+    for (n, r) in &l.placed { s += &format!("  - {n}: {:.1} x {:.1} = {:.4} mm2\n", r.w() as f64 / 1e3, r.h() as f64 / 1e3, r.area() as f64 * 1e-12); }
+    if let Some(c) = c {
+        s += &format!("- Checks of this layout: {}; deep LVS {:?}.\n", c.drc.summary(), c.lvs.outcome);
+    }
+    s
+}
+
+/// `lobench signoff pll_layout`: the top-level layout alone.  Long: DRC (full deck, no density) + deep
+/// LVS; short: deep LVS only (the DRC of the whole takes ~4 CPU-min).  Prints the area against its row.
+pub fn signoff(short: bool) -> Result<(bool, crate::spec::Figure, String)> {
+    let t0 = std::time::Instant::now();
+    let l = layout()?;
+    let (inc, missing) = contents(&l);
+    println!("  pll layout: {:.1} x {:.1} um = {:.4} mm2 (bounding box, kit cells included); blocks: {inc}; not drawn: {missing}",
+        l.bbox.w() as f64 / 1e3, l.bbox.h() as f64 / 1e3, l.area_mm2());
+    let dir = crate::sim::build_root().join("pll/layout");
+    let (d, lv) = check_cell(&l.cell, &l.cdl, &dir, !short)?;
+    let mut ok = lv.outcome.is_match();
+    if let Some(d) = &d { println!("  pll layout: {}", d.summary()); ok &= d.clean(); } else { println!("  pll layout: DRC not run in the short form"); }
+    println!("  pll layout: LVS (deep, {} ports) {:?} ({:.1} s)", l.ports.len(), lv.outcome, lv.seconds);
+    println!("  pll layout: {:.1} s", t0.elapsed().as_secs_f64());
+    let note = match d { Some(d) => area_note(&l, Some(&TopCheck { drc: d, lvs: lv, area_mm2: l.area_mm2() })), None => area_note(&l, None) };
+    Ok((ok, area_figure(&l), note))
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -669,6 +734,13 @@ mod tests {
     fn top_layout_checks() {
         let (_, c) = check().unwrap();
         assert!(c.pass());
+    }
+    #[test]
+    #[ignore]
+    fn top_faults() {
+        let r = layout_faults().unwrap();
+        println!("{r:?}");
+        assert!(r.iter().all(|x| x.2));
     }
     #[test]
     #[ignore]

@@ -3,8 +3,9 @@
 //! - `pll_spur` (spur.rs): reference spur from a behavioural loop (Verilog-A VCO + /N,
 //!   XSPICE PFD with the transistor PFD's measured reset pulse) fed the transistor pump's
 //!   I-V tables, through the real rppd/cap_cmim loop filter.
-//! - `pll_power` / `pll_area` (power.rs): transistor-level supply currents of each block,
-//!   and the blocks' layout bounding boxes where a layout exists.
+//! - `pll_power` (power.rs): transistor-level supply currents of each block.
+//! - `pll_area` (layout.rs): the whole PLL laid out from the blocks' generators, DRC and deep LVS,
+//!   its bounding box as the `area` figure.
 //! - `pll_lock` (lock.rs): transistor PFD + pump + filter with the behavioural VCO + /N.
 //!
 //! What is behavioural is said in each bench's header and in docs/pll-notes.md.
@@ -19,8 +20,10 @@ use anyhow::Result;
 
 /// Sign-off of the PLL benches.
 /// Short form (`make test`): spur at the ci corners (table loop and transistor-pump loop),
-/// power at typ, area print; the lock bench is left out (about 4-16 min per corner here).
-/// Long form: spur and power at the ci corners, lock at the ci corners (80 us each).
+/// power at typ, the whole-PLL layout with its deep LVS and its area; the lock bench is left out
+/// (about 4-16 min per corner here).
+/// Long form: spur and power at the ci corners, the whole-PLL layout with DRC and deep LVS and its
+/// area, lock at the ci corners (80 us each).
 pub fn signoff(short: bool) -> Result<bool> {
     let t0 = std::time::Instant::now();
     let mut figs: Vec<Figure> = vec![];
@@ -35,7 +38,17 @@ pub fn signoff(short: bool) -> Result<bool> {
     for p in &pw { p.print(); }
     figs.extend(power::figures(&pw));
     println!("  pll_power: {:.1} s", t1.elapsed().as_secs_f64());
-    power::print_area();
+    // area: the whole laid-out PLL (cells/pll/layout.rs); long form DRC + deep LVS, short form LVS
+    let t3 = std::time::Instant::now();
+    match layout::signoff(short) {
+        Ok((lok, fig, note)) => {
+            ok &= lok;
+            figs.push(fig);
+            crate::sim::write_atomic(&spec::results_dir().join("pll_area.md"), &note).ok();
+        }
+        Err(e) => { println!("  pll layout: FAILED: {e:#}"); ok = false; }
+    }
+    println!("  pll_area (layout): {:.1} s", t3.elapsed().as_secs_f64());
     if !short {
         let t2 = std::time::Instant::now();
         let lk = lock::run(false)?;

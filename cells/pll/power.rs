@@ -133,18 +133,3 @@ pub fn figures(p: &[Power]) -> Vec<Figure> {
     p.iter().filter_map(|x| x.total_mw().map(|v| Figure { row: "total_power".into(), bench: BENCH.into(), corner: x.corner.name(), view: View::Schematic, value: v })).collect()
 }
 
-/// Area: the blocks' layouts where they exist (bounding box of the generated cell).  Today
-/// the loop filter and the PFD have layouts; the VCO, divider and pump do not, so no
-/// `area` figure is produced (the row stays not measured).
-pub fn print_area() {
-    let mm2 = |bb: crate::layout::Rect| format!("{:.1} x {:.1} um = {:.5} mm2", bb.w() as f64 / 1e3, bb.h() as f64 / 1e3, bb.area() as f64 * 1e-12);
-    match crate::cells::filter::layout::layout(&crate::cells::filter::LoopFilter::default()).ok().and_then(|l| l.cell.bbox()) {
-        Some(bb) => println!("  pll_area: loop filter layout {}", mm2(bb)),
-        None => println!("  pll_area: loop filter layout not available"),
-    }
-    match crate::cells::pfd::layout::layout(&crate::cells::pfd::Pfd::default()).ok().and_then(|l| l.cell.bbox()) {
-        Some(bb) => println!("  pll_area: pfd layout {} (bbox of our shapes; the kit stdcells are ghost instances)", mm2(bb)),
-        None => println!("  pll_area: pfd layout not available"),
-    }
-    println!("  pll_area: no layout yet for vco, divider (CML + counter), cp: area row not measured");
-}
