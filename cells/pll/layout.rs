@@ -719,6 +719,36 @@ mod tests {
         assert!(t.contains(".subckt v tp tm vss\n") && !t.contains("inductor3"));
     }
     #[test]
+    fn top_netlist_and_layout_agree_on_the_nets() {
+        let l = layout().unwrap();
+        // every block is an instance of the top cell and a subckt call of the top netlist
+        let top = l.cdl.split(".SUBCKT pll_top").nth(1).unwrap();
+        for (n, _) in &l.placed {
+            assert!(l.cell.insts.iter().any(|i| i.cell.name == *n || (n == "vco" && i.cell.name == "vco_core")), "{n} not placed");
+            assert!(top.lines().any(|x| x.starts_with(&format!("X{n} "))), "{n} not in the top netlist");
+        }
+        // the loop nets are routed and named, and the inductor sits in the top netlist with the tank nets
+        for n in ["vtune", "cpout", "up", "dn", "fb", "vdd", "vss", "vdd_cml"] { assert!(l.tracks.contains_key(n), "{n} has no track"); }
+        assert!(top.lines().any(|x| x.starts_with("Lind_vco vco_tp vco_tm vdd vss inductor3")), "{top}");
+        assert!(l.ports.contains(&"ref".to_string()) && !l.ports.contains(&"vtune".to_string()));
+        // every top-level label names a net the netlist knows
+        let words: std::collections::BTreeSet<&str> = top.split_whitespace().collect();
+        for lb in &l.cell.labels { if lb.layer.datatype == 25 { assert!(words.contains(lb.text.as_str()), "label {} not in the netlist", lb.text); } }
+        // the slots are counted in the area, and the area is at least the blocks' and slots' own
+        let own: i64 = l.placed.iter().map(|(_, r)| r.area()).sum::<i64>() + l.slots.iter().map(|(_, r, _)| r.area()).sum::<i64>();
+        assert!(l.bbox.area() >= own && l.slots.len() == 2);
+        for (_, r, _) in &l.slots { assert!(l.bbox.contains(r)); }
+    }
+    #[test]
+    fn the_vtune_fault_cuts_only_the_vtune_track() {
+        let l = layout().unwrap();
+        let f = vtune_opened(&l).unwrap();
+        let m4 = |c: &Cell| c.shapes.iter().filter(|s| s.layer == Metal::M4.draw()).count();
+        assert_eq!(m4(&f), m4(&l.cell) + 1);
+        let t = l.tracks["vtune"];
+        assert!(!f.shapes.iter().any(|s| s.layer == Metal::M4.draw() && s.rect == t));
+    }
+    #[test]
     fn free_sees_other_nets_only() {
         let mut c = Cell::new("t");
         c.rect(Metal::M3.draw(), Rect::new(0, 0, 1000, 10_000)); // trunk of the pin's net
@@ -757,6 +787,7 @@ mod tests {
         println!("bbox {:?} {:.3} mm2", l.bbox, l.area_mm2());
         for (n, r) in &l.placed { println!("  {n} {:?}", r); }
         for (n, r) in &l.tracks { println!("  track {n} {:?}", r); }
+        for (n, m, r) in &l.routes { if r.w().max(r.h()) > 100_000 { println!("  long route {n} {m:?} {:.1} x {:.1} um", r.w() as f64 / 1e3, r.h() as f64 / 1e3); } }
         let dir = crate::sim::build_root().join("pll/layout/views");
         write_views(&l, &dir).unwrap();
     }

@@ -133,3 +133,23 @@ pub fn figures(p: &[Power]) -> Vec<Figure> {
     p.iter().filter_map(|x| x.total_mw().map(|v| Figure { row: "total_power".into(), bench: BENCH.into(), corner: x.corner.name(), view: View::Schematic, value: v })).collect()
 }
 
+/// The interface + counter deck alone at `cs` (timeout `secs`): power [W] per corner, None where the
+/// deck failed, and the deck's run time.  (`make`'s power run uses the same deck.)
+pub fn counter_power(cs: &[Corner], secs: u64) -> Result<Vec<(Corner, Option<f64>, f64)>> {
+    let mut decks = vec![];
+    for c in cs { let mut d = counter_deck(*c)?; d.timeout = std::time::Duration::from_secs(secs); decks.push(d); }
+    let res = sim::run_all(&decks);
+    Ok(cs.iter().zip(res.iter()).map(|(c, r)| (*c, r.get("p"), r.seconds)).collect())
+}
+
+#[cfg(test)]
+mod tests {
+    /// Re-measure the counter power at the ci corners: `cargo test --release --lib counter_power_ci -- --ignored --nocapture`.
+    #[test]
+    #[ignore]
+    fn counter_power_ci() {
+        for (c, p, s) in super::counter_power(&super::corners(), 3600).unwrap() {
+            println!("counter power {:<26} {} ({s:.0} s)", c.name(), p.map(|x| format!("{:.3} mW", x * 1e3)).unwrap_or("FAILED".into()));
+        }
+    }
+}

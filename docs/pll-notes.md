@@ -104,10 +104,68 @@ counter and the PFD + pump — less than the CML first stage's two 500 uA tails 
 (2.75 mW).  The VCO's buffer (14 mA tail, docs/vco-notes.md) is the item that has to move; the VCO is
 another helper's cell.  The short sign-off (power at typ) also fails while the VCO draws 22.86 mW.
 
-## pll_area
+## pll_area: the whole PLL laid out (issue 6 items 4-5; cells/pll/layout.rs)
 
-Only the loop filter and the PFD have layouts (their generators' bounding boxes are printed by the
-sign-off); the VCO, divider and pump have none, so the `area` row is **not measured**.
+`cells/pll/layout.rs` builds the top cell `pll_top` from each block's own public layout generator
+(`vco::layout::layout`, `divider::layout::layout`, `divider::counter_layout::layout`,
+`pfd::layout::layout`, `cp::layout::layout`, `filter::layout::layout`): each block is a child
+instance (hierarchy kept), nothing is copied, and the floor plan and the routes are computed from the
+blocks' bounding boxes and pins, so a changed generator flows in on merge (if a changed block leaves a
+pin no free way out, `layout()` fails and says which pin).
+
+Floor plan (y up): two rows of columns around one horizontal routing channel.
+Upper row: the VCO core at the left edge, tank pins (tp/tm) down towards the channel; next to it a
+column of the CML-to-CMOS interface slot (at the channel), the CML divider chain, the counter and the
+loop filter; the PFD at the channel beside that column.  Lower row: the VCO buffer slot right under the
+VCO (its output would leave at the left/bottom pad edge) and the pump under the PFD and divider.
+Routes: each pin leaves its block on one metal, either straight towards the channel (the block next to
+the channel in its column) or sideways into the gap beside its column; every escape is checked against
+the block's flattened metal before it is drawn (`free`: no other shape of the block within 0.5 um, 1.7
+um on TopMetal1, except the pin's own trunk).  A stack takes it to Metal5, a Metal5 vertical runs to the
+net's Metal4 track in the channel (tracks packed into lanes; supplies 4 um wide, signals 0.8 um), a
+Via4 stack joins them.  Nets: vdd (1.2 V: VCO, counter, PFD, pump), vdd_cml (2.5 V: the CML chain),
+vss (all grounds), ref, fb (counter out -> PFD div), up/upb/dn/dnb (PFD -> pump), cpout (pump -> filter),
+vtune (filter tune -> VCO varactors), and as top pins: the bias currents (vco_iref, cp_iref, cml_ib1..4),
+the band bits (band_b0..3), the counter program (cnt_p1..10, cnt_odd, cnt_rst_n), cml_vcm, and the
+slot nets (vco_tp/vco_tm and div_inp/div_inn at the buffer slot, cml_outp/cml_outn and cnt_cin at the
+interface slot).  34 top ports; internal loop nets carry a net text.
+
+Not drawn (generators not on this branch; empty reserved slots, counted in the area, their sizes
+guessed): the VCO output buffer (150 x 150 um) and the CML-to-CMOS interface (60 x 40 um).  The nets that
+would reach them end in Metal5 pins at the slot edge, so LVS sees them as separate top-level ports.
+
+Measured 2026-12-16 (load average ~30-37 on 8 cores):
+
+| check | command | result |
+|---|---|---|
+| DRC, full deck without density, whole top | `lobench signoff pll_layout` | **clean** (239.6 s) |
+| LVS deep, top CDL = each block's own CDL + top netlist, kit stdcells against the kit CDL | same | **Match** (58.6 s; every circuit matched in the cross-reference: pll_top, vco_core, divider_cml, div_counter, pfd, cp, loop_filter and 13 kit cells; no black box) |
+| same, short form (LVS only) | `lobench signoff pll_layout --short` | Match, 27.5 s wall, 22 CPU-s |
+| long form cost | `/usr/bin/time lobench signoff pll_layout` | 240 s wall, 161 CPU-s (DRC + LVS in parallel) |
+| planted fault: vtune track cut half-way (filter tune output left on an unnamed net) | `lobench faults` (row "top level: vtune route opened") | caught by deep LVS (34 s) |
+
+**Area: 883.3 x 1459.0 um = 1.2888 mm2 bounding box (limit 0.5 mm2: FAIL).**  Blocks in it:
+VCO core 149.6 x 1045.5 um (0.156 mm2; the one-device-per-row sign-off floor plan), CML chain
+477.6 x 76.6 (0.037), counter 280.9 x 56.5 (0.016), PFD 51.0 x 16.5, pump 726.3 x 362.1 (0.263),
+loop filter 370.8 x 443.6 (0.164), plus the two slots.  The blocks alone (without slots and channel)
+take 0.64 mm2, so the 0.5 mm2 limit cannot be met by placement: the pump (0.26 mm2, 8 um long mirror
+devices of up to 1600 um total width) and the filter (0.16 mm2 of MIM) are the big items besides the
+tall VCO; the height of the whole is set by the VCO (1.05 mm).  A compact VCO floor plan (another
+helper's work) changes the plan's first column and flows in by itself.
+
+One kit-deck fact found here: the kit's inductor3 takes its substrate terminal from the chip-wide pwell
+(`ind_derivations.lvs`: `pwell.and(ind_drw)`), so in a hierarchy the spiral's device is extracted in the
+**top** cell (`L$1 vco_tp vco_tm vdd vss inductor3` in pll_top) and vco_core loses it and its vdd pin
+(first deep LVS: "Net tm/tp/vss not matching, no equivalent pin VDD" in vco_core).  The top CDL says
+the same (`hoisted()`: the inductor3 line of vco_core's own CDL moves into pll_top with the mapped
+nets, and the port no device uses any more leaves vco_core's header); the device, its sizes and its
+nets are those of the VCO's own CDL.
+
+Known weak points (not checked by any checker here): supply IR drop along the escapes — the VCO's vdd
+pin sits 0.86 mm up its trunk, its escape is 4 x 877 um of Metal3 (~0.1 ohm/sq: ~22 ohm, ~0.45 V at
+20 mA); the counter's rails leave as 0.4 um Metal5 (~165 um); the CML supply as 1.2 um.  No EM check.
+The tank nets (vco_tp/tm) run through the channel to the buffer slot (~30-60 um of Metal4 tracks) —
+irrelevant while the buffer is not drawn, but the buffer belongs right at the tank pins.
 
 ## pll_lock (item 1) and the cost study
 
