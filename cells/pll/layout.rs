@@ -215,10 +215,12 @@ fn metal_shapes(c: &Cell) -> BTreeMap<i16, Vec<Rect>> {
 
 /// True if `r` on `m` keeps its space to every shape of the block on `m` except those of the pin's
 /// own net that touch the pin (`pin`) or the shapes touching those (one level: trunk + its pin).
-fn free(shapes: &BTreeMap<i16, Vec<Rect>>, m: Metal, r: Rect, pin: &Rect) -> bool {
+fn free(shapes: &BTreeMap<i16, Vec<Rect>>, m: Metal, r: Rect, pin: &Rect) -> bool { free_by(shapes, m, r, pin, space_of(m)) }
+
+fn free_by(shapes: &BTreeMap<i16, Vec<Rect>>, m: Metal, r: Rect, pin: &Rect, space: i64) -> bool {
     let Some(v) = shapes.get(&m.gds()) else { return true };
     let own: Vec<&Rect> = v.iter().filter(|s| s.touches(pin)).collect();
-    v.iter().all(|s| !s.intersects(&r.grow(space_of(m))) || s.touches(pin) || own.iter().any(|o| o.contains(s)))
+    v.iter().all(|s| !s.intersects(&r.grow(space)) || s.touches(pin) || own.iter().any(|o| o.contains(s)))
 }
 
 fn metals_between(a: Metal, b: Metal) -> Vec<Metal> {
@@ -238,7 +240,10 @@ fn stack_min(a: Metal, b: Metal) -> i64 {
 /// (and for each direction the pin's own metal first, then the free metals Metal2-Metal5).
 fn escapes(b: &Block, eff: Rect, dirs: &[Dir]) -> Result<Vec<Escape>> {
     let shapes = metal_shapes(&b.cell);
+    let mut cuts: BTreeMap<(i16, i16), Vec<Rect>> = BTreeMap::new();
+    for sh in &b.cell.flatten().shapes { if crate::layout::layers::is_cut(sh.layer) { cuts.entry((sh.layer.layer, sh.layer.datatype)).or_default().push(sh.rect); } }
     let mut out = vec![];
+    let mut taken: Vec<(Metal, Rect, String)> = vec![];
     for (pin, pm, pr) in &b.pins {
         let net = &b.map[pin];
         let sup = SUPPLIES.contains(&net.as_str());
@@ -246,7 +251,9 @@ fn escapes(b: &Block, eff: Rect, dirs: &[Dir]) -> Result<Vec<Escape>> {
         'dirs: for d in dirs {
             let horiz = matches!(d, Dir::Left | Dir::Right);
             let across = if horiz { pr.h() } else { pr.w() };
-            let mut cands = vec![*pm];
+            // supplies towards the channel try the thick top metals first (IR drop along the escape),
+            // everything else its own metal first
+            let mut cands = if sup && !horiz && *pm >= Metal::M3 && !b.ghosts { vec![Metal::TM2, Metal::TM1, *pm] } else { vec![*pm] };
             for m in [Metal::M3, Metal::M4, Metal::M2, Metal::M5, Metal::TM1] { if !cands.contains(&m) { cands.push(m); } }
             for m in cands {
                 if m == Metal::M1 && *pm != Metal::M1 { continue; }
@@ -271,11 +278,32 @@ fn escapes(b: &Block, eff: Rect, dirs: &[Dir]) -> Result<Vec<Escape>> {
                 }
                 if !free(&shapes, m, wire, pr) { continue; }
                 let mut stack = None;
+                // the escape's own shapes per metal: wire, pads of the stack at the pin, pads of the stack to
+                // Metal5 at the wire's far end (outside the block) -- checked against the escapes already taken
+                let mut mine: Vec<(Metal, Rect)> = vec![(m, wire)];
                 if m != *pm {
                     let s = Rect::centered(cx, cy, w, w);
                     if metals_between(*pm, m).iter().filter(|x| **x != *pm).any(|x| !free(&shapes, *x, s, pr)) { continue; }
+                    // on the pin's own metal the pad may overhang the pin: 0.25 um to anything else (Mn.b 0.21, Mn.e 0.24)
+                    if !free_by(&shapes, *pm, s, pr, 250) { continue; }
+                    // no cut of the block under the pad on a cut level of the stack (two arrays would merge)
+                    if metals_between(*pm, m).iter().filter(|x| **x != (*pm).max(m)).any(|x| {
+                        let v = x.via_up().unwrap();
+                        cuts.get(&(v.layer, v.datatype)).map(|cs| cs.iter().any(|c| c.intersects(&s.grow(600)))).unwrap_or(false)
+                    }) { continue; }
+                    // kit stdcells' own Metal1 is not in `shapes`: no stack pad beyond a Metal1 pin of theirs
+                    if b.ghosts && *pm == Metal::M1 && !pr.contains(&s) { continue; }
                     stack = Some((*pm.min(&m), *pm.max(&m), s));
+                    for x in metals_between(*pm, m) { mine.push((x, s)); }
                 }
+                let end = match d {
+                    Dir::Down => Rect::new(wire.x0, wire.y0 - w, wire.x1, wire.y0),
+                    Dir::Up => Rect::new(wire.x0, wire.y1, wire.x1, wire.y1 + w),
+                    _ => wire,
+                };
+                if !horiz { for x in metals_between(m, Metal::M5) { mine.push((x, end)); } }
+                if mine.iter().any(|(x, r)| taken.iter().any(|(tm, tr, tn)| tn != net && tm == x && tr.intersects(&r.grow(space_of(*x))))) { continue; }
+                taken.extend(mine.into_iter().map(|(x, r)| (x, r, net.clone())));
                 found = Some(Escape { net: net.clone(), stack_at_pin: stack, layer: m, wire, dir: *d, width: w });
                 break 'dirs;
             }

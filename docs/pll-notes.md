@@ -162,8 +162,8 @@ nets, and the port no device uses any more leaves vco_core's header); the device
 nets are those of the VCO's own CDL.
 
 Known weak points (not checked by any checker here): supply IR drop along the escapes — the VCO's vdd
-pin sits 0.86 mm up its trunk, its escape is 4 x 877 um of Metal3 (~0.1 ohm/sq: ~22 ohm, ~0.45 V at
-20 mA); the counter's rails leave as 0.4 um Metal5 (~165 um); the CML supply as 1.2 um.  No EM check.
+pin sits 0.86 mm up its trunk, its escape is 4 x 877 um of Metal3 (219 squares; at an assumed ~0.1 ohm/sq, not
+read from the kit here, ~22 ohm, ~0.45 V at 20 mA); the counter's rails leave as 0.4 um Metal5 (~165 um); the CML supply as 1.2 um.  No EM check.
 The tank nets (vco_tp/tm) run through the channel to the buffer slot (~30-60 um of Metal4 tracks) —
 irrelevant while the buffer is not drawn, but the buffer belongs right at the tank pins.
 
