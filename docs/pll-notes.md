@@ -134,15 +134,22 @@ Not drawn (generators not on this branch; empty reserved slots, counted in the a
 guessed): the VCO output buffer (150 x 150 um) and the CML-to-CMOS interface (60 x 40 um).  The nets that
 would reach them end in Metal5 pins at the slot edge, so LVS sees them as separate top-level ports.
 
-Measured 2026-12-16 (load average ~30-37 on 8 cores):
+Measured 2026-12-16 (load average ~30-40 on 8 cores), on commit 7c14e7c:
 
 | check | command | result |
 |---|---|---|
-| DRC, full deck without density, whole top | `lobench signoff pll_layout` | **clean** (239.6 s) |
-| LVS deep, top CDL = each block's own CDL + top netlist, kit stdcells against the kit CDL | same | **Match** (58.6 s; every circuit matched in the cross-reference: pll_top, vco_core, divider_cml, div_counter, pfd, cp, loop_filter and 13 kit cells; no black box) |
-| same, short form (LVS only) | `lobench signoff pll_layout --short` | Match, 27.5 s wall, 22 CPU-s |
-| long form cost | `/usr/bin/time lobench signoff pll_layout` | 240 s wall, 161 CPU-s (DRC + LVS in parallel) |
+| DRC, full deck without density, whole top | `lobench signoff pll_layout` | **clean** (164.1 s) |
+| LVS deep, top CDL = each block's own CDL + top netlist, kit stdcells against the kit CDL | same | **Match** (31.9 s; every circuit matched in the cross-reference: pll_top, vco_core, divider_cml, div_counter, pfd, cp, loop_filter and 13 kit cells; no black box) |
+| long form cost | `/usr/bin/time lobench signoff pll_layout` | 165 s wall, 155 CPU-s (DRC and LVS in parallel) |
+| short form (LVS only; what CI runs as `signoff-pll_layout`) | `lobench signoff pll_layout --short` | Match, 27.5 s wall, 23 CPU-s (measured on aad317e's layout) |
 | planted fault: vtune track cut half-way (filter tune output left on an unnamed net) | `lobench faults` (row "top level: vtune route opened") | caught by deep LVS (34 s) |
+
+The first version of the supply escapes on TopMetal2 (pad of a stack at the pin) showed what the
+escape checks must also look at: DRC 643 via errors where our stack's cut arrays landed on the
+block's own stacks (VCO vdd, pump), and an LVS mismatch where a 4 um Metal1 pad on a kit cell's rail
+touched the flip-flop's own Metal1.  `escapes()` now rejects a stack whose pad would cover a cut of
+the block on any of its cut levels, and any pad beyond a kit cell's Metal1 pin; escapes of one block
+are also checked against each other (no two nets' wires or pads closer than the layer's space).
 
 **Area: 883.3 x 1459.0 um = 1.2888 mm2 bounding box (limit 0.5 mm2: FAIL).**  Blocks in it:
 VCO core 149.6 x 1045.5 um (0.156 mm2; the one-device-per-row sign-off floor plan), CML chain
@@ -161,8 +168,10 @@ the same (`hoisted()`: the inductor3 line of vco_core's own CDL moves into pll_t
 nets, and the port no device uses any more leaves vco_core's header); the device, its sizes and its
 nets are those of the VCO's own CDL.
 
-Known weak points (not checked by any checker here): supply IR drop along the escapes — the VCO's vdd
-pin sits 0.86 mm up its trunk, its escape is 4 x 877 um of Metal3 (219 squares; at an assumed ~0.1 ohm/sq, not
+Known weak points (not checked by any checker here): supply IR drop along the escapes — supplies
+towards the channel try TopMetal2/TopMetal1 first (the pump's vss leaves on 4 x 367 um of TopMetal2),
+but the VCO's vdd pin sits 0.86 mm up its trunk on the VCO's own Metal3-TopMetal2 stack (no room for
+a second one), so its escape is 4 x 877 um of Metal3 (219 squares; at an assumed ~0.1 ohm/sq, not
 read from the kit here, ~22 ohm, ~0.45 V at 20 mA); the counter's rails leave as 0.4 um Metal5 (~165 um); the CML supply as 1.2 um.  No EM check.
 The tank nets (vco_tp/tm) run through the channel to the buffer slot (~30-60 um of Metal4 tracks) —
 irrelevant while the buffer is not drawn, but the buffer belongs right at the tank pins.
