@@ -281,7 +281,15 @@ fn escapes(b: &Block, eff: Rect, dirs: &[Dir]) -> Result<Vec<Escape>> {
                 // the escape's own shapes per metal: wire, pads of the stack at the pin, pads of the stack to
                 // Metal5 at the wire's far end (outside the block) -- checked against the escapes already taken
                 let mut mine: Vec<(Metal, Rect)> = vec![(m, wire)];
-                if m != *pm {
+                // the block may already climb from the pin to `m` (its own stack under the pin: a shape on every
+                // metal over the pin, a cut on every level near it, and its `m` shape under our wire): no second stack
+                let pre_stacked = m > *pm && metals_between(*pm, m).iter().all(|x| shapes.get(&x.gds()).map(|v| v.iter().any(|r| r.intersects(pr))).unwrap_or(false))
+                    && metals_between(*pm, m).iter().filter(|x| **x != m).all(|x| { let v = x.via_up().unwrap();
+                        cuts.get(&(v.layer, v.datatype)).map(|cs| cs.iter().any(|c| c.intersects(&pr.grow(1000)))).unwrap_or(false) })
+                    && shapes.get(&m.gds()).map(|v| v.iter().any(|r| r.intersects(pr) && r.intersects(&wire))).unwrap_or(false);
+                if pre_stacked {
+                    for x in metals_between(*pm, m) { mine.push((x, *pr)); }
+                } else if m != *pm {
                     let s = Rect::centered(cx, cy, w, w);
                     if metals_between(*pm, m).iter().filter(|x| **x != *pm).any(|x| !free(&shapes, *x, s, pr)) { continue; }
                     // on the pin's own metal the pad may overhang the pin: 0.25 um to anything else (Mn.b 0.21, Mn.e 0.24)

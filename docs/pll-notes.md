@@ -168,6 +168,15 @@ the same (`hoisted()`: the inductor3 line of vco_core's own CDL moves into pll_t
 nets, and the port no device uses any more leaves vco_core's header); the device, its sizes and its
 nets are those of the VCO's own CDL.
 
+How the blocks being drawn elsewhere come in (all in `cells/pll/layout.rs`): a block is a `Block`
+(its generator's cell and pins, its CDL text, the map pin -> top net) in `blocks()`, and a place in
+`plan()`.  The VCO core's compact floor plan needs nothing (same functions).  The VCO buffer: a `Block`
+from its layout generator with tp/tm -> vco_tp/vco_tm, op/om -> top ports, the divider-input pins ->
+div_inp/div_inn, in place of `slot_vco_buffer` in `plan()`.  An assembled divider cell (CML chain +
+interface + counter): one `Block` in place of the `slot_cml2cmos`, `divider_cml`, `div_counter` items
+(first item of its column if its pins face the channel, else its pins go sideways).  Slots with nets must
+sit next to the channel; `layout()` fails with the pin's name when a block pin has no free escape.
+
 Known weak points (not checked by any checker here): supply IR drop along the escapes — supplies
 towards the channel try TopMetal2/TopMetal1 first (the pump's vss leaves on 4 x 367 um of TopMetal2),
 but the VCO's vdd pin sits 0.86 mm up its trunk on the VCO's own Metal3-TopMetal2 stack (no room for
