@@ -40,6 +40,7 @@ pub fn signoff(short: bool) -> Result<bool> {
     println!("  pll_power: {:.1} s", t1.elapsed().as_secs_f64());
     // area: the whole laid-out PLL (cells/pll/layout.rs); long form DRC + deep LVS, short form LVS
     let t3 = std::time::Instant::now();
+    std::fs::remove_file(spec::results_dir().join("pll_area.md")).ok(); // no stale note if the layout fails
     match layout::signoff(short) {
         Ok((lok, fig, note)) => {
             ok &= lok;
