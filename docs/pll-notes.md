@@ -134,7 +134,10 @@ Not drawn (generators not on this branch; empty reserved slots, counted in the a
 guessed): the VCO output buffer (150 x 150 um) and the CML-to-CMOS interface (60 x 40 um).  The nets that
 would reach them end in Metal5 pins at the slot edge, so LVS sees them as separate top-level ports.
 
-Measured 2026-12-16 (load average ~30-40 on 8 cores), on commit 7c14e7c:
+Measured 2026-12-16 (load average ~30-40 on 8 cores), on commit 7c14e7c (the table) and on the final
+layout with the VCO's vdd on TopMetal2 (commit 8aff3e2): `lobench signoff pll_layout --short` LVS
+Match (34.5 s), the kit DRC run by hand on its GDS (`run_drc.py --no_density`, 210.8 s) 0 items, exit 0,
+and the vtune fault caught (18 s):
 
 | check | command | result |
 |---|---|---|
@@ -179,9 +182,9 @@ sit next to the channel; `layout()` fails with the pin's name when a block pin h
 
 Known weak points (not checked by any checker here): supply IR drop along the escapes — supplies
 towards the channel try TopMetal2/TopMetal1 first (the pump's vss leaves on 4 x 367 um of TopMetal2),
-but the VCO's vdd pin sits 0.86 mm up its trunk on the VCO's own Metal3-TopMetal2 stack (no room for
-a second one), so its escape is 4 x 877 um of Metal3 (219 squares; at an assumed ~0.1 ohm/sq, not
-read from the kit here, ~22 ohm, ~0.45 V at 20 mA); the counter's rails leave as 0.4 um Metal5 (~165 um); the CML supply as 1.2 um.  No EM check.
+and the VCO's vdd pin sits 0.86 mm up its trunk on the VCO's own Metal3-TopMetal2 stack, so its escape
+starts on that stack's TopMetal2 (no second stack) and runs 4 x 877 um of TopMetal2 (219 squares; on
+Metal3, the first version, that was ~22 ohm at an assumed ~0.1 ohm/sq, ~0.45 V at 20 mA); the counter's rails leave as 0.4 um Metal5 (~165 um); the CML supply as 1.2 um.  No EM check.
 The tank nets (vco_tp/tm) run through the channel to the buffer slot (~30-60 um of Metal4 tracks) —
 irrelevant while the buffer is not drawn, but the buffer belongs right at the tank pins.
 
