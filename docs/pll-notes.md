@@ -98,6 +98,23 @@ Each new-CML deck also divides by 16, phase-locked (output swing 242 / 222 / 221
 | PFD + pump (1.2 V) | 0.49 mW | 0.63 mW | 0.69 mW |
 | **total (after)** | **30.15 mW (FAIL)** with the earlier counter figure | not complete: >= 7.93 mW without the VCO and counter | **>= 35.69 mW (FAIL)** without the counter |
 
+### Interface + counter power re-measured (2026-12-16, pll-top branch)
+
+The interface + counter deck of `power.rs` alone at the pll_power ci corners (1 h timeout, two decks at a
+time, machine load ~25-40): `LOBENCH_BUILD=build/cpow cargo test --release --lib counter_power_ci -- --ignored --nocapture`
+(`power::counter_power`).  All three finished:
+
+| corner | interface + counter | deck time |
+|---|---|---|
+| tt_typ_typ_typ_27_nom | **0.432 mW** (360.2 uA mean, 20-70 ns) | 1205 s |
+| ff_bcs_bcs_bcs_85_hi | **0.758 mW** (574.3 uA) | 1241 s |
+| ff_bcs_bcs_bcs_m40_hi | **0.646 mW** | 525 s |
+
+The typ figure replaces the old 0.36 mW: total at typ 22.86 + 6.44 + 0.43 + 0.49 = **30.22 mW (FAIL,
+> 30 mW)**; at ff_bcs_bcs_bcs_m40_hi 27.95 + 7.05 + 0.65 + 0.69 = **36.34 mW (FAIL)**; at
+ff_bcs_bcs_bcs_85_hi still without the VCO (>= 7.30 + 0.76 + 0.63 = 8.69 mW).  (The other blocks' figures
+are those of the table above, not re-run here.)
+
 **The 30 mW limit cannot be met by the divider alone.**  The VCO + buffer alone takes 22.86 mW at
 typ and 27.95 mW at ff bcs -40 C hi (1.32 V), leaving 2.05 mW at that corner for the CML chain, the
 counter and the PFD + pump — less than the CML first stage's two 500 uA tails alone draw at 2.75 V
@@ -141,7 +158,7 @@ and the vtune fault caught (18 s):
 
 | check | command | result |
 |---|---|---|
-| DRC, full deck without density, whole top | `lobench signoff pll_layout` | **clean** (164.1 s) |
+| DRC, full deck without density, whole top | `lobench signoff pll_layout` | **clean** (164.1 s; on the final 8aff3e2 layout again clean, 103.4 s, LVS Match 13.7 s, 104 s wall, 122 CPU-s) |
 | LVS deep, top CDL = each block's own CDL + top netlist, kit stdcells against the kit CDL | same | **Match** (31.9 s; every circuit matched in the cross-reference: pll_top, vco_core, divider_cml, div_counter, pfd, cp, loop_filter and 13 kit cells; no black box) |
 | long form cost | `/usr/bin/time lobench signoff pll_layout` | 165 s wall, 155 CPU-s (DRC and LVS in parallel) |
 | short form (LVS only; what CI runs as `signoff-pll_layout`) | `lobench signoff pll_layout --short` | Match, 27.5 s wall, 23 CPU-s (measured on aad317e's layout) |
