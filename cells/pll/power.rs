@@ -136,18 +136,23 @@ pub fn figures(p: &[Power]) -> Vec<Figure> {
     p.iter().filter_map(|x| x.total_mw().map(|v| Figure { row: "total_power".into(), bench: BENCH.into(), corner: x.corner.name(), view: View::Schematic, value: v })).collect()
 }
 
-/// Area: the blocks' layouts where they exist (bounding box of the generated cell).  Today
-/// the loop filter and the PFD have layouts; the VCO, divider and pump do not, so no
-/// `area` figure is produced (the row stays not measured).
-pub fn print_area() {
-    let mm2 = |bb: crate::layout::Rect| format!("{:.1} x {:.1} um = {:.5} mm2", bb.w() as f64 / 1e3, bb.h() as f64 / 1e3, bb.area() as f64 * 1e-12);
-    match crate::cells::filter::layout::layout(&crate::cells::filter::LoopFilter::default()).ok().and_then(|l| l.cell.bbox()) {
-        Some(bb) => println!("  pll_area: loop filter layout {}", mm2(bb)),
-        None => println!("  pll_area: loop filter layout not available"),
+/// The interface + counter deck alone at `cs` (timeout `secs`): power [W] per corner, None where the
+/// deck failed, and the deck's run time.  (`make`'s power run uses the same deck.)
+pub fn counter_power(cs: &[Corner], secs: u64) -> Result<Vec<(Corner, Option<f64>, f64)>> {
+    let mut decks = vec![];
+    for c in cs { let mut d = counter_deck(*c)?; d.timeout = std::time::Duration::from_secs(secs); decks.push(d); }
+    let res = sim::run_all(&decks);
+    Ok(cs.iter().zip(res.iter()).map(|(c, r)| (*c, r.get("p"), r.seconds)).collect())
+}
+
+#[cfg(test)]
+mod tests {
+    /// Re-measure the counter power at the ci corners: `cargo test --release --lib counter_power_ci -- --ignored --nocapture`.
+    #[test]
+    #[ignore]
+    fn counter_power_ci() {
+        for (c, p, s) in super::counter_power(&super::corners(), 3600).unwrap() {
+            println!("counter power {:<26} {} ({s:.0} s)", c.name(), p.map(|x| format!("{:.3} mW", x * 1e3)).unwrap_or("FAILED".into()));
+        }
     }
-    match crate::cells::pfd::layout::layout(&crate::cells::pfd::Pfd::default()).ok().and_then(|l| l.cell.bbox()) {
-        Some(bb) => println!("  pll_area: pfd layout {} (bbox of our shapes; the kit stdcells are ghost instances)", mm2(bb)),
-        None => println!("  pll_area: pfd layout not available"),
-    }
-    println!("  pll_area: no layout yet for vco, divider (CML + counter), cp: area row not measured");
 }
