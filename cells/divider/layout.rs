@@ -125,9 +125,9 @@ pub fn chain_devices(div: &Divider) -> Result<Vec<Vec<Dev>>> {
 }
 
 /// A drawn device: its flat cell at the origin and (net, terminal rect, metal) of each drawn terminal.
-struct Drawn { cell: Cell, terms: Vec<(String, Rect, Metal)>, bbox: Rect, keep_out: Option<Rect> }
+pub(super) struct Drawn { pub cell: Cell, pub terms: Vec<(String, Rect, Metal)>, pub bbox: Rect, pub keep_out: Option<Rect> }
 
-fn draw_dev(d: &Dev) -> Result<Drawn> {
+pub(super) fn draw_dev(d: &Dev) -> Result<Drawn> {
     match d.model.as_str() {
         "npn13G2" => {
             if d.nodes.len() != 4 { bail!("{}: npn13G2 wants c b e bn", d.name); }
@@ -307,7 +307,7 @@ pub fn draw(groups: &[Vec<Dev>], ports: &[String], name: &str) -> Result<DivLayo
 
 /// The CML chain of `div`.
 pub fn layout(div: &Divider) -> Result<DivLayout> {
-    draw(&chain_devices(div)?, &chain_ports(div), CELL)
+    super::compact::layout(div)
 }
 
 /// Planted fault (issue 5 item 4): the layout with the single Via3 that joins stage 1's output `o1p`
@@ -318,8 +318,8 @@ pub fn via_opened(l: &DivLayout) -> Result<(Cell, usize)> {
     // the last column that joins o1p holds stage 2's devices (columns run in stage order)
     let j = **joins.iter().max_by_key(|r| r.x0).ok_or_else(|| anyhow!("no o1p join"))?;
     let f = l.cell.flatten();
-    let n = f.shapes.iter().filter(|s| s.layer == crate::layout::layers::VIA3 && s.rect.intersects(&j)).count();
-    Ok((crate::layout::faults::remove_via(&f, crate::layout::layers::VIA3, j)?, n))
+    let n = f.shapes.iter().filter(|s| s.layer == crate::layout::layers::VIA4 && s.rect.intersects(&j)).count();
+    Ok((crate::layout::faults::remove_via(&f, crate::layout::layers::VIA4, j)?, n))
 }
 
 /// Planted fault: the chain drawn from a copy of its devices with stage 1's master load resistor 5 %
@@ -329,7 +329,7 @@ pub fn missized(div: &Divider) -> Result<DivLayout> {
     let d = g[0].iter_mut().find(|d| d.name == "s1_mrlp").ok_or_else(|| anyhow!("no s1_mrlp"))?;
     let l = d.um("l")?;
     d.params.insert("l".into(), format!("{:.3}u", ((l * 1.05) * 200.0).round() / 200.0));
-    draw(&g, &chain_ports(div), CELL)
+    super::compact::draw_groups(&g, &chain_ports(div), CELL)
 }
 
 /// Write GDS, CDL (from `chain_subckt`), LEF and SPICE into `dir`; returns (gds, cdl).

@@ -16,6 +16,7 @@ pub mod counter;
 pub mod layout;
 pub mod counter_layout;
 pub mod postlayout;
+pub mod compact;
 
 use crate::pdk::corners::Corner;
 use anyhow::Result;

@@ -18,7 +18,7 @@ pub fn extracted_stage1(div: &Divider) -> Result<String> {
     let g = layout::chain_devices(div)?;
     let mut ports: Vec<String> = ["vdd", "gnd", "ib1", "cp", "cn", "o1p", "o1n"].iter().map(|s| s.to_string()).collect();
     if st[0].replica { ports.push("vcm".into()); }
-    let l = layout::draw(&g[..1], &ports, "cml_s1_x")?;
+    let l = super::compact::draw_groups(&g[..1], &ports, "cml_s1_x")?;
     let dir = crate::sim::build_root().join("divider/postlayout");
     let gds = dir.join("cml_s1_x.gds");
     l.cell.write_gds(&gds)?;
