@@ -32,7 +32,7 @@ use std::collections::BTreeMap;
 const SIG_W: i64 = 300;
 const SUP_W: i64 = 1200;
 /// Space between Metal4 tracks, and between Metal5 verticals [nm].
-const TRACK_SP: i64 = 400;
+const TRACK_SP: i64 = 600;
 const V5_SP: i64 = 500;
 /// Overlap of neighbouring npn13G2 substrate rings (the ring width) [nm].
 const RING_OVERLAP: i64 = 500;
@@ -47,14 +47,15 @@ fn track_w(n: &str) -> i64 { if is_supply(n) { SUP_W } else { SIG_W } }
 fn g5(x: i64) -> i64 { x.div_euclid(5) * 5 }
 
 /// Row of a device of one stage (instance name without the `s<n>_` prefix): 0 master latch and its
-/// tail, 1 slave latch, its tail and the output followers, 2 the bias reference and the replica.
+/// tail, 1 slave latch and its tail, 2 the output followers and their sinks, 3 the bias reference
+/// and the replica.
 pub fn row_of(local: &str) -> usize {
-    if local.starts_with('m') { 0 } else if local.starts_with('s') || local.starts_with("ef") { 1 } else { 2 }
+    if local.starts_with('m') { 0 } else if local.starts_with('s') { 1 } else if local.starts_with("ef") { 2 } else { 3 }
 }
 
 /// A stage's devices split into rows (empty rows dropped).
 pub fn stage_rows(devs: &[Dev]) -> Vec<Vec<Dev>> {
-    let mut rows = vec![vec![]; 3];
+    let mut rows = vec![vec![]; 4];
     for d in devs {
         let local = d.name.split_once('_').map(|(_, b)| b).unwrap_or(&d.name);
         rows[row_of(local)].push(d.clone());
@@ -63,7 +64,7 @@ pub fn stage_rows(devs: &[Dev]) -> Vec<Vec<Dev>> {
 }
 
 /// A terminal's stub: net, x of the Metal3 stub (device coordinates), stub width.
-struct Stub { net: String, x: i64, w: i64, term: Rect, metal: Metal }
+struct Stub { net: String, x: i64, w: i64, term: Rect, metal: Metal, wide: bool }
 
 fn is_npn(d: &Drawn) -> bool { d.keep_out.is_some() }
 
@@ -72,11 +73,11 @@ fn stubs(d: &Drawn) -> Vec<Stub> {
     if let Some(e) = d.keep_out {
         // terms: c, b, e, ring
         let xs = [e.x0 + 350, e.x1 - 350, e.cx(), d.terms[3].1.x0 + 700];
-        for (k, (n, r, m)) in d.terms.iter().enumerate() { v.push(Stub { net: n.clone(), x: xs[k], w: SIG_W, term: *r, metal: *m }); }
+        for (k, (n, r, m)) in d.terms.iter().enumerate() { v.push(Stub { net: n.clone(), x: xs[k], w: SIG_W, term: *r, metal: *m, wide: false }); }
     } else {
         let (a, b) = (&d.terms[0], &d.terms[1]);
-        v.push(Stub { net: a.0.clone(), x: a.1.x0 + 180, w: 200, term: a.1, metal: a.2 });
-        v.push(Stub { net: b.0.clone(), x: b.1.x1 - 180, w: 200, term: b.1, metal: b.2 });
+        v.push(Stub { net: a.0.clone(), x: a.1.x0 + 180, w: 200, term: a.1, metal: a.2, wide: false });
+        v.push(Stub { net: b.0.clone(), x: b.1.x1 - 180, w: 200, term: b.1, metal: b.2, wide: false });
     }
     v
 }
@@ -99,7 +100,7 @@ fn place(drawn: &[Drawn], order: &[usize]) -> Vec<i64> {
     dx
 }
 
-fn row_cost(drawn: &[Drawn], st: &[Vec<Stub>], order: &[usize]) -> i64 {
+fn row_cost(drawn: &[Drawn], st: &[Vec<Stub>], order: &[usize], heavy: &[String]) -> i64 {
     let dx = place(drawn, order);
     let mut span: BTreeMap<&str, (i64, i64)> = BTreeMap::new();
     for (i, s) in st.iter().enumerate() {
@@ -111,19 +112,43 @@ fn row_cost(drawn: &[Drawn], st: &[Vec<Stub>], order: &[usize]) -> i64 {
             e.1 = e.1.max(x);
         }
     }
-    span.values().map(|(a, b)| b - a).sum::<i64>() + dx.iter().zip(drawn).map(|(x, d)| x + d.bbox.x1).max().unwrap_or(0) / 4
+    span.iter().map(|(n, (a, b))| (b - a) * if heavy.iter().any(|h| h == n) { 20 } else { 1 }).sum::<i64>() + dx.iter().zip(drawn).map(|(x, d)| x + d.bbox.x1).max().unwrap_or(0) / 4
 }
 
 /// Netlist order improved by pairwise swaps (deterministic).
-fn order_row(drawn: &[Drawn], st: &[Vec<Stub>]) -> Vec<usize> {
-    let mut o: Vec<usize> = (0..drawn.len()).collect();
-    let mut best = row_cost(drawn, st, &o);
+fn order_row(drawn: &[Drawn], st: &[Vec<Stub>], heavy: &[String]) -> Vec<usize> {
+    // local search from the netlist order, its reverse and 16 fixed pseudo-random orders; the best wins
+    let n = drawn.len();
+    let mut starts: Vec<Vec<usize>> = vec![(0..n).collect(), (0..n).rev().collect()];
+    let mut seed: u64 = 0x2545_f491_4f6c_dd1d;
+    for _ in 0..16 {
+        let mut o: Vec<usize> = (0..n).collect();
+        for i in (1..n).rev() {
+            seed = seed.wrapping_mul(6364136223846793005).wrapping_add(1442695040888963407);
+            o.swap(i, (seed >> 33) as usize % (i + 1));
+        }
+        starts.push(o);
+    }
+    starts.into_iter().map(|o| improve(drawn, st, heavy, o)).min_by_key(|o| row_cost(drawn, st, o, heavy)).unwrap()
+}
+
+fn improve(drawn: &[Drawn], st: &[Vec<Stub>], heavy: &[String], mut o: Vec<usize>) -> Vec<usize> {
+    let mut best = row_cost(drawn, st, &o, heavy);
     for _ in 0..50 {
         let mut better = false;
         for i in 0..o.len() { for j in i + 1..o.len() {
             o.swap(i, j);
-            let c = row_cost(drawn, st, &o);
+            let c = row_cost(drawn, st, &o, heavy);
             if c < best { best = c; better = true; } else { o.swap(i, j); }
+        } }
+        // moves: device i taken out and put in at j
+        for i in 0..o.len() { for j in 0..o.len() {
+            if i == j { continue; }
+            let mut t = o.clone();
+            let v = t.remove(i);
+            t.insert(j, v);
+            let c = row_cost(drawn, st, &t, heavy);
+            if c < best { best = c; better = true; o = t; }
         } }
         if !better { break; }
     }
@@ -140,7 +165,15 @@ fn star_resistors(devs: &[Dev]) -> Vec<String> {
 /// The routing name of the star return (joined to `gnd` only at its Metal5 vertical).
 pub const STAR: &str = "gnd";
 
-struct Row { drawn: Vec<Drawn>, dx: Vec<i64>, stubs: Vec<Vec<Stub>>, dy: i64 }
+/// `straps`: (npn, rppd, net) joined directly: the npn's emitter strap (Metal2) runs to the resistor's
+/// terminal (Via1 array), no stub, no track (the emitter-degeneration nets: a single via is ~9 ohm in
+/// the extraction, a stub-track-stub path five of them, against 200 ohm of degeneration).
+struct Row { drawn: Vec<Drawn>, dx: Vec<i64>, stubs: Vec<Vec<Stub>>, dy: i64, straps: Vec<(usize, usize, String)>, mirror: bool }
+
+/// The Metal1 landing of a resistor terminal extended 0.7 um away from the body (room for 2 x 2 cuts).
+fn rppd_pad(d: &Drawn, term: Rect) -> Rect {
+    if term == d.terms[0].1 { Rect::new(term.x0, term.y1 - 700, term.x1, term.y1) } else { Rect::new(term.x0, term.y0, term.x1, term.y0 + 700) }
+}
 
 /// Draw stages (each a list of device rows) side by side; `ports` get Metal4 pins on the band.
 pub fn draw_rows(stages: &[Vec<Vec<Dev>>], ports: &[String], name: &str) -> Result<DivLayout> {
@@ -173,11 +206,31 @@ pub fn draw_rows(stages: &[Vec<Vec<Dev>>], ports: &[String], name: &str) -> Resu
             for (k, d) in row.iter().enumerate() {
                 if star.contains(&d.name) { for s in sts[k].iter_mut() { if s.net == "gnd" { s.net = format!("{STAR}*star"); } } }
             }
-            let order = order_row(&drawn, &sts);
+            // strap candidates: a net with exactly an npn emitter and a resistor terminal in this row, nowhere else
+            let mut cand: Vec<(usize, usize, String)> = vec![];
+            let mut seen: BTreeMap<&str, Vec<(usize, Metal, bool)>> = BTreeMap::new();
+            for (k, ss) in sts.iter().enumerate() { for t in ss { seen.entry(t.net.as_str()).or_default().push((k, t.metal, is_npn(&drawn[k]))); } }
+            for (n, v) in &seen {
+                if v.len() != 2 || is_supply(n) || n.ends_with("*star") || vertical(n) { continue; }
+                let e = v.iter().find(|t| t.2 && t.1 == Metal::M2);
+                let r = v.iter().find(|t| !t.2);
+                if let (Some(e), Some(r)) = (e, r) { cand.push((e.0, r.0, n.to_string())); }
+            }
+            let heavy: Vec<String> = cand.iter().map(|c| c.2.clone()).collect();
+            let order = order_row(&drawn, &sts, &heavy);
+            let pos = |k: usize| order.iter().position(|&x| x == k).unwrap() as i64;
+            let straps: Vec<(usize, usize, String)> = cand.into_iter().filter(|(e, r, _)| (pos(*e) - pos(*r)).abs() == 1).collect();
+            for (_, r, n) in &straps {
+                sts[*r].retain(|t| &t.net != n);
+                for t in sts[*r].iter_mut() { t.wide = true; t.x = t.term.cx(); }
+                for ss in sts.iter_mut() { ss.retain(|t| &t.net != n); }
+            }
             let mut dx = place(&drawn, &order);
+            if std::env::var("LOBENCH_DEBUG_ROWS").is_ok() { eprintln!("stage {si} row: {:?}", order.iter().map(|&k| row[k].name.as_str()).collect::<Vec<_>>()); }
             for x in dx.iter_mut() { *x += x0; }
             xmax = xmax.max(dx.iter().zip(&drawn).map(|(x, d)| x + d.bbox.x1).max().unwrap());
-            rows.push(Row { drawn, dx, stubs: sts, dy: 0 });
+            let local = row[0].name.split_once('_').map(|(_, b)| b).unwrap_or(&row[0].name);
+            rows.push(Row { drawn, dx, stubs: sts, dy: 0, straps, mirror: matches!(row_of(local), 1 | 2) });
         }
         // verticals: at the median stub x of the net in the stage, moved to the nearest free place
         let mut nets: BTreeMap<String, Vec<i64>> = BTreeMap::new();
@@ -218,7 +271,10 @@ pub fn draw_rows(stages: &[Vec<Vec<Dev>>], ports: &[String], name: &str) -> Resu
         let nrows = rows.len();
         for (ri, r) in rows.iter_mut().enumerate() {
             let y0dev = r.drawn.iter().map(|d| d.bbox.y0).min().unwrap();
-            r.dy = y - y0dev;
+            // drawn in row coordinates (devices from 0 up, channel above), then placed at y, mirrored
+            // (channel below) for the slave and follower rows: the latch rows face each other
+            r.dy = -y0dev;
+            let mut rc = Cell::new(&format!("{name}_s{si}_r{ri}"));
             let row_top = r.dy + r.drawn.iter().map(|d| d.bbox.y1).max().unwrap();
             // spans per net
             let mut span: BTreeMap<String, (i64, i64)> = BTreeMap::new();
@@ -248,7 +304,8 @@ pub fn draw_rows(stages: &[Vec<Vec<Dev>>], ports: &[String], name: &str) -> Resu
                 let slot = trows.iter_mut().find(|t| t.1 == h && t.2 + TRACK_SP <= a);
                 let y0 = match slot { Some(t) => { t.2 = b; t.0 } None => { trows.push((ty, h, b)); let y0 = ty; ty += h + TRACK_SP; y0 } };
                 let tr = Rect::new(a, y0, b, y0 + h);
-                c.rect(Metal::M4.draw(), tr);
+                rc.rect(Metal::M4.draw(), tr);
+                if std::env::var("LOBENCH_DEBUG_ROWS").is_ok() { eprintln!("stage {si} row {ri} track {n:<14} x {:.1}..{:.1} y {:.1}", tr.x0 as f64 / 1e3, tr.x1 as f64 / 1e3, tr.y0 as f64 / 1e3); }
                 track.insert(n, tr);
             }
             // devices, pads, stubs, Via3
@@ -262,15 +319,27 @@ pub fn draw_rows(stages: &[Vec<Vec<Dev>>], ports: &[String], name: &str) -> Resu
                     let mut cell = d.cell.flatten();
                     let lim = d.bbox.x0 + 200 + RING_OVERLAP + 200;
                     cell.shapes.retain(|s| !(s.layer == layers::CONT && s.rect.x0 < lim));
-                    c.add(&cell, dx, dy);
+                    rc.add(&cell, dx, dy);
                 } else {
-                    c.add(&d.cell, dx, dy);
+                    rc.add(&d.cell, dx, dy);
                 }
                 let ko = d.keep_out.map(|k| k.shift(dx, dy));
                 for s in &r.stubs[k] {
                     let x = s.x + dx;
                     let term = s.term.shift(dx, dy);
                     let tr = track[&s.net];
+                    if s.wide {
+                        // resistor terminal whose other end is strapped: 2 x 2 cuts on every level
+                        let pad = rppd_pad(d, s.term).shift(dx, dy);
+                        rc.rect(Metal::M1.draw(), pad);
+                        let cuts = via::array_in(pad.grow(-60), 190, 220);
+                        if cuts.len() < 2 { bail!("wide stub: {} cuts", cuts.len()); }
+                        for v in &cuts { rc.rect(layers::VIA1, *v); rc.rect(layers::VIA2, *v); }
+                        rc.rect(Metal::M2.draw(), pad);
+                        rc.rect(Metal::M3.draw(), Rect::new(pad.x0, pad.y0, pad.x1, tr.y1.max(pad.y1)));
+                        via::via_stack(&mut rc, Metal::M3, Metal::M4, Rect::new(pad.x0, tr.y0, pad.x1, tr.y1))?;
+                        continue;
+                    }
                     let vy = if s.metal == Metal::M2 {
                         g5(term.cy()) - 95
                     } else {
@@ -278,26 +347,50 @@ pub fn draw_rows(stages: &[Vec<Vec<Dev>>], ports: &[String], name: &str) -> Resu
                         if let Some(k) = ko {
                             if term.cy() > k.y1 { ly0 = ly0.max(k.y1 + 245); } else if term.cy() < k.y0 { ly0 = ly0.min(k.y0 - 245 - 300); }
                         }
-                        c.rect(Metal::M2.draw(), Rect::new(x - 250, ly0, x + 250, ly0 + 300));
+                        rc.rect(Metal::M2.draw(), Rect::new(x - 250, ly0, x + 250, ly0 + 300));
                         let vy = g5((term.y0.max(ly0) + term.y1.min(ly0 + 300)) / 2) - 95;
-                        c.rect(layers::VIA1, Rect::new(x - 95, vy, x + 95, vy + 190));
+                        rc.rect(layers::VIA1, Rect::new(x - 95, vy, x + 95, vy + 190));
                         vy
                     };
-                    c.rect(layers::VIA2, Rect::new(x - 95, vy, x + 95, vy + 190));
-                    c.rect(Metal::M3.draw(), Rect::new(x - s.w / 2, vy - 50, x + s.w / 2, tr.y1));
-                    via::via_stack(&mut c, Metal::M3, Metal::M4, Rect::new(x - 150, tr.y0, x + 150, tr.y1))?;
+                    rc.rect(layers::VIA2, Rect::new(x - 95, vy, x + 95, vy + 190));
+                    rc.rect(Metal::M3.draw(), Rect::new(x - s.w / 2, vy - 50, x + s.w / 2, tr.y1));
+                    via::via_stack(&mut rc, Metal::M3, Metal::M4, Rect::new(x - 150, tr.y0, x + 150, tr.y1))?;
                 }
             }
+            for (e, rk, n) in &r.straps {
+                let em = r.drawn[*e].keep_out.unwrap().shift(r.dx[*e], r.dy);
+                let rd = &r.drawn[*rk];
+                let term = rd.terms.iter().find(|t| &t.0 == n).unwrap().1;
+                let pad = rppd_pad(rd, term).shift(r.dx[*rk], r.dy);
+                let (y0, y1) = (em.y0.max(pad.y0), em.y1.min(pad.y1));
+                if y1 - y0 < 400 { bail!("strap {n}: emitter and resistor pad overlap {} nm in y", y1 - y0); }
+                rc.rect(Metal::M1.draw(), pad);
+                let right = pad.x0 > em.x1;
+                rc.rect(Metal::M2.draw(), if right { Rect::new(em.x1 - 200, y0, pad.x1, y1) } else { Rect::new(pad.x0, y0, em.x0 + 200, y1) });
+                let cuts = via::array_in(Rect::new(pad.x0 + 60, y0 + 60, pad.x1 - 60, y1 - 60), 190, 220);
+                if cuts.len() < 2 { bail!("strap {n}: {} Via1", cuts.len()); }
+                for v in cuts { rc.rect(layers::VIA1, v); }
+                if !labelled.contains(n) { rc.net_label(Metal::M2, pad.cx(), (y0 + y1) / 2, n); labelled.push(n.clone()); }
+            }
+            let hgt = ty;
+            let to_global = |t: &Rect| if r.mirror { Rect::new(t.x0, y + hgt - t.y1, t.x1, y + hgt - t.y0) } else { t.shift(0, y) };
             for (n, tr) in &track {
-                if let Some(_) = vx.get(&(si, n.clone())) { vjoin.entry((si, n.clone())).or_default().push(*tr); }
+                if let Some(_) = vx.get(&(si, n.clone())) { vjoin.entry((si, n.clone())).or_default().push(to_global(tr)); }
                 let base = n.strip_suffix("*star").unwrap_or(n);
                 if !ports.iter().any(|p| p == base) && !labelled.contains(n) && !n.ends_with("*star") {
-                    c.net_label(Metal::M4, tr.x0 + 150, tr.cy(), n);
+                    rc.net_label(Metal::M4, tr.x0 + 150, tr.cy(), n);
                     labelled.push(n.clone());
                 }
             }
-            y = ty + ROW_GAP;
-            top = top.max(ty);
+            if r.mirror {
+                let mut w = Cell::new("w");
+                w.inst(&std::sync::Arc::new(rc), 0, y + hgt, crate::layout::Orient::MX);
+                c.add(&w, 0, 0);
+            } else {
+                c.add(&rc, 0, y);
+            }
+            y += hgt + ROW_GAP;
+            top = top.max(y);
         }
     }
     // band of Metal4 tracks above everything for the nets that leave their stage
@@ -310,7 +403,10 @@ pub fn draw_rows(stages: &[Vec<Vec<Dev>>], ports: &[String], name: &str) -> Resu
         let e = spans.entry(n.clone()).or_insert((x - w / 2, x + w / 2));
         e.0 = e.0.min(x - w / 2);
         e.1 = e.1.max(x + w / 2);
-        if ports.contains(n) { e.0 = x_left; }
+        // a signal port's pin sits on its own track (no run to the left edge: the stage-alone
+        // extraction would count that wire); supplies reach the left edge
+        if ports.contains(n) && is_supply(n) { e.0 = x_left; }
+        if ports.contains(n) && !is_supply(n) { e.1 = e.1.max(e.0 + 1500); }
     }
     let mut order: Vec<(String, (i64, i64))> = spans.into_iter().collect();
     let rank = |n: &str| if is_supply(n) { 0 } else if ports.iter().any(|p| p == n) { 1 } else { 2 };
@@ -375,4 +471,19 @@ pub fn layout(div: &Divider) -> Result<DivLayout> {
 pub fn draw_groups(groups: &[Vec<Dev>], ports: &[String], name: &str) -> Result<DivLayout> {
     let st: Vec<Vec<Vec<Dev>>> = groups.iter().map(|g| stage_rows(g)).collect();
     draw_rows(&st, ports, name)
+}
+
+#[cfg(test)]
+mod tests {
+    /// Geometry dump: `LOBENCH_DEBUG_ROWS=1 cargo test --release --lib compact_stage1_dump -- --ignored --nocapture`.
+    #[test]
+    #[ignore]
+    fn compact_stage1_dump() {
+        let div = super::Divider::default();
+        let g = super::chain_devices(&div).unwrap();
+        let ports: Vec<String> = ["vdd", "gnd", "ib1", "cp", "cn", "o1p", "o1n", "vcm"].iter().map(|s| s.to_string()).collect();
+        let l = super::draw_groups(&g[..1], &ports, "x").unwrap();
+        let b = l.cell.bbox().unwrap();
+        println!("stage 1: {:.1} x {:.1} um", b.w() as f64 / 1e3, b.h() as f64 / 1e3);
+    }
 }
