@@ -33,7 +33,10 @@ const SIG_W: i64 = 300;
 const SUP_W: i64 = 1200;
 /// Space between Metal4 tracks, and between Metal5 verticals [nm].
 const TRACK_SP: i64 = 600;
-const V5_SP: i64 = 500;
+/// Space between the signal tracks of a channel: Magic's Metal4 sidewall coupling is ~50 aF/um over
+/// (space + 0.004 um), so 1.5 um instead of 0.6 um cuts it 2.5x.
+const SIG_SP: i64 = 1500;
+const V5_SP: i64 = 1500;
 /// Overlap of neighbouring npn13G2 substrate rings (the ring width) [nm].
 const RING_OVERLAP: i64 = 500;
 /// Gap between the outer implant edges of a resistor and its neighbours [nm].
@@ -72,8 +75,8 @@ fn stubs(d: &Drawn) -> Vec<Stub> {
     let mut v = vec![];
     if let Some(e) = d.keep_out {
         // terms: c, b, e, ring
-        let xs = [e.x0 + 350, e.x1 - 350, e.cx(), d.terms[3].1.x0 + 700];
-        for (k, (n, r, m)) in d.terms.iter().enumerate() { v.push(Stub { net: n.clone(), x: xs[k], w: SIG_W, term: *r, metal: *m, wide: false }); }
+        let xs = [e.x0 + 250, e.x1 - 250, e.cx(), d.terms[3].1.x0 + 700];
+        for (k, (n, r, m)) in d.terms.iter().enumerate() { v.push(Stub { net: n.clone(), x: xs[k], w: 200, term: *r, metal: *m, wide: false }); }
     } else {
         let (a, b) = (&d.terms[0], &d.terms[1]);
         v.push(Stub { net: a.0.clone(), x: a.1.x0 + 180, w: 200, term: a.1, metal: a.2, wide: false });
@@ -245,7 +248,7 @@ pub fn draw_rows(stages: &[Vec<Vec<Dev>>], ports: &[String], name: &str) -> Resu
             let mut xs = xs.clone();
             xs.sort();
             let pref = g5(xs[xs.len() / 2]);
-            let w = if is_supply(n) || n.ends_with("*star") { SUP_W } else { SIG_W + 100 };
+            let w = if is_supply(n) || n.ends_with("*star") { SUP_W } else { SIG_W };
             let free = |x: i64| used_v.iter().all(|(a, b)| x + w / 2 + V5_SP <= *a || x - w / 2 - V5_SP >= *b);
             let mut k = 0i64;
             let x = loop {
@@ -301,8 +304,9 @@ pub fn draw_rows(stages: &[Vec<Vec<Dev>>], ports: &[String], name: &str) -> Resu
             let mut track: BTreeMap<String, Rect> = BTreeMap::new();
             for (n, a, b) in order {
                 let h = if n.ends_with("*star") { SUP_W } else { track_w(&n) };
-                let slot = trows.iter_mut().find(|t| t.1 == h && t.2 + TRACK_SP <= a);
-                let y0 = match slot { Some(t) => { t.2 = b; t.0 } None => { trows.push((ty, h, b)); let y0 = ty; ty += h + TRACK_SP; y0 } };
+                let sp = if h == SIG_W { SIG_SP } else { TRACK_SP };
+                let slot = trows.iter_mut().find(|t| t.1 == h && t.2 + sp <= a);
+                let y0 = match slot { Some(t) => { t.2 = b; t.0 } None => { trows.push((ty, h, b)); let y0 = ty; ty += h + sp; y0 } };
                 let tr = Rect::new(a, y0, b, y0 + h);
                 rc.rect(Metal::M4.draw(), tr);
                 if std::env::var("LOBENCH_DEBUG_ROWS").is_ok() { eprintln!("stage {si} row {ri} track {n:<14} x {:.1}..{:.1} y {:.1}", tr.x0 as f64 / 1e3, tr.x1 as f64 / 1e3, tr.y0 as f64 / 1e3); }
@@ -399,7 +403,7 @@ pub fn draw_rows(stages: &[Vec<Vec<Dev>>], ports: &[String], name: &str) -> Resu
     let mut spans: BTreeMap<String, (i64, i64)> = BTreeMap::new();
     for ((_, n), x) in &vx {
         if n.ends_with("*star") || !global(n) { continue; }
-        let w = if is_supply(n) { SUP_W } else { SIG_W + 100 };
+        let w = if is_supply(n) { SUP_W } else { SIG_W };
         let e = spans.entry(n.clone()).or_insert((x - w / 2, x + w / 2));
         e.0 = e.0.min(x - w / 2);
         e.1 = e.1.max(x + w / 2);
@@ -427,7 +431,7 @@ pub fn draw_rows(stages: &[Vec<Vec<Dev>>], ports: &[String], name: &str) -> Resu
     for ((si, n), x) in &vx {
         let si = *si;
         let base = n.strip_suffix("*star").unwrap_or(n).to_string();
-        let w = if is_supply(n) || n.ends_with("*star") { SUP_W } else { SIG_W + 100 };
+        let w = if is_supply(n) || n.ends_with("*star") { SUP_W } else { SIG_W };
         let mut trs = vjoin.get(&(si, n.clone())).cloned().unwrap_or_default();
         let (mut y0, mut y1) = (i64::MAX, i64::MIN);
         for tr in &trs { y0 = y0.min(tr.y0); y1 = y1.max(tr.y1); }

@@ -93,3 +93,18 @@ mod tests {
         assert!(super::check(&super::Divider::default(), true).unwrap());
     }
 }
+
+#[cfg(test)]
+mod what_if {
+    /// What-if (not a sign-off): stage 1 with another tail current (and its load for the same swing),
+    /// drawn, extracted and simulated like `divider_postlayout`:
+    /// `LOBENCH_DIV_TAIL_UA=700 cargo test --release --lib divider_postlayout_tail -- --ignored --nocapture`.
+    #[test]
+    #[ignore]
+    fn divider_postlayout_tail() {
+        let mut d = super::Divider::default();
+        d.first.tail_ua = std::env::var("LOBENCH_DIV_TAIL_UA").unwrap().parse().unwrap();
+        println!("stage 1 tail {} uA, load {:.0} ohm", d.first.tail_ua, d.first.load_ohm());
+        let _ = super::check(&d, true).unwrap();
+    }
+}
