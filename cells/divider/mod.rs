@@ -17,6 +17,7 @@ pub mod layout;
 pub mod counter_layout;
 pub mod postlayout;
 pub mod compact;
+pub mod interface_layout;
 
 use crate::pdk::corners::Corner;
 use anyhow::Result;
