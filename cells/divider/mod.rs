@@ -18,6 +18,7 @@ pub mod counter_layout;
 pub mod postlayout;
 pub mod compact;
 pub mod interface_layout;
+pub mod assembled;
 
 use crate::pdk::corners::Corner;
 use anyhow::Result;
@@ -62,9 +63,17 @@ pub fn signoff(short: bool) -> Result<bool> {
     let mut ok = true;
     ok &= sens::signoff(short)?;
     ok &= counter::signoff(short)?;
-    let (lay_ok, _ext) = layout_signoff(&Divider::default())?;
-    ok &= lay_ok;
-    ok &= counter_layout_signoff()?.0;
+    if short {
+        // CI: one DRC (full deck) and one LVS of the assembled divider cover the chain, the
+        // interface and the counter row (each block's own DRC/LVS/extraction: long form)
+        ok &= assembled::signoff(&Divider::default())?;
+    } else {
+        let (lay_ok, _ext) = layout_signoff(&Divider::default())?;
+        ok &= lay_ok;
+        ok &= counter_layout_signoff()?.0;
+        ok &= interface_layout::signoff()?;
+        ok &= assembled::signoff(&Divider::default())?;
+    }
     // Stage 1 on its extracted netlist at 27.5 GHz, slow corner (long form: ~2 min).  It FAILS with
     // this layout (docs/divider-notes.md, Layout): the channel-routed latch nodes carry ~30 fF.
     if !short { ok &= postlayout::check(&Divider::default(), false)?; }
@@ -121,6 +130,7 @@ pub fn layout_faults() -> Result<Vec<crate::verify::faults::FaultResult>> {
     let mut out = vec![];
     for ch in cases.chunks(3) { out.extend(check_faults(ch, &cdl, layout::CELL, &dir)?); }
     out.extend(counter_layout_faults()?);
+    out.push(assembled::fault_open_cin(&div)?);
     Ok(out)
 }
 
