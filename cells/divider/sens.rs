@@ -235,8 +235,9 @@ pub fn signoff(short: bool) -> Result<bool> {
     let fs = freqs(short);
     let pts: Vec<(Corner, f64)> = corners.iter().flat_map(|c| fs.iter().map(move |f| (*c, *f))).collect();
     let need = VCO_SWING_MV / MARGIN;
-    // CI: a coarse grid that contains the requirement itself; long: x2 grid and two refinements
-    let grid: Vec<f64> = if short { vec![12.5, 25.0, 50.0, need] } else { vec![12.5, 25.0, 50.0, 100.0, 200.0, 400.0, 800.0] };
+    // CI: the requirement itself and one point below it (typ and the two extreme ci corners, both
+    // band edges; the min-amplitude curve is the long form); long: x2 grid and two refinements
+    let grid: Vec<f64> = if short { vec![25.0, need] } else { vec![12.5, 25.0, 50.0, 100.0, 200.0, 400.0, 800.0] };
     let mins = min_amplitudes(&bench, &div, &pts, &grid, if short { 0 } else { 2 })?;
     let mut ok = true;
     println!("  divider_sens: first CML stage {:?}", div.first);
