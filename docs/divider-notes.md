@@ -294,3 +294,141 @@ machine at load 42-47 (8 cores); of that the layout part took 69 s (chain: DRC 6
 parallel, extraction 2.2 s) + 71 s (counter: DRC 67.7 s, LVS 7.0 s, extraction).  `tests/divider_layout.rs`
 (good LVS + via-opened LVS in parallel) 11-12 s.  The divider fault group of `lobench faults`: chain
 faults in chunks of three (~60 s on a quieter machine) then the counter's three (~65-82 s).
+
+
+## Layout, second pass (2026-12-16, div-latch branch): compact rows, interface, assembled cell
+
+### CML chain: compact rows (`cells/divider/compact.rs`)
+
+The column/channel router (`layout::draw`, kept in the code, no longer used) is replaced for the
+chain and for the post-layout stage by `compact::draw_rows`, still generated from the parsed
+`CmlStage::subckt()` devices of `Divider::stages()` (no device coordinate in the code):
+
+- each stage's devices go to four rows by their instance names in `cml.rs`: master latch and its
+  tail sink (`m*`), slave latch and its tail (`s*`), output followers and their sinks (`ef*`), bias
+  reference and replica (rest); the slave and follower rows are drawn mirrored, so the master's and
+  the slave's channels face each other;
+- in a row the devices stand side by side, neighbouring npn13G2 share their substrate ring (rings
+  overlap by the ring width; the contacts of the overlap are dropped on one of them, else the two
+  offset contact arrays merge into illegal bars, CntB.a1); the ring Metal1 ties form a gnd rail;
+- the order in a row: netlist order, its reverse and 16 fixed pseudo-random orders, each improved by
+  swaps and moves that shorten the summed net spans; the best wins;
+- each terminal: Via1/Via2 and its own 0.2 um Metal3 stub up to a 0.3 um Metal4 track of its net in
+  the channel of its row (signal tracks 1.5 um apart: Magic's Metal4 sidewall coupling is
+  ~50 aF/um / (space + 0.004 um));
+- emitter-degeneration nets (an npn emitter and a resistor terminal only, in one row) are not routed
+  through the channel: the emitter's Metal2 strap runs straight onto the resistor's terminal (2
+  Via1); the resistor's other (gnd) end gets 2 x 2 cuts on every level onto a separate 1.2 um "star"
+  track that joins gnd only at its own Metal5 vertical (one Via4 on the top row's gnd track).  Why:
+  Magic gives a via 9 ohm; the stub-track-stub path of the first layout put ~37 ohm in series with
+  the 200 ohm sink resistors (the 7 % DC drop);
+- a net in several rows of a stage, or leaving the stage, gets one Metal5 vertical (Via4 on each of
+  its row tracks); nets that leave the stage go up to the band of Metal4 tracks above all stages
+  (one Via4 join each, `DivLayout::joins`; the via-opened fault now removes the Via4 join of `o1p` in
+  stage 2).  Signal pins sit on their own track (the stage-alone extraction no longer counts a run
+  to the left edge).
+
+**Chain result** (`cargo test --release --lib chain_layout_signs_off -- --ignored --nocapture`):
+238.6 x 134.7 um = 0.0321 mm2 (was 405.0 x 79.5 = 0.0322 mm2), 16 rows, DRC clean (full deck, no
+density; 197 s at load ~26), LVS Match (flat, 110 s at load ~26), Magic extraction 2.8 s (79 emitters
+reconnected, 79 Nx restored).  The chain faults (`divider_layout_faults`, `tests/divider_layout.rs`)
+run on this layout.
+
+### Post-layout stage 1 (27.5 GHz, ss_wcs_wcs_wcs_85_lo): STILL FAILS
+
+`cargo test --release --lib divider_postlayout -- --ignored --nocapture` (grid 25/50/100/150 mV):
+
+| layout | min amplitude sch / ext | at 150 mV ext: edges/16, lock, swing (sch 16, 1.000, 163 mV) | supply (stages 1+2) sch / ext |
+|---|---|---|---|
+| columns (before) | <=25 / >150 mV | 6, 0.72, 94 mV | 2.62 / 2.43 mA (earlier run) |
+| rows, 3 rows, tracks 0.4 um apart | 25 / >150 mV | 7, 0.998, 71 mV | 2.03 / 1.87 mA |
+| + emitter straps, 2x2-cut returns, 0.6 um | 25 / >150 mV | 8, 0.23, 88 mV | 2.03 / 1.95 mA |
+| + 4 rows, mirrored slave/follower rows | 25 / >150 mV | 9, 0.06, 133 mV | 2.03 / 1.94 mA |
+| + signal tracks 1.5 um, stubs 0.2 um (final) | 25 / >150 mV | 9-10, 0.04-0.14, 129 mV (-21 %) | 2.03 / 1.92 mA |
+
+Extracted capacitance per net (final layout; sum of all Magic capacitors on the net, coupling
+included; `python3 build/capsum.py` style sum over `build/divider/postlayout/ext/cml_s1_x.spice`):
+
+| net | total | to gnd | largest couplings |
+|---|---|---|---|
+| s1_mp / s1_mn (master outputs) | 10.6 / 11.7 fF | 4.1 / 3.8 | mp-mn 1.8, mn-mel 2.1, mp-mel 1.5, set 1.2-1.7 |
+| s1_sp / s1_sn (slave outputs) | 15.0 / 15.5 fF | 5.7 / 6.5 | sp-sn 2.2, sn-sel 2.1, sp-sel 1.5, met 1.3-1.4 |
+| s1_met / s1_mel / s1_set / s1_sel (pair emitters) | 7.9 / 7.9 / 8.5 / 8.3 fF | 2.2-3.1 | to the latch outputs |
+| s1_mtail / s1_stail | 6.0 / 6.2 fF | 2.0 | cp/cn 0.8 each |
+| o1p / o1n (follower outputs, to the pins) | 9.5 / 10.9 fF | 6.2 / 7.4 | |
+| (columns layout, before) s1_mp/mn/sp/sn | 27-34 fF | | |
+
+The extracted stage no longer free-runs at 5 GHz output, but it does not lock to 27.5 GHz: it
+oscillates at about 9-10 output edges per 32 input cycles, i.e. its self-oscillation has moved
+below 27.5 GHz at the slow corner.  What limits it, measured by editing the decks (ngspice on
+copies of the 150 mV decks, `build/exp/`, not part of any check):
+
+- schematic + 10 fF to gnd on each of mp/mn/sp/sn: divides (16, lock 1.00, swing 129 mV);
+  + 20 fF: does not (9 edges, lock 0.08);
+- schematic + 30 fF on each follower output: divides but the swing falls to 72 mV (the 100 uA
+  followers slew: 3.3 V/ns against 36 ps half periods); the first row layout had 32-39 fF there
+  (ports run to the band's left end), now 9.5-10.9 fF;
+- schematic with the reference at 94 uA (the extracted -6 % current): divides (149 mV);
+- extracted netlist (4-row version, before the 1.5 um spacing) with every capacitor x0.5: divides,
+  swing 96 mV (< the 100 mV the checker asks); x0.7: does not; every resistor x0.01: does not
+  (supply current back to 2.03 mA); C x0.5 and R x0.01: divides, 109 mV.
+- what-if, stage 1 tail 700 uA (load 357 ohm, same swing, re-drawn and re-extracted:
+  `LOBENCH_DIV_TAIL_UA=700 cargo test --release --lib divider_postlayout_tail -- --ignored`): fails too
+  (extracted swing 72 mV, schematic 147 mV).
+
+So the latch outputs must come down to ~5-7 fF of wiring (about half of the present 10-15 fF,
+much of which is the per-terminal stubs and tracks coupling to the pair emitters and to the
+complementary output) before this stage divides at 27.5 GHz at the slow corner; the present
+row/channel scheme (one stub per terminal, one track per net) does not get there.  Next steps, not
+done: a hand-shaped latch core (tracking and latching pairs sharing collector Metal1 directly,
+loads on top of the collectors, cross-coupling on Metal2 inside the device rows) or a higher first-
+stage current with Nx=2 pairs and a matching follower current (power).  The check stays in the long
+sign-off (`divider::signoff(false)`), so `make` reports it; the short form (CI) does not run it.
+
+### CML-to-CMOS interface (`cells/divider/interface_layout.rs`)
+
+Drawn from the parsed `Interface::subckt()` (the simulated netlist): per phase the cap_cmim
+(8 x 8 um), the rhigh (w 0.5 l 7.35 um; no generator in `layout::devices`, drawn as the kit PCell
+dumped with KLayout: the rppd geometry plus nSD over the pSD region; the kit LVS tells rhigh from
+rppd by nSD) and the self-biased inverter (nmos 2/0.13, pmos 4/0.13 ng 2, sources tied to their
+taps) in one row; the three sg13g2_inv_2 in an abutted stdcell row (`counter_layout::row_layout`,
+kit cells merged at verification).  Metal1 terminals: Via1, Metal2 pad, Via2, Metal3 stub to one
+Metal4 track per net; the cap's bottom plate rises on Metal5; the top plate has a TopMetal1 tab with
+TopVia1 onto a Metal5 pad (the input pin); nets shared with the stdcell row drop on Metal5 onto
+its Metal3 pins, vdd/vss onto its rails (extended).
+`cargo test --release --lib interface_layout_signs_off -- --ignored --nocapture`: 66.6 x 17.9 um,
+DRC clean (38 s), LVS Match (deep, kit stdcell CDL; 10 s).
+
+### Assembled divider (`cells/divider/assembled.rs`)
+
+Top cell `divider`: the chain at the bottom, the counter row and the interface side by side 24 um
+above it; connections as Metal5 vertical + Metal4 jog + Metal5 vertical, each jog on its own y
+(chain o4p/o4n to the interface inputs and the chain gnd to the counter vss in the gap; interface
+out to counter cin and the interface's 1.2 V supplies to the counter rails, extended left, above
+the row).  LVS reference: `chain_subckt` (stage subcircuits + `divider_cml`), `Interface::subckt()`
+(`cml2cmos`), `counter_subckt()` (`div_counter`) and
+
+    .subckt divider vdd vddl gnd cp cn ib1 ib2 ib3 ib4 vcm rst_n odd p1 .. p10 out
+    Xcml vdd gnd cp cn ib1 ib2 ib3 ib4 o4p o4n vcm divider_cml
+    Xif o4p o4n vddl gnd cin cml2cmos
+    Xcnt cin rst_n odd p1 .. p10 out vddl gnd div_counter
+
+(the 1.2 V vss and the CML gnd are one net: one substrate).  Our cells are flattened into the top
+(no black box), the kit stdcells are ghost instances filled from the kit GDS before DRC/LVS; LVS in
+deep mode with the kit stdcell CDL (flat mode named the port nets after the kit cells' internal
+labels and failed on port names).
+`cargo test --release --lib divider_assembled_signs_off -- --ignored --nocapture`:
+**359.1 x 240.0 um = 0.0862 mm2 (bounding box)**, DRC clean (full deck, no density, 86 s at load
+~26), LVS Match (16 s); extracted: 79 npn13G2, 2 cap_cmim, 2 rhigh, the rppd and the stdcell MOS.
+Planted fault `assembled_open_cin` (the interface-to-counter route left out):
+`cargo test --release --lib divider_assembled_fault -- --ignored --nocapture` -> LVS Mismatch
+("Net cin is not matching any net"), 12 s; part of `divider::layout_faults` (lobench faults).
+
+### Sign-off changes
+
+`lobench signoff divider --short` (CI): the layout part is now the assembled cell's DRC + LVS
+(which covers the chain, the interface and the counter row) instead of the chain's and the
+counter's separate DRC + LVS + extraction; the sensitivity grid is 25 mV and the 150 mV requirement
+(12 stage decks instead of 24; still typ and the two extreme ci corners at 18.75 and 27.5 GHz; the
+minimum-amplitude curve is the long form's).  The long form runs the chain, counter, interface and
+assembled layouts and the post-layout stage.
