@@ -479,6 +479,25 @@ pub fn draw_groups(groups: &[Vec<Dev>], ports: &[String], name: &str) -> Result<
 
 #[cfg(test)]
 mod tests {
+    #[test]
+    fn rows_hold_every_device_once() {
+        let div = super::Divider::default();
+        for g in super::chain_devices(&div).unwrap() {
+            let rows = super::stage_rows(&g);
+            let mut names: Vec<String> = rows.iter().flatten().map(|d| d.name.clone()).collect();
+            names.sort();
+            let mut want: Vec<String> = g.iter().map(|d| d.name.clone()).collect();
+            want.sort();
+            assert_eq!(names, want);
+            // the latch rows hold both latches' six npn13G2 and two loads each
+            assert!(rows[0].iter().filter(|d| d.model == "npn13G2").count() >= 7);
+        }
+        // the emitter-degeneration resistors (reference and sinks) are the star returns
+        let g = &super::chain_devices(&div).unwrap()[0];
+        let star = super::star_resistors(g);
+        assert!(star.iter().any(|n| n.ends_with("brefr")) && star.iter().any(|n| n.ends_with("msre")), "{star:?}");
+        assert!(!star.iter().any(|n| n.ends_with("rlp")));
+    }
     /// Geometry dump: `LOBENCH_DEBUG_ROWS=1 cargo test --release --lib compact_stage1_dump -- --ignored --nocapture`.
     #[test]
     #[ignore]
