@@ -54,7 +54,7 @@ fn parse(text: &str) -> Result<(Vec<Dev>, Vec<String>, Vec<String>)> {
 /// TopMetal1 plates.
 struct Part { cell: Cell, bbox: Rect, stubs: Vec<(String, (i64, i64), i64)>, m5: Vec<(String, Rect)>, tm1: Vec<(String, Rect)> }
 
-fn draw(d: &Dev) -> Result<Part> {
+fn draw(d: &Dev, no_nsd: bool) -> Result<Part> {
     let mut stubs = vec![];
     let (mut m5, mut tm1) = (vec![], vec![]);
     let cell = match d.model.as_str() {
@@ -69,7 +69,7 @@ fn draw(d: &Dev) -> Result<Part> {
             let (w, l) = (d.um("w")?, d.um("l")?);
             let mut r = rppd(&RppdParams { w, l })?;
             let (wn, ln) = (crate::layout::um(w), crate::layout::um(l));
-            r.cell.rect(ly::NSD, Rect::new(-180, -610, wn + 180, ln + 610));
+            if !no_nsd { r.cell.rect(ly::NSD, Rect::new(-180, -610, wn + 180, ln + 610)); }
             r.cell.name = format!("rhigh_w{wn}_l{ln}");
             // terminals extended sideways on Metal1 (a to the left, b to the right) for the vias
             let a = Rect::new(r.a.x0 - 800, r.a.y0, r.a.x1, r.a.y1);
@@ -107,7 +107,10 @@ fn draw(d: &Dev) -> Result<Part> {
 pub struct IfLayout { pub cell: Cell, pub pins: Vec<LefPinSpec>, pub width: i64, pub height: i64 }
 
 /// The interface drawn from `ifc.subckt()`.
-pub fn layout(ifc: &Interface) -> Result<IfLayout> {
+pub fn layout(ifc: &Interface) -> Result<IfLayout> { layout_with(ifc, false) }
+
+/// `rhigh_as_rppd`: planted fault, the rhigh resistors drawn without their nSD (an rppd to the kit LVS).
+pub fn layout_with(ifc: &Interface, rhigh_as_rppd: bool) -> Result<IfLayout> {
     let text = ifc.subckt();
     let (devs, cells, ports) = parse(&text)?;
     let mut c = Cell::new(CELL);
@@ -115,7 +118,7 @@ pub fn layout(ifc: &Interface) -> Result<IfLayout> {
     let mut x = 0;
     let mut placed: Vec<(Part, i64)> = vec![];
     for d in &devs {
-        let p = draw(d)?;
+        let p = draw(d, rhigh_as_rppd)?;
         let gap = if p.tm1.is_empty() { 2000 } else { 6500 };
         let dx = x + gap - p.bbox.x0;
         x = dx + p.bbox.x1;
@@ -264,8 +267,27 @@ pub fn signoff() -> Result<bool> {
     Ok(drc.clean() && lvs.outcome.is_match())
 }
 
+/// Planted fault: rhigh drawn as rppd (no nSD); the deep LVS must report a mismatch.
+pub fn fault_rhigh_as_rppd() -> Result<crate::verify::faults::FaultResult> {
+    let l = layout_with(&Interface::default(), true)?;
+    let dir = crate::sim::build_root().join("divider/interface_fault_rhigh");
+    let (gds, cdl) = write_views(&l, &dir.join("views"))?;
+    let r = crate::verify::lvs::run_lvs_mode(&gds, &cdl, &dir.join("lvs"), Some(CELL), true)?;
+    if let crate::verify::lvs::LvsOutcome::ToolFailure(w) = &r.outcome { bail!("LVS tool failure on the rhigh fault: {w}"); }
+    Ok(crate::verify::faults::FaultResult { name: "interface_rhigh_as_rppd".into(), checker: crate::verify::faults::Checker::Lvs,
+        caught: matches!(r.outcome, crate::verify::lvs::LvsOutcome::Mismatch(_)), detail: format!("{:?}", r.outcome) })
+}
+
 #[cfg(test)]
 mod tests {
+    /// `cargo test --release --lib interface_fault -- --ignored --nocapture`
+    #[test]
+    #[ignore]
+    fn interface_fault() {
+        let f = super::fault_rhigh_as_rppd().unwrap();
+        println!("{} caught={} {}", f.name, f.caught, f.detail);
+        assert!(f.caught);
+    }
     /// `cargo test --release --lib interface_layout_signs_off -- --ignored --nocapture`
     #[test]
     #[ignore]

@@ -130,6 +130,7 @@ pub fn layout_faults() -> Result<Vec<crate::verify::faults::FaultResult>> {
     let mut out = vec![];
     for ch in cases.chunks(3) { out.extend(check_faults(ch, &cdl, layout::CELL, &dir)?); }
     out.extend(counter_layout_faults()?);
+    out.push(interface_layout::fault_rhigh_as_rppd()?);
     out.push(assembled::fault_open_cin(&div)?);
     Ok(out)
 }
