@@ -498,6 +498,11 @@ mod tests {
         assert!(star.iter().any(|n| n.ends_with("brefr")) && star.iter().any(|n| n.ends_with("msre")), "{star:?}");
         assert!(!star.iter().any(|n| n.ends_with("rlp")));
     }
+    /// Stage 1 alone extracted (no simulation): `cargo test --release --lib compact_stage1_extract -- --ignored`,
+    /// then sum the capacitors of `build/divider/postlayout/ext/cml_s1_x.spice`.
+    #[test]
+    #[ignore]
+    fn compact_stage1_extract() { super::super::postlayout::extracted_stage1(&super::Divider::default()).unwrap(); }
     /// Geometry dump: `LOBENCH_DEBUG_ROWS=1 cargo test --release --lib compact_stage1_dump -- --ignored --nocapture`.
     #[test]
     #[ignore]
