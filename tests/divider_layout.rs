@@ -1,4 +1,4 @@
-//! Divider CML chain layout: the good layout matches its CDL and the planted fault (one Via3
+//! Divider CML chain layout: the good layout matches its CDL and the planted fault (one Via4
 //! opened between stage 1's output and stage 2's clock input) fails LVS.
 use lobench::cells::divider::{layout, Divider};
 use lobench::verify::lvs::{run_lvs, LvsOutcome};

@@ -1,4 +1,6 @@
 //! Layout of the divider's CML chain, generated from the netlist that the simulation uses.
+//! (The chain is now drawn by `compact::draw_rows`; the column router `draw` below is the first
+//! version, kept for comparison: its extracted first stage had 27-34 fF on the latch outputs.)
 //!
 //! The devices come from `CmlStage::subckt()` of every stage of `Divider::stages()` (parsed, so
 //! that the drawn sizes are the simulated ones by construction: the same text is the LVS
@@ -156,7 +158,8 @@ pub(super) fn draw_dev(d: &Dev) -> Result<Drawn> {
 
 pub struct DivLayout {
     pub cell: Cell, pub pins: Vec<LefPinSpec>, pub columns: usize,
-    /// (net, region) of every Via3 join of a trunk to its Metal4 track (one cut each on signal nets).
+    /// (net, region) of every join of a net's vertical to its band track (compact rows: Via4 from a Metal5
+    /// vertical; the old column router `draw`: Via3 from a Metal3 trunk); one cut each on signal nets.
     pub joins: Vec<(String, Rect)>,
 }
 
@@ -310,8 +313,8 @@ pub fn layout(div: &Divider) -> Result<DivLayout> {
     super::compact::layout(div)
 }
 
-/// Planted fault (issue 5 item 4): the layout with the single Via3 that joins stage 1's output `o1p`
-/// trunk (in the column of stage 2's clock pair) to its Metal4 track removed: stage 2's clock input
+/// Planted fault (issue 5 item 4): the layout with the single Via4 that joins stage 1's output `o1p`
+/// vertical in stage 2 (the one that reaches stage 2's clock pairs) to its Metal4 band track removed: stage 2's clock input
 /// opens from stage 1.  Returns the faulty flat cell and the number of cuts removed (1).
 pub fn via_opened(l: &DivLayout) -> Result<(Cell, usize)> {
     let joins: Vec<&Rect> = l.joins.iter().filter(|(n, _)| n == "o1p").map(|(_, r)| r).collect();

@@ -114,7 +114,7 @@ pub fn layout_signoff(div: &Divider) -> Result<(bool, Option<String>)> {
 
 /// Planted layout faults on copies of the CML chain (never the sources): one via opened (issue 5
 /// item 4) and the standard set (a resistor mis-sized, cp/cn shorted, cp opened -> LVS; a Metal1
-/// gap cut to 150 nm -> DRC).  At most three KLayout runs at a time.  Returns each fault with `caught`.
+/// gap cut to 150 nm -> DRC).  At most three KLayout runs at a time (LOBENCH_JOBS).  Returns each fault with `caught`.
 pub fn layout_faults() -> Result<Vec<crate::verify::faults::FaultResult>> {
     use crate::verify::faults::{check_faults, standard_faults, Checker, FaultCase};
     let div = Divider::default();
@@ -128,7 +128,7 @@ pub fn layout_faults() -> Result<Vec<crate::verify::faults::FaultResult>> {
     // widen_device needs a MOS channel (the chain has none): the resistor above stands for it
     cases.extend(standard_faults(&l.cell, "cp", "cn").into_iter().filter(|c| c.name != "widen_device"));
     let mut out = vec![];
-    for ch in cases.chunks(3) { out.extend(check_faults(ch, &cdl, layout::CELL, &dir)?); }
+    for ch in cases.chunks(crate::sim::jobs().clamp(1, 3)) { out.extend(check_faults(ch, &cdl, layout::CELL, &dir)?); }
     out.extend(counter_layout_faults()?);
     out.push(interface_layout::fault_rhigh_as_rppd()?);
     out.push(assembled::fault_open_cin(&div)?);
