@@ -432,3 +432,26 @@ counter's separate DRC + LVS + extraction; the sensitivity grid is 25 mV and the
 (12 stage decks instead of 24; still typ and the two extreme ci corners at 18.75 and 27.5 GHz; the
 minimum-amplitude curve is the long form's).  The long form runs the chain, counter, interface and
 assembled layouts and the post-layout stage.
+
+Measured (2026-12-16 10:05, machine at load 26-30 with the other helpers):
+`LOBENCH_JOBS=2 /usr/bin/time -v target/release/lobench signoff divider --short` **PASS** in
+**26 min 14 s wall, 34.2 CPU-min** (2029 s user + 23 s sys): sens 6/6 pass (all <=25 mV), chain 6/6
+/16, counter M=9 / 14 at ss (384 s / 387 s per deck) and 9 at tt (140 s), assembled DRC clean 44.7 s,
+LVS Match 11.3 s.  Before (same form, load 30-45): 55 min 38 s wall / 41 CPU-min, of which the two
+layout sign-offs took ~140 s.  The three counter decks are ~15 of the 34 CPU-min.
+At load ~15: assembled sign-off alone 44.5 s wall (`divider_assembled_signs_off`); counter row
+DRC 32.5 s / LVS 6.6 s; chain DRC 30 s / LVS 10 s.
+
+### Planted faults (all caught, `cargo test --release --lib divider_layout_faults -- --ignored --nocapture`, 78 s at load ~11, LOBENCH_JOBS=2)
+
+| fault | checker | result |
+|---|---|---|
+| via_opened_o1p (the Via4 join of o1p in stage 2; also `tests/divider_layout.rs`, 12.6 s, which also shows the good chain matching) | LVS | Mismatch |
+| missized_load_r, short_nets cp/cn, open_net cp | LVS | Mismatch |
+| cut_spacing Metal1 150 nm | DRC | M1.b 1 |
+| counter_short_p1_p2, counter_open_cin | LVS (deep) | Mismatch |
+| counter_cut_spacing_m2 | DRC | M2.b 1 |
+| interface_rhigh_as_rppd (rhigh drawn without nSD) | LVS (deep) | Mismatch |
+| assembled_open_cin (interface out not routed to counter cin) | LVS (deep) | Mismatch |
+
+The chain fault runs now go in chunks of `LOBENCH_JOBS` (at most 3) KLayout runs.
