@@ -188,8 +188,9 @@ NOT run in this session (the shared machine ran at load 25-45; a 25 ns deck took
 
 ## 5. Not done
 
-- Layout: see "Layout" below (CML chain and counter drawn and signed off; interface not drawn, not assembled;
-  the extracted first stage does NOT divide at 27.5 GHz at the slow corner).
+- Layout: see "Layout" and "Layout, second pass" below (chain, interface, counter and the assembled
+  `divider` cell drawn, DRC clean, LVS match; the extracted first stage still does NOT divide at
+  27.5 GHz at the slow corner).
 - Counter long form (full M) not run; the whole chain CML → interface → counter not simulated together
   (the counter bench drives the interface with an ideal CML-like square at the last stage's swing).
 - spec: no row holds divider figures; the divider's pass/fail is its own (division at 150 mV over
@@ -347,7 +348,8 @@ run on this layout.
 | + signal tracks 1.5 um, stubs 0.2 um (final) | 25 / >150 mV | 9-10, 0.04-0.14, 129 mV (-21 %) | 2.03 / 1.92 mA |
 
 Extracted capacitance per net (final layout; sum of all Magic capacitors on the net, coupling
-included; `python3 build/capsum.py` style sum over `build/divider/postlayout/ext/cml_s1_x.spice`):
+included, summed from the `C` lines of `build/divider/postlayout/ext/cml_s1_x.spice` after
+`cargo test --release --lib compact_stage1_extract -- --ignored`, node names cut at the first `.`):
 
 | net | total | to gnd | largest couplings |
 |---|---|---|---|
