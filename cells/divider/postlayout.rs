@@ -108,3 +108,32 @@ mod what_if {
         let _ = super::check(&d, true).unwrap();
     }
 }
+
+#[cfg(test)]
+mod what_if_points {
+    use super::*;
+    /// What-if (not a sign-off): the extracted stage 1 at 150 mV at other corners / frequencies:
+    /// `cargo test --release --lib divider_postlayout_points -- --ignored --nocapture`.
+    #[test]
+    #[ignore]
+    fn divider_postlayout_points() {
+        let div = Divider::default();
+        let ext = extracted_stage1(&div).unwrap();
+        let sch = div.stages()[0].subckt("cml_s1");
+        let bench = SensBench::default();
+        let pts: Vec<(Corner, f64)> = vec![
+            (Corner::parse("tt_typ_typ_typ_27_nom").unwrap(), 27.5), (Corner::parse("tt_typ_typ_typ_27_nom").unwrap(), 18.75),
+            (Corner::parse("ss_wcs_wcs_wcs_85_lo").unwrap(), 18.75), (Corner::parse("ss_wcs_wcs_wcs_85_lo").unwrap(), 23.0),
+            (Corner::parse("ss_wcs_wcs_wcs_85_lo").unwrap(), 25.0), (Corner::parse("ss_wcs_wcs_wcs_85_lo").unwrap(), 26.0),
+            (Corner::parse("ff_bcs_bcs_bcs_m40_hi").unwrap(), 27.5)];
+        let decks: Vec<_> = pts.iter().map(|(c, f)| {
+            let mut d = bench.deck(&div, c, *f, 150.0, "_extpt");
+            d.text = d.text.replace(&sch, &ext);
+            d
+        }).collect();
+        for ((c, f), r) in pts.iter().zip(run_all(&decks)) {
+            println!("  extracted stage 1, {} {f} GHz 150 mV: divides {} (edges {:?}, lock {:?}, swing {:?})", c.name(), divides(&r).unwrap(),
+                r.get("out_edges"), r.get("lock"), r.get("out_swing"));
+        }
+    }
+}

@@ -378,6 +378,22 @@ copies of the 150 mV decks, `build/exp/`, not part of any check):
   `LOBENCH_DIV_TAIL_UA=700 cargo test --release --lib divider_postlayout_tail -- --ignored`): fails too
   (extracted swing 72 mV, schematic 147 mV).
 
+How far off, the final extracted stage 1 at 150 mV elsewhere (`cargo test --release --lib
+divider_postlayout_points -- --ignored --nocapture`, 15 s at load ~15):
+
+| corner | f GHz | divides (edges/16, lock, swing) |
+|---|---|---|
+| tt_typ_typ_typ_27_nom | 27.5 | yes (16, 1.000, 107 mV) |
+| tt_typ_typ_typ_27_nom | 18.75 | yes (15, 1.000, 169 mV) |
+| ff_bcs_bcs_bcs_m40_hi | 27.5 | yes (15, 1.000, 134 mV) |
+| ss_wcs_wcs_wcs_85_lo | 18.75 | yes (15, 1.000, 143 mV) |
+| ss_wcs_wcs_wcs_85_lo | 23 | yes (16, 1.000, 104 mV) |
+| ss_wcs_wcs_wcs_85_lo | 25 | no: locked (16, 0.999) but swing 87 mV < 100 mV |
+| ss_wcs_wcs_wcs_85_lo | 26 | no: free-runs (12, 0.09) |
+| ss_wcs_wcs_wcs_85_lo | 27.5 | no: free-runs (9-10, 0.04-0.14) |
+
+The extracted first stage covers the band at typ and ff and up to ~24 GHz at the slow corner (10-15 %
+short of 27.5 GHz); at typ 27.5 GHz its swing (107 mV) is only just above the 100 mV the checker asks.
 So the latch outputs must come down to ~5-7 fF of wiring (about half of the present 10-15 fF,
 much of which is the per-terminal stubs and tracks coupling to the pair emitters and to the
 complementary output) before this stage divides at 27.5 GHz at the slow corner; the present
