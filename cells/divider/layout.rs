@@ -1,4 +1,6 @@
 //! Layout of the divider's CML chain, generated from the netlist that the simulation uses.
+//! (The chain is now drawn by `compact::draw_rows`; the column router `draw` below is the first
+//! version, kept for comparison: its extracted first stage had 27-34 fF on the latch outputs.)
 //!
 //! The devices come from `CmlStage::subckt()` of every stage of `Divider::stages()` (parsed, so
 //! that the drawn sizes are the simulated ones by construction: the same text is the LVS
@@ -125,9 +127,9 @@ pub fn chain_devices(div: &Divider) -> Result<Vec<Vec<Dev>>> {
 }
 
 /// A drawn device: its flat cell at the origin and (net, terminal rect, metal) of each drawn terminal.
-struct Drawn { cell: Cell, terms: Vec<(String, Rect, Metal)>, bbox: Rect, keep_out: Option<Rect> }
+pub(super) struct Drawn { pub cell: Cell, pub terms: Vec<(String, Rect, Metal)>, pub bbox: Rect, pub keep_out: Option<Rect> }
 
-fn draw_dev(d: &Dev) -> Result<Drawn> {
+pub(super) fn draw_dev(d: &Dev) -> Result<Drawn> {
     match d.model.as_str() {
         "npn13G2" => {
             if d.nodes.len() != 4 { bail!("{}: npn13G2 wants c b e bn", d.name); }
@@ -156,7 +158,8 @@ fn draw_dev(d: &Dev) -> Result<Drawn> {
 
 pub struct DivLayout {
     pub cell: Cell, pub pins: Vec<LefPinSpec>, pub columns: usize,
-    /// (net, region) of every Via3 join of a trunk to its Metal4 track (one cut each on signal nets).
+    /// (net, region) of every join of a net's vertical to its band track (compact rows: Via4 from a Metal5
+    /// vertical; the old column router `draw`: Via3 from a Metal3 trunk); one cut each on signal nets.
     pub joins: Vec<(String, Rect)>,
 }
 
@@ -307,19 +310,19 @@ pub fn draw(groups: &[Vec<Dev>], ports: &[String], name: &str) -> Result<DivLayo
 
 /// The CML chain of `div`.
 pub fn layout(div: &Divider) -> Result<DivLayout> {
-    draw(&chain_devices(div)?, &chain_ports(div), CELL)
+    super::compact::layout(div)
 }
 
-/// Planted fault (issue 5 item 4): the layout with the single Via3 that joins stage 1's output `o1p`
-/// trunk (in the column of stage 2's clock pair) to its Metal4 track removed: stage 2's clock input
+/// Planted fault (issue 5 item 4): the layout with the single Via4 that joins stage 1's output `o1p`
+/// vertical in stage 2 (the one that reaches stage 2's clock pairs) to its Metal4 band track removed: stage 2's clock input
 /// opens from stage 1.  Returns the faulty flat cell and the number of cuts removed (1).
 pub fn via_opened(l: &DivLayout) -> Result<(Cell, usize)> {
     let joins: Vec<&Rect> = l.joins.iter().filter(|(n, _)| n == "o1p").map(|(_, r)| r).collect();
     // the last column that joins o1p holds stage 2's devices (columns run in stage order)
     let j = **joins.iter().max_by_key(|r| r.x0).ok_or_else(|| anyhow!("no o1p join"))?;
     let f = l.cell.flatten();
-    let n = f.shapes.iter().filter(|s| s.layer == crate::layout::layers::VIA3 && s.rect.intersects(&j)).count();
-    Ok((crate::layout::faults::remove_via(&f, crate::layout::layers::VIA3, j)?, n))
+    let n = f.shapes.iter().filter(|s| s.layer == crate::layout::layers::VIA4 && s.rect.intersects(&j)).count();
+    Ok((crate::layout::faults::remove_via(&f, crate::layout::layers::VIA4, j)?, n))
 }
 
 /// Planted fault: the chain drawn from a copy of its devices with stage 1's master load resistor 5 %
@@ -329,7 +332,7 @@ pub fn missized(div: &Divider) -> Result<DivLayout> {
     let d = g[0].iter_mut().find(|d| d.name == "s1_mrlp").ok_or_else(|| anyhow!("no s1_mrlp"))?;
     let l = d.um("l")?;
     d.params.insert("l".into(), format!("{:.3}u", ((l * 1.05) * 200.0).round() / 200.0));
-    draw(&g, &chain_ports(div), CELL)
+    super::compact::draw_groups(&g, &chain_ports(div), CELL)
 }
 
 /// Write GDS, CDL (from `chain_subckt`), LEF and SPICE into `dir`; returns (gds, cdl).

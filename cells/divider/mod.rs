@@ -16,6 +16,9 @@ pub mod counter;
 pub mod layout;
 pub mod counter_layout;
 pub mod postlayout;
+pub mod compact;
+pub mod interface_layout;
+pub mod assembled;
 
 use crate::pdk::corners::Corner;
 use anyhow::Result;
@@ -60,9 +63,17 @@ pub fn signoff(short: bool) -> Result<bool> {
     let mut ok = true;
     ok &= sens::signoff(short)?;
     ok &= counter::signoff(short)?;
-    let (lay_ok, _ext) = layout_signoff(&Divider::default())?;
-    ok &= lay_ok;
-    ok &= counter_layout_signoff()?.0;
+    if short {
+        // CI: one DRC (full deck) and one LVS of the assembled divider cover the chain, the
+        // interface and the counter row (each block's own DRC/LVS/extraction: long form)
+        ok &= assembled::signoff(&Divider::default())?;
+    } else {
+        let (lay_ok, _ext) = layout_signoff(&Divider::default())?;
+        ok &= lay_ok;
+        ok &= counter_layout_signoff()?.0;
+        ok &= interface_layout::signoff()?;
+        ok &= assembled::signoff(&Divider::default())?;
+    }
     // Stage 1 on its extracted netlist at 27.5 GHz, slow corner (long form: ~2 min).  It FAILS with
     // this layout (docs/divider-notes.md, Layout): the channel-routed latch nodes carry ~30 fF.
     if !short { ok &= postlayout::check(&Divider::default(), false)?; }
@@ -103,7 +114,7 @@ pub fn layout_signoff(div: &Divider) -> Result<(bool, Option<String>)> {
 
 /// Planted layout faults on copies of the CML chain (never the sources): one via opened (issue 5
 /// item 4) and the standard set (a resistor mis-sized, cp/cn shorted, cp opened -> LVS; a Metal1
-/// gap cut to 150 nm -> DRC).  At most three KLayout runs at a time.  Returns each fault with `caught`.
+/// gap cut to 150 nm -> DRC).  At most three KLayout runs at a time (LOBENCH_JOBS).  Returns each fault with `caught`.
 pub fn layout_faults() -> Result<Vec<crate::verify::faults::FaultResult>> {
     use crate::verify::faults::{check_faults, standard_faults, Checker, FaultCase};
     let div = Divider::default();
@@ -117,8 +128,10 @@ pub fn layout_faults() -> Result<Vec<crate::verify::faults::FaultResult>> {
     // widen_device needs a MOS channel (the chain has none): the resistor above stands for it
     cases.extend(standard_faults(&l.cell, "cp", "cn").into_iter().filter(|c| c.name != "widen_device"));
     let mut out = vec![];
-    for ch in cases.chunks(3) { out.extend(check_faults(ch, &cdl, layout::CELL, &dir)?); }
+    for ch in cases.chunks(crate::sim::jobs().clamp(1, 3)) { out.extend(check_faults(ch, &cdl, layout::CELL, &dir)?); }
     out.extend(counter_layout_faults()?);
+    out.push(interface_layout::fault_rhigh_as_rppd()?);
+    out.push(assembled::fault_open_cin(&div)?);
     Ok(out)
 }
 
