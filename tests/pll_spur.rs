@@ -30,3 +30,20 @@ fn pll_spur_nominal_passes_fault_raises_spur() {
     // the transistor-pump nominal figure is a converged ripple (window halves within 1 dB)
     assert!((20.0 * (tp_nom.a1.0 / tp_nom.a1.1).log10()).abs() < 1.0, "not settled: {:?}", tp_nom.a1);
 }
+
+/// The extracted pump's table loop at typ (what `lobench signoff pll` runs at the ci corners for
+/// the extracted view of `ref_spur`): extraction of the pump layout, its I-V table, the loop.
+#[test]
+#[ignore = "part of `lobench signoff pll`"]
+fn pll_spur_extracted_table_typ() {
+    unsafe { std::env::set_var("LOBENCH_BUILD", "build/test_pll_spur_ext"); }
+    let l = Loop::default();
+    let ext = spur::extracted_pump(&ChargePump::default()).unwrap();
+    let c = spur::cases_extracted(&[Corner::TYP], &ext).unwrap();
+    let s = spur::run(&l, &c).unwrap();
+    for x in &s { x.print(); }
+    let f = spur::figures(&s);
+    assert_eq!(f.len(), 1);
+    assert_eq!(f[0].view, lobench::spec::View::Extracted);
+    assert!(lobench::spec::table().unwrap().row("ref_spur").unwrap().passes(s[0].spur_dbc));
+}

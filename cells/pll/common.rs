@@ -68,6 +68,13 @@ pub const TABLE_STEP: f64 = 0.02;
 /// DC sweeps of the pump's held output from 0 to the supply (so the table shows the
 /// current collapsing at the rails, which bounds the behavioural loop's tune voltage).
 pub fn pump_table_deck(p: &ChargePump, corner: Corner, bench: &str, case: &str) -> Deck {
+    pump_table_deck_net(&p.subckt("cp"), p.inom_ua, corner, bench, case)
+}
+
+/// As `pump_table_deck` for any pump netlist with the pump's pins (subckt `cp`): the
+/// schematic, or the Magic extraction of the pump layout (issue 3 item 5: the behavioural
+/// loop fed the extracted pump currents).
+pub fn pump_table_deck_net(net: &str, inom_ua: f64, corner: Corner, bench: &str, case: &str) -> Deck {
     let vdd = cp::supply(corner);
     let n = (vdd / TABLE_STEP).floor() as usize;
     let vmax = n as f64 * TABLE_STEP;
@@ -78,7 +85,7 @@ pub fn pump_table_deck(p: &ChargePump, corner: Corner, bench: &str, case: &str) 
         for k in 0..=n { c += &format!("let a_ = t_{tag}[{k}]\necho LOBENCH {tag}_{k} $&a_\n"); }
     }
     let text = format!("* pll pump table {case}: transistor pump, held output swept 0..vdd\n{}{}\n.control\n{c}.endc\n.end\n",
-        corner.spice_header(false), cp::mismatch_body(&p.subckt("cp"), p.inom_ua));
+        corner.spice_header(false), cp::mismatch_body(net, inom_ua));
     Deck::new(bench, case, corner, text)
 }
 
@@ -116,7 +123,12 @@ impl PumpTable {
 
 /// Run the pump table at each corner.
 pub fn pump_tables(p: &ChargePump, corners: &[Corner], bench: &str) -> Result<Vec<PumpTable>> {
-    let decks: Vec<Deck> = corners.iter().map(|c| pump_table_deck(p, *c, bench, &c.name())).collect();
+    pump_tables_net(&p.subckt("cp"), p.inom_ua, corners, bench)
+}
+
+/// Pump tables of any pump netlist (subckt `cp`) at each corner.
+pub fn pump_tables_net(net: &str, inom_ua: f64, corners: &[Corner], bench: &str) -> Result<Vec<PumpTable>> {
+    let decks: Vec<Deck> = corners.iter().map(|c| pump_table_deck_net(net, inom_ua, *c, bench, &c.name())).collect();
     sim::run_all(&decks).iter().map(PumpTable::from_run).collect()
 }
 

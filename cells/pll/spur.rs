@@ -222,15 +222,35 @@ pub fn cases(cs: &[Corner], fault: bool) -> Result<Vec<(String, PumpTable, f64)>
     Ok(tables.into_iter().zip(resets).map(|(t, (wdn, wup))| (format!("{}{tag}", t.corner.name()), t, 0.5 * (wdn + wup))).collect())
 }
 
-/// The ci corners, nominal pump: the table loop and the transistor-pump loop at each corner.
+/// The pump's extracted netlist: its layout generator (cells/cp/layout.rs), Magic RC extraction
+/// (the same call the pump's sign-off makes).  Subckt `cp` with the schematic's pins.
+pub fn extracted_pump(p: &ChargePump) -> Result<String> {
+    let (gds, _) = crate::cells::cp::layout::write_views(p)?;
+    let dir = crate::sim::build_root().join("pll_spur_cp_ext");
+    let (_, ext) = crate::verify::extract::extract(&gds, crate::cells::cp::layout::CELL, &crate::cells::cp::layout::PORTS, &dir)?;
+    Ok(ext)
+}
+
+/// As `cases`, with the tables of the extracted pump (nominal).
+pub fn cases_extracted(cs: &[Corner], ext: &str) -> Result<Vec<(String, PumpTable, f64)>> {
+    let p = ChargePump::default();
+    let tables = common::pump_tables_net(ext, p.inom_ua, cs, &format!("{BENCH}_table_ext"))?;
+    let resets = common::pfd_reset(cs, &format!("{BENCH}_reset"))?;
+    Ok(tables.into_iter().zip(resets).map(|(t, (wdn, wup))| (format!("{}_ext", t.corner.name()), t, 0.5 * (wdn + wup))).collect())
+}
+
+/// The ci corners, nominal pump: the table loop fed the EXTRACTED pump's currents (the
+/// `ref_spur` figure of the extracted view) and the loop with the schematic transistor pump
+/// itself (the schematic view; it has the switching transients the DC table lacks).
 pub fn run_ci() -> Result<Vec<Spur>> {
     let l = Loop::default();
-    let c = cases(&corners(), false)?;
     let p = ChargePump::default();
+    let ext = extracted_pump(&p)?;
+    let c = cases_extracted(&corners(), &ext)?;
     // one run_all for both models so the six decks share the cores
     let osdi = common::osdi()?;
     let mut decks: Vec<Deck> = c.iter().map(|(n, t, r)| deck(&l, t, *r, &osdi, n, None)).collect();
-    decks.extend(c.iter().map(|(n, t, r)| deck(&l, t, *r, &osdi, &format!("{n}_tpump"), Some(&p))));
+    decks.extend(c.iter().map(|(_, t, r)| deck(&l, t, *r, &osdi, &format!("{}_tpump", t.corner.name()), Some(&p))));
     let res = sim::run_all(&decks);
     let k = c.len();
     (0..2 * k).map(|i| { let (_, t, rs) = &c[i % k]; Spur::from_run(&l, t, *rs, &res[i]) }).collect()
@@ -238,13 +258,16 @@ pub fn run_ci() -> Result<Vec<Spur>> {
 
 /// One `ref_spur` figure per corner: the worse of the table loop and the transistor-pump
 /// loop (the table has no switching transients; the transistor pump has them).
+/// Cases whose name ends in `_ext` (the table loop of `run_ci`) give the Extracted view, the
+/// others the Schematic view; per corner and view the worse spur.
 pub fn figures(s: &[Spur]) -> Vec<Figure> {
     let mut out: Vec<Figure> = vec![];
     for x in s {
         let c = x.corner.name();
-        match out.iter_mut().find(|f| f.corner == c) {
+        let view = if x.case.ends_with("_ext") { View::Extracted } else { View::Schematic };
+        match out.iter_mut().find(|f| f.corner == c && f.view == view) {
             Some(f) => f.value = f.value.max(x.spur_dbc),
-            None => out.push(Figure { row: "ref_spur".into(), bench: BENCH.into(), corner: c, view: View::Schematic, value: x.spur_dbc }),
+            None => out.push(Figure { row: "ref_spur".into(), bench: BENCH.into(), corner: c, view, value: x.spur_dbc }),
         }
     }
     out
