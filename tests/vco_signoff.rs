@@ -26,7 +26,9 @@ fn vco_tuning_at_corners() {
         .split(',').map(|s| lobench::pdk::corners::Corner::parse(s).unwrap()).collect();
     // VCO_FULL=1: every band at the five long-form vtune points
     let full = std::env::var("VCO_FULL").is_ok();
-    let bands: Vec<u32> = if full { (0..v.bands()).collect() } else { bench::short_bands(&v) };
+    let mut bands: Vec<u32> = if full { (0..v.bands()).collect() } else { bench::short_bands(&v) };
+    // VCO_BANDS=0,15: only these bands (dev aid)
+    if let Ok(b) = std::env::var("VCO_BANDS") { bands = b.split(',').map(|x| x.parse().unwrap()).collect(); }
     let vts: Vec<f64> = if full { bench::VT_FULL.to_vec() } else { bench::VT_SHORT.to_vec() };
     let res = bench::run_tuning(&v, &cs, &bands, &vts, &bench::TranOpts::default()).unwrap();
     for (c, curves) in &res {

@@ -45,12 +45,18 @@ pub struct Vco {
     /// Nominal supply [V]; decks use {vdd*vscale}.
     pub vdd: f64,
     /// Buffer: an npn differential pair (Nx per side), AC-coupled from the tank through MIMs
-    /// (`buf_cc_side`, square) that with the base capacitance halve the swing so the pair does
-    /// not saturate; bases biased at `buf_vbb_frac * VDD` by an rppd divider; tail `buf_i` from an
-    /// nmos mirror (`buf_ratio` x the 100 uA reference); a centre-tapped spiral load to VDD.
-    pub buf_nx: u32, pub buf_cc_side: f64, pub buf_vbb_frac: f64, pub buf_ratio: u32,
-    /// Buffer load spiral (two turns: a load, not a resonator; the 50 ohm dominates).
+    /// (`buf_cc_side`, square) that with the base capacitance halve the swing; bases biased at
+    /// `buf_vbb_frac * VDD` by an rppd divider through `buf_feed_l` long rppd feeds (w 0.5 um);
+    /// tail from an nmos mirror (`buf_ratio` units of `buf_unit_w` x `buf_unit_l`, reference one
+    /// unit on the 100 uA `ibias`). Load: a centre-tapped spiral to VDD (shunt L) and a series
+    /// MIM per side (`buf_cs_side`, square) to the output: an L-match that presents about
+    /// 100-150 ohm to the collectors from the 50 ohm load (docs/vco-notes.md, "Output power and current").
+    pub buf_nx: u32, pub buf_cc_side: f64, pub buf_vbb_frac: f64, pub buf_feed_l: f64,
+    pub buf_ratio: u32, pub buf_unit_w: f64, pub buf_unit_l: f64,
+    /// Buffer load spiral (the L-match's shunt L).
     pub buf_spiral: Spiral,
+    /// Series MIM side of the L-match (0: collectors drive the load directly).
+    pub buf_cs_side: f64,
 }
 
 impl Default for Vco {
@@ -62,8 +68,10 @@ impl Default for Vco {
             bank_bits: 4, bank_lsb_side: 4.6e-6, bank_sw_w: 12e-6, fixed_side: 0.0,
             var_w: 80e-6, var_l: 0.13e-6, var_ng: 80,
             vdd: 1.2,
-            buf_nx: 4, buf_cc_side: 5e-6, buf_vbb_frac: 0.96, buf_ratio: 140,
+            buf_nx: 4, buf_cc_side: 5e-6, buf_vbb_frac: 0.97, buf_feed_l: 4e-6,
+            buf_ratio: 80, buf_unit_w: 20e-6, buf_unit_l: 1.0e-6,
             buf_spiral: Spiral { turns: 2.0, width: 6e-6, spacing: 2e-6, outer: 140e-6, ..Spiral::default() },
+            buf_cs_side: 8e-6,
         }
     }
 }
@@ -116,9 +124,17 @@ impl Vco {
         // divider vdd-vbb-vss of rppd at w 1 um (260 ohm/sq): r_top + r_bot = 12 kohm
         let (rt, rb) = (12e3 * (1.0 - self.buf_vbb_frac), 12e3 * self.buf_vbb_frac);
         s += &format!("* base bias divider and feeds\nXrt vdd vbb vss rppd w=1u l={} b=0\nXrb vbb vss vss rppd w=1u l={} b=0\n", um(rt / 260.0 * 1e-6), um(rb / 260.0 * 1e-6));
-        s += "Xrbp vbb bp vss rppd w=0.5u l=10u b=0\nXrbm vbb bm vss rppd w=0.5u l=10u b=0\n";
-        s += &format!("* switching pair and its load\nXb1 om bp be vss npn13G2 Nx={n}\nXb2 op bm be vss npn13G2 Nx={n}\nXld op om vdd vss vco_buf_spiral\n", n = self.buf_nx);
-        s += &format!("* tail mirror from the 100 uA reference\nXmr ibias ibias vss vss sg13_lv_nmos w=8u l=0.5u ng=1\nXmt be ibias vss vss sg13_lv_nmos w=8u l=0.5u ng=1 m={}\n", self.buf_ratio);
+        s += &format!("Xrbp vbb bp vss rppd w=0.5u l={f} b=0\nXrbm vbb bm vss rppd w=0.5u l={f} b=0\n", f = um(self.buf_feed_l));
+        // without the series MIM the collectors are the outputs
+        let (cp, cm) = if self.buf_cs_side > 0.0 { ("cp", "cm") } else { ("op", "om") };
+        s += &format!("* switching pair and the L-match: shunt spiral to VDD, series MIM to the load\nXb1 {cm} bp be vss npn13G2 Nx={n}\nXb2 {cp} bm be vss npn13G2 Nx={n}\nXld {cp} {cm} vdd vss vco_buf_spiral\n", n = self.buf_nx);
+        if self.buf_cs_side > 0.0 {
+            s += &format!("Xcs1 cp op cap_cmim w={a} l={a}\nXcs2 cm om cap_cmim w={a} l={a}\n", a = um(self.buf_cs_side));
+            // DC return of the AC-coupled outputs (10 kohm each; 0.5 % of the 50 ohm load's conductance)
+            s += "Xro1 op vss vss rppd w=0.5u l=20u b=0\nXro2 om vss vss rppd w=0.5u l=20u b=0\n";
+        }
+        s += &format!("* tail mirror from the 100 uA reference\nXmr ibias ibias vss vss sg13_lv_nmos w={w} l={l} ng=1\nXmt be ibias vss vss sg13_lv_nmos w={w} l={l} ng=1 m={r}\n",
+            w = um(self.buf_unit_w), l = um(self.buf_unit_l), r = self.buf_ratio);
         s += ".ends vco_buf\n";
         s
     }
@@ -157,5 +173,29 @@ mod dev {
         let v = Vco::default();
         let d = pnoise::static_deck(&v, &crate::pdk::corners::Corner::TYP, &pnoise::PnOpts::default(), 21.3e9, 0.0);
         assert!(d.write().unwrap().join("deck.sp").exists());
+    }
+}
+
+#[cfg(test)]
+mod buf_dev {
+    use super::inductor::Spiral;
+    /// Dev aid: writes build/bufdev/spirals.sp with lumped models of candidate load spirals
+    /// and prints their L and Q (runs no simulator).
+    #[test]
+    #[ignore]
+    fn write_load_spirals() {
+        let mut s = String::new();
+        for &(n, w, sp) in &[(1.0, 8.0, 2.0), (2.0, 6.0, 2.0), (2.0, 8.0, 2.0), (3.0, 5.0, 2.0)] {
+            for d in (60..=200).step_by(10) {
+                let x = Spiral { turns: n, width: w * 1e-6, spacing: sp * 1e-6, outer: d as f64 * 1e-6, ..Spiral::default() };
+                if x.inner() < 10e-6 { continue; }
+                let l = x.lumped();
+                let name = format!("sp_{}_{}_{}", n as u32, w as u32, d);
+                println!("{name}: L(dc) {:.3} nH, L(23G) {:.3} nH, Q(19/23/27G) {:.1}/{:.1}/{:.1}, SRF {:?}", x.l_dc() * 1e9, l.l_eff(23e9) * 1e9, l.q(19e9), l.q(23e9), l.q(27e9), l.srf().map(|f| f / 1e9));
+                s += &l.subckt_ct(&name);
+            }
+        }
+        std::fs::create_dir_all("build/bufdev").unwrap();
+        std::fs::write("build/bufdev/spirals.sp", s).unwrap();
     }
 }
