@@ -42,3 +42,21 @@ fn vco_tuning_at_corners() {
         assert!(curves.iter().all(|c| c.f.iter().all(|f| *f > 10e9)));
     }
 }
+
+/// Fast (about 10 s): the buffer alone at the three vco_output ci corners, driven by ideal tank-like
+/// sines (bench::buffer_deck); prints Pout, supply current, emitter minimum, collector swing.
+#[test]
+#[ignore]
+fn vco_buffer_alone() {
+    use lobench::cells::vco::{bench, Vco};
+    let v = Vco::default();
+    let cs = bench::corners("vco_output", true);
+    let mut decks = vec![];
+    for c in &cs { for (f, a) in bench::buffer_points(c) { decks.push(bench::buffer_deck(&v, c, f, a, "alone")); } }
+    let res = lobench::sim::run_all(&decks);
+    for r in &res {
+        let g = |k: &str| r.get(k).unwrap_or(f64::NAN);
+        println!("{}: Pout {:6.2} dBm, Idd {:5.2} mA, emitter min {:.3} V, collector diff peak {:.3} V", r.case, g("pout"), -g("idd") * 1e3, g("vemin"), g("vc"));
+    }
+    assert!(res.iter().all(|r| r.get("pout").is_some()));
+}

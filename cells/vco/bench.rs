@@ -228,6 +228,37 @@ pub fn signoff(short: bool) -> anyhow::Result<bool> {
     Ok(ok && va_ok)
 }
 
+/// Dev bench: the buffer alone, its tank inputs driven by two ideal sines about VDD (differential
+/// amplitude `amp` V peak, the tank's as measured in the VCO bench), 50 ohm load; prints Pout (dBm),
+/// the supply current (A, with the bias), the emitter node's minimum and the collectors' differential
+/// peak (when the series MIM is drawn). About 1 s per point. Bench stimuli only.
+pub fn buffer_deck(v: &Vco, c: &Corner, f: f64, amp: f64, case: &str) -> Deck {
+    let mut s = format!("* vco buffer alone, {:.2} GHz, {amp} V tank drive\n{}", f / 1e9, header(c));
+    s += &v.buffer_subckt();
+    s += &format!("Vdd vdd 0 {{{}*vscale}}\nVtp tp 0 sin({{{v0}*vscale}} {a} {f:e})\nVtm tm 0 sin({{{v0}*vscale}} {na} {f:e})\n", v.vdd, v0 = v.vdd, a = amp / 2.0, na = -amp / 2.0);
+    s += "Ibb vdd ibb 100e-6\nXbuf tp tm op om ibb vdd 0 vco_buf\nRload op om 50\n";
+    // a start for the operating point (without it ngspice reports a singular matrix at ss before its
+    // gmin stepping finds the same point; the bench's parser treats that warning as a failure)
+    let vb = v.buf_vbb_frac * v.vdd * c.supply.scale();
+    s += &format!(".nodeset v(xbuf.vbb)={vb:.3} v(xbuf.bp)={vb:.3} v(xbuf.bm)={vb:.3} v(xbuf.be)=0.2\n");
+    let (ts, te) = (0.9e-9, 1.5e-9);
+    let coll = if v.buf_cs_side > 0.0 { format!("let vc = v(xbuf.cp)-v(xbuf.cm)\nmeas tran vcmax max vc from={ts:e} to={te:e}\necho LOBENCH vc $&vcmax\n") } else { String::new() };
+    s += &format!(".control\ntran 0.2p {te:e} 0 0.2p\nlet vo = v(op)-v(om)\nmeas tran vorms rms vo from={ts:e} to={te:e}\nlet pdbm = 10*log10(vorms*vorms/50/1e-3)\necho LOBENCH pout $&pdbm\n\
+meas tran idd avg i(vdd) from={ts:e} to={te:e}\necho LOBENCH idd $&idd\nmeas tran vem min v(xbuf.be) from={ts:e} to={te:e}\necho LOBENCH vemin $&vem\n{coll}.endc\n.end\n");
+    Deck::new("vco_buffer", &format!("{case}_{}_{:.1}g", c.name(), f / 1e9), *c, s)
+}
+
+/// (frequency, tank amplitude) points of the buffer-alone check per corner: both ends and the middle of
+/// that corner's tuning range, with the tank amplitudes measured there in the VCO bench.
+pub fn buffer_points(c: &Corner) -> Vec<(f64, f64)> {
+    use crate::pdk::corners::Mos;
+    match c.mos {
+        Mos::Ss => vec![(17.5e9, 0.53), (22.0e9, 0.65), (28.3e9, 0.80)],
+        Mos::Ff => vec![(18.3e9, 0.81), (22.5e9, 0.85), (27.5e9, 0.90)],
+        _ => vec![(18.2e9, 0.69), (22.0e9, 0.76), (28.4e9, 0.87)],
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;

@@ -10,6 +10,7 @@ pub mod va;
 pub mod pnoise;
 pub mod layout;
 pub mod signoff_layout;
+pub mod buffer_layout;
 
 use inductor::Spiral;
 

@@ -1,0 +1,376 @@
+//! Layout of the VCO output buffer (`Vco::buffer_subckt()`), generated from the same netlist the
+//! benches simulate, in the style of cells/vco/layout.rs (whose private row/trunk helpers are copied
+//! here, not shared, so the two generators can change independently).
+//!
+//! Floor plan (y up): every kit-device instance (an `m=K` instance as K copies) is one row, rows
+//! stacked from y = 0; each terminal leaves on a Metal2 line to the right to a channel of vertical
+//! Metal3 trunks (one per net, Via2 at the crossing); a closed ptap guard ring (Activ + pSD +
+//! contacts + Metal1) surrounds rows and trunks and is tied to `vss`.
+//!
+//! NOT drawn: the load spiral (`vco_buf_spiral`, two turns: it needs a TopMetal1 underpass and the
+//! kit's inductor3 recognition with nr_r = 2). Its three nets (`cp`, `cm`, `vdd`) are pins on their
+//! trunks, and the CDL leaves the spiral out; see docs/vco-notes.md "Output buffer layout".
+
+use super::Vco;
+use crate::layout::devices::{cmim, nmos, npn13g2, ptap, rppd, CmimParams, GateContact, MosParams, NpnParams, RppdParams};
+use crate::layout::via;
+use crate::layout::{layers as ly, Cell, Metal, Rect};
+use anyhow::{bail, Context, Result};
+use std::collections::BTreeMap;
+
+pub const CELL: &str = "vco_buf";
+
+const ROW_GAP: i64 = 2500;
+const LINE: i64 = 290; // Metal2 line / Via1 landing height
+const TRUNK_W: i64 = 1500;
+const SUPPLY_W: i64 = 3000;
+const TRUNK_PITCH: i64 = 3000;
+const RING_W: i64 = 1500;
+const RING_CLEAR: i64 = 4000;
+
+/// One kit-device instance of the netlist.
+#[derive(Clone, Debug)]
+pub struct Inst { pub name: String, pub nets: Vec<String>, pub model: String, pub params: BTreeMap<String, f64> }
+
+fn num(s: &str) -> Result<f64> {
+    let s = s.trim();
+    let (v, k) = match s.chars().last() {
+        Some('u') => (&s[..s.len() - 1], 1e-6), Some('n') => (&s[..s.len() - 1], 1e-9), Some('p') => (&s[..s.len() - 1], 1e-12),
+        Some('f') => (&s[..s.len() - 1], 1e-15), Some('m') => (&s[..s.len() - 1], 1e-3), _ => (s, 1.0),
+    };
+    Ok(v.parse::<f64>().with_context(|| format!("number '{s}'"))? * k)
+}
+
+/// The kit-device instances of `.subckt name` in `spice` (X lines whose model is not a subcircuit of ours).
+pub fn instances(spice: &str, name: &str) -> Result<Vec<Inst>> {
+    let mut inside = false;
+    let mut out = vec![];
+    for l in spice.lines() {
+        let t: Vec<&str> = l.split_whitespace().collect();
+        if t.len() >= 2 && t[0].eq_ignore_ascii_case(".subckt") { inside = t[1] == name; continue; }
+        if t.first().map(|x| x.eq_ignore_ascii_case(".ends")).unwrap_or(false) { inside = false; continue; }
+        if !inside || t.is_empty() || !t[0].starts_with(['X', 'x']) { continue; }
+        let mi = t.iter().rposition(|x| !x.contains('=')).unwrap();
+        let mut params = BTreeMap::new();
+        for p in &t[mi + 1..] { let (k, v) = p.split_once('=').unwrap(); params.insert(k.to_lowercase(), num(v)?); }
+        out.push(Inst { name: t[0][1..].to_string(), nets: t[1..mi].iter().map(|s| s.to_string()).collect(), model: t[mi].to_string(), params });
+    }
+    if out.is_empty() { bail!("no instances in .subckt {name}"); }
+    Ok(out)
+}
+
+fn snap5(x: i64) -> i64 { x.div_euclid(5) * 5 }
+
+struct Line { net: String, r: Rect }
+
+/// Via1 landing + Metal2 line start on a Metal1 shape at (cx, cy).
+fn m1_to_m2(c: &mut Cell, cx: i64, cy: i64) -> Result<Rect> {
+    let r = Rect::new(snap5(cx) - LINE / 2, snap5(cy) - LINE / 2, snap5(cx) + LINE / 2, snap5(cy) + LINE / 2);
+    via::via_stack(c, Metal::M1, Metal::M2, r)?;
+    Ok(r)
+}
+
+/// Draw one instance at (0, y) (lower-left of its bbox); returns the Metal2 line starts and the row's bbox.
+fn draw(c: &mut Cell, i: &Inst, y: i64, plates: &mut Vec<(String, Rect)>) -> Result<(Vec<Line>, Rect)> {
+    let p = |k: &str| i.params.get(k).copied().ok_or_else(|| anyhow::anyhow!("{}: no {k}", i.name));
+    let mut lines = vec![];
+    let mut dev = Cell::new(&i.name);
+    let mut plate = None;
+    match i.model.as_str() {
+        "sg13_lv_nmos" => {
+            let (d, g, s, b) = (&i.nets[0], &i.nets[1], &i.nets[2], &i.nets[3]);
+            let to_tap = s == b;
+            let m = nmos(&MosParams { w: p("w")? * 1e6, l: p("l")? * 1e6, ng: p("ng")? as u32, gate: GateContact::Top, tap: true, sources_to_tap: to_tap })?;
+            dev.add(&m.cell, 0, 0);
+            let a = m.activ;
+            let at = |f: f64| a.y0 + snap5((a.h() as f64 * f) as i64);
+            let mut bars: Vec<(Vec<Rect>, &String, i64)> = vec![];
+            if d == s { let mut all = m.d.clone(); all.extend(m.s.iter().cloned()); all.sort(); bars.push((all, d, at(0.5))); }
+            else if to_tap { bars.push((m.d.clone(), d, at(0.5))); }
+            else {
+                if a.h() < 2 * LINE + 400 { bail!("{}: finger {} nm too short for two bars", i.name, a.h()); }
+                bars.push((m.d.clone(), d, at(0.3))); bars.push((m.s.clone(), s, at(0.7)));
+            }
+            for (strips, net, yc) in bars {
+                let mut x0 = i64::MAX;
+                for st in strips.iter() { let r = m1_to_m2(&mut dev, st.cx(), yc)?; x0 = x0.min(r.x0); }
+                lines.push(Line { net: net.clone(), r: Rect::new(x0, yc - LINE / 2, 0, yc + LINE / 2) });
+            }
+            let gm = m.gate_m1.unwrap();
+            let r = m1_to_m2(&mut dev, gm.x1 - 200, gm.cy())?;
+            lines.push(Line { net: g.clone(), r });
+            // tap: its Metal1 extended right past the device (clear of any source-to-tap strap), Via1 there
+            let tm = m.tap_m1.unwrap();
+            let tx = tm.x1 + 600 + LINE / 2;
+            dev.rect(ly::M1, Rect::new(tm.x0, tm.y0, tx + LINE / 2, tm.y1));
+            let r = m1_to_m2(&mut dev, tx, tm.cy())?;
+            lines.push(Line { net: b.clone(), r });
+        }
+        "npn13G2" => {
+            let (cn, bn, en, sn) = (&i.nets[0], &i.nets[1], &i.nets[2], &i.nets[3]);
+            let q = npn13g2(&NpnParams { nx: p("nx")? as u32, tie_ring: true })?;
+            dev.add(&q.cell, 0, 0);
+            // collector: Via1 at the right end of its Metal1 bar
+            let r = m1_to_m2(&mut dev, q.c.x1 - LINE / 2, q.c.cy())?;
+            lines.push(Line { net: cn.clone(), r });
+            // base: its Metal1 bar extended right past the emitter Metal2, Via1 there
+            let bx = q.e.x1 + 300 + LINE / 2;
+            dev.rect(ly::M1, Rect::new(q.b.x0, q.b.y0, bx + LINE / 2, q.b.y1));
+            let r = m1_to_m2(&mut dev, bx, q.b.cy())?;
+            lines.push(Line { net: bn.clone(), r });
+            // emitter: Metal2 already; the line starts on it
+            lines.push(Line { net: en.clone(), r: Rect::new(q.e.x1 - 500, -600, q.e.x1, 600) });
+            let rm = q.ring_m1.unwrap();
+            let r = m1_to_m2(&mut dev, rm.x1 - 400, rm.cy())?;
+            lines.push(Line { net: sn.clone(), r });
+        }
+        "cap_cmim" => {
+            let cp = cmim(&CmimParams { w: p("w")? * 1e6, l: p("l")? * 1e6 })?;
+            dev.add(&cp.cell, 0, 0);
+            let (a, b) = (cp.a, cp.b);
+            // top plate: TopMetal1 tab right to a stack down to Metal2, beyond the Metal5 plate
+            let st = 1700;
+            let sx = b.x1 + 800;
+            let tab_y0 = a.y1 - st;
+            dev.rect(Metal::TM1.draw(), Rect::new(a.x0, tab_y0, sx + st, a.y1));
+            let stack = Rect::new(sx, tab_y0, sx + st, a.y1);
+            via::via_stack(&mut dev, Metal::M2, Metal::TM1, stack)?;
+            lines.push(Line { net: i.nets[0].clone(), r: Rect::new(stack.x0, stack.cy() - LINE / 2, stack.x1, stack.cy() + LINE / 2) });
+            // bottom plate: Metal5 tab right along the bottom, stack down to Metal2
+            let bs = Rect::new(sx, b.y0, sx + 800, b.y0 + 800);
+            dev.rect(Metal::M5.draw(), Rect::new(b.x0, b.y0, bs.x1, bs.y1));
+            via::via_stack(&mut dev, Metal::M2, Metal::M5, bs)?;
+            lines.push(Line { net: i.nets[1].clone(), r: Rect::new(bs.x0, bs.cy() - LINE / 2, bs.x1, bs.cy() + LINE / 2) });
+            plate = Some(a);
+        }
+        "rppd" => {
+            let r = rppd(&RppdParams { w: p("w")? * 1e6, l: p("l")? * 1e6 })?;
+            dev.add(&r.cell, 0, 0);
+            for (t, net) in [(r.a, &i.nets[0]), (r.b, &i.nets[1])] {
+                let l = m1_to_m2(&mut dev, t.cx(), t.cy())?;
+                dev.rect(ly::M1, l); // Via1 landing wider than the 0.46 head
+                lines.push(Line { net: net.clone(), r: l });
+            }
+            // the body terminal (bulk) is the substrate: a tie beside the body
+            let tap = ptap(Rect::new(r.body.x1 + 1500, 0, r.body.x1 + 2500, r.body.h().min(4000)))?;
+            dev.add(&tap.cell, 0, 0);
+            let l = m1_to_m2(&mut dev, tap.m1.cx(), tap.m1.y1 - LINE)?;
+            lines.push(Line { net: i.nets[2].clone(), r: l });
+        }
+        m => bail!("vco layout: no generator for model {m} ({})", i.name),
+    }
+    let bb = dev.bbox().unwrap();
+    let (dx, dy) = (-bb.x0, y - bb.y0);
+    c.add(&dev, dx, dy);
+    for l in lines.iter_mut() { l.r = l.r.shift(dx, dy); }
+    if let Some(a) = plate { plates.push((i.name.clone(), a.shift(dx, dy))); }
+    Ok((lines, bb.shift(dx, dy)))
+}
+
+
+/// The buffer's ports, in subckt order.
+pub fn ports(v: &Vco) -> Vec<String> {
+    let s = v.buffer_subckt();
+    let l = s.lines().find(|l| l.starts_with(".subckt vco_buf ")).unwrap();
+    l.split_whitespace().skip(2).map(String::from).collect()
+}
+
+/// Nets the (not drawn) load spiral connects: pins of the layout, so the spiral can be added on top.
+pub const SPIRAL_NETS: [&str; 3] = ["cp", "cm", "vdd"];
+
+/// CDL for LVS from the same netlist: the spiral's model call dropped (not drawn), `m=K` instances as
+/// K devices (as drawn), npn13G2 with the drawn le/we.  The spiral's nets become ports.
+pub fn cdl(v: &Vco) -> Result<String> {
+    let sp = v.buffer_subckt();
+    let mut out = String::new();
+    let mut inside = false;
+    for l in sp.lines() {
+        let t: Vec<&str> = l.split_whitespace().collect();
+        if t.len() >= 2 && t[0] == ".subckt" {
+            inside = t[1] == CELL;
+            if inside {
+                let mut p: Vec<String> = t[2..].iter().map(|s| s.to_string()).collect();
+                for n in SPIRAL_NETS { if !p.iter().any(|x| x == n) { p.push(n.into()); } }
+                out += &format!(".subckt {CELL} {}\n", p.join(" "));
+                continue;
+            }
+        }
+        if !inside { continue; }
+        if t.first() == Some(&"Xld") { continue; }
+        if t.first().map(|x| x.starts_with('X')).unwrap_or(false) {
+            let m = t.iter().find_map(|x| x.strip_prefix("m=")).map(|x| x.parse::<u32>()).transpose()?.unwrap_or(1);
+            let mut base: Vec<String> = t.iter().filter(|x| !x.starts_with("m=")).map(|x| x.to_string()).collect();
+            if t.contains(&"npn13G2") { base.push("le=0.9u".into()); base.push("we=0.07u".into()); }
+            for k in 0..m {
+                let mut b = base.clone();
+                if m > 1 { b[0] = format!("{}_{k}", b[0]); }
+                out += &b.join(" ");
+                out.push('\n');
+            }
+            continue;
+        }
+        out += l;
+        out.push('\n');
+        if t.first() == Some(&".ends") { inside = false; }
+    }
+    Ok(crate::verify::lvs::spice_to_cdl(&out, &[]))
+}
+
+pub struct BufLayout {
+    pub cell: Cell,
+    pub ring_outer: Rect, pub ring_inner: Rect,
+    pub pins: Vec<(String, Metal, Rect)>,
+}
+
+pub fn layout(v: &Vco) -> Result<BufLayout> {
+    let sp = v.buffer_subckt();
+    let insts = instances(&sp, CELL)?;
+    let mut c = Cell::new(CELL);
+    let mut lines: Vec<Line> = vec![];
+    let mut plates = vec![];
+    let mut y = 0;
+    let mut right = 0;
+    let mut devices_bb: Option<Rect> = None;
+    for i in &insts {
+        if i.model == "vco_buf_spiral" { continue; }
+        let m = i.params.get("m").copied().unwrap_or(1.0) as u32;
+        for k in 0..m {
+            let mut ii = i.clone();
+            if m > 1 { ii.name = format!("{}_{k}", i.name); }
+            ii.params.remove("m");
+            let (ls, bb) = draw(&mut c, &ii, y, &mut plates)?;
+            lines.extend(ls);
+            right = right.max(bb.x1);
+            devices_bb = Some(devices_bb.map_or(bb, |b| b.union(&bb)));
+            y = bb.y1 + ROW_GAP;
+        }
+    }
+    let top_rows = y - ROW_GAP;
+    let dbb = devices_bb.context("no devices")?;
+
+    // --- trunks: ports first, then internal nets
+    let port_list = ports(v);
+    let mut nets: Vec<String> = vec![];
+    for n in port_list.iter().map(|s| s.as_str()).chain(SPIRAL_NETS) { if !nets.iter().any(|x| x == n) { nets.push(n.to_string()); } }
+    for l in &lines { if !nets.contains(&l.net) { nets.push(l.net.clone()); } }
+    let width_of = |n: &str| if n == "vss" || n == "vdd" { SUPPLY_W } else { TRUNK_W };
+    let mut tx: BTreeMap<String, i64> = BTreeMap::new();
+    let mut x = right + 4000 + TRUNK_W / 2;
+    for n in &nets { let ww = width_of(n); x += (ww - TRUNK_W) / 2; tx.insert(n.clone(), x); x += TRUNK_PITCH + (ww - TRUNK_W) / 2; }
+    let x_last = x - TRUNK_PITCH + SUPPLY_W / 2;
+
+    let mut span: BTreeMap<String, (i64, i64)> = BTreeMap::new();
+    for l in &lines {
+        let t = *tx.get(&l.net).ok_or_else(|| anyhow::anyhow!("net {} has no trunk", l.net))?;
+        c.rect(Metal::M2.draw(), Rect::new(l.r.x0, l.r.y0, t + width_of(&l.net) / 2, l.r.y1));
+        let vy = snap5(l.r.cy());
+        c.rect(ly::VIA2, Rect::centered(t, vy, 190, 190));
+        let e = span.entry(l.net.clone()).or_insert((l.r.y0, l.r.y1));
+        e.0 = e.0.min(l.r.y0); e.1 = e.1.max(l.r.y1);
+    }
+
+    // --- guard ring around rows and trunks
+    let ring_inner = Rect::new(dbb.x0, dbb.y0 - 3000, x_last, top_rows).grow(RING_CLEAR);
+    let ring_outer = ring_inner.grow(RING_W);
+    {
+        let (o, i) = (ring_outer, ring_inner);
+        let sides = [Rect::new(o.x0, o.y0, o.x1, i.y0), Rect::new(o.x0, i.y1, o.x1, o.y1), Rect::new(o.x0, i.y0, i.x0, i.y1), Rect::new(i.x1, i.y0, o.x1, i.y1)];
+        for s in sides { c.rect(ly::ACTIV, s); c.rect(ly::PSD, s.grow(30)); c.rect(ly::M1, s); }
+        for (k, s) in sides.iter().enumerate() {
+            let r = if k < 2 { *s } else { Rect::new(s.x0, s.y0 + 400, s.x1, s.y1 - 400) };
+            via::contacts(&mut c, r, 100)?;
+        }
+    }
+    let ring_bot = Rect::new(ring_outer.x0, ring_outer.y0, ring_outer.x1, ring_inner.y0);
+    let xv = tx["vss"];
+    let st = Rect::new(xv - SUPPLY_W / 2, ring_bot.y0 + 300, xv + SUPPLY_W / 2, ring_bot.y1 - 300);
+    via::via_stack(&mut c, Metal::M1, Metal::M3, st)?;
+    let e = span.get_mut("vss").unwrap(); e.0 = e.0.min(st.y0);
+    // the spiral's nets run to the top of the rows (where the spiral would sit)
+    for n in SPIRAL_NETS { let e = span.entry(n.into()).or_insert((top_rows - 2000, top_rows)); e.1 = e.1.max(top_rows); }
+
+    // --- trunks, labels, pins (every port and the spiral's nets are pins at the trunk top)
+    let mut pins = vec![];
+    for (n, (y0, y1)) in &span {
+        let t = tx[n];
+        let ww = width_of(n);
+        let tr = Rect::new(t - ww / 2, y0 - 300, t + ww / 2, (*y1 + 300).max(y0 + 2000));
+        c.rect(Metal::M3.draw(), tr);
+        if port_list.contains(n) || SPIRAL_NETS.contains(&n.as_str()) {
+            let pr = Rect::new(tr.x0, tr.y1 - 1000, tr.x1, tr.y1);
+            c.pin(Metal::M3, pr, n);
+            pins.push((n.clone(), Metal::M3, pr));
+        } else {
+            c.net_label(Metal::M3, tr.cx(), tr.y0 + 500, n);
+        }
+    }
+    c.boundary();
+    Ok(BufLayout { cell: c, ring_outer, ring_inner, pins })
+}
+
+/// Write GDS and CDL to `dir`; returns (gds, cdl).
+pub fn write_views(v: &Vco, l: &BufLayout, dir: &std::path::Path) -> Result<(std::path::PathBuf, std::path::PathBuf)> {
+    std::fs::create_dir_all(dir)?;
+    let gds = dir.join(format!("{CELL}.gds"));
+    let cdl_p = dir.join(format!("{CELL}.cdl"));
+    l.cell.write_gds(&gds)?;
+    std::fs::write(&cdl_p, cdl(v)?)?;
+    Ok((gds, cdl_p))
+}
+
+/// DRC (full deck, no density) + LVS (deep) of the default buffer.  Prints; true if both pass.
+pub fn run() -> Result<bool> {
+    let v = Vco::default();
+    let l = layout(&v)?;
+    let dir = crate::sim::build_root().join("vco_buf");
+    let (gds, cdl_p) = write_views(&v, &l, &dir.join("views"))?;
+    let bb = l.cell.bbox().unwrap();
+    println!("  vco buffer layout (spiral not drawn): {} x {} um", bb.w() / 1000, bb.h() / 1000);
+    let (drc, lvsr) = std::thread::scope(|s| {
+        let a = s.spawn(|| crate::verify::drc::run_drc(&gds, &dir.join("verify/drc")));
+        let b = s.spawn(|| crate::verify::lvs::run_lvs_mode(&gds, &cdl_p, &dir.join("verify/lvs"), Some(CELL), true));
+        (a.join().expect("drc"), b.join().expect("lvs"))
+    });
+    let (drc, lvsr) = (drc?, lvsr?);
+    println!("  vco buffer layout: {}", drc.summary());
+    println!("  vco buffer layout: LVS {:?} ({:.1} s)", lvsr.outcome, lvsr.seconds);
+    Ok(drc.clean() && lvsr.outcome.is_match())
+}
+
+/// Planted fault: one tail-mirror unit drawn 10 % narrow (layout from a mis-sized copy of the struct,
+/// CDL from the default): LVS must report a mismatch.  (fault, checker, caught).
+pub fn layout_faults() -> Result<Vec<(String, String, bool)>> {
+    let v = Vco::default();
+    let bad = Vco { buf_unit_w: v.buf_unit_w * 0.9, ..v.clone() };
+    let dir = crate::sim::build_root().join("vco_buf/faults/unit_narrow");
+    let l = layout(&bad)?;
+    std::fs::create_dir_all(&dir)?;
+    let gds = dir.join(format!("{CELL}.gds"));
+    l.cell.write_gds(&gds)?;
+    let cdl_p = dir.join(format!("{CELL}.cdl"));
+    std::fs::write(&cdl_p, cdl(&v)?)?;
+    let r = crate::verify::lvs::run_lvs_mode(&gds, &cdl_p, &dir.join("lvs"), Some(CELL), true)?;
+    if let crate::verify::lvs::LvsOutcome::ToolFailure(w) = &r.outcome { bail!("LVS tool failure on the mis-sized buffer: {w}"); }
+    println!("  vco buffer faults: mirror units 10 % narrow -> LVS {:?}", r.outcome);
+    Ok(vec![("VCO buffer tail-mirror units 10 % narrow".into(), "LVS".into(), matches!(r.outcome, crate::verify::lvs::LvsOutcome::Mismatch(_)))])
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    #[test]
+    fn cdl_expands_the_mirror_and_drops_the_spiral() {
+        let v = Vco::default();
+        let c = cdl(&v).unwrap();
+        assert_eq!(c.lines().filter(|l| l.starts_with("Mmt_")).count(), v.buf_ratio as usize, "{c}");
+        assert!(!c.contains("vco_buf_spiral"));
+        assert!(c.contains("npn13G2 Nx=4 le=0.9u we=0.07u"));
+    }
+    /// Slow (DRC + LVS): `cargo test --release -- --ignored vco_buffer_layout_signoff --nocapture`.
+    #[test]
+    #[ignore]
+    fn vco_buffer_layout_signoff() { assert!(run().unwrap()); }
+    #[test]
+    #[ignore]
+    fn vco_buffer_layout_fault_caught() { for (n, c, caught) in layout_faults().unwrap() { assert!(caught, "{n} missed by {c}"); } }
+}

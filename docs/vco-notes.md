@@ -16,10 +16,13 @@
   (Nx = 10); with the gates at 0 V it moves 34.7 -> 25.3 fF over 0-0.9 V, which needs AC coupling and a
   bias network. The lv nmos moves 8.0 -> 4.7 fF per 10 um over vtune 0.3 -> 0.9 V (Q 50-80).
 - **Tuning voltage**: 0.3-0.9 V, the charge pump's compliance range.
-- **Buffer**: npn pair (Nx 4) AC-coupled from the tank (5 x 5 um MIM, about halving the swing so the pair
-  does not saturate), bases at 0.92 VDD from an rppd divider, tail 14 mA (nmos mirror 140 x 100 uA),
-  centre-tapped 2-turn spiral load (w 6, s 2, outer 140 um, 0.96 nH, SRF 48 GHz) to VDD; drives 50 ohm
-  differentially (the bench's ideal 50 ohm resistor).
+- **Buffer** (since the vco-buffer branch; see "Output power and current"): npn pair (Nx 4) AC-coupled
+  from the tank (5 x 5 um MIM), bases at 0.97 VDD from an rppd divider through 2.1 kohm rppd feeds, tail
+  8 mA from an nmos mirror (80 units of 20/1.0 um on the 100 uA reference), load = L-match: centre-tapped
+  2-turn spiral (w 6, s 2, outer 140 um; model 1.22 nH and Q 17.6 at 23 GHz) from the collectors to VDD,
+  and a series 8 x 8 um MIM (97 fF) from each collector to the output; a 10 kohm rppd from each output to
+  ground gives the AC-coupled outputs their DC level. Drives 50 ohm differentially (the bench's ideal 50
+  ohm resistor).
 - Only kit devices, plus the spiral models (drawn layout devices; their ideal R/L/C is their model).
 
 ## Step convergence (the HBT frequency depends on the max time step)
@@ -66,12 +69,57 @@ towards band 15 (0.70 GHz) while the LSB step does too; the MSB step (7/8) is th
 
 ## Output power and current
 
-Output power into the 50 ohm bench load (rms of v(op,om) over the window, all harmonics), typ:
-+1.18 dBm minimum (band 15, 18.2 GHz) to +1.87 dBm (band 0). Limit >= 0 dBm: pass by 1.2 dB at typ;
-the thesis's LO drive of 3 dBm is **not** reached (1.8 dB short). Supply current (core + buffer + bias)
-19.44 mA = 23.3 mW at 1.2 V, of which the buffer tail is 14 mA nominal: this VCO alone takes 78 % of the
-30 mW PLL budget. At ss/wcs/85 C/1.08 V the new bias was only re-measured at one point (band 0, vtune 0.3):
--1.38 dBm (was -2.75 with the old bias): **fails** the 0 dBm limit at that corner.
+### Hand analysis (checked by simulation, numbers below)
+
+- A fully switched pair's differential collector current is a +-I/2 square wave: fundamental amplitude
+  (4/pi)(I/2) = (2/pi) I = 0.64 I. Into a resistance R: P = (0.64 I)^2 R / 2. 0 dBm into 50 ohm directly
+  needs I = 9.9 mA; into 100 ohm 7.0 mA; into 150 ohm 5.7 mA (the brief's hint holds). The old buffer drove
+  the 50 ohm directly and needed 14 mA for +1.2 dBm at typ, the square wave not being fully switched.
+- Impedance step-up (L-match): series C from each collector to the load, shunt L (the load spiral) across
+  the collectors. With X_s the differential series reactance, the load seen from the collectors is
+  R_p = 50 (1 + Q^2), Q = X_s / 50, in parallel with C_s Q^2/(1+Q^2), which the spiral resonates. Chosen by
+  sweep (below): 8 x 8 um MIMs (97 fF each, 48.6 fF differential: X_s = 149 ohm at 22 GHz, Q = 3.0,
+  R_p = 490 ohm, C_p = 43.7 fF) and the 1.22 nH spiral (resonates 42.9 fF at 22 GHz; the devices' output
+  capacitance moves the resonance down). Spiral loss in parallel: Q_L w L = 17.6 x 169 = 3.0 kohm.
+- At that R_p the pair is **voltage-limited**, not current-limited: 0.64 x 7.5 mA x 420 ohm would be
+  2 V differential. Measured (buffer bench below, ss, 28.3 GHz, 0.8 V tank drive): 0.78 V differential peak at
+  the collectors, collector minimum 0.50 V at VDD 1.08 V, Pout +0.43 dBm, i.e. an effective 280 ohm. The
+  swing is set by the headroom (collector down to about base - 0.6 V) and the match's R_p, which is why a
+  smaller tail still gives the power: the current only has to be large enough to reach that swing.
+- Bandwidth: a Q = 3 L-match is about 35 % wide at -1 dB; the bench spans 17.5-28.7 GHz (48 %, the ss
+  corner's bands), so the response is peaked in the middle (+2.6 dBm at 22 GHz at ss) and about 0 dBm at
+  both ends. Damping the Q with a shunt rppd across the collectors (400/600 ohm) flattened it but lost 1.5-3 dB
+  everywhere; a lower step-up lost more at the ends than it gained (sweep files not kept; see below).
+- Headroom: the old tail sat in triode at ss because the bases were at 0.92-0.96 VDD and 14 mA needed
+  Vbe 0.84 V plus 90 mV across 5.2 kohm feeds. Now: 8 mA (Vbe lower), feeds 2.1 kohm, a mirror with 20/1.0 um
+  units (lower Vdsat than 8/0.5 um; L 1 um for output resistance: with 10/0.5 um units the ff current was
+  8.5 mA for 7.5 mA nominal), and bases at 0.97 VDD: the emitter node's minimum is 0.19 V at ss (typ 0.30 V).
+  A replica-biased rppd tail (bases at Vbe + I R of a diode replica) was tried first: its current moved
+  4.9 / 6.8 / 8.7 mA over ss / tt / ff (rppd and Vbe spread), worse than the mirror's 6.6 / 7.7 / 9.0 mA.
+- The collector's DC level is VDD (spiral centre tap), the base's about VDD - 0.04 V: peak forward Vbc is
+  0.6 V (ss) to 0.8 V (ff) at the ends of the swing: soft saturation, which is part of the limiting.
+
+### Design sweep (buffer alone, ideal tank-like drive)
+
+Dev bench: the buffer subcircuit driven at tp/tm by two ideal sines about VDD (the tank's amplitude as
+measured in the full bench: ss 0.53 V at 17.5 GHz, 0.65 V at 22 GHz, 0.80 V at 28.3 GHz), 50 ohm load,
+0.2 ps step, 1.5 ns (about 1 s per point). Pout at 17.5 / 22 / 28.3 GHz at ss, 80 units of 10/0.5 um:
+
+| spiral outer (2 turns, w 6) | series MIM side | Pout dBm |
+|---|---|---|
+| 120 um | 9 / 10 / 11 um | -0.73 2.38 0.74 / 0.45 1.79 0.07 / 0.74 1.08 -0.42 |
+| 130 um | 9 / 10 um | 0.63 2.26 0.04 / 1.31 1.40 -0.48 |
+| 140 um | 8 / 9 um | 0.15 2.62 0.07 / 1.49 1.69 -0.44 |
+| 150 um | 8 / 9 um | 1.09 2.00 -0.45 / 1.90 0.93 -0.78 |
+
+With 140 um / 8 um: mirror units 20/1.0 um and 0.97 VDD gave 0.30 / 2.81 / 0.43 dBm at ss and
+2.06 / 5.72 / 3.50 dBm at ff (18.3 / 22.5 / 27.5 GHz), buffer supply 7.75 mA (ss) and 9.04 mA (ff).
+Input: the coupling MIM is kept at 5 um (the tank's load, and so the band plan, unchanged); 7 um would add
+about 1 dB but pulls the ff band top below 27.5 GHz (see the ss subsection below, variant E).
+
+### Measured in the VCO bench (core + buffer, tuning decks)
+
+BUFFER_RESULTS_PLACEHOLDER
 
 ## Phase noise
 
