@@ -34,6 +34,7 @@ pub fn testbench(v: &Vco, c: &Corner, band: u32, vtune: f64, with_buffer: bool) 
     s += &format!("Xvco tp tm vtune {} iref vdd 0 vco_core\n", bits.join(" "));
     if with_buffer {
         s += &format!("Ibb vdd ibb {:e}\nXbuf tp tm op om ibb vdd 0 vco_buf\n* 50 ohm load across the output (bench)\nRload op om 50\n", 100e-6);
+        s += &buffer_nodeset(v, c);
     }
     s
 }
@@ -228,6 +229,15 @@ pub fn signoff(short: bool) -> anyhow::Result<bool> {
     Ok(ok && va_ok)
 }
 
+/// A start for the buffer's operating point: without it ngspice reports "singular matrix" at
+/// ss_wcs_typ_wcs_85_lo (measured: every deck of that corner, at the pair's emitter) before its gmin
+/// stepping reaches the point anyway, and the bench's parser rightly treats that warning as a failure.
+/// The figures of the decks that converged without it were unchanged by it (docs/vco-notes.md).
+pub fn buffer_nodeset(v: &Vco, c: &Corner) -> String {
+    let vb = v.buf_vbb_frac * v.vdd * c.supply.scale();
+    format!(".nodeset v(xbuf.vbb)={vb:.3} v(xbuf.bp)={vb:.3} v(xbuf.bm)={vb:.3} v(xbuf.be)=0.2\n")
+}
+
 /// Dev bench: the buffer alone, its tank inputs driven by two ideal sines about VDD (differential
 /// amplitude `amp` V peak, the tank's as measured in the VCO bench), 50 ohm load; prints Pout (dBm),
 /// the supply current (A, with the bias), the emitter node's minimum and the collectors' differential
@@ -237,10 +247,7 @@ pub fn buffer_deck(v: &Vco, c: &Corner, f: f64, amp: f64, case: &str) -> Deck {
     s += &v.buffer_subckt();
     s += &format!("Vdd vdd 0 {{{}*vscale}}\nVtp tp 0 sin({{{v0}*vscale}} {a} {f:e})\nVtm tm 0 sin({{{v0}*vscale}} {na} {f:e})\n", v.vdd, v0 = v.vdd, a = amp / 2.0, na = -amp / 2.0);
     s += "Ibb vdd ibb 100e-6\nXbuf tp tm op om ibb vdd 0 vco_buf\nRload op om 50\n";
-    // a start for the operating point (without it ngspice reports a singular matrix at ss before its
-    // gmin stepping finds the same point; the bench's parser treats that warning as a failure)
-    let vb = v.buf_vbb_frac * v.vdd * c.supply.scale();
-    s += &format!(".nodeset v(xbuf.vbb)={vb:.3} v(xbuf.bp)={vb:.3} v(xbuf.bm)={vb:.3} v(xbuf.be)=0.2\n");
+    s += &buffer_nodeset(v, c);
     let (ts, te) = (0.9e-9, 1.5e-9);
     let coll = if v.buf_cs_side > 0.0 { format!("let vc = v(xbuf.cp)-v(xbuf.cm)\nmeas tran vcmax max vc from={ts:e} to={te:e}\necho LOBENCH vc $&vcmax\n") } else { String::new() };
     s += &format!(".control\ntran 0.2p {te:e} 0 0.2p\nlet vo = v(op)-v(om)\nmeas tran vorms rms vo from={ts:e} to={te:e}\nlet pdbm = 10*log10(vorms*vorms/50/1e-3)\necho LOBENCH pout $&pdbm\n\

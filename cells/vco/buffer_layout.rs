@@ -341,6 +341,13 @@ pub fn run() -> Result<bool> {
 /// CDL from the default): LVS must report a mismatch.  (fault, checker, caught).
 pub fn layout_faults() -> Result<Vec<(String, String, bool)>> {
     let v = Vco::default();
+    // control: the good layout against the same CDL must match, or a "caught" proves nothing
+    let good = layout(&v)?;
+    let cdir = crate::sim::build_root().join("vco_buf/faults/control");
+    let (g, c) = write_views(&v, &good, &cdir)?;
+    let ctl = crate::verify::lvs::run_lvs_mode(&g, &c, &cdir.join("lvs"), Some(CELL), true)?;
+    println!("  vco buffer faults: control (good layout) -> LVS {:?}", ctl.outcome);
+    if !ctl.outcome.is_match() { bail!("the good buffer layout does not pass LVS: the fault result would mean nothing"); }
     let bad = Vco { buf_unit_w: v.buf_unit_w * 0.9, ..v.clone() };
     let dir = crate::sim::build_root().join("vco_buf/faults/unit_narrow");
     let l = layout(&bad)?;
@@ -365,6 +372,13 @@ mod tests {
         assert_eq!(c.lines().filter(|l| l.starts_with("Mmt_")).count(), v.buf_ratio as usize, "{c}");
         assert!(!c.contains("vco_buf_spiral"));
         assert!(c.contains("npn13G2 Nx=4 le=0.9u we=0.07u"));
+    }
+    #[test]
+    fn layout_builds_with_every_pin() {
+        let v = Vco::default();
+        let l = layout(&v).unwrap();
+        for n in ports(&v).iter().map(|s| s.as_str()).chain(SPIRAL_NETS) { assert!(l.pins.iter().any(|(p, ..)| p == n), "no pin {n}"); }
+        assert!(l.ring_outer.contains(&l.ring_inner));
     }
     /// Slow (DRC + LVS): `cargo test --release -- --ignored vco_buffer_layout_signoff --nocapture`.
     #[test]

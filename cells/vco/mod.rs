@@ -124,7 +124,9 @@ impl Vco {
         s += &format!("* AC coupling from the tank\nXcc1 tp bp cap_cmim w={a} l={a}\nXcc2 tm bm cap_cmim w={a} l={a}\n", a = um(self.buf_cc_side));
         // divider vdd-vbb-vss of rppd at w 1 um (260 ohm/sq): r_top + r_bot = 12 kohm
         let (rt, rb) = (12e3 * (1.0 - self.buf_vbb_frac), 12e3 * self.buf_vbb_frac);
-        s += &format!("* base bias divider and feeds\nXrt vdd vbb vss rppd w=1u l={} b=0\nXrb vbb vss vss rppd w=1u l={} b=0\n", um(rt / 260.0 * 1e-6), um(rb / 260.0 * 1e-6));
+        // lengths on the 10 nm grid (drawn as netlisted)
+        let g = |r: f64| (r / 260.0 * 100.0).round() / 100.0;
+        s += &format!("* base bias divider and feeds\nXrt vdd vbb vss rppd w=1u l={:.2}u b=0\nXrb vbb vss vss rppd w=1u l={:.2}u b=0\n", g(rt), g(rb));
         s += &format!("Xrbp vbb bp vss rppd w=0.5u l={f} b=0\nXrbm vbb bm vss rppd w=0.5u l={f} b=0\n", f = um(self.buf_feed_l));
         // without the series MIM the collectors are the outputs
         let (cp, cm) = if self.buf_cs_side > 0.0 { ("cp", "cm") } else { ("op", "om") };
@@ -146,7 +148,9 @@ pub fn signoff(short: bool) -> anyhow::Result<bool> {
     let benches = bench::signoff(short)?;
     // layout: DRC, LVS, extraction and the guard-ring rule script (cells/vco/signoff_layout.rs)
     let layout = signoff_layout::run()?;
-    Ok(benches && layout)
+    // the output buffer's layout (spiral not drawn): DRC + LVS (cells/vco/buffer_layout.rs)
+    let buf_layout = buffer_layout::run()?;
+    Ok(benches && layout && buf_layout)
 }
 
 #[cfg(test)]
