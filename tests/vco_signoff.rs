@@ -32,6 +32,7 @@ fn vco_tuning_at_corners() {
     let vts: Vec<f64> = if full { bench::VT_FULL.to_vec() } else { bench::VT_SHORT.to_vec() };
     let res = bench::run_tuning(&v, &cs, &bands, &vts, &bench::TranOpts::default()).unwrap();
     for (c, curves) in &res {
+        for cv in curves { println!("  band {:2} f GHz {:?} Pout dBm {:?} amp V {:?}", cv.band, cv.f.iter().map(|f| (f / 1e6).round() / 1e3).collect::<Vec<_>>(), cv.pout, cv.amp); }
         println!("corner {c}");
         for cv in curves {
             println!("  band {:2}: {:.3}-{:.3} GHz, KVCO ratio {:.2}, Pout min {:.2} dBm, Idd {:.2} mA", cv.band, cv.fmin() / 1e9, cv.fmax() / 1e9,

@@ -81,11 +81,12 @@ towards band 15 (0.70 GHz) while the LSB step does too; the MSB step (7/8) is th
   sweep (below): 8 x 8 um MIMs (97 fF each, 48.6 fF differential: X_s = 149 ohm at 22 GHz, Q = 3.0,
   R_p = 490 ohm, C_p = 43.7 fF) and the 1.22 nH spiral (resonates 42.9 fF at 22 GHz; the devices' output
   capacitance moves the resonance down). Spiral loss in parallel: Q_L w L = 17.6 x 169 = 3.0 kohm.
-- At that R_p the pair is **voltage-limited**, not current-limited: 0.64 x 7.5 mA x 420 ohm would be
-  2 V differential. Measured (buffer bench below, ss, 28.3 GHz, 0.8 V tank drive): 0.78 V differential peak at
-  the collectors, collector minimum 0.50 V at VDD 1.08 V, Pout +0.43 dBm, i.e. an effective 280 ohm. The
-  swing is set by the headroom (collector down to about base - 0.6 V) and the match's R_p, which is why a
-  smaller tail still gives the power: the current only has to be large enough to reach that swing.
+- At that R_p a fully switched 7.5 mA pair would swing 0.64 x 7.5 mA x 420 ohm = 2 V differential. Measured
+  (buffer-alone bench below): 2.04 V differential peak at ff / 22.5 GHz (the full swing), but at ss only
+  1.25 V (22 GHz) and 0.78 V (28.3 GHz, collector minimum 0.50 V at VDD 1.08 V, Pout +0.43 dBm, i.e. an
+  effective 280 ohm): at ss the pair is not fully switched by the 0.53-0.80 V tank drive through the 5 um
+  coupling MIM, and at the band ends the match's R_p falls. This is why a smaller tail still gives the
+  power: the step-up multiplies what current there is.
 - Bandwidth: a Q = 3 L-match is about 35 % wide at -1 dB; the bench spans 17.5-28.7 GHz (48 %, the ss
   corner's bands), so the response is peaked in the middle (+2.6 dBm at 22 GHz at ss) and about 0 dBm at
   both ends. Damping the Q with a shunt rppd across the collectors (400/600 ohm) flattened it but lost 1.5-3 dB
@@ -96,8 +97,10 @@ towards band 15 (0.70 GHz) while the LSB step does too; the MSB step (7/8) is th
   8.5 mA for 7.5 mA nominal), and bases at 0.97 VDD: the emitter node's minimum is 0.19 V at ss (typ 0.30 V).
   A replica-biased rppd tail (bases at Vbe + I R of a diode replica) was tried first: its current moved
   4.9 / 6.8 / 8.7 mA over ss / tt / ff (rppd and Vbe spread), worse than the mirror's 6.6 / 7.7 / 9.0 mA.
-- The collector's DC level is VDD (spiral centre tap), the base's about VDD - 0.04 V: peak forward Vbc is
-  0.6 V (ss) to 0.8 V (ff) at the ends of the swing: soft saturation, which is part of the limiting.
+- The collector's DC level is VDD (spiral centre tap), the base's about VDD - 0.04 V: at full swing the
+  conducting device's base-collector junction is forward biased by up to 0.6 V (ss) to 0.8 V (ff) at the
+  swing's extreme (soft saturation, part of the limiting; the notes' BVceo/BVcbo limits are not approached:
+  the collector never rises above VDD + 1 V).
 
 ### Design sweep (buffer alone, ideal tank-like drive)
 
@@ -112,14 +115,47 @@ measured in the full bench: ss 0.53 V at 17.5 GHz, 0.65 V at 22 GHz, 0.80 V at 2
 | 140 um | 8 / 9 um | 0.15 2.62 0.07 / 1.49 1.69 -0.44 |
 | 150 um | 8 / 9 um | 1.09 2.00 -0.45 / 1.90 0.93 -0.78 |
 
-With 140 um / 8 um: mirror units 20/1.0 um and 0.97 VDD gave 0.30 / 2.81 / 0.43 dBm at ss and
-2.06 / 5.72 / 3.50 dBm at ff (18.3 / 22.5 / 27.5 GHz), buffer supply 7.75 mA (ss) and 9.04 mA (ff).
+The sweep above was run with a throw-away script (not committed) on the same circuit; the chosen point
+(140 um / 8 um, mirror units 20/1.0 um, bases at 0.97 VDD) is re-measured by the committed bench
+`bench::buffer_deck` (`cargo test --release --test vco_signoff vco_buffer_alone -- --ignored --nocapture`,
+12 s on a quiet machine):
+
+| corner | f GHz / tank drive V | Pout dBm | buffer Idd mA (with bias) | emitter min V | collector diff peak V |
+|---|---|---|---|---|---|
+| tt | 18.2 / 0.69, 22.0 / 0.76, 28.4 / 0.87 | 2.08, 4.61, 1.69 | 7.78, 7.65, 8.39 | 0.246-0.319 | 1.54, 1.66, 0.98 |
+| ss_wcs_wcs_wcs_85_lo | 17.5 / 0.53, 22.0 / 0.65, 28.3 / 0.80 | 0.30, 2.81, 0.43 | 7.14, 7.09, 7.75 | 0.162-0.192 | 1.18, 1.25, 0.78 |
+| ff_bcs_bcs_bcs_m40_hi | 18.3 / 0.81, 22.5 / 0.85, 27.5 / 0.90 | 2.06, 5.72, 3.50 | 8.52, 8.17, 9.04 | 0.340-0.419 | 1.73, 2.04, 1.37 |
 Input: the coupling MIM is kept at 5 um (the tank's load, and so the band plan, unchanged); 7 um would add
 about 1 dB but pulls the ff band top below 27.5 GHz (see the ss subsection below, variant E).
 
 ### Measured in the VCO bench (core + buffer, tuning decks)
 
-BUFFER_RESULTS_PLACEHOLDER
+Short-form bands (0, 7, 8, 15) x vtune 0.3/0.6/0.9 V at the five corners of the vco_tuning and vco_output
+`ci` sets (`VCO_CORNERS=tt_typ_typ_typ_27_nom,ss_wcs_wcs_wcs_85_lo,ff_bcs_bcs_bcs_m40_hi,ss_wcs_typ_wcs_85_lo,ff_bcs_typ_bcs_m40_hi
+cargo test --release --test vco_signoff vco_tuning_at_corners -- --ignored --nocapture`, 32 min wall on the
+loaded machine; figures from the decks' logs, frequencies x 1.0133):
+
+| corner | tuning low-high GHz | overlap 7/8 | KVCO ratio (worst band) | Pout min dBm (where) | Idd mA | P mW |
+|---|---|---|---|---|---|---|
+| tt_typ_typ_typ_27_nom | 18.150-28.415 | 38.3 % | 1.24 (15) | +1.65 (band 0, 28.4 GHz) | 13.88-14.67 | 17.6 |
+| ss_wcs_wcs_wcs_85_lo | 17.724-28.626 | 23.9 % | 1.97 (15) | +0.20 (band 0, 28.6 GHz); band 15 +0.21 | 12.91-13.72 | 14.8 |
+| ff_bcs_bcs_bcs_m40_hi | 18.561-27.829 | 38.9 % | 1.74 (15) | +2.21 (band 15, 18.6 GHz) | 14.74-15.61 | 20.6 |
+| ss_wcs_typ_wcs_85_lo | 17.724-28.625 | 24.0 % | 1.97 (15) | +0.23 | 12.95-13.76 | 14.9 |
+| ff_bcs_typ_bcs_m40_hi | 18.561-27.826 | 38.6 % | 1.74 (15) | +2.21 | 14.72-15.59 | 20.6 |
+
+(P = the largest Idd x the corner's VDD.) Every figure passes its spec row at every corner: Pout >= 0 dBm
+(the ss margin is thin: 0.2 dB at both band ends), KVCO ratio <= 2 (ss 1.97, thin; the core is unchanged,
+the old buffer gave 2.01 there), overlap >= 10 %, tuning low <= 18.75 and high >= 27.5 GHz (ff top 27.83 GHz,
+was 27.86). Against the old buffer: typ supply 14.7 mA / 17.6 mW (was 19.4 mA / 23.3 mW), ff 20.6 mW (was
+27.95 mW), typ Pout min +1.65 dBm (was +1.18), ss Pout min +0.20 dBm (was -3.1 / -4.7).
+PLL budget at ff with the other blocks' measured worst figures (docs/pll-notes.md: CML 7.3, counter 0.4,
+PFD + pump 0.7 mW): 20.6 + 8.4 = 29.0 mW <= 30 mW (not re-measured by pll_power on this branch).
+The ss_wcs_typ_wcs_85_lo decks printed every figure but their logs carried "singular matrix" before
+ngspice's gmin stepping (the parser then rejects the deck): the buffer now gets a `.nodeset` of its bias
+nodes (`bench::buffer_nodeset`); re-run with it, tt band 8 and ss_wcs_typ band 15 gave the same figures
+to the printed digits (f 20.775/21.251/21.816 GHz, Pout 4.495/4.753/4.828 dBm; f 17.724/18.103/18.296 GHz,
+Pout 0.226/0.407/0.689 dBm), in 20 s each on the then quiet machine. The divider's rppd lengths were
+then put on the 10 nm grid for the layout (l 1.3846 -> 1.38 um: 1.2 ohm of 12 kohm, vbb moves 0.1 mV).
 
 ## Phase noise
 
@@ -196,8 +232,13 @@ vco_signoff vco_phase_noise_typ -- --ignored --nocapture`):
 - Caveats (unchanged): one corner; the static-case sizing puts both pair devices at half the tail all
   cycle; flicker noise is not modelled; the tank spiral's Q comes from our model, which errs low.
 
-## Corners (short-form bands, buffer bias 0.92 VDD / 4 um mirror units; run with
-`VCO_CORNERS=... cargo test --release --test vco_signoff vco_tuning_at_corners -- --ignored --nocapture`)
+## Corners
+
+With the L-match buffer (vco-buffer branch) every short-form figure passes at every ci corner: see
+"Output power and current", "Measured in the VCO bench". The table below is the **old** buffer's
+(bias 0.92 VDD, 4 um mirror units, 14 mA into the 50 ohm directly), kept for the comparison; run with
+`VCO_CORNERS=... cargo test --release --test vco_signoff vco_tuning_at_corners -- --ignored --nocapture`
+(`VCO_BANDS=0,15` restricts the bands, a dev aid).
 
 | corner | tuning low-high GHz | overlap 7/8 | KVCO ratio | Pout min dBm | Idd mA |
 |---|---|---|---|---|---|
@@ -209,7 +250,7 @@ The short form (`lobench signoff vco --short`) now runs the `ci` sets of spec/co
 vco_tuning's and vco_output's (they differ in the resistor library only), each figure taken at its own
 bench's set. Before, it ran typ only, so the ss failure was not in it.
 
-### ss_wcs_wcs_wcs_85_lo: cause of the output-power failure, and what was tried (not fixed)
+### ss_wcs_wcs_wcs_85_lo with the old buffer: cause of the output-power failure, and what was tried (fixed since by the L-match buffer)
 
 Current design (buffer bias 0.96 VDD, 8 um mirror units), band 15, vtune 0.3 V, at ss/wcs/85 C/1.08 V:
 Pout **-3.14 dBm**, tank amplitude 0.51 V, Idd 13.9 mA. The DC point (`op` of the same bench) shows why:
@@ -320,13 +361,29 @@ trunks several hundred um long. The buffer is not drawn.
   checks, faults and the post-layout bench here are ready for that floor plan. Post-layout coverage,
   overlap and output power are therefore NOT met (not re-run beyond these six points; R not extracted).
 
+## Output buffer layout (cells/vco/buffer_layout.rs)
+
+Generated from `Vco::buffer_subckt()` in the style of cells/vco/layout.rs (its row/trunk drawing helpers
+copied, so the two generators stay independent): one row per kit device (the 80-unit mirror as 80 rows of
+20/1.0 um), Metal2 lines to Metal3 trunks, a closed ptap guard ring tied to vss. **The load spiral is not
+drawn** (two turns need a TopMetal1 underpass and the kit's inductor3 recognition with nr_r = 2): its nets
+cp, cm and vdd are pins, and the CDL leaves the spiral out (the cell's ports gain cp, cm). Floor plan
+68 x 2129 um without the spiral, a sign-off floor plan, not an RF one (no post-layout simulation of it).
+
+- `cargo test --release --lib vco_buffer_layout_signoff -- --ignored --nocapture`: DRC (full deck, no
+  density) clean, 40 s; LVS (deep) Match, 6.5 s (quiet machine). Also run by `lobench signoff vco`.
+  First run: 52182 off-grid errors and an LVS mismatch, both from the divider's rppd length 1.3846 um
+  (off the 5 nm grid, every later row shifted off it; LVS compares sizes exactly): lengths now on 10 nm.
+- Planted fault (`lobench faults`, group "vco buffer layout faults"; test `vco_buffer_layout_fault_caught`):
+  the layout generated from a copy of the struct with the mirror units 10 % narrow, the CDL from the default:
+  LVS Mismatch (caught); control (the good layout, same CDL) Match first. 16 s.
+
 ## Not done
 
-- Layout: the buffer is not drawn (core only; see "Layout"); Magic extraction is C-only (no R).
-- **The ss_wcs_wcs_wcs_85_lo failures are not fixed** (output power -3.1 dBm in band 15, KVCO ratio 2.01):
-  see "Corners" for the cause and the measured variants; each passing variant added about 2.9 mW at typ
-  and one lost the ff band top. So `vco` is still not in cells/SIGNOFF, and `lobench signoff vco
-  --short` (which now runs the ci corners) fails at that corner.
+- Layout: the buffer is drawn without its load spiral (see "Output buffer layout"); Magic extraction is C-only (no R).
+- The ss_wcs_wcs_wcs_85_lo output-power and KVCO failures are fixed by the L-match buffer, with thin
+  margins (Pout +0.20 dBm, KVCO ratio 1.97): a corner between the ci ones, or mismatch, could fail. The
+  long form (16 bands x 5 points) has not been run with the new buffer.
 - The phase-noise boost check fails (2.98x against 3-5x, see "Phase noise"), so `vco_phase_noise_typ`
   and the short sign-off fail on it.
 - Phase noise is measured at typ only (the spec row asks for the ci corners); one oscillator run costs
