@@ -108,6 +108,8 @@ fn signoff(cell: &str, short: bool) -> Result<bool> {
         "vco" => cells::vco::signoff(short),
         // the VCO's layout checks alone (DRC, LVS, extraction, guard-ring script; also part of `vco`)
         "vco_layout" => cells::vco::signoff_layout::run(),
+        // the VCO output buffer's layout (DRC, LVS; spiral not drawn; also part of `vco`)
+        "vco_buf_layout" => cells::vco::buffer_layout::run(),
         "divider" => cells::divider::signoff(short),
         "pll" => cells::pll::signoff(short),
         _ => bail!("unknown cell `{cell}`"),

@@ -361,6 +361,18 @@ trunks several hundred um long. The buffer is not drawn.
   checks, faults and the post-layout bench here are ready for that floor plan. Post-layout coverage,
   overlap and output power are therefore NOT met (not re-run beyond these six points; R not extracted).
 
+## Short sign-off with the L-match buffer
+
+`lobench signoff vco --short` (LOBENCH_JOBS=2, 5 min 33 s wall, 14 CPU-min, 8-core machine at load 8-14):
+**PASS**. Every vco_tuning / vco_output figure passes at every ci corner (the table in "Measured in the VCO
+bench"; the sign-off's own run printed the same figures), the behavioural model check passes (0.00 % / 0.9 %),
+phase noise at typ: seeds 1/2/3 at 4000x -94.57 / -96.37 / -94.91 dBc/Hz, reported L(1 MHz) = -95.0 dBc/Hz
+(limit -90), **boost check 4.89x** (window 3-5; it was 2.98x with the old buffer), and both layouts (core:
+DRC clean, LVS Match, extraction fixes, guard-ring script; buffer: DRC clean, LVS Match). The boost check
+was not changed; it passed this time, but its move from 2.98x to 4.89x with a buffer change shows that one
+seed's 4000x/1000x ratio scatters by about +-1 inside a 3-5 window, so it is a weak gate (near the top of the
+window now, where a non-linearity would show). Phase noise is still measured at typ only.
+
 ## Output buffer layout (cells/vco/buffer_layout.rs)
 
 Generated from `Vco::buffer_subckt()` in the style of cells/vco/layout.rs (its row/trunk drawing helpers
