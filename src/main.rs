@@ -68,6 +68,7 @@ fn run() -> Result<bool> {
                 .map(|r| (r.name, format!("{:?}", r.checker).to_uppercase(), r.caught)).collect())));
             all.push(Fault::group("vco layout faults", "vco", cells::vco::signoff_layout::layout_faults));
             all.push(Fault::group("pll top-level layout faults", "pll", cells::pll::layout::layout_faults));
+            all.push(Fault::group("vco buffer layout faults", "vco", cells::vco::buffer_layout::layout_faults));
             all.push(Fault::group("up mirror width halved", "cp", || {
                 let (lvs, mm) = cells::cp::layout_fault_up_mirror_halved()?;
                 let row = lobench::spec::table()?;
@@ -108,6 +109,8 @@ fn signoff(cell: &str, short: bool) -> Result<bool> {
         "vco" => cells::vco::signoff(short),
         // the VCO's layout checks alone (DRC, LVS, extraction, guard-ring script; also part of `vco`)
         "vco_layout" => cells::vco::signoff_layout::run(),
+        // the VCO output buffer's layout (DRC, LVS; spiral not drawn; also part of `vco`)
+        "vco_buf_layout" => cells::vco::buffer_layout::run(),
         "divider" => cells::divider::signoff(short),
         "pll" => cells::pll::signoff(short),
         // the whole-PLL layout alone (DRC + deep LVS; short: LVS), also part of `pll`

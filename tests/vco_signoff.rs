@@ -26,10 +26,13 @@ fn vco_tuning_at_corners() {
         .split(',').map(|s| lobench::pdk::corners::Corner::parse(s).unwrap()).collect();
     // VCO_FULL=1: every band at the five long-form vtune points
     let full = std::env::var("VCO_FULL").is_ok();
-    let bands: Vec<u32> = if full { (0..v.bands()).collect() } else { bench::short_bands(&v) };
+    let mut bands: Vec<u32> = if full { (0..v.bands()).collect() } else { bench::short_bands(&v) };
+    // VCO_BANDS=0,15: only these bands (dev aid)
+    if let Ok(b) = std::env::var("VCO_BANDS") { bands = b.split(',').map(|x| x.parse().unwrap()).collect(); }
     let vts: Vec<f64> = if full { bench::VT_FULL.to_vec() } else { bench::VT_SHORT.to_vec() };
     let res = bench::run_tuning(&v, &cs, &bands, &vts, &bench::TranOpts::default()).unwrap();
     for (c, curves) in &res {
+        for cv in curves { println!("  band {:2} f GHz {:?} Pout dBm {:?} amp V {:?}", cv.band, cv.f.iter().map(|f| (f / 1e6).round() / 1e3).collect::<Vec<_>>(), cv.pout, cv.amp); }
         println!("corner {c}");
         for cv in curves {
             println!("  band {:2}: {:.3}-{:.3} GHz, KVCO ratio {:.2}, Pout min {:.2} dBm, Idd {:.2} mA", cv.band, cv.fmin() / 1e9, cv.fmax() / 1e9,
@@ -39,4 +42,22 @@ fn vco_tuning_at_corners() {
         for (k, x) in bench::tuning_figures(curves) { println!("  {k} {x:.3}"); }
         assert!(curves.iter().all(|c| c.f.iter().all(|f| *f > 10e9)));
     }
+}
+
+/// Fast (about 10 s): the buffer alone at the three vco_output ci corners, driven by ideal tank-like
+/// sines (bench::buffer_deck); prints Pout, supply current, emitter minimum, collector swing.
+#[test]
+#[ignore]
+fn vco_buffer_alone() {
+    use lobench::cells::vco::{bench, Vco};
+    let v = Vco::default();
+    let cs = bench::corners("vco_output", true);
+    let mut decks = vec![];
+    for c in &cs { for (f, a) in bench::buffer_points(c) { decks.push(bench::buffer_deck(&v, c, f, a, "alone")); } }
+    let res = lobench::sim::run_all(&decks);
+    for r in &res {
+        let g = |k: &str| r.get(k).unwrap_or(f64::NAN);
+        println!("{}: Pout {:6.2} dBm, Idd {:5.2} mA, emitter min {:.3} V, collector diff peak {:.3} V", r.case, g("pout"), -g("idd") * 1e3, g("vemin"), g("vc"));
+    }
+    assert!(res.iter().all(|r| r.get("pout").is_some()));
 }
