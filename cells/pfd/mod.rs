@@ -174,7 +174,10 @@ pub fn deadzone_deck(pfd_net: &str, pump_net: &str, inom_ua: f64, corner: Corner
 {hdr}.include sg13g2_stdcell.spice
 {pfd_net}
 {pump_net}
-.option reltol=1e-4 chgtol=1e-16 method=gear
+* gminsteps=0: every ci corner's operating point failed both gmin-stepping passes and converged
+* only by source stepping; going straight there gives the same solution (q, qtail, wdn, wup
+* identical to 6 digits at tt +1 ps) and takes the deck from 70 to 38 CPU-s.
+.option reltol=1e-4 chgtol=1e-16 method=gear gminsteps=0
 Vdd vdd 0 {{1.2*vscale}}
 Iref vdd iref {inom_ua}u
 Vo o 0 0.6
