@@ -27,11 +27,8 @@ pub const IND: Layer = Layer { layer: 27, datatype: 0 };
 pub const IND_PIN: Layer = Layer { layer: 27, datatype: 2 };
 pub const IND_TEXT: Layer = Layer { layer: 27, datatype: 25 };
 
-const ROW_GAP: i64 = 2500;
 const LINE: i64 = 290; // Metal2 line / Via1 landing height
-const TRUNK_W: i64 = 1500;
 const SUPPLY_W: i64 = 3000;
-const TRUNK_PITCH: i64 = 3000;
 /// Spiral leads inside the IND marker: bottom (TopMetal1, to the ports LA/LB) and top (centre tap, LC).
 const LEAD_B: i64 = 10_000;
 const LEAD_T: i64 = 20_000;
@@ -155,33 +152,57 @@ fn m1_to_m2(c: &mut Cell, cx: i64, cy: i64) -> Result<Rect> {
     Ok(r)
 }
 
-/// Draw one instance at (0, y) (lower-left of its bbox); returns the Metal2 line starts and the row's bbox.
-fn draw(c: &mut Cell, i: &Inst, y: i64, plates: &mut Vec<(String, Rect)>) -> Result<(Vec<Line>, Rect)> {
+/// A device drawn at its local origin: its cell, Metal2 line stubs per terminal, bbox, Metal2 obstacles.
+struct Dev { cell: Cell, lines: Vec<Line>, bb: Rect, obst: Vec<(Rect, String)> }
+
+impl Dev {
+    /// Place with the bbox's lower-left corner at (x0, y0); returns the shifted lines and bbox.
+    fn place(&self, c: &mut Cell, x0: i64, y0: i64) -> (Vec<Line>, Rect, Vec<(Rect, String)>) {
+        let (dx, dy) = (snap5(x0 - self.bb.x0), snap5(y0 - self.bb.y0));
+        c.add(&self.cell, dx, dy);
+        (self.lines.iter().map(|l| Line { net: l.net.clone(), r: l.r.shift(dx, dy) }).collect(), self.bb.shift(dx, dy),
+            self.obst.iter().map(|(r, n)| (r.shift(dx, dy), n.clone())).collect())
+    }
+}
+
+/// Draw one instance at its local origin (MOS, npn, rppd; cap_cmim units are drawn by the bank builder).
+/// Each terminal leaves as a Metal2 stub (`Line`) spanning its pads; the router extends it to the net's trunk.
+fn draw_dev(i: &Inst) -> Result<Dev> {
     let p = |k: &str| i.params.get(k).copied().ok_or_else(|| anyhow::anyhow!("{}: no {k}", i.name));
     let mut lines = vec![];
+    let mut obst = vec![];
     let mut dev = Cell::new(&i.name);
-    let mut plate = None;
     match i.model.as_str() {
         "sg13_lv_nmos" => {
             let (d, g, s, b) = (&i.nets[0], &i.nets[1], &i.nets[2], &i.nets[3]);
             let to_tap = s == b;
+            let diode = d == g;
             let m = nmos(&MosParams { w: p("w")? * 1e6, l: p("l")? * 1e6, ng: p("ng")? as u32, gate: GateContact::Top, tap: true, sources_to_tap: to_tap })?;
             dev.add(&m.cell, 0, 0);
             let a = m.activ;
+            let gm = m.gate_m1.unwrap();
             let at = |f: f64| a.y0 + snap5((a.h() as f64 * f) as i64);
             let mut bars: Vec<(Vec<Rect>, &String, i64)> = vec![];
-            if d == s { let mut all = m.d.clone(); all.extend(m.s.iter().cloned()); all.sort(); bars.push((all, d, at(0.5))); }
+            if diode && to_tap {
+                // diode-connected (drain = gate): each drain strip goes up to the gate bar in Metal1, no drain line
+                // (up to the bar's height, then sideways onto it)
+                for st in &m.d {
+                    dev.rect(ly::M1, Rect::new(st.x0, st.y1 - 10, st.x1, gm.y1));
+                    dev.rect(ly::M1, Rect::new(st.x0.min(gm.x0), gm.y0, st.x1.max(gm.x1), gm.y1));
+                }
+            } else if d == s { let mut all = m.d.clone(); all.extend(m.s.iter().cloned()); all.sort(); bars.push((all, d, at(0.5))); }
             else if to_tap { bars.push((m.d.clone(), d, at(0.5))); }
             else {
                 if a.h() < 2 * LINE + 400 { bail!("{}: finger {} nm too short for two bars", i.name, a.h()); }
                 bars.push((m.d.clone(), d, at(0.3))); bars.push((m.s.clone(), s, at(0.7)));
             }
             for (strips, net, yc) in bars {
-                let mut x0 = i64::MAX;
-                for st in strips.iter() { let r = m1_to_m2(&mut dev, st.cx(), yc)?; x0 = x0.min(r.x0); }
-                lines.push(Line { net: net.clone(), r: Rect::new(x0, yc - LINE / 2, 0, yc + LINE / 2) });
+                let (mut x0, mut x1) = (i64::MAX, i64::MIN);
+                for st in strips.iter() { let r = m1_to_m2(&mut dev, st.cx(), yc)?; x0 = x0.min(r.x0); x1 = x1.max(r.x1); }
+                let r = Rect::new(x0, yc - LINE / 2, x1, yc + LINE / 2);
+                dev.rect(Metal::M2.draw(), r);
+                lines.push(Line { net: net.clone(), r });
             }
-            let gm = m.gate_m1.unwrap();
             let r = m1_to_m2(&mut dev, gm.x1 - 200, gm.cy())?;
             lines.push(Line { net: g.clone(), r });
             // tap: its Metal1 extended right past the device (clear of any source-to-tap strap), Via1 there
@@ -195,48 +216,27 @@ fn draw(c: &mut Cell, i: &Inst, y: i64, plates: &mut Vec<(String, Rect)>) -> Res
             let (cn, bn, en, sn) = (&i.nets[0], &i.nets[1], &i.nets[2], &i.nets[3]);
             let q = npn13g2(&NpnParams { nx: p("nx")? as u32, tie_ring: true })?;
             dev.add(&q.cell, 0, 0);
-            // collector: Via1 at the right end of its Metal1 bar
             let r = m1_to_m2(&mut dev, q.c.x1 - LINE / 2, q.c.cy())?;
             lines.push(Line { net: cn.clone(), r });
-            // base: its Metal1 bar extended right past the emitter Metal2, Via1 there
-            let bx = q.e.x1 + 300 + LINE / 2;
+            // base: its Metal1 bar extended right, clear of the emitter Metal2 by enough for a stacked pad
+            let bx = q.e.x1 + 800 + LINE / 2;
             dev.rect(ly::M1, Rect::new(q.b.x0, q.b.y0, bx + LINE / 2, q.b.y1));
             let r = m1_to_m2(&mut dev, bx, q.b.cy())?;
             lines.push(Line { net: bn.clone(), r });
-            // emitter: Metal2 already; the line starts on it
-            lines.push(Line { net: en.clone(), r: Rect::new(q.e.x1 - 500, -600, q.e.x1, 600) });
+            lines.push(Line { net: en.clone(), r: Rect::new(q.e.x0 + 200, -600, q.e.x1 - 200, 600) });
+            obst.push((q.e, en.clone()));
             let rm = q.ring_m1.unwrap();
             let r = m1_to_m2(&mut dev, rm.x1 - 400, rm.cy())?;
             lines.push(Line { net: sn.clone(), r });
-        }
-        "cap_cmim" => {
-            let cp = cmim(&CmimParams { w: p("w")? * 1e6, l: p("l")? * 1e6 })?;
-            dev.add(&cp.cell, 0, 0);
-            let (a, b) = (cp.a, cp.b);
-            // top plate: TopMetal1 tab right to a stack down to Metal2, beyond the Metal5 plate
-            let st = 1700;
-            let sx = b.x1 + 800;
-            let tab_y0 = a.y1 - st;
-            dev.rect(Metal::TM1.draw(), Rect::new(a.x0, tab_y0, sx + st, a.y1));
-            let stack = Rect::new(sx, tab_y0, sx + st, a.y1);
-            via::via_stack(&mut dev, Metal::M2, Metal::TM1, stack)?;
-            lines.push(Line { net: i.nets[0].clone(), r: Rect::new(stack.x0, stack.cy() - LINE / 2, stack.x1, stack.cy() + LINE / 2) });
-            // bottom plate: Metal5 tab right along the bottom, stack down to Metal2
-            let bs = Rect::new(sx, b.y0, sx + 800, b.y0 + 800);
-            dev.rect(Metal::M5.draw(), Rect::new(b.x0, b.y0, bs.x1, bs.y1));
-            via::via_stack(&mut dev, Metal::M2, Metal::M5, bs)?;
-            lines.push(Line { net: i.nets[1].clone(), r: Rect::new(bs.x0, bs.cy() - LINE / 2, bs.x1, bs.cy() + LINE / 2) });
-            plate = Some(a);
         }
         "rppd" => {
             let r = rppd(&RppdParams { w: p("w")? * 1e6, l: p("l")? * 1e6 })?;
             dev.add(&r.cell, 0, 0);
             for (t, net) in [(r.a, &i.nets[0]), (r.b, &i.nets[1])] {
                 let l = m1_to_m2(&mut dev, t.cx(), t.cy())?;
-                dev.rect(ly::M1, l); // Via1 landing wider than the 0.46 head
+                dev.rect(ly::M1, l);
                 lines.push(Line { net: net.clone(), r: l });
             }
-            // the body terminal (bulk) is the substrate: a tie beside the body
             let tap = ptap(Rect::new(r.body.x1 + 1500, 0, r.body.x1 + 2500, r.body.h().min(4000)))?;
             dev.add(&tap.cell, 0, 0);
             let l = m1_to_m2(&mut dev, tap.m1.cx(), tap.m1.y1 - LINE)?;
@@ -245,11 +245,8 @@ fn draw(c: &mut Cell, i: &Inst, y: i64, plates: &mut Vec<(String, Rect)>) -> Res
         m => bail!("vco layout: no generator for model {m} ({})", i.name),
     }
     let bb = dev.bbox().unwrap();
-    let (dx, dy) = (-bb.x0, y - bb.y0);
-    c.add(&dev, dx, dy);
-    for l in lines.iter_mut() { l.r = l.r.shift(dx, dy); }
-    if let Some(a) = plate { plates.push((i.name.clone(), a.shift(dx, dy))); }
-    Ok((lines, bb.shift(dx, dy)))
+    for l in &lines { obst.push((l.r, l.net.clone())); }
+    Ok(Dev { cell: dev, lines, bb, obst })
 }
 
 /// Octagon vertices (regular, apothem `a`, centre (cx, cy)), snapped so 45-degree edges stay at 45 degrees.
@@ -257,136 +254,416 @@ fn oct(a: i64) -> (i64, i64) { (a, snap5((a as f64 * (std::f64::consts::PI / 8.0
 
 pub fn layout(v: &Vco) -> Result<VcoLayout> { layout_with(v, true) }
 
+/// A vertical connection of one net: a Metal3 trunk, or (tank nets) the TopMetal1 spine.
+#[derive(Clone, Debug)]
+struct Trunk { net: String, x: i64, w: i64, spine: bool, y0: i64, y1: i64 }
+
+/// Routing state: trunks, and every routed shape with its net (checked for shorts/spacing at the end).
+#[derive(Default)]
+struct Router { trunks: Vec<Trunk>, tagged: Vec<(Layer, Rect, String)> }
+
+impl Router {
+    fn trunk(&mut self, net: &str, x: i64, w: i64, spine: bool) { self.trunks.push(Trunk { net: net.into(), x, w, spine, y0: i64::MAX, y1: i64::MIN }); }
+    fn tag(&mut self, layer: Layer, r: Rect, net: &str) { self.tagged.push((layer, r, net.to_string())); }
+    fn stack(&mut self, c: &mut Cell, lo: Metal, hi: Metal, r: Rect, net: &str) -> Result<()> {
+        via::via_stack(c, lo, hi, r)?;
+        let mut m = lo;
+        loop { self.tag(m.draw(), r, net); if m == hi { break; } m = m.up().unwrap(); }
+        Ok(())
+    }
+    /// Extend `l` on `metal` (Metal2, or Metal4/5 for the pair's crossing base lines) to the nearest trunk of its net.
+    fn route(&mut self, c: &mut Cell, l: &Line, metal: Metal, width: i64) -> Result<()> {
+        let cy = snap5(l.r.cy());
+        let k = self.trunks.iter().enumerate().filter(|(_, t)| t.net == l.net)
+            .min_by_key(|(_, t)| (t.x - l.r.cx()).abs()).map(|(k, _)| k)
+            .ok_or_else(|| anyhow::anyhow!("net {} has no trunk", l.net))?;
+        let t = self.trunks[k].clone();
+        let h = width / 2;
+        if metal != Metal::M2 {
+            let pad = Rect::centered(snap5(l.r.cx()), cy, 600, 600);
+            self.stack(c, Metal::M2, metal, pad, &l.net)?;
+        }
+        let reach = if t.spine { 1000 } else { t.w / 2 };
+        let r = Rect::new(l.r.x0.min(t.x - reach), cy - h, l.r.x1.max(t.x + reach), cy + h);
+        c.rect(metal.draw(), r);
+        self.tag(metal.draw(), r, &l.net);
+        if t.spine {
+            self.stack(c, metal, Metal::TM1, Rect::centered(t.x, cy, 2000, 2000), &l.net)?;
+        } else {
+            if metal != Metal::M2 { bail!("{}: only Metal2 lines land on Metal3 trunks", l.net); }
+            c.rect(ly::VIA2, Rect::centered(t.x, cy, 190, 190));
+        }
+        let tt = &mut self.trunks[k];
+        tt.y0 = tt.y0.min(cy - 1000); tt.y1 = tt.y1.max(cy + 1000);
+        Ok(())
+    }
+    /// Different nets closer than the metal's spacing on any routed layer.
+    fn check(&self) -> Result<()> {
+        let mut bad = vec![];
+        for (i, (la, ra, na)) in self.tagged.iter().enumerate() {
+            for (lb, rb, nb) in &self.tagged[i + 1..] {
+                if la != lb || na == nb { continue; }
+                let sp = Metal::from_gds(la.layer).map(|m| m.min_space()).unwrap_or(250) + 20;
+                if ra.grow(sp).intersects(rb) { bad.push(format!("{la:?} {na} {ra:?} vs {nb} {rb:?}")); }
+            }
+        }
+        if !bad.is_empty() { bail!("vco layout: {} routing conflicts, first: {}", bad.len(), bad[..bad.len().min(6)].join("; ")); }
+        Ok(())
+    }
+}
+
+/// Spine (tank trunk) width, top-bar height, space between devices, trunk width and pitch.
+const SPINE_W: i64 = 6000;
+const BAR_H: i64 = 6000;
+const GAP: i64 = 1500;
+const TW: i64 = 1000;
+const CH_PITCH: i64 = 2500;
+/// Bank units per row (per bit, per side).
+const NCOL: i64 = 4;
+/// The pair's second device sits this much higher, so the two crossing base lines do not meet each other's pads.
+const PAIR_DY: i64 = 6000;
+
 /// With `spiral` false the spiral (everything inside the IND marker) is left out: the copy for Magic, which
 /// does not know the kit inductor and would short tp, tm and vdd through its metal; the spiral's own model
 /// stands in for it in post-layout simulation.
 pub fn layout_with(v: &Vco, spiral: bool) -> Result<VcoLayout> {
-    let sp = v.core_subckt();
-    let insts = instances(&sp, CELL)?;
-    let mut c = Cell::new(CELL);
-    let mut lines: Vec<Line> = vec![];
-    let mut plates = vec![];
-    let mut y = 0;
-    let mut right = 0;
-    let mut devices_bb: Option<Rect> = None;
-    for i in &insts {
-        if i.model == "vco_spiral" { continue; }
+    if v.fixed_side > 0.0 { bail!("vco layout: the fixed tank MIM (fixed_side > 0) has no place in the floor plan yet"); }
+    let insts = instances(&v.core_subckt(), CELL)?;
+    let mut used: Vec<String> = vec!["ind".into()];
+    let mut get = |n: &str| -> Result<Inst> {
+        used.push(n.to_string());
+        insts.iter().find(|i| i.name == n).cloned().ok_or_else(|| anyhow::anyhow!("vco layout: no instance X{n} in the core netlist"))
+    };
+    let expand = |i: &Inst| -> Vec<Inst> {
         let m = i.params.get("m").copied().unwrap_or(1.0) as u32;
-        for k in 0..m {
-            let mut ii = i.clone();
-            if m > 1 { ii.name = format!("{}_{k}", i.name); }
-            ii.params.remove("m");
-            let (ls, bb) = draw(&mut c, &ii, y, &mut plates)?;
-            lines.extend(ls);
-            right = right.max(bb.x1);
-            devices_bb = Some(devices_bb.map_or(bb, |b| b.union(&bb)));
-            y = bb.y1 + ROW_GAP;
-        }
+        (0..m).map(|k| { let mut ii = i.clone(); if m > 1 { ii.name = format!("{}_{k}", i.name); } ii.params.remove("m"); ii }).collect()
+    };
+    let nb = v.bank_bits as usize;
+    let (q1, q2) = (get("q1")?, get("q2")?);
+    let (vp, vm) = (get("vp")?, get("vm")?);
+    let mr = get("mr")?;
+    let mt = get("mt")?;
+    let mut bits = vec![];
+    for k in 0..nb {
+        bits.push((get(&format!("c{k}p"))?, get(&format!("c{k}m"))?, get(&format!("s{k}"))?, get(&format!("d{k}p"))?, get(&format!("d{k}m"))?,
+            get(&format!("r{k}p"))?, get(&format!("r{k}m"))?));
     }
-    let top_rows = y - ROW_GAP;
-    let dbb = devices_bb.unwrap();
+    if let Some(i) = insts.iter().find(|i| !used.contains(&i.name)) { bail!("vco layout: instance X{} has no place in the floor plan", i.name); }
 
-    // --- trunks: tp, tm first (under the spiral leads), the others, vdd last (beside the spiral)
+    let mut c = Cell::new(CELL);
+    let mut rt = Router::default();
+    let mut lines: Vec<(Line, Metal, i64)> = vec![];
+    let mut dev_bb: Option<Rect> = None;
+    let mut grow_bb = |b: Rect| { dev_bb = Some(dev_bb.map_or(b, |d| d.union(&b))); };
     let w = snap(um(v.spiral.width * 1e6));
     let gap = snap(um(v.spiral.spacing * 1e6));
-    let outer = snap(um(v.spiral.outer * 1e6));
-    let port_list = ports(v);
-    let mut nets: Vec<String> = vec![];
-    for n in &port_list { if !nets.contains(n) { nets.push(n.clone()); } }
-    for l in &lines { if !nets.contains(&l.net) { nets.push(l.net.clone()); } }
-    nets.retain(|n| n != "tp" && n != "tm" && n != "vdd");
-    let x_t0 = right + 4000;
-    let lead_off = gap / 2 + w / 2; // lead centres from the spiral axis
-    let x_tp = x_t0 + w / 2;
-    let x_tm = x_tp + 2 * lead_off;
-    let cx = x_tp + lead_off;
-    let mut tx: BTreeMap<String, i64> = BTreeMap::new();
-    tx.insert("tp".into(), x_tp);
-    tx.insert("tm".into(), x_tm);
-    let mut x = x_tm + w / 2 + 3000 + TRUNK_W / 2;
-    for n in &nets { let ww = if n == "vss" { SUPPLY_W } else { TRUNK_W }; x += (ww - TRUNK_W) / 2; tx.insert(n.clone(), x); x += TRUNK_PITCH + (ww - TRUNK_W) / 2; }
-    let x_vdd = cx + outer / 2 + CT_CLEAR + w / 2;
-    if x + w / 2 > x_vdd { bail!("vco layout: {} trunks do not fit beside the spiral", nets.len()); }
-    tx.insert("vdd".into(), x_vdd);
-    let width_of = |n: &str| if n == "vss" || n == "vdd" { SUPPLY_W } else { TRUNK_W };
+    let g2 = gap / 2;
 
-    // Metal2 lines to their trunk, Via2 on it
-    let mut span: BTreeMap<String, (i64, i64)> = BTreeMap::new();
-    for l in &lines {
-        let t = *tx.get(&l.net).ok_or_else(|| anyhow::anyhow!("net {} has no trunk", l.net))?;
-        c.rect(Metal::M2.draw(), Rect::new(l.r.x0, l.r.y0, t + width_of(&l.net) / 2, l.r.y1));
-        let vy = snap5(l.r.cy());
-        c.rect(ly::VIA2, Rect::centered(t, vy, 190, 190));
-        let e = span.entry(l.net.clone()).or_insert((l.r.y0, l.r.y1));
-        e.0 = e.0.min(l.r.y0); e.1 = e.1.max(l.r.y1);
+    // ---- devices (drawn first to size the columns)
+    let d_var = [draw_dev(&vp)?, draw_dev(&vm)?];
+    let d_sw: Vec<Dev> = bits.iter().map(|b| draw_dev(&b.2)).collect::<Result<_>>()?;
+    let d_pd: Vec<[Dev; 2]> = bits.iter().map(|b| Ok([draw_dev(&b.3)?, draw_dev(&b.4)?])).collect::<Result<_>>()?;
+    let d_rp: Vec<[Dev; 2]> = bits.iter().map(|b| Ok([draw_dev(&b.5)?, draw_dev(&b.6)?])).collect::<Result<_>>()?;
+    let side = snap5(um(v.bank_lsb_side * 1e6));
+    let pitch = side + GAP;
+    let max_units = 1i64 << (nb - 1);
+    let ncol = NCOL.min(max_units);
+    // x columns, as distances from the axis (left half; the right half mirrors them)
+    let sw_half = d_sw.iter().map(|d| d.bb.w()).max().unwrap() / 2;
+    let xa = sw_half + GAP + TW / 2; // bank-node trunk (a_k left, c_k right)
+    let x_mi = xa + TW / 2 + 1200; // MIM units' inner edge
+    let x_mo = x_mi + ncol * pitch - GAP; // outer edge
+    let x_pd = x_mo + 600 + GAP;
+    let pd_w = d_pd.iter().flat_map(|d| d.iter().map(|x| x.bb.w())).max().unwrap();
+    let x_rp = x_pd + pd_w + GAP;
+    let rp_w = d_rp.iter().flat_map(|d| d.iter().map(|x| x.bb.w())).max().unwrap();
+    let x_vi = g2 + 500; // varactor inner edge
+    let x_dev = (x_rp + rp_w).max(x_vi + d_var[0].bb.w().max(d_var[1].bb.w()));
+    let xs = x_dev + 2500 + SPINE_W / 2; // spine centre (2.5 um: TM1 stacks under the bar stay clear of it)
+    let x_ch = xs + SPINE_W / 2 + 2500; // first channel trunk
+    let pair_w = d_var.len() as i64; let _ = pair_w;
+
+    // trunks: spines, bank-node trunks, the tail trunk on the axis, channel trunks both sides
+    rt.trunk("tp", -xs, SPINE_W, true);
+    rt.trunk("tm", xs, SPINE_W, true);
+    rt.trunk("tail", 0, TW, false);
+    for (k, b) in bits.iter().enumerate() {
+        let _ = k;
+        rt.trunk(&b.2.nets[0], -xa, TW, false);
+        rt.trunk(&b.2.nets[2], xa, TW, false);
+    }
+    let bnets: Vec<String> = bits.iter().map(|b| b.2.nets[1].clone()).collect();
+    let vtune = vp.nets[0].clone();
+    let iref = mr.nets[1].clone();
+    let vss = mr.nets[3].clone();
+    let mut ch: Vec<(String, i64)> = bnets.iter().rev().map(|n| (n.clone(), TW)).collect();
+    ch.push((vtune.clone(), TW));
+    ch.push((iref.clone(), TW));
+    ch.push((vss.clone(), SUPPLY_W));
+    let mut x = x_ch;
+    let mut ch_x = vec![];
+    for (n, tw) in &ch {
+        x += tw / 2;
+        ch_x.push((n.clone(), x, *tw));
+        rt.trunk(n, -x, *tw, false);
+        if n != &iref { rt.trunk(n, x, *tw, false); }
+        x += tw / 2 + CH_PITCH - TW;
+    }
+    let x_edge = x;
+
+    // ---- top bars (TopMetal1, tp left / tm right, from the spiral leads out to the spines)
+    let tm1 = Metal::TM1.draw();
+    for s in [-1i64, 1] {
+        let net = if s < 0 { "tp" } else { "tm" };
+        let r = if s < 0 { Rect::new(-xs - SPINE_W / 2, -BAR_H, -g2, 0) } else { Rect::new(g2, -BAR_H, xs + SPINE_W / 2, 0) };
+        c.rect(tm1, r);
+        rt.tag(tm1, r, net);
     }
 
-    // --- guard ring around rows and trunks
-    let inner_x1 = x_vdd + w / 2;
-    let ring_inner = Rect::new(dbb.x0, dbb.y0 - 3000, inner_x1, top_rows).grow(RING_CLEAR);
+    // ---- varactor row, gates straight up to the bar through stacks
+    let yv = -BAR_H - 2500;
+    for (k, s) in [-1i64, 1].into_iter().enumerate() {
+        let d = &d_var[k];
+        let net = if s < 0 { "tp" } else { "tm" };
+        let x0 = if s < 0 { -x_vi - d.bb.w() } else { x_vi };
+        let (ls, bb, ob) = d.place(&mut c, x0, yv - d.bb.h());
+        grow_bb(bb);
+        for (r, n) in ob { rt.tag(Metal::M2.draw(), r, &n); }
+        // gate bar = the top Metal1 of the device: straps up to stacks under the bar
+        let gate = ls.iter().find(|l| l.net == net).unwrap().r;
+        let gy = gate.cy();
+        // stacks along the bar, clear of the gate's own Via1 pad at its right end
+        let (sx0, sx1) = (bb.x0 + 1000, gate.x0 - 1500);
+        let n_st = ((sx1 - sx0) / 8000).max(1);
+        for j in 0..=n_st {
+            let cx = snap5(sx0 + (sx1 - sx0) * j / n_st);
+            let st = Rect::new(cx - 1000, yv + 500, cx + 1000, -BAR_H + 200);
+            c.rect(ly::M1, Rect::new(cx - 300, gy - 100, cx + 300, st.y0 + 300));
+            rt.stack(&mut c, Metal::M1, Metal::TM1, st, net)?;
+        }
+        // the gate's own Via1 pad: a short Metal2 stub along the bar (minimum area), not routed
+        let stub = Rect::new(gate.x0 - 1000, gate.y0, gate.x1, gate.y1);
+        c.rect(Metal::M2.draw(), stub);
+        rt.tag(Metal::M2.draw(), stub, net);
+        for l in ls { if l.net != net { lines.push((l, Metal::M2, LINE)); } }
+    }
+    let mut y = yv - d_var.iter().map(|d| d.bb.h()).max().unwrap() - 3000;
+
+    // ---- bank slices: switch on the axis, MIM units of each side, pull-down and rppd outboard
+    let mut plates = vec![];
+    for (k, b) in bits.iter().enumerate() {
+        let units = 1i64 << k;
+        let rows = (units + ncol - 1) / ncol;
+        let yk = y;
+        let mut bottom = yk;
+        // switch, centred
+        let d = &d_sw[k];
+        let (ls, bb, ob) = d.place(&mut c, -d.bb.w() / 2, yk - d.bb.h());
+        grow_bb(bb); bottom = bottom.min(bb.y0);
+        for (r, n) in ob { rt.tag(Metal::M2.draw(), r, &n); }
+        for l in ls { lines.push((l, Metal::M2, LINE)); }
+        for (si, s) in [-1i64, 1].into_iter().enumerate() {
+            let inst = if s < 0 { &b.0 } else { &b.1 };
+            let (top_net, bot_net) = (&inst.nets[0], &inst.nets[1]);
+            let cp = cmim(&CmimParams { w: side as f64 / 1e3, l: side as f64 / 1e3 })?;
+            let mut ub: Option<Rect> = None;
+            for j in 0..units {
+                let (col, row) = (j % ncol, j / ncol);
+                let xin = x_mi + col * pitch;
+                let x0 = if s < 0 { -xin - side } else { xin };
+                let y0 = yk - 600 - row * pitch - side;
+                c.add(&cp.cell, x0, y0);
+                let u = Rect::new(x0, y0, x0 + side, y0 + side);
+                ub = Some(ub.map_or(u, |a| a.union(&u)));
+            }
+            let ub = ub.unwrap();
+            let _ = rows;
+            // one TopMetal1 plate over the bit's units (the tank side), strapped out to the spine
+            let plate = ub.grow(20);
+            c.rect(tm1, plate);
+            rt.tag(tm1, plate, top_net);
+            let sh = plate.h().min(4000);
+            let strap = if s < 0 { Rect::new(-xs, plate.y1 - sh, plate.x0 + 10, plate.y1) } else { Rect::new(plate.x1 - 10, plate.y1 - sh, xs, plate.y1) };
+            c.rect(tm1, strap);
+            rt.tag(tm1, strap, top_net);
+            plates.push((format!("{}", inst.name), plate));
+            // one Metal5 bottom plate (the bank node) reaching over the node's Metal3 trunk
+            let m5 = if s < 0 { Rect::new(-(x_mo + 600), ub.y0 - 600, -(xa - TW / 2 - 300), ub.y1 + 600) }
+                     else { Rect::new(xa - TW / 2 - 300, ub.y0 - 600, x_mo + 600, ub.y1 + 600) };
+            c.rect(Metal::M5.draw(), m5);
+            rt.tag(Metal::M5.draw(), m5, bot_net);
+            let st = Rect::centered(s * xa, snap5(m5.cy()), TW, 1000);
+            rt.stack(&mut c, Metal::M3, Metal::M5, st, bot_net)?;
+            if let Some(t) = rt.trunks.iter_mut().find(|t| &t.net == bot_net) { t.y0 = t.y0.min(st.y0); t.y1 = t.y1.max(st.y1); }
+            grow_bb(m5); bottom = bottom.min(m5.y0);
+            // pull-down and rppd
+            let dp = &d_pd[k][si];
+            let x0 = if s < 0 { -x_pd - dp.bb.w() } else { x_pd };
+            let (ls, bb, ob) = dp.place(&mut c, x0, yk - dp.bb.h());
+            grow_bb(bb); bottom = bottom.min(bb.y0);
+            for (r, n) in ob { rt.tag(Metal::M2.draw(), r, &n); }
+            for l in ls { lines.push((l, Metal::M2, LINE)); }
+            let dr = &d_rp[k][si];
+            let x0 = if s < 0 { -x_rp - dr.bb.w() } else { x_rp };
+            let (ls, bb, ob) = dr.place(&mut c, x0, yk - 4000 - dr.bb.h());
+            grow_bb(bb); bottom = bottom.min(bb.y0);
+            for (r, n) in ob { rt.tag(Metal::M2.draw(), r, &n); }
+            for l in ls { lines.push((l, Metal::M2, LINE)); }
+        }
+        y = bottom - 3000;
+    }
+
+    // ---- the pair, next to the spines; the crossing base lines on Metal4 (q1 -> tm) and Metal5 (q2 -> tp)
+    let yp = y;
+    let dq = [draw_dev(&q1)?, draw_dev(&q2)?];
+    let mut pair_bot = yp;
+    for (k, s) in [-1i64, 1].into_iter().enumerate() {
+        let d = &dq[k];
+        let xin = xs - SPINE_W / 2 - GAP;
+        let x0 = if s < 0 { -xin } else { xin - d.bb.w() };
+        let top = yp - if s < 0 { PAIR_DY } else { 0 };
+        let (ls, bb, ob) = d.place(&mut c, x0, top - d.bb.h());
+        grow_bb(bb); pair_bot = pair_bot.min(bb.y0);
+        for (r, n) in ob { rt.tag(Metal::M2.draw(), r, &n); }
+        let base = if s < 0 { &q1.nets[1] } else { &q2.nets[1] };
+        let coll = if s < 0 { &q1.nets[0] } else { &q2.nets[0] };
+        for l in ls {
+            if &l.net == base { lines.push((l, if s < 0 { Metal::M4 } else { Metal::M5 }, 600)); }
+            else if &l.net == coll { lines.push((l, Metal::M2, 400)); }
+            else { lines.push((l, Metal::M2, LINE)); }
+        }
+    }
+    // ---- tail mirror row under the pair: the diode device first, then the tail devices, centred on the axis
+    let mut tail_devs = vec![draw_dev(&mr)?];
+    for i in expand(&mt) { tail_devs.push(draw_dev(&i)?); }
+    let row_w: i64 = tail_devs.iter().map(|d| d.bb.w()).sum::<i64>() + (tail_devs.len() as i64 - 1) * 1000;
+    let yt = pair_bot - 3000;
+    let mut xt = -row_w / 2;
+    let mut tail_bot = yt;
+    for d in &tail_devs {
+        let (ls, bb, ob) = d.place(&mut c, xt, yt - d.bb.h());
+        grow_bb(bb); tail_bot = tail_bot.min(bb.y0);
+        for (r, n) in ob { rt.tag(Metal::M2.draw(), r, &n); }
+        for l in ls { lines.push((l, Metal::M2, LINE)); }
+        xt = bb.x1 + 1000;
+    }
+    if row_w / 2 > x_edge { bail!("vco layout: tail row wider than the core"); }
+
+    // ---- route every line to its trunk
+    for (l, m, wdt) in &lines { rt.route(&mut c, l, *m, *wdt)?; }
+
+    // ---- bottom: joins (Metal4) of the nets with trunks on both sides, pins on the left trunks
+    let port_list = ports(v);
+    let y_b = tail_bot - 2500;
+    let mut yj = y_b;
+    let joined: Vec<String> = ch.iter().map(|(n, _)| n.clone()).filter(|n| n != &iref && n != &vss).collect();
+    for n in &joined {
+        let xx = ch_x.iter().find(|(m, ..)| m == n).unwrap().1;
+        let bar = Rect::new(-xx - TW / 2, yj - 500, xx + TW / 2, yj + 500);
+        c.rect(Metal::M4.draw(), bar);
+        rt.tag(Metal::M4.draw(), bar, n);
+        for sx in [-xx, xx] {
+            rt.stack(&mut c, Metal::M3, Metal::M4, Rect::centered(sx, yj, TW, 1000), n)?;
+        }
+        yj -= 2500;
+    }
+    let y_pin = yj;
+    for t in rt.trunks.iter_mut() {
+        if ch.iter().any(|(n, _)| n == &t.net) { t.y0 = y_pin - 500; if t.y1 < t.y0 { t.y1 = t.y0 + 2000; } }
+    }
+    let mut pins = vec![];
+    let spines: Vec<Trunk> = rt.trunks.iter().filter(|t| t.spine).cloned().collect();
+    for t in rt.trunks.clone() {
+        if t.spine || t.y1 < t.y0 { continue; }
+        let tr = Rect::new(t.x - t.w / 2, t.y0, t.x + t.w / 2, t.y1);
+        c.rect(Metal::M3.draw(), tr);
+        rt.tag(Metal::M3.draw(), tr, &t.net);
+        let is_port = port_list.contains(&t.net);
+        if is_port && t.x < 0 || (is_port && t.net != iref && !ch.iter().any(|(n, _)| n == &t.net)) {
+            let pr = Rect::new(tr.x0, tr.y0, tr.x1, tr.y0 + 1000);
+            c.pin(Metal::M3, pr, &t.net);
+            pins.push((t.net.clone(), Metal::M3, pr));
+        } else if !is_port {
+            c.net_label(Metal::M3, tr.cx(), tr.y1 - 500, &t.net);
+        }
+    }
+    // spines (TopMetal1) from the bars down past their last stack
+    for t in &spines {
+        let r = Rect::new(t.x - SPINE_W / 2, t.y0.min(-BAR_H), t.x + SPINE_W / 2, 0);
+        c.rect(tm1, r);
+        rt.tag(tm1, r, &t.net);
+    }
+
+    // ---- guard ring around devices and trunks
+    let inner = Rect::new(-x_edge, y_pin - 1000, x_edge, dev_bb.unwrap().y1.max(0)).grow(RING_CLEAR);
+    let ring_inner = inner;
     let ring_outer = ring_inner.grow(RING_W);
     {
         let (o, i) = (ring_outer, ring_inner);
         let sides = [Rect::new(o.x0, o.y0, o.x1, i.y0), Rect::new(o.x0, i.y1, o.x1, o.y1), Rect::new(o.x0, i.y0, i.x0, i.y1), Rect::new(i.x1, i.y0, o.x1, i.y1)];
         for s in sides { c.rect(ly::ACTIV, s); c.rect(ly::PSD, s.grow(30)); c.rect(ly::M1, s); }
-        // contacts: horizontal sides full length, vertical sides inset (no contact crowding at the corners)
         for (k, s) in sides.iter().enumerate() {
             let r = if k < 2 { *s } else { Rect::new(s.x0, s.y0 + 400, s.x1, s.y1 - 400) };
             via::contacts(&mut c, r, 100)?;
         }
     }
-    // vss trunk reaches down to the ring's bottom side (Metal1) through a stack
     let ring_bot = Rect::new(ring_outer.x0, ring_outer.y0, ring_outer.x1, ring_inner.y0);
-    let xv = tx["vss"];
-    let st = Rect::new(xv - SUPPLY_W / 2, ring_bot.y0 + 300, xv + SUPPLY_W / 2, ring_bot.y1 - 300);
-    via::via_stack(&mut c, Metal::M1, Metal::M3, st)?;
-    let e = span.get_mut("vss").unwrap(); e.0 = e.0.min(st.y0);
+    let xv = ch_x.iter().find(|(n, ..)| n == &vss).unwrap().1;
+    for sx in [-xv, xv] {
+        let st = Rect::new(sx - SUPPLY_W / 2, ring_bot.y0 + 300, sx + SUPPLY_W / 2, ring_bot.y1 - 300);
+        via::via_stack(&mut c, Metal::M1, Metal::M3, st)?;
+        c.rect(Metal::M3.draw(), Rect::new(sx - SUPPLY_W / 2, st.y0, sx + SUPPLY_W / 2, y_pin));
+    }
+    // buffer ports: tp / tm leave on TopMetal1 through the ring's sides at the bars (the output buffer's coupling
+    // capacitors attach here)
+    for s in [-1i64, 1] {
+        let net = if s < 0 { "tp" } else { "tm" };
+        let (xa0, xa1) = if s < 0 { (ring_outer.x0 - 4000, -xs) } else { (xs, ring_outer.x1 + 4000) };
+        c.rect(tm1, Rect::new(xa0, -BAR_H, xa1, 0));
+        let pr = if s < 0 { Rect::new(xa0, -BAR_H, xa0 + 2000, 0) } else { Rect::new(xa1 - 2000, -BAR_H, xa1, 0) };
+        c.pin(Metal::TM1, pr, net);
+        pins.push((net.to_string(), Metal::TM1, pr));
+    }
+    rt.check()?;
 
-    // --- spiral above the ring (drawn into its own cell `sp`, added at the end unless `spiral` is false)
+    // ---- spiral above the ring (its own cell, added at the end unless `spiral` is false)
+    let outer = snap(um(v.spiral.outer * 1e6));
+    let cx = 0;
     let mut spc = Cell::new("vco_spiral");
     let r_out = outer / 2;
     let r_in = r_out - w;
     let ring_top = ring_outer.y1;
-    let ind_y0 = ring_top + 6000;
+    let ind_y0 = ring_top + 7000;
     let cy = ind_y0 + LEAD_B + r_out;
     let (ao, to) = oct(r_out);
     let (ai, ti) = oct(r_in);
-    let g2 = gap / 2;
     if ti <= g2 + 1000 { bail!("spiral too small for its gap"); }
     let pts = vec![(g2, -ao), (to, -ao), (ao, -to), (ao, to), (to, ao), (-to, ao), (-ao, to), (-ao, -to), (-to, -ao), (-g2, -ao),
         (-g2, -ai), (-ti, -ai), (-ai, -ti), (-ai, ti), (-ti, ai), (ti, ai), (ai, ti), (ai, -ti), (ti, -ai), (g2, -ai)];
     spc.poly(Metal::TM2.draw(), pts.iter().map(|(x, y)| (cx + x, cy + y)).collect());
-    // Centre tap (TopMetal2): up from the top of the turn, right, and down beside the turn to the bottom edge of
-    // the IND marker, so all three ports sit on one edge as the kit's extractor expects (it measures d from the
-    // marker-extent edges that touch no port).  In differential operation the tap carries no RF current.
     let ind_y1 = cy + r_out + LEAD_T;
-    let xc = x_vdd; // the tap's centre line, also the vdd trunk
-    if xc - w / 2 < cx + r_out + CT_CLEAR { bail!("vco layout: centre-tap lead too close to the turn"); }
+    let xc = cx + r_out + CT_CLEAR + w / 2;
     spc.rect(Metal::TM2.draw(), Rect::new(cx - w / 2, cy + r_in, cx + w / 2, ind_y1));
     spc.rect(Metal::TM2.draw(), Rect::new(cx - w / 2, ind_y1 - w, xc + w / 2, ind_y1));
     spc.rect(Metal::TM2.draw(), Rect::new(xc - w / 2, ind_y0, xc + w / 2, ind_y1));
-    // the pin stops 1 um short of the lead's outer side: a port touching the side edge of the marker extent
-    // would drop that edge, and the top one with it, from the extractor's diameter measure
     let lc = Rect::new(xc - w / 2, ind_y0, xc + w / 2 - 1000, ind_y0 + 1000);
     spc.rect(IND_PIN, lc);
     spc.label(IND_TEXT, lc.cx(), lc.cy(), "LC");
-    // outside the marker: on down to a stack onto the vdd trunk
-    let vdd_stack = Rect::new(xc - w / 2, ring_top - 6000 - 6000, xc + w / 2, ring_top - 6000 - 2000);
+    // vdd: the centre-tap lead continues below the marker to a stack down to a Metal3 pin between ring and marker
+    let vdd_stack = Rect::new(xc - w / 2, ring_top + 1500, xc + w / 2, ring_top + 5000);
     c.rect(Metal::TM2.draw(), Rect::new(xc - w / 2, vdd_stack.y0, xc + w / 2, ind_y0));
     via::via_stack(&mut c, Metal::M3, Metal::TM2, vdd_stack)?;
-    let e = span.entry("vdd".into()).or_insert((vdd_stack.y0, vdd_stack.y1)); e.1 = e.1.max(vdd_stack.y1);
-    // leads: TopVia2 from the turn's ends onto TopMetal1, down out of the IND marker to the tp / tm trunks
+    let vdd_net = q1.nets.len(); let _ = vdd_net;
+    let pr = Rect::new(vdd_stack.x0, vdd_stack.y0, vdd_stack.x1, vdd_stack.y0 + 1000);
+    c.pin(Metal::M3, pr, "vdd");
+    pins.push(("vdd".into(), Metal::M3, pr));
     let tv2 = cut_above(Metal::TM1).unwrap();
-    for (sgn, net, lab) in [(-1i64, "tp", "LA"), (1, "tm", "LB")] {
+    for (sgn, lab) in [(-1i64, "LA"), (1, "LB")] {
         let (lx0, lx1) = if sgn < 0 { (cx - g2 - w, cx - g2) } else { (cx + g2, cx + g2 + w) };
         let end = Rect::new(lx0, cy - ao, lx1, cy - ai);
         for cut in via::cut_array(&tv2, end.grow(-tv2.encl_below)) { spc.rect(tv2.layer, cut); }
         spc.rect(Metal::TM1.draw(), Rect::new(lx0, ind_y0, lx1, cy - ai));
-        let stack_y0 = ring_top - 6000 - 6000;
-        c.rect(Metal::TM1.draw(), Rect::new(lx0, stack_y0, lx1, ind_y0));
-        let st = Rect::new(lx0, stack_y0, lx1, stack_y0 + 4000);
-        via::via_stack(&mut c, Metal::M3, Metal::TM1, st)?;
-        let e = span.entry(net.into()).or_insert((st.y0, st.y1)); e.1 = e.1.max(st.y1);
+        c.rect(Metal::TM1.draw(), Rect::new(lx0, -BAR_H, lx1, ind_y0));
         let pr = Rect::new(lx0, ind_y0, lx1, ind_y0 + 1000);
         spc.rect(IND_PIN, pr);
         spc.label(IND_TEXT, pr.cx(), pr.cy(), lab);
@@ -394,30 +671,14 @@ pub fn layout_with(v: &Vco, spiral: bool) -> Result<VcoLayout> {
     let ind = Rect::new(cx - r_out, ind_y0, xc + w / 2, ind_y1);
     spc.rect(IND, ind);
     spc.label(ly::TEXT, cx, cy, "inductor3");
-    // kept as a child cell: the IND texts (LA, LB, LC) then name nets only inside it, and the deep-mode LVS keeps
-    // the top-level port names (flat, the ports come out as 'LA,tp' and mismatch)
     let spc = std::sync::Arc::new(spc);
 
-    // --- trunks, labels, pins
-    let mut pins = vec![];
-    for (n, (y0, y1)) in &span {
-        let t = tx[n];
-        let ww = if n == "tp" || n == "tm" || n == "vdd" { w.min(4000) } else { width_of(n) };
-        let tr = Rect::new(t - ww / 2, y0 - 300, t + ww / 2, (*y1 + 300).max(y0 + 2000));
-        c.rect(Metal::M3.draw(), tr);
-        if port_list.contains(n) {
-            let pr = Rect::new(tr.x0, tr.y0, tr.x1, tr.y0 + 1000);
-            c.pin(Metal::M3, pr, n);
-            pins.push((n.clone(), Metal::M3, pr));
-        } else {
-            c.net_label(Metal::M3, tr.cx(), tr.y0 + 500, n);
-        }
-    }
     let body = c.clone();
     if spiral { c.inst(&spc, 0, 0, crate::layout::Orient::R0); }
     c.boundary();
-    Ok(VcoLayout { cell: c, body, spiral: spc, ring_outer, ring_inner, bank_plates: plates.into_iter().filter(|(n, _)| n.starts_with("c") && !n.starts_with("cf")).collect(), pins })
+    Ok(VcoLayout { cell: c, body, spiral: spc, ring_outer, ring_inner, bank_plates: plates, pins })
 }
+
 
 /// Write GDS and CDL to `dir`; returns (gds, cdl).
 pub fn write_views(v: &Vco, l: &VcoLayout, dir: &std::path::Path) -> Result<(std::path::PathBuf, std::path::PathBuf)> {
