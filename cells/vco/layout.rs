@@ -232,14 +232,15 @@ fn draw_dev(i: &Inst) -> Result<Dev> {
         "rppd" => {
             let r = rppd(&RppdParams { w: p("w")? * 1e6, l: p("l")? * 1e6 })?;
             dev.add(&r.cell, 0, 0);
-            for (t, net) in [(r.a, &i.nets[0]), (r.b, &i.nets[1])] {
+            // the first terminal (the bank node) on the top head; a resistor's terminals are interchangeable
+            for (t, net) in [(r.b, &i.nets[0]), (r.a, &i.nets[1])] {
                 let l = m1_to_m2(&mut dev, t.cx(), t.cy())?;
                 dev.rect(ly::M1, l);
                 lines.push(Line { net: net.clone(), r: l });
             }
             let tap = ptap(Rect::new(r.body.x1 + 1500, 0, r.body.x1 + 2500, r.body.h().min(4000)))?;
             dev.add(&tap.cell, 0, 0);
-            let l = m1_to_m2(&mut dev, tap.m1.cx(), tap.m1.y1 - LINE)?;
+            let l = m1_to_m2(&mut dev, tap.m1.cx(), tap.m1.y0 + LINE)?;
             lines.push(Line { net: i.nets[2].clone(), r: l });
         }
         m => bail!("vco layout: no generator for model {m} ({})", i.name),
@@ -260,7 +261,7 @@ struct Trunk { net: String, x: i64, w: i64, spine: bool, y0: i64, y1: i64 }
 
 /// Routing state: trunks, and every routed shape with its net (checked for shorts/spacing at the end).
 #[derive(Default)]
-struct Router { trunks: Vec<Trunk>, tagged: Vec<(Layer, Rect, String)> }
+struct Router { trunks: Vec<Trunk>, tagged: Vec<(Layer, Rect, String)>, vias: Vec<(usize, i64)> }
 
 impl Router {
     fn trunk(&mut self, net: &str, x: i64, w: i64, spine: bool) { self.trunks.push(Trunk { net: net.into(), x, w, spine, y0: i64::MAX, y1: i64::MIN }); }
@@ -291,11 +292,31 @@ impl Router {
             self.stack(c, metal, Metal::TM1, Rect::centered(t.x, cy, 2000, 2000), &l.net)?;
         } else {
             if metal != Metal::M2 { bail!("{}: only Metal2 lines land on Metal3 trunks", l.net); }
-            c.rect(ly::VIA2, Rect::centered(t.x, cy, 190, 190));
+            // two lines of one net at nearly the same height share one via (the lines are merged by `fill_notches`)
+            if !self.vias.iter().any(|(kk, yy)| *kk == k && (yy - cy).abs() < 500) {
+                c.rect(ly::VIA2, Rect::centered(t.x, cy, 190, 190));
+                self.vias.push((k, cy));
+            }
         }
         let tt = &mut self.trunks[k];
         tt.y0 = tt.y0.min(cy - 1000); tt.y1 = tt.y1.max(cy + 1000);
         Ok(())
+    }
+    /// Shapes of one net closer than the metal's spacing but not touching: fill the gap (no notch).
+    fn fill_notches(&mut self, c: &mut Cell) {
+        let mut fills = vec![];
+        for (i, (la, ra, na)) in self.tagged.iter().enumerate() {
+            for (lb, rb, nb) in &self.tagged[i + 1..] {
+                if la != lb || na != nb || ra.touches(rb) { continue; }
+                let sp = Metal::from_gds(la.layer).map(|m| m.min_space()).unwrap_or(250);
+                if !ra.grow(sp).intersects(rb) { continue; }
+                let (x0, x1) = (ra.x0.max(rb.x0), ra.x1.min(rb.x1));
+                let (y0, y1) = (ra.y0.max(rb.y0), ra.y1.min(rb.y1));
+                let f = if x1 > x0 { Rect::new(x0, ra.y1.min(rb.y1), x1, ra.y0.max(rb.y0)) } else if y1 > y0 { Rect::new(ra.x1.min(rb.x1), y0, ra.x0.max(rb.x0), y1) } else { ra.union(rb) };
+                if f.w() > 0 && f.h() > 0 { fills.push((*la, f, na.clone())); }
+            }
+        }
+        for (l, r, n) in fills { c.rect(l, r); self.tagged.push((l, r, n)); }
     }
     /// Different nets closer than the metal's spacing on any routed layer.
     fn check(&self) -> Result<()> {
@@ -313,8 +334,8 @@ impl Router {
 }
 
 /// Spine (tank trunk) width, top-bar height, space between devices, trunk width and pitch.
-const SPINE_W: i64 = 6000;
-const BAR_H: i64 = 6000;
+const SPINE_W: i64 = 4000;
+const BAR_H: i64 = 4000;
 const GAP: i64 = 1500;
 const TW: i64 = 1000;
 const CH_PITCH: i64 = 2500;
@@ -373,14 +394,17 @@ pub fn layout_with(v: &Vco, spiral: bool) -> Result<VcoLayout> {
     let xa = sw_half + GAP + TW / 2; // bank-node trunk (a_k left, c_k right)
     let x_mi = xa + TW / 2 + 1200; // MIM units' inner edge
     let x_mo = x_mi + ncol * pitch - GAP; // outer edge
-    let x_pd = x_mo + 600 + GAP;
+    let xs = x_mo + SPINE_W / 2; // spine centre: its inner edge under the plates' outer edge
+    let x_pd = xs + SPINE_W / 2 + GAP;
     let pd_w = d_pd.iter().flat_map(|d| d.iter().map(|x| x.bb.w())).max().unwrap();
     let x_rp = x_pd + pd_w + GAP;
     let rp_w = d_rp.iter().flat_map(|d| d.iter().map(|x| x.bb.w())).max().unwrap();
     let x_vi = g2 + 500; // varactor inner edge
-    let x_dev = (x_rp + rp_w).max(x_vi + d_var[0].bb.w().max(d_var[1].bb.w()));
-    let xs = x_dev + 2500 + SPINE_W / 2; // spine centre (2.5 um: TM1 stacks under the bar stay clear of it)
-    let x_ch = xs + SPINE_W / 2 + 2500; // first channel trunk
+    // one rppd column per bit (outboard of the spine), so an rppd may reach below its slice
+    let x_var = x_vi + d_var[0].bb.w().max(d_var[1].bb.w());
+    let x_dev = (x_rp + nb as i64 * (rp_w + GAP)).max(x_var);
+    let x_ch = x_dev + 2500; // first channel trunk
+    let x_bar = (xs + SPINE_W / 2).max(x_var + 500);
     let pair_w = d_var.len() as i64; let _ = pair_w;
 
     // trunks: spines, bank-node trunks, the tail trunk on the axis, channel trunks both sides
@@ -415,7 +439,7 @@ pub fn layout_with(v: &Vco, spiral: bool) -> Result<VcoLayout> {
     let tm1 = Metal::TM1.draw();
     for s in [-1i64, 1] {
         let net = if s < 0 { "tp" } else { "tm" };
-        let r = if s < 0 { Rect::new(-xs - SPINE_W / 2, -BAR_H, -g2, 0) } else { Rect::new(g2, -BAR_H, xs + SPINE_W / 2, 0) };
+        let r = if s < 0 { Rect::new(-x_bar, -BAR_H, -g2, 0) } else { Rect::new(g2, -BAR_H, x_bar, 0) };
         c.rect(tm1, r);
         rt.tag(tm1, r, net);
     }
@@ -432,11 +456,11 @@ pub fn layout_with(v: &Vco, spiral: bool) -> Result<VcoLayout> {
         // gate bar = the top Metal1 of the device: straps up to stacks under the bar
         let gate = ls.iter().find(|l| l.net == net).unwrap().r;
         let gy = gate.cy();
-        // stacks along the bar, clear of the gate's own Via1 pad at its right end
-        let (sx0, sx1) = (bb.x0 + 1000, gate.x0 - 1500);
-        let n_st = ((sx1 - sx0) / 8000).max(1);
-        for j in 0..=n_st {
-            let cx = snap5(sx0 + (sx1 - sx0) * j / n_st);
+        // a few stacks along the bar (each costs fringe capacitance), clear of the gate's own Via1 pad and of the
+        // spine (a TopMetal1 notch under the bar)
+        let n_c = 5;
+        let cands: Vec<i64> = (0..n_c).map(|j| snap5(bb.x0 + 1000 + (bb.w() - 2000) * j / (n_c - 1))).collect();
+        for cx in cands.into_iter().filter(|x| (x - gate.cx()).abs() > 2500 && !(x.abs() > x_mo - 3700 && x.abs() < xs + SPINE_W / 2 + 3700)) {
             let st = Rect::new(cx - 1000, yv + 500, cx + 1000, -BAR_H + 200);
             c.rect(ly::M1, Rect::new(cx - 300, gy - 100, cx + 300, st.y0 + 300));
             rt.stack(&mut c, Metal::M1, Metal::TM1, st, net)?;
@@ -451,6 +475,7 @@ pub fn layout_with(v: &Vco, spiral: bool) -> Result<VcoLayout> {
 
     // ---- bank slices: switch on the axis, MIM units of each side, pull-down and rppd outboard
     let mut plates = vec![];
+    let mut rp_bot = 0;
     for (k, b) in bits.iter().enumerate() {
         let units = 1i64 << k;
         let rows = (units + ncol - 1) / ncol;
@@ -469,7 +494,8 @@ pub fn layout_with(v: &Vco, spiral: bool) -> Result<VcoLayout> {
             let mut ub: Option<Rect> = None;
             for j in 0..units {
                 let (col, row) = (j % ncol, j / ncol);
-                let xin = x_mi + col * pitch;
+                // columns counted from the spine inwards, so every bit's plate reaches the spine
+                let xin = x_mo - side - col * pitch;
                 let x0 = if s < 0 { -xin - side } else { xin };
                 let y0 = yk - 600 - row * pitch - side;
                 c.add(&cp.cell, x0, y0);
@@ -478,14 +504,10 @@ pub fn layout_with(v: &Vco, spiral: bool) -> Result<VcoLayout> {
             }
             let ub = ub.unwrap();
             let _ = rows;
-            // one TopMetal1 plate over the bit's units (the tank side), strapped out to the spine
+            // one TopMetal1 plate over the bit's units (the tank side), its outer edge on the spine
             let plate = ub.grow(20);
             c.rect(tm1, plate);
             rt.tag(tm1, plate, top_net);
-            let sh = plate.h().min(4000);
-            let strap = if s < 0 { Rect::new(-xs, plate.y1 - sh, plate.x0 + 10, plate.y1) } else { Rect::new(plate.x1 - 10, plate.y1 - sh, xs, plate.y1) };
-            c.rect(tm1, strap);
-            rt.tag(tm1, strap, top_net);
             plates.push((format!("{}", inst.name), plate));
             // one Metal5 bottom plate (the bank node) reaching over the node's Metal3 trunk
             let m5 = if s < 0 { Rect::new(-(x_mo + 600), ub.y0 - 600, -(xa - TW / 2 - 300), ub.y1 + 600) }
@@ -504,14 +526,16 @@ pub fn layout_with(v: &Vco, spiral: bool) -> Result<VcoLayout> {
             for (r, n) in ob { rt.tag(Metal::M2.draw(), r, &n); }
             for l in ls { lines.push((l, Metal::M2, LINE)); }
             let dr = &d_rp[k][si];
-            let x0 = if s < 0 { -x_rp - dr.bb.w() } else { x_rp };
-            let (ls, bb, ob) = dr.place(&mut c, x0, yk - 4000 - dr.bb.h());
-            grow_bb(bb); bottom = bottom.min(bb.y0);
+            let xr = x_rp + k as i64 * (rp_w + GAP);
+            let x0 = if s < 0 { -xr - dr.bb.w() } else { xr };
+            let (ls, bb, ob) = dr.place(&mut c, x0, yk + 1500 - dr.bb.h()); // its bank-node head just above the slice
+            grow_bb(bb); rp_bot = rp_bot.min(bb.y0);
             for (r, n) in ob { rt.tag(Metal::M2.draw(), r, &n); }
             for l in ls { lines.push((l, Metal::M2, LINE)); }
         }
         y = bottom - 3000;
     }
+    y = y.min(rp_bot - 3000);
 
     // ---- the pair, next to the spines; the crossing base lines on Metal4 (q1 -> tm) and Metal5 (q2 -> tp)
     let yp = y;
@@ -614,16 +638,15 @@ pub fn layout_with(v: &Vco, spiral: bool) -> Result<VcoLayout> {
         via::via_stack(&mut c, Metal::M1, Metal::M3, st)?;
         c.rect(Metal::M3.draw(), Rect::new(sx - SUPPLY_W / 2, st.y0, sx + SUPPLY_W / 2, y_pin));
     }
-    // buffer ports: tp / tm leave on TopMetal1 through the ring's sides at the bars (the output buffer's coupling
-    // capacitors attach here)
+    // buffer ports: tp / tm pins on TopMetal1 at the outer ends of the bars; the output buffer's coupling
+    // capacitors attach here (a TopMetal1 lead out over the guard ring's side, drawn with the buffer)
     for s in [-1i64, 1] {
         let net = if s < 0 { "tp" } else { "tm" };
-        let (xa0, xa1) = if s < 0 { (ring_outer.x0 - 4000, -xs) } else { (xs, ring_outer.x1 + 4000) };
-        c.rect(tm1, Rect::new(xa0, -BAR_H, xa1, 0));
-        let pr = if s < 0 { Rect::new(xa0, -BAR_H, xa0 + 2000, 0) } else { Rect::new(xa1 - 2000, -BAR_H, xa1, 0) };
+        let pr = if s < 0 { Rect::new(-x_bar, -BAR_H, -x_bar + 2000, 0) } else { Rect::new(x_bar - 2000, -BAR_H, x_bar, 0) };
         c.pin(Metal::TM1, pr, net);
         pins.push((net.to_string(), Metal::TM1, pr));
     }
+    rt.fill_notches(&mut c);
     rt.check()?;
 
     // ---- spiral above the ring (its own cell, added at the end unless `spiral` is false)

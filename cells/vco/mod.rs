@@ -129,7 +129,9 @@ pub fn signoff(short: bool) -> anyhow::Result<bool> {
     let benches = bench::signoff(short)?;
     // layout: DRC, LVS, extraction and the guard-ring rule script (cells/vco/signoff_layout.rs)
     let layout = signoff_layout::run()?;
-    Ok(benches && layout)
+    // long form only: the extracted core's bands 0/7/8/15 against the schematic and the tuning rows
+    let post = short || signoff_layout::post_layout_check()?;
+    Ok(benches && layout && post)
 }
 
 #[cfg(test)]

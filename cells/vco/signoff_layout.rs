@@ -232,9 +232,11 @@ mod tests {
 /// devices + parasitic C, npn fixes applied) plus our spiral model between tp, tm and vdd (the spiral is not in
 /// Magic's copy).  Needs `run()` first (reads build/vco/verify/ext/vco_core.fixed.spice).  Prints and returns
 /// (band, vtune, f schematic, f extracted) with the bench's step calibration applied to both.
-pub fn post_layout_shift(bands: &[u32]) -> Result<Vec<(u32, f64, f64, f64)>> {
+pub fn post_layout_shift(bands: &[u32]) -> Result<Vec<(u32, f64, f64, f64)>> { post_layout_shift_at(&crate::pdk::corners::Corner::TYP, bands) }
+
+/// `post_layout_shift` at any corner (the parasitic C is the same; the devices take the corner's models).
+pub fn post_layout_shift_at(corner: &crate::pdk::corners::Corner, bands: &[u32]) -> Result<Vec<(u32, f64, f64, f64)>> {
     use super::bench::{self, TranOpts};
-    use crate::pdk::corners::Corner;
     let v = Vco::default();
     let ext = std::fs::read_to_string(sim::build_root().join("vco/verify/ext/vco_core.fixed.spice"))
         .context("no extracted core: run the layout sign-off first")?;
@@ -248,15 +250,15 @@ pub fn post_layout_shift(bands: &[u32]) -> Result<Vec<(u32, f64, f64, f64)>> {
     let o = TranOpts::default();
     let mut decks = vec![];
     for &b in bands {
-        decks.push(bench::tuning_deck(&v, &Corner::TYP, b, &vts, &o, "sch"));
-        let mut d = bench::tuning_deck(&v, &Corner::TYP, b, &vts, &o, "post");
+        decks.push(bench::tuning_deck(&v, corner, b, &vts, &o, "sch"));
+        let mut d = bench::tuning_deck(&v, corner, b, &vts, &o, "post");
         if !d.text.contains(&sch) { bail!("tuning deck does not hold the schematic core verbatim"); }
         d.text = d.text.replace(&sch, &post);
         decks.push(d);
     }
     let res = sim::run_all(&decks);
     let mut out = vec![];
-    println!("  vco post-layout tuning at typ (extracted core + spiral model; f x {:.4} step calibration):", bench::STEP_CAL);
+    println!("  vco post-layout tuning at {} (extracted core + spiral model; f x {:.4} step calibration):", corner.name(), bench::STEP_CAL);
     println!("  band  vtune  f sch GHz  f ext GHz  shift %");
     for &b in bands {
         let get = |case: &str| res.iter().find(|r| r.case.starts_with(case) && r.case.ends_with(&format!("_b{b}"))).ok_or_else(|| anyhow::anyhow!("no result {case} b{b}"));
@@ -283,4 +285,36 @@ mod post {
         let r = super::post_layout_shift(&[0, 15]).unwrap();
         assert_eq!(r.len(), 6);
     }
+}
+
+/// Largest post-layout frequency shift (|f extracted / f schematic - 1|) accepted at any measured point [%].
+pub const POST_SHIFT_MAX_PCT: f64 = 5.0;
+
+/// Post-layout band check (part of the long `lobench signoff vco`; needs `run()` first): bands 0, 7, 8 and 15 at
+/// vtune 0.3/0.6/0.9 V at typ, schematic and extracted.  Fails unless every extracted point oscillates and counts,
+/// every shift is within `POST_SHIFT_MAX_PCT`, and the extracted ends of the range and the 7-8 overlap meet the
+/// spec rows tuning_high, tuning_low and band_overlap (as `Extracted` figures; bands 1-6 and 9-14 are not run
+/// post-layout, so the overlap figure covers the middle pair only).
+pub fn post_layout_check() -> Result<bool> {
+    use super::bench::BandCurve;
+    use crate::pdk::corners::Corner;
+    use crate::spec::{Figure, View};
+    let v = Vco::default();
+    let top = v.bands() - 1;
+    let mid = v.bands() / 2;
+    let bands = [0, mid - 1, mid, top];
+    let r = post_layout_shift(&bands)?;
+    let mut ok = true;
+    let worst = r.iter().map(|(_, _, fs, fp)| ((fp / fs - 1.0) * 100.0).abs()).fold(0.0, |a: f64, x| if x.is_nan() { f64::INFINITY } else { a.max(x) });
+    println!("  vco post-layout: largest |shift| {worst:.2} % (limit {POST_SHIFT_MAX_PCT} %): {}", if worst <= POST_SHIFT_MAX_PCT { "pass" } else { "FAIL" });
+    ok &= worst <= POST_SHIFT_MAX_PCT;
+    let curve = |b: u32| BandCurve { band: b, vt: r.iter().filter(|x| x.0 == b).map(|x| x.1).collect(), f: r.iter().filter(|x| x.0 == b).map(|x| x.3).collect(),
+        amp: vec![], idd: 0.0, pout: vec![] };
+    let (c0, ca, cb, ct) = (curve(0), curve(mid - 1), curve(mid), curve(top));
+    let fig = |row: &str, value: f64| Figure { row: row.into(), bench: "vco_tuning".into(), corner: Corner::TYP.name(), view: View::Extracted, value };
+    let figs = vec![fig("tuning_high", c0.fmax() / 1e9), fig("tuning_low", ct.fmin() / 1e9), fig("band_overlap", super::bench::overlap_pct(&ca, &cb))];
+    let any_nan = figs.iter().any(|f| !f.value.is_finite()) || r.iter().any(|x| !x.3.is_finite());
+    if any_nan { println!("  vco post-layout: a point gave no frequency: FAIL"); ok = false; }
+    ok &= crate::spec::check(&figs)?;
+    Ok(ok)
 }
