@@ -399,7 +399,11 @@ pub fn layout_with(v: &Vco, spiral: bool) -> Result<VcoLayout> {
     let pd_w = d_pd.iter().flat_map(|d| d.iter().map(|x| x.bb.w())).max().unwrap();
     let x_rp = x_pd + pd_w + GAP;
     let rp_w = d_rp.iter().flat_map(|d| d.iter().map(|x| x.bb.w())).max().unwrap();
-    let x_vi = g2 + 500; // varactor inner edge
+    // the pair sits next to the axis under the bars, the varactors outboard of it
+    let dq = [draw_dev(&q1)?, draw_dev(&q2)?];
+    let qw = dq[0].bb.w().max(dq[1].bb.w());
+    let x_qi = g2 + 500;
+    let x_vi = x_qi + qw + 2500; // varactor inner edge
     // one rppd column per bit (outboard of the spine), so an rppd may reach below its slice
     let x_var = x_vi + d_var[0].bb.w().max(d_var[1].bb.w());
     let x_dev = (x_rp + nb as i64 * (rp_w + GAP)).max(x_var);
@@ -408,8 +412,9 @@ pub fn layout_with(v: &Vco, spiral: bool) -> Result<VcoLayout> {
     let pair_w = d_var.len() as i64; let _ = pair_w;
 
     // trunks: spines, bank-node trunks, the tail trunk on the axis, channel trunks both sides
-    rt.trunk("tp", -xs, SPINE_W, true);
-    rt.trunk("tm", xs, SPINE_W, true);
+    // the pair's tank lines land on TopMetal1 tabs hanging from the bars over the pair
+    rt.trunk("tp", -(x_qi + qw / 2), qw, true);
+    rt.trunk("tm", x_qi + qw / 2, qw, true);
     rt.trunk("tail", 0, TW, false);
     for (k, b) in bits.iter().enumerate() {
         let _ = k;
@@ -444,8 +449,43 @@ pub fn layout_with(v: &Vco, spiral: bool) -> Result<VcoLayout> {
         rt.tag(tm1, r, net);
     }
 
-    // ---- varactor row, gates straight up to the bar through stacks
+    // ---- the pair under the bars by the axis (q1 lower by PAIR_DY); the crossing base lines on Metal4 (q1 -> tm)
+    // and Metal5 (q2 -> tp) to the other side's tab; the emitters to the tail trunk on the axis
     let yv = -BAR_H - 2500;
+    let mut pair_bot = yv;
+    let mut tab_lo = [0i64; 2];
+    for (k, s) in [-1i64, 1].into_iter().enumerate() {
+        let d = &dq[k];
+        let x0 = if s < 0 { -x_qi - d.bb.w() } else { x_qi };
+        let top = yv - if s < 0 { PAIR_DY } else { 0 };
+        let (ls, bb, ob) = d.place(&mut c, x0, top - d.bb.h());
+        grow_bb(bb); pair_bot = pair_bot.min(bb.y0);
+        for (r, n) in ob { rt.tag(Metal::M2.draw(), r, &n); }
+        let base = if s < 0 { &q1.nets[1] } else { &q2.nets[1] };
+        let coll = if s < 0 { &q1.nets[0] } else { &q2.nets[0] };
+        for l in ls {
+            if &l.net == base { let t = if s < 0 { 1 } else { 0 }; tab_lo[t] = tab_lo[t].min(l.r.cy()); lines.push((l, if s < 0 { Metal::M4 } else { Metal::M5 }, 600)); }
+            else if &l.net == coll {
+                // the collector goes straight up to the tab above it (a minimal stack, clear of the emitter Metal2)
+                let t = if s < 0 { 0 } else { 1 };
+                let (cx, cy) = (snap5(l.r.cx()), snap5(l.r.cy()));
+                tab_lo[t] = tab_lo[t].min(cy);
+                let top = via::via_stack_at(&mut c, Metal::M2, Metal::TM1, cx, cy);
+                rt.tag(Metal::M2.draw(), Rect::centered(cx, cy, 380, 380), coll);
+                rt.tag(tm1, top, coll);
+            }
+            else { lines.push((l, Metal::M2, LINE)); }
+        }
+    }
+    for (k, s) in [-1i64, 1].into_iter().enumerate() {
+        let net = if s < 0 { "tp" } else { "tm" };
+        let (xa0, xa1) = (g2, x_qi + qw);
+        let r = if s < 0 { Rect::new(-xa1, tab_lo[k] - 1500, -xa0, -BAR_H + 10) } else { Rect::new(xa0, tab_lo[k] - 1500, xa1, -BAR_H + 10) };
+        c.rect(tm1, r);
+        rt.tag(tm1, r, net);
+    }
+
+    // ---- varactor row, gates straight up to the bar through stacks
     for (k, s) in [-1i64, 1].into_iter().enumerate() {
         let d = &d_var[k];
         let net = if s < 0 { "tp" } else { "tm" };
@@ -471,7 +511,7 @@ pub fn layout_with(v: &Vco, spiral: bool) -> Result<VcoLayout> {
         rt.tag(Metal::M2.draw(), stub, net);
         for l in ls { if l.net != net { lines.push((l, Metal::M2, LINE)); } }
     }
-    let mut y = yv - d_var.iter().map(|d| d.bb.h()).max().unwrap() - 3000;
+    let mut y = (yv - d_var.iter().map(|d| d.bb.h()).max().unwrap()).min(pair_bot) - 3000;
 
     // ---- bank slices: switch on the axis, MIM units of each side, pull-down and rppd outboard
     let mut plates = vec![];
@@ -537,36 +577,16 @@ pub fn layout_with(v: &Vco, spiral: bool) -> Result<VcoLayout> {
     }
     y = y.min(rp_bot - 3000);
 
-    // ---- the pair, next to the spines; the crossing base lines on Metal4 (q1 -> tm) and Metal5 (q2 -> tp)
-    let yp = y;
-    let dq = [draw_dev(&q1)?, draw_dev(&q2)?];
-    let mut pair_bot = yp;
-    for (k, s) in [-1i64, 1].into_iter().enumerate() {
-        let d = &dq[k];
-        let xin = xs - SPINE_W / 2 - GAP;
-        let x0 = if s < 0 { -xin } else { xin - d.bb.w() };
-        let top = yp - if s < 0 { PAIR_DY } else { 0 };
-        let (ls, bb, ob) = d.place(&mut c, x0, top - d.bb.h());
-        grow_bb(bb); pair_bot = pair_bot.min(bb.y0);
-        for (r, n) in ob { rt.tag(Metal::M2.draw(), r, &n); }
-        let base = if s < 0 { &q1.nets[1] } else { &q2.nets[1] };
-        let coll = if s < 0 { &q1.nets[0] } else { &q2.nets[0] };
-        for l in ls {
-            if &l.net == base { lines.push((l, if s < 0 { Metal::M4 } else { Metal::M5 }, 600)); }
-            else if &l.net == coll { lines.push((l, Metal::M2, 400)); }
-            else { lines.push((l, Metal::M2, LINE)); }
-        }
-    }
-    // ---- tail mirror row under the pair: the diode device first, then the tail devices, centred on the axis
+    let low = y + 3000 - 3000;
+    // ---- tail mirror row above the bars (between them and the spiral; the leads pass over it): the diode device
+    // first, then the tail devices, centred on the axis
     let mut tail_devs = vec![draw_dev(&mr)?];
     for i in expand(&mt) { tail_devs.push(draw_dev(&i)?); }
     let row_w: i64 = tail_devs.iter().map(|d| d.bb.w()).sum::<i64>() + (tail_devs.len() as i64 - 1) * 1000;
-    let yt = pair_bot - 3000;
     let mut xt = -row_w / 2;
-    let mut tail_bot = yt;
     for d in &tail_devs {
-        let (ls, bb, ob) = d.place(&mut c, xt, yt - d.bb.h());
-        grow_bb(bb); tail_bot = tail_bot.min(bb.y0);
+        let (ls, bb, ob) = d.place(&mut c, xt, 3000);
+        grow_bb(bb);
         for (r, n) in ob { rt.tag(Metal::M2.draw(), r, &n); }
         for l in ls { lines.push((l, Metal::M2, LINE)); }
         xt = bb.x1 + 1000;
@@ -578,7 +598,7 @@ pub fn layout_with(v: &Vco, spiral: bool) -> Result<VcoLayout> {
 
     // ---- bottom: joins (Metal4) of the nets with trunks on both sides, pins on the left trunks
     let port_list = ports(v);
-    let y_b = tail_bot - 2500;
+    let y_b = low - 2500;
     let mut yj = y_b;
     let joined: Vec<String> = ch.iter().map(|(n, _)| n.clone()).filter(|n| n != &iref && n != &vss).collect();
     for n in &joined {
@@ -612,10 +632,12 @@ pub fn layout_with(v: &Vco, spiral: bool) -> Result<VcoLayout> {
         }
     }
     // spines (TopMetal1) from the bars down past their last stack
-    for t in &spines {
-        let r = Rect::new(t.x - SPINE_W / 2, t.y0.min(-BAR_H), t.x + SPINE_W / 2, 0);
+    let _ = spines;
+    let plate_lo = plates.iter().map(|(_, r)| r.y0).min().unwrap();
+    for (s, net) in [(-1i64, "tp"), (1, "tm")] {
+        let r = Rect::new(s * xs - SPINE_W / 2, plate_lo, s * xs + SPINE_W / 2, 0);
         c.rect(tm1, r);
-        rt.tag(tm1, r, &t.net);
+        rt.tag(tm1, r, net);
     }
 
     // ---- guard ring around devices and trunks

@@ -243,8 +243,20 @@ pub fn post_layout_shift_at(corner: &crate::pdk::corners::Corner, bands: &[u32])
     let start = ext.find(".subckt vco_core").ok_or_else(|| anyhow::anyhow!("no .subckt vco_core in the extracted netlist"))?;
     let end = ext[start..].find(".ends").map(|i| start + i).ok_or_else(|| anyhow::anyhow!("no .ends"))?;
     let body = &ext[start..end];
-    let post = format!("{}{body}* the spiral (not in the extracted copy): our model, as in the schematic\nXind tp tm vdd vss vco_spiral\n.ends vco_core\n",
+    // Magic leaves the rppd bodies as nodes with capacitors only (marked **FLOATING): ngspice finds the matrix
+    // singular at the operating point and the run is discarded.  A 1 Gohm leak to vss per such node fixes the DC
+    // point (bench-side only; at 20 GHz it is an open).
+    let dev_nodes: std::collections::BTreeSet<&str> = body.lines().filter(|l| l.starts_with(['X', 'x'])).flat_map(|l| l.split_whitespace().skip(1)).collect();
+    let mut floating: Vec<String> = vec![];
+    for l in body.lines().filter(|l| l.contains("**FLOATING")) {
+        for n in l.split_whitespace().skip(1).take(2) {
+            if !dev_nodes.contains(n) && n != "vss" && !floating.iter().any(|f| f == n) { floating.push(n.to_string()); }
+        }
+    }
+    let leaks: String = floating.iter().enumerate().map(|(i, n)| format!("Rleak{i} {n} vss 1e9\n")).collect();
+    let post = format!("{}{body}* floating extraction nodes (rppd bodies): DC leaks\n{leaks}* the spiral (not in the extracted copy): our model, as in the schematic\nXind tp tm vdd vss vco_spiral\n.ends vco_core\n",
         v.spiral.lumped().subckt_ct("vco_spiral"));
+    println!("  vco post-layout: {} floating extraction nodes given a 1 Gohm DC leak to vss", floating.len());
     let sch = v.core_subckt();
     let vts = bench::VT_SHORT;
     let o = TranOpts::default();
