@@ -1,18 +1,33 @@
 //! Layout of the VCO core, generated from `Vco::core_subckt()` (the netlist the benches simulate),
 //! so the drawn devices are the netlist's devices by construction.
 //!
-//! Floor plan (y up): every kit-device instance of the netlist (an `m=K` instance as K copies) is
-//! one row, rows stacked upwards from y = 0, left-aligned.  Each terminal leaves as a horizontal
-//! Metal2 line to the right, to a channel of vertical Metal3 trunks (one per net) where it drops a
-//! Via2.  Above the rows sits the drawn spiral: a one-turn octagon on TopMetal2 whose ends come
-//! down through TopVia2 onto TopMetal1 leads that land on the `tp` / `tm` trunks; its centre tap
-//! leaves on TopMetal2 to the `vdd` trunk.  The kit's inductor recognition layer (IND 27/0, pins
-//! 27/2, texts LA/LB/LC on 27/25, TEXT "inductor3") lets the kit LVS extract the spiral as its
-//! 3-terminal `inductor3` device with w, s, d, nr_r measured from the drawing.  A closed ptap
-//! guard ring (Activ + pSD + contacts + Metal1) surrounds rows and trunks and is tied to `vss`.
+//! RF floor plan (y up, mirror-symmetric about the spiral's axis x = 0; every position is computed from the
+//! drawn devices' sizes, so a parameter change moves the plan instead of breaking it):
 //!
-//! This is a sign-off floor plan, not an RF-optimised one: the tank nets run through Metal3
-//! trunks of a few hundred um (see docs/vco-notes.md "Layout" for the extracted shift).
+//! * Spiral on top: one octagonal turn on TopMetal2; its ends come down through TopVia2 onto two TopMetal1
+//!   leads (LA -> tp left, LB -> tm right) that drop into TopMetal1 *bars* (tp left, tm right) running out from
+//!   the axis.  The centre tap leaves on TopMetal2 beside the turn to a stack and the `vdd` pin.  The kit's
+//!   inductor recognition layers (IND 27/0, pins 27/2, texts LA/LB/LC on 27/25, TEXT "inductor3") let the kit
+//!   LVS extract it as `inductor3` with w, s, d, nr_r measured from the drawing.
+//! * Tail mirror row between the spiral and the bars (the leads pass over it), centred on the axis.
+//! * Under the bars: the cross-coupled pair by the axis (collectors straight up to TopMetal1 tabs hanging
+//!   from the bars; the bases cross on Metal4 / Metal5 to the other tab; emitters to the `tail` trunk on the
+//!   axis), the varactors outboard of it with their gate bars stacked straight up into the bars.
+//! * Bank slices below, one per bit: the switch centred on the axis, the bit's MIM units per side in a grid
+//!   under one TopMetal1 plate whose outer edge lies on the side's TopMetal1 *spine* (tp / tm trunk hanging
+//!   from the bar's outer part), one Metal5 bottom plate (the bank node a_k / c_k) reaching in over the node's
+//!   Metal3 trunk next to the switch; outboard of the spine the pull-down and the bit's rppd (one column per
+//!   bit).
+//! * Bias and control (vtune, b_k, iref, vss) leave every device as Metal2 lines to Metal3 trunks in the two
+//!   outer channels (never on the tank metals); nets with trunks on both sides are joined on Metal4 below the
+//!   bank, and their pins sit at the bottom.  A closed ptap guard ring (Activ + pSD + contacts + Metal1) tied to
+//!   vss surrounds everything but the spiral.
+//! * Buffer port: the tp / tm pins (TopMetal1) at the bars' outer ends are where the output buffer's
+//!   coupling capacitors attach (a TopMetal1 lead out over the ring's side, drawn with the buffer).
+//!
+//! A router extends each device's Metal2 stubs to the nearest trunk of its net and checks every routed
+//! shape against every other net's (spacing + 20 nm); shapes of one net closer than the spacing are merged.
+//! See docs/vco-notes.md "Layout" for the extracted parasitics and the post-layout band shift.
 
 use super::Vco;
 use crate::layout::devices::{cmim, nmos, npn13g2, ptap, rppd, CmimParams, GateContact, MosParams, NpnParams, RppdParams};
@@ -392,21 +407,23 @@ pub fn layout_with(v: &Vco, spiral: bool) -> Result<VcoLayout> {
     // x columns, as distances from the axis (left half; the right half mirrors them)
     let sw_half = d_sw.iter().map(|d| d.bb.w()).max().unwrap() / 2;
     let xa = sw_half + GAP + TW / 2; // bank-node trunk (a_k left, c_k right)
-    let x_mi = xa + TW / 2 + 1200; // MIM units' inner edge
-    let x_mo = x_mi + ncol * pitch - GAP; // outer edge
-    let xs = x_mo + SPINE_W / 2; // spine centre: its inner edge under the plates' outer edge
-    let x_pd = xs + SPINE_W / 2 + GAP;
+    // the bank node's pull-down and rppd sit between its trunk and the MIM units (short bank-node lines: their
+    // capacitance adds to the bank's off-state capacitance); the rppds in two columns (even bits inner), so an
+    // rppd may reach into the next slice
+    let x_pd = xa + TW / 2 + 1200;
     let pd_w = d_pd.iter().flat_map(|d| d.iter().map(|x| x.bb.w())).max().unwrap();
     let x_rp = x_pd + pd_w + GAP;
     let rp_w = d_rp.iter().flat_map(|d| d.iter().map(|x| x.bb.w())).max().unwrap();
+    let x_mi = x_rp + 2 * (rp_w + GAP) + 600; // MIM units' inner edge (the Metal5 plates reach 0.6 beyond)
+    let x_mo = x_mi + ncol * pitch - GAP; // outer edge
+    let xs = x_mo + SPINE_W / 2; // spine centre: its inner edge under the plates' outer edge
     // the pair sits next to the axis under the bars, the varactors outboard of it
     let dq = [draw_dev(&q1)?, draw_dev(&q2)?];
     let qw = dq[0].bb.w().max(dq[1].bb.w());
     let x_qi = g2 + 500;
     let x_vi = x_qi + qw + 2500; // varactor inner edge
-    // one rppd column per bit (outboard of the spine), so an rppd may reach below its slice
     let x_var = x_vi + d_var[0].bb.w().max(d_var[1].bb.w());
-    let x_dev = (x_rp + nb as i64 * (rp_w + GAP)).max(x_var);
+    let x_dev = (xs + SPINE_W / 2).max(x_var);
     let x_ch = x_dev + 2500; // first channel trunk
     let x_bar = (xs + SPINE_W / 2).max(x_var + 500);
     let pair_w = d_var.len() as i64; let _ = pair_w;
@@ -566,7 +583,7 @@ pub fn layout_with(v: &Vco, spiral: bool) -> Result<VcoLayout> {
             for (r, n) in ob { rt.tag(Metal::M2.draw(), r, &n); }
             for l in ls { lines.push((l, Metal::M2, LINE)); }
             let dr = &d_rp[k][si];
-            let xr = x_rp + k as i64 * (rp_w + GAP);
+            let xr = x_rp + (k as i64 % 2) * (rp_w + GAP);
             let x0 = if s < 0 { -xr - dr.bb.w() } else { xr };
             let (ls, bb, ob) = dr.place(&mut c, x0, yk + 1500 - dr.bb.h()); // its bank-node head just above the slice
             grow_bb(bb); rp_bot = rp_bot.min(bb.y0);

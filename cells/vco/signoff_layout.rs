@@ -297,6 +297,14 @@ mod post {
         let r = super::post_layout_shift(&[0, 15]).unwrap();
         assert_eq!(r.len(), 6);
     }
+    /// Slow, dev: the same at the corner in VCO_POST_CORNER (a corner name as in spec/corners.toml).
+    #[test]
+    #[ignore]
+    fn vco_post_layout_shift_corner() {
+        let c = crate::pdk::corners::Corner::parse(&std::env::var("VCO_POST_CORNER").expect("VCO_POST_CORNER")).unwrap();
+        let r = super::post_layout_shift_at(&c, &[0, 15]).unwrap();
+        assert_eq!(r.len(), 6);
+    }
 }
 
 /// Largest post-layout frequency shift (|f extracted / f schematic - 1|) accepted at any measured point [%].
