@@ -42,13 +42,26 @@ pub fn fix_extracted(text: &str, v: &Vco) -> Result<(String, usize, usize)> {
 /// with `extresist include tp tm tail vtune`: 2.5 min and still running), while C extraction takes about 5 s.
 /// The npn13G2 defects are checked and fixed: le/we swapped (`extract::fix_npn_le_we`), then the caller's
 /// `fix_extracted` (dangling emitters, Nx).  Returns (path, text after wrap_ports + le/we fix, npn lines swapped).
-pub fn extract_c(gds: &Path, ports: &[&str], dir: &Path) -> Result<(PathBuf, String, usize)> {
+pub fn extract_c(gds: &Path, ports: &[&str], dir: &Path) -> Result<(PathBuf, String, usize)> { extract_with(gds, ports, dir, &[]) }
+
+/// `extract_c` plus series resistance on `rc_nets` (Magic `extresist include <net>`): on the compact floor
+/// plan `extresist` restricted to tp and tm finishes in about 5 s (on the old 0.9 mm plan it did not finish in
+/// 10 min).  Magic reports "Missing terminal/gate connection" for the two pair devices and leaves their tp/tm
+/// terminals on the net's port node (the pin at the bar's outer end); every other device gets its own node.
+pub fn extract_with(gds: &Path, ports: &[&str], dir: &Path, rc_nets: &[&str]) -> Result<(PathBuf, String, usize)> {
     if dir.exists() { std::fs::remove_dir_all(dir).ok(); }
     std::fs::create_dir_all(dir)?;
     let dir = &std::fs::canonicalize(dir)?;
     let gds = std::fs::canonicalize(gds)?;
     let raw = format!("{CELL}.magic.spice");
-    std::fs::write(dir.join("extract.tcl"), format!("gds read {}\nload {CELL}\nselect top cell\nextract all\next2spice lvs\next2spice cthresh 0\next2spice -o {raw}\nquit -noprompt\n", gds.display()))?;
+    let script = if rc_nets.is_empty() {
+        format!("gds read {}\nload {CELL}\nselect top cell\nextract all\next2spice lvs\next2spice cthresh 0\next2spice -o {raw}\nquit -noprompt\n", gds.display())
+    } else {
+        let inc: String = rc_nets.iter().map(|n| format!("extresist include {n}\n")).collect();
+        format!("gds read {}\nload {CELL}\nselect top cell\nextract do resistance\nextract all\next2sim labels on\next2sim\n{inc}extresist all\n\
+ext2spice lvs\next2spice cthresh 0\next2spice rthresh 0\next2spice extresist on\next2spice -o {raw}\nquit -noprompt\n", gds.display())
+    };
+    std::fs::write(dir.join("extract.tcl"), script)?;
     let rc = extract::magicrc();
     let out = verify::run_tool("magic", &["-dnull", "-noconsole", "-rcfile", rc.to_str().unwrap(), "extract.tcl"], dir, "magic.log")?;
     if out.code != Some(0) { bail!("magic exited with {:?}; see {}/magic.log", out.code, dir.display()); }
@@ -100,6 +113,19 @@ pub fn run() -> Result<bool> {
             if ne != 2 || nn != 2 { println!("  vco layout: extraction fixes did not apply to both pair devices"); ok = false; }
         }
         Err(e) => { println!("  vco layout: extraction FAILED: {e:#}"); ok = false; }
+    }
+    // the same with series R on the tank nets (used by the post-layout decks when present)
+    let t0 = std::time::Instant::now();
+    match extract_with(&ext_gds, &pr, &dir.join("ext_rc"), &["tp", "tm"]) {
+        Ok((p, text, swapped)) => {
+            let (t, ne, nn) = fix_extracted(&text, &v)?;
+            let nr = t.lines().filter(|l| l.starts_with(['R', 'r'])).count();
+            let out = p.with_file_name(format!("{CELL}.fixed.spice"));
+            std::fs::write(&out, &t)?;
+            println!("  vco layout: RC extraction of tp, tm ({:.1} s): {nr} resistors; npn fixes {swapped} le/we, {ne} emitters, {nn} Nx -> {}", t0.elapsed().as_secs_f64(), out.display());
+            if nr == 0 || ne != 2 || nn != 2 { println!("  vco layout: RC extraction incomplete"); ok = false; }
+        }
+        Err(e) => { println!("  vco layout: RC extraction FAILED: {e:#}"); ok = false; }
     }
     let t0 = std::time::Instant::now();
     let vio = check_ring(&gds, &dir.join("ring"))?;
@@ -238,8 +264,10 @@ pub fn post_layout_shift(bands: &[u32]) -> Result<Vec<(u32, f64, f64, f64)>> { p
 pub fn post_layout_shift_at(corner: &crate::pdk::corners::Corner, bands: &[u32]) -> Result<Vec<(u32, f64, f64, f64)>> {
     use super::bench::{self, TranOpts};
     let v = Vco::default();
-    let ext = std::fs::read_to_string(sim::build_root().join("vco/verify/ext/vco_core.fixed.spice"))
-        .context("no extracted core: run the layout sign-off first")?;
+    let rc = sim::build_root().join("vco/verify/ext_rc/vco_core.fixed.spice");
+    let (ext_p, kind) = if rc.exists() { (rc, "devices + C + series R on tp/tm") } else { (sim::build_root().join("vco/verify/ext/vco_core.fixed.spice"), "devices + C only") };
+    let ext = std::fs::read_to_string(&ext_p).context("no extracted core: run the layout sign-off first")?;
+    println!("  vco post-layout: extracted core {} ({kind})", ext_p.display());
     let start = ext.find(".subckt vco_core").ok_or_else(|| anyhow::anyhow!("no .subckt vco_core in the extracted netlist"))?;
     let end = ext[start..].find(".ends").map(|i| start + i).ok_or_else(|| anyhow::anyhow!("no .ends"))?;
     let body = &ext[start..end];
