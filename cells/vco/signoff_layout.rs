@@ -325,6 +325,11 @@ mod post {
         let r = super::post_layout_shift(&[0, 15]).unwrap();
         assert_eq!(r.len(), 6);
     }
+    /// Slow: the long sign-off's post-layout band check (bands 0/7/8/15 at typ; needs `run()` first).  FAILS on the
+    /// current layout (shift -18..-21 % at band 0, see docs/vco-notes.md "Layout").
+    #[test]
+    #[ignore]
+    fn vco_post_layout_check() { assert!(super::post_layout_check().unwrap()); }
     /// Slow, dev: the same at the corner in VCO_POST_CORNER (a corner name as in spec/corners.toml).
     #[test]
     #[ignore]

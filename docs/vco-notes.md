@@ -211,70 +211,147 @@ Short form: worst frequency error 0.00 % and amplitude error 0.8 % over 4 bands 
 
 Generated with gds21 from `Vco::core_subckt()` (the netlist the benches simulate): every kit-device
 instance is drawn by `src/layout/devices` (an `m=K` instance as K devices; the CDL expands `m` the same
-way), one device per row, each terminal out on a Metal2 line to a channel of Metal3 trunks (one per net).
-Drawn: the cross-coupled npn13G2 pair (Nx=2), the tail mirror (1 + 20 sg13_lv_nmos 10/0.5), the 4-bit
+way). Drawn: the cross-coupled npn13G2 pair (Nx=2), the tail mirror (1 + 20 sg13_lv_nmos 10/0.5), the 4-bit
 bank (30 cap_cmim 4.6 x 4.6 um units, 4 sg13_lv switches, 8 pull-downs, 8 rppd 0.5/20 with ties), the two
-80-finger varactors, the spiral, and a closed ptap guard ring (1.5 um Activ/pSD, contacts, Metal1) around
-rows and trunks, tied to vss. This is a sign-off floor plan, not an RF one: the tank nets run on Metal3
-trunks several hundred um long. The buffer is not drawn.
+80-finger varactors, the spiral, and a closed ptap guard ring (1.5 um Activ/pSD, contacts, Metal1) tied
+to vss around everything but the spiral. The buffer is not drawn.
 
-- Size: 149 x 1045 um bounding box = 0.156 mm2 (spiral included); guard ring 149.5 x 883.4 um.
+RF floor plan (since branch vco-core; the earlier one-device-per-row plan ran the tank nets on 0.9 mm
+Metal3 trunks and lost 36-39 % of the top band). Mirror-symmetric about the spiral's axis; every
+coordinate is computed from the drawn devices' sizes (no hand coordinates):
+
+- The spiral's TopMetal1 leads drop into two TopMetal1 *bars* (tp left, tm right, 4 um high) running out
+  from the axis. The pair sits under the bars by the axis: collectors go straight up (minimal stacks) into
+  TopMetal1 tabs hanging from the bars, the bases cross to the other side's tab on Metal4 (q1 -> tm) and
+  Metal5 (q2 -> tp), q1 6 um lower than q2 so the two crossings meet no pad. The varactors sit outboard of
+  the pair, their gate bars stacked straight up into the bars.
+- The tail mirror row lies between the bars and the spiral (the leads pass over it); the emitters reach it
+  on a Metal3 trunk on the axis.
+- Bank: one slice per bit below the pair/varactor row. The switch is centred on the axis; per side the
+  bit's MIM units (4 per row) sit under one TopMetal1 plate whose outer edge lies on that side's TopMetal1
+  *spine* (4 um wide, hanging from the bar); one Metal5 bottom plate (the bank node a_k / c_k) reaches in
+  over the node's Metal3 trunk beside the switch; the pull-down and the rppd (two columns, even bits inner)
+  sit between that trunk and the units, so the bank-node lines are a few um long.
+- vtune, b_k, iref, vss leave on Metal2 lines to Metal3 trunks in two outer channels (never on the tank
+  metals); nets with trunks on both sides are joined on Metal4 below the bank; pins at the bottom (Metal3).
+- A router extends each device's Metal2 stubs to the nearest trunk of its net and checks every routed
+  shape against every other net's (spacing + 20 nm) before anything is written; same-net shapes closer
+  than the spacing are merged (no notches).
+- Buffer port: the `tp` / `tm` pins are TopMetal1, 2 x 4 um at the outer ends of the bars (centres
+  x = -/+ 54.6 um, y = -2 um; the bars end at -/+ 55.6 um, 9.5 um inside the ring's inner edge). The
+  buffer's coupling MIMs attach there through a TopMetal1 lead out over the ring's side (drawn with the
+  buffer; the ring is Activ/Metal1 only, so the lead crosses it freely). Nothing else sits on that edge
+  at the bars' height except the channel trunks (Metal3).
+- Size: 165 x 299 um bounding box = 0.0494 mm2 (spiral included); guard ring 165.1 x 136.2 um
+  (was 149 x 1045 um, ring 149.5 x 883.4 um).
 - Spiral: one octagonal turn on TopMetal2 (outer 126, width 10, gap 3 um = the `Spiral` fields); its ends
   go down through TopVia2 to TopMetal1 leads (ports LA/LB -> tp/tm); the centre tap leaves the top of the
   turn on TopMetal2 and comes down beside it to the same bottom edge (LC -> vdd). The kit's recognition
   layers are drawn (IND 27/0, pins 27/2, texts LA/LB/LC 27/25, TEXT "inductor3"), and the kit LVS extracts
   `inductor3 w=10u s=3u d=124u nr_r=1`. The CDL's `d` is derived as the kit's extractor measures it
   (custom_extractor.lvs `calc_ind_params`): the length of the marker-extent edges that touch no port,
-  minus 2(n-1)s + 2nw. Measured while building it: with LC on the top edge the extractor gives d = 0 (edges
-  sharing a corner with a port edge are dropped too), and a pin touching the side of the extent does the
-  same; hence all three ports on the bottom edge and the LC pin kept 1 um off the lead's outer side.
-  d = outer + 8 um (tap clearance) + w - 2w = 124 um.
-- The spiral is a child cell (`vco_spiral`) and LVS runs in deep mode: flat, the IND texts also name the
-  nets and the ports come out as `LA,tp` and mismatch (measured: Outcome FAIL, 3 port mismatches).
-- Sign-off (`cargo test --release -- --ignored vco_layout_signoff --nocapture`, also in
-  `lobench signoff vco`, short form included), 8-core machine shared with other helpers:
-  DRC full deck, no density: clean, 82 s; LVS deep: Match, 16 s; Magic extraction 6 s (95 parasitic C);
-  guard-ring script clean, 3.3 s; 85 s wall in all (DRC, LVS, extraction in parallel).
-- Magic: `extresist all` (the RC flow of src/verify/extract.rs) did not finish in 10 min on this layout, nor
-  in 2.5 min with `extresist include tp tm tail vtune`; without it the extraction takes 5-6 s. So the
-  extraction here is devices + parasitic C only (`extract_c`), no series R. The npn defects are checked and
-  fixed on it: le/we came out swapped on both pair devices (le=70n we=0.9u) and are swapped back; both
-  emitters were dangling (a_1033_2498#, a_1033_576#) and are joined to `tail` (named from the collector);
-  Nx=2 is restored. The run fails unless exactly the two pair devices show and lose each defect.
-  Magic gets a copy without the spiral (it has no inductor device; with the spiral it reports tp, tm and
-  vdd shorted).
+  minus 2(n-1)s + 2nw. With LC on the top edge the extractor gives d = 0 (edges sharing a corner with a
+  port edge are dropped too), and a pin touching the side of the extent does the same; hence all three
+  ports on the bottom edge and the LC pin kept 1 um off the lead's outer side. d = outer + 8 um + w - 2w.
+- The spiral is a child cell (`vco_spiral`) and LVS runs in deep mode (flat, the IND texts also name the
+  nets and the ports come out as `LA,tp` and mismatch).
+- The rppd's two heads are interchangeable for LVS and Magic: the bank node is drawn on the top head.
+- Sign-off (`lobench signoff vco_layout`, also `cargo test --release -- --ignored vco_layout_signoff`, and
+  inside `lobench signoff vco`, short form included), shared machine (load 25-32 on 8 cores):
+  DRC full deck, no density: clean, 25-49 s; LVS deep: Match, 8-16 s; Magic C extraction 1.4-4 s (135
+  parasitic C); Magic RC extraction of tp/tm 4.2 s (204 resistors); guard-ring script clean, 3-5 s;
+  32-53 s wall, 36-45 s user CPU in all (DRC, LVS, extraction in parallel). This is the CI form
+  (`vco_layout` in cells/SIGNOFF); the post-layout band check below is in the long form only.
+- Magic `extresist` restricted to the tank nets (`extract_with(.., &["tp", "tm"])`: `extresist include tp`,
+  `extresist include tm`, `extresist all`) now finishes in about 5 s (on the 0.9 mm plan it had not
+  finished in 10 min): 204 resistors on tp/tm, 0.007-7.5 ohm each. Magic reports "Missing terminal/gate
+  connection" for the two pair devices and leaves their tp/tm terminals on the port node (the pin at the
+  bar's outer end, about 12.5 squares of 4 um TopMetal1 = 0.2 ohm from the pair); every other device gets
+  its own node. The post-layout decks use this RC netlist when it exists (else the C-only one); series R
+  is NOT extracted on vtune, tail, the bank nodes or vss.
+- Magic C extraction (`extract_c`: devices + every parasitic C, cthresh 0) with the npn fixes checked and
+  applied (le/we swapped back on both pair devices, both dangling emitters joined to `tail`, Nx=2 restored;
+  the run fails unless exactly the two pair devices show and lose each defect). Magic gets a copy without
+  the spiral (it has no inductor device; with it tp, tm and vdd come out shorted). Magic leaves each rppd
+  body as a node with capacitors only (`**FLOATING`); ngspice then stops on a singular matrix, so the
+  post-layout decks give each such node a 1 Gohm leak to vss (8 nodes; bench side only).
 - Guard-ring rule script (cells/vco/guard_ring.py, run by src/verify/script.rs): GR.1 a merged p+ (Activ
   AND pSD) polygon whose hole contains every core device (GatPoly, TRANS, MIM, PolyRes); GR.2 ring width
   >= 1 um; GR.3 contacted and covered by Metal1.
 - Planted faults (`lobench faults`, group "vco layout faults"; test `vco_layout_faults_are_caught`), each
   in a flat copy of the body with the spiral instance put back; a control (the good body rebuilt the same
-  way) must match LVS first, so a catch is the fault's and not the rebuild's:
-  control: LVS Match; tail shorted to vss (Metal5 strap between the labels): LVS Mismatch (caught);
-  two bank TopMetal1 plates brought to 1.0 um: DRC TM1.b 1 (caught); guard ring's Activ deleted: GR.1
-  (caught). 100 s for the three plus the control alone; in the full `lobench faults` (rc 0, every fault of
-  every cell caught) the vco group took 295.6 s on the shared, loaded machine.
-- Post-layout tuning at typ (`post_layout_shift`, test `vco_post_layout_shift`; the bench's tuning deck with
-  `vco_core` replaced by Magic's devices + parasitic C, npn fixes applied, plus our spiral model; raw
-  0.2 ps-step frequencies from build/vco_tuning/{sch,post}_*/deck.log, the step calibration cancels in the
-  ratio):
+  way) must match LVS first: control LVS Match; tail shorted to vss (Metal5 strap between the labels):
+  LVS Mismatch (caught); the closest pair of bank TopMetal1 plates (now one per bit and side) brought to
+  1.0 um: DRC TM1.b 1 (caught; a notch, the plates share the spine); guard ring's Activ deleted: GR.1
+  (caught). On the final layout the test took 36 s wall (control + three faults).
 
-  | band | vtune V | f schematic GHz | f extracted GHz | shift |
-  |---|---|---|---|---|
-  | 0 | 0.3 | 26.018 | 16.737 | -35.7 % |
-  | 0 | 0.6 | 26.959 | 16.976 | -37.0 % |
-  | 0 | 0.9 | 28.003 | 17.231 | -38.5 % |
-  | 15 | 0.3-0.9 | 18.00-18.69 | none measured | oscillates (0.73 V amplitude) below the bench's count window (about 12 GHz) |
+### Extracted tank parasitics (Magic, C only; fF per side; `build/vco/verify/ext/vco_core.fixed.spice`)
 
-  This floor plan does not meet the band plan after layout: the parasitic capacitance of the tank nets
-  (Metal3 trunks and Metal2 lines running the length of a 0.88 mm device column, to every bank and
-  varactor row) pulls the top band from 26-28 GHz to 16.7-17.2 GHz. A usable VCO layout needs the pair,
-  bank and varactors clustered under the spiral's leads with short symmetric tank wiring; the generator,
-  checks, faults and the post-layout bench here are ready for that floor plan. Post-layout coverage,
-  overlap and output power are therefore NOT met (not re-run beyond these six points; R not extracted).
+| layout | tp total | to vss | to vtune | to bank nodes | to tm | a0 total | a3 total |
+|---|---|---|---|---|---|---|---|
+| first compact plan (spines outboard, pair at the bottom) | 88.4 | 61.5 | 6.0 | 16.6 | 1.2 | - | - |
+| spine on the plates, pins on the bars, fewer stacks | 56.3 | 37.1 | 5.7 | 10.3 | 1.0 | 17.3 | 28.5 |
+| + pair under the bars, tail row above | 58.1 | 36.3 | 5.7 | 10.2 | 3.1 | 17.1 | 28.4 |
+| + pull-downs / rppds inboard (final) | 58.0 | 36.5 | 5.7 | 9.9 | 3.1 | 10.9 | 27.7 |
+
+Where the 36.5 fF to vss comes from (Magic's node areas for `tp`, sg13g2 extract tech coefficients):
+TopMetal1 about 1350 um2 at 5.6 aF/um2 (7.6 fF) and 490 um of edge at 37.4 aF/um (18 fF: the bar, the
+spine and the leads; the edges of the plates are over their Metal5 and count to the bank nodes); the
+varactor gate bars and their stacks (Metal1/poly fringe) most of the rest. The perimeter fringe of
+TopMetal1 (37 aF/um) is what a 20-27 GHz tank of about 170 fF per side at band 0 cannot afford: 10 um of
+TopMetal1 line costs 0.75 fF, 0.44 % of the band-0 tank.
+
+### Post-layout tuning (typ)
+
+Bench: `post_layout_shift` / test `vco_post_layout_shift` (typ) and `vco_post_layout_shift_corner`
+(`VCO_POST_CORNER=<corner>`): the bench's tuning deck with `vco_core` replaced by Magic's devices +
+parasitic C + series R on tp/tm (npn fixes applied), plus our spiral model; both columns x 1.0133 step
+calibration (it cancels in the ratio). Final layout, RC netlist:
+
+| corner | band | vtune V | f schematic GHz | f extracted GHz | shift | extracted amplitude V |
+|---|---|---|---|---|---|---|
+| typ | 0 | 0.3 / 0.6 / 0.9 | 26.364 / 27.317 / 28.376 | 21.533 / 22.023 / 22.537 | -18.3 / -19.4 / -20.6 % | 0.84-0.86 |
+| typ | 15 | 0.3 / 0.6 / 0.9 | 18.236 / 18.553 / 18.939 | 16.896 / 17.141 / 17.430 | -7.4 / -7.6 / -8.0 % | 0.66-0.67 |
+| ss_wcs_typ_wcs_85_lo | 0 | 0.3 / 0.6 / 0.9 | 26.779 / 27.877 / 28.665 | 21.710 / 22.264 / 22.643 | -18.9 / -20.1 / -21.0 % | 0.79-0.80 |
+| ss_wcs_typ_wcs_85_lo | 15 | 0.6 / 0.9 | 18.210 / 18.406 | 16.864 / 17.014 | -7.4 / -7.6 % | 0.50 |
+| ff_bcs_typ_bcs_m40_hi | 0 | 0.3 / 0.6 / 0.9 | 26.000 / 26.708 / 27.825 | 21.380 / 21.740 / 22.295 | -17.8 / -18.6 / -19.9 % | 0.89-0.90 |
+| ff_bcs_typ_bcs_m40_hi | 15 | 0.3 / 0.6 / 0.9 | 18.648 / 18.886 / 19.312 | 17.241 / 17.412 / 17.736 | -7.5 / -7.8 / -8.2 % | 0.77 |
+
+(ss band 15 at 0.3 V: the deck oscillates (0.50 V) but its frequency count printed no value, so the deck
+is reported failed; the 0.6/0.9 V values are from build/vco_tuning/post_ss_wcs_typ_wcs_85_lo_b15/deck.log,
+x 1.0133.) The same at typ from the C-only netlist: band 0 -16.7 / -17.7 / -18.7 %, band 15 -6.5 / -6.7 /
+-7.0 % (series R on tp/tm costs another 1.6-1.9 % at band 0 and about 0.9 % at band 15, and 3-6 % of the
+amplitude). The first compact plan (C only): band 0 -17.0..-19.1 %, band 15 -6.5..-7.0 %; the old 0.9 mm
+plan: band 0 -35.7..-38.5 %, band 15 below about 12 GHz.
+
+**The band plan is NOT met after layout.** The extracted top of band 0 is 22.5 GHz at typ (spec
+tuning_high >= 27.5 GHz), the bottom of band 15 16.9 GHz (tuning_low <= 18.75: met). The shift is
+systematic but not uniform: a constant added capacitance X per side would give band 15 (tank C about 2.09
+times band 0's, (26.364/18.236)^2) -7.6 % -> X = 0.36 C0, and then band 0 only -14 %; band 0 loses
+another 4-6 %, i.e. the bank's off state carries about 0.17 C0 more than the schematic. The extraction shows where: the
+coupling between each bit's two bank nodes, a_k-c_k = 10.6 / 5.3 / 2.7 / 1.4 fF (bits 3..0), which sits
+across the off switch (the interdigitated 12 um drain/source Metal1 strips and their Metal2 bars of the
+switch itself; the PSP model has no metal coupling) and, for a differential tank, counts about twice per
+side. Moving the pull-downs and rppds inboard cut a0 from 17.3 to 10.9 fF and moved band 0 by only +0.4 %
+(measured), so the bank-node wiring is not the lever; the switch's own layout is. What it would take
+(not done): (1) switch layout with less drain-source metal coupling (contacts on part of the finger,
+wider source/drain spacing, drain and source bars on different metals far apart), re-simulated; (2)
+then re-centre the tank: band 15 needs about 7 % more frequency -> about 15 % less total C or L, band 0
+about 20 %: with a constant parasitic of about 0.36 C0 left, shrinking the varactor/bank/L alone cannot
+restore both ends and the 10 % overlaps; the tank (L, bank LSB, varactor) has to be re-designed with the
+extracted parasitics inside the loop, and the schematic tuning re-run at the ci corners. Neither was
+possible in this task's time; the Vco defaults are unchanged.
+
+Long sign-off check (`post_layout_check`, a pass/fail item of `lobench signoff vco` long form only, test
+`vco_post_layout_check`): bands 0, 7, 8, 15 at typ; fails unless every extracted point counts, every
+|shift| <= 5 %, and the extracted tuning_high, tuning_low and 7-8 overlap meet the spec rows (as
+`Extracted` figures). PLC_RESULT
 
 ## Not done
 
-- Layout: the buffer is not drawn (core only; see "Layout"); Magic extraction is C-only (no R).
+- Layout: the buffer is not drawn (core only; see "Layout"). **The post-layout band plan is not met**
+  (band 0 -18..-21 % at the ci corners, top 22.5 GHz at typ against 27.5; see "Post-layout tuning"); series R
+  is extracted on tp/tm only.
 - **The ss_wcs_wcs_wcs_85_lo failures are not fixed** (output power -3.1 dBm in band 15, KVCO ratio 2.01):
   see "Corners" for the cause and the measured variants; each passing variant added about 2.9 mW at typ
   and one lost the ff band top. So `vco` is still not in cells/SIGNOFF, and `lobench signoff vco
