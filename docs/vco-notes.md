@@ -345,7 +345,18 @@ possible in this task's time; the Vco defaults are unchanged.
 Long sign-off check (`post_layout_check`, a pass/fail item of `lobench signoff vco` long form only, test
 `vco_post_layout_check`): bands 0, 7, 8, 15 at typ; fails unless every extracted point counts, every
 |shift| <= 5 %, and the extracted tuning_high, tuning_low and 7-8 overlap meet the spec rows (as
-`Extracted` figures). PLC_RESULT
+`Extracted` figures). Measured on the final layout (19.8 min wall on the shared machine, 8 decks, 2 jobs;
+band 0 and 15 as in the table above, identical to the separate run):
+
+| band | vtune V | f schematic GHz | f extracted GHz | shift |
+|---|---|---|---|---|
+| 7 | 0.3 / 0.6 / 0.9 | 21.602 / 22.145 / 22.759 | 19.041 / 19.390 / 19.771 | -11.9 / -12.4 / -13.1 % |
+| 8 | 0.3 / 0.6 / 0.9 | 20.948 / 21.437 / 22.000 | 18.614 / 18.941 / 19.298 | -11.1 / -11.6 / -12.3 % |
+
+Result: largest |shift| 20.58 % (limit 5 %) FAIL; tuning_high (extracted) 22.54 GHz against >= 27.5 FAIL;
+tuning_low 16.90 GHz against <= 18.75 pass; overlap 7-8 37.6 % against >= 10 % pass. So the long
+`lobench signoff vco` now also fails on the layout, as it should; the check runs only there (its 8 decks
+cost about 20 min wall / 39 CPU-min here, far above the 2 CPU-min allowance for the CI short form).
 
 ## Not done
 
