@@ -42,13 +42,26 @@ pub fn fix_extracted(text: &str, v: &Vco) -> Result<(String, usize, usize)> {
 /// with `extresist include tp tm tail vtune`: 2.5 min and still running), while C extraction takes about 5 s.
 /// The npn13G2 defects are checked and fixed: le/we swapped (`extract::fix_npn_le_we`), then the caller's
 /// `fix_extracted` (dangling emitters, Nx).  Returns (path, text after wrap_ports + le/we fix, npn lines swapped).
-pub fn extract_c(gds: &Path, ports: &[&str], dir: &Path) -> Result<(PathBuf, String, usize)> {
+pub fn extract_c(gds: &Path, ports: &[&str], dir: &Path) -> Result<(PathBuf, String, usize)> { extract_with(gds, ports, dir, &[]) }
+
+/// `extract_c` plus series resistance on `rc_nets` (Magic `extresist include <net>`): on the compact floor
+/// plan `extresist` restricted to tp and tm finishes in about 5 s (on the old 0.9 mm plan it did not finish in
+/// 10 min).  Magic reports "Missing terminal/gate connection" for the two pair devices and leaves their tp/tm
+/// terminals on the net's port node (the pin at the bar's outer end); every other device gets its own node.
+pub fn extract_with(gds: &Path, ports: &[&str], dir: &Path, rc_nets: &[&str]) -> Result<(PathBuf, String, usize)> {
     if dir.exists() { std::fs::remove_dir_all(dir).ok(); }
     std::fs::create_dir_all(dir)?;
     let dir = &std::fs::canonicalize(dir)?;
     let gds = std::fs::canonicalize(gds)?;
     let raw = format!("{CELL}.magic.spice");
-    std::fs::write(dir.join("extract.tcl"), format!("gds read {}\nload {CELL}\nselect top cell\nextract all\next2spice lvs\next2spice cthresh 0\next2spice -o {raw}\nquit -noprompt\n", gds.display()))?;
+    let script = if rc_nets.is_empty() {
+        format!("gds read {}\nload {CELL}\nselect top cell\nextract all\next2spice lvs\next2spice cthresh 0\next2spice -o {raw}\nquit -noprompt\n", gds.display())
+    } else {
+        let inc: String = rc_nets.iter().map(|n| format!("extresist include {n}\n")).collect();
+        format!("gds read {}\nload {CELL}\nselect top cell\nextract do resistance\nextract all\next2sim labels on\next2sim\n{inc}extresist all\n\
+ext2spice lvs\next2spice cthresh 0\next2spice rthresh 0\next2spice extresist on\next2spice -o {raw}\nquit -noprompt\n", gds.display())
+    };
+    std::fs::write(dir.join("extract.tcl"), script)?;
     let rc = extract::magicrc();
     let out = verify::run_tool("magic", &["-dnull", "-noconsole", "-rcfile", rc.to_str().unwrap(), "extract.tcl"], dir, "magic.log")?;
     if out.code != Some(0) { bail!("magic exited with {:?}; see {}/magic.log", out.code, dir.display()); }
@@ -100,6 +113,19 @@ pub fn run() -> Result<bool> {
             if ne != 2 || nn != 2 { println!("  vco layout: extraction fixes did not apply to both pair devices"); ok = false; }
         }
         Err(e) => { println!("  vco layout: extraction FAILED: {e:#}"); ok = false; }
+    }
+    // the same with series R on the tank nets (used by the post-layout decks when present)
+    let t0 = std::time::Instant::now();
+    match extract_with(&ext_gds, &pr, &dir.join("ext_rc"), &["tp", "tm"]) {
+        Ok((p, text, swapped)) => {
+            let (t, ne, nn) = fix_extracted(&text, &v)?;
+            let nr = t.lines().filter(|l| l.starts_with(['R', 'r'])).count();
+            let out = p.with_file_name(format!("{CELL}.fixed.spice"));
+            std::fs::write(&out, &t)?;
+            println!("  vco layout: RC extraction of tp, tm ({:.1} s): {nr} resistors; npn fixes {swapped} le/we, {ne} emitters, {nn} Nx -> {}", t0.elapsed().as_secs_f64(), out.display());
+            if nr == 0 || ne != 2 || nn != 2 { println!("  vco layout: RC extraction incomplete"); ok = false; }
+        }
+        Err(e) => { println!("  vco layout: RC extraction FAILED: {e:#}"); ok = false; }
     }
     let t0 = std::time::Instant::now();
     let vio = check_ring(&gds, &dir.join("ring"))?;
@@ -232,31 +258,47 @@ mod tests {
 /// devices + parasitic C, npn fixes applied) plus our spiral model between tp, tm and vdd (the spiral is not in
 /// Magic's copy).  Needs `run()` first (reads build/vco/verify/ext/vco_core.fixed.spice).  Prints and returns
 /// (band, vtune, f schematic, f extracted) with the bench's step calibration applied to both.
-pub fn post_layout_shift(bands: &[u32]) -> Result<Vec<(u32, f64, f64, f64)>> {
+pub fn post_layout_shift(bands: &[u32]) -> Result<Vec<(u32, f64, f64, f64)>> { post_layout_shift_at(&crate::pdk::corners::Corner::TYP, bands) }
+
+/// `post_layout_shift` at any corner (the parasitic C is the same; the devices take the corner's models).
+pub fn post_layout_shift_at(corner: &crate::pdk::corners::Corner, bands: &[u32]) -> Result<Vec<(u32, f64, f64, f64)>> {
     use super::bench::{self, TranOpts};
-    use crate::pdk::corners::Corner;
     let v = Vco::default();
-    let ext = std::fs::read_to_string(sim::build_root().join("vco/verify/ext/vco_core.fixed.spice"))
-        .context("no extracted core: run the layout sign-off first")?;
+    let rc = sim::build_root().join("vco/verify/ext_rc/vco_core.fixed.spice");
+    let (ext_p, kind) = if rc.exists() { (rc, "devices + C + series R on tp/tm") } else { (sim::build_root().join("vco/verify/ext/vco_core.fixed.spice"), "devices + C only") };
+    let ext = std::fs::read_to_string(&ext_p).context("no extracted core: run the layout sign-off first")?;
+    println!("  vco post-layout: extracted core {} ({kind})", ext_p.display());
     let start = ext.find(".subckt vco_core").ok_or_else(|| anyhow::anyhow!("no .subckt vco_core in the extracted netlist"))?;
     let end = ext[start..].find(".ends").map(|i| start + i).ok_or_else(|| anyhow::anyhow!("no .ends"))?;
     let body = &ext[start..end];
-    let post = format!("{}{body}* the spiral (not in the extracted copy): our model, as in the schematic\nXind tp tm vdd vss vco_spiral\n.ends vco_core\n",
+    // Magic leaves the rppd bodies as nodes with capacitors only (marked **FLOATING): ngspice finds the matrix
+    // singular at the operating point and the run is discarded.  A 1 Gohm leak to vss per such node fixes the DC
+    // point (bench-side only; at 20 GHz it is an open).
+    let dev_nodes: std::collections::BTreeSet<&str> = body.lines().filter(|l| l.starts_with(['X', 'x'])).flat_map(|l| l.split_whitespace().skip(1)).collect();
+    let mut floating: Vec<String> = vec![];
+    for l in body.lines().filter(|l| l.contains("**FLOATING")) {
+        for n in l.split_whitespace().skip(1).take(2) {
+            if !dev_nodes.contains(n) && n != "vss" && !floating.iter().any(|f| f == n) { floating.push(n.to_string()); }
+        }
+    }
+    let leaks: String = floating.iter().enumerate().map(|(i, n)| format!("Rleak{i} {n} vss 1e9\n")).collect();
+    let post = format!("{}{body}* floating extraction nodes (rppd bodies): DC leaks\n{leaks}* the spiral (not in the extracted copy): our model, as in the schematic\nXind tp tm vdd vss vco_spiral\n.ends vco_core\n",
         v.spiral.lumped().subckt_ct("vco_spiral"));
+    println!("  vco post-layout: {} floating extraction nodes given a 1 Gohm DC leak to vss", floating.len());
     let sch = v.core_subckt();
     let vts = bench::VT_SHORT;
     let o = TranOpts::default();
     let mut decks = vec![];
     for &b in bands {
-        decks.push(bench::tuning_deck(&v, &Corner::TYP, b, &vts, &o, "sch"));
-        let mut d = bench::tuning_deck(&v, &Corner::TYP, b, &vts, &o, "post");
+        decks.push(bench::tuning_deck(&v, corner, b, &vts, &o, "sch"));
+        let mut d = bench::tuning_deck(&v, corner, b, &vts, &o, "post");
         if !d.text.contains(&sch) { bail!("tuning deck does not hold the schematic core verbatim"); }
         d.text = d.text.replace(&sch, &post);
         decks.push(d);
     }
     let res = sim::run_all(&decks);
     let mut out = vec![];
-    println!("  vco post-layout tuning at typ (extracted core + spiral model; f x {:.4} step calibration):", bench::STEP_CAL);
+    println!("  vco post-layout tuning at {} (extracted core + spiral model; f x {:.4} step calibration):", corner.name(), bench::STEP_CAL);
     println!("  band  vtune  f sch GHz  f ext GHz  shift %");
     for &b in bands {
         let get = |case: &str| res.iter().find(|r| r.case.starts_with(case) && r.case.ends_with(&format!("_b{b}"))).ok_or_else(|| anyhow::anyhow!("no result {case} b{b}"));
@@ -283,4 +325,49 @@ mod post {
         let r = super::post_layout_shift(&[0, 15]).unwrap();
         assert_eq!(r.len(), 6);
     }
+    /// Slow: the long sign-off's post-layout band check (bands 0/7/8/15 at typ; needs `run()` first).  FAILS on the
+    /// current layout (shift -18..-21 % at band 0, see docs/vco-notes.md "Layout").
+    #[test]
+    #[ignore]
+    fn vco_post_layout_check() { assert!(super::post_layout_check().unwrap()); }
+    /// Slow, dev: the same at the corner in VCO_POST_CORNER (a corner name as in spec/corners.toml).
+    #[test]
+    #[ignore]
+    fn vco_post_layout_shift_corner() {
+        let c = crate::pdk::corners::Corner::parse(&std::env::var("VCO_POST_CORNER").expect("VCO_POST_CORNER")).unwrap();
+        let r = super::post_layout_shift_at(&c, &[0, 15]).unwrap();
+        assert_eq!(r.len(), 6);
+    }
+}
+
+/// Largest post-layout frequency shift (|f extracted / f schematic - 1|) accepted at any measured point [%].
+pub const POST_SHIFT_MAX_PCT: f64 = 5.0;
+
+/// Post-layout band check (part of the long `lobench signoff vco`; needs `run()` first): bands 0, 7, 8 and 15 at
+/// vtune 0.3/0.6/0.9 V at typ, schematic and extracted.  Fails unless every extracted point oscillates and counts,
+/// every shift is within `POST_SHIFT_MAX_PCT`, and the extracted ends of the range and the 7-8 overlap meet the
+/// spec rows tuning_high, tuning_low and band_overlap (as `Extracted` figures; bands 1-6 and 9-14 are not run
+/// post-layout, so the overlap figure covers the middle pair only).
+pub fn post_layout_check() -> Result<bool> {
+    use super::bench::BandCurve;
+    use crate::pdk::corners::Corner;
+    use crate::spec::{Figure, View};
+    let v = Vco::default();
+    let top = v.bands() - 1;
+    let mid = v.bands() / 2;
+    let bands = [0, mid - 1, mid, top];
+    let r = post_layout_shift(&bands)?;
+    let mut ok = true;
+    let worst = r.iter().map(|(_, _, fs, fp)| ((fp / fs - 1.0) * 100.0).abs()).fold(0.0, |a: f64, x| if x.is_nan() { f64::INFINITY } else { a.max(x) });
+    println!("  vco post-layout: largest |shift| {worst:.2} % (limit {POST_SHIFT_MAX_PCT} %): {}", if worst <= POST_SHIFT_MAX_PCT { "pass" } else { "FAIL" });
+    ok &= worst <= POST_SHIFT_MAX_PCT;
+    let curve = |b: u32| BandCurve { band: b, vt: r.iter().filter(|x| x.0 == b).map(|x| x.1).collect(), f: r.iter().filter(|x| x.0 == b).map(|x| x.3).collect(),
+        amp: vec![], idd: 0.0, pout: vec![] };
+    let (c0, ca, cb, ct) = (curve(0), curve(mid - 1), curve(mid), curve(top));
+    let fig = |row: &str, value: f64| Figure { row: row.into(), bench: "vco_tuning".into(), corner: Corner::TYP.name(), view: View::Extracted, value };
+    let figs = vec![fig("tuning_high", c0.fmax() / 1e9), fig("tuning_low", ct.fmin() / 1e9), fig("band_overlap", super::bench::overlap_pct(&ca, &cb))];
+    let any_nan = figs.iter().any(|f| !f.value.is_finite()) || r.iter().any(|x| !x.3.is_finite());
+    if any_nan { println!("  vco post-layout: a point gave no frequency: FAIL"); ok = false; }
+    ok &= crate::spec::check(&figs)?;
+    Ok(ok)
 }
