@@ -124,8 +124,7 @@ pub fn blocks() -> Result<Vec<Block>> {
     let v = vco::Vco::default();
     let vl = vco::layout::layout(&v)?;
     let div = divider::Divider::default();
-    let dl = divider::layout::layout(&div)?;
-    let cl = divider::counter_layout::layout()?;
+    let dv = divider::assembled::layout(&div)?;
     let pump = cp::ChargePump::default();
     let pl = cp::layout::layout(&pump)?;
     let pf = pfd::Pfd::default();
@@ -139,15 +138,14 @@ pub fn blocks() -> Result<Vec<Block>> {
     out.push(Block { name: "vco", cell: Arc::new(vl.cell), pins: vl.pins.clone(), subckt: vco::layout::CELL.into(), ghosts: false,
         map: mapping(&ports, |p| match p { "tp" => "vco_tp".into(), "tm" => "vco_tm".into(), "iref" => "vco_iref".into(), "vtune" => "vtune".into(),
             "vdd" => "vdd".into(), "vss" => "vss".into(), b => format!("band_{b}") }), spice: sp, hoist: vec!["inductor3".into()] });
-    let sp = divider::layout::chain_subckt(&div);
-    let ports = subckt_ports(&sp, divider::layout::CELL)?;
-    out.push(Block { name: "divider_cml", cell: Arc::new(dl.cell), pins: lef_pins(&dl.pins), subckt: divider::layout::CELL.into(), ghosts: false,
-        map: mapping(&ports, |p| match p { "vdd" => "vdd_cml".into(), "gnd" => "vss".into(), "cp" => "div_inp".into(), "cn" => "div_inn".into(),
-            "o4p" => "cml_outp".into(), "o4n" => "cml_outn".into(), x => format!("cml_{x}") }), spice: sp, hoist: vec![] });
-    let sp = divider::counter::counter_subckt();
-    let ports = subckt_ports(&sp, divider::counter_layout::CELL)?;
-    out.push(Block { name: "div_counter", cell: Arc::new(cl.cell), pins: lef_pins(&cl.pins), subckt: divider::counter_layout::CELL.into(), ghosts: true,
-        map: mapping(&ports, |p| match p { "cin" => "cnt_cin".into(), "out" => "fb".into(), "vdd" => "vdd".into(), "vss" => "vss".into(), x => format!("cnt_{x}") }), spice: sp, hoist: vec![] });
+    // the assembled divider (CML chain + CML-to-CMOS interface + counter): one child cell, its
+    // own netlist (chain, interface and counter subckts + `.subckt divider`) as its CDL.
+    let sp = divider::assembled::netlist(&div);
+    let ports = subckt_ports(&sp, divider::assembled::CELL)?;
+    out.push(Block { name: "divider", cell: Arc::new(dv.cell), pins: lef_pins(&dv.pins), subckt: divider::assembled::CELL.into(), ghosts: true,
+        map: mapping(&ports, |p| match p { "vdd" => "vdd_cml".into(), "vddl" => "vdd".into(), "gnd" => "vss".into(), "cp" => "div_inp".into(),
+            "cn" => "div_inn".into(), "out" => "fb".into(), "vcm" => "cml_vcm".into(), x if x.starts_with("ib") => format!("cml_{x}"), x => format!("cnt_{x}") }),
+        spice: sp, hoist: vec![] });
     let sp = pf.subckt(pfd::layout::CELL);
     let ports = subckt_ports(&sp, pfd::layout::CELL)?;
     out.push(Block { name: "pfd", cell: Arc::new(fl.cell), pins: lef_pins(&fl.pins), subckt: pfd::layout::CELL.into(), ghosts: true,
@@ -172,8 +170,6 @@ pub fn slots() -> Vec<Slot> {
     vec![
         Slot { name: "slot_vco_buffer", w: 150_000, h: 150_000, nets: ["vco_tp", "vco_tm", "div_inp", "div_inn"].iter().map(|s| s.to_string()).collect(),
             why: "VCO output buffer (vco_buf: tank in, 50 ohm output to the pad edge, divider input): no layout generator on this branch; 150 x 150 um reserved (guess)" },
-        Slot { name: "slot_cml2cmos", w: 60_000, h: 40_000, nets: ["cml_outp", "cml_outn", "cnt_cin"].iter().map(|s| s.to_string()).collect(),
-            why: "CML-to-CMOS interface (cml2cmos): no layout generator on this branch; 60 x 40 um reserved (guess)" },
     ]
 }
 
@@ -238,17 +234,97 @@ fn stack_min(a: Metal, b: Metal) -> i64 {
 
 /// Find an escape for every pin of a block whose effective bbox is `eff`, trying `dirs` in order
 /// (and for each direction the pin's own metal first, then the free metals Metal2-Metal5).
+/// Every pin's escape candidates (free of the block's own metal, in preference order), then a
+/// depth-first choice of one per pin such that no two nets' escapes come too close: the first
+/// candidate of each pin unless an earlier pin's choice blocks it (then the earlier pin backs off
+/// to its next candidate).
 fn escapes(b: &Block, eff: Rect, dirs: &[Dir]) -> Result<Vec<Escape>> {
+    let cands = candidates(b, eff, dirs)?;
+    let clash = |a: &(Escape, Vec<(Metal, Rect)>), c: &(Escape, Vec<(Metal, Rect)>)| a.0.net != c.0.net
+        && a.1.iter().any(|(x, r)| c.1.iter().any(|(y, q)| x == y && q.intersects(&r.grow(space_of(*x)))));
+    let n = cands.len();
+    let mut pick = vec![0usize; n];
+    let mut i = 0;
+    let mut steps = 0u64;
+    let mut deepest = 0;
+    while i < n {
+        steps += 1;
+        if steps > 2_000_000 { bail!("{}: escape search gave up (pin {} last failed)", b.name, b.pins[deepest].0); }
+        let ok = pick[i] < cands[i].len() && (0..i).all(|j| !clash(&cands[j][pick[j]], &cands[i][pick[i]]));
+        if ok { i += 1; deepest = deepest.max(i.min(n - 1)); if i < n { pick[i] = 0; } continue; }
+        if pick[i] + 1 < cands[i].len() { pick[i] += 1; continue; }
+        // back off
+        loop {
+            if i == 0 {
+                let (pin, pm, pr) = &b.pins[deepest];
+                bail!("{}: no free escape for pin {pin} ({:?} {:?}) in {:?}", b.name, pm, pr, dirs);
+            }
+            i -= 1;
+            if pick[i] + 1 < cands[i].len() { pick[i] += 1; break; }
+        }
+    }
+    Ok(cands.into_iter().zip(pick).map(|(c, k)| c.into_iter().nth(k).unwrap().0).collect())
+}
+
+/// Each pin's possible escapes with the shapes they draw (per metal), in preference order.
+fn candidates(b: &Block, eff: Rect, dirs: &[Dir]) -> Result<Vec<Vec<(Escape, Vec<(Metal, Rect)>)>>> {
     let shapes = metal_shapes(&b.cell);
     let mut cuts: BTreeMap<(i16, i16), Vec<Rect>> = BTreeMap::new();
     for sh in &b.cell.flatten().shapes { if crate::layout::layers::is_cut(sh.layer) { cuts.entry((sh.layer.layer, sh.layer.datatype)).or_default().push(sh.rect); } }
     let mut out = vec![];
-    let mut taken: Vec<(Metal, Rect, String)> = vec![];
     for (pin, pm, pr) in &b.pins {
-        let net = &b.map[pin];
-        let sup = SUPPLIES.contains(&net.as_str());
-        let mut found = None;
-        'dirs: for d in dirs {
+        let mut found = pin_candidates(b, eff, dirs, &shapes, &cuts, pin, pm, pr);
+        if found.is_empty() {
+            // no way out of the pin itself: leave from another shape of its net (found by connectivity
+            // through the block's own metal rectangles and cuts; kit cells and polygons not followed,
+            // so the net is never over-estimated), the net's own shapes no longer count as obstacles
+            let comp = net_component(&b.cell, *pm, *pr);
+            let mut others = shapes.clone();
+            for (m, r) in &comp { if let Some(v) = others.get_mut(&m.gds()) { v.retain(|x| x != r); } }
+            let mut alts: Vec<(Metal, Rect)> = comp.iter().filter(|(m, r)| *m >= Metal::M2 && *m <= Metal::M4 && !(*m == *pm && r == pr)).cloned().collect();
+            let dist = |r: &Rect| dirs.iter().map(|d| match d { Dir::Down => r.y0 - eff.y0, Dir::Up => eff.y1 - r.y1, Dir::Left => r.x0 - eff.x0, Dir::Right => eff.x1 - r.x1 }).min().unwrap_or(0);
+            alts.sort_by_key(|(m, r)| (dist(r), *m, r.x0, r.y0));
+            for (m, r) in alts.iter().take(20) { found.extend(pin_candidates(b, eff, dirs, &others, &cuts, pin, m, r)); }
+        }
+        if found.is_empty() { bail!("{}: no free escape for pin {pin} ({:?} {:?}) in {:?}", b.name, pm, pr, dirs); }
+        out.push(found);
+    }
+    Ok(out)
+}
+
+/// The metal rectangles (flattened, polygons left out) connected to `pr` on `pm` through the cell's
+/// own rectangles and cuts (a cut joins the metals below and above it where it lies inside both).
+fn net_component(c: &Cell, pm: Metal, pr: Rect) -> Vec<(Metal, Rect)> {
+    let f = c.flatten();
+    let mets: Vec<(Metal, Rect)> = f.shapes.iter().filter(|s| s.layer.datatype == 0).filter_map(|s| Metal::from_gds(s.layer.layer).map(|m| (m, s.rect))).collect();
+    let cuts: Vec<(Metal, Rect)> = f.shapes.iter().filter(|s| crate::layout::layers::is_cut(s.layer))
+        .filter_map(|s| crate::layout::layers::METALS.iter().copied().find(|m| m.via_up() == Some(s.layer)).map(|m| (m, s.rect))).collect();
+    let mut seen = vec![false; mets.len()];
+    let mut stack: Vec<usize> = mets.iter().enumerate().filter(|(_, (m, r))| *m == pm && r.touches(&pr)).map(|(i, _)| i).collect();
+    for i in &stack { seen[*i] = true; }
+    while let Some(i) = stack.pop() {
+        let (m, r) = mets[i];
+        for (j, (n, q)) in mets.iter().enumerate() {
+            if seen[j] { continue; }
+            let joined = if *n == m { q.touches(&r) } else {
+                let (lo, hi, rl, rh) = if m < *n { (m, *n, r, *q) } else { (*n, m, *q, r) };
+                crate::layout::layers::METALS.iter().position(|x| *x == hi) == crate::layout::layers::METALS.iter().position(|x| *x == lo).map(|k| k + 1)
+                    && cuts.iter().any(|(cm, cr)| *cm == lo && rl.contains(cr) && rh.contains(cr))
+            };
+            if joined { seen[j] = true; stack.push(j); }
+        }
+    }
+    mets.iter().zip(seen).filter(|(_, s)| *s).map(|(x, _)| *x).collect()
+}
+
+#[allow(clippy::too_many_arguments)]
+fn pin_candidates(b: &Block, eff: Rect, dirs: &[Dir], shapes: &BTreeMap<i16, Vec<Rect>>, cuts: &BTreeMap<(i16, i16), Vec<Rect>>,
+    pin: &str, pm: &Metal, pr: &Rect) -> Vec<(Escape, Vec<(Metal, Rect)>)> {
+    let dbg = std::env::var("LOBENCH_PLL_DEBUG").is_ok();
+    let net = &b.map[pin];
+    let sup = SUPPLIES.contains(&net.as_str());
+    let mut found = vec![];
+        for d in dirs {
             let horiz = matches!(d, Dir::Left | Dir::Right);
             let across = if horiz { pr.h() } else { pr.w() };
             // supplies towards the channel try the thick top metals first (IR drop along the escape),
@@ -276,7 +352,7 @@ fn escapes(b: &Block, eff: Rect, dirs: &[Dir]) -> Result<Vec<Escape>> {
                     let inside = match d { Dir::Down => pr.y0 - eff.y0, Dir::Up => eff.y1 - pr.y1, Dir::Left => pr.x0 - eff.x0, Dir::Right => eff.x1 - pr.x1 };
                     if inside > 1500 { continue; }
                 }
-                if !free(&shapes, m, wire, pr) { continue; }
+                if !free(&shapes, m, wire, pr) { if dbg { eprintln!("  {pin} {d:?} {m:?} w{w}: wire not free"); } continue; }
                 let mut stack = None;
                 // the escape's own shapes per metal: wire, pads of the stack at the pin, pads of the stack to
                 // Metal5 at the wire's far end (outside the block) -- checked against the escapes already taken
@@ -310,15 +386,10 @@ fn escapes(b: &Block, eff: Rect, dirs: &[Dir]) -> Result<Vec<Escape>> {
                     _ => wire,
                 };
                 if !horiz { for x in metals_between(m, Metal::M5) { mine.push((x, end)); } }
-                if mine.iter().any(|(x, r)| taken.iter().any(|(tm, tr, tn)| tn != net && tm == x && tr.intersects(&r.grow(space_of(*x))))) { continue; }
-                taken.extend(mine.into_iter().map(|(x, r)| (x, r, net.clone())));
-                found = Some(Escape { net: net.clone(), stack_at_pin: stack, layer: m, wire, dir: *d, width: w });
-                break 'dirs;
+                found.push((Escape { net: net.clone(), stack_at_pin: stack, layer: m, wire, dir: *d, width: w }, mine));
             }
         }
-        out.push(found.ok_or_else(|| anyhow!("{}: no free escape for pin {pin} ({:?} {:?}) in {:?}", b.name, pm, pr, dirs))?);
-    }
-    Ok(out)
+    found
 }
 
 /// Effective bounding box: the cell's, with the kit stdcells' outlines (kit LEF) for ghost instances.
@@ -342,7 +413,7 @@ pub fn plan() -> Result<Plan> {
     let mut bl: BTreeMap<&str, Block> = blocks()?.into_iter().map(|b| (b.name, b)).collect();
     let mut sl: BTreeMap<&str, Slot> = slots().into_iter().map(|s| (s.name, s)).collect();
     let mut b = |n: &str| Item::B(bl.remove(n).unwrap());
-    let upper = vec![vec![b("vco")], vec![Item::S(sl.remove("slot_cml2cmos").unwrap()), b("divider_cml"), b("div_counter"), b("loop_filter")], vec![b("pfd")]];
+    let upper = vec![vec![b("vco")], vec![b("divider"), b("loop_filter")], vec![b("pfd")]];
     let lower = vec![vec![Item::S(sl.remove("slot_vco_buffer").unwrap())], vec![b("cp")]];
     Ok(Plan { upper, lower })
 }
@@ -772,7 +843,7 @@ mod tests {
         for lb in &l.cell.labels { if lb.layer.datatype == 25 { assert!(words.contains(lb.text.as_str()), "label {} not in the netlist", lb.text); } }
         // the slots are counted in the area, and the area is at least the blocks' and slots' own
         let own: i64 = l.placed.iter().map(|(_, r)| r.area()).sum::<i64>() + l.slots.iter().map(|(_, r, _)| r.area()).sum::<i64>();
-        assert!(l.bbox.area() >= own && l.slots.len() == 2);
+        assert!(l.bbox.area() >= own && l.slots.len() == 1);
         for (_, r, _) in &l.slots { assert!(l.bbox.contains(r)); }
     }
     #[test]
@@ -826,5 +897,18 @@ mod tests {
         for (n, m, r) in &l.routes { if r.w().max(r.h()) > 100_000 { println!("  long route {n} {m:?} {:.1} x {:.1} um", r.w() as f64 / 1e3, r.h() as f64 / 1e3); } }
         let dir = crate::sim::build_root().join("pll/layout/views");
         write_views(&l, &dir).unwrap();
+    }
+}
+#[cfg(test)]
+mod probe_div {
+    #[test]
+    #[ignore]
+    fn probe_divider_pins() {
+        let d = crate::cells::divider::Divider::default();
+        let a = crate::cells::divider::assembled::layout(&d).unwrap();
+        println!("bbox {:?}", a.cell.bbox());
+        for p in &a.pins { println!("{} {:?} {:?}", p.net, p.metal, p.rect); }
+        let dir = crate::sim::build_root().join("pll/probe");
+        crate::cells::divider::assembled::write_views(&d, &a, &dir).unwrap();
     }
 }
