@@ -45,6 +45,7 @@ const SPACE: i64 = 1000;
 const SUPPLIES: [&str; 3] = ["vdd", "vdd_cml", "vss"];
 
 /// One block as the top level sees it.
+#[derive(Clone)]
 pub struct Block {
     pub name: &'static str,
     pub cell: Arc<Cell>,
@@ -100,6 +101,7 @@ pub fn hoisted(cdl: &str, name: &str, models: &[String]) -> Result<(String, Vec<
 }
 
 /// A reserved, empty slot for a block that is not drawn yet; `nets` end at its channel-facing edge.
+#[derive(Clone)]
 pub struct Slot { pub name: &'static str, pub w: i64, pub h: i64, pub nets: Vec<String>, pub why: &'static str }
 
 pub enum Item { B(Block), S(Slot) }
@@ -409,13 +411,59 @@ fn eff_bbox(b: &Block) -> Result<Rect> {
 /// The floor plan: upper row columns (each bottom-up), lower row columns (each top-down).
 pub struct Plan { pub upper: Vec<Vec<Item>>, pub lower: Vec<Vec<Item>> }
 
-pub fn plan() -> Result<Plan> {
-    let mut bl: BTreeMap<&str, Block> = blocks()?.into_iter().map(|b| (b.name, b)).collect();
-    let mut sl: BTreeMap<&str, Slot> = slots().into_iter().map(|s| (s.name, s)).collect();
-    let mut b = |n: &str| Item::B(bl.remove(n).unwrap());
-    let upper = vec![vec![b("vco")], vec![b("divider"), b("loop_filter")], vec![b("pfd")]];
-    let lower = vec![vec![Item::S(sl.remove("slot_vco_buffer").unwrap())], vec![b("cp")]];
+/// Candidate floor plans, by name: (upper-row columns bottom-up, lower-row columns top-down).  The
+/// VCO stays first in the upper row (tank pins down to the channel, the buffer slot under it); the
+/// others are tried in a few arrangements and the one with the smallest bounding box is kept, so a
+/// block whose size changes (the VCO's compact floor plan) gets the packing that suits it.
+pub type PlanSpec = (Vec<Vec<&'static str>>, Vec<Vec<&'static str>>);
+pub fn plan_specs() -> Vec<PlanSpec> {
+    vec![
+        // the first arrangement (pump under the channel beside the buffer slot)
+        (vec![vec!["vco"], vec!["divider", "loop_filter"], vec!["pfd"]], vec![vec!["slot_vco_buffer"], vec!["cp"]]),
+        // everything beside the VCO column: pump at the channel, divider and filter above it
+        (vec![vec!["vco"], vec!["cp", "divider", "loop_filter"], vec!["pfd"]], vec![vec!["slot_vco_buffer"]]),
+        (vec![vec!["vco"], vec!["cp", "loop_filter", "divider"], vec!["pfd"]], vec![vec!["slot_vco_buffer"]]),
+        (vec![vec!["vco"], vec!["divider", "cp", "loop_filter"], vec!["pfd"]], vec![vec!["slot_vco_buffer"]]),
+        (vec![vec!["vco"], vec!["loop_filter", "cp", "divider"], vec!["pfd"]], vec![vec!["slot_vco_buffer"]]),
+        // pump and filter beside the VCO, the divider under the channel
+        (vec![vec!["vco"], vec!["cp", "loop_filter"], vec!["pfd"]], vec![vec!["slot_vco_buffer"], vec!["divider"]]),
+        (vec![vec!["vco"], vec!["loop_filter", "cp"], vec!["pfd"]], vec![vec!["slot_vco_buffer"], vec!["divider"]]),
+        // pump beside the VCO, divider and filter under the channel
+        (vec![vec!["vco"], vec!["cp"], vec!["pfd"]], vec![vec!["slot_vco_buffer"], vec!["divider"], vec!["loop_filter"]]),
+        (vec![vec!["vco"], vec!["cp", "divider"], vec!["pfd"]], vec![vec!["slot_vco_buffer"], vec!["loop_filter"]]),
+        (vec![vec!["vco"], vec!["cp", "loop_filter"], vec!["pfd"]], vec![vec!["slot_vco_buffer", "divider"]]),
+        // no lower row: the buffer slot beside the VCO at the channel
+        (vec![vec!["vco"], vec!["slot_vco_buffer"], vec!["cp", "divider", "loop_filter"], vec!["pfd"]], vec![]),
+        (vec![vec!["vco"], vec!["slot_vco_buffer"], vec!["cp", "loop_filter", "divider"], vec!["pfd"]], vec![]),
+    ]
+}
+
+/// The plan `spec` from the blocks and slots (each name used exactly once).
+pub fn plan_of(spec: &PlanSpec, bl: &[Block], sl: &[Slot]) -> Result<Plan> {
+    let mut used = std::collections::BTreeSet::new();
+    let mut item = |n: &str| -> Result<Item> {
+        if !used.insert(n.to_string()) { bail!("plan names {n} twice"); }
+        if let Some(b) = bl.iter().find(|b| b.name == n) { return Ok(Item::B(b.clone())); }
+        sl.iter().find(|s| s.name == n).map(|s| Item::S(s.clone())).ok_or_else(|| anyhow!("plan names unknown block {n}"))
+    };
+    let mut rows = vec![];
+    for row in [&spec.0, &spec.1] {
+        let mut r = vec![];
+        for col in row { let mut c = vec![]; for n in col { c.push(item(n)?); } r.push(c); }
+        rows.push(r);
+    }
+    for n in bl.iter().map(|b| b.name).chain(sl.iter().map(|s| s.name)) { if !used.contains(n) { bail!("plan leaves out {n}"); } }
+    let lower = rows.pop().unwrap();
+    let upper = rows.pop().unwrap();
     Ok(Plan { upper, lower })
+}
+
+/// The first plan (kept for callers that want one fixed arrangement).
+pub fn plan() -> Result<Plan> { plan_of(&plan_specs()[0], &blocks()?, &slots()) }
+
+fn spec_name(s: &PlanSpec) -> String {
+    let row = |r: &Vec<Vec<&str>>| r.iter().map(|c| c.join("/")).collect::<Vec<_>>().join(" | ");
+    format!("upper [{}], lower [{}]", row(&s.0), row(&s.1))
 }
 
 /// A routed top level.
@@ -433,12 +481,34 @@ pub struct PllLayout {
     pub ports: Vec<String>,
     /// Bounding box of everything (kit cells included) [nm].
     pub bbox: Rect,
+    /// The plan chosen and every plan tried with its area (or why it failed).
+    pub plan: String,
+    pub tried: Vec<String>,
 }
 
 /// One vertical of the channel: (net, x centre, width, y from, y to).
 struct Vert { net: String, x: i64, w: i64, y0: i64, y1: i64 }
 
-pub fn layout() -> Result<PllLayout> { layout_from(plan()?) }
+/// Every candidate plan laid out; the smallest bounding box wins (ties: the earlier plan).  Plans
+/// that cannot be routed (a pin without a way out, colliding verticals) are skipped and reported.
+pub fn layout() -> Result<PllLayout> {
+    let (bl, sl) = (blocks()?, slots());
+    let mut best: Option<PllLayout> = None;
+    let mut tried = vec![];
+    for spec in plan_specs() {
+        let name = spec_name(&spec);
+        match plan_of(&spec, &bl, &sl).and_then(layout_from) {
+            Ok(mut l) => {
+                tried.push(format!("{name}: {:.4} mm2", l.area_mm2()));
+                if best.as_ref().map(|b| l.bbox.area() < b.bbox.area()).unwrap_or(true) { l.plan = name; best = Some(l); }
+            }
+            Err(e) => tried.push(format!("{name}: not routable ({e})")),
+        }
+    }
+    let mut l = best.ok_or_else(|| anyhow!("pll layout: no plan could be routed:\n  {}", tried.join("\n  ")))?;
+    l.tried = tried;
+    Ok(l)
+}
 
 pub fn layout_from(p: Plan) -> Result<PllLayout> {
     let top = Cell::new(CELL);
@@ -681,7 +751,7 @@ pub fn layout_from(p: Plan) -> Result<PllLayout> {
     let mut bbox = top.bbox().unwrap();
     for (_, r) in &placed { bbox = bbox.union(r); }
     for (_, r, _) in &slot_rects { bbox = bbox.union(r); }
-    Ok(PllLayout { cell: top, routes, tracks, placed, slots: slot_rects, cdl, ports, bbox })
+    Ok(PllLayout { cell: top, routes, tracks, placed, slots: slot_rects, cdl, ports, bbox, plan: String::new(), tried: vec![] })
 }
 
 impl PllLayout {
@@ -892,6 +962,8 @@ mod tests {
     fn probe_layout() {
         let l = layout().unwrap();
         println!("bbox {:?} {:.3} mm2", l.bbox, l.area_mm2());
+        println!("plan {}", l.plan);
+        for t in &l.tried { println!("  tried {t}"); }
         for (n, r) in &l.placed { println!("  {n} {:?}", r); }
         for (n, r) in &l.tracks { println!("  track {n} {:?}", r); }
         for (n, m, r) in &l.routes { if r.w().max(r.h()) > 100_000 { println!("  long route {n} {m:?} {:.1} x {:.1} um", r.w() as f64 / 1e3, r.h() as f64 / 1e3); } }
