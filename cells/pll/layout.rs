@@ -815,30 +815,38 @@ pub fn check() -> Result<(PllLayout, TopCheck)> {
 
 /// Planted fault: the vtune channel track cut open (a 2 um gap half-way between its two joins, so
 /// the filter's tune output no longer reaches the VCO's varactors).  Returns the faulty top cell.
-pub fn vtune_opened(l: &PllLayout) -> Result<Cell> {
-    let t = *l.tracks.get("vtune").ok_or_else(|| anyhow!("no vtune track"))?;
-    let joins: Vec<i64> = l.routes.iter().filter(|(n, m, r)| n == "vtune" && *m == Metal::M5 && r.intersects(&t)).map(|(_, _, r)| r.cx()).collect();
-    let (a, b) = (joins.iter().min().copied().ok_or_else(|| anyhow!("vtune has no join"))?, joins.iter().max().copied().unwrap());
-    if b - a < 20_000 { bail!("vtune joins only {} nm apart", b - a); }
+pub fn vtune_opened(l: &PllLayout) -> Result<Cell> { track_opened(l, "vtune") }
+
+/// Planted fault: the channel track of `net` cut open half-way between its outermost joins.
+pub fn track_opened(l: &PllLayout, net: &str) -> Result<Cell> {
+    let t = *l.tracks.get(net).ok_or_else(|| anyhow!("no {net} track"))?;
+    let joins: Vec<i64> = l.routes.iter().filter(|(n, m, r)| n == net && *m == Metal::M5 && r.intersects(&t)).map(|(_, _, r)| r.cx()).collect();
+    let (a, b) = (joins.iter().min().copied().ok_or_else(|| anyhow!("{net} has no join"))?, joins.iter().max().copied().unwrap());
+    if b - a < 20_000 { bail!("{net} joins only {} nm apart", b - a); }
     let xm = (a + b) / 2 / 5 * 5;
     let mut c = l.cell.clone();
-    let k = c.shapes.iter().position(|s| s.layer == Metal::M4.draw() && s.rect == t).ok_or_else(|| anyhow!("vtune track shape not found"))?;
+    let k = c.shapes.iter().position(|s| s.layer == Metal::M4.draw() && s.rect == t).ok_or_else(|| anyhow!("{net} track shape not found"))?;
     c.shapes.remove(k);
     c.rect(Metal::M4.draw(), Rect::new(t.x0, t.y0, xm - 1000, t.y1));
     c.rect(Metal::M4.draw(), Rect::new(xm + 1000, t.y0, t.x1, t.y1));
     Ok(c)
 }
 
-/// The top level's planted layout faults (`lobench faults`): vtune route opened -> deep LVS must
-/// report a mismatch.  Rows (fault, checker, caught).
+/// The top level's planted layout faults (`lobench faults`): vtune route opened and fb (divider
+/// out -> PFD) route opened -> deep LVS must report a mismatch for each.  Rows (fault, checker, caught).
 pub fn layout_faults() -> Result<Vec<(String, String, bool)>> {
     let l = layout()?;
     let dir = crate::sim::build_root().join("pll/faults");
-    let f = vtune_opened(&l)?;
-    let (_, lv) = check_cell(&f, &l.cdl, &dir.join("vtune_opened"), false)?;
-    if let crate::verify::lvs::LvsOutcome::ToolFailure(w) = &lv.outcome { bail!("LVS tool failure on the vtune fault: {w}"); }
-    let caught = matches!(lv.outcome, crate::verify::lvs::LvsOutcome::Mismatch(_));
-    Ok(vec![("top level: vtune route opened".into(), "LVS".into(), caught)])
+    // vtune: filter -> VCO; fb: the assembled divider's output -> PFD (the divider block's own net)
+    let mut rows = vec![];
+    for net in ["vtune", "fb"] {
+        let f = track_opened(&l, net)?;
+        let (_, lv) = check_cell(&f, &l.cdl, &dir.join(format!("{net}_opened")), false)?;
+        if let crate::verify::lvs::LvsOutcome::ToolFailure(w) = &lv.outcome { bail!("LVS tool failure on the {net} fault: {w}"); }
+        let caught = matches!(lv.outcome, crate::verify::lvs::LvsOutcome::Mismatch(_));
+        rows.push((format!("top level: {net} route opened"), "LVS".to_string(), caught));
+    }
+    Ok(rows)
 }
 
 /// `area` figure of the laid-out PLL (bounding box, mm2) at the typ corner, and a note for the datasheet.
@@ -924,6 +932,34 @@ mod tests {
         assert_eq!(m4(&f), m4(&l.cell) + 1);
         let t = l.tracks["vtune"];
         assert!(!f.shapes.iter().any(|s| s.layer == Metal::M4.draw() && s.rect == t));
+    }
+    #[test]
+    fn net_component_follows_cuts_only_where_both_metals_are() {
+        let mut c = Cell::new("t");
+        c.rect(Metal::M2.draw(), Rect::new(0, 0, 1000, 10_000)); // pin trunk
+        c.rect(Metal::M3.draw(), Rect::new(0, 9000, 20_000, 10_000)); // joined by a Via2 on the trunk
+        c.rect(Metal::M2.draw(), Rect::new(19_000, 0, 20_000, 10_000)); // under the M3 end, no cut there: another net
+        c.rect(crate::layout::layers::METALS[1].via_up().unwrap(), Rect::new(400, 9300, 600, 9500));
+        let comp = net_component(&c, Metal::M2, Rect::new(0, 0, 1000, 1000));
+        assert_eq!(comp.len(), 2, "{comp:?}");
+        assert!(comp.iter().any(|(m, r)| *m == Metal::M3 && r.x1 == 20_000));
+        assert!(!comp.iter().any(|(_, r)| r.x0 == 19_000));
+    }
+    #[test]
+    fn plans_name_every_block_once() {
+        let (bl, sl) = (blocks().unwrap(), slots());
+        for s in plan_specs() { plan_of(&s, &bl, &sl).unwrap(); }
+        let bad: PlanSpec = (vec![vec!["vco"], vec!["cp", "cp"]], vec![]);
+        assert!(plan_of(&bad, &bl, &sl).is_err());
+        let short: PlanSpec = (vec![vec!["vco"]], vec![]);
+        assert!(plan_of(&short, &bl, &sl).is_err());
+    }
+    #[test]
+    fn the_smallest_routable_plan_is_kept() {
+        let l = layout().unwrap();
+        let areas: Vec<f64> = l.tried.iter().filter_map(|t| t.strip_suffix(" mm2").and_then(|x| x.rsplit(": ").next()).and_then(|x| x.parse().ok())).collect();
+        assert!(!areas.is_empty());
+        assert!(areas.iter().all(|a| l.area_mm2() <= a + 1e-4), "{:?} {}", l.tried, l.area_mm2());
     }
     #[test]
     fn free_sees_other_nets_only() {
