@@ -1,31 +1,34 @@
 //! Whole-PLL layout: every block is a child cell from its own cell's public generator (hierarchy
-//! kept: `vco_core`, `divider_cml`, `div_counter`, `pfd`, `cp`, `loop_filter`), placed by a floor
-//! plan computed from their bounding boxes and pins, and joined by top-level routes.  No block
-//! geometry is copied: when a block's generator changes, the plan and the routes follow.
+//! kept: `vco_core`, `divider` (the assembled divider of `cells/divider/assembled.rs`: CML chain +
+//! CML-to-CMOS interface + counter, one cell with the kit stdcells as its children), `pfd`, `cp`,
+//! `loop_filter`), placed by a floor plan computed from their bounding boxes and pins, and joined by
+//! top-level routes.  No block geometry is copied: when a block's generator changes, the plan and the
+//! routes follow.
 //!
-//! Floor plan (y up), two rows of columns around one horizontal routing channel:
+//! Floor plan (y up): two rows of columns around one horizontal routing channel, e.g.
 //!
 //! ```text
-//!   upper row:  | VCO core | interface slot (next to the channel), divider CML, counter, loop filter | PFD |
+//!   upper row:  | VCO core | pump (next to the channel), divider, loop filter | PFD |
 //!   ------------  stack band / channel (one horizontal Metal4 track per net) / stack band  ----
-//!   lower row:  | VCO buffer slot | pump |
+//!   lower row:  | VCO buffer slot |
 //! ```
 //!
 //! The VCO sits at the left edge with its tank pins (tp/tm) facing the channel; the buffer slot below
-//! it takes the tank and drives the left (pad) edge and the divider input.  The divider's CML chain
-//! is next to the VCO above the interface slot, the counter above it, the filter on top of that
-//! column; the PFD next to the channel beside that column, the pump below the channel under the
-//! PFD (up/dn short) and the divider column.
+//! it takes the tank and drives the left (pad) edge and the divider input.  Which block goes into
+//! which column is not fixed: `plan_specs()` lists a few arrangements, each is laid out and routed,
+//! and the one with the smallest bounding box is kept (`PllLayout::plan`, `tried`).
 //!
 //! Routing: every block pin leaves its block on one layer ("escape") towards the channel if the
 //! block is the one next to the channel in its column and that way is free, else sideways into the
 //! gap beside its column; a via stack takes it to Metal5, a Metal5 vertical runs to the net's Metal4
 //! track in the channel, and a Via4 stack joins them.  Escapes are checked against the block's own
 //! (flattened) geometry before they are drawn (`free`): a path that would touch another net's metal
-//! is not taken.  The top cell carries a pin (metal, pin shape, text) for every port net and a text
-//! for every internal one.  Two pieces are not drawn yet (their generators do not exist on this
-//! branch): the VCO buffer and the CML-to-CMOS interface; each has an empty reserved slot (counted
-//! in the area) and the nets that would reach it end in top-level pins at the slot's edge.
+//! is not taken; one escape per pin is chosen by a depth-first search so that no two nets' escapes
+//! come too close, and a pin with no way out of its own shape leaves from another shape of its net
+//! (`net_component`).  The top cell carries a pin (metal, pin shape, text) for every port net and a
+//! text for every internal one.  One piece is not drawn yet (no generator on this branch): the VCO
+//! buffer; it has an empty reserved slot (counted in the area) and the nets that would reach it end
+//! in top-level pins at the slot's edge.
 use crate::cells::pfd::layout::{kit_lef, read_lef_cell};
 use crate::layout::{via, Cell, Metal, Orient, Rect};
 use anyhow::{anyhow, bail, Result};
@@ -860,6 +863,8 @@ pub fn area_note(l: &PllLayout, c: Option<&TopCheck>) -> String {
     let mut s = format!("Bounding box of the whole laid-out PLL (`cells/pll/layout.rs`, kit stdcells included): {:.1} x {:.1} um = **{:.4} mm2** (limit 0.5 mm2).\n\n",
         l.bbox.w() as f64 / 1e3, l.bbox.h() as f64 / 1e3, l.area_mm2());
     s += &format!("- In it, drawn: {inc}.\n- In it as empty reserved slots (sizes guessed, not drawn): {missing}.\n");
+    s += &format!("- Floor plan kept (smallest of the routable candidates): {}.\n- Candidates tried:\n", l.plan);
+    for t in &l.tried { s += &format!("  - {t}\n"); }
     s += "- Blocks and their bounding boxes [um]:\n";
     for (n, r) in &l.placed { s += &format!("  - {n}: {:.1} x {:.1} = {:.4} mm2\n", r.w() as f64 / 1e3, r.h() as f64 / 1e3, r.area() as f64 * 1e-12); }
     if let Some(c) = c {
