@@ -670,6 +670,19 @@ pub fn layout_from(p: Plan) -> Result<PllLayout> {
                     if e.layer != Metal::M5 {
                         via::via_stack(&mut top, e.layer.min(Metal::M5), e.layer.max(Metal::M5), s)?;
                     } else { top.rect(Metal::M5.draw(), s); }
+                    // a pin close to the block edge: the stack at the pin and the one at the wire's end share
+                    // metals (an escape above Metal5 passes them both); a gap narrower than the metal's space
+                    // between their pads is filled (measured: TM1.b at 1.5 um on a pump supply on TM2)
+                    if let Some((a, b, ps)) = e.stack_at_pin {
+                        let ps = ps.shift(q.x, q.y);
+                        for m in metals_between(a, b) {
+                            if m == e.layer || !metals_between(e.layer, Metal::M5).contains(&m) { continue; }
+                            let (g0, g1) = if e.dir == Dir::Down { (s.y1, ps.y0) } else { (ps.y1, s.y0) };
+                            if g1 > g0 && g1 - g0 < space_of(m).max(1700) {
+                                top.rect(m.draw(), Rect::new(s.x0.max(ps.x0), g0, s.x1.min(ps.x1), g1));
+                            }
+                        }
+                    }
                     let (ty, _) = track_y[&e.net];
                     let (ya, yb) = if e.dir == Dir::Down { (ty, sy1) } else { (sy0, ty) };
                     verts.push(Vert { net: e.net.clone(), x: wire.cx(), w, y0: ya.min(yb), y1: ya.max(yb) });
