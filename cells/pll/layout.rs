@@ -44,6 +44,8 @@ const W_SIG: i64 = 800;
 const W_SUP: i64 = 4000;
 /// Space between top-level wires (well above every Metal2-Metal5 rule, wide-metal ones included).
 const SPACE: i64 = 1000;
+/// RF nets: a block carrying one must be the first of its column (next to the channel).
+const RF_NETS: [&str; 4] = ["vco_tp", "vco_tm", "div_inp", "div_inn"];
 /// Nets drawn with supply width.
 const SUPPLIES: [&str; 3] = ["vdd", "vdd_cml", "vss"];
 
@@ -428,6 +430,9 @@ pub fn plan_specs() -> Vec<PlanSpec> {
         (vec![vec!["vco"], vec!["cp", "loop_filter", "divider"], vec!["pfd"]], vec![vec!["slot_vco_buffer"]]),
         (vec![vec!["vco"], vec!["divider", "cp", "loop_filter"], vec!["pfd"]], vec![vec!["slot_vco_buffer"]]),
         (vec![vec!["vco"], vec!["loop_filter", "cp", "divider"], vec!["pfd"]], vec![vec!["slot_vco_buffer"]]),
+        (vec![vec!["vco"], vec!["divider", "loop_filter", "cp"], vec!["pfd"]], vec![vec!["slot_vco_buffer"]]),
+        (vec![vec!["vco"], vec!["divider", "loop_filter"], vec!["cp"], vec!["pfd"]], vec![vec!["slot_vco_buffer"]]),
+        (vec![vec!["vco"], vec!["divider", "loop_filter"], vec!["pfd"]], vec![vec!["slot_vco_buffer", "cp"]]),
         // pump and filter beside the VCO, the divider under the channel
         (vec![vec!["vco"], vec!["cp", "loop_filter"], vec!["pfd"]], vec![vec!["slot_vco_buffer"], vec!["divider"]]),
         (vec![vec!["vco"], vec!["loop_filter", "cp"], vec!["pfd"]], vec![vec!["slot_vco_buffer"], vec!["divider"]]),
@@ -456,6 +461,18 @@ pub fn plan_of(spec: &PlanSpec, bl: &[Block], sl: &[Slot]) -> Result<Plan> {
         rows.push(r);
     }
     for n in bl.iter().map(|b| b.name).chain(sl.iter().map(|s| s.name)) { if !used.contains(n) { bail!("plan leaves out {n}"); } }
+    // a block on an RF net (the tank, the 20 GHz divider input) sits next to the channel: its pins go
+    // straight to the channel, not up a gap beside its column (measured on the plan with the divider
+    // above the pump: div_inp/div_inn ran ~550 um of 0.4 um Metal5 + 100 um of Metal4)
+    for row in [&spec.0, &spec.1] {
+        for col in row {
+            for n in col.iter().skip(1) {
+                if let Some(b) = bl.iter().find(|b| b.name == *n) {
+                    if let Some(r) = b.map.values().find(|v| RF_NETS.contains(&v.as_str())) { bail!("{n} carries the RF net {r} but is not next to the channel"); }
+                }
+            }
+        }
+    }
     let lower = rows.pop().unwrap();
     let upper = rows.pop().unwrap();
     Ok(Plan { upper, lower })
@@ -966,7 +983,9 @@ mod tests {
     #[test]
     fn plans_name_every_block_once() {
         let (bl, sl) = (blocks().unwrap(), slots());
-        for s in plan_specs() { plan_of(&s, &bl, &sl).unwrap(); }
+        assert!(plan_specs().iter().filter(|s| plan_of(s, &bl, &sl).is_ok()).count() >= 3);
+        let rf: PlanSpec = (vec![vec!["vco"], vec!["cp", "divider", "loop_filter"], vec!["pfd"]], vec![vec!["slot_vco_buffer"]]);
+        assert!(plan_of(&rf, &bl, &sl).is_err(), "the divider (div_inp) above the pump must be refused");
         let bad: PlanSpec = (vec![vec!["vco"], vec!["cp", "cp"]], vec![]);
         assert!(plan_of(&bad, &bl, &sl).is_err());
         let short: PlanSpec = (vec![vec!["vco"]], vec![]);
