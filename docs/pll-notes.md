@@ -148,7 +148,8 @@ slot nets (vco_tp/vco_tm and div_inp/div_inn at the buffer slot, cml_outp/cml_ou
 interface slot).  34 top ports; internal loop nets carry a net text.
 
 Not drawn (generators not on this branch; empty reserved slots, counted in the area, their sizes
-guessed): the VCO output buffer (150 x 150 um) and the CML-to-CMOS interface (60 x 40 um).  The nets that
+guessed): the VCO output buffer (150 x 150 um) and the CML-to-CMOS interface (60 x 40 um) -- the
+interface is drawn now, inside the assembled divider: see the pll-div section below.  The nets that
 would reach them end in Metal5 pins at the slot edge, so LVS sees them as separate top-level ports.
 
 Measured 2026-12-16 (load average ~30-40 on 8 cores), on commit 7c14e7c (the table) and on the final
@@ -204,6 +205,78 @@ starts on that stack's TopMetal2 (no second stack) and runs 4 x 877 um of TopMet
 Metal3, the first version, that was ~22 ohm at an assumed ~0.1 ohm/sq, ~0.45 V at 20 mA); the counter's rails leave as 0.4 um Metal5 (~165 um); the CML supply as 1.2 um.  No EM check.
 The tank nets (vco_tp/tm) run through the channel to the buffer slot (~30-60 um of Metal4 tracks) —
 irrelevant while the buffer is not drawn, but the buffer belongs right at the tank pins.
+
+### The assembled divider in the top; floor plans chosen by area (2026-12-16, pll-div branch)
+
+Since the divider rework the top takes **one** divider block: `divider::assembled::layout` (cell
+`divider`: CML chain + CML-to-CMOS interface + counter, the kit stdcells as its children) with its
+own netlist `divider::assembled::netlist` as CDL (`divider_cml`, `cml2cmos`, `div_counter` subckts +
+`.subckt divider`).  Its pins map: vdd -> vdd_cml (2.5 V), vddl -> vdd (1.2 V), gnd -> vss, cp/cn ->
+div_inp/div_inn, ib1..4 -> cml_ib1..4, vcm -> cml_vcm, rst_n/odd/p1..p10 -> cnt_*, out -> fb.  The
+`slot_cml2cmos` slot and the nets cml_outp/cml_outn/cnt_cin are gone (they are inside the block); 31 top
+ports.  Why the old top failed: `divider_cml: no free escape for pin o4p` -- the chain's outputs are
+now internal to the assembled cell.
+
+Two changes to the escape search were needed for the assembled cell's pins (cells/pll/layout.rs):
+- its vdd and gnd pins sit at the same x one above the other: whichever took the way down blocked the
+  other; the escapes are now chosen by a depth-first search over each pin's candidates (first choice
+  of each pin unless blocked, so the other blocks' escapes are unchanged);
+- its vddl pin is a small Metal1 piece of a counter rail with our own landing stack of the same net
+  beside it (which `free` sees as an obstacle): a pin with no way out of its own shape now leaves from
+  another shape of its net (`net_component`: flood fill through the block's own rectangles and cuts;
+  polygons and kit cells are not followed, so the net is never over-estimated; LVS checks the result).
+
+Floor plan: `plan_specs()` lists 15 arrangements; each is laid out and routed and the smallest
+bounding box is kept (`PllLayout::plan` and `tried`, also written into the area note).  A block on an
+RF net (vco_tp/vco_tm, div_inp/div_inn) must be the first of its column, next to the channel: the
+smallest plan without that rule (pump at the channel, divider above it: 1.2586 mm2) ran div_inp/div_inn
+~550 um on 0.4 um Metal5 + 100 um of Metal4 up a side gap.  Tries on this branch's blocks (probe:
+`cargo test --release --lib probe_layout -- --ignored --nocapture`):
+
+| plan (upper row columns \| lower row columns; `/` = stacked) | area mm2 |
+|---|---|
+| vco \| divider/loop_filter \| pfd ; slot_vco_buffer \| cp (the previous plan) | 1.2840 |
+| vco \| divider/cp/loop_filter \| pfd ; slot_vco_buffer | 1.2642 |
+| vco \| divider/loop_filter/cp \| pfd ; slot_vco_buffer | 1.2642 |
+| vco \| divider/loop_filter \| cp \| pfd ; slot_vco_buffer | 1.6763 |
+| **vco \| divider/loop_filter \| pfd ; slot_vco_buffer/cp** (kept) | **1.2133** |
+| vco \| cp/loop_filter \| pfd ; slot_vco_buffer \| divider | 1.2736 |
+| vco \| loop_filter/cp \| pfd ; slot_vco_buffer \| divider | 1.2981 |
+| vco \| cp \| pfd ; slot_vco_buffer \| divider \| loop_filter | 1.4467 |
+| 7 more with the divider above another block | refused (RF rule) |
+
+Kept: the VCO core (149.6 x 1045.5 um) at the left; the divider next to it at the channel with the
+loop filter above; the PFD at the channel; under the channel the buffer slot (150 x 150) under the VCO
+and the pump (726.3 x 362.1) under the slot (its pins go sideways into the gap and up to the channel).
+
+Measured 2026-12-16 (commit of this section's layout; load ~30 on 8 cores):
+
+| check | command | result |
+|---|---|---|
+| area (the `area` figure of `lobench signoff pll` and `signoff pll_layout`) | `lobench signoff pll_layout` | **746.6 x 1625.1 um = 1.2133 mm2** (was 1.2888 on the merged top, 1.2840 with the assembled divider in the old plan; limit 0.5: FAIL) |
+| DRC, full deck without density | `LOBENCH_BUILD=build/long4 lobench signoff pll_layout` | **clean** (139.6 s) |
+| LVS deep | same | **Match** (21.6 s); cross-reference: pll_top, vco_core, divider, pfd, cp, loop_filter and 14 kit cells, each matched (divider_cml, cml2cmos and div_counter are flattened into `divider` in the layout, so into it in the reference too; no black box) |
+| long form cost | `/usr/bin/time -v lobench signoff pll_layout` | 141.6 s wall, 156 CPU-s |
+| short form (CI `signoff-pll_layout`) | `lobench signoff pll_layout --short` | Match, 19.7 s wall, 18.7 CPU-s |
+| faults: vtune track opened; fb track (divider out -> PFD) opened | `cargo test --release --lib top_faults -- --ignored --nocapture` (= the pll group of `lobench faults`) | both caught by deep LVS, 34.4 s wall for the two (the fb row is new: +~15 s in CI) |
+
+A DRC error found on the way (TM1.b, 1.5 um < 1.64 um): a pump supply pin close to the block edge,
+escaping on TopMetal2, got two TopMetal1 pads (the stack at the pin and the one at the wire's end)
+1.5 um apart; the gap between two such pads is now filled when it is narrower than the metal's space.
+
+Why the area stays far above 0.5 mm2: the blocks alone are ~0.69 mm2 with the slot, and the VCO core
+is 1.05 mm tall and 0.15 mm wide; the pump (726 um wide) cannot sit beside it without making the whole
+~0.9 mm wide.  The kept plan is 0.75 mm wide and as tall as VCO + slot + pump.  With the VCO's compact
+floor plan (branch vco-core) the plan choice reruns by itself; no coordinates are fixed.
+Known costs of the kept plan (route lengths from the probe; not checked by any checker): the pump
+is not next to the channel, so up/dn/cpout leave it sideways on Metal4 across the pump (~700 um), climb a
+gap on Metal5 (~350-410 um) and run ~550-600 um of channel track: ~1.7 mm of 0.8 um wire per PFD output
+(a few hundred fF on ~600 ps pulses; not simulated).  The previous plan (pump under the channel next to
+the PFD, 1.2840 mm2) kept them ~100-200 um: 5.5 % more area for much shorter pump controls -- the
+choice to revisit once the VCO's compact floor plan changes the areas.  The divider's input (div_inp/
+div_inn) runs 180 um of 0.4 um Metal5 from the assembled cell's cp/cn pins (inside the cell, at the
+top of the CML chain) down through the chain to the channel, in every plan: a property of the
+assembled cell's pin placement, to be moved to its channel edge in cells/divider (not my area).
 
 ## pll_lock (item 1) and the cost study
 
