@@ -249,7 +249,7 @@ Kept: the VCO core (149.6 x 1045.5 um) at the left; the divider next to it at th
 loop filter above; the PFD at the channel; under the channel the buffer slot (150 x 150) under the VCO
 and the pump (726.3 x 362.1) under the slot (its pins go sideways into the gap and up to the channel).
 
-Measured 2026-12-16 (commit of this section's layout; load ~30 on 8 cores):
+Measured 2026-12-16 on commit 7f415da (load ~30 on 8 cores):
 
 | check | command | result |
 |---|---|---|
