@@ -123,6 +123,10 @@ another helper's cell.  The short sign-off (power at typ) also fails while the V
 
 ## pll_area: the whole PLL laid out (issue 6 items 4-5; cells/pll/layout.rs)
 
+*The text and figures down to the pll-div subsection describe the first top (divider as chain +
+counter + interface slot, one fixed plan); the current state is "The assembled divider in the top"
+below.*
+
 `cells/pll/layout.rs` builds the top cell `pll_top` from each block's own public layout generator
 (`vco::layout::layout`, `divider::layout::layout`, `divider::counter_layout::layout`,
 `pfd::layout::layout`, `cp::layout::layout`, `filter::layout::layout`): each block is a child
