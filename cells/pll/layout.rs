@@ -1,31 +1,34 @@
 //! Whole-PLL layout: every block is a child cell from its own cell's public generator (hierarchy
-//! kept: `vco_core`, `divider_cml`, `div_counter`, `pfd`, `cp`, `loop_filter`), placed by a floor
-//! plan computed from their bounding boxes and pins, and joined by top-level routes.  No block
-//! geometry is copied: when a block's generator changes, the plan and the routes follow.
+//! kept: `vco_core`, `divider` (the assembled divider of `cells/divider/assembled.rs`: CML chain +
+//! CML-to-CMOS interface + counter, one cell with the kit stdcells as its children), `pfd`, `cp`,
+//! `loop_filter`), placed by a floor plan computed from their bounding boxes and pins, and joined by
+//! top-level routes.  No block geometry is copied: when a block's generator changes, the plan and the
+//! routes follow.
 //!
-//! Floor plan (y up), two rows of columns around one horizontal routing channel:
+//! Floor plan (y up): two rows of columns around one horizontal routing channel, e.g.
 //!
 //! ```text
-//!   upper row:  | VCO core | interface slot (next to the channel), divider CML, counter, loop filter | PFD |
+//!   upper row:  | VCO core | pump (next to the channel), divider, loop filter | PFD |
 //!   ------------  stack band / channel (one horizontal Metal4 track per net) / stack band  ----
-//!   lower row:  | VCO buffer slot | pump |
+//!   lower row:  | VCO buffer slot |
 //! ```
 //!
 //! The VCO sits at the left edge with its tank pins (tp/tm) facing the channel; the buffer slot below
-//! it takes the tank and drives the left (pad) edge and the divider input.  The divider's CML chain
-//! is next to the VCO above the interface slot, the counter above it, the filter on top of that
-//! column; the PFD next to the channel beside that column, the pump below the channel under the
-//! PFD (up/dn short) and the divider column.
+//! it takes the tank and drives the left (pad) edge and the divider input.  Which block goes into
+//! which column is not fixed: `plan_specs()` lists a few arrangements, each is laid out and routed,
+//! and the one with the smallest bounding box is kept (`PllLayout::plan`, `tried`).
 //!
 //! Routing: every block pin leaves its block on one layer ("escape") towards the channel if the
 //! block is the one next to the channel in its column and that way is free, else sideways into the
 //! gap beside its column; a via stack takes it to Metal5, a Metal5 vertical runs to the net's Metal4
 //! track in the channel, and a Via4 stack joins them.  Escapes are checked against the block's own
 //! (flattened) geometry before they are drawn (`free`): a path that would touch another net's metal
-//! is not taken.  The top cell carries a pin (metal, pin shape, text) for every port net and a text
-//! for every internal one.  Two pieces are not drawn yet (their generators do not exist on this
-//! branch): the VCO buffer and the CML-to-CMOS interface; each has an empty reserved slot (counted
-//! in the area) and the nets that would reach it end in top-level pins at the slot's edge.
+//! is not taken; one escape per pin is chosen by a depth-first search so that no two nets' escapes
+//! come too close, and a pin with no way out of its own shape leaves from another shape of its net
+//! (`net_component`).  The top cell carries a pin (metal, pin shape, text) for every port net and a
+//! text for every internal one.  One piece is not drawn yet (no generator on this branch): the VCO
+//! buffer; it has an empty reserved slot (counted in the area) and the nets that would reach it end
+//! in top-level pins at the slot's edge.
 use crate::cells::pfd::layout::{kit_lef, read_lef_cell};
 use crate::layout::{via, Cell, Metal, Orient, Rect};
 use anyhow::{anyhow, bail, Result};
@@ -41,10 +44,13 @@ const W_SIG: i64 = 800;
 const W_SUP: i64 = 4000;
 /// Space between top-level wires (well above every Metal2-Metal5 rule, wide-metal ones included).
 const SPACE: i64 = 1000;
+/// RF nets: a block carrying one must be the first of its column (next to the channel).
+const RF_NETS: [&str; 4] = ["vco_tp", "vco_tm", "div_inp", "div_inn"];
 /// Nets drawn with supply width.
 const SUPPLIES: [&str; 3] = ["vdd", "vdd_cml", "vss"];
 
 /// One block as the top level sees it.
+#[derive(Clone)]
 pub struct Block {
     pub name: &'static str,
     pub cell: Arc<Cell>,
@@ -100,6 +106,7 @@ pub fn hoisted(cdl: &str, name: &str, models: &[String]) -> Result<(String, Vec<
 }
 
 /// A reserved, empty slot for a block that is not drawn yet; `nets` end at its channel-facing edge.
+#[derive(Clone)]
 pub struct Slot { pub name: &'static str, pub w: i64, pub h: i64, pub nets: Vec<String>, pub why: &'static str }
 
 pub enum Item { B(Block), S(Slot) }
@@ -124,8 +131,7 @@ pub fn blocks() -> Result<Vec<Block>> {
     let v = vco::Vco::default();
     let vl = vco::layout::layout(&v)?;
     let div = divider::Divider::default();
-    let dl = divider::layout::layout(&div)?;
-    let cl = divider::counter_layout::layout()?;
+    let dv = divider::assembled::layout(&div)?;
     let pump = cp::ChargePump::default();
     let pl = cp::layout::layout(&pump)?;
     let pf = pfd::Pfd::default();
@@ -139,15 +145,14 @@ pub fn blocks() -> Result<Vec<Block>> {
     out.push(Block { name: "vco", cell: Arc::new(vl.cell), pins: vl.pins.clone(), subckt: vco::layout::CELL.into(), ghosts: false,
         map: mapping(&ports, |p| match p { "tp" => "vco_tp".into(), "tm" => "vco_tm".into(), "iref" => "vco_iref".into(), "vtune" => "vtune".into(),
             "vdd" => "vdd".into(), "vss" => "vss".into(), b => format!("band_{b}") }), spice: sp, hoist: vec!["inductor3".into()] });
-    let sp = divider::layout::chain_subckt(&div);
-    let ports = subckt_ports(&sp, divider::layout::CELL)?;
-    out.push(Block { name: "divider_cml", cell: Arc::new(dl.cell), pins: lef_pins(&dl.pins), subckt: divider::layout::CELL.into(), ghosts: false,
-        map: mapping(&ports, |p| match p { "vdd" => "vdd_cml".into(), "gnd" => "vss".into(), "cp" => "div_inp".into(), "cn" => "div_inn".into(),
-            "o4p" => "cml_outp".into(), "o4n" => "cml_outn".into(), x => format!("cml_{x}") }), spice: sp, hoist: vec![] });
-    let sp = divider::counter::counter_subckt();
-    let ports = subckt_ports(&sp, divider::counter_layout::CELL)?;
-    out.push(Block { name: "div_counter", cell: Arc::new(cl.cell), pins: lef_pins(&cl.pins), subckt: divider::counter_layout::CELL.into(), ghosts: true,
-        map: mapping(&ports, |p| match p { "cin" => "cnt_cin".into(), "out" => "fb".into(), "vdd" => "vdd".into(), "vss" => "vss".into(), x => format!("cnt_{x}") }), spice: sp, hoist: vec![] });
+    // the assembled divider (CML chain + CML-to-CMOS interface + counter): one child cell, its
+    // own netlist (chain, interface and counter subckts + `.subckt divider`) as its CDL.
+    let sp = divider::assembled::netlist(&div);
+    let ports = subckt_ports(&sp, divider::assembled::CELL)?;
+    out.push(Block { name: "divider", cell: Arc::new(dv.cell), pins: lef_pins(&dv.pins), subckt: divider::assembled::CELL.into(), ghosts: true,
+        map: mapping(&ports, |p| match p { "vdd" => "vdd_cml".into(), "vddl" => "vdd".into(), "gnd" => "vss".into(), "cp" => "div_inp".into(),
+            "cn" => "div_inn".into(), "out" => "fb".into(), "vcm" => "cml_vcm".into(), x if x.starts_with("ib") => format!("cml_{x}"), x => format!("cnt_{x}") }),
+        spice: sp, hoist: vec![] });
     let sp = pf.subckt(pfd::layout::CELL);
     let ports = subckt_ports(&sp, pfd::layout::CELL)?;
     out.push(Block { name: "pfd", cell: Arc::new(fl.cell), pins: lef_pins(&fl.pins), subckt: pfd::layout::CELL.into(), ghosts: true,
@@ -172,8 +177,6 @@ pub fn slots() -> Vec<Slot> {
     vec![
         Slot { name: "slot_vco_buffer", w: 150_000, h: 150_000, nets: ["vco_tp", "vco_tm", "div_inp", "div_inn"].iter().map(|s| s.to_string()).collect(),
             why: "VCO output buffer (vco_buf: tank in, 50 ohm output to the pad edge, divider input): no layout generator on this branch; 150 x 150 um reserved (guess)" },
-        Slot { name: "slot_cml2cmos", w: 60_000, h: 40_000, nets: ["cml_outp", "cml_outn", "cnt_cin"].iter().map(|s| s.to_string()).collect(),
-            why: "CML-to-CMOS interface (cml2cmos): no layout generator on this branch; 60 x 40 um reserved (guess)" },
     ]
 }
 
@@ -238,17 +241,97 @@ fn stack_min(a: Metal, b: Metal) -> i64 {
 
 /// Find an escape for every pin of a block whose effective bbox is `eff`, trying `dirs` in order
 /// (and for each direction the pin's own metal first, then the free metals Metal2-Metal5).
+/// Every pin's escape candidates (free of the block's own metal, in preference order), then a
+/// depth-first choice of one per pin such that no two nets' escapes come too close: the first
+/// candidate of each pin unless an earlier pin's choice blocks it (then the earlier pin backs off
+/// to its next candidate).
 fn escapes(b: &Block, eff: Rect, dirs: &[Dir]) -> Result<Vec<Escape>> {
+    let cands = candidates(b, eff, dirs)?;
+    let clash = |a: &(Escape, Vec<(Metal, Rect)>), c: &(Escape, Vec<(Metal, Rect)>)| a.0.net != c.0.net
+        && a.1.iter().any(|(x, r)| c.1.iter().any(|(y, q)| x == y && q.intersects(&r.grow(space_of(*x)))));
+    let n = cands.len();
+    let mut pick = vec![0usize; n];
+    let mut i = 0;
+    let mut steps = 0u64;
+    let mut deepest = 0;
+    while i < n {
+        steps += 1;
+        if steps > 2_000_000 { bail!("{}: escape search gave up (pin {} last failed)", b.name, b.pins[deepest].0); }
+        let ok = pick[i] < cands[i].len() && (0..i).all(|j| !clash(&cands[j][pick[j]], &cands[i][pick[i]]));
+        if ok { i += 1; deepest = deepest.max(i.min(n - 1)); if i < n { pick[i] = 0; } continue; }
+        if pick[i] + 1 < cands[i].len() { pick[i] += 1; continue; }
+        // back off
+        loop {
+            if i == 0 {
+                let (pin, pm, pr) = &b.pins[deepest];
+                bail!("{}: no free escape for pin {pin} ({:?} {:?}) in {:?}", b.name, pm, pr, dirs);
+            }
+            i -= 1;
+            if pick[i] + 1 < cands[i].len() { pick[i] += 1; break; }
+        }
+    }
+    Ok(cands.into_iter().zip(pick).map(|(c, k)| c.into_iter().nth(k).unwrap().0).collect())
+}
+
+/// Each pin's possible escapes with the shapes they draw (per metal), in preference order.
+fn candidates(b: &Block, eff: Rect, dirs: &[Dir]) -> Result<Vec<Vec<(Escape, Vec<(Metal, Rect)>)>>> {
     let shapes = metal_shapes(&b.cell);
     let mut cuts: BTreeMap<(i16, i16), Vec<Rect>> = BTreeMap::new();
     for sh in &b.cell.flatten().shapes { if crate::layout::layers::is_cut(sh.layer) { cuts.entry((sh.layer.layer, sh.layer.datatype)).or_default().push(sh.rect); } }
     let mut out = vec![];
-    let mut taken: Vec<(Metal, Rect, String)> = vec![];
     for (pin, pm, pr) in &b.pins {
-        let net = &b.map[pin];
-        let sup = SUPPLIES.contains(&net.as_str());
-        let mut found = None;
-        'dirs: for d in dirs {
+        let mut found = pin_candidates(b, eff, dirs, &shapes, &cuts, pin, pm, pr);
+        if found.is_empty() {
+            // no way out of the pin itself: leave from another shape of its net (found by connectivity
+            // through the block's own metal rectangles and cuts; kit cells and polygons not followed,
+            // so the net is never over-estimated), the net's own shapes no longer count as obstacles
+            let comp = net_component(&b.cell, *pm, *pr);
+            let mut others = shapes.clone();
+            for (m, r) in &comp { if let Some(v) = others.get_mut(&m.gds()) { v.retain(|x| x != r); } }
+            let mut alts: Vec<(Metal, Rect)> = comp.iter().filter(|(m, r)| *m >= Metal::M2 && *m <= Metal::M4 && !(*m == *pm && r == pr)).cloned().collect();
+            let dist = |r: &Rect| dirs.iter().map(|d| match d { Dir::Down => r.y0 - eff.y0, Dir::Up => eff.y1 - r.y1, Dir::Left => r.x0 - eff.x0, Dir::Right => eff.x1 - r.x1 }).min().unwrap_or(0);
+            alts.sort_by_key(|(m, r)| (dist(r), *m, r.x0, r.y0));
+            for (m, r) in alts.iter().take(20) { found.extend(pin_candidates(b, eff, dirs, &others, &cuts, pin, m, r)); }
+        }
+        if found.is_empty() { bail!("{}: no free escape for pin {pin} ({:?} {:?}) in {:?}", b.name, pm, pr, dirs); }
+        out.push(found);
+    }
+    Ok(out)
+}
+
+/// The metal rectangles (flattened, polygons left out) connected to `pr` on `pm` through the cell's
+/// own rectangles and cuts (a cut joins the metals below and above it where it lies inside both).
+fn net_component(c: &Cell, pm: Metal, pr: Rect) -> Vec<(Metal, Rect)> {
+    let f = c.flatten();
+    let mets: Vec<(Metal, Rect)> = f.shapes.iter().filter(|s| s.layer.datatype == 0).filter_map(|s| Metal::from_gds(s.layer.layer).map(|m| (m, s.rect))).collect();
+    let cuts: Vec<(Metal, Rect)> = f.shapes.iter().filter(|s| crate::layout::layers::is_cut(s.layer))
+        .filter_map(|s| crate::layout::layers::METALS.iter().copied().find(|m| m.via_up() == Some(s.layer)).map(|m| (m, s.rect))).collect();
+    let mut seen = vec![false; mets.len()];
+    let mut stack: Vec<usize> = mets.iter().enumerate().filter(|(_, (m, r))| *m == pm && r.touches(&pr)).map(|(i, _)| i).collect();
+    for i in &stack { seen[*i] = true; }
+    while let Some(i) = stack.pop() {
+        let (m, r) = mets[i];
+        for (j, (n, q)) in mets.iter().enumerate() {
+            if seen[j] { continue; }
+            let joined = if *n == m { q.touches(&r) } else {
+                let (lo, hi, rl, rh) = if m < *n { (m, *n, r, *q) } else { (*n, m, *q, r) };
+                crate::layout::layers::METALS.iter().position(|x| *x == hi) == crate::layout::layers::METALS.iter().position(|x| *x == lo).map(|k| k + 1)
+                    && cuts.iter().any(|(cm, cr)| *cm == lo && rl.contains(cr) && rh.contains(cr))
+            };
+            if joined { seen[j] = true; stack.push(j); }
+        }
+    }
+    mets.iter().zip(seen).filter(|(_, s)| *s).map(|(x, _)| *x).collect()
+}
+
+#[allow(clippy::too_many_arguments)]
+fn pin_candidates(b: &Block, eff: Rect, dirs: &[Dir], shapes: &BTreeMap<i16, Vec<Rect>>, cuts: &BTreeMap<(i16, i16), Vec<Rect>>,
+    pin: &str, pm: &Metal, pr: &Rect) -> Vec<(Escape, Vec<(Metal, Rect)>)> {
+    let dbg = std::env::var("LOBENCH_PLL_DEBUG").is_ok();
+    let net = &b.map[pin];
+    let sup = SUPPLIES.contains(&net.as_str());
+    let mut found = vec![];
+        for d in dirs {
             let horiz = matches!(d, Dir::Left | Dir::Right);
             let across = if horiz { pr.h() } else { pr.w() };
             // supplies towards the channel try the thick top metals first (IR drop along the escape),
@@ -276,7 +359,7 @@ fn escapes(b: &Block, eff: Rect, dirs: &[Dir]) -> Result<Vec<Escape>> {
                     let inside = match d { Dir::Down => pr.y0 - eff.y0, Dir::Up => eff.y1 - pr.y1, Dir::Left => pr.x0 - eff.x0, Dir::Right => eff.x1 - pr.x1 };
                     if inside > 1500 { continue; }
                 }
-                if !free(&shapes, m, wire, pr) { continue; }
+                if !free(&shapes, m, wire, pr) { if dbg { eprintln!("  {pin} {d:?} {m:?} w{w}: wire not free"); } continue; }
                 let mut stack = None;
                 // the escape's own shapes per metal: wire, pads of the stack at the pin, pads of the stack to
                 // Metal5 at the wire's far end (outside the block) -- checked against the escapes already taken
@@ -310,15 +393,10 @@ fn escapes(b: &Block, eff: Rect, dirs: &[Dir]) -> Result<Vec<Escape>> {
                     _ => wire,
                 };
                 if !horiz { for x in metals_between(m, Metal::M5) { mine.push((x, end)); } }
-                if mine.iter().any(|(x, r)| taken.iter().any(|(tm, tr, tn)| tn != net && tm == x && tr.intersects(&r.grow(space_of(*x))))) { continue; }
-                taken.extend(mine.into_iter().map(|(x, r)| (x, r, net.clone())));
-                found = Some(Escape { net: net.clone(), stack_at_pin: stack, layer: m, wire, dir: *d, width: w });
-                break 'dirs;
+                found.push((Escape { net: net.clone(), stack_at_pin: stack, layer: m, wire, dir: *d, width: w }, mine));
             }
         }
-        out.push(found.ok_or_else(|| anyhow!("{}: no free escape for pin {pin} ({:?} {:?}) in {:?}", b.name, pm, pr, dirs))?);
-    }
-    Ok(out)
+    found
 }
 
 /// Effective bounding box: the cell's, with the kit stdcells' outlines (kit LEF) for ghost instances.
@@ -338,13 +416,74 @@ fn eff_bbox(b: &Block) -> Result<Rect> {
 /// The floor plan: upper row columns (each bottom-up), lower row columns (each top-down).
 pub struct Plan { pub upper: Vec<Vec<Item>>, pub lower: Vec<Vec<Item>> }
 
-pub fn plan() -> Result<Plan> {
-    let mut bl: BTreeMap<&str, Block> = blocks()?.into_iter().map(|b| (b.name, b)).collect();
-    let mut sl: BTreeMap<&str, Slot> = slots().into_iter().map(|s| (s.name, s)).collect();
-    let mut b = |n: &str| Item::B(bl.remove(n).unwrap());
-    let upper = vec![vec![b("vco")], vec![Item::S(sl.remove("slot_cml2cmos").unwrap()), b("divider_cml"), b("div_counter"), b("loop_filter")], vec![b("pfd")]];
-    let lower = vec![vec![Item::S(sl.remove("slot_vco_buffer").unwrap())], vec![b("cp")]];
+/// Candidate floor plans, by name: (upper-row columns bottom-up, lower-row columns top-down).  The
+/// VCO stays first in the upper row (tank pins down to the channel, the buffer slot under it); the
+/// others are tried in a few arrangements and the one with the smallest bounding box is kept, so a
+/// block whose size changes (the VCO's compact floor plan) gets the packing that suits it.
+pub type PlanSpec = (Vec<Vec<&'static str>>, Vec<Vec<&'static str>>);
+pub fn plan_specs() -> Vec<PlanSpec> {
+    vec![
+        // the first arrangement (pump under the channel beside the buffer slot)
+        (vec![vec!["vco"], vec!["divider", "loop_filter"], vec!["pfd"]], vec![vec!["slot_vco_buffer"], vec!["cp"]]),
+        // everything beside the VCO column: pump at the channel, divider and filter above it
+        (vec![vec!["vco"], vec!["cp", "divider", "loop_filter"], vec!["pfd"]], vec![vec!["slot_vco_buffer"]]),
+        (vec![vec!["vco"], vec!["cp", "loop_filter", "divider"], vec!["pfd"]], vec![vec!["slot_vco_buffer"]]),
+        (vec![vec!["vco"], vec!["divider", "cp", "loop_filter"], vec!["pfd"]], vec![vec!["slot_vco_buffer"]]),
+        (vec![vec!["vco"], vec!["loop_filter", "cp", "divider"], vec!["pfd"]], vec![vec!["slot_vco_buffer"]]),
+        (vec![vec!["vco"], vec!["divider", "loop_filter", "cp"], vec!["pfd"]], vec![vec!["slot_vco_buffer"]]),
+        (vec![vec!["vco"], vec!["divider", "loop_filter"], vec!["cp"], vec!["pfd"]], vec![vec!["slot_vco_buffer"]]),
+        (vec![vec!["vco"], vec!["divider", "loop_filter"], vec!["pfd"]], vec![vec!["slot_vco_buffer", "cp"]]),
+        // pump and filter beside the VCO, the divider under the channel
+        (vec![vec!["vco"], vec!["cp", "loop_filter"], vec!["pfd"]], vec![vec!["slot_vco_buffer"], vec!["divider"]]),
+        (vec![vec!["vco"], vec!["loop_filter", "cp"], vec!["pfd"]], vec![vec!["slot_vco_buffer"], vec!["divider"]]),
+        // pump beside the VCO, divider and filter under the channel
+        (vec![vec!["vco"], vec!["cp"], vec!["pfd"]], vec![vec!["slot_vco_buffer"], vec!["divider"], vec!["loop_filter"]]),
+        (vec![vec!["vco"], vec!["cp", "divider"], vec!["pfd"]], vec![vec!["slot_vco_buffer"], vec!["loop_filter"]]),
+        (vec![vec!["vco"], vec!["cp", "loop_filter"], vec!["pfd"]], vec![vec!["slot_vco_buffer", "divider"]]),
+        // no lower row: the buffer slot beside the VCO at the channel
+        (vec![vec!["vco"], vec!["slot_vco_buffer"], vec!["cp", "divider", "loop_filter"], vec!["pfd"]], vec![]),
+        (vec![vec!["vco"], vec!["slot_vco_buffer"], vec!["cp", "loop_filter", "divider"], vec!["pfd"]], vec![]),
+    ]
+}
+
+/// The plan `spec` from the blocks and slots (each name used exactly once).
+pub fn plan_of(spec: &PlanSpec, bl: &[Block], sl: &[Slot]) -> Result<Plan> {
+    let mut used = std::collections::BTreeSet::new();
+    let mut item = |n: &str| -> Result<Item> {
+        if !used.insert(n.to_string()) { bail!("plan names {n} twice"); }
+        if let Some(b) = bl.iter().find(|b| b.name == n) { return Ok(Item::B(b.clone())); }
+        sl.iter().find(|s| s.name == n).map(|s| Item::S(s.clone())).ok_or_else(|| anyhow!("plan names unknown block {n}"))
+    };
+    let mut rows = vec![];
+    for row in [&spec.0, &spec.1] {
+        let mut r = vec![];
+        for col in row { let mut c = vec![]; for n in col { c.push(item(n)?); } r.push(c); }
+        rows.push(r);
+    }
+    for n in bl.iter().map(|b| b.name).chain(sl.iter().map(|s| s.name)) { if !used.contains(n) { bail!("plan leaves out {n}"); } }
+    // a block on an RF net (the tank, the 20 GHz divider input) sits next to the channel: its pins go
+    // straight to the channel, not up a gap beside its column (measured on the plan with the divider
+    // above the pump: div_inp/div_inn ran ~550 um of 0.4 um Metal5 + 100 um of Metal4)
+    for row in [&spec.0, &spec.1] {
+        for col in row {
+            for n in col.iter().skip(1) {
+                if let Some(b) = bl.iter().find(|b| b.name == *n) {
+                    if let Some(r) = b.map.values().find(|v| RF_NETS.contains(&v.as_str())) { bail!("{n} carries the RF net {r} but is not next to the channel"); }
+                }
+            }
+        }
+    }
+    let lower = rows.pop().unwrap();
+    let upper = rows.pop().unwrap();
     Ok(Plan { upper, lower })
+}
+
+/// The first plan (kept for callers that want one fixed arrangement).
+pub fn plan() -> Result<Plan> { plan_of(&plan_specs()[0], &blocks()?, &slots()) }
+
+fn spec_name(s: &PlanSpec) -> String {
+    let row = |r: &Vec<Vec<&str>>| r.iter().map(|c| c.join("/")).collect::<Vec<_>>().join(" | ");
+    format!("upper [{}], lower [{}]", row(&s.0), row(&s.1))
 }
 
 /// A routed top level.
@@ -362,12 +501,34 @@ pub struct PllLayout {
     pub ports: Vec<String>,
     /// Bounding box of everything (kit cells included) [nm].
     pub bbox: Rect,
+    /// The plan chosen and every plan tried with its area (or why it failed).
+    pub plan: String,
+    pub tried: Vec<String>,
 }
 
 /// One vertical of the channel: (net, x centre, width, y from, y to).
 struct Vert { net: String, x: i64, w: i64, y0: i64, y1: i64 }
 
-pub fn layout() -> Result<PllLayout> { layout_from(plan()?) }
+/// Every candidate plan laid out; the smallest bounding box wins (ties: the earlier plan).  Plans
+/// that cannot be routed (a pin without a way out, colliding verticals) are skipped and reported.
+pub fn layout() -> Result<PllLayout> {
+    let (bl, sl) = (blocks()?, slots());
+    let mut best: Option<PllLayout> = None;
+    let mut tried = vec![];
+    for spec in plan_specs() {
+        let name = spec_name(&spec);
+        match plan_of(&spec, &bl, &sl).and_then(layout_from) {
+            Ok(mut l) => {
+                tried.push(format!("{name}: {:.4} mm2", l.area_mm2()));
+                if best.as_ref().map(|b| l.bbox.area() < b.bbox.area()).unwrap_or(true) { l.plan = name; best = Some(l); }
+            }
+            Err(e) => tried.push(format!("{name}: not routable ({e})")),
+        }
+    }
+    let mut l = best.ok_or_else(|| anyhow!("pll layout: no plan could be routed:\n  {}", tried.join("\n  ")))?;
+    l.tried = tried;
+    Ok(l)
+}
 
 pub fn layout_from(p: Plan) -> Result<PllLayout> {
     let top = Cell::new(CELL);
@@ -526,6 +687,19 @@ pub fn layout_from(p: Plan) -> Result<PllLayout> {
                     if e.layer != Metal::M5 {
                         via::via_stack(&mut top, e.layer.min(Metal::M5), e.layer.max(Metal::M5), s)?;
                     } else { top.rect(Metal::M5.draw(), s); }
+                    // a pin close to the block edge: the stack at the pin and the one at the wire's end share
+                    // metals (an escape above Metal5 passes them both); a gap narrower than the metal's space
+                    // between their pads is filled (measured: TM1.b at 1.5 um on a pump supply on TM2)
+                    if let Some((a, b, ps)) = e.stack_at_pin {
+                        let ps = ps.shift(q.x, q.y);
+                        for m in metals_between(a, b) {
+                            if m == e.layer || !metals_between(e.layer, Metal::M5).contains(&m) { continue; }
+                            let (g0, g1) = if e.dir == Dir::Down { (s.y1, ps.y0) } else { (ps.y1, s.y0) };
+                            if g1 > g0 && g1 - g0 < space_of(m).max(1700) {
+                                top.rect(m.draw(), Rect::new(s.x0.max(ps.x0), g0, s.x1.min(ps.x1), g1));
+                            }
+                        }
+                    }
                     let (ty, _) = track_y[&e.net];
                     let (ya, yb) = if e.dir == Dir::Down { (ty, sy1) } else { (sy0, ty) };
                     verts.push(Vert { net: e.net.clone(), x: wire.cx(), w, y0: ya.min(yb), y1: ya.max(yb) });
@@ -610,7 +784,7 @@ pub fn layout_from(p: Plan) -> Result<PllLayout> {
     let mut bbox = top.bbox().unwrap();
     for (_, r) in &placed { bbox = bbox.union(r); }
     for (_, r, _) in &slot_rects { bbox = bbox.union(r); }
-    Ok(PllLayout { cell: top, routes, tracks, placed, slots: slot_rects, cdl, ports, bbox })
+    Ok(PllLayout { cell: top, routes, tracks, placed, slots: slot_rects, cdl, ports, bbox, plan: String::new(), tried: vec![] })
 }
 
 impl PllLayout {
@@ -674,30 +848,38 @@ pub fn check() -> Result<(PllLayout, TopCheck)> {
 
 /// Planted fault: the vtune channel track cut open (a 2 um gap half-way between its two joins, so
 /// the filter's tune output no longer reaches the VCO's varactors).  Returns the faulty top cell.
-pub fn vtune_opened(l: &PllLayout) -> Result<Cell> {
-    let t = *l.tracks.get("vtune").ok_or_else(|| anyhow!("no vtune track"))?;
-    let joins: Vec<i64> = l.routes.iter().filter(|(n, m, r)| n == "vtune" && *m == Metal::M5 && r.intersects(&t)).map(|(_, _, r)| r.cx()).collect();
-    let (a, b) = (joins.iter().min().copied().ok_or_else(|| anyhow!("vtune has no join"))?, joins.iter().max().copied().unwrap());
-    if b - a < 20_000 { bail!("vtune joins only {} nm apart", b - a); }
+pub fn vtune_opened(l: &PllLayout) -> Result<Cell> { track_opened(l, "vtune") }
+
+/// Planted fault: the channel track of `net` cut open half-way between its outermost joins.
+pub fn track_opened(l: &PllLayout, net: &str) -> Result<Cell> {
+    let t = *l.tracks.get(net).ok_or_else(|| anyhow!("no {net} track"))?;
+    let joins: Vec<i64> = l.routes.iter().filter(|(n, m, r)| n == net && *m == Metal::M5 && r.intersects(&t)).map(|(_, _, r)| r.cx()).collect();
+    let (a, b) = (joins.iter().min().copied().ok_or_else(|| anyhow!("{net} has no join"))?, joins.iter().max().copied().unwrap());
+    if b - a < 20_000 { bail!("{net} joins only {} nm apart", b - a); }
     let xm = (a + b) / 2 / 5 * 5;
     let mut c = l.cell.clone();
-    let k = c.shapes.iter().position(|s| s.layer == Metal::M4.draw() && s.rect == t).ok_or_else(|| anyhow!("vtune track shape not found"))?;
+    let k = c.shapes.iter().position(|s| s.layer == Metal::M4.draw() && s.rect == t).ok_or_else(|| anyhow!("{net} track shape not found"))?;
     c.shapes.remove(k);
     c.rect(Metal::M4.draw(), Rect::new(t.x0, t.y0, xm - 1000, t.y1));
     c.rect(Metal::M4.draw(), Rect::new(xm + 1000, t.y0, t.x1, t.y1));
     Ok(c)
 }
 
-/// The top level's planted layout faults (`lobench faults`): vtune route opened -> deep LVS must
-/// report a mismatch.  Rows (fault, checker, caught).
+/// The top level's planted layout faults (`lobench faults`): vtune route opened and fb (divider
+/// out -> PFD) route opened -> deep LVS must report a mismatch for each.  Rows (fault, checker, caught).
 pub fn layout_faults() -> Result<Vec<(String, String, bool)>> {
     let l = layout()?;
     let dir = crate::sim::build_root().join("pll/faults");
-    let f = vtune_opened(&l)?;
-    let (_, lv) = check_cell(&f, &l.cdl, &dir.join("vtune_opened"), false)?;
-    if let crate::verify::lvs::LvsOutcome::ToolFailure(w) = &lv.outcome { bail!("LVS tool failure on the vtune fault: {w}"); }
-    let caught = matches!(lv.outcome, crate::verify::lvs::LvsOutcome::Mismatch(_));
-    Ok(vec![("top level: vtune route opened".into(), "LVS".into(), caught)])
+    // vtune: filter -> VCO; fb: the assembled divider's output -> PFD (the divider block's own net)
+    let mut rows = vec![];
+    for net in ["vtune", "fb"] {
+        let f = track_opened(&l, net)?;
+        let (_, lv) = check_cell(&f, &l.cdl, &dir.join(format!("{net}_opened")), false)?;
+        if let crate::verify::lvs::LvsOutcome::ToolFailure(w) = &lv.outcome { bail!("LVS tool failure on the {net} fault: {w}"); }
+        let caught = matches!(lv.outcome, crate::verify::lvs::LvsOutcome::Mismatch(_));
+        rows.push((format!("top level: {net} route opened"), "LVS".to_string(), caught));
+    }
+    Ok(rows)
 }
 
 /// `area` figure of the laid-out PLL (bounding box, mm2) at the typ corner, and a note for the datasheet.
@@ -711,6 +893,8 @@ pub fn area_note(l: &PllLayout, c: Option<&TopCheck>) -> String {
     let mut s = format!("Bounding box of the whole laid-out PLL (`cells/pll/layout.rs`, kit stdcells included): {:.1} x {:.1} um = **{:.4} mm2** (limit 0.5 mm2).\n\n",
         l.bbox.w() as f64 / 1e3, l.bbox.h() as f64 / 1e3, l.area_mm2());
     s += &format!("- In it, drawn: {inc}.\n- In it as empty reserved slots (sizes guessed, not drawn): {missing}.\n");
+    s += &format!("- Floor plan kept (smallest of the routable candidates): {}.\n- Candidates tried:\n", l.plan);
+    for t in &l.tried { s += &format!("  - {t}\n"); }
     s += "- Blocks and their bounding boxes [um]:\n";
     for (n, r) in &l.placed { s += &format!("  - {n}: {:.1} x {:.1} = {:.4} mm2\n", r.w() as f64 / 1e3, r.h() as f64 / 1e3, r.area() as f64 * 1e-12); }
     if let Some(c) = c {
@@ -772,7 +956,7 @@ mod tests {
         for lb in &l.cell.labels { if lb.layer.datatype == 25 { assert!(words.contains(lb.text.as_str()), "label {} not in the netlist", lb.text); } }
         // the slots are counted in the area, and the area is at least the blocks' and slots' own
         let own: i64 = l.placed.iter().map(|(_, r)| r.area()).sum::<i64>() + l.slots.iter().map(|(_, r, _)| r.area()).sum::<i64>();
-        assert!(l.bbox.area() >= own && l.slots.len() == 2);
+        assert!(l.bbox.area() >= own && l.slots.len() == 1);
         for (_, r, _) in &l.slots { assert!(l.bbox.contains(r)); }
     }
     #[test]
@@ -783,6 +967,36 @@ mod tests {
         assert_eq!(m4(&f), m4(&l.cell) + 1);
         let t = l.tracks["vtune"];
         assert!(!f.shapes.iter().any(|s| s.layer == Metal::M4.draw() && s.rect == t));
+    }
+    #[test]
+    fn net_component_follows_cuts_only_where_both_metals_are() {
+        let mut c = Cell::new("t");
+        c.rect(Metal::M2.draw(), Rect::new(0, 0, 1000, 10_000)); // pin trunk
+        c.rect(Metal::M3.draw(), Rect::new(0, 9000, 20_000, 10_000)); // joined by a Via2 on the trunk
+        c.rect(Metal::M2.draw(), Rect::new(19_000, 0, 20_000, 10_000)); // under the M3 end, no cut there: another net
+        c.rect(crate::layout::layers::METALS[1].via_up().unwrap(), Rect::new(400, 9300, 600, 9500));
+        let comp = net_component(&c, Metal::M2, Rect::new(0, 0, 1000, 1000));
+        assert_eq!(comp.len(), 2, "{comp:?}");
+        assert!(comp.iter().any(|(m, r)| *m == Metal::M3 && r.x1 == 20_000));
+        assert!(!comp.iter().any(|(_, r)| r.x0 == 19_000));
+    }
+    #[test]
+    fn plans_name_every_block_once() {
+        let (bl, sl) = (blocks().unwrap(), slots());
+        assert!(plan_specs().iter().filter(|s| plan_of(s, &bl, &sl).is_ok()).count() >= 3);
+        let rf: PlanSpec = (vec![vec!["vco"], vec!["cp", "divider", "loop_filter"], vec!["pfd"]], vec![vec!["slot_vco_buffer"]]);
+        assert!(plan_of(&rf, &bl, &sl).is_err(), "the divider (div_inp) above the pump must be refused");
+        let bad: PlanSpec = (vec![vec!["vco"], vec!["cp", "cp"]], vec![]);
+        assert!(plan_of(&bad, &bl, &sl).is_err());
+        let short: PlanSpec = (vec![vec!["vco"]], vec![]);
+        assert!(plan_of(&short, &bl, &sl).is_err());
+    }
+    #[test]
+    fn the_smallest_routable_plan_is_kept() {
+        let l = layout().unwrap();
+        let areas: Vec<f64> = l.tried.iter().filter_map(|t| t.strip_suffix(" mm2").and_then(|x| x.rsplit(": ").next()).and_then(|x| x.parse().ok())).collect();
+        assert!(!areas.is_empty());
+        assert!(areas.iter().all(|a| l.area_mm2() <= a + 1e-4), "{:?} {}", l.tried, l.area_mm2());
     }
     #[test]
     fn free_sees_other_nets_only() {
@@ -821,10 +1035,25 @@ mod tests {
     fn probe_layout() {
         let l = layout().unwrap();
         println!("bbox {:?} {:.3} mm2", l.bbox, l.area_mm2());
+        println!("plan {}", l.plan);
+        for t in &l.tried { println!("  tried {t}"); }
         for (n, r) in &l.placed { println!("  {n} {:?}", r); }
         for (n, r) in &l.tracks { println!("  track {n} {:?}", r); }
         for (n, m, r) in &l.routes { if r.w().max(r.h()) > 100_000 { println!("  long route {n} {m:?} {:.1} x {:.1} um", r.w() as f64 / 1e3, r.h() as f64 / 1e3); } }
         let dir = crate::sim::build_root().join("pll/layout/views");
         write_views(&l, &dir).unwrap();
+    }
+}
+#[cfg(test)]
+mod probe_div {
+    #[test]
+    #[ignore]
+    fn probe_divider_pins() {
+        let d = crate::cells::divider::Divider::default();
+        let a = crate::cells::divider::assembled::layout(&d).unwrap();
+        println!("bbox {:?}", a.cell.bbox());
+        for p in &a.pins { println!("{} {:?} {:?}", p.net, p.metal, p.rect); }
+        let dir = crate::sim::build_root().join("pll/probe");
+        crate::cells::divider::assembled::write_views(&d, &a, &dir).unwrap();
     }
 }
