@@ -14,6 +14,7 @@ pub mod spur;
 pub mod power;
 pub mod lock;
 pub mod layout;
+pub mod pnoise;
 
 use crate::spec::{self, Figure};
 use anyhow::Result;
