@@ -8,7 +8,7 @@ const USAGE: &str = "usage: lobench <command>
   plan [--short]               frequency plan, with the counter speed measured at typ and the slow corner
   corners <bench> <typ|ci|full>  list a bench's corner set
   mc mirror [N]                fixed-seed mismatch Monte Carlo on the sg13_lv mirror (two seeds)
-  signoff <cell>... [--short]  (cells: mirror cp pfd filter vco vco_layout divider pll pll_layout) run a cell's benches, DRC, LVS, extraction and hold figures against the table
+  signoff <cell>... [--short]  (cells: mirror cp pfd filter vco vco_layout divider pll pll_layout pll_pn) run a cell's benches, DRC, LVS, extraction and hold figures against the table
   faults                       plant every fault in a copy and run the checker that must catch it
   lock                         top-level lock at the pll_lock ci corners (long; make lock)
   yield cp [N]                 pump Monte Carlo yield, N samples (make yield)
@@ -115,6 +115,8 @@ fn signoff(cell: &str, short: bool) -> Result<bool> {
         "pll" => cells::pll::signoff(short),
         // the whole-PLL layout alone (DRC + deep LVS; short: LVS), also part of `pll`
         "pll_layout" => cells::pll::layout::signoff(short).map(|(ok, f, _)| { lobench::spec::check(&[f]).ok(); ok }),
+        // closed-loop phase noise alone at the ci corners (also part of the long `pll`)
+        "pll_pn" => cells::pll::pnoise::signoff(),
         _ => bail!("unknown cell `{cell}`"),
     }
 }

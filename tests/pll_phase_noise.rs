@@ -83,6 +83,16 @@ fn measured_typ_and_planted_r_doubling() {
     assert!(x.duty > 1.5e-4 && x.duty < 1.6e-3, "duty {}", x.duty);
     let f = LoopFilter::default();
     let t = f.target;
+    // Z from the kit netlist's .ac against the target network (drawn values within 1 %, corner typ)
+    // (to 10 MHz: above, the rppd's parasitic capacitance shows; |G| < 1e-4 there)
+    let mut worst: f64 = 0.0;
+    for (k, fr) in x.src.f.iter().enumerate().filter(|(_, f)| **f <= 1e7) {
+        let (a, b) = (x.src.z[k], z_ideal(&t, *fr));
+        let e = ((a.0 - b.0).hypot(a.1 - b.1)) / b.0.hypot(b.1);
+        worst = worst.max(e);
+        assert!(e < 0.05, "Z at {fr} Hz: {a:?} vs target {b:?}");
+    }
+    println!("Z from the filter's .ac vs the target network, 100 Hz-10 MHz: worst {:.2} %", worst * 100.0);
     let g = LoopFilter { r1: res_for(2.0 * t[0], 2 * f.r1.segments), r3: res_for(2.0 * t[3], 2 * f.r3.segments),
         c1: cap_for(t[1] / 2.0, f.c1.units / 2), c2: cap_for(t[2] / 2.0, f.c2.units / 2), c3: cap_for(t[4] / 2.0, f.c3.units), ..f.clone() };
     let decks = vec![pnoise::filter_deck(&f, x.rout, Corner::TYP, "plant_nominal"), pnoise::filter_deck(&g, 2.0 * x.rout, Corner::TYP, "plant_r2x")];

@@ -24,7 +24,7 @@ use anyhow::Result;
 /// power at typ, the whole-PLL layout with its deep LVS and its area; the lock bench is left out
 /// (about 4-16 min per corner here).
 /// Long form: spur and power at the ci corners, the whole-PLL layout with DRC and deep LVS and its
-/// area, lock at the ci corners (80 us each).
+/// area, lock at the ci corners (80 us each), closed-loop phase noise at the ci corners (pnoise.rs).
 pub fn signoff(short: bool) -> Result<bool> {
     let t0 = std::time::Instant::now();
     let mut figs: Vec<Figure> = vec![];
@@ -58,6 +58,8 @@ pub fn signoff(short: bool) -> Result<bool> {
         figs.extend(lock::figures(&lk));
         if let Some(l) = lk.first() { lock::write_plot(l, "docs/plots/pll_lock.svg").ok(); }
         println!("  pll_lock: {:.1} s", t2.elapsed().as_secs_f64());
+        // closed-loop phase noise at the ci corners (pnoise.rs), saved as pll_phase_noise
+        match pnoise::signoff() { Ok(o) => ok &= o, Err(e) => { println!("  pll_phase_noise: FAILED: {e:#}"); ok = false; } }
     }
     // A bench that produced no figure for a corner is a failure, not a silent pass.
     if sp.iter().any(|s| !s.spur_dbc.is_finite()) || pw.iter().any(|p| p.total_mw().is_none()) { ok = false; }

@@ -201,6 +201,10 @@ impl CornerPn {
                 self.corner.name(), fc / 1e3, pm, pmd, self.duty, self.rout),
             None => println!("  {BENCH} {:<26} G: no unity-gain crossing on the grid", self.corner.name()),
         }
+        let k = |f: f64| self.src.f.iter().position(|&x| x >= f * (1.0 - 1e-9)).unwrap_or(0);
+        println!("    pump noise with UP and DN on: {:.2} / {:.2} pA/rtHz at 10 kHz / 1 MHz (x duty in the loop); filter noise at tune {:.1} / {:.1} nV/rtHz",
+            (self.src.s_icp[k(1e4)] / self.duty).sqrt() * 1e12, (self.src.s_icp[k(1e6)] / self.duty).sqrt() * 1e12,
+            self.src.s_vf[k(1e4)].sqrt() * 1e9, self.src.s_vf[k(1e6)].sqrt() * 1e9);
         println!("    {:>9} {:>9} {:>9} {:>9} {:>9} {:>9}   [dBc/Hz at 20 GHz]", "offset", "VCO", "pump", "filter", "ref+div", "TOTAL");
         for f in OFFSETS {
             let p = s.at(f);
@@ -282,4 +286,19 @@ pub fn sane(v: &[CornerPn]) -> Result<()> {
         if x.src.bandwidth_pm().is_none() { bail!("{BENCH} {}: no unity-gain crossing", x.corner.name()); }
     }
     Ok(())
+}
+
+/// Long-form step of `pll::signoff`: the bench at the ci corners, printed, checked, saved as
+/// `pll_phase_noise` (build/results/pll_phase_noise.toml) with the typ plot.
+pub fn signoff() -> Result<bool> {
+    let t0 = std::time::Instant::now();
+    let v = run(&corners(false))?;
+    for x in &v { x.print(); }
+    sane(&v)?;
+    let figs = figures(&v);
+    if let Some(x) = v.first() { write_plot(x, "docs/plots/pll_phase_noise.svg").ok(); }
+    let ok = crate::spec::check(&figs)?;
+    crate::spec::save_figures(BENCH, &figs).ok();
+    println!("  {BENCH}: {:.1} s", t0.elapsed().as_secs_f64());
+    Ok(ok)
 }
