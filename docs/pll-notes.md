@@ -257,3 +257,59 @@ A transistor divider in the loop would cost ~5 days (counter) to ~40 days (CML) 
 feasible.  Feasible and implemented: transistor PFD + pump + filter with the VA VCO + /N.
 `make lock` = the ci corners of pll_lock (80 us each, in parallel).  Short form: not in `make test`
 (the typ run alone took 16 min under load); the sign-off short form runs spur and power only.
+
+## pll_phase_noise: closed-loop phase noise (issue 6 item 3; cells/pll/pnoise.rs)
+
+Method (the usual linear phase-domain budget): each noise source that is a circuit is measured with
+ngspice on its own netlist, then all are combined through the loop's transfer functions
+(single-sided phase PSD S_phi, L = S_phi/2, all at the 20 GHz design point, N = 12800):
+
+| source | how it is obtained | to the output |
+|---|---|---|
+| loop G(s) | Icp/(2 pi) Z(s) 2 pi KVCO/(s N), Z = V(tune)/I(cp) from the filter netlist's own `.ac` (rppd + cap_cmim, pump's off-state output resistance beside it) | - |
+| VCO | free-running L(1 MHz) from build/results/vco.toml if the VCO bench ran, else **stated -95.6 dBc/Hz** (docs/vco-notes.md, typ, 21.4 GHz, used as-is at 20 GHz: 0.6 dB pessimistic); 1/f^2 | \|1/(1+G)\|^2 |
+| pump | `.noise` of the transistor pump (cells/cp) with UP and DN both on, output held at 0.6 V through a noiseless 1 ohm (current noise = voltage across it); times the duty t_reset/T_ref, t_reset = the transistor PFD's reset pulse measured per corner (pfd dead-zone deck, d = 0); referred by (2 pi/Icp)^2 | N^2 \|G/(1+G)\|^2 |
+| filter | `.noise` at tune of the filter netlist (rppd thermal + 1/f; the pump resistance is `noisy=0`) | (KVCO/f)^2 \|1/(1+G)\|^2 |
+| reference, divider | **ASSUMED** flat floors, -150 dBc/Hz each (not circuits of this kit) | N^2 \|G/(1+G)\|^2 |
+
+Measured (`lobench signoff pll_pn`, 17 s wall for 5 corners, `LOBENCH_JOBS=2`), dBc/Hz:
+
+| corner | f_c / PM (PM with T_ref/2) | offset | VCO | pump | filter | ref+div | **total** |
+|---|---|---|---|---|---|---|---|
+| tt 27 nom | 47.6 kHz / 55.8 deg (50.3) | 10 kHz | -71.9 | -65.6 | -73.6 | -63.9 | -61.0 |
+| | | 100 kHz | -73.2 | -78.8 | -76.3 | -70.4 | -67.6 |
+| | | 1 MHz | -95.6 | -121.9 | -107.3 | -110.7 | **-95.1** |
+| | | 10 MHz | -115.6 | -178.5 | -144.3 | -167.3 | -115.6 |
+| ss 85 lo | 48.0 kHz / 55.7 deg | 1 MHz | -95.6 | -120.0 | -106.5 | -110.7 | **-95.1** |
+| ff -40 hi | 47.3 kHz / 55.9 deg | 1 MHz | -95.6 | -123.8 | -108.4 | -110.7 | **-95.2** |
+| sf 85 lo | 48.0 kHz / 55.7 deg | 1 MHz | -95.6 | -121.1 | -106.5 | -110.7 | **-95.1** |
+| fs 85 lo | 48.0 kHz / 55.7 deg | 1 MHz | -95.6 | -120.9 | -106.5 | -110.7 | **-95.1** |
+
+Pump noise with both branches on: 26.7 / 8.9 pA/rtHz at 10 kHz / 1 MHz (tt); duty 9.7e-4 (620 ps of
+640 ns) at tt, 6.4e-4 ... 1.55e-3 over the corners. Filter noise at tune: 53 / 16.7 nV/rtHz at 10 kHz /
+1 MHz (tt). Plot of the tt case: docs/plots/pll_phase_noise.svg.
+
+Reading: at 1 MHz the loop gain is small, so the total is the VCO's own noise (+0.5 dB from the filter
+resistors); the filter term -107.3 dBc/Hz agrees with the hand analysis (-105.7 at KVCO 433 MHz/V, i.e.
+-107.2 at 366 MHz/V). In band (10-100 kHz) the assumed reference/divider floors x N^2 (82 dB) and the
+pump dominate; with a 50 kHz loop this does not reach the 1 MHz figure. The VCO term exceeds its
+free-running value near f_c (-73.2 against -75.6 at 100 kHz): the peaking of |1/(1+G)| at PM 56 deg.
+Figures: `phase_noise` row, bench `pll_phase_noise`, per corner, saved to build/results/pll_phase_noise.toml
+(the VCO's `vco.toml` is not touched). Limits of the figure: the VCO term is the stated typ value at every
+corner (the VCO bench is typ only); the corners are the pump's (mos/temperature/supply; rppd and MIM at typ);
+only the 20 GHz design point (KVCO/N spreads 3.6x over the bands, docs/hand-analysis.md); the reference and
+divider are assumptions.
+
+Phase margin: with the target filter values G gives PM 55.8 deg at 47.6 kHz (50.3 deg with the sampled
+PFD's T_ref/2 delay); the hand analysis states PM 65 deg before the delay. Not resolved here.
+
+Tests (tests/pll_phase_noise.rs, in CI through scripts/unit-tests: 6 s wall, 10 s CPU here):
+- known cases on the combination with Z of the target network: pump and filter noise zero -> total =
+  VCO x |1/(1+G)|^2 at every grid point (1e-6 dB) and the free-running -115.6 at 10 MHz; reference alone
+  at 200 Hz -> N^2 (ref + div) within 0.1 dB; a white pump current noise -> S_i (2 pi/Icp)^2 N^2; f_c and PM
+  of the target network within 40-60 kHz and 50-75 deg;
+- planted: doubled filter noise PSD -> filter contribution +3.01 dB at every offset;
+- measured at typ: Z from the kit netlist's `.ac` within 1.2 % of the target network (100 Hz-10 MHz);
+  planted on the kit netlist: R1, R3 doubled and C halved (same time constants, impedance x2) raise the
+  rppd noise at tune by +3.01 dB (1 kHz) ... +2.98 dB (10 MHz), checked at every point to +-0.3 dB
+  (a first version that doubled the segment count but kept the total R gave +0.03 dB and failed).
