@@ -301,7 +301,9 @@ only the 20 GHz design point (KVCO/N spreads 3.6x over the bands, docs/hand-anal
 divider are assumptions.
 
 Phase margin: with the target filter values G gives PM 55.8 deg at 47.6 kHz (50.3 deg with the sampled
-PFD's T_ref/2 delay); the hand analysis states PM 65 deg before the delay. Not resolved here.
+PFD's T_ref/2 delay); a separate numpy evaluation of the same ideal network gives 47.64 kHz / 55.9 deg.
+The hand analysis states PM 65 deg before the delay for these values: that statement does not match its
+own table (the lock bench and spur bench are unaffected: they simulate the real filter). Not resolved here.
 
 Tests (tests/pll_phase_noise.rs, in CI through scripts/unit-tests: 6 s wall, 10 s CPU here):
 - known cases on the combination with Z of the target network: pump and filter noise zero -> total =
