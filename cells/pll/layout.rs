@@ -150,9 +150,22 @@ pub fn blocks() -> Result<Vec<Block>> {
     let sp = divider::assembled::netlist(&div);
     let ports = subckt_ports(&sp, divider::assembled::CELL)?;
     out.push(Block { name: "divider", cell: Arc::new(dv.cell), pins: lef_pins(&dv.pins), subckt: divider::assembled::CELL.into(), ghosts: true,
-        map: mapping(&ports, |p| match p { "vdd" => "vdd_cml".into(), "vddl" => "vdd".into(), "gnd" => "vss".into(), "cp" => "div_inp".into(),
-            "cn" => "div_inn".into(), "out" => "fb".into(), "vcm" => "cml_vcm".into(), x if x.starts_with("ib") => format!("cml_{x}"), x => format!("cnt_{x}") }),
+        map: mapping(&ports, |p| match p { "vdd" => "vdd_cml".into(), "vddl" => "vdd".into(), "gnd" => "vss".into(), "cp" => "vco_tp".into(),
+            "cn" => "vco_tm".into(), "out" => "fb".into(), "vcm" => "cml_vcm".into(), x if x.starts_with("ib") => format!("cml_{x}"), x => format!("cnt_{x}") }),
         spice: sp, hoist: vec![] });
+    // the VCO output buffer (cells/vco/buffer_layout.rs): its own CDL (load spiral not drawn, its
+    // terminals cp/cm are ports); tank in (AC-coupled), outputs and the spiral's nets to top pins
+    // The buffer's generator stacks its rows in y (68 x 2130 um): it is placed transposed (two wrapper
+    // cells, see `BUF_WRAP`, the hierarchy kept) so that it lies along the channel under the VCO with
+    // its trunks (and pins) facing the channel.
+    let bl = vco::buffer_layout::layout(&v)?;
+    let (cell, pins) = turned(bl.cell, &bl.pins);
+    let sp = vco::buffer_layout::cdl(&v)?;
+    let ports = subckt_ports(&sp, vco::buffer_layout::CELL)?;
+    let sp = sp + &wrapper_cdl(vco::buffer_layout::CELL, &ports);
+    out.push(Block { name: "vco_buf", cell: Arc::new(cell), pins, subckt: BUF_WRAP.into(), ghosts: false,
+        map: mapping(&ports, |p| match p { "tp" => "vco_tp".into(), "tm" => "vco_tm".into(), "vdd" => "vdd".into(), "vss" => "vss".into(),
+            "cp" => "buf_ld_p".into(), "cm" => "buf_ld_m".into(), x => format!("buf_{x}") }), spice: sp, hoist: vec![] });
     let sp = pf.subckt(pfd::layout::CELL);
     let ports = subckt_ports(&sp, pfd::layout::CELL)?;
     out.push(Block { name: "pfd", cell: Arc::new(fl.cell), pins: lef_pins(&fl.pins), subckt: pfd::layout::CELL.into(), ghosts: true,
@@ -172,13 +185,27 @@ pub fn blocks() -> Result<Vec<Block>> {
     Ok(out)
 }
 
-/// The slots of the blocks not drawn yet.
-pub fn slots() -> Vec<Slot> {
-    vec![
-        Slot { name: "slot_vco_buffer", w: 150_000, h: 150_000, nets: ["vco_tp", "vco_tm", "div_inp", "div_inn"].iter().map(|s| s.to_string()).collect(),
-            why: "VCO output buffer (vco_buf: tank in, 50 ohm output to the pad edge, divider input): no layout generator on this branch; 150 x 150 um reserved (guess)" },
-    ]
+/// Name of the wrapper cell that lays the VCO buffer along the channel: it holds `vco_buf` transposed
+/// ((x, y) -> (y, x), GDS reflected + 90): the buffer's first rows (the tank coupling caps) at the left
+/// end, next to the VCO, and its trunk channel (pins) along the top, facing the routing channel.
+pub const BUF_WRAP: &str = "vco_buf_t";
+
+/// The wrapper cell around `c` (see `BUF_WRAP`) and the pins transposed.
+pub fn turned(c: Cell, pins: &[(String, Metal, Rect)]) -> (Cell, Vec<(String, Metal, Rect)>) {
+    let mut w = Cell::new(BUF_WRAP);
+    w.inst(&Arc::new(c), 0, 0, Orient::MXR90);
+    let pins = pins.iter().map(|(n, m, r)| (n.clone(), *m, Rect::new(r.y0, r.x0, r.y1, r.x1))).collect();
+    (w, pins)
 }
+
+/// The CDL of the wrapper (`BUF_WRAP`) around `.subckt inner` with `ports`.
+fn wrapper_cdl(inner: &str, ports: &[String]) -> String {
+    let p = ports.join(" ");
+    format!(".subckt {BUF_WRAP} {p}\nXbuf {p} {inner}\n.ends {BUF_WRAP}\n")
+}
+
+/// The slots of the blocks not drawn yet.
+pub fn slots() -> Vec<Slot> { vec![] }
 
 /// Nets that are ports of the top cell (everything but the internal loop nets).
 pub fn is_port(net: &str) -> bool { !matches!(net, "fb" | "up" | "upb" | "dn" | "dnb" | "cpout" | "vtune") }
@@ -423,26 +450,31 @@ pub struct Plan { pub upper: Vec<Vec<Item>>, pub lower: Vec<Vec<Item>> }
 pub type PlanSpec = (Vec<Vec<&'static str>>, Vec<Vec<&'static str>>);
 pub fn plan_specs() -> Vec<PlanSpec> {
     vec![
+        // the turned buffer alone under the channel (it is ~2.1 mm long), every other block above
+        (vec![vec!["vco"], vec!["divider", "loop_filter"], vec!["cp"], vec!["pfd"]], vec![vec!["vco_buf"]]),
+        (vec![vec!["vco"], vec!["divider", "loop_filter"], vec!["pfd"], vec!["cp"]], vec![vec!["vco_buf"]]),
+        (vec![vec!["vco"], vec!["divider"], vec!["cp", "loop_filter"], vec!["pfd"]], vec![vec!["vco_buf"]]),
+        (vec![vec!["vco"], vec!["divider", "pfd"], vec!["cp", "loop_filter"]], vec![vec!["vco_buf"]]),
         // the first arrangement (pump under the channel beside the buffer slot)
-        (vec![vec!["vco"], vec!["divider", "loop_filter"], vec!["pfd"]], vec![vec!["slot_vco_buffer"], vec!["cp"]]),
+        (vec![vec!["vco"], vec!["divider", "loop_filter"], vec!["pfd"]], vec![vec!["vco_buf"], vec!["cp"]]),
         // everything beside the VCO column: pump at the channel, divider and filter above it
-        (vec![vec!["vco"], vec!["cp", "divider", "loop_filter"], vec!["pfd"]], vec![vec!["slot_vco_buffer"]]),
-        (vec![vec!["vco"], vec!["cp", "loop_filter", "divider"], vec!["pfd"]], vec![vec!["slot_vco_buffer"]]),
-        (vec![vec!["vco"], vec!["divider", "cp", "loop_filter"], vec!["pfd"]], vec![vec!["slot_vco_buffer"]]),
-        (vec![vec!["vco"], vec!["loop_filter", "cp", "divider"], vec!["pfd"]], vec![vec!["slot_vco_buffer"]]),
-        (vec![vec!["vco"], vec!["divider", "loop_filter", "cp"], vec!["pfd"]], vec![vec!["slot_vco_buffer"]]),
-        (vec![vec!["vco"], vec!["divider", "loop_filter"], vec!["cp"], vec!["pfd"]], vec![vec!["slot_vco_buffer"]]),
-        (vec![vec!["vco"], vec!["divider", "loop_filter"], vec!["pfd"]], vec![vec!["slot_vco_buffer", "cp"]]),
+        (vec![vec!["vco"], vec!["cp", "divider", "loop_filter"], vec!["pfd"]], vec![vec!["vco_buf"]]),
+        (vec![vec!["vco"], vec!["cp", "loop_filter", "divider"], vec!["pfd"]], vec![vec!["vco_buf"]]),
+        (vec![vec!["vco"], vec!["divider", "cp", "loop_filter"], vec!["pfd"]], vec![vec!["vco_buf"]]),
+        (vec![vec!["vco"], vec!["loop_filter", "cp", "divider"], vec!["pfd"]], vec![vec!["vco_buf"]]),
+        (vec![vec!["vco"], vec!["divider", "loop_filter", "cp"], vec!["pfd"]], vec![vec!["vco_buf"]]),
+        (vec![vec!["vco"], vec!["divider", "loop_filter"], vec!["cp"], vec!["pfd"]], vec![vec!["vco_buf"]]),
+        (vec![vec!["vco"], vec!["divider", "loop_filter"], vec!["pfd"]], vec![vec!["vco_buf", "cp"]]),
         // pump and filter beside the VCO, the divider under the channel
-        (vec![vec!["vco"], vec!["cp", "loop_filter"], vec!["pfd"]], vec![vec!["slot_vco_buffer"], vec!["divider"]]),
-        (vec![vec!["vco"], vec!["loop_filter", "cp"], vec!["pfd"]], vec![vec!["slot_vco_buffer"], vec!["divider"]]),
+        (vec![vec!["vco"], vec!["cp", "loop_filter"], vec!["pfd"]], vec![vec!["vco_buf"], vec!["divider"]]),
+        (vec![vec!["vco"], vec!["loop_filter", "cp"], vec!["pfd"]], vec![vec!["vco_buf"], vec!["divider"]]),
         // pump beside the VCO, divider and filter under the channel
-        (vec![vec!["vco"], vec!["cp"], vec!["pfd"]], vec![vec!["slot_vco_buffer"], vec!["divider"], vec!["loop_filter"]]),
-        (vec![vec!["vco"], vec!["cp", "divider"], vec!["pfd"]], vec![vec!["slot_vco_buffer"], vec!["loop_filter"]]),
-        (vec![vec!["vco"], vec!["cp", "loop_filter"], vec!["pfd"]], vec![vec!["slot_vco_buffer", "divider"]]),
+        (vec![vec!["vco"], vec!["cp"], vec!["pfd"]], vec![vec!["vco_buf"], vec!["divider"], vec!["loop_filter"]]),
+        (vec![vec!["vco"], vec!["cp", "divider"], vec!["pfd"]], vec![vec!["vco_buf"], vec!["loop_filter"]]),
+        (vec![vec!["vco"], vec!["cp", "loop_filter"], vec!["pfd"]], vec![vec!["vco_buf", "divider"]]),
         // no lower row: the buffer slot beside the VCO at the channel
-        (vec![vec!["vco"], vec!["slot_vco_buffer"], vec!["cp", "divider", "loop_filter"], vec!["pfd"]], vec![]),
-        (vec![vec!["vco"], vec!["slot_vco_buffer"], vec!["cp", "loop_filter", "divider"], vec!["pfd"]], vec![]),
+        (vec![vec!["vco"], vec!["vco_buf"], vec!["cp", "divider", "loop_filter"], vec!["pfd"]], vec![]),
+        (vec![vec!["vco"], vec!["vco_buf"], vec!["cp", "loop_filter", "divider"], vec!["pfd"]], vec![]),
     ]
 }
 
@@ -789,6 +821,14 @@ pub fn layout_from(p: Plan) -> Result<PllLayout> {
 
 impl PllLayout {
     pub fn area_mm2(&self) -> f64 { self.bbox.area() as f64 * 1e-12 }
+    /// Drawn top-level wire length of `net` [um]: the sum of its route rectangles' long sides
+    /// (escapes, Metal5 verticals, the Metal4 track; via stacks not counted).
+    pub fn wire_um(&self, net: &str) -> f64 { self.routes.iter().filter(|(n, _, _)| n == net).map(|(_, _, r)| r.w().max(r.h()) as f64 / 1e3).sum() }
+    /// One line on the tank nets' routes (VCO core -> buffer and divider inputs).
+    pub fn tank_summary(&self) -> String {
+        let per = |net: &str| { let v: Vec<String> = self.routes.iter().filter(|(n, _, _)| n == net).map(|(_, m, r)| format!("{m:?} {:.1}", r.w().max(r.h()) as f64 / 1e3)).collect(); v.join(" + ") };
+        format!("tank routes: vco_tp {:.1} um ({}), vco_tm {:.1} um ({})", self.wire_um("vco_tp"), per("vco_tp"), self.wire_um("vco_tm"), per("vco_tm"))
+    }
     pub fn names(&self) -> Vec<&str> { self.placed.iter().map(|(n, _)| n.as_str()).collect() }
 }
 
@@ -956,7 +996,7 @@ mod tests {
         for lb in &l.cell.labels { if lb.layer.datatype == 25 { assert!(words.contains(lb.text.as_str()), "label {} not in the netlist", lb.text); } }
         // the slots are counted in the area, and the area is at least the blocks' and slots' own
         let own: i64 = l.placed.iter().map(|(_, r)| r.area()).sum::<i64>() + l.slots.iter().map(|(_, r, _)| r.area()).sum::<i64>();
-        assert!(l.bbox.area() >= own && l.slots.len() == 1);
+        assert!(l.bbox.area() >= own && l.slots.is_empty());
         for (_, r, _) in &l.slots { assert!(l.bbox.contains(r)); }
     }
     #[test]
@@ -984,7 +1024,7 @@ mod tests {
     fn plans_name_every_block_once() {
         let (bl, sl) = (blocks().unwrap(), slots());
         assert!(plan_specs().iter().filter(|s| plan_of(s, &bl, &sl).is_ok()).count() >= 3);
-        let rf: PlanSpec = (vec![vec!["vco"], vec!["cp", "divider", "loop_filter"], vec!["pfd"]], vec![vec!["slot_vco_buffer"]]);
+        let rf: PlanSpec = (vec![vec!["vco"], vec!["cp", "divider", "loop_filter"], vec!["pfd"]], vec![vec!["vco_buf"]]);
         assert!(plan_of(&rf, &bl, &sl).is_err(), "the divider (div_inp) above the pump must be refused");
         let bad: PlanSpec = (vec![vec!["vco"], vec!["cp", "cp"]], vec![]);
         assert!(plan_of(&bad, &bl, &sl).is_err());
@@ -1036,6 +1076,7 @@ mod tests {
         let l = layout().unwrap();
         println!("bbox {:?} {:.3} mm2", l.bbox, l.area_mm2());
         println!("plan {}", l.plan);
+        println!("{}", l.tank_summary());
         for t in &l.tried { println!("  tried {t}"); }
         for (n, r) in &l.placed { println!("  {n} {:?}", r); }
         for (n, r) in &l.tracks { println!("  track {n} {:?}", r); }

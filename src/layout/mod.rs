@@ -92,7 +92,9 @@ impl Rect {
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Default)]
 pub enum Orient { #[default] R0, R90, R180, R270, /// mirror about the x axis (y -> -y)
     MX, /// mirror about the y axis (x -> -x)
-    MY }
+    MY, /// GDS reflected + 90: transpose (x, y) -> (y, x)
+    MXR90, /// GDS reflected + 270: anti-transpose (x, y) -> (-y, -x)
+    MXR270 }
 
 #[derive(Clone, Copy, Debug)]
 struct Xform { o: Orient, dx: i64, dy: i64 }
@@ -100,7 +102,7 @@ impl Xform {
     fn apply(&self, x: i64, y: i64) -> (i64, i64) {
         let (x, y) = match self.o {
             Orient::R0 => (x, y), Orient::R90 => (-y, x), Orient::R180 => (-x, -y), Orient::R270 => (y, -x),
-            Orient::MX => (x, -y), Orient::MY => (-x, y),
+            Orient::MX => (x, -y), Orient::MY => (-x, y), Orient::MXR90 => (y, x), Orient::MXR270 => (-y, -x),
         };
         (x + self.dx, y + self.dy)
     }
@@ -109,7 +111,7 @@ impl Xform {
         // compose orientations by applying to unit vectors
         let f = |x: i64, y: i64| { let a = Xform { o: inner.o, dx: 0, dy: 0 }.apply(x, y); Xform { o: self.o, dx: 0, dy: 0 }.apply(a.0, a.1) };
         let ex = f(1, 0); let ey = f(0, 1);
-        let o = [Orient::R0, Orient::R90, Orient::R180, Orient::R270, Orient::MX, Orient::MY].into_iter().find(|o| {
+        let o = [Orient::R0, Orient::R90, Orient::R180, Orient::R270, Orient::MX, Orient::MY, Orient::MXR90, Orient::MXR270].into_iter().find(|o| {
             let t = Xform { o: *o, dx: 0, dy: 0 }; t.apply(1, 0) == ex && t.apply(0, 1) == ey
         }).unwrap_or(Orient::R0);
         let (dx, dy) = self.apply(inner.dx, inner.dy);
@@ -268,6 +270,8 @@ impl Cell {
                 Orient::R270 => Some(GdsStrans { angle: Some(270.0), ..Default::default() }),
                 Orient::MX => Some(GdsStrans { reflected: true, ..Default::default() }),
                 Orient::MY => Some(GdsStrans { reflected: true, angle: Some(180.0), ..Default::default() }),
+                Orient::MXR90 => Some(GdsStrans { reflected: true, angle: Some(90.0), ..Default::default() }),
+                Orient::MXR270 => Some(GdsStrans { reflected: true, angle: Some(270.0), ..Default::default() }),
             };
             s.elems.push(GdsElement::GdsStructRef(GdsStructRef { name: i.cell.name.clone(), xy: p(i.dx, i.dy), strans, ..Default::default() }));
         }
@@ -395,7 +399,7 @@ fn orient_of(s: &Option<GdsStrans>) -> Result<Orient> {
     let a = s.angle.unwrap_or(0.0).rem_euclid(360.0).round() as i64;
     Ok(match (s.reflected, a) {
         (false, 0) => Orient::R0, (false, 90) => Orient::R90, (false, 180) => Orient::R180, (false, 270) => Orient::R270,
-        (true, 0) => Orient::MX, (true, 180) => Orient::MY,
+        (true, 0) => Orient::MX, (true, 180) => Orient::MY, (true, 90) => Orient::MXR90, (true, 270) => Orient::MXR270,
         (r, a) => bail!("unsupported reference orientation (reflected {r}, angle {a})"),
     })
 }
@@ -416,6 +420,29 @@ fn poly_bbox(pts: &[(i64, i64)]) -> Rect {
 #[cfg(test)]
 mod tests {
     use super::*;
+    #[test]
+    fn transposed_references_flatten_and_round_trip() {
+        let mut leaf = Cell::new("tl");
+        leaf.rect(layers::M2, Rect::new(0, 0, 1000, 3000));
+        let leaf = Arc::new(leaf);
+        let mut top = Cell::new("tt");
+        top.inst(&leaf, 0, 0, Orient::MXR90).inst(&leaf, 10_000, 0, Orient::MXR270);
+        let f = top.flatten();
+        assert_eq!(f.shapes[0].rect, Rect::new(0, 0, 3000, 1000));
+        assert_eq!(f.shapes[1].rect, Rect::new(7000, -1000, 10_000, 0));
+        // an MX inside an R90 is the transpose too
+        let mut m = Cell::new("tm"); m.inst(&leaf, 0, 0, Orient::MX);
+        let mut w = Cell::new("tw"); w.inst(&Arc::new(m), 0, 0, Orient::R90);
+        assert_eq!(w.flatten().shapes[0].rect, Rect::new(0, 0, 3000, 1000));
+        let p = std::env::temp_dir().join(format!("lobench_transpose_{}.gds", std::process::id()));
+        top.write_gds(&p).unwrap();
+        let back = Cell::from_gds(&p, Some("tt")).unwrap();
+        let _ = std::fs::remove_file(&p);
+        let mut a: Vec<Rect> = back.flatten().shapes.iter().map(|s| s.rect).collect();
+        let mut b: Vec<Rect> = f.shapes.iter().map(|s| s.rect).collect();
+        a.sort(); b.sort();
+        assert_eq!(a, b);
+    }
     #[test]
     fn gds_round_trip_flattens_references() {
         let mut leaf = Cell::new("leaf");
