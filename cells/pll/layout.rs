@@ -606,7 +606,21 @@ pub fn layout_from(p: Plan) -> Result<PllLayout> {
     // The lower row moves right in 1 um steps until no two channel verticals of different nets collide.
     let mut last_err = String::new();
     let mut found = None;
-    'shift: for shift in (0..=200).map(|k| k * 1000) {
+    // The tank pair: if the VCO (upper row) and a lower-row block (the buffer) both take vco_tp and
+    // vco_tm straight to the channel, the search starts at the shift that puts the lower pair's centre
+    // under the VCO's (both tank routes then cross the same channel distance: symmetric lengths).
+    let tank_mid = |upper: bool| -> Option<i64> {
+        let xs: Vec<i64> = pl.iter().filter(|q| q.upper == upper).flat_map(|q| {
+            let x0 = col_x[&(q.upper, q.col)].0 - q.eff.x0;
+            q.esc.iter().filter(|e| (e.net == "vco_tp" || e.net == "vco_tm") && matches!(e.dir, Dir::Down | Dir::Up)).map(move |e| (e.net.clone(), x0 + e.wire.cx()))
+        }).filter(|(n, _)| n == "vco_tp").map(|(_, x)| x).chain(pl.iter().filter(|q| q.upper == upper).flat_map(|q| {
+            let x0 = col_x[&(q.upper, q.col)].0 - q.eff.x0;
+            q.esc.iter().filter(|e| e.net == "vco_tm" && matches!(e.dir, Dir::Down | Dir::Up)).map(move |e| x0 + e.wire.cx())
+        })).collect();
+        (xs.len() == 2).then(|| (xs[0] + xs[1]) / 2)
+    };
+    let shift0 = match (tank_mid(true), tank_mid(false)) { (Some(u), Some(l)) if u > l => (u - l) / 1000, _ => 0 };
+    'shift: for shift in (shift0..=shift0 + 200).map(|k| k * 1000) {
         let mut top = top.clone();
         for q in pl.iter_mut() { let (x0, _) = col_x[&(q.upper, q.col)]; q.x = x0 - q.eff.x0 + if q.upper { 0 } else { shift }; }
         // --- 3. verticals (x known; y relative to the channel edges: filled after the channel is sized)
@@ -824,10 +838,23 @@ impl PllLayout {
     /// Drawn top-level wire length of `net` [um]: the sum of its route rectangles' long sides
     /// (escapes, Metal5 verticals, the Metal4 track; via stacks not counted).
     pub fn wire_um(&self, net: &str) -> f64 { self.routes.iter().filter(|(n, _, _)| n == net).map(|(_, _, r)| r.w().max(r.h()) as f64 / 1e3).sum() }
+    /// Length of `net`'s path from the VCO core to the buffer [um]: the VCO's escape and vertical (the
+    /// routes over the VCO's x range, above the channel track), the buffer's (the routes below the
+    /// track) and the part of the track between them.  None without a VCO and a buffer.
+    pub fn tank_path_um(&self, net: &str) -> Option<f64> {
+        let vco = self.placed.iter().find(|(n, _)| n == "vco")?.1;
+        self.placed.iter().find(|(n, _)| n == "vco_buf")?;
+        let t = *self.tracks.get(net)?;
+        let parts: Vec<&Rect> = self.routes.iter().filter(|(n, _, r)| n == net && *r != t
+            && ((r.cx() >= vco.x0 && r.cx() <= vco.x1 && r.y0 >= t.y0) || r.y1 <= t.y1)).map(|(_, _, r)| r).collect();
+        let (a, b) = (parts.iter().map(|r| r.cx()).min()?, parts.iter().map(|r| r.cx()).max()?);
+        Some((parts.iter().map(|r| r.w().max(r.h())).sum::<i64>() + (b - a)) as f64 / 1e3)
+    }
     /// One line on the tank nets' routes (VCO core -> buffer and divider inputs).
     pub fn tank_summary(&self) -> String {
         let per = |net: &str| { let v: Vec<String> = self.routes.iter().filter(|(n, _, _)| n == net).map(|(_, m, r)| format!("{m:?} {:.1}", r.w().max(r.h()) as f64 / 1e3)).collect(); v.join(" + ") };
-        format!("tank routes: vco_tp {:.1} um ({}), vco_tm {:.1} um ({})", self.wire_um("vco_tp"), per("vco_tp"), self.wire_um("vco_tm"), per("vco_tm"))
+        let p = |n: &str| self.tank_path_um(n).map(|x| format!("{x:.1} um")).unwrap_or("-".into());
+        format!("tank VCO core -> buffer: vco_tp {}, vco_tm {}; whole tank routes (with the divider branch): vco_tp {:.1} um ({}), vco_tm {:.1} um ({})", p("vco_tp"), p("vco_tm"), self.wire_um("vco_tp"), per("vco_tp"), self.wire_um("vco_tm"), per("vco_tm"))
     }
     pub fn names(&self) -> Vec<&str> { self.placed.iter().map(|(n, _)| n.as_str()).collect() }
 }
@@ -881,6 +908,7 @@ pub fn check() -> Result<(PllLayout, TopCheck)> {
     let d = d.unwrap();
     println!("  pll layout: {}", d.summary());
     println!("  pll layout: LVS (deep, {} ports) {:?} ({:.1} s)", l.ports.len(), lv.outcome, lv.seconds);
+    println!("  pll layout: {}", l.tank_summary());
     println!("  pll layout: {:.1} s", t0.elapsed().as_secs_f64());
     let area_mm2 = l.area_mm2();
     Ok((l, TopCheck { drc: d, lvs: lv, area_mm2 }))
@@ -905,6 +933,22 @@ pub fn track_opened(l: &PllLayout, net: &str) -> Result<Cell> {
     Ok(c)
 }
 
+/// Planted fault: the buffer's vco_tp input opened (the Metal5 vertical from the channel track down
+/// to the buffer's escape removed; its via stacks stay).  Returns the faulty top cell.
+pub fn buffer_input_opened(l: &PllLayout) -> Result<Cell> {
+    let t = *l.tracks.get("vco_tp").ok_or_else(|| anyhow!("no vco_tp track"))?;
+    let r = l.routes.iter().find(|(n, m, r)| n == "vco_tp" && *m == Metal::M5 && r.y1 <= t.y1).map(|x| x.2).ok_or_else(|| anyhow!("no buffer-side vco_tp vertical"))?;
+    let mut c = l.cell.clone();
+    let k = c.shapes.iter().position(|s| s.layer == Metal::M5.draw() && s.rect == r).ok_or_else(|| anyhow!("vco_tp vertical shape not found"))?;
+    c.shapes.remove(k);
+    // keep the stacks' own Metal5 pads at both ends, open the middle
+    let h = r.h();
+    if h < 6000 { bail!("buffer vco_tp vertical only {h} nm long"); }
+    c.rect(Metal::M5.draw(), Rect::new(r.x0, r.y0, r.x1, r.y0 + h / 2 - 1000));
+    c.rect(Metal::M5.draw(), Rect::new(r.x0, r.y0 + h / 2 + 1000, r.x1, r.y1));
+    Ok(c)
+}
+
 /// The top level's planted layout faults (`lobench faults`): vtune route opened and fb (divider
 /// out -> PFD) route opened -> deep LVS must report a mismatch for each.  Rows (fault, checker, caught).
 pub fn layout_faults() -> Result<Vec<(String, String, bool)>> {
@@ -919,6 +963,11 @@ pub fn layout_faults() -> Result<Vec<(String, String, bool)>> {
         let caught = matches!(lv.outcome, crate::verify::lvs::LvsOutcome::Mismatch(_));
         rows.push((format!("top level: {net} route opened"), "LVS".to_string(), caught));
     }
+    // the tank -> buffer connection (vco_tp at the buffer's input)
+    let f = buffer_input_opened(&l)?;
+    let (_, lv) = check_cell(&f, &l.cdl, &dir.join("buf_tp_opened"), false)?;
+    if let crate::verify::lvs::LvsOutcome::ToolFailure(w) = &lv.outcome { bail!("LVS tool failure on the buffer-input fault: {w}"); }
+    rows.push(("top level: VCO buffer's vco_tp input opened".to_string(), "LVS".to_string(), matches!(lv.outcome, crate::verify::lvs::LvsOutcome::Mismatch(_))));
     Ok(rows)
 }
 
@@ -956,6 +1005,7 @@ pub fn signoff(short: bool) -> Result<(bool, crate::spec::Figure, String)> {
     let mut ok = lv.outcome.is_match();
     if let Some(d) = &d { println!("  pll layout: {}", d.summary()); ok &= d.clean(); } else { println!("  pll layout: DRC not run in the short form"); }
     println!("  pll layout: LVS (deep, {} ports) {:?} ({:.1} s)", l.ports.len(), lv.outcome, lv.seconds);
+    println!("  pll layout: {}", l.tank_summary());
     println!("  pll layout: {:.1} s", t0.elapsed().as_secs_f64());
     let note = match d { Some(d) => area_note(&l, Some(&TopCheck { drc: d, lvs: lv, area_mm2: l.area_mm2() })), None => area_note(&l, None) };
     Ok((ok, area_figure(&l), note))
@@ -984,7 +1034,7 @@ mod tests {
         // every block is an instance of the top cell and a subckt call of the top netlist
         let top = l.cdl.split(".SUBCKT pll_top").nth(1).unwrap();
         for (n, _) in &l.placed {
-            assert!(l.cell.insts.iter().any(|i| i.cell.name == *n || (n == "vco" && i.cell.name == "vco_core")), "{n} not placed");
+            assert!(l.cell.insts.iter().any(|i| i.cell.name == *n || (n == "vco" && i.cell.name == "vco_core") || (n == "vco_buf" && i.cell.name == BUF_WRAP)), "{n} not placed");
             assert!(top.lines().any(|x| x.starts_with(&format!("X{n} "))), "{n} not in the top netlist");
         }
         // the loop nets are routed and named, and the inductor sits in the top netlist with the tank nets
@@ -998,6 +1048,18 @@ mod tests {
         let own: i64 = l.placed.iter().map(|(_, r)| r.area()).sum::<i64>() + l.slots.iter().map(|(_, r, _)| r.area()).sum::<i64>();
         assert!(l.bbox.area() >= own && l.slots.is_empty());
         for (_, r, _) in &l.slots { assert!(l.bbox.contains(r)); }
+    }
+    #[test]
+    fn the_buffer_sits_at_the_tank_with_short_symmetric_routes() {
+        let l = layout().unwrap();
+        assert!(l.placed.iter().any(|(n, _)| n == "vco_buf") && l.slots.is_empty());
+        let (p, m) = (l.tank_path_um("vco_tp").unwrap(), l.tank_path_um("vco_tm").unwrap());
+        // short: under 300 um each (the VCO's own 118 um TopMetal1 escape included); symmetric within 2 %
+        assert!(p < 300.0 && m < 300.0 && (p - m).abs() < 0.02 * p.max(m), "{}", l.tank_summary());
+        // the buffer's outputs, bias and the undrawn spiral's terminals are top-level ports; the divider is on the tank
+        for n in ["buf_op", "buf_om", "buf_ibias", "buf_ld_p", "buf_ld_m", "vco_tp", "vco_tm"] { assert!(l.ports.contains(&n.to_string()), "{n}"); }
+        assert!(l.cdl.lines().any(|x| x.starts_with("Xdivider ") && x.contains(" vco_tp ") && x.contains(" vco_tm ")));
+        assert!(l.cdl.lines().any(|x| x.starts_with("Xvco_buf vco_tp vco_tm ")), "{}", l.cdl);
     }
     #[test]
     fn the_vtune_fault_cuts_only_the_vtune_track() {
@@ -1077,6 +1139,7 @@ mod tests {
         println!("bbox {:?} {:.3} mm2", l.bbox, l.area_mm2());
         println!("plan {}", l.plan);
         println!("{}", l.tank_summary());
+        for (n, m, r) in &l.routes { if n.starts_with("vco_t") { println!("  {n} {m:?} {r:?}"); } }
         for t in &l.tried { println!("  tried {t}"); }
         for (n, r) in &l.placed { println!("  {n} {:?}", r); }
         for (n, r) in &l.tracks { println!("  track {n} {:?}", r); }
