@@ -8,15 +8,18 @@
 //! Floor plan (y up): two rows of columns around one horizontal routing channel, e.g.
 //!
 //! ```text
-//!   upper row:  | VCO core | pump (next to the channel), divider, loop filter | PFD |
+//!   upper row:  | VCO core | divider, loop filter | pump | PFD |
 //!   ------------  stack band / channel (one horizontal Metal4 track per net) / stack band  ----
-//!   lower row:  | VCO buffer slot |
+//!   lower row:  | VCO output buffer (transposed: ~2.1 mm along the channel, 69 um tall)  |
 //! ```
 //!
-//! The VCO sits at the left edge with its tank pins (tp/tm) facing the channel; the buffer slot below
-//! it takes the tank and drives the left (pad) edge and the divider input.  Which block goes into
-//! which column is not fixed: `plan_specs()` lists a few arrangements, each is laid out and routed,
-//! and the one with the smallest bounding box is kept (`PllLayout::plan`, `tried`).
+//! The VCO sits at the left edge with its tank pins (tp/tm) facing the channel; the output buffer
+//! (`cells/vco/buffer_layout.rs`, held transposed in the wrapper cell `vco_buf_t`) lies under it with its
+//! tp/tm pins facing the channel, its tank pair centred under the VCO's (symmetric tank routes,
+//! `tank_path_um`); the divider's clock input is on the same tank nets.  The buffer's outputs, bias
+//! and the (undrawn) load spiral's terminals are top-level ports.  Which block goes into which column
+//! is not fixed: `plan_specs()` lists a few arrangements, each is laid out and routed, and the one with
+//! the smallest bounding box is kept (`PllLayout::plan`, `tried`).
 //!
 //! Routing: every block pin leaves its block on one layer ("escape") towards the channel if the
 //! block is the one next to the channel in its column and that way is free, else sideways into the
@@ -26,9 +29,8 @@
 //! is not taken; one escape per pin is chosen by a depth-first search so that no two nets' escapes
 //! come too close, and a pin with no way out of its own shape leaves from another shape of its net
 //! (`net_component`).  The top cell carries a pin (metal, pin shape, text) for every port net and a
-//! text for every internal one.  One piece is not drawn yet (no generator on this branch): the VCO
-//! buffer; it has an empty reserved slot (counted in the area) and the nets that would reach it end
-//! in top-level pins at the slot's edge.
+//! text for every internal one.  Slots (reserved empty areas for blocks without a generator) are
+//! still supported, none is used now.
 use crate::cells::pfd::layout::{kit_lef, read_lef_cell};
 use crate::layout::{via, Cell, Metal, Orient, Rect};
 use anyhow::{anyhow, bail, Result};
@@ -878,7 +880,8 @@ pub fn write_cell(c: &Cell, cdl_text: &str, dir: &std::path::Path) -> Result<(st
 /// The blocks drawn in the top level and the ones missing, for reports.
 pub fn contents(l: &PllLayout) -> (String, String) {
     (l.placed.iter().map(|(n, _)| n.as_str()).collect::<Vec<_>>().join(", "),
-     l.slots.iter().map(|(n, r, _)| format!("{n} ({:.0} x {:.0} um reserved, not drawn)", r.w() as f64 / 1e3, r.h() as f64 / 1e3)).collect::<Vec<_>>().join(", "))
+     if l.slots.is_empty() { "none (the VCO buffer's load spiral is not drawn inside its block; its terminals are the top ports buf_ld_p/buf_ld_m)".into() } else {
+     l.slots.iter().map(|(n, r, _)| format!("{n} ({:.0} x {:.0} um reserved, not drawn)", r.w() as f64 / 1e3, r.h() as f64 / 1e3)).collect::<Vec<_>>().join(", ") })
 }
 
 /// Result of the top-level checks.

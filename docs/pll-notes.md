@@ -282,6 +282,52 @@ div_inn) runs 180 um of 0.4 um Metal5 from the assembled cell's cp/cn pins (insi
 top of the CML chain) down through the chain to the channel, in every plan: a property of the
 assembled cell's pin placement, to be moved to its channel edge in cells/divider (not my area).
 
+### The VCO output buffer in the top (2026-12-16, pll-buf branch)
+
+The empty `slot_vco_buffer` is gone: the buffer block is the child cell `vco_buf` from
+`cells/vco/buffer_layout.rs::layout` with its own CDL (`buffer_layout::cdl`: the load spiral is not
+drawn, its terminals cp/cm are ports), hierarchy kept.  Its generator stacks every device row in y
+(68.6 x 2129.6 um), so the top holds it in a wrapper cell `vco_buf_t` **transposed** ((x, y) -> (y, x),
+GDS reflected + 90; two new `Orient` variants MXR90/MXR270 in `src/layout/mod.rs`, which before this
+fell back to R0 when an MX sat inside an R90 -- the unit test `transposed_references_flatten_and_round_trip`
+pins flatten and the GDS round trip): it lies along the channel under the VCO, 2129.6 x 68.6 um, its
+coupling caps (the tank inputs) at the left end and its trunk pins facing the channel.  The CDL has
+`.subckt vco_buf_t` calling `vco_buf` (deep LVS matches pll_top > vco_buf_t > vco_buf; no black box).
+
+Nets: buffer tp/tm = vco_tp/vco_tm; the divider's clock input (cp/cn) is now also on vco_tp/vco_tm
+(before, div_inp/div_inn ended at the slot as separate ports); buffer outputs `buf_op`/`buf_om`, bias
+`buf_ibias` and the undrawn spiral's terminals `buf_ld_p`/`buf_ld_m` are top-level ports (34 ports).
+
+Tank routes, VCO core -> buffer input (`PllLayout::tank_path_um`, printed by `signoff pll_layout`):
+**vco_tp 255.3 um, vco_tm 254.3 um** = the VCO's own TopMetal1 escape 118.1 um + Metal5 ~22 um down to
+the Metal4 track + ~50 um of Metal4 track + Metal5 ~16 um + the buffer's Metal4 escape ~48 um.  The
+lower row's shift starts where the buffer's tp/tm pair is centred under the VCO's tp/tm pins (109 um
+apart at the bars' outer ends, while the buffer's trunks are 8.7 um apart), which makes the two equal;
+without it they were 208.9 / 306.3 um (the unit test `the_buffer_sits_at_the_tank_with_short_symmetric_routes`
+fails then: measured).  Whole tank nets including the divider branch: 590.4 / 533.2 um.  The
+remaining length is mostly the VCO's 118 um TopMetal1 escape (from the bar ends down past its ring)
+and the channel crossing; shorter needs pins on the VCO's channel edge and the buffer's inputs at its
+edge (generators in cells/vco, not this branch).
+
+Measured (this branch, load from other helpers on the machine):
+
+| check | command | result |
+|---|---|---|
+| area | `lobench signoff pll_layout` | **2192.2 x 810.8 um = 1.7773 mm2** (was 0.8153 with the 150 x 150 slot; limit 0.5: FAIL) |
+| DRC full deck, no density | same | **clean** (149.5 s) |
+| LVS deep | same | **Match** (26.9 s), 34 ports |
+| long form cost | `/usr/bin/time -v lobench signoff pll_layout` | 154.6 s wall, 190 CPU-s |
+| short form (CI) | `lobench signoff pll_layout --short` | Match; 34.8 s wall, 31 CPU-s alone (50.8 s wall with the fault run beside it) |
+| faults | `cargo test --release --lib top_faults -- --ignored --nocapture` | vtune opened, fb opened, **buffer's vco_tp input opened (new)**: all 3 caught by deep LVS, 86.7 s (the new row adds ~30 s) |
+
+Why the area grew 2.2x: the buffer as generated is a 2.13 mm long single column of rows (every
+mirror unit and MIM its own row), and whatever way it is placed its long side sets one side of the
+top: standing beside the VCO (upper or lower row, R0) gave 2.31 mm2 and put its tank pins 2.1 mm from
+the channel; lying along the channel (kept) gives 1.78 mm2.  The floor plans tried are listed by
+`area_note` (the kept one: upper [vco | divider/loop_filter | cp | pfd], lower [vco_buf]).  Folding the
+buffer's rows into a few columns in `cells/vco/buffer_layout.rs` (not my area) is what brings the area
+back near the previous 0.82 mm2; the plan choice here follows its bounding box by itself.
+
 ## pll_lock (item 1) and the cost study
 
 Stated start (docs/hand-analysis.md#lock_time): band chosen, V_tune and the filter precharged to 0.6 V,
