@@ -8,15 +8,18 @@
 //! Floor plan (y up): two rows of columns around one horizontal routing channel, e.g.
 //!
 //! ```text
-//!   upper row:  | VCO core | pump (next to the channel), divider, loop filter | PFD |
+//!   upper row:  | VCO core | divider, loop filter | pump | PFD |
 //!   ------------  stack band / channel (one horizontal Metal4 track per net) / stack band  ----
-//!   lower row:  | VCO buffer slot |
+//!   lower row:  | VCO output buffer (transposed: ~2.1 mm along the channel, 69 um tall)  |
 //! ```
 //!
-//! The VCO sits at the left edge with its tank pins (tp/tm) facing the channel; the buffer slot below
-//! it takes the tank and drives the left (pad) edge and the divider input.  Which block goes into
-//! which column is not fixed: `plan_specs()` lists a few arrangements, each is laid out and routed,
-//! and the one with the smallest bounding box is kept (`PllLayout::plan`, `tried`).
+//! The VCO sits at the left edge with its tank pins (tp/tm) facing the channel; the output buffer
+//! (`cells/vco/buffer_layout.rs`, held transposed in the wrapper cell `vco_buf_t`) lies under it with its
+//! tp/tm pins facing the channel, its tank pair centred under the VCO's (symmetric tank routes,
+//! `tank_path_um`); the divider's clock input is on the same tank nets.  The buffer's outputs, bias
+//! and the (undrawn) load spiral's terminals are top-level ports.  Which block goes into which column
+//! is not fixed: `plan_specs()` lists a few arrangements, each is laid out and routed, and the one with
+//! the smallest bounding box is kept (`PllLayout::plan`, `tried`).
 //!
 //! Routing: every block pin leaves its block on one layer ("escape") towards the channel if the
 //! block is the one next to the channel in its column and that way is free, else sideways into the
@@ -26,9 +29,8 @@
 //! is not taken; one escape per pin is chosen by a depth-first search so that no two nets' escapes
 //! come too close, and a pin with no way out of its own shape leaves from another shape of its net
 //! (`net_component`).  The top cell carries a pin (metal, pin shape, text) for every port net and a
-//! text for every internal one.  One piece is not drawn yet (no generator on this branch): the VCO
-//! buffer; it has an empty reserved slot (counted in the area) and the nets that would reach it end
-//! in top-level pins at the slot's edge.
+//! text for every internal one.  Slots (reserved empty areas for blocks without a generator) are
+//! still supported, none is used now.
 use crate::cells::pfd::layout::{kit_lef, read_lef_cell};
 use crate::layout::{via, Cell, Metal, Orient, Rect};
 use anyhow::{anyhow, bail, Result};
@@ -150,9 +152,22 @@ pub fn blocks() -> Result<Vec<Block>> {
     let sp = divider::assembled::netlist(&div);
     let ports = subckt_ports(&sp, divider::assembled::CELL)?;
     out.push(Block { name: "divider", cell: Arc::new(dv.cell), pins: lef_pins(&dv.pins), subckt: divider::assembled::CELL.into(), ghosts: true,
-        map: mapping(&ports, |p| match p { "vdd" => "vdd_cml".into(), "vddl" => "vdd".into(), "gnd" => "vss".into(), "cp" => "div_inp".into(),
-            "cn" => "div_inn".into(), "out" => "fb".into(), "vcm" => "cml_vcm".into(), x if x.starts_with("ib") => format!("cml_{x}"), x => format!("cnt_{x}") }),
+        map: mapping(&ports, |p| match p { "vdd" => "vdd_cml".into(), "vddl" => "vdd".into(), "gnd" => "vss".into(), "cp" => "vco_tp".into(),
+            "cn" => "vco_tm".into(), "out" => "fb".into(), "vcm" => "cml_vcm".into(), x if x.starts_with("ib") => format!("cml_{x}"), x => format!("cnt_{x}") }),
         spice: sp, hoist: vec![] });
+    // the VCO output buffer (cells/vco/buffer_layout.rs): its own CDL (load spiral not drawn, its
+    // terminals cp/cm are ports); tank in (AC-coupled), outputs and the spiral's nets to top pins
+    // The buffer's generator stacks its rows in y (68 x 2130 um): it is placed transposed (two wrapper
+    // cells, see `BUF_WRAP`, the hierarchy kept) so that it lies along the channel under the VCO with
+    // its trunks (and pins) facing the channel.
+    let bl = vco::buffer_layout::layout(&v)?;
+    let (cell, pins) = turned(bl.cell, &bl.pins);
+    let sp = vco::buffer_layout::cdl(&v)?;
+    let ports = subckt_ports(&sp, vco::buffer_layout::CELL)?;
+    let sp = sp + &wrapper_cdl(vco::buffer_layout::CELL, &ports);
+    out.push(Block { name: "vco_buf", cell: Arc::new(cell), pins, subckt: BUF_WRAP.into(), ghosts: false,
+        map: mapping(&ports, |p| match p { "tp" => "vco_tp".into(), "tm" => "vco_tm".into(), "vdd" => "vdd".into(), "vss" => "vss".into(),
+            "cp" => "buf_ld_p".into(), "cm" => "buf_ld_m".into(), x => format!("buf_{x}") }), spice: sp, hoist: vec![] });
     let sp = pf.subckt(pfd::layout::CELL);
     let ports = subckt_ports(&sp, pfd::layout::CELL)?;
     out.push(Block { name: "pfd", cell: Arc::new(fl.cell), pins: lef_pins(&fl.pins), subckt: pfd::layout::CELL.into(), ghosts: true,
@@ -172,13 +187,27 @@ pub fn blocks() -> Result<Vec<Block>> {
     Ok(out)
 }
 
-/// The slots of the blocks not drawn yet.
-pub fn slots() -> Vec<Slot> {
-    vec![
-        Slot { name: "slot_vco_buffer", w: 150_000, h: 150_000, nets: ["vco_tp", "vco_tm", "div_inp", "div_inn"].iter().map(|s| s.to_string()).collect(),
-            why: "VCO output buffer (vco_buf: tank in, 50 ohm output to the pad edge, divider input): no layout generator on this branch; 150 x 150 um reserved (guess)" },
-    ]
+/// Name of the wrapper cell that lays the VCO buffer along the channel: it holds `vco_buf` transposed
+/// ((x, y) -> (y, x), GDS reflected + 90): the buffer's first rows (the tank coupling caps) at the left
+/// end, next to the VCO, and its trunk channel (pins) along the top, facing the routing channel.
+pub const BUF_WRAP: &str = "vco_buf_t";
+
+/// The wrapper cell around `c` (see `BUF_WRAP`) and the pins transposed.
+pub fn turned(c: Cell, pins: &[(String, Metal, Rect)]) -> (Cell, Vec<(String, Metal, Rect)>) {
+    let mut w = Cell::new(BUF_WRAP);
+    w.inst(&Arc::new(c), 0, 0, Orient::MXR90);
+    let pins = pins.iter().map(|(n, m, r)| (n.clone(), *m, Rect::new(r.y0, r.x0, r.y1, r.x1))).collect();
+    (w, pins)
 }
+
+/// The CDL of the wrapper (`BUF_WRAP`) around `.subckt inner` with `ports`.
+fn wrapper_cdl(inner: &str, ports: &[String]) -> String {
+    let p = ports.join(" ");
+    format!(".subckt {BUF_WRAP} {p}\nXbuf {p} {inner}\n.ends {BUF_WRAP}\n")
+}
+
+/// The slots of the blocks not drawn yet.
+pub fn slots() -> Vec<Slot> { vec![] }
 
 /// Nets that are ports of the top cell (everything but the internal loop nets).
 pub fn is_port(net: &str) -> bool { !matches!(net, "fb" | "up" | "upb" | "dn" | "dnb" | "cpout" | "vtune") }
@@ -423,26 +452,31 @@ pub struct Plan { pub upper: Vec<Vec<Item>>, pub lower: Vec<Vec<Item>> }
 pub type PlanSpec = (Vec<Vec<&'static str>>, Vec<Vec<&'static str>>);
 pub fn plan_specs() -> Vec<PlanSpec> {
     vec![
+        // the turned buffer alone under the channel (it is ~2.1 mm long), every other block above
+        (vec![vec!["vco"], vec!["divider", "loop_filter"], vec!["cp"], vec!["pfd"]], vec![vec!["vco_buf"]]),
+        (vec![vec!["vco"], vec!["divider", "loop_filter"], vec!["pfd"], vec!["cp"]], vec![vec!["vco_buf"]]),
+        (vec![vec!["vco"], vec!["divider"], vec!["cp", "loop_filter"], vec!["pfd"]], vec![vec!["vco_buf"]]),
+        (vec![vec!["vco"], vec!["divider", "pfd"], vec!["cp", "loop_filter"]], vec![vec!["vco_buf"]]),
         // the first arrangement (pump under the channel beside the buffer slot)
-        (vec![vec!["vco"], vec!["divider", "loop_filter"], vec!["pfd"]], vec![vec!["slot_vco_buffer"], vec!["cp"]]),
+        (vec![vec!["vco"], vec!["divider", "loop_filter"], vec!["pfd"]], vec![vec!["vco_buf"], vec!["cp"]]),
         // everything beside the VCO column: pump at the channel, divider and filter above it
-        (vec![vec!["vco"], vec!["cp", "divider", "loop_filter"], vec!["pfd"]], vec![vec!["slot_vco_buffer"]]),
-        (vec![vec!["vco"], vec!["cp", "loop_filter", "divider"], vec!["pfd"]], vec![vec!["slot_vco_buffer"]]),
-        (vec![vec!["vco"], vec!["divider", "cp", "loop_filter"], vec!["pfd"]], vec![vec!["slot_vco_buffer"]]),
-        (vec![vec!["vco"], vec!["loop_filter", "cp", "divider"], vec!["pfd"]], vec![vec!["slot_vco_buffer"]]),
-        (vec![vec!["vco"], vec!["divider", "loop_filter", "cp"], vec!["pfd"]], vec![vec!["slot_vco_buffer"]]),
-        (vec![vec!["vco"], vec!["divider", "loop_filter"], vec!["cp"], vec!["pfd"]], vec![vec!["slot_vco_buffer"]]),
-        (vec![vec!["vco"], vec!["divider", "loop_filter"], vec!["pfd"]], vec![vec!["slot_vco_buffer", "cp"]]),
+        (vec![vec!["vco"], vec!["cp", "divider", "loop_filter"], vec!["pfd"]], vec![vec!["vco_buf"]]),
+        (vec![vec!["vco"], vec!["cp", "loop_filter", "divider"], vec!["pfd"]], vec![vec!["vco_buf"]]),
+        (vec![vec!["vco"], vec!["divider", "cp", "loop_filter"], vec!["pfd"]], vec![vec!["vco_buf"]]),
+        (vec![vec!["vco"], vec!["loop_filter", "cp", "divider"], vec!["pfd"]], vec![vec!["vco_buf"]]),
+        (vec![vec!["vco"], vec!["divider", "loop_filter", "cp"], vec!["pfd"]], vec![vec!["vco_buf"]]),
+        (vec![vec!["vco"], vec!["divider", "loop_filter"], vec!["cp"], vec!["pfd"]], vec![vec!["vco_buf"]]),
+        (vec![vec!["vco"], vec!["divider", "loop_filter"], vec!["pfd"]], vec![vec!["vco_buf", "cp"]]),
         // pump and filter beside the VCO, the divider under the channel
-        (vec![vec!["vco"], vec!["cp", "loop_filter"], vec!["pfd"]], vec![vec!["slot_vco_buffer"], vec!["divider"]]),
-        (vec![vec!["vco"], vec!["loop_filter", "cp"], vec!["pfd"]], vec![vec!["slot_vco_buffer"], vec!["divider"]]),
+        (vec![vec!["vco"], vec!["cp", "loop_filter"], vec!["pfd"]], vec![vec!["vco_buf"], vec!["divider"]]),
+        (vec![vec!["vco"], vec!["loop_filter", "cp"], vec!["pfd"]], vec![vec!["vco_buf"], vec!["divider"]]),
         // pump beside the VCO, divider and filter under the channel
-        (vec![vec!["vco"], vec!["cp"], vec!["pfd"]], vec![vec!["slot_vco_buffer"], vec!["divider"], vec!["loop_filter"]]),
-        (vec![vec!["vco"], vec!["cp", "divider"], vec!["pfd"]], vec![vec!["slot_vco_buffer"], vec!["loop_filter"]]),
-        (vec![vec!["vco"], vec!["cp", "loop_filter"], vec!["pfd"]], vec![vec!["slot_vco_buffer", "divider"]]),
+        (vec![vec!["vco"], vec!["cp"], vec!["pfd"]], vec![vec!["vco_buf"], vec!["divider"], vec!["loop_filter"]]),
+        (vec![vec!["vco"], vec!["cp", "divider"], vec!["pfd"]], vec![vec!["vco_buf"], vec!["loop_filter"]]),
+        (vec![vec!["vco"], vec!["cp", "loop_filter"], vec!["pfd"]], vec![vec!["vco_buf", "divider"]]),
         // no lower row: the buffer slot beside the VCO at the channel
-        (vec![vec!["vco"], vec!["slot_vco_buffer"], vec!["cp", "divider", "loop_filter"], vec!["pfd"]], vec![]),
-        (vec![vec!["vco"], vec!["slot_vco_buffer"], vec!["cp", "loop_filter", "divider"], vec!["pfd"]], vec![]),
+        (vec![vec!["vco"], vec!["vco_buf"], vec!["cp", "divider", "loop_filter"], vec!["pfd"]], vec![]),
+        (vec![vec!["vco"], vec!["vco_buf"], vec!["cp", "loop_filter", "divider"], vec!["pfd"]], vec![]),
     ]
 }
 
@@ -574,7 +608,21 @@ pub fn layout_from(p: Plan) -> Result<PllLayout> {
     // The lower row moves right in 1 um steps until no two channel verticals of different nets collide.
     let mut last_err = String::new();
     let mut found = None;
-    'shift: for shift in (0..=200).map(|k| k * 1000) {
+    // The tank pair: if the VCO (upper row) and a lower-row block (the buffer) both take vco_tp and
+    // vco_tm straight to the channel, the search starts at the shift that puts the lower pair's centre
+    // under the VCO's (both tank routes then cross the same channel distance: symmetric lengths).
+    let tank_mid = |upper: bool| -> Option<i64> {
+        let xs: Vec<i64> = pl.iter().filter(|q| q.upper == upper).flat_map(|q| {
+            let x0 = col_x[&(q.upper, q.col)].0 - q.eff.x0;
+            q.esc.iter().filter(|e| (e.net == "vco_tp" || e.net == "vco_tm") && matches!(e.dir, Dir::Down | Dir::Up)).map(move |e| (e.net.clone(), x0 + e.wire.cx()))
+        }).filter(|(n, _)| n == "vco_tp").map(|(_, x)| x).chain(pl.iter().filter(|q| q.upper == upper).flat_map(|q| {
+            let x0 = col_x[&(q.upper, q.col)].0 - q.eff.x0;
+            q.esc.iter().filter(|e| e.net == "vco_tm" && matches!(e.dir, Dir::Down | Dir::Up)).map(move |e| x0 + e.wire.cx())
+        })).collect();
+        (xs.len() == 2).then(|| (xs[0] + xs[1]) / 2)
+    };
+    let shift0 = match (tank_mid(true), tank_mid(false)) { (Some(u), Some(l)) if u > l => (u - l) / 1000, _ => 0 };
+    'shift: for shift in (shift0..=shift0 + 200).map(|k| k * 1000) {
         let mut top = top.clone();
         for q in pl.iter_mut() { let (x0, _) = col_x[&(q.upper, q.col)]; q.x = x0 - q.eff.x0 + if q.upper { 0 } else { shift }; }
         // --- 3. verticals (x known; y relative to the channel edges: filled after the channel is sized)
@@ -789,6 +837,27 @@ pub fn layout_from(p: Plan) -> Result<PllLayout> {
 
 impl PllLayout {
     pub fn area_mm2(&self) -> f64 { self.bbox.area() as f64 * 1e-12 }
+    /// Drawn top-level wire length of `net` [um]: the sum of its route rectangles' long sides
+    /// (escapes, Metal5 verticals, the Metal4 track; via stacks not counted).
+    pub fn wire_um(&self, net: &str) -> f64 { self.routes.iter().filter(|(n, _, _)| n == net).map(|(_, _, r)| r.w().max(r.h()) as f64 / 1e3).sum() }
+    /// Length of `net`'s path from the VCO core to the buffer [um]: the VCO's escape and vertical (the
+    /// routes over the VCO's x range, above the channel track), the buffer's (the routes below the
+    /// track) and the part of the track between them.  None without a VCO and a buffer.
+    pub fn tank_path_um(&self, net: &str) -> Option<f64> {
+        let vco = self.placed.iter().find(|(n, _)| n == "vco")?.1;
+        self.placed.iter().find(|(n, _)| n == "vco_buf")?;
+        let t = *self.tracks.get(net)?;
+        let parts: Vec<&Rect> = self.routes.iter().filter(|(n, _, r)| n == net && *r != t
+            && ((r.cx() >= vco.x0 && r.cx() <= vco.x1 && r.y0 >= t.y0) || r.y1 <= t.y1)).map(|(_, _, r)| r).collect();
+        let (a, b) = (parts.iter().map(|r| r.cx()).min()?, parts.iter().map(|r| r.cx()).max()?);
+        Some((parts.iter().map(|r| r.w().max(r.h())).sum::<i64>() + (b - a)) as f64 / 1e3)
+    }
+    /// One line on the tank nets' routes (VCO core -> buffer and divider inputs).
+    pub fn tank_summary(&self) -> String {
+        let per = |net: &str| { let v: Vec<String> = self.routes.iter().filter(|(n, _, _)| n == net).map(|(_, m, r)| format!("{m:?} {:.1}", r.w().max(r.h()) as f64 / 1e3)).collect(); v.join(" + ") };
+        let p = |n: &str| self.tank_path_um(n).map(|x| format!("{x:.1} um")).unwrap_or("-".into());
+        format!("tank VCO core -> buffer: vco_tp {}, vco_tm {}; whole tank routes (with the divider branch): vco_tp {:.1} um ({}), vco_tm {:.1} um ({})", p("vco_tp"), p("vco_tm"), self.wire_um("vco_tp"), per("vco_tp"), self.wire_um("vco_tm"), per("vco_tm"))
+    }
     pub fn names(&self) -> Vec<&str> { self.placed.iter().map(|(n, _)| n.as_str()).collect() }
 }
 
@@ -811,7 +880,8 @@ pub fn write_cell(c: &Cell, cdl_text: &str, dir: &std::path::Path) -> Result<(st
 /// The blocks drawn in the top level and the ones missing, for reports.
 pub fn contents(l: &PllLayout) -> (String, String) {
     (l.placed.iter().map(|(n, _)| n.as_str()).collect::<Vec<_>>().join(", "),
-     l.slots.iter().map(|(n, r, _)| format!("{n} ({:.0} x {:.0} um reserved, not drawn)", r.w() as f64 / 1e3, r.h() as f64 / 1e3)).collect::<Vec<_>>().join(", "))
+     if l.slots.is_empty() { "none (the VCO buffer's load spiral is not drawn inside its block; its terminals are the top ports buf_ld_p/buf_ld_m)".into() } else {
+     l.slots.iter().map(|(n, r, _)| format!("{n} ({:.0} x {:.0} um reserved, not drawn)", r.w() as f64 / 1e3, r.h() as f64 / 1e3)).collect::<Vec<_>>().join(", ") })
 }
 
 /// Result of the top-level checks.
@@ -841,6 +911,7 @@ pub fn check() -> Result<(PllLayout, TopCheck)> {
     let d = d.unwrap();
     println!("  pll layout: {}", d.summary());
     println!("  pll layout: LVS (deep, {} ports) {:?} ({:.1} s)", l.ports.len(), lv.outcome, lv.seconds);
+    println!("  pll layout: {}", l.tank_summary());
     println!("  pll layout: {:.1} s", t0.elapsed().as_secs_f64());
     let area_mm2 = l.area_mm2();
     Ok((l, TopCheck { drc: d, lvs: lv, area_mm2 }))
@@ -865,6 +936,22 @@ pub fn track_opened(l: &PllLayout, net: &str) -> Result<Cell> {
     Ok(c)
 }
 
+/// Planted fault: the buffer's vco_tp input opened (the Metal5 vertical from the channel track down
+/// to the buffer's escape removed; its via stacks stay).  Returns the faulty top cell.
+pub fn buffer_input_opened(l: &PllLayout) -> Result<Cell> {
+    let t = *l.tracks.get("vco_tp").ok_or_else(|| anyhow!("no vco_tp track"))?;
+    let r = l.routes.iter().find(|(n, m, r)| n == "vco_tp" && *m == Metal::M5 && r.y1 <= t.y1).map(|x| x.2).ok_or_else(|| anyhow!("no buffer-side vco_tp vertical"))?;
+    let mut c = l.cell.clone();
+    let k = c.shapes.iter().position(|s| s.layer == Metal::M5.draw() && s.rect == r).ok_or_else(|| anyhow!("vco_tp vertical shape not found"))?;
+    c.shapes.remove(k);
+    // keep the stacks' own Metal5 pads at both ends, open the middle
+    let h = r.h();
+    if h < 6000 { bail!("buffer vco_tp vertical only {h} nm long"); }
+    c.rect(Metal::M5.draw(), Rect::new(r.x0, r.y0, r.x1, r.y0 + h / 2 - 1000));
+    c.rect(Metal::M5.draw(), Rect::new(r.x0, r.y0 + h / 2 + 1000, r.x1, r.y1));
+    Ok(c)
+}
+
 /// The top level's planted layout faults (`lobench faults`): vtune route opened and fb (divider
 /// out -> PFD) route opened -> deep LVS must report a mismatch for each.  Rows (fault, checker, caught).
 pub fn layout_faults() -> Result<Vec<(String, String, bool)>> {
@@ -879,6 +966,11 @@ pub fn layout_faults() -> Result<Vec<(String, String, bool)>> {
         let caught = matches!(lv.outcome, crate::verify::lvs::LvsOutcome::Mismatch(_));
         rows.push((format!("top level: {net} route opened"), "LVS".to_string(), caught));
     }
+    // the tank -> buffer connection (vco_tp at the buffer's input)
+    let f = buffer_input_opened(&l)?;
+    let (_, lv) = check_cell(&f, &l.cdl, &dir.join("buf_tp_opened"), false)?;
+    if let crate::verify::lvs::LvsOutcome::ToolFailure(w) = &lv.outcome { bail!("LVS tool failure on the buffer-input fault: {w}"); }
+    rows.push(("top level: VCO buffer's vco_tp input opened".to_string(), "LVS".to_string(), matches!(lv.outcome, crate::verify::lvs::LvsOutcome::Mismatch(_))));
     Ok(rows)
 }
 
@@ -916,6 +1008,7 @@ pub fn signoff(short: bool) -> Result<(bool, crate::spec::Figure, String)> {
     let mut ok = lv.outcome.is_match();
     if let Some(d) = &d { println!("  pll layout: {}", d.summary()); ok &= d.clean(); } else { println!("  pll layout: DRC not run in the short form"); }
     println!("  pll layout: LVS (deep, {} ports) {:?} ({:.1} s)", l.ports.len(), lv.outcome, lv.seconds);
+    println!("  pll layout: {}", l.tank_summary());
     println!("  pll layout: {:.1} s", t0.elapsed().as_secs_f64());
     let note = match d { Some(d) => area_note(&l, Some(&TopCheck { drc: d, lvs: lv, area_mm2: l.area_mm2() })), None => area_note(&l, None) };
     Ok((ok, area_figure(&l), note))
@@ -944,7 +1037,7 @@ mod tests {
         // every block is an instance of the top cell and a subckt call of the top netlist
         let top = l.cdl.split(".SUBCKT pll_top").nth(1).unwrap();
         for (n, _) in &l.placed {
-            assert!(l.cell.insts.iter().any(|i| i.cell.name == *n || (n == "vco" && i.cell.name == "vco_core")), "{n} not placed");
+            assert!(l.cell.insts.iter().any(|i| i.cell.name == *n || (n == "vco" && i.cell.name == "vco_core") || (n == "vco_buf" && i.cell.name == BUF_WRAP)), "{n} not placed");
             assert!(top.lines().any(|x| x.starts_with(&format!("X{n} "))), "{n} not in the top netlist");
         }
         // the loop nets are routed and named, and the inductor sits in the top netlist with the tank nets
@@ -956,8 +1049,20 @@ mod tests {
         for lb in &l.cell.labels { if lb.layer.datatype == 25 { assert!(words.contains(lb.text.as_str()), "label {} not in the netlist", lb.text); } }
         // the slots are counted in the area, and the area is at least the blocks' and slots' own
         let own: i64 = l.placed.iter().map(|(_, r)| r.area()).sum::<i64>() + l.slots.iter().map(|(_, r, _)| r.area()).sum::<i64>();
-        assert!(l.bbox.area() >= own && l.slots.len() == 1);
+        assert!(l.bbox.area() >= own && l.slots.is_empty());
         for (_, r, _) in &l.slots { assert!(l.bbox.contains(r)); }
+    }
+    #[test]
+    fn the_buffer_sits_at_the_tank_with_short_symmetric_routes() {
+        let l = layout().unwrap();
+        assert!(l.placed.iter().any(|(n, _)| n == "vco_buf") && l.slots.is_empty());
+        let (p, m) = (l.tank_path_um("vco_tp").unwrap(), l.tank_path_um("vco_tm").unwrap());
+        // short: under 300 um each (the VCO's own 118 um TopMetal1 escape included); symmetric within 2 %
+        assert!(p < 300.0 && m < 300.0 && (p - m).abs() < 0.02 * p.max(m), "{}", l.tank_summary());
+        // the buffer's outputs, bias and the undrawn spiral's terminals are top-level ports; the divider is on the tank
+        for n in ["buf_op", "buf_om", "buf_ibias", "buf_ld_p", "buf_ld_m", "vco_tp", "vco_tm"] { assert!(l.ports.contains(&n.to_string()), "{n}"); }
+        assert!(l.cdl.lines().any(|x| x.starts_with("Xdivider ") && x.contains(" vco_tp ") && x.contains(" vco_tm ")));
+        assert!(l.cdl.lines().any(|x| x.starts_with("Xvco_buf vco_tp vco_tm ")), "{}", l.cdl);
     }
     #[test]
     fn the_vtune_fault_cuts_only_the_vtune_track() {
@@ -984,7 +1089,7 @@ mod tests {
     fn plans_name_every_block_once() {
         let (bl, sl) = (blocks().unwrap(), slots());
         assert!(plan_specs().iter().filter(|s| plan_of(s, &bl, &sl).is_ok()).count() >= 3);
-        let rf: PlanSpec = (vec![vec!["vco"], vec!["cp", "divider", "loop_filter"], vec!["pfd"]], vec![vec!["slot_vco_buffer"]]);
+        let rf: PlanSpec = (vec![vec!["vco"], vec!["cp", "divider", "loop_filter"], vec!["pfd"]], vec![vec!["vco_buf"]]);
         assert!(plan_of(&rf, &bl, &sl).is_err(), "the divider (div_inp) above the pump must be refused");
         let bad: PlanSpec = (vec![vec!["vco"], vec!["cp", "cp"]], vec![]);
         assert!(plan_of(&bad, &bl, &sl).is_err());
@@ -1036,6 +1141,8 @@ mod tests {
         let l = layout().unwrap();
         println!("bbox {:?} {:.3} mm2", l.bbox, l.area_mm2());
         println!("plan {}", l.plan);
+        println!("{}", l.tank_summary());
+        for (n, m, r) in &l.routes { if n.starts_with("vco_t") { println!("  {n} {m:?} {r:?}"); } }
         for t in &l.tried { println!("  tried {t}"); }
         for (n, r) in &l.placed { println!("  {n} {:?}", r); }
         for (n, r) in &l.tracks { println!("  track {n} {:?}", r); }
