@@ -27,7 +27,8 @@ sign-off fails (the failing rows say FAIL) and then exits non-zero.
     lobench plan [--short]          reference and division ratios, with the counter speed simulated at typ and slow corner
     lobench corners <bench> <set>   corners of a set (typ | ci | full) for a bench (spec/corners.toml)
     lobench mc mirror [N]           fixed-seed mismatch Monte Carlo on an sg13_lv mirror, two seeds
-    lobench signoff <cell>... [--short]   cells: mirror cp pfd filter vco divider pll
+    lobench signoff <cell>... [--short]   cells: mirror cp pfd filter vco divider pll; layout-only parts:
+                                    vco_layout vco_buf_layout pll_layout; pll_pn (closed-loop phase noise)
     lobench faults                  plant every fault in a copy, run the checker that must catch it, print the table
     lobench yield cp [N]            pump mismatch Monte Carlo yield with its 95 % interval
     lobench lock                    top-level lock (transistor PFD and pump, behavioural VCO and divider)
@@ -35,7 +36,8 @@ sign-off fails (the failing rows say FAIL) and then exits non-zero.
 
 Every deck is written to `build/<bench>/<case>/deck.sp` with the kit's `.spiceinit` beside it and runs by hand:
 `cd build/<bench>/<case> && PDK=ihp-sg13g2 ngspice -b deck.sp`.  Decks run in parallel on every core
-(`LOBENCH_JOBS=n` to limit).  A deck that crashes, does not converge or times out is reported by deck and corner and
+(`LOBENCH_JOBS=n` to limit), each with one ngspice thread (`set num_threads=1` is appended to the deck's
+`.spiceinit`: ngspice's default two OpenMP threads doubled the CPU of a deck for the same result).  A deck that crashes, does not converge or times out is reported by deck and corner and
 does not stop the others.
 
 ## Layout of the repository
