@@ -70,8 +70,8 @@ fn m1_to_m2(c: &mut Cell, cx: i64, cy: i64) -> Result<Rect> {
     Ok(r)
 }
 
-/// Draw one instance at (0, y) (lower-left of its bbox); returns the Metal2 line starts and the row's bbox.
-fn draw(c: &mut Cell, i: &Inst, y: i64, plates: &mut Vec<(String, Rect)>) -> Result<(Vec<Line>, Rect)> {
+/// Draw one instance at (x, y) (lower-left of its bbox); returns the Metal2 line starts and the row's bbox.
+fn draw(c: &mut Cell, i: &Inst, x: i64, y: i64, plates: &mut Vec<(String, Rect)>) -> Result<(Vec<Line>, Rect)> {
     let p = |k: &str| i.params.get(k).copied().ok_or_else(|| anyhow::anyhow!("{}: no {k}", i.name));
     let mut lines = vec![];
     let mut dev = Cell::new(&i.name);
@@ -160,7 +160,7 @@ fn draw(c: &mut Cell, i: &Inst, y: i64, plates: &mut Vec<(String, Rect)>) -> Res
         m => bail!("vco layout: no generator for model {m} ({})", i.name),
     }
     let bb = dev.bbox().unwrap();
-    let (dx, dy) = (-bb.x0, y - bb.y0);
+    let (dx, dy) = (x - bb.x0, y - bb.y0);
     c.add(&dev, dx, dy);
     for l in lines.iter_mut() { l.r = l.r.shift(dx, dy); }
     if let Some(a) = plate { plates.push((i.name.clone(), a.shift(dx, dy))); }
@@ -222,55 +222,121 @@ pub struct BufLayout {
     pub pins: Vec<(String, Metal, Rect)>,
 }
 
-pub fn layout(v: &Vco) -> Result<BufLayout> {
-    let sp = v.buffer_subckt();
-    let insts = instances(&sp, CELL)?;
-    let mut c = Cell::new(CELL);
-    let mut lines: Vec<Line> = vec![];
-    let mut plates = vec![];
-    let mut y = 0;
-    let mut right = 0;
-    let mut devices_bb: Option<Rect> = None;
-    for i in &insts {
+/// The kit-device rows of the buffer: every instance but the spiral, an `m=K` instance as K rows.
+fn rows(v: &Vco) -> Result<Vec<Inst>> {
+    let mut out = vec![];
+    for i in instances(&v.buffer_subckt(), CELL)? {
         if i.model == "vco_buf_spiral" { continue; }
         let m = i.params.get("m").copied().unwrap_or(1.0) as u32;
         for k in 0..m {
             let mut ii = i.clone();
             if m > 1 { ii.name = format!("{}_{k}", i.name); }
             ii.params.remove("m");
-            let (ls, bb) = draw(&mut c, &ii, y, &mut plates)?;
+            out.push(ii);
+        }
+    }
+    Ok(out)
+}
+
+/// Split rows of heights `h` (in netlist order) into columns: a new column starts when the next row
+/// would pass `target` (a row taller than `target` gets a column of its own).  Returns the first
+/// row index of every column.
+fn fold(h: &[i64], target: i64) -> Vec<usize> {
+    let mut starts = vec![0];
+    let mut cur = 0;
+    for (k, hh) in h.iter().enumerate() {
+        if cur > 0 && cur + hh > target { starts.push(k); cur = 0; }
+        cur += hh + ROW_GAP;
+    }
+    starts
+}
+
+/// Floor plan: the rows (netlist order) folded into columns of about equal height, each column with
+/// its own channel of Metal3 trunks (nets of that column); above the columns a bus of horizontal
+/// Metal2 lines (one per net used in more than one column, and one per pin net) joins the columns'
+/// trunks (Via2 at each trunk's own line); at the right a pin channel of Metal3 stubs, one per pin,
+/// from its bus line up to the top edge, where every pin sits.
+pub fn layout(v: &Vco) -> Result<BufLayout> {
+    let insts = rows(v)?;
+    let mut c = Cell::new(CELL);
+    let mut plates = vec![];
+    // sizes (a scratch drawing of each row)
+    let mut hs = vec![];
+    let mut wmax = 0;
+    for i in &insts {
+        let mut scratch = Cell::new("scratch");
+        let (_, bb) = draw(&mut scratch, i, 0, 0, &mut vec![])?;
+        hs.push(bb.h());
+        wmax = wmax.max(bb.w());
+    }
+    // a column is about wmax + 4 um + ~4 trunks wide: columns of height sqrt(total * width) make a square
+    let total: i64 = hs.iter().map(|h| h + ROW_GAP).sum();
+    let colw = wmax + 4000 + 4 * TRUNK_PITCH;
+    let target = ((total as f64 * colw as f64).sqrt() as i64).max(*hs.iter().max().unwrap());
+    let mut starts = fold(&hs, target);
+    starts.push(insts.len());
+
+    let port_list = ports(v);
+    let is_pin = |n: &str| port_list.iter().any(|p| p == n) || SPIRAL_NETS.contains(&n);
+    let width_of = |n: &str| if n == "vss" || n == "vdd" { SUPPLY_W } else { TRUNK_W };
+    // net order: ports, spiral nets, then first use
+    let mut order: Vec<String> = vec![];
+    for n in port_list.iter().map(|s| s.as_str()).chain(SPIRAL_NETS) { if !order.iter().any(|x| x == n) { order.push(n.to_string()); } }
+
+    // --- columns
+    struct Col { trunks: BTreeMap<String, (i64, i64, i64)> } // net -> (x, y0, y1)
+    let mut cols: Vec<Col> = vec![];
+    let mut x_col = 0;
+    let mut devices_bb: Option<Rect> = None;
+    let mut top_cols = 0;
+    for w in starts.windows(2) {
+        let mut y = 0;
+        let mut right = x_col;
+        let mut lines: Vec<Line> = vec![];
+        for i in &insts[w[0]..w[1]] {
+            let (ls, bb) = draw(&mut c, i, x_col, y, &mut plates)?;
             lines.extend(ls);
             right = right.max(bb.x1);
             devices_bb = Some(devices_bb.map_or(bb, |b| b.union(&bb)));
             y = bb.y1 + ROW_GAP;
         }
+        top_cols = top_cols.max(y - ROW_GAP);
+        for l in &lines { if !order.contains(&l.net) { order.push(l.net.clone()); } }
+        let nets: Vec<&String> = order.iter().filter(|n| lines.iter().any(|l| &l.net == *n)).collect();
+        let mut tx: BTreeMap<String, i64> = BTreeMap::new();
+        let mut x = right + 4000 + TRUNK_W / 2;
+        for n in nets { let ww = width_of(n); x += (ww - TRUNK_W) / 2; tx.insert(n.clone(), x); x += TRUNK_PITCH + (ww - TRUNK_W) / 2; }
+        let mut trunks: BTreeMap<String, (i64, i64, i64)> = BTreeMap::new();
+        for l in &lines {
+            let t = tx[&l.net];
+            c.rect(Metal::M2.draw(), Rect::new(l.r.x0, l.r.y0, t + width_of(&l.net) / 2, l.r.y1));
+            c.rect(ly::VIA2, Rect::centered(t, snap5(l.r.cy()), 190, 190));
+            let e = trunks.entry(l.net.clone()).or_insert((t, l.r.y0, l.r.y1));
+            e.1 = e.1.min(l.r.y0); e.2 = e.2.max(l.r.y1);
+        }
+        cols.push(Col { trunks });
+        x_col = x - TRUNK_PITCH + SUPPLY_W / 2 + 3000;
     }
-    let top_rows = y - ROW_GAP;
     let dbb = devices_bb.context("no devices")?;
 
-    // --- trunks: ports first, then internal nets
-    let port_list = ports(v);
-    let mut nets: Vec<String> = vec![];
-    for n in port_list.iter().map(|s| s.as_str()).chain(SPIRAL_NETS) { if !nets.iter().any(|x| x == n) { nets.push(n.to_string()); } }
-    for l in &lines { if !nets.contains(&l.net) { nets.push(l.net.clone()); } }
-    let width_of = |n: &str| if n == "vss" || n == "vdd" { SUPPLY_W } else { TRUNK_W };
-    let mut tx: BTreeMap<String, i64> = BTreeMap::new();
-    let mut x = right + 4000 + TRUNK_W / 2;
-    for n in &nets { let ww = width_of(n); x += (ww - TRUNK_W) / 2; tx.insert(n.clone(), x); x += TRUNK_PITCH + (ww - TRUNK_W) / 2; }
+    // --- bus above the columns: nets in more than one column, and every pin net
+    let mut bus: Vec<String> = vec![];
+    for n in &order {
+        let used = cols.iter().filter(|k| k.trunks.contains_key(n)).count();
+        if used > 1 || is_pin(n) { bus.push(n.clone()); }
+    }
+    let mut bus_y: BTreeMap<String, (i64, i64)> = BTreeMap::new();
+    let mut y = snap5(top_cols + 300 + 3000);
+    for n in &bus { let ww = width_of(n); bus_y.insert(n.clone(), (y, y + ww)); y += ww + 1500; }
+    let y_top = y - 1500 + 3000;
+    // pin channel
+    let mut px: BTreeMap<String, i64> = BTreeMap::new();
+    let mut x = x_col + 1000 + TRUNK_W / 2;
+    for n in bus.iter().filter(|n| is_pin(n)) { let ww = width_of(n); x += (ww - TRUNK_W) / 2; px.insert(n.clone(), x); x += TRUNK_PITCH + (ww - TRUNK_W) / 2; }
     let x_last = x - TRUNK_PITCH + SUPPLY_W / 2;
 
-    let mut span: BTreeMap<String, (i64, i64)> = BTreeMap::new();
-    for l in &lines {
-        let t = *tx.get(&l.net).ok_or_else(|| anyhow::anyhow!("net {} has no trunk", l.net))?;
-        c.rect(Metal::M2.draw(), Rect::new(l.r.x0, l.r.y0, t + width_of(&l.net) / 2, l.r.y1));
-        let vy = snap5(l.r.cy());
-        c.rect(ly::VIA2, Rect::centered(t, vy, 190, 190));
-        let e = span.entry(l.net.clone()).or_insert((l.r.y0, l.r.y1));
-        e.0 = e.0.min(l.r.y0); e.1 = e.1.max(l.r.y1);
-    }
-
-    // --- guard ring around rows and trunks
-    let ring_inner = Rect::new(dbb.x0, dbb.y0 - 3000, x_last, top_rows).grow(RING_CLEAR);
+    // --- guard ring around everything
+    let ring_inner = Rect::new(dbb.x0, dbb.y0 - 3000, x_last, y_top).grow(RING_CLEAR);
     let ring_outer = ring_inner.grow(RING_W);
     {
         let (o, i) = (ring_outer, ring_inner);
@@ -282,27 +348,47 @@ pub fn layout(v: &Vco) -> Result<BufLayout> {
         }
     }
     let ring_bot = Rect::new(ring_outer.x0, ring_outer.y0, ring_outer.x1, ring_inner.y0);
-    let xv = tx["vss"];
-    let st = Rect::new(xv - SUPPLY_W / 2, ring_bot.y0 + 300, xv + SUPPLY_W / 2, ring_bot.y1 - 300);
-    via::via_stack(&mut c, Metal::M1, Metal::M3, st)?;
-    let e = span.get_mut("vss").unwrap(); e.0 = e.0.min(st.y0);
-    // the spiral's nets run to the top of the rows (where the spiral would sit)
-    for n in SPIRAL_NETS { let e = span.entry(n.into()).or_insert((top_rows - 2000, top_rows)); e.1 = e.1.max(top_rows); }
 
-    // --- trunks, labels, pins (every port and the spiral's nets are pins at the trunk top)
+    // --- column trunks (vss ones tied to the ring's bottom side; bus nets up to their bus line)
+    let mut bus_x: BTreeMap<String, (i64, i64)> = BTreeMap::new();
+    let mut labelled: Vec<String> = vec![];
+    for col in &cols {
+        for (n, (t, y0, y1)) in &col.trunks {
+            let ww = width_of(n);
+            let (mut y0, mut y1) = (*y0 - 300, *y1 + 300);
+            if n == "vss" {
+                let st = Rect::new(t - SUPPLY_W / 2, ring_bot.y0 + 300, t + SUPPLY_W / 2, ring_bot.y1 - 300);
+                via::via_stack(&mut c, Metal::M1, Metal::M3, st)?;
+                y0 = y0.min(st.y0);
+            }
+            if let Some((b0, b1)) = bus_y.get(n) {
+                y1 = *b1;
+                c.rect(ly::VIA2, Rect::centered(*t, (b0 + b1) / 2, 190, 190));
+                let e = bus_x.entry(n.clone()).or_insert((t - ww / 2, t + ww / 2));
+                e.0 = e.0.min(t - ww / 2); e.1 = e.1.max(t + ww / 2);
+            }
+            let y1 = y1.max(y0 + 2000);
+            let tr = Rect::new(t - ww / 2, y0, t + ww / 2, y1);
+            c.rect(Metal::M3.draw(), tr);
+            if !is_pin(n) && !labelled.contains(n) { c.net_label(Metal::M3, tr.cx(), tr.y0 + 500, n); labelled.push(n.clone()); }
+        }
+    }
+    // --- bus lines, pin stubs and pins (every port and the spiral's nets, on the top edge)
     let mut pins = vec![];
-    for (n, (y0, y1)) in &span {
-        let t = tx[n];
+    for n in &bus {
+        let (b0, b1) = bus_y[n];
         let ww = width_of(n);
-        let tr = Rect::new(t - ww / 2, y0 - 300, t + ww / 2, (*y1 + 300).max(y0 + 2000));
-        c.rect(Metal::M3.draw(), tr);
-        if port_list.contains(n) || SPIRAL_NETS.contains(&n.as_str()) {
+        let (mut x0, mut x1) = bus_x.get(n).copied().unwrap_or((i64::MAX, i64::MIN));
+        if let Some(p) = px.get(n) {
+            x0 = x0.min(p - ww / 2); x1 = x1.max(p + ww / 2);
+            let tr = Rect::new(p - ww / 2, b0, p + ww / 2, y_top);
+            c.rect(Metal::M3.draw(), tr);
+            c.rect(ly::VIA2, Rect::centered(*p, (b0 + b1) / 2, 190, 190));
             let pr = Rect::new(tr.x0, tr.y1 - 1000, tr.x1, tr.y1);
             c.pin(Metal::M3, pr, n);
             pins.push((n.clone(), Metal::M3, pr));
-        } else {
-            c.net_label(Metal::M3, tr.cx(), tr.y0 + 500, n);
         }
+        c.rect(Metal::M2.draw(), Rect::new(x0, b0, x1, b1));
     }
     c.boundary();
     Ok(BufLayout { cell: c, ring_outer, ring_inner, pins })
