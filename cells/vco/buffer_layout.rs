@@ -252,10 +252,10 @@ fn fold(h: &[i64], target: i64) -> Vec<usize> {
 }
 
 /// Floor plan: the rows (netlist order) folded into columns of about equal height, each column with
-/// its own channel of Metal3 trunks (nets of that column); above the columns a bus of horizontal
-/// Metal2 lines (one per net used in more than one column, and one per pin net) joins the columns'
-/// trunks (Via2 at each trunk's own line); at the right a pin channel of Metal3 stubs, one per pin,
-/// from its bus line up to the top edge, where every pin sits.
+/// its own channel of Metal3 trunks (nets of that column); a bus of horizontal
+/// Metal2 lines below the columns (one per net used in more than one column, and one per pin net)
+/// joins the columns' trunks (Via2 at each trunk's own line) and runs to the right edge, where every
+/// pin sits on a Metal3 pad (the edge the whole-PLL floor plan turns to face its channel).
 pub fn layout(v: &Vco) -> Result<BufLayout> {
     let insts = rows(v)?;
     let mut c = Cell::new(CELL);
@@ -319,24 +319,24 @@ pub fn layout(v: &Vco) -> Result<BufLayout> {
     }
     let dbb = devices_bb.context("no devices")?;
 
-    // --- bus above the columns: nets in more than one column, and every pin net
+    // --- bus below the columns: nets in more than one column, and every pin net (ports first, so
+    // tp/tm run nearest the first column's coupling caps)
     let mut bus: Vec<String> = vec![];
     for n in &order {
         let used = cols.iter().filter(|k| k.trunks.contains_key(n)).count();
         if used > 1 || is_pin(n) { bus.push(n.clone()); }
     }
     let mut bus_y: BTreeMap<String, (i64, i64)> = BTreeMap::new();
-    let mut y = snap5(top_cols + 300 + 3000);
-    for n in &bus { let ww = width_of(n); bus_y.insert(n.clone(), (y, y + ww)); y += ww + 1500; }
-    let y_top = y - 1500 + 3000;
-    // pin channel
-    let mut px: BTreeMap<String, i64> = BTreeMap::new();
-    let mut x = x_col + 1000 + TRUNK_W / 2;
-    for n in bus.iter().filter(|n| is_pin(n)) { let ww = width_of(n); x += (ww - TRUNK_W) / 2; px.insert(n.clone(), x); x += TRUNK_PITCH + (ww - TRUNK_W) / 2; }
-    let x_last = x - TRUNK_PITCH + SUPPLY_W / 2;
+    let mut y = -3000;
+    for n in &bus { let ww = width_of(n); bus_y.insert(n.clone(), (y - ww, y)); y -= ww + 1500; }
+    let y_bot = y + 1500 - 3000;
+    // pins: Metal3 pads at the right ends of the bus lines, all on the right edge
+    const PAD: i64 = 2500;
+    let x_last = x_col + PAD;
+    let _ = top_cols;
 
     // --- guard ring around everything
-    let ring_inner = Rect::new(dbb.x0, dbb.y0 - 3000, x_last, y_top).grow(RING_CLEAR);
+    let ring_inner = Rect::new(dbb.x0, y_bot, x_last, dbb.y1).grow(RING_CLEAR);
     let ring_outer = ring_inner.grow(RING_W);
     {
         let (o, i) = (ring_outer, ring_inner);
@@ -349,46 +349,45 @@ pub fn layout(v: &Vco) -> Result<BufLayout> {
     }
     let ring_bot = Rect::new(ring_outer.x0, ring_outer.y0, ring_outer.x1, ring_inner.y0);
 
-    // --- column trunks (vss ones tied to the ring's bottom side; bus nets up to their bus line)
+    // --- column trunks (vss ones tied to the ring's bottom side; bus nets down to their bus line)
     let mut bus_x: BTreeMap<String, (i64, i64)> = BTreeMap::new();
     let mut labelled: Vec<String> = vec![];
     for col in &cols {
         for (n, (t, y0, y1)) in &col.trunks {
             let ww = width_of(n);
-            let (mut y0, mut y1) = (*y0 - 300, *y1 + 300);
+            let (mut y0, y1) = (*y0 - 300, *y1 + 300);
+            if let Some((b0, b1)) = bus_y.get(n) {
+                y0 = *b0;
+                c.rect(ly::VIA2, Rect::centered(*t, (b0 + b1) / 2, 190, 190));
+                let e = bus_x.entry(n.clone()).or_insert((t - ww / 2, t + ww / 2));
+                e.0 = e.0.min(t - ww / 2); e.1 = e.1.max(t + ww / 2);
+            }
             if n == "vss" {
                 let st = Rect::new(t - SUPPLY_W / 2, ring_bot.y0 + 300, t + SUPPLY_W / 2, ring_bot.y1 - 300);
                 via::via_stack(&mut c, Metal::M1, Metal::M3, st)?;
                 y0 = y0.min(st.y0);
             }
-            if let Some((b0, b1)) = bus_y.get(n) {
-                y1 = *b1;
-                c.rect(ly::VIA2, Rect::centered(*t, (b0 + b1) / 2, 190, 190));
-                let e = bus_x.entry(n.clone()).or_insert((t - ww / 2, t + ww / 2));
-                e.0 = e.0.min(t - ww / 2); e.1 = e.1.max(t + ww / 2);
-            }
             let y1 = y1.max(y0 + 2000);
             let tr = Rect::new(t - ww / 2, y0, t + ww / 2, y1);
             c.rect(Metal::M3.draw(), tr);
-            if !is_pin(n) && !labelled.contains(n) { c.net_label(Metal::M3, tr.cx(), tr.y0 + 500, n); labelled.push(n.clone()); }
+            if !is_pin(n) && !labelled.contains(n) { c.net_label(Metal::M3, tr.cx(), tr.y1 - 500, n); labelled.push(n.clone()); }
         }
     }
-    // --- bus lines, pin stubs and pins (every port and the spiral's nets, on the top edge)
+    // --- bus lines and pins (every port and the spiral's nets, Metal3 pads on the right edge)
     let mut pins = vec![];
     for n in &bus {
         let (b0, b1) = bus_y[n];
-        let ww = width_of(n);
-        let (mut x0, mut x1) = bus_x.get(n).copied().unwrap_or((i64::MAX, i64::MIN));
-        if let Some(p) = px.get(n) {
-            x0 = x0.min(p - ww / 2); x1 = x1.max(p + ww / 2);
-            let tr = Rect::new(p - ww / 2, b0, p + ww / 2, y_top);
-            c.rect(Metal::M3.draw(), tr);
-            c.rect(ly::VIA2, Rect::centered(*p, (b0 + b1) / 2, 190, 190));
-            let pr = Rect::new(tr.x0, tr.y1 - 1000, tr.x1, tr.y1);
-            c.pin(Metal::M3, pr, n);
-            pins.push((n.clone(), Metal::M3, pr));
+        let (x0, x1) = bus_x.get(n).copied().unwrap_or((x_last - PAD, x_last - PAD));
+        if !is_pin(n) {
+            c.rect(Metal::M2.draw(), Rect::new(x0, b0, x1, b1));
+            continue;
         }
-        c.rect(Metal::M2.draw(), Rect::new(x0, b0, x1, b1));
+        c.rect(Metal::M2.draw(), Rect::new(x0, b0, x_last, b1));
+        let pr = Rect::new(x_last - PAD + 500, b0, x_last, b1);
+        c.rect(Metal::M3.draw(), pr);
+        c.rect(ly::VIA2, Rect::centered(pr.cx(), pr.cy(), 190, 190));
+        c.pin(Metal::M3, pr, n);
+        pins.push((n.clone(), Metal::M3, pr));
     }
     c.boundary();
     Ok(BufLayout { cell: c, ring_outer, ring_inner, pins })
