@@ -465,6 +465,25 @@ mod tests {
         for n in ports(&v).iter().map(|s| s.as_str()).chain(SPIRAL_NETS) { assert!(l.pins.iter().any(|(p, ..)| p == n), "no pin {n}"); }
         assert!(l.ring_outer.contains(&l.ring_inner));
     }
+    #[test]
+    fn fold_starts_a_column_only_when_the_next_row_overflows() {
+        // rows of 10 with ROW_GAP between: two rows fit under 10 + ROW_GAP + 10
+        let h = [10, 10, 10, 10, 10];
+        assert_eq!(fold(&h, 20 + ROW_GAP), vec![0, 2, 4]);
+        assert_eq!(fold(&h, 5), vec![0, 1, 2, 3, 4]); // a row taller than the target still gets a column
+        assert_eq!(fold(&h, i64::MAX), vec![0]);
+    }
+    #[test]
+    fn folded_cell_is_near_square_with_pins_on_one_edge() {
+        let v = Vco::default();
+        let l = layout(&v).unwrap();
+        let bb = l.cell.bbox().unwrap();
+        let (a, b) = (bb.w().max(bb.h()) as f64, bb.w().min(bb.h()) as f64);
+        assert!(a / b <= 4.0, "{} x {} nm", bb.w(), bb.h());
+        let x1 = l.pins[0].2.x1;
+        assert!(l.pins.iter().all(|(_, _, r)| r.x1 == x1), "pins not on one edge");
+        assert!(l.pins.iter().all(|(_, _, r)| l.ring_inner.contains(r)));
+    }
     /// Slow (DRC + LVS): `cargo test --release -- --ignored vco_buffer_layout_signoff --nocapture`.
     #[test]
     #[ignore]
