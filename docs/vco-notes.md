@@ -463,18 +463,52 @@ window now, where a non-linearity would show). Phase noise is still measured at 
 
 Generated from `Vco::buffer_subckt()` in the style of cells/vco/layout.rs (its row/trunk drawing helpers
 copied, so the two generators stay independent): one row per kit device (the 80-unit mirror as 80 rows of
-20/1.0 um), Metal2 lines to Metal3 trunks, a closed ptap guard ring tied to vss. **The load spiral is not
-drawn** (two turns need a TopMetal1 underpass and the kit's inductor3 recognition with nr_r = 2): its nets
-cp, cm and vdd are pins, and the CDL leaves the spiral out (the cell's ports gain cp, cm). Floor plan
-68 x 2129 um without the spiral, a sign-off floor plan, not an RF one (no post-layout simulation of it).
+20/1.0 um), a closed ptap guard ring tied to vss. **The load spiral is not drawn** (two turns need a
+TopMetal1 underpass and the kit's inductor3 recognition with nr_r = 2): its nets cp, cm and vdd are pins,
+and the CDL leaves the spiral out (the cell's ports gain cp, cm). A sign-off floor plan, not an RF one (no
+post-layout simulation of it).
 
+Folded floor plan (was one column of 93 rows, 68.6 x 2129.6 um, which set the PLL's width): the rows, in
+netlist order, are folded into columns of about equal height, the target height sqrt(sum of row heights x
+estimated column width) so the cell comes out near square; a new column starts when the next row would
+pass it (`fold`). Each column has its own channel of Metal3 trunks (its nets only, Metal2 lines from the
+devices, Via2 at the crossing). Below the columns a bus of horizontal Metal2 lines, one per net used in
+more than one column (be, ibias, vss) and one per pin net, joins the columns' trunks (Via2 at each trunk's
+own line); the pin nets' lines run to the right edge, where **every pin is a Metal3 pad on that one edge**
+(same names: tp tm op om ibias vdd vss cp cm). Every column's vss trunk also drops to the ring's bottom
+side. Result: 9 columns (the first: coupling MIMs, bias divider, feeds, pair, series MIMs, output
+resistors, mirror reference and one mirror unit; then 10, 10, ..., 9 mirror units), **228 x 285 um**
+(0.065 mm2, aspect 1.25). Nothing is placed by hand: a change of sizes or of `buf_ratio` re-folds.
+The pins on the right edge: the whole-PLL plan holds the buffer transposed, so they face its channel,
+the bus's tp/tm lines nearest the first column (the VCO end).
+
+- `lobench signoff vco_buf_layout` (folded, commit 242a209 and later): DRC (full deck, no density) clean
+  (0 items in the lyrdb), 39.7 s; LVS (deep) Match, 7.8 s (machine shared).
+- Unit tests (0.01 s): `fold_starts_a_column_only_when_the_next_row_overflows`;
+  `folded_cell_is_near_square_with_pins_on_one_edge` (aspect <= 4, all pins share one right edge, inside
+  the ring): fails on the unfolded cell (fold target forced to infinity: 74.1 x 2161.1 um, measured).
+- Whole PLL with the folded buffer, `lobench signoff pll_layout`: **1102.8 x 850.2 um = 0.9377 mm2**
+  (was 1.7773 with the one-column buffer; limit 0.5: still FAIL), plan upper [vco | cp | pfd], lower
+  [vco_buf | divider | loop_filter]; DRC clean (212.6 s, machine loaded), LVS deep Match (24.9 s), 216 s
+  wall. `--short`: LVS Match, 29.4 s.
+- **cells/pll/layout.rs unit test `the_buffer_sits_at_the_tank_with_short_symmetric_routes` fails** with
+  the folded buffer (not changed, outside this area): `tank_path_um` reports vco_tp 668.9 / vco_tm 617.3 um
+  (limit 300, 2 %). It counts every route below the channel track as the buffer's, and with the divider
+  now beside the buffer in the lower row its branch (Metal5 ~112 um down to the divider + Metal4 ~270-320 um
+  along the track) is counted. The printed routes give the real core-to-buffer paths: vco_tp TM1 118.1 +
+  M5 21.4 + M4 track 56.1 (x 30.2 -> 86.3) + M5 17.2 + M3 9.9 = 222.7 um; vco_tm 118.1 + 23.2 + 56.9 +
+  15.4 + 9.9 = 223.5 um (shorter than the 255 um before, symmetric within 0.4 %; from `cargo test
+  --release --lib probe_layout -- --ignored --nocapture`). The metric (or the test) in cells/pll needs
+  to separate the divider branch; the first fold (pins on the top edge, commit 8b2b29f) failed it too,
+  with real asymmetric routes (703.5 / 964.1 um).
 - `cargo test --release --lib vco_buffer_layout_signoff -- --ignored --nocapture`: DRC (full deck, no
-  density) clean, 40 s; LVS (deep) Match, 6.5 s (quiet machine). Also run by `lobench signoff vco`.
-  First run: 52182 off-grid errors and an LVS mismatch, both from the divider's rppd length 1.3846 um
+  density) clean, 40 s; LVS (deep) Match, 6.5 s (quiet machine; one-column plan). Also run by
+  `lobench signoff vco`. First run: 52182 off-grid errors and an LVS mismatch, both from the divider's rppd length 1.3846 um
   (off the 5 nm grid, every later row shifted off it; LVS compares sizes exactly): lengths now on 10 nm.
 - Planted fault (`lobench faults`, group "vco buffer layout faults"; test `vco_buffer_layout_fault_caught`):
   the layout generated from a copy of the struct with the mirror units 10 % narrow, the CDL from the default:
-  LVS Mismatch (caught); control (the good layout, same CDL) Match first. 16 s.
+  LVS Mismatch (caught); control (the good layout, same CDL) Match first. 16 s (folded plan: caught,
+  control Match, 19.4 s).
 
 ## Not done
 
