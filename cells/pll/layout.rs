@@ -845,10 +845,14 @@ impl PllLayout {
     /// track) and the part of the track between them.  None without a VCO and a buffer.
     pub fn tank_path_um(&self, net: &str) -> Option<f64> {
         let vco = self.placed.iter().find(|(n, _)| n == "vco")?.1;
-        self.placed.iter().find(|(n, _)| n == "vco_buf")?;
+        let buf = self.placed.iter().find(|(n, _)| n == "vco_buf")?.1;
         let t = *self.tracks.get(net)?;
+        // the VCO's escape (over the VCO, above the track) and the buffer's (under the track, within the
+        // buffer's x range); the divider's branch off the same track (under the track, beside the
+        // buffer) is not part of the core -> buffer path
         let parts: Vec<&Rect> = self.routes.iter().filter(|(n, _, r)| n == net && *r != t
-            && ((r.cx() >= vco.x0 && r.cx() <= vco.x1 && r.y0 >= t.y0) || r.y1 <= t.y1)).map(|(_, _, r)| r).collect();
+            && ((r.cx() >= vco.x0 && r.cx() <= vco.x1 && r.y0 >= t.y0) || (r.y1 <= t.y1 && r.cx() >= buf.x0 && r.cx() <= buf.x1)))
+            .map(|(_, _, r)| r).collect();
         let (a, b) = (parts.iter().map(|r| r.cx()).min()?, parts.iter().map(|r| r.cx()).max()?);
         Some((parts.iter().map(|r| r.w().max(r.h())).sum::<i64>() + (b - a)) as f64 / 1e3)
     }
