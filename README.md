@@ -56,20 +56,32 @@ None: every named package (gds21, lef21 from crates.io; ngspice, KLayout, Magic,
 
 ## State (what is and is not signed off)
 
-CI time: a clean clone's `.ci/run` on 6 cores (`taskset -c 2-7`) passed in 28 min 39 s wall, 156 CPU-min (2026-12-16),
-so 2 cores need at least 78 min: the 60-minute 2-core target is NOT met yet (largest: unit tests 62 CPU-min, divider
-sign-off 40, pfd 21, plan 13).
+CI time on 2 cores: a clean clone of 811924e, `taskset -c 0,1 .ci/run` with nothing else on those cores (the rest of
+the machine pinned to cores 2-7), passed in 33 min 7 s wall (cargo build included; `make test` 31 min 2 s), 57.6
+CPU-min of stages (unit tests 17.3, divider 13.3, faults 10.5, cp 6.8, pfd 4.1).  The cuts that got it there, each
+measured: ngspice with one OpenMP thread per deck (its default two threads doubled every deck's CPU for the same
+result), the pfd dead-zone deck without the gmin-stepping passes that always failed and with an 8 ns window, the
+plan's counter-speed search at the slow corner only, the lock short form as a 20 us acquisition check, a 30 ns counter
+power window, a shorter divider sensitivity grid and one assembled-divider DRC/LVS.  The VCO's short sign-off
+(about 8 CPU-min) was added to CI after that run; see the closing note of the session for the final run.
 
-See docs/datasheet.md for measured figures.  Cell notes: docs/cp-notes.md, docs/divider-notes.md,
-docs/vco-notes.md, docs/inductor-model.md, docs/pll-notes.md.  `cells/SIGNOFF` lists what CI gates on and why a
-cell is left out.
+See docs/datasheet.md for measured figures (written by `make`).  Cell notes: docs/cp-notes.md,
+docs/divider-notes.md, docs/vco-notes.md, docs/inductor-model.md, docs/pll-notes.md.  `cells/SIGNOFF` lists what
+CI gates on and why a cell is left out.
 
 - Drawn and checked (DRC full deck without density, LVS with pins and sizes, Magic extraction): mirror, pump, PFD,
-  filter, the divider's CML /16 chain and its stdcell counter row (kit cells as ghosts), the VCO core (spiral as the
-  kit's inductor3, pair, tail, bank, varactors, ptap guard ring with its rule script `cells/vco/guard_ring.py`).
-- Planted in `lobench faults`: VCO tail shorted (LVS), cap-bank top plates 1 um apart (DRC), guard ring deleted
-  (rule script), divider via opened (LVS), plus mis-size/short/open/spacing per cell.
-- Open design failures (reported, not gated): VCO at ss (output -3.1 dBm, KVCO ratio 2.01); VCO post-layout top band
-  falls from 26-28 to 17 GHz (one-device-per-row floor plan: tank wiring capacitance); divider stage 1 extracted does
-  not divide at 27.5 GHz at ss (latch-output wiring capacitance); PLL power 30.2 mW at typ (> 30 mW); lock 67.8 us at
-  ss (> 60 us).  Not drawn: the VCO buffer, the CML-to-CMOS interface, the assembled divider and the whole-PLL layout.
+  filter; the divider as one assembled cell (compact CML /16 chain, CML-to-CMOS interface, stdcell counter with kit
+  cells as ghosts); the VCO core (RF floor plan around the spiral, drawn as the kit's inductor3; pair, tail, bank,
+  varactors, ptap guard ring with its rule script `cells/vco/guard_ring.py`; RC extraction of the tank nets) and its
+  output buffer (folded columns; its load spiral is not drawn, its terminals are pins); the whole PLL
+  (`lobench signoff pll_layout`: DRC clean, deep LVS Match with every block a child cell, 0.94 mm2).
+- Planted in `lobench faults`: the brief's five (up mirror halved: LVS and extracted mismatch; VCO tail shorted: LVS;
+  divider via opened: LVS; cap-bank spacing: DRC; guard ring deleted: rule script), mis-size/short/open/spacing per
+  cell, and top-level route opens.  The up-mirror fault does not reach the spur limit (-59 dBc against -50 dBc; the
+  loop's static phase offset cancels the net charge, docs/pll-notes.md); the spur test holds what it does do.
+- Open design failures (reported, not gated): the whole-PLL area 0.94 mm2 (> 0.5; the pump's 8 um cascodes take
+  0.26 mm2 and the filter 0.16 mm2); VCO post-layout band 0 falls 18-21 % (top 22.4 GHz against 27.5; the bank
+  switches' drain-source coupling is the suspect, docs/vco-notes.md); the extracted divider stage 1 divides up to
+  ~23 GHz at ss, not 27.5 GHz; lock 67.8 us at ss (> 60 us).
+- Behavioural in the top-level lock: the VCO and the divider (one Verilog-A model of VCO + /N); a transistor divider
+  in the loop would cost days of simulation per corner (docs/pll-notes.md, cost study).
