@@ -103,7 +103,12 @@ pub fn step_check(v: &Vco, band: u32, vt: f64, steps: &[f64]) -> anyhow::Result<
 
 /// Tuning points of vtune [V]: the charge pump's compliance range 0.3-0.9 V.
 pub const VT_FULL: [f64; 5] = [0.3, 0.45, 0.6, 0.75, 0.9];
-pub const VT_SHORT: [f64; 3] = [0.3, 0.6, 0.9];
+/// The short form (CI) uses the same five points: with three (0.3/0.6/0.9 V) the KVCO ratio came from two
+/// secants and hid the MOS varactor's S-shaped C-V: the short form read 1.97 at ss_wcs_wcs_wcs_85_lo where
+/// the long form's five points read 6.3 (band 7 alone 3.77; make run on 811924e).
+pub const VT_SHORT: [f64; 5] = VT_FULL;
+/// Points of the post-layout shift check (frequency shift, not KVCO): three are enough.
+pub const VT_POST: [f64; 3] = [0.3, 0.6, 0.9];
 
 /// One band's measured curve.
 #[derive(Clone, Debug)]

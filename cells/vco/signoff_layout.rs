@@ -286,7 +286,7 @@ pub fn post_layout_shift_at(corner: &crate::pdk::corners::Corner, bands: &[u32])
         v.spiral.lumped().subckt_ct("vco_spiral"));
     println!("  vco post-layout: {} floating extraction nodes given a 1 Gohm DC leak to vss", floating.len());
     let sch = v.core_subckt();
-    let vts = bench::VT_SHORT;
+    let vts = bench::VT_POST;
     let o = TranOpts::default();
     let mut decks = vec![];
     for &b in bands {
