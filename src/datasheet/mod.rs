@@ -86,6 +86,25 @@ pub fn render(t: &spec::Table, figs: &[Figure], commit: &str) -> String {
             writeln!(s, "| {} | {} | {} | {:?} | {:.4} {} | {:+.4} |", f.row, f.bench, f.corner, f.view, f.value, r.unit, r.margin(f.value)).ok();
         }
     }
+    // Monte Carlo yield of the pump (the cp sign-off's or `make yield`'s run, whichever wrote cp_mc.toml)
+    if let Ok(t) = std::fs::read_to_string(spec::results_dir().join("cp_mc.toml")) {
+        let g = |k: &str| t.lines().find_map(|l| l.strip_prefix(&format!("{k} = "))).map(|v| v.trim_matches('"').to_string()).unwrap_or("-".into());
+        writeln!(s, "## Monte Carlo yield (pump mismatch)\n").ok();
+        writeln!(s, "{} fixed-seed mismatch samples at {}: {} pass `pump_mismatch` ({} simulation failures, counted as failures): \
+            yield {}, 95 % interval {}..{}; mismatch at 0.6 V mean {} %, sigma {} %; worst over 0.3-0.9 V mean {} %, sigma {} %.\n",
+            g("samples"), g("corner"), g("passes"), g("sim_failures"), g("yield"), g("yield_lo95"), g("yield_hi95"),
+            g("mean_06_pct"), g("sigma_06_pct"), g("mean_worst_pct"), g("sigma_worst_pct")).ok();
+    }
+    // the committed plots (small SVGs written by the benches)
+    if let Ok(rd) = std::fs::read_dir("docs/plots") {
+        let mut v: Vec<String> = rd.flatten().map(|e| e.file_name().to_string_lossy().into_owned()).filter(|n| n.ends_with(".svg")).collect();
+        v.sort();
+        if !v.is_empty() {
+            writeln!(s, "## Plots\n").ok();
+            for n in v { writeln!(s, "![{n}](plots/{n})").ok(); }
+            writeln!(s).ok();
+        }
+    }
     for (name, text) in notes() {
         writeln!(s, "\n## {name}\n\n{}", text.trim_end()).ok();
     }

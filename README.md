@@ -79,9 +79,25 @@ CI gates on and why a cell is left out.
   divider via opened: LVS; cap-bank spacing: DRC; guard ring deleted: rule script), mis-size/short/open/spacing per
   cell, and top-level route opens.  The up-mirror fault does not reach the spur limit (-59 dBc against -50 dBc; the
   loop's static phase offset cancels the net charge, docs/pll-notes.md); the spur test holds what it does do.
-- Open design failures (reported, not gated): the whole-PLL area 0.94 mm2 (> 0.5; the pump's 8 um cascodes take
-  0.26 mm2 and the filter 0.16 mm2); VCO post-layout band 0 falls 18-21 % (top 22.4 GHz against 27.5; the bank
-  switches' drain-source coupling is the suspect, docs/vco-notes.md); the extracted divider stage 1 divides up to
-  ~23 GHz at ss, not 27.5 GHz; lock 67.8 us at ss (> 60 us).
+- Open design failures (reported, not gated; docs/datasheet.md has the per-corner figures):
+  - whole-PLL area 0.94 mm2 with the folded VCO buffer (> 0.5; the pump's 8 um cascodes take 0.26 mm2, the filter 0.16);
+  - VCO KVCO ratio 6.31 at ss_wcs_wcs_wcs_85_lo and 2.80 at ff_bcs_bcs_bcs_m40_hi with five vtune points (typ 1.70):
+    the MOS varactor's S-shaped C-V; the short form now uses the same five points (three had read 1.97);
+  - reference spur -44.2 dBc at ff_typ_typ_typ_85_hi with the transistor pump in the loop (the loop locks with a
+    4.3 ns DN pulse: the pump's UP transient charge is too large at ff; the extracted-table loop gives -57.1 dBc, which
+    has no switching transients); the PFD long form's 100 ps figure at ff_typ_typ_typ_m40_hi is the same effect: the
+    net charge at +100 ps is 2.8x Icp_nom x d, above the 2.5x band of the row's check (no charge is lost);
+  - VCO post-layout band 0 falls 18-21 % (top 22.4 GHz against 27.5; the bank switches' drain-source coupling is the
+    suspect, docs/vco-notes.md); the extracted divider stage 1 divides up to ~23 GHz at ss, not 27.5 GHz;
+  - lock 67.8 us at ss_wcs_wcs_wcs_85_lo (> 60 us; typ 55.7, ff 44.8).
+- Met at every corner run: tuning range and overlap, output power (>= +0.2 dBm), pump current and mismatch (schematic
+  and extracted), closed-loop phase noise (-94.5 dBc/Hz at 1 MHz), total power (24.1 mW typ, 28.5 mW worst),
+  lock at typ and ff.
+- docs/datasheet.md was written by `lobench datasheet` from the figures of a `make` run on 811924e: its stages spec,
+  plan and the sign-off of mirror, cp, pfd, filter and vco finished; the divider's long form (counter decks at
+  M = 747-1100, 0.9-1.9 us of transistor stdcells each, hours) was still running at the end of the session (the divider
+  has no table row); the pll long form (spur, power, phase noise, layout, lock at the ci corners = `make lock`'s bench)
+  was run beside it as `lobench signoff pll` with the same build.  Its area row (0.8153 mm2) predates the buffer's
+  placement in the whole layout (0.94 mm2 now).
 - Behavioural in the top-level lock: the VCO and the divider (one Verilog-A model of VCO + /N); a transistor divider
   in the loop would cost days of simulation per corner (docs/pll-notes.md, cost study).
