@@ -62,8 +62,10 @@ CPU-min of stages (unit tests 17.3, divider 13.3, faults 10.5, cp 6.8, pfd 4.1).
 measured: ngspice with one OpenMP thread per deck (its default two threads doubled every deck's CPU for the same
 result), the pfd dead-zone deck without the gmin-stepping passes that always failed and with an 8 ns window, the
 plan's counter-speed search at the slow corner only, the lock short form as a 20 us acquisition check, a 30 ns counter
-power window, a shorter divider sensitivity grid and one assembled-divider DRC/LVS.  The VCO's short sign-off
-(about 8 CPU-min) was added to CI after that run; see the closing note of the session for the final run.
+power window, a shorter divider sensitivity grid and one assembled-divider DRC/LVS.  A second 2-core clean-clone run
+(0255766, with the VCO's short sign-off gated as well) passed in 34 min 18 s (62.5 CPU-min of stages); the VCO then
+left the gate again (its KVCO ratio fails at ss/ff with five vtune points), so main's CI is the first run's set plus
+the later layout changes.
 
 See docs/datasheet.md for measured figures (written by `make`).  Cell notes: docs/cp-notes.md,
 docs/divider-notes.md, docs/vco-notes.md, docs/inductor-model.md, docs/pll-notes.md.  `cells/SIGNOFF` lists what
