@@ -240,6 +240,9 @@ pub fn layout(cp: &ChargePump) -> Result<PumpLayout> {
         if PORTS.contains(&n.as_str()) { if n == "vss" { y0 = ybot; } else { y1 = ytop; } }
         let tr = Rect::new(tx - w / 2, y0, tx + w / 2, y1);
         c.rect(Metal::M3.draw(), tr);
+        // the booster loops' nets keep their names in the extraction, where the stability
+        // check breaks them (cells/cp/stability.rs)
+        if super::stability::LOOPS.iter().any(|l| l.1 == n) { c.net_label(Metal::M3, tr.cx(), (tr.cy() / 5) * 5, n); }
         if PORTS.contains(&n.as_str()) {
             let pr = if n == "vss" { Rect::new(tr.x0, tr.y0, tr.x1, tr.y0 + 1000) } else { Rect::new(tr.x0, tr.y1 - 1000, tr.x1, tr.y1) };
             c.pin(Metal::M3, pr, n);

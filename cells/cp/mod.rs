@@ -468,6 +468,7 @@ pub fn figures(rs: &[CornerResult], view: View) -> Vec<Figure> {
 
 pub mod mc;
 pub mod events;
+pub mod stability;
 pub mod plots;
 pub mod layout;
 mod layout_sc;
@@ -517,7 +518,7 @@ pub fn signoff_of(cp: &ChargePump, short: bool, name: &str) -> Result<bool> {
     let t1 = std::time::Instant::now();
     let (lay_ok, ext) = layout_signoff_in(&cp, name)?;
     let mut layout_ok = lay_ok;
-    match ext {
+    match &ext {
         Some(ext) => {
             let re = run_mismatch(&ext, cp.inom_ua, &cs, "cp_mismatch_ext")?;
             for (a, b) in rs.iter().zip(&re) {
@@ -528,7 +529,7 @@ pub fn signoff_of(cp: &ChargePump, short: bool, name: &str) -> Result<bool> {
             // The extracted pump's I-V and reset-pulse transient, for the behavioural loop.
             // Long form only: the extracted transient costs about four minutes.
             let view = if name == "cp" { "extracted".to_string() } else { format!("{name}_extracted") };
-            if !short { match table::write(&ext, cp.inom_ua, &view) {
+            if !short { match table::write(ext, cp.inom_ua, &view) {
                 Ok(p) => println!("  cp table (extracted view): {}", p.display()),
                 Err(e) => { println!("  cp table (extracted view) FAILED: {e:#}"); layout_ok = false; }
             } }
@@ -536,6 +537,10 @@ pub fn signoff_of(cp: &ChargePump, short: bool, name: &str) -> Result<bool> {
         None => layout_ok = false,
     }
     println!("  cp layout + extracted mismatch: {:.1} s", t1.elapsed().as_secs_f64());
+    // Stability of the booster loops (AC loop gain and a kick), schematic and extracted.
+    let t2 = std::time::Instant::now();
+    figs.extend(stability::check(&cp, ext.as_deref(), short, name)?);
+    println!("  cp stability: {:.1} s", t2.elapsed().as_secs_f64());
     let n = if short { 40 } else { 200 };
     let y = mc::run(&cp, Corner::TYP, mc::BASE_SEED, n, &format!("{name}_mc"))?;
     y.print();

@@ -7,6 +7,7 @@
 //! their `.control` block (`echo LOBENCH iup $&iup`); nothing else is parsed.
 
 pub mod mc;
+pub mod loopgain;
 
 use crate::pdk::corners::Corner;
 use anyhow::{Context, Result};

@@ -14,13 +14,18 @@ use toml::Spanned;
 
 /// Units a row may use.  A typo here is a real error: a figure in the wrong
 /// unit would be held against the wrong number.
-pub const UNITS: &[&str] = &["GHz", "MHz", "%", "ratio", "uA", "ps", "dBc", "dBc/Hz", "us", "dBm", "mW", "mm2"];
+pub const UNITS: &[&str] = &["GHz", "MHz", "%", "ratio", "uA", "ps", "dBc", "dBc/Hz", "us", "dBm", "mW", "mm2", "deg", "dB"];
 
 /// Every row of the brief; none may be dropped from the table.
 pub const BRIEF_ROWS: &[&str] = &[
     "tuning_low", "tuning_high", "band_overlap", "kvco_ratio", "pump_current", "pump_mismatch", "pfd_dead_zone",
     "ref_spur", "phase_noise", "lock_time", "output_power", "total_power", "area",
 ];
+
+/// Rows of our own design, not in the brief (the stability of every local feedback loop,
+/// issue 13).  Such a row says why it exists and why its limit is what it is (`why`), and its
+/// `brief` field says that the brief has no such figure.
+pub const DESIGN_ROWS: &[&str] = &["loop_phase_margin", "loop_gain_margin", "loop_ring_decay"];
 
 #[derive(Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -40,6 +45,8 @@ struct RawRow {
     beside: Option<String>,
     bench: String,
     corners: Spanned<String>,
+    /// A design row's reason (required there, refused on a brief row).
+    why: Option<String>,
     revision: Option<Spanned<RawRevision>>,
 }
 
@@ -62,6 +69,8 @@ pub struct Row {
     pub beside: Option<String>,
     pub bench: String,
     pub corners: String,
+    /// A design row's reason (None on the brief's rows).
+    pub why: Option<String>,
     pub revision: Option<Revision>,
     pub line: usize,
 }
@@ -133,9 +142,17 @@ impl Table {
                 }
             };
             if rows.iter().any(|x: &Row| x.key == key) { bail!("line {kl}: field `key`: row `{key}` appears twice"); }
-            if !BRIEF_ROWS.contains(&key.as_str()) { bail!("line {kl}: field `key`: `{key}` is not a row of the brief ({})", BRIEF_ROWS.join(" ")); }
+            let design = DESIGN_ROWS.contains(&key.as_str());
+            if !BRIEF_ROWS.contains(&key.as_str()) && !design {
+                bail!("line {kl}: field `key`: `{key}` is not a row of the brief ({}) nor a design row ({})", BRIEF_ROWS.join(" "), DESIGN_ROWS.join(" "));
+            }
+            match (design, &r.why) {
+                (true, None) => bail!("line {kl}: row `{key}` is a design row (not in the brief): field `why` must give its reason"),
+                (false, Some(_)) => bail!("line {kl}: row `{key}` is a row of the brief: field `why` is for design rows only"),
+                _ => {}
+            }
             rows.push(Row { key, title: r.title, unit: r.unit.into_inner(), brief_min: r.min, brief_max: r.max, brief: r.brief,
-                beside: r.beside, bench: r.bench, corners: r.corners.into_inner(), revision, line });
+                beside: r.beside, bench: r.bench, corners: r.corners.into_inner(), why: r.why, revision, line });
         }
         let end = src.lines().count();
         for k in BRIEF_ROWS {
@@ -150,7 +167,11 @@ impl Table {
         println!("{:<15} {:<44} {:>18} {:>16}  {:<16} {:<6} {}", "row", "quantity", "limit", "brief", "bench", "set", "revision");
         for r in &self.rows {
             let brief = match &r.beside { Some(b) => format!("{} ({b})", r.brief), None => r.brief.clone() };
-            let rev = r.revision.as_ref().map(|v| format!("revised: {}", v.reason)).unwrap_or_else(|| "confirmed".into());
+            let rev = match (&r.revision, &r.why) {
+                (Some(v), _) => format!("revised: {}", v.reason),
+                (None, Some(_)) => "design row (spec/pll.toml gives why)".into(),
+                (None, None) => "confirmed".into(),
+            };
             println!("{:<15} {:<44} {:>18} {:>16}  {:<16} {:<6} {}", r.key, r.title, r.limit_text(), brief, r.bench, r.corners, rev);
         }
     }
@@ -286,7 +307,7 @@ mod tests {
     #[test]
     fn margin_signs() {
         let r = Row { key: "x".into(), title: "".into(), unit: "%".into(), brief_min: None, brief_max: Some(2.0), brief: "".into(),
-            beside: None, bench: "".into(), corners: "ci".into(), revision: None, line: 1 };
+            beside: None, bench: "".into(), corners: "ci".into(), why: None, revision: None, line: 1 };
         assert!(r.passes(1.5) && !r.passes(2.5));
         assert!((r.margin(1.5) - 0.5).abs() < 1e-12);
         let mut r2 = r.clone();
