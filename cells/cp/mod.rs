@@ -107,9 +107,11 @@ pub struct Regulation {
     pub dump_buffer: Option<DumpBuffer>,
     /// Compensation of the booster loops: MOS capacitors (kit devices, drain = source = bulk on
     /// a rail) on the booster outputs; `n_cap` (nmos to vss) on `gup`, `p_cap` (pmos to vdd) on
-    /// `gdn` and `gbb`, each inverted at its gate's bias.  Without them the regulated cascodes
-    /// ring slowly (~300 ns) after an event at tt, so an event's charge depends on the history
-    /// (the tt loop's limit cycle; docs/cp-notes.md).
+    /// `gdn` and `gbb`, each inverted at its gate's bias.  They set each loop's dominant pole:
+    /// the crossover must sit well below the boosters' mirror poles (3-6 MHz), else the loop
+    /// rings and grows (issue 13: 10/2 caps gave -5..+8 deg of phase margin, a 5.7 MHz ring);
+    /// 70/2 on gup and 120/2 on gdn/gbb put it at 0.3-2.4 MHz with >= 62 deg at every corner
+    /// (cells/cp/stability.rs, docs/cp-notes.md "Booster loop stability").
     pub comp: Option<(Mos, Mos)>,
 }
 
@@ -192,11 +194,11 @@ impl ChargePump {
             tail_bias_n: Mos { w: 2.0, l: 2.0, ng: 1 },
             tail_bias_p: Mos { w: 10.0, l: 2.0, ng: 1 },
             boost_p: Booster { tail: Mos { w: 2.0, l: 2.0, ng: 1 }, input: Mos { w: 8.0, l: 8.0, ng: 1 },
-                load: Mos { w: 80.0, l: 4.0, ng: 8 }, fold: Mos { w: 2.0, l: 16.0, ng: 1 } },
+                load: Mos { w: 40.0, l: 2.0, ng: 4 }, fold: Mos { w: 2.0, l: 16.0, ng: 1 } },
             boost_n: Booster { tail: Mos { w: 10.0, l: 2.0, ng: 1 }, input: Mos { w: 20.0, l: 4.0, ng: 2 },
                 load: Mos { w: 2.0, l: 16.0, ng: 1 }, fold: Mos { w: 20.0, l: 4.0, ng: 2 } },
             dump_buffer: None,
-            comp: Some((Mos { w: 10.0, l: 2.0, ng: 1 }, Mos { w: 10.0, l: 2.0, ng: 1 })),
+            comp: Some((Mos { w: 70.0, l: 2.0, ng: 7 }, Mos { w: 120.0, l: 2.0, ng: 12 })),
             }),
         }
     }
@@ -234,6 +236,14 @@ impl ChargePump {
                 p_tail: Mos { w: 10.0, l: 2.0, ng: 1 }, p_input: Mos { w: 8.0, l: 1.0, ng: 1 }, p_load: Mos { w: 2.0, l: 1.0, ng: 1 },
             });
         }
+        c
+    }
+
+    /// A pump whose booster loops are unstable on purpose: the compensation removed (the
+    /// stability checks must fail it; tests/cp_stability.rs).
+    pub fn with_booster_comp_removed(&self) -> ChargePump {
+        let mut c = self.clone();
+        if let Some(rg) = c.regulated.as_mut() { rg.comp = None; }
         c
     }
 

@@ -133,18 +133,28 @@ fn read_kick(r: &RunResult, state: State) -> Vec<KickPoint> {
 
 /// The AC check of `netlist` at `corners`, every state and output voltage.
 pub fn run_ac(netlist: &str, inom_ua: f64, corners: &[Corner], vouts: &[f64], bench: &str) -> Result<Vec<AcPoint>> {
+    run_ac_in(netlist, inom_ua, corners, &STATES, vouts, bench)
+}
+
+/// The AC check of `netlist` at `corners` in `states` and output voltages `vouts`.
+pub fn run_ac_in(netlist: &str, inom_ua: f64, corners: &[Corner], states: &[State], vouts: &[f64], bench: &str) -> Result<Vec<AcPoint>> {
     let mut decks = vec![];
     let mut keys = vec![];
-    for &c in corners { for s in STATES { for &v in vouts { decks.push(ac_deck(netlist, inom_ua, c, s, v, bench)?); keys.push((s, v)); } } }
+    for &c in corners { for &s in states { for &v in vouts { decks.push(ac_deck(netlist, inom_ua, c, s, v, bench)?); keys.push((s, v)); } } }
     let res = sim::run_all(&decks);
     Ok(res.iter().zip(&keys).flat_map(|(r, &(s, v))| read_ac(r, s, v)).collect())
 }
 
 /// The kick check of `netlist` at `corners`, every state.
 pub fn run_kick(netlist: &str, inom_ua: f64, corners: &[Corner], bench: &str) -> Result<Vec<KickPoint>> {
+    run_kick_in(netlist, inom_ua, corners, &STATES, bench)
+}
+
+/// The kick check of `netlist` at `corners` in `states`.
+pub fn run_kick_in(netlist: &str, inom_ua: f64, corners: &[Corner], states: &[State], bench: &str) -> Result<Vec<KickPoint>> {
     let mut decks = vec![];
     let mut keys = vec![];
-    for &c in corners { for s in STATES { decks.push(kick_deck(netlist, inom_ua, c, s, bench)?); keys.push(s); } }
+    for &c in corners { for &s in states { decks.push(kick_deck(netlist, inom_ua, c, s, bench)?); keys.push(s); } }
     let res = sim::run_all(&decks);
     Ok(res.iter().zip(&keys).flat_map(|(r, &s)| read_kick(r, s)).collect())
 }
@@ -207,25 +217,33 @@ pub fn print_kick(pts: &[KickPoint], tag: &str) {
 pub fn corners() -> Result<Vec<Corner>> { crate::spec::corner_set("cp_stability", "ci") }
 
 /// Schematic and (given) extracted stability checks of `cp`: figures of both views.
-/// Short form: the AC check at 0.3 and 0.9 V (the ends; 0.6 V in the long form) and the kick
-/// in every state, schematic at every corner; the extracted view at the pump's ci corners.
+/// Long form: the AC check in every state at 0.3, 0.6 and 0.9 V and the kick in every state,
+/// both views at every corner.  Short form (CI): the AC check in every state at 0.3 and 0.9 V
+/// (the AC margins move by less than a degree between 0.3 and 0.9 V) and the kick in the idle
+/// state (where the pump spends all but a few ns of each reference period), schematic at every
+/// corner; the extracted view (25x slower) idle at 0.6 V at the pump's ci corners (cp_mismatch),
+/// its kick at typ.
 pub fn check(cp: &ChargePump, extracted: Option<&str>, short: bool, name: &str) -> Result<Vec<Figure>> {
     let cs = corners()?;
     if cs.is_empty() { bail!("cp_stability: no corners"); }
     let vouts: Vec<f64> = if short { vec![0.3, 0.9] } else { VOUTS.to_vec() };
+    let kick_states: &[State] = if short { &[State::Idle] } else { &STATES };
     let net = cp.subckt("cp");
     let ac = run_ac(&net, cp.inom_ua, &cs, &vouts, &format!("{name}_stability"))?;
     print_ac(&ac, "cp_stability");
-    let kick = run_kick(&net, cp.inom_ua, &cs, &format!("{name}_kick"))?;
+    let kick = run_kick_in(&net, cp.inom_ua, &cs, kick_states, &format!("{name}_kick"))?;
     print_kick(&kick, "cp_kick");
     let mut figs = ac_figures(&ac, View::Schematic);
     figs.extend(kick_figures(&kick, View::Schematic));
     if let Some(ext) = extracted {
+        // an extracted AC deck costs ~25 s (the RC netlist), 25x a schematic one
         let ecs = if short { super::corners("cp_mismatch", "ci") } else { cs.clone() };
-        let ac = run_ac(ext, cp.inom_ua, &ecs, &vouts, &format!("{name}_stability_ext"))?;
+        let ac = if short { run_ac_in(ext, cp.inom_ua, &ecs, &[State::Idle], &[0.6], &format!("{name}_stability_ext"))? }
+            else { run_ac(ext, cp.inom_ua, &ecs, &vouts, &format!("{name}_stability_ext"))? };
         print_ac(&ac, "cp_stability extracted");
         figs.extend(ac_figures(&ac, View::Extracted));
-        let kick = run_kick(ext, cp.inom_ua, &ecs, &format!("{name}_kick_ext"))?;
+        let kcs = if short { vec![Corner::TYP] } else { cs.clone() };
+        let kick = run_kick_in(ext, cp.inom_ua, &kcs, kick_states, &format!("{name}_kick_ext"))?;
         print_kick(&kick, "cp_kick extracted");
         figs.extend(kick_figures(&kick, View::Extracted));
     }
