@@ -217,15 +217,16 @@ pub fn print_kick(pts: &[KickPoint], tag: &str) {
 pub fn corners() -> Result<Vec<Corner>> { crate::spec::corner_set("cp_stability", "ci") }
 
 /// Schematic and (given) extracted stability checks of `cp`: figures of both views.
-/// Long form: the AC check in every state at 0.3, 0.6 and 0.9 V and the kick in every state,
-/// both views at every corner.  Short form (CI): the AC check in every state at 0.3 and 0.9 V
-/// (the AC margins move by less than a degree between 0.3 and 0.9 V) and the kick in the idle
-/// state (where the pump spends all but a few ns of each reference period), schematic at every
-/// corner; the extracted view (25x slower) idle at 0.6 V at the pump's ci corners (cp_mismatch),
-/// its kick at typ.
+/// Schematic: the AC check in every state at 0.3, 0.6 and 0.9 V (short form: 0.3 and 0.9 V;
+/// the margins move by less than 2 degrees over the window) and the kick in every state (short
+/// form: idle, where the pump spends all but a few ns of each reference period), at every
+/// corner.  Extracted (an AC deck costs ~25 s and a kick ~3 min on the RC netlist, 25x the
+/// schematic): AC idle and both-on at 0.6 V at every corner, kick idle at the pump's ci corners
+/// (short form: AC idle at the ci corners, kick idle at typ).
 pub fn check(cp: &ChargePump, extracted: Option<&str>, short: bool, name: &str) -> Result<Vec<Figure>> {
     let cs = corners()?;
     if cs.is_empty() { bail!("cp_stability: no corners"); }
+    let ci = super::corners("cp_mismatch", "ci");
     let vouts: Vec<f64> = if short { vec![0.3, 0.9] } else { VOUTS.to_vec() };
     let kick_states: &[State] = if short { &[State::Idle] } else { &STATES };
     let net = cp.subckt("cp");
@@ -236,14 +237,12 @@ pub fn check(cp: &ChargePump, extracted: Option<&str>, short: bool, name: &str) 
     let mut figs = ac_figures(&ac, View::Schematic);
     figs.extend(kick_figures(&kick, View::Schematic));
     if let Some(ext) = extracted {
-        // an extracted AC deck costs ~25 s (the RC netlist), 25x a schematic one
-        let ecs = if short { super::corners("cp_mismatch", "ci") } else { cs.clone() };
-        let ac = if short { run_ac_in(ext, cp.inom_ua, &ecs, &[State::Idle], &[0.6], &format!("{name}_stability_ext"))? }
-            else { run_ac(ext, cp.inom_ua, &ecs, &vouts, &format!("{name}_stability_ext"))? };
+        let (acs, ast): (&[Corner], &[State]) = if short { (&ci, &[State::Idle]) } else { (&cs, &[State::Idle, State::Both]) };
+        let ac = run_ac_in(ext, cp.inom_ua, acs, ast, &[0.6], &format!("{name}_stability_ext"))?;
         print_ac(&ac, "cp_stability extracted");
         figs.extend(ac_figures(&ac, View::Extracted));
-        let kcs = if short { vec![Corner::TYP] } else { cs.clone() };
-        let kick = run_kick_in(ext, cp.inom_ua, &kcs, kick_states, &format!("{name}_kick_ext"))?;
+        let kcs: Vec<Corner> = if short { vec![Corner::TYP] } else { ci.clone() };
+        let kick = run_kick_in(ext, cp.inom_ua, &kcs, &[State::Idle], &format!("{name}_kick_ext"))?;
         print_kick(&kick, "cp_kick extracted");
         figs.extend(kick_figures(&kick, View::Extracted));
     }
