@@ -1,10 +1,9 @@
 //! `pll_spur` with ngspice at typ: the nominal pump passes the spur limit in both loop
-//! models (static pump table, transistor pump).  With the built VCO's KVCO (1.181 GHz/V, 3.2x the
-//! 366 MHz/V the loop was first designed for) the transistor-pump loop at typ gives -49.8 dBc
-//! (branch loop-kvco: the pump's dither near zero phase error), a design failure of the `pll`
-//! cell, which is not in cells/SIGNOFF: the datasheet shows it, this test holds what the bench
-//! must do.  The planted fault (up mirror width halved) runs in `lobench faults` and must fail
-//! the limit (-32.5 dBc at typ with the new loop); see docs/pll-notes.md.
+//! models (static pump table, transistor pump).  The transistor-pump loop at typ gave -49.8 dBc
+//! until issue 13: the pump's booster loops rang at ~5.7 MHz (phase margin -3 deg), so each PFD
+//! event's charge depended on the history; with the boosters compensated it settles at
+//! -60.7 dBc.  The planted fault (up mirror width halved) runs in `lobench faults` and must fail
+//! the limit; see docs/pll-notes.md.
 use lobench::cells::cp::ChargePump;
 use lobench::cells::pll::{common::Loop, spur};
 use lobench::pdk::corners::Corner;
@@ -31,11 +30,9 @@ fn pll_spur_nominal_passes() {
     }
     // The table loop (DC I-V table, no switching transients) meets the row.
     assert!(row.passes(table_nom.spur_dbc), "table loop {:.2} dBc", table_nom.spur_dbc);
-    // The transistor-pump loop's figure is the design's: held against the row and printed; the pll
-    // cell's sign-off (`make`) records it in the datasheet.  Not asserted: the pll is out of the
-    // CI gate for this open failure (cells/SIGNOFF).
-    println!("  ref_spur (transistor pump, typ) {:.2} dBc against {}: {}", tp_nom.spur_dbc, row.limit_text(),
-        if row.passes(tp_nom.spur_dbc) { "pass" } else { "FAIL (open design failure, docs/pll-notes.md)" });
+    // The transistor-pump loop (the switching transients and the boosters' memory) meets it too.
+    println!("  ref_spur (transistor pump, typ) {:.2} dBc against {}", tp_nom.spur_dbc, row.limit_text());
+    assert!(row.passes(tp_nom.spur_dbc), "transistor-pump loop {:.2} dBc", tp_nom.spur_dbc);
 }
 
 // The planted fault (up mirror halved) in the same loop is `lobench faults`' group "up mirror

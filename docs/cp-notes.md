@@ -7,7 +7,8 @@ commands given; they are the schematic view unless marked extracted.
 ## State (session 5): the compact pump is the default; long forms and yield
 
 `ChargePump::default()` is the compact regulated-cascode pump with the booster compensation caps
-(commit aa2991a; the self-cascode pump is `ChargePump::self_cascode()`).  The notes below that say
+(commit aa2991a; resized in issue 13, section "Booster loop stability"; the self-cascode pump is
+`ChargePump::self_cascode()`).  The tables of this section were measured with the old 10/2 caps.  The notes below that say
 "not the default" are history.  Measured on commit a3aa919's binary (build of 9f306ad..a3aa919; the pump,
 PFD and their benches are the same in all of them), this machine shared with two helpers:
 
@@ -23,6 +24,94 @@ PFD and their benches are the same in all of them), this machine shared with two
 
 The long form's ff dead-zone failure of the self-cascode pump (net charge at +100 ps 2.8x Icp d) is
 gone with the compact pump (+12.8 fC at +100 ps, 1.21x).
+
+## Booster loop stability (issue 13)
+
+The three boosters of the compact pump are feedback loops (booster -> cascode gate -> cascode
+source -> booster input): `boost_p` on `gup`, `boost_n` on `gdn`, `boost_b` on `gbb`.  Their
+stability is a sign-off step of `lobench signoff cp` (cells/cp/stability.rs, method in
+src/sim/loopgain.rs), held by the design rows `loop_phase_margin` (>= 45 deg), `loop_gain_margin`
+(>= 10 dB) and `loop_ring_decay` (<= 0.1 per cycle) of spec/pll.toml, at the `cp_stability` corners
+(spec/corners.toml: the pump's 5 ci corners plus ss and ff at -40/85 C and 1.08/1.32 V, 11 in all).
+
+- **AC loop gain, double injection.**  The booster's output devices are moved to `<net>_o` and a
+  probe (`Vinj`, `Iinj`) joins them back; two AC runs give Tv and Ti and
+  `T = (Tv Ti - 1)/(Tv + Ti + 2)`.  tests/loop_gain.rs runs it on a three-pole loop of ideal
+  elements with a closed-form T: within 0.05 dB and 0.5 deg at every point, PM and GM within
+  0.5 deg and 0.1 dB, where the voltage ratio alone is 6 dB off.  Every state (idle: switches off,
+  currents steered into `dump`; UP on; DN on; both on), output held at 0.3 / 0.6 / 0.9 V.
+- **Kick.**  0.2 uA for 20 ns into each loop's net in turn, 4 us apart, output at 0.6 V; the
+  ring's amplitude ratio between same-sign extrema one period apart (growth: last quarter's peak
+  over the first quarter's).
+- The extracted view: the pump layout labels `gup`, `gdn`, `gbb`, so Magic keeps their names
+  (pieces `gdn.t<i>`) and the same break works on the RC netlist.
+
+**Before** (compensation 10/2 MOS caps, `boost_p` loads 80/4; commit c9a38fc, schematic): phase
+margin / gain margin, worst over states and 0.3-0.9 V, crossover, and the kick's decay per cycle
+(worst over states; above 1 the ring grows):
+
+| corner | boost_p PM / GM / fc | boost_n | boost_b | kick decay p / n / b |
+|---|---|---|---|---|
+| tt 27 nom | 4.1 / 1.1 dB / 3.6 MHz | -2.9 / -0.7 / 5.6 | -2.9 / -0.7 / 5.6 | 1.15 / 2.79 / 1.09 |
+| ss 85 lo | 8.3 / 2.3 / 3.0 | 6.9 / 1.6 / 4.3 | 6.9 / 1.6 / 4.3 | 0.71 / 0.73 / 0.74 |
+| ff -40 hi | -0.8 / -0.2 / 4.5 | -5.0 / -1.2 / 6.9 | -5.1 / -1.2 / 7.0 | 1.69 / 2.03 / 1.03 |
+| sf 85 lo | 4.7 / 1.3 / 3.1 | 32.1 / 7.8 / 3.1 | 31.7 / 7.7 / 3.1 | 0.82 / 0.19 / 0.20 |
+| fs -40 lo | 19.1 / 4.9 / 3.3 | -4.3 / -1.1 / 6.6 | -4.2 / -1.0 / 6.6 | 1.36 / 3.16 / 1.23 |
+| ss -40 lo | 11.1 / 2.9 / 3.7 | -3.0 / -0.7 / 6.4 | -3.0 / -0.7 / 6.5 | 1.58 / 2.76 / 1.05 |
+| ss -40 hi | 4.7 / 1.2 / 4.1 | -3.9 / -1.0 / 6.7 | -4.0 / -1.0 / 6.8 | 4.29 / 3.09 / 1.01 |
+| ss 85 hi | 5.4 / 1.5 / 3.2 | -0.8 / -0.2 / 4.9 | -1.0 / -0.2 / 4.9 | 0.83 / 1.27 / 1.40 |
+| ff -40 lo | 2.1 / 0.6 / 4.2 | -2.8 / -0.7 / 6.5 | -2.9 / -0.7 / 6.5 | 1.08 / 2.98 / 1.26 |
+| ff 85 lo | 5.0 / 1.4 / 3.2 | 15.3 / 3.4 / 3.9 | 15.2 / 3.4 / 4.0 | 0.81 / 0.50 / 0.50 |
+| ff 85 hi | 3.9 / 1.1 / 3.3 | 4.8 / 1.1 / 4.6 | 4.9 / 1.1 / 4.6 | 0.85 / 0.82 / 0.81 |
+
+Every loop was at or past the edge: the crossover (3-7 MHz) sat on the boosters' mirror poles
+(the 2/16 nmos diode loads and the 20/4 pmos fold diodes of `boost_n`/`boost_b`, 3-6 MHz; the
+80/4 pmos loads of `boost_p`), and the kick rang at 150-330 ns (3-7 MHz), growing at 8 of 11
+corners: the "5.7 MHz ring" of the issue.  The older event bench (3 events at 640 ns, gear, 1.3 us)
+was too short to see it.
+
+**Fix** (`ChargePump::compact()`, branch cp-comp by a helper): the compensation caps 70/2 (nmos,
+7 fingers) on `gup` and 120/2 (pmos, 12 fingers) on `gdn` and `gbb`, which pulls each crossover
+below the mirror poles, and the `boost_p` loads 80/4 -> 40/2 (same W/L and finger width, a quarter
+of the area: their pole moves up ~4x).  The `boost_n`/`boost_b` devices are unchanged, so their
+offsets still track.  Tried and dropped: smaller `boost_n` loads (1/8; MC sigma 0.654 -> 0.739 %),
+a 1/8 `boost_p` fold (the row generator cannot draw 1 um fingers: DRC and an LVS short), an
+rppd + cap zero (not needed).  The new caps fit the existing rows: the pump's box is unchanged
+(133.2 x 397.1 um), and so is the PLL floorplan (0.5411 mm2).
+
+**After**, schematic, every loop, state and output voltage (worst): PM >= 62.4 deg, GM >= 16.4 dB at
+all 11 corners; crossover 0.5-1.5 MHz (`gdn`, `gbb`; sf 85 lo the slowest) and 1.1-2.4 MHz (`gup`;
+0.3 MHz at 0.9 V and low supply, where the up cascode leaves saturation and the loop gain falls to
+~20 dB with ~90 deg).  Extracted (the long form: idle and both-on at 0.6 V, all 11 corners): PM >=
+62.8 deg, GM >= 16.9 dB, crossovers 0.44-2.2 MHz (the wiring adds capacitance on the gates: a
+little slower, a little more margin).  Kick: no ring above 1 % of the kick's peak at any corner,
+state or view (the figure reads 0: a second-order loop at 62 deg decays by ~0.01 per cycle, below
+that floor); before, the same kick grew at 8 corners.  Long form on e5dee59+: `lobench signoff cp`
+PASS, stability stage 599 s wall on 4 jobs; MC 200 / 200, sigma 0.654 % at 0.6 V.  Mismatch (schematic / extracted, worst over 0.3-0.9 V): tt 0.131 / 0.358 %, ss 85 lo
+0.142 / 0.429 %, ff -40 hi 0.350 / 0.209 %, sf 0.093 / 0.235 %, fs 0.053 / 0.134 % (before: 0.117 / 0.027,
+0.130 / 0.415, 0.288 / 0.146, 0.087 / 0.227, 0.049 / 0.129); MC sigma at 0.6 V 0.654 % (200 samples,
+unchanged).  DRC clean, LVS match.
+
+**The unstable case fails** (tests/cp_stability.rs): the pump with its compensation removed gives
+PM -35 deg and GM -8.7 dB (`boost_n`, tt) and a growing kick, so both checks fail it through the
+spec table; its kick oscillates at 6.1 MHz where the AC phase reaches -180 deg (5.7 MHz).
+
+**In the loop** (the PLL benches with the transistor pump, re-run on e5dee59):
+
+| bench | corner | before (session 5) | after |
+|---|---|---|---|
+| `lobench signoff pll --short`, transistor-pump spur | tt 27 nom | -49.83 dBc (FAIL) | **-60.66 dBc** (phase x-check -60.51; ripple halves 2.456e-6 / 2.452e-6 V: settled) |
+| | ff_typ_typ_typ_85_hi | -54.16 | -54.33 |
+| | sf_typ_typ_typ_85_lo | -55.40 | -55.97 |
+| same, extracted-table loop | tt / ff 85 hi / sf 85 lo | -87.1 / -53.6 / -57.1 | -103.2 / -54.5 / -57.0 |
+| `make lock` (`lobench lock`, 80 us) | tt 27 nom | not locked (+-19 ppm dither) | **22.4 us** |
+| | ss_wcs_wcs_wcs_85_lo | 29.4 us | 30.1 us |
+| | ff_bcs_bcs_bcs_m40_hi | not locked (+-75 ppm dither) | **29.4 us** |
+
+The lock "dither" at tt and ff and the tt spur were the booster ring: each PFD event found the
+boosters at a different phase of their ring.  The lock decks also run 17x faster (1.7 s per
+simulated us against 28.9) now that the pump does not oscillate.  The lock limit in force is the
+revised 60 us (the brief's 10 us is issue 15/16's).
 
 ## Compact pump (2026-12-16, branch cp-compact): short regulated cascodes
 
