@@ -20,6 +20,7 @@ pub mod compact;
 pub mod interface_layout;
 pub mod assembled;
 pub mod logic;
+pub mod stability;
 
 use crate::pdk::corners::Corner;
 use anyhow::Result;
@@ -78,6 +79,15 @@ pub fn signoff(short: bool) -> Result<bool> {
     let mut ok = true;
     ok &= sens::signoff(short)?;
     ok &= counter::signoff(short)?;
+    // Stability of the local loops (issue 13): the CML stages' bias loops and the interface's
+    // self-biased inverters, AC loop gain at the divider_stability corners and a kick (typ in
+    // the short form); figures held against the table and saved for the datasheet.
+    let t0 = std::time::Instant::now();
+    let figs = stability::check(&Divider::default(), short)?;
+    let st_ok = crate::spec::check(&figs)?;
+    crate::spec::save_figures("divider", &figs).ok();
+    println!("  divider stability: {} ({:.1} s)", if st_ok { "pass" } else { "FAIL" }, t0.elapsed().as_secs_f64());
+    ok &= st_ok;
     if short {
         // CI: one DRC (full deck) and one LVS of the assembled divider cover the chain, the
         // interface and the counter row (each block's own DRC/LVS/extraction: long form)

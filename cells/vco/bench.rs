@@ -233,6 +233,8 @@ pub fn signoff_with(v: &Vco, short: bool, save: bool) -> anyhow::Result<bool> {
     // phase noise at typ (the transient is the slow part; see docs/vco-notes.md)
     let pn = super::pnoise::run(&v, &Corner::TYP, short)?;
     figs.push(fig("phase_noise", "vco_phase_noise", &Corner::TYP, pn));
+    // stability of the tail mirrors' loops (AC loop gain at the vco_stability corners; issue 13)
+    figs.extend(super::stability::check(&v)?);
     let ok = crate::spec::check(&figs)?;
     if save { crate::spec::save_figures("vco", &figs)?; }
     Ok(ok && va_ok)

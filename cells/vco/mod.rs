@@ -11,6 +11,7 @@ pub mod pnoise;
 pub mod layout;
 pub mod signoff_layout;
 pub mod buffer_layout;
+pub mod stability;
 
 
 use inductor::Spiral;

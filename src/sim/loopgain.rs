@@ -109,6 +109,13 @@ pub fn break_net_by(netlist: &str, sub: &str, net: &str, k: usize, driver: impl 
 /// `at_ns`) inside subckt `sub`; on an extracted netlist it goes into the first gate-side piece.
 /// Returns the netlist and the node kicked.
 pub fn add_kick(netlist: &str, sub: &str, net: &str, k: usize, ua: f64, at_ns: f64, width_ns: f64) -> Result<(String, String)> {
+    add_kick_edges(netlist, sub, net, k, ua, at_ns, width_ns, 1.0)
+}
+
+/// `add_kick` with rise and fall times of `edge_ns` (`add_kick`: 1 ns).  A loop that rings
+/// near 1 GHz needs edges well below its period: a 1 ns ramp has no content there.
+#[allow(clippy::too_many_arguments)]
+pub fn add_kick_edges(netlist: &str, sub: &str, net: &str, k: usize, ua: f64, at_ns: f64, width_ns: f64, edge_ns: f64) -> Result<(String, String)> {
     let mut lines: Vec<String> = netlist.lines().map(String::from).collect();
     let (_, end, el) = elements(&lines, sub)?;
     // kick the load side: a terminal on the net that is not a MOS drain or source
@@ -117,7 +124,7 @@ pub fn add_kick(netlist: &str, sub: &str, net: &str, k: usize, ua: f64, at_ns: f
         terminals(&t).find(|&p| on_net(t[p], net) && !mos_drain_source(&t, p)).map(|p| t[p].to_string())
     });
     let Some(node) = node else { bail!("subckt {sub}: net `{net}` has no load-side terminal to kick") };
-    lines.insert(end, format!("Ikick{k} 0 {node} dc 0 pulse(0 {ua}u {at_ns}n 1n 1n {width_ns}n 1)"));
+    lines.insert(end, format!("Ikick{k} 0 {node} dc 0 pulse(0 {ua}u {at_ns}n {edge_ns}n {edge_ns}n {width_ns}n 1)"));
     Ok((lines.join("\n") + "\n", node))
 }
 
@@ -132,11 +139,19 @@ pub fn probe_params(n: usize) -> String {
 /// print `LOBENCH <label>_db_<i>` and `<label>_ph_<i>` at every frequency point.  `plot` is the
 /// number of AC plots run before in the deck (each loop adds two).
 pub fn ac_control(inst: &str, net: &str, load: &str, k: usize, label: &str, plot: usize) -> String {
+    ac_control_at(&format!("{inst}.{net}_o"), &format!("{inst}.{load}"), &format!("{inst}.vinj{k}"), k, label, plot)
+}
+
+/// `ac_control` with the vectors named in full: `drv` the driver-side node (`x1.gup_o`), `load`
+/// the load-side node (`x1.gup`; when the broken net is a pin of the subckt, the net it is
+/// connected to outside, e.g. `ib1`: ngspice names a pin's node after the outer net) and
+/// `vinj` the probe's instance path (`x1.vinj0`; `xc.x1.vinj0` in a nested instance).
+pub fn ac_control_at(drv: &str, load: &str, vinj: &str, k: usize, label: &str, plot: usize) -> String {
     let n = n_points();
     let mut c = format!("alterparam vac{k}=1\nalterparam iac{k}=0\nreset\nac dec {PER_DEC} {F_START} {}\n", F_START * 10f64.powi(DECADES as i32));
-    c += &format!("let tv = -v({inst}.{net}_o)/v({inst}.{load})\n");
+    c += &format!("let tv = -v({drv})/v({load})\n");
     c += &format!("alterparam vac{k}=0\nalterparam iac{k}=1\nreset\nac dec {PER_DEC} {F_START} {}\n", F_START * 10f64.powi(DECADES as i32));
-    c += &format!("let iv = v.{inst}.vinj{k}#branch\nlet ti = -(1+iv)/iv\nlet tl = (ac{v}.tv*ti - 1)/(ac{v}.tv + ti + 2)\n", v = plot + 1);
+    c += &format!("let iv = v.{vinj}#branch\nlet ti = -(1+iv)/iv\nlet tl = (ac{v}.tv*ti - 1)/(ac{v}.tv + ti + 2)\n", v = plot + 1);
     c += "let tdb = db(tl)\nlet tph = 180/pi*cph(tl)\n";
     for i in 0..n { c += &format!("let a = tdb[{i}]\nlet b = tph[{i}]\necho LOBENCH {label}_db_{i} $&a\necho LOBENCH {label}_ph_{i} $&b\n"); }
     c += &format!("alterparam iac{k}=0\n");
