@@ -358,42 +358,54 @@ pub fn check(div: &Divider, short: bool) -> Result<Vec<Figure>> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    /// The break of every loop: the driver terminals move to `<net>_o`, the load side stays.
+    fn broken_sub(div: &Divider, name: &str) -> (String, Vec<String>) {
+        let (b, loads) = break_all(&netlist(div), &loops(div)).unwrap();
+        let s = b.find(&format!(".subckt {name} ")).unwrap();
+        let e = s + b[s..].find(".ends").unwrap();
+        (b[s..e].to_string(), loads)
+    }
+
+    /// Each stage's bias loop: the reference npn's collector moves to `ibias_o` (driver side);
+    /// its base, the bias line and the pin stay on `ibias` (load side).
     #[test]
-    fn breaks_move_the_drivers_only() {
+    fn bias_loop_break() {
         let div = Divider::default();
-        let (b, loads) = break_all(&netlist(&div), &loops(&div)).unwrap();
-        assert_eq!(loads, vec!["ibias"; 4].into_iter().chain(["ga", "gb"]).collect::<Vec<_>>());
-        let sub = |name: &str| -> String {
-            let s = b.find(&format!(".subckt {name} ")).unwrap();
-            let e = s + b[s..].find(".ends").unwrap();
-            b[s..e].to_string()
-        };
         for n in 1..=div.k {
-            let s = sub(&format!("cml_s{n}"));
-            // the reference npn's collector is the driver, its base and the bias line the load
+            let (s, loads) = broken_sub(&div, &format!("cml_s{n}"));
+            assert_eq!(loads[n - 1], "ibias");
             assert!(s.contains("Xbref ibias_o ibias brefe gnd npn13G2"), "stage {n}:\n{s}");
             assert!(s.contains("Xbline ibias vb gnd rppd"), "stage {n}");
             assert!(s.contains(&format!("Vinj{k} ibias ibias_o dc 0 ac {{vac{k}}}", k = n - 1)) && s.contains(&format!("Iinj{} 0 ibias_o", n - 1)), "stage {n}");
-            // the sinks' bases stay on vb, nothing else moved
+            // nothing else moved: the sinks' bases stay on vb
             assert_eq!(s.matches("ibias_o").count(), 3, "stage {n}:\n{s}");
             assert!(s.lines().next().unwrap().contains(" ibias "), "the pin stays");
+            assert!(s.matches(" vb ").count() >= 3, "stage {n}: sinks on vb");
         }
-        let s = sub("cml2cmos");
+        assert!(npn_collector(&["Xq", "c", "b", "e", "gnd", "npn13G2", "Nx=1"], 1) && !npn_collector(&["Xq", "c", "b", "e", "gnd", "npn13G2", "Nx=1"], 2));
+        assert!(!npn_collector(&["Xr", "a", "b", "gnd", "rppd", "w=1u"], 1));
+    }
+
+    /// Both interface sides: the feedback resistor's and the coupling capacitor's ends move to
+    /// `g<s>_o` (driver side); the inverter's gates stay on `g<s>` (load side).
+    #[test]
+    fn interface_break() {
+        let div = Divider::default();
+        let (s, loads) = broken_sub(&div, "cml2cmos");
+        assert_eq!(&loads[div.k..], &["ga".to_string(), "gb".to_string()]);
         for (k, side, inp) in [(4, "a", "ip"), (5, "b", "in")] {
             assert!(s.contains(&format!("Xcc{side} {inp} g{side}_o cap_cmim")), "{s}");
             assert!(s.contains(&format!("Xrf{side} g{side}_o y{side} vss rhigh")), "{s}");
             assert!(s.contains(&format!("Xmn{side} y{side} g{side} vss vss sg13_lv_nmos")), "{s}");
             assert!(s.contains(&format!("Xmp{side} y{side} g{side} vdd vdd sg13_lv_pmos")), "{s}");
-            assert!(s.contains(&format!("Vinj{k} g{side} g{side}_o dc 0 ac {{vac{k}}}")), "{s}");
+            assert!(s.contains(&format!("Vinj{k} g{side} g{side}_o dc 0 ac {{vac{k}}}")) && s.contains(&format!("Iinj{k} 0 g{side}_o")), "{s}");
+            assert_eq!(s.matches(&format!("g{side}_o")).count(), 4, "{s}");
         }
-        // only the broken subckts changed
-        let (c0, c1) = (netlist(&div), b.clone());
-        assert_eq!(c0.lines().filter(|l| l.starts_with('X')).count(), c1.lines().filter(|l| l.starts_with('X')).count());
-        // the predicates
-        assert!(npn_collector(&["Xq", "c", "b", "e", "gnd", "npn13G2", "Nx=1"], 1) && !npn_collector(&["Xq", "c", "b", "e", "gnd", "npn13G2", "Nx=1"], 2));
-        assert!(!npn_collector(&["Xr", "a", "b", "gnd", "rppd", "w=1u"], 1));
+        // the stdcell inverters and the outputs are untouched
+        assert!(s.contains("Xia outb ya vdd vss sg13g2_inv_2") && s.contains("Xib dum yb vdd vss sg13g2_inv_2"));
         assert!(!not_mos_gate(&["Xm", "d", "g", "s", "b", "sg13_lv_nmos", "w=1u"], 2) && not_mos_gate(&["Xr", "g", "y", "vss", "rhigh", "w=1u"], 1));
+        // the element count is the same as before the breaks plus the probes
+        let (b, _) = break_all(&netlist(&div), &loops(&div)).unwrap();
+        assert_eq!(netlist(&div).lines().filter(|l| l.starts_with('X')).count(), b.lines().filter(|l| l.starts_with('X')).count());
     }
 
     /// The short form's corners: the divider's own ci corners and the -40 C extremes.

@@ -350,4 +350,17 @@ mod tests {
         // g.t10 is a piece of g, gx is not
         assert!(on_net("g.t10", "g") && !on_net("gx", "g") && !on_net("g_o", "g"));
     }
+    /// The full-path and edge-time forms give the original text for the original arguments.
+    #[test]
+    fn generalised_forms_match() {
+        assert_eq!(ac_control("x1", "gup", "gup", 2, "l", 4), ac_control_at("x1.gup_o", "x1.gup", "x1.vinj2", 2, "l", 4));
+        let c = ac_control_at("xc.x1.ibias_o", "ib1", "xc.x1.vinj0", 0, "b", 0);
+        assert!(c.contains("let tv = -v(xc.x1.ibias_o)/v(ib1)") && c.contains("let iv = v.xc.x1.vinj0#branch"));
+        let n = ".subckt c a b\nXl1 d g s vss sg13_lv_nmos w=1u l=1u\n.ends c\n";
+        let (k, node) = add_kick(n, "c", "g", 1, 0.2, 200.0, 20.0).unwrap();
+        assert_eq!(node, "g");
+        assert!(k.contains("Ikick1 0 g dc 0 pulse(0 0.2u 200n 1n 1n 20n 1)"), "{k}");
+        assert_eq!(add_kick_edges(n, "c", "g", 1, 0.2, 200.0, 20.0, 1.0).unwrap().0, k);
+        assert!(add_kick_edges(n, "c", "g", 1, 10.0, 3.0, 0.02, 0.01).unwrap().0.contains("pulse(0 10u 3n 0.01n 0.01n 0.02n 1)"));
+    }
 }

@@ -666,3 +666,48 @@ square in its bench; the last stage's followers now 20 uA: ~2 V/ns into ~10 fF [
 PLL total with the new divider (`cargo test --release --test pll_power -- --ignored --nocapture pll_power_ci_corners`,
 581 s wall, LOBENCH_JOBS=2): typ 25.12 mW (cml_prescaler 6.73), **ff bcs 85 C hi 29.52 mW** (cml_prescaler 7.63; was
 30.31 / 8.41), ff bcs -40 C hi 28.93 mW (7.39): PASS against the 30 mW limit, 0.48 mW left at the worst corner.
+
+## Stability of the local loops (issue 13, branch loops-other)
+
+`cells/divider/stability.rs`, part of `lobench signoff divider` (short and long); rows `loop_phase_margin`
+(>= 45 deg), `loop_gain_margin` (>= 10 dB), `loop_ring_decay` (<= 0.1), figures saved as `divider`.
+
+- **Loops.** `bias_s1..4`: each CML stage's reference npn `Xbref` (collector = base = `ibias`), broken at
+  `ibias` with the collector on the driver side (`npn_collector` predicate for `loopgain::break_net_by`);
+  its base, `Xbline` and the pin (the bench's ideal 100/30/10/10 uA reference, as every divider bench)
+  stay on the load side.  `interface_a/b`: the self-biased inverters, broken at `ga`/`gb` with the
+  feedback resistor's and the coupling MIM's ends on the driver side (`not_mos_gate`), the gates on
+  the load side.  One deck per corner: the chain (`layout::chain_subckt`) drives the interface as in
+  the assembled cell (stage 4's 20 uA emitter followers are the source the coupling MIMs see); the
+  counter is left out (10 fF on `cin` moved interface_a by 0.01 deg; with its flip-flops the operating
+  point ran into NaN); clock held at +-75 mV about `vcm`.
+- **Operating point.** With a static clock every latch sits at its balanced point in ngspice's op; a
+  `.nodeset` into a held state holds at 27/-40 C but is lost at 85 C (npn13G2 at >= 70 C needs gmin
+  stepping, even a single diode-connected npn), so the AC runs at the symmetric point everywhere;
+  where the held state could be set (tt, ff_bcs_bcs_bcs_m40_hi) no margin moved by more than 0.8 deg.
+  The kick first tips every slave into a held state (100 uA x 50 ps out of `sn`, 3 ns before the first
+  kick) and checks it held (`state_s<n>` >= 0.1 V): `.ic` on the slaves made the held op singular at two
+  85 C corners.
+- **Measured, 21 corners** (`divider_stability`: PM deg / GM dB; every GM is the bound -|T(10 GHz)|, the
+  phase never reaches -180 deg in the sweep; swept by hand to 1 THz, |T| stays lower beyond 10 GHz):
+  worst bias_s1 97.7 / 15.4, bias_s2 94.2 / 19.9, bias_s3 93.6 / 23.1, bias_s4 95.8 / 19.9,
+  interface_a 76.9 (ff_bcs_wcs_bcs_m40_lo) / 20.1 (ff_bcs_bcs_wcs_85_hi), interface_b 66.9
+  (ss_wcs_wcs_bcs_m40_hi) / 23.5.  T(0): bias loops 23-46 dB, interface 23.7-26.2 dB; crossovers
+  0.14-1.2 GHz.  Interface side b is 7-13 deg lower than side a: its output inverter `Xib` drives nothing,
+  so its gain (and the Miller capacitance it puts on `yb`) is higher.
+- **Kick** (10 uA x 20 ps, 10 ps edges, 5 ns windows, 5 ps step): no loop rings at any of the 21 corners
+  (decay 0: no swing back through the settled value above 1 % of the peak; interface undershoot <= 1.3 %).
+  At a 50 ps step the planted interface fault rang at 1.25 GHz, a ring of the step (5 ps: 9.8 ns, the
+  loop's own): the step matters.
+- **Corners.** 64-corner survey (mos/hbt x res x cap x -40/85 C x lo/hi): every loop's lowest PM at -40 C;
+  res wcs with cap bcs lowest for the interface; MOS and HBT paired (no loop holds both).  Set: the 5
+  divider ci corners + 16 extremes ({ss_wcs, ff_bcs} x {res wcs cap bcs, res bcs cap wcs} x -40/85 C x
+  lo/hi).  Short form: the ci corners and the 8 extremes at -40 C (13 AC decks) and the kick at typ;
+  long form: all 21 AC and 21 kick decks.
+- **Cost** (2 cores): short form 39.7 CPU-s (AC 13 decks ~32 s: 2.2 s per deck, 7-8 s at 85 C from the
+  gmin stepping of each of its 13 operating points; kick 7.6 s); long form ~104 CPU-s AC + ~146 CPU-s kick.
+  `lobench signoff divider --short` PASS, 219 s wall, 345 CPU-s in all.
+- **Planted faults** (lib tests): interface side a with its feedback resistor split by a 12 um MIM to vss
+  and a 15 um MIM on `ya`: PM 25.5 deg, GM 8.8 dB, kick decay 0.31-0.38 per cycle (period 9.8 ns): fails
+  all three rows; stage 1's reference npn fed through 26 kohm with 20 um MIMs at its base and on `ibias`:
+  PM 38.2 deg, fails; the untouched loops pass.

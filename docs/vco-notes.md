@@ -1069,3 +1069,16 @@ short form's 10.3 CPU-min); gate it once it passes (today it fails on tuning_hig
   and the short sign-off fail on it.
 - Phase noise is measured at typ only (the spec row asks for the ci corners); one oscillator run costs
   about 8 CPU-minutes (8 ns, 0.2 ps step, noise samples every 2 ps), 4 runs per corner.
+
+## Stability of the tail mirrors (issue 13, branch loops-other)
+
+`cells/vco/stability.rs`, part of `lobench signoff vco` (short and long, the same 11 corners): the core's
+`Xmr` (iref, x22 tail) and the buffer's `Xmr` (ibias, x80), each broken at its net with
+`loopgain::break_net` (drain on the driver side; gates and the pin with the bench's ideal `Iref`/`Ibb`
+on the load side), in `bench::testbench` (band 0, vtune 0.6 V: the loops do not see them) at its DC
+operating point.  AC only: in a transient the core oscillates and its tail swing hides a kick's ring.
+Measured at `vco_stability` (ci + ss/ff x -40/85 C x lo/hi): core_mirror PM 91.6-92.6 deg, GM >= 29.8 dB,
+T(0) 25.9-28.7 dB, fc 193-309 MHz; buf_mirror PM 91.9-92.6 deg, GM >= 46.2 dB, fc 8.6-15 MHz.  The HBT,
+resistor and MIM corners moved the PMs by < 0.1 deg (192-corner survey).  Cost 6.2 CPU-s (0.6 s a deck).
+Planted (lib test): the core's diode device fed through 14 kohm with 2.4 pF MIMs at its gate and on
+`iref`: PM 33.9 deg, fails the row; the buffer's loop passes.
