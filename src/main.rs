@@ -26,6 +26,8 @@ fn run() -> Result<bool> {
     // the commit this run is made on, recorded with every saved figure
     lobench::spec::Provenance::of_this_run();
     let args: Vec<String> = std::env::args().skip(1).collect();
+    // a wrong kit stops here, naming the missing path, before any run starts
+    if let Some(note) = lobench::pdk::check_kit()? { eprintln!("lobench: {note}"); }
     let short = args.iter().any(|a| a == "--short");
     let pos: Vec<&str> = args.iter().filter(|a| !a.starts_with("--")).map(|s| s.as_str()).collect();
     match pos.first().copied() {
@@ -83,7 +85,8 @@ fn run() -> Result<bool> {
             // The same fault in the loop: the reference spur row must fail (transistor pump, typ).
             all.push(Fault::group("up mirror width halved: spur", "cp", || {
                 let (s, caught) = cells::pll::spur::fault_up_mirror_halved()?;
-                Ok(vec![(format!("up mirror width halved (spur {:.1} dBc, loop at typ)", s.spur_dbc), "spur".into(), caught)])
+                let figs: Vec<String> = s.iter().map(|x| format!("{} {:.1}", x.corner.name(), x.spur_dbc)).collect();
+                Ok(vec![(format!("up mirror width halved (spur dBc: {})", figs.join(", ")), "spur".into(), caught)])
             }));
             lobench::faults::run_all(&all)
         }

@@ -2,15 +2,9 @@
 use lobench::cells::cp::{self, mc, ChargePump};
 use lobench::pdk::corners::Corner;
 
-fn env() {
-    // Own build folder so parallel test binaries do not clobber each other's decks.
-    unsafe { std::env::set_var("LOBENCH_BUILD", "build/test_cp"); }
-}
-
 /// Same seed repeats exactly; another seed differs.
 #[test]
 fn cp_mc_seed_repeats() {
-    env();
     let p = ChargePump::default();
     let a = mc::run(&p, Corner::TYP, 11, 2, "cp_mc_seed_a").unwrap();
     let b = mc::run(&p, Corner::TYP, 11, 2, "cp_mc_seed_b").unwrap();
@@ -29,7 +23,6 @@ fn cp_mc_seed_repeats() {
 /// mismatch check that the default pump passes at typ.
 #[test]
 fn cp_planted_fault_fails_mismatch() {
-    env();
     let good = ChargePump::default();
     let bad = good.with_up_mirror_halved();
     let c = [Corner::TYP];
@@ -81,7 +74,6 @@ fn cp_layout_fault_by_hand() {
 #[test]
 #[ignore = "by hand"]
 fn cp_buffered_mismatch() {
-    env();
     let p = ChargePump::compact_buffered();
     let cs = cp::corners("cp_mismatch", "ci");
     let r = cp::run_mismatch(&p.subckt("cp"), p.inom_ua, &cs, "cp_buffered").unwrap();

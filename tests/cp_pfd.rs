@@ -33,7 +33,6 @@ fn pfd_write_one_deck() {
 /// in `filter::signoff`).
 #[test]
 fn cp_filter_impedance_matches_target() {
-    unsafe { std::env::set_var("LOBENCH_BUILD", "build/test_cp"); }
     let good = lobench::cells::filter::LoopFilter::default();
     let e0 = lobench::cells::filter::check_z(&good, Corner::TYP).unwrap();
     assert!(e0 <= 0.03, "drawn filter must match the hand analysis: {e0}");

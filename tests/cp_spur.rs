@@ -12,7 +12,6 @@ use lobench::sim;
 #[test]
 #[ignore = "by hand"]
 fn cp_zero_error_charge() {
-    unsafe { std::env::set_var("LOBENCH_BUILD", "build/test_cp_spur"); }
     let (pf, p) = (Pfd::default(), ChargePump::compact());
     let cs = ["tt_typ_typ_typ_27_nom", "ff_typ_typ_typ_85_hi", "ff_typ_typ_typ_m40_hi", "ss_typ_typ_typ_85_lo"];
     let decks: Vec<_> = cs.iter().map(|n| { let c = Corner::parse(n).unwrap();
@@ -27,7 +26,6 @@ fn cp_zero_error_charge() {
 #[test]
 #[ignore = "by hand, minutes"]
 fn cp_tpump_spur() {
-    unsafe { std::env::set_var("LOBENCH_BUILD", "build/test_cp_spur"); }
     let l = Loop::default();
     let cs: Vec<Corner> = ["tt_typ_typ_typ_27_nom", "ff_typ_typ_typ_85_hi"].iter().map(|n| Corner::parse(n).unwrap()).collect();
     // (the cases' tables are the default pump's; with the transistor pump in the loop they only
@@ -42,7 +40,6 @@ fn cp_tpump_spur() {
 #[test]
 #[ignore = "by hand, minutes"]
 fn cp_tpump_spur_fault() {
-    unsafe { std::env::set_var("LOBENCH_BUILD", "build/test_cp_spur"); }
     let l = Loop::default();
     let cs: Vec<Corner> = ["tt_typ_typ_typ_27_nom", "ff_typ_typ_typ_85_hi"].iter().map(|n| Corner::parse(n).unwrap()).collect();
     let p = ChargePump::default();
@@ -66,7 +63,6 @@ fn cp_tpump_spur_fault() {
 #[test]
 #[ignore = "by hand"]
 fn cp_table_spur() {
-    unsafe { std::env::set_var("LOBENCH_BUILD", "build/test_cp_spur"); }
     let l = Loop::default();
     let cs: Vec<Corner> = ["tt_typ_typ_typ_27_nom", "ff_typ_typ_typ_85_hi"].iter().map(|n| Corner::parse(n).unwrap()).collect();
     let p = ChargePump::compact();
@@ -81,7 +77,6 @@ fn cp_table_spur() {
 #[test]
 #[ignore = "by hand, minutes"]
 fn cp_event_charge() {
-    unsafe { std::env::set_var("LOBENCH_BUILD", "build/test_cp_spur"); }
     let pf = Pfd::default();
     let which = std::env::var("CP_EVENTS").unwrap_or("holder,buffer".into());
     let mut decks = vec![];
@@ -103,7 +98,6 @@ fn cp_event_charge() {
 #[test]
 #[ignore = "by hand, minutes"]
 fn cp_tpump_spur_filters() {
-    unsafe { std::env::set_var("LOBENCH_BUILD", "build/test_cp_spur_f"); }
     use lobench::cells::filter::LoopFilter;
     let l = Loop::default();
     let cs: Vec<Corner> = std::env::var("SPUR_CORNERS").unwrap_or("tt_typ_typ_typ_27_nom".into()).split(',').map(|n| Corner::parse(n).unwrap()).collect();

@@ -10,7 +10,6 @@ use lobench::pdk::corners::Corner;
 #[test]
 #[ignore]
 fn cml_power_given_back() {
-    unsafe { std::env::set_var("LOBENCH_BUILD", "build/test_divider_power"); }
     let mut old = Divider { stage_scale: 0.5, tail_floor_ua: 60.0, ..Divider::default() };
     old.first.rep_ua = 50.0;
     // planted fault (LOBENCH_DIV_POWER_FAULT=1): the "new" divider is the old one, so nothing is saved and the test must fail

@@ -68,8 +68,10 @@ fn print_geometry_table() {
 #[test]
 fn subckt_matches_rust_solve_in_ngspice() {
     let l = Spiral::default().lumped();
-    let dir = std::env::temp_dir().join(format!("lobench_ind_{}", std::process::id()));
+    let dir = lobench::sim::build_root().join("inductor_fixture");
     std::fs::create_dir_all(&dir).unwrap();
+    // one ngspice thread, as every lobench deck (src/sim: decks run side by side, one per core)
+    std::fs::write(dir.join(".spiceinit"), "set num_threads=1\n").unwrap();
     let deck = format!("* spiral model check\n{}\nX1 p m 0 spiral\nI1 m p dc 0 ac 1\n.control\nac lin 3 5e9 15e9\nlet z = v(p)-v(m)\nprint real(z) imag(z)\n.endc\n.end\n", l.subckt("spiral"));
     std::fs::write(dir.join("d.sp"), deck).unwrap();
     let out = std::process::Command::new("ngspice").arg("-b").arg("d.sp").current_dir(&dir).output().unwrap();

@@ -79,7 +79,6 @@ fn loop_kvco_matches_the_measured_vco() {
 #[test]
 #[ignore = "runs the VCO tuning decks (minutes)"]
 fn measure_vco_curves() {
-    unsafe { std::env::set_var("LOBENCH_BUILD", "build/loop_kvco"); }
     let cs: Vec<Corner> = std::env::var("VCO_CORNERS").unwrap_or("tt_typ_typ_typ_27_nom".into()).split(',')
         .map(|n| Corner::parse(n).unwrap()).collect();
     let bands: Vec<u32> = std::env::var("VCO_BANDS").unwrap_or("10,11".into()).split(',').map(|x| x.parse().unwrap()).collect();

@@ -5,7 +5,6 @@ use lobench::pdk::corners::Corner;
 #[test]
 fn same_seed_repeats_other_seed_differs() {
     // Only test in this binary, so no other thread reads the environment.
-    unsafe { std::env::set_var("LOBENCH_BUILD", "build/test-mirror-mc") };
     let m = MirrorMc::default();
     let a = m.run(Corner::TYP, 7, 12).unwrap();
     let b = m.run(Corner::TYP, 7, 12).unwrap();

@@ -10,7 +10,6 @@ use lobench::cells::pll::lock;
 
 #[test]
 fn pll_lock_short_acquires() {
-    unsafe { std::env::set_var("LOBENCH_BUILD", "build/test_pll_lock"); }
     let v = lock::run(true).unwrap();
     for x in &v { x.print(); }
     let x = &v[0];
@@ -38,7 +37,6 @@ fn pll_lock_plot_from_run() {
 #[test]
 #[ignore]
 fn pll_lock_long() {
-    unsafe { std::env::set_var("LOBENCH_BUILD", "build/test_pll_lock_long"); }
     let v = lock::run(false).unwrap();
     for x in &v { x.print(); }
     let figs = lock::figures(&v);
@@ -53,7 +51,6 @@ fn pll_lock_long() {
 #[test]
 #[ignore]
 fn pll_lock_at() {
-    unsafe { std::env::set_var("LOBENCH_BUILD", "build/test_pll_lock_long"); }
     use lobench::cells::pll::common::{self, Loop};
     // LOCK_KVCO [Hz/V]: a what-if loop gain (e.g. the 366e6 the loop assumed before branch loop-kvco)
     let l = match std::env::var("LOCK_KVCO") { Ok(k) => Loop { kvco: k.parse().unwrap(), ..Loop::default() }, Err(_) => Loop::default() };

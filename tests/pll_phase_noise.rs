@@ -77,7 +77,6 @@ fn planted_filter_noise_doubling_raises_3db() {
 /// by 3 dB at every offset (Nyquist: S_v = 4 k T Re Z_out).
 #[test]
 fn measured_typ_and_planted_r_doubling() {
-    unsafe { std::env::set_var("LOBENCH_BUILD", "build/test_pll_phase_noise"); }
     let t0 = std::time::Instant::now();
     let v = pnoise::run(&[Corner::TYP]).unwrap();
     for x in &v { x.print(); }

@@ -6,7 +6,6 @@ use lobench::pdk::corners::Corner;
 
 #[test]
 fn pll_power_typ_blocks_measured() {
-    unsafe { std::env::set_var("LOBENCH_BUILD", "build/test_pll_power"); }
     let p = power::run(&[Corner::TYP]).unwrap().remove(0);
     p.print();
     for (n, w) in power::BLOCKS.iter().zip(&p.block_w) {
@@ -22,7 +21,6 @@ fn pll_power_typ_blocks_measured() {
 #[test]
 #[ignore]
 fn pll_power_ci_corners() {
-    unsafe { std::env::set_var("LOBENCH_BUILD", "build/test_pll_power_ci"); }
     let ps = power::run_ci().unwrap();
     for p in &ps { p.print(); }
     for p in &ps {

@@ -8,11 +8,8 @@ use lobench::cells::cp::ChargePump;
 use lobench::cells::pll::{common::Loop, spur};
 use lobench::pdk::corners::Corner;
 
-fn env() { unsafe { std::env::set_var("LOBENCH_BUILD", "build/test_pll_spur"); } }
-
 #[test]
 fn pll_spur_nominal_passes() {
-    env();
     let l = Loop::default();
     let a = spur::cases(&[Corner::TYP], false).unwrap();
     let p = ChargePump::default();
@@ -43,7 +40,6 @@ fn pll_spur_nominal_passes() {
 #[test]
 #[ignore = "part of `lobench signoff pll`"]
 fn pll_spur_extracted_table_typ() {
-    unsafe { std::env::set_var("LOBENCH_BUILD", "build/test_pll_spur_ext"); }
     let l = Loop::default();
     let ext = spur::extracted_pump(&ChargePump::default()).unwrap();
     let c = spur::cases_extracted(&[Corner::TYP], &ext).unwrap();

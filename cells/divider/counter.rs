@@ -235,8 +235,7 @@ echo LOBENCH period_mean $&pmean
             na = -a, d0 = per / 2.0, hw = per / 2.0 - e, trst2 = trst + 50e-12,
             step = self.max_step_ps * 1e-12, es = edge_stats("v(out)"), fin = f_ghz * 1e9);
         let tag = if self.fault_no_switch { "_fault" } else { "" };
-        let mut d = Deck::new("divider_counter", &format!("{}_{f_ghz:.4}GHz_M{m}{tag}", corner.name()), *corner, text);
-        d.timeout = std::time::Duration::from_secs(if m > 100 { 6 * 3600 } else { 3600 });
+        let d = Deck::new("divider_counter", &format!("{}_{f_ghz:.4}GHz_M{m}{tag}", corner.name()), *corner, text);
         Ok(d)
     }
 }
@@ -310,8 +309,7 @@ echo LOBENCH vd $&vdf
             hdr = corner.spice_header(false), ifc = Interface::default().subckt(),
             fault = if self.fault_hold_u5 { " [PLANTED FAULT: u5 holds]" } else { "" },
             trst2 = trst + 50e-12, step = self.max_step_ps * 1e-12);
-        let mut d = Deck::new("divider_counter", &format!("{}_{f_ghz:.4}GHz_M{m}_win{xcounts}{}", corner.name(), if self.fault_hold_u5 { "_fault" } else { "" }), *corner, text);
-        d.timeout = std::time::Duration::from_secs(3600);
+        let d = Deck::new("divider_counter", &format!("{}_{f_ghz:.4}GHz_M{m}_win{xcounts}{}", corner.name(), if self.fault_hold_u5 { "_fault" } else { "" }), *corner, text);
         Ok(d)
     }
 }

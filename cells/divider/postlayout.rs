@@ -54,7 +54,6 @@ pub fn check(div: &Divider, short: bool) -> Result<bool> {
             if is_ext {
                 if !d.text.contains(&sch) { bail!("sens deck does not hold the schematic stage 1"); }
                 d.text = d.text.replace(&sch, &ext);
-                d.timeout = std::time::Duration::from_secs(1200);
             }
             decks.push(d);
         }

@@ -120,8 +120,7 @@ echo LOBENCH idd $&idd
             hdr = corner.spice_header(false), vdd = s1.vdd, sub2 = s2.subckt("cml_s2"),
             ib1 = s1.ibias_ua, ib2 = s2.ibias_ua, f = f_ghz * 1e9, na = -a, ts = per / 25.0, tmax = per * self.step_frac,
             cl = crossing_lock("vo", 0.03, t0, f_ghz * 1e9 / 2.0), cyc = self.cycles);
-        let mut d = Deck::new("divider_sens", &format!("{}_{f_ghz:.2}GHz_{amp_mv:.1}mV{tag}{}", corner.name(), if self.fault_uncrossed { "_fault" } else { "" }), *corner, text);
-        d.timeout = std::time::Duration::from_secs(300);
+        let d = Deck::new("divider_sens", &format!("{}_{f_ghz:.2}GHz_{amp_mv:.1}mV{tag}{}", corner.name(), if self.fault_uncrossed { "_fault" } else { "" }), *corner, text);
         d
     }
 }
@@ -171,8 +170,7 @@ echo LOBENCH idd $&idd
 "#,
             hdr = corner.spice_header(false), vdd = st[0].vdd, f = f_ghz * 1e9, na = -a, ts = per / 10.0, tmax = per * self.step_frac,
             cl = crossing_lock("vo", 0.03, t0, f_ghz * 1e9 / ratio), ncyc = out_cycles * 2.0);
-        let mut d = Deck::new("divider_chain", &format!("{}_{f_ghz:.2}GHz_{amp_mv:.1}mV", corner.name()), *corner, text);
-        d.timeout = std::time::Duration::from_secs(900);
+        let d = Deck::new("divider_chain", &format!("{}_{f_ghz:.2}GHz_{amp_mv:.1}mV", corner.name()), *corner, text);
         d
     }
 }

@@ -54,7 +54,7 @@ pub fn osdi() -> Result<PathBuf> {
     let tag = format!("{}_{:?}", std::process::id(), std::thread::current().id()).replace(|c: char| !c.is_alphanumeric(), "");
     let va_t = dir.join(format!("vcodiv_{tag}.va"));
     std::fs::write(&va_t, VA)?;
-    let o = std::process::Command::new("openvaf").arg(&va_t).current_dir(&dir).output().context("run openvaf")?;
+    let o = crate::sim::openvaf(&va_t, &dir).output().context("run openvaf")?;
     if !o.status.success() { bail!("openvaf failed: {}", String::from_utf8_lossy(&o.stderr)); }
     std::fs::rename(dir.join(format!("vcodiv_{tag}.osdi")), &out)?;
     std::fs::rename(&va_t, &va)?;

@@ -78,9 +78,8 @@ echo LOBENCH points $&nn
 ",
         err = format!("{:.2} %", start_err * 100.0), hdr = c.spice_header(false), pfd = pf.subckt("pfd"), pump = p.subckt("cp"),
         i = p.inom_ua, hi = 0.5 * tr - 30e-12, ics = ic.join(" "), osdi = osdi.display());
-    let mut d = Deck::new(BENCH, case, c, text);
+    let d = Deck::new(BENCH, case, c, text);
     // ~16-50 min per corner on a loaded machine (12+ s per simulated us)
-    d.timeout = std::time::Duration::from_secs(7200);
     d
 }
 

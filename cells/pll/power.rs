@@ -66,8 +66,7 @@ echo LOBENCH p $&p
 .end
 "#, hdr = c.spice_header(false), ifc = counter::Interface::default().subckt(), cnt = counter::counter_subckt(),
         na = -a, d0 = per / 2.0, hw = per / 2.0 - 50e-12, odd = if odd { "vdd" } else { "0" });
-    let mut d = Deck::new(BENCH, &format!("{}_counter", c.name()), c, text);
-    d.timeout = std::time::Duration::from_secs(1500);
+    let d = Deck::new(BENCH, &format!("{}_counter", c.name()), c, text);
     Ok(d)
 }
 
@@ -136,11 +135,11 @@ pub fn figures(p: &[Power]) -> Vec<Figure> {
     p.iter().filter_map(|x| x.total_mw().map(|v| Figure { row: "total_power".into(), bench: BENCH.into(), corner: x.corner.name(), view: View::Schematic, value: v })).collect()
 }
 
-/// The interface + counter deck alone at `cs` (timeout `secs`): power [W] per corner, None where the
+/// The interface + counter deck alone at `cs`: power [W] per corner, None where the
 /// deck failed, and the deck's run time.  (`make`'s power run uses the same deck.)
-pub fn counter_power(cs: &[Corner], secs: u64) -> Result<Vec<(Corner, Option<f64>, f64)>> {
+pub fn counter_power(cs: &[Corner]) -> Result<Vec<(Corner, Option<f64>, f64)>> {
     let mut decks = vec![];
-    for c in cs { let mut d = counter_deck(*c)?; d.timeout = std::time::Duration::from_secs(secs); decks.push(d); }
+    for c in cs { decks.push(counter_deck(*c)?); }
     let res = sim::run_all(&decks);
     Ok(cs.iter().zip(res.iter()).map(|(c, r)| (*c, r.get("p"), r.seconds)).collect())
 }
@@ -151,7 +150,7 @@ mod tests {
     #[test]
     #[ignore]
     fn counter_power_ci() {
-        for (c, p, s) in super::counter_power(&super::corners(), 3600).unwrap() {
+        for (c, p, s) in super::counter_power(&super::corners()).unwrap() {
             println!("counter power {:<26} {} ({s:.0} s)", c.name(), p.map(|x| format!("{:.3} mW", x * 1e3)).unwrap_or("FAILED".into()));
         }
     }

@@ -95,9 +95,8 @@ echo LOBENCH wup $&wup
         h = vdd / 2.0, bcp = pump,
         // Tight tolerances (the ripple is uV on 0.6 V); the transistor pump does not converge at 1e-7.
         opts = if transistor.is_some() { ".options reltol=1e-5 abstol=1e-14 vntol=1e-8 method=gear" } else { ".options reltol=1e-7 abstol=1e-15 vntol=1e-9" }, dac = dac, ics = ic.join(" "), osdi = osdi.display());
-    let mut d = Deck::new(BENCH, case, c, text);
+    let d = Deck::new(BENCH, case, c, text);
     // the transistor-pump loop took 28 s idle but > 20 min on a loaded machine
-    d.timeout = std::time::Duration::from_secs(3600);
     d
 }
 
@@ -265,17 +264,23 @@ pub fn run_ci() -> Result<Vec<Spur>> {
 }
 
 /// The brief's planted fault on the spur: the up mirror halved (`ChargePump::with_up_mirror_halved`,
-/// fingers halved at the same finger width), the transistor pump in the loop at typ.  Returns the
-/// fault's spur and whether the `ref_spur` row catches it (the spur above the limit).  The table
-/// loop does not see this fault (the locked loop's static phase offset cancels the net charge and
-/// leaves a doublet, docs/pll-notes.md); the transistor pump's switching transients do.
-pub fn fault_up_mirror_halved() -> Result<(Spur, bool)> {
+/// fingers halved at the same finger width), the transistor pump in the loop at the row's ci
+/// corners (the set the nominal `ref_spur` is held over).  Returns the fault's spur per corner and
+/// whether the `ref_spur` row catches it (the spur above the limit at any of them, as the sign-off
+/// would judge the row).  In a locked loop the halved up current leaves a charge doublet (the
+/// static phase offset cancels the net charge), weak at the reference frequency: -56.1 dBc at typ
+/// against the nominal -60.7 (docs/pll-notes.md).  Where the loop must also cancel a leakage
+/// (ff_typ_typ_typ_85_hi) the halved up branch cannot hold it in balance within the window:
+/// -48.5 dBc, the window's halves 1.9 / 9.9 uV (not settled).  Until issue 13 the fault was
+/// caught at typ (-32.5 dBc) only because the pump's boosters rang.
+pub fn fault_up_mirror_halved() -> Result<(Vec<Spur>, bool)> {
     let l = Loop::default();
-    let b = cases(&[Corner::TYP], true)?;
-    let s = run_with(&l, &b, Some(&ChargePump::default().with_up_mirror_halved()))?.remove(0);
-    s.print();
-    let row = crate::spec::table()?;
-    let caught = !row.row("ref_spur").ok_or_else(|| anyhow!("no ref_spur row"))?.passes(s.spur_dbc);
+    let b = cases(&corners(), true)?;
+    let s = run_with(&l, &b, Some(&ChargePump::default().with_up_mirror_halved()))?;
+    for x in &s { x.print(); }
+    let t = crate::spec::table()?;
+    let row = t.row("ref_spur").ok_or_else(|| anyhow!("no ref_spur row"))?;
+    let caught = s.iter().any(|x| !x.spur_dbc.is_finite() || !row.passes(x.spur_dbc));
     Ok((s, caught))
 }
 

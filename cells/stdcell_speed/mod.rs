@@ -104,8 +104,7 @@ echo LOBENCH q_swing $&qswing
 "#,
             hdr = corner.spice_header(false), half = per / 2.0, hw = per / 2.0 - e, wire = self.wire_ff * 1e-15,
             step = self.max_step_ps * 1e-12, cc = count_edges("v(clk)", "nclk", t0), cq = count_edges("v(q)", "nq", t0));
-        let mut d = Deck::new("stdcell_speed", &format!("{}_{:.4}GHz", corner.name(), f_ghz), *corner, text);
-        d.timeout = std::time::Duration::from_secs(300);
+        let d = Deck::new("stdcell_speed", &format!("{}_{:.4}GHz", corner.name(), f_ghz), *corner, text);
         d
     }
 }

@@ -66,8 +66,7 @@ pub fn tuning_deck(v: &Vco, c: &Corner, band: u32, vts: &[f64], o: &TranOpts, ca
         s += "destroy all\n";
     }
     s += ".endc\n.end\n";
-    let mut d = Deck::new("vco_tuning", &format!("{case}_{}_b{band}", c.name()), *c, s);
-    d.timeout = std::time::Duration::from_secs(1800);
+    let d = Deck::new("vco_tuning", &format!("{case}_{}_b{band}", c.name()), *c, s);
     d
 }
 
@@ -83,8 +82,7 @@ pub const STEP_CAL: f64 = 1.0133;
 pub fn step_check(v: &Vco, band: u32, vt: f64, steps: &[f64]) -> anyhow::Result<Vec<(f64, f64)>> {
     let decks: Vec<Deck> = steps.iter().map(|&st| {
         let o = TranOpts { step: st, ..TranOpts::default() };
-        let mut d = tuning_deck(v, &Corner::TYP, band, &[vt], &o, &format!("step{:.0}fs", st * 1e15));
-        d.timeout = std::time::Duration::from_secs(7200);
+        let d = tuning_deck(v, &Corner::TYP, band, &[vt], &o, &format!("step{:.0}fs", st * 1e15));
         d
     }).collect();
     let res = crate::sim::run_all(&decks);

@@ -119,7 +119,6 @@ pub fn osc_deck(v: &Vco, c: &Corner, o: &PnOpts, na: f64, ncross: usize, seed: u
     let _ = TranOpts::default();
     let mut d = Deck::new("vco_phase_noise", &format!("osc_{}", c.name()), *c, s);
     d.files = vec![f];
-    d.timeout = std::time::Duration::from_secs(3600);
     d
 }
 

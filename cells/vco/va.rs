@@ -94,7 +94,7 @@ pub fn fit_and_check(curves: &[BandCurve], bits: u32, vdd: f64) -> anyhow::Resul
     let out = std::fs::canonicalize(crate::sim::build_root())?.join("vco_va").join("model");
     std::fs::create_dir_all(&out)?;
     std::fs::write(out.join("vco_beh.va"), &src)?;
-    let st = std::process::Command::new("openvaf").arg("vco_beh.va").current_dir(&out).output()?;
+    let st = crate::sim::openvaf(std::path::Path::new("vco_beh.va"), &out).output()?;
     if !st.status.success() { anyhow::bail!("openvaf: {}{}", String::from_utf8_lossy(&st.stdout), String::from_utf8_lossy(&st.stderr)); }
     let osdi = out.join("vco_beh.osdi");
     let decks: Vec<crate::sim::Deck> = curves.iter().map(|c| {

@@ -30,13 +30,13 @@ pub struct Deck {
     pub text: String,
     /// Extra files written beside the deck (Verilog-A, tables, includes).
     pub files: Vec<(String, String)>,
-    pub timeout: Duration,
 }
 
 #[derive(Clone, Debug)]
 pub enum Outcome {
     Ok(BTreeMap<String, f64>),
-    /// Crash, non-convergence, timeout or a missing figure; the reason says which.
+    /// Crash, non-convergence, a transient stalled at its point bound (hung) or a missing
+    /// figure; the reason says which.
     Failed(String),
 }
 
@@ -57,8 +57,22 @@ impl RunResult {
     pub fn ok(&self) -> bool { matches!(self.outcome, Outcome::Ok(_)) }
 }
 
+/// Where decks, views and results go: `LOBENCH_BUILD`, else `build` for `lobench` and
+/// `build/tests/<binary>` for a test binary (cargo puts those in `target/<profile>/deps/` as
+/// `<name>-<hash>`), so every worker writes under its own folder without anyone changing the
+/// process's environment.  CI gives each stage and test binary its own `LOBENCH_BUILD`.
 pub fn build_root() -> PathBuf {
-    std::env::var("LOBENCH_BUILD").map(PathBuf::from).unwrap_or_else(|_| PathBuf::from("build"))
+    if let Ok(v) = std::env::var("LOBENCH_BUILD") { return PathBuf::from(v); }
+    test_binary_root(std::env::current_exe().ok().as_deref()).unwrap_or_else(|| PathBuf::from("build"))
+}
+
+/// `build/tests/<name>` when `exe` is a cargo test binary (`.../deps/<name>-<hash>`).
+pub fn test_binary_root(exe: Option<&Path>) -> Option<PathBuf> {
+    let exe = exe?;
+    if exe.parent()?.file_name()? != "deps" { return None; }
+    let stem = exe.file_stem()?.to_string_lossy().into_owned();
+    let name = stem.rsplit_once('-').map(|x| x.0.to_string()).unwrap_or(stem);
+    Some(PathBuf::from("build/tests").join(name))
 }
 
 pub fn pdk_root() -> PathBuf {
@@ -95,7 +109,7 @@ fn slot_in(dir: &Path, n: usize) -> Slot {
 
 impl Deck {
     pub fn new(bench: &str, case: &str, corner: Corner, text: String) -> Deck {
-        Deck { bench: bench.into(), case: case.into(), corner, text, files: vec![], timeout: Duration::from_secs(600) }
+        Deck { bench: bench.into(), case: case.into(), corner, text, files: vec![] }
     }
     pub fn dir(&self) -> PathBuf { build_root().join(&self.bench).join(&self.case) }
 
@@ -104,7 +118,7 @@ impl Deck {
         let dir = self.dir();
         if dir.exists() { std::fs::remove_dir_all(&dir).ok(); }
         std::fs::create_dir_all(&dir)?;
-        std::fs::write(dir.join("deck.sp"), &self.text)?;
+        std::fs::write(dir.join("deck.sp"), bound_transients(&self.text))?;
         for (n, t) in &self.files { std::fs::write(dir.join(n), t)?; }
         let init = pdk_root().join("ihp-sg13g2/libs.tech/ngspice/.spiceinit");
         let mut text = std::fs::read_to_string(&init).with_context(|| format!("read {}", init.display()))?;
@@ -119,8 +133,20 @@ impl Deck {
     }
 }
 
+/// OpenVAF on `file` in `dir`, compiled for a generic x86-64 CPU: openvaf's default target
+/// CPU is the host's own ("native"), whose instructions another machine may lack (and gcc 12.2
+/// miscompiles under a native target on some hosts); tests/no_native_target.rs holds it.
+pub fn openvaf(file: &Path, dir: &Path) -> Command {
+    let mut c = Command::new("openvaf");
+    c.arg("--target_cpu").arg("generic").arg(file).current_dir(dir);
+    c
+}
+
 /// Parse `LOBENCH name value` lines, and recognise ngspice's failure words.
 pub fn parse_output(out: &str) -> Outcome {
+    if let Some(l) = out.lines().find(|l| l.contains("condition met: stop") && l.contains("after")) {
+        return Outcome::Failed(format!("hung: a transient reached its point bound before its stop time ({})", l.trim()));
+    }
     let mut m = BTreeMap::new();
     for line in out.lines() {
         let l = line.trim();
@@ -144,38 +170,84 @@ pub fn parse_output(out: &str) -> Outcome {
 }
 
 fn run_one(d: &Deck) -> RunResult {
-    // The timeout and the reported time count from when this deck has a slot to run in.
+    // The reported time counts from when this deck has a slot to run in.  No clock decides
+    // anything: a run ends when ngspice ends, bounded by its stop time, maximum step, iteration
+    // limits and the point bound of every transient (`bound_transients`).
     let _slot = slot();
     let t0 = Instant::now();
     let mk = |outcome, dir: PathBuf| RunResult { bench: d.bench.clone(), case: d.case.clone(), corner: d.corner,
         outcome, seconds: t0.elapsed().as_secs_f64(), dir };
     let dir = match d.write() { Ok(p) => p, Err(e) => return mk(Outcome::Failed(format!("write: {e:#}")), d.dir()) };
     let log = dir.join("deck.log");
-    let child = Command::new("ngspice").arg("-b").arg("deck.sp").current_dir(&dir)
+    let out = Command::new("ngspice").arg("-b").arg("deck.sp").current_dir(&dir)
         .env("PDK", "ihp-sg13g2").env("PDK_ROOT", pdk_root())
         .stdin(Stdio::null())
         .stdout(std::fs::File::create(&log).map(Stdio::from).unwrap_or(Stdio::null()))
-        .stderr(Stdio::piped()).spawn();
-    let mut child = match child { Ok(c) => c, Err(e) => return mk(Outcome::Failed(format!("cannot start ngspice: {e}")), dir) };
-    let status = loop {
-        match child.try_wait() {
-            Ok(Some(s)) => break Some(s),
-            Ok(None) if t0.elapsed() > d.timeout => { child.kill().ok(); child.wait().ok(); break None; }
-            Ok(None) => std::thread::sleep(Duration::from_millis(20)),
-            Err(_) => break None,
-        }
-    };
-    let mut err = String::new();
-    if let Some(mut e) = child.stderr.take() { use std::io::Read; e.read_to_string(&mut err).ok(); }
-    let out = std::fs::read_to_string(&log).unwrap_or_default() + &err;
-    std::fs::write(&log, &out).ok();
-    let outcome = match status {
-        None => Outcome::Failed(format!("timed out after {:.0} s", d.timeout.as_secs_f64())),
-        Some(s) if !s.success() && s.code() != Some(1) => Outcome::Failed(format!("ngspice exited with {s}")),
+        .stderr(Stdio::piped()).output();
+    let out = match out { Ok(o) => o, Err(e) => return mk(Outcome::Failed(format!("cannot start ngspice: {e}")), dir) };
+    let text = std::fs::read_to_string(&log).unwrap_or_default() + &String::from_utf8_lossy(&out.stderr);
+    std::fs::write(&log, &text).ok();
+    let outcome = match out.status.code() {
         // ngspice -b exits 1 after some recoverable errors; the figures decide.
-        Some(_) => parse_output(&out),
+        Some(0) | Some(1) => parse_output(&text),
+        _ => Outcome::Failed(format!("ngspice exited with {}", out.status)),
     };
     mk(outcome, dir)
+}
+
+/// Time points a transient may take per maximum step of its span, and at least (a bound by
+/// count, not by clock: the lock deck takes 2.9 points per 5 ns step over 80 us, the
+/// transistor-pump spur deck 5 at its edges; 50 leaves ten times that).
+pub const POINTS_PER_STEP: f64 = 50.0;
+pub const POINTS_MIN: f64 = 100_000.0;
+
+/// A SPICE number with its scale suffix (`1.5n`, `80u`, `2meg`, `1e-9`).
+pub fn spice_number(t: &str) -> Option<f64> {
+    let l = t.to_ascii_lowercase();
+    let end = l.find(|c: char| !(c.is_ascii_digit() || c == '.' || c == '-' || c == '+' || c == 'e')).unwrap_or(l.len());
+    // an 'e' not followed by a digit or sign belongs to the suffix
+    let (mut num, mut rest) = l.split_at(end);
+    if num.ends_with('e') { num = &num[..num.len() - 1]; rest = &l[num.len()..]; }
+    let x: f64 = num.parse().ok()?;
+    let scale = if rest.starts_with("meg") { 1e6 } else { match rest.chars().next() {
+        None => 1.0, Some('t') => 1e12, Some('g') => 1e9, Some('k') => 1e3, Some('m') => 1e-3, Some('u') => 1e-6,
+        Some('n') => 1e-9, Some('p') => 1e-12, Some('f') => 1e-15, Some('s') => 1.0, _ => return None } };
+    Some(x * scale)
+}
+
+/// The point bound of a control-block `tran` line (`tran tstep tstop [tstart [tmax]] [uic]`):
+/// `POINTS_PER_STEP` times the steps of the maximum step over 0..tstop (ngspice's default
+/// maximum step is min(tstep, (tstop - tstart)/50)), at least `POINTS_MIN`.
+pub fn tran_point_bound(line: &str) -> Option<u64> {
+    let v: Vec<f64> = line.split_whitespace().skip(1).filter(|t| !t.eq_ignore_ascii_case("uic")).map(spice_number).collect::<Option<Vec<f64>>>()?;
+    if v.len() < 2 || v[1] <= 0.0 { return None; }
+    let (tstep, tstop) = (v[0], v[1]);
+    let tstart = v.get(2).copied().unwrap_or(0.0);
+    let tmax = v.get(3).copied().filter(|x| *x > 0.0).unwrap_or_else(|| tstep.min((tstop - tstart) / 50.0));
+    if tmax <= 0.0 { return None; }
+    Some((POINTS_PER_STEP * (tstop / tmax * (1.0 - 1e-9)).ceil()).max(POINTS_MIN) as u64)
+}
+
+/// Put a point bound before every `tran` of the deck's control block: ngspice's `stop after N`
+/// halts the transient after N time points (`tran simulation interrupted`).  A transient whose
+/// simulated time stalls (steps shrinking without end) is then reported as hung by deck and
+/// corner (`parse_output`) instead of running for ever.
+pub fn bound_transients(text: &str) -> String {
+    let mut out = String::with_capacity(text.len() + 256);
+    let mut in_control = false;
+    for line in text.lines() {
+        let t = line.trim_start().to_ascii_lowercase();
+        if t.starts_with(".control") { in_control = true; }
+        if t.starts_with(".endc") { in_control = false; }
+        if in_control && (t.starts_with("tran ") || t == "tran") {
+            if let Some(n) = tran_point_bound(line.trim()) {
+                out += &format!("* lobench: hung-run bound, {POINTS_PER_STEP} points per maximum step (src/sim/mod.rs)\ndelete all\nstop after {n}\n");
+            }
+        }
+        out += line;
+        out.push('\n');
+    }
+    out
 }
 
 /// Run every deck, in parallel on `jobs()` cores, with a progress bar on stderr.
@@ -223,6 +295,13 @@ pub fn write_atomic(path: &Path, text: &str) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    #[test]
+    fn test_binaries_get_their_own_root() {
+        assert_eq!(test_binary_root(Some(Path::new("/x/target/release/deps/pll_spur-0123abcd"))), Some(PathBuf::from("build/tests/pll_spur")));
+        assert_eq!(test_binary_root(Some(Path::new("/x/target/release/lobench"))), None);
+        // this very test runs in a test binary: its root is its own (unless CI set LOBENCH_BUILD)
+        if std::env::var_os("LOBENCH_BUILD").is_none() { assert!(build_root().starts_with("build/tests/lobench")); }
+    }
     #[test]
     fn parses_figures_and_failures() {
         match parse_output("x\nLOBENCH iup 1.0e-4\nLOBENCH idn 9.9e-05\n") {

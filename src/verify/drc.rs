@@ -22,7 +22,9 @@ impl DrcReport {
     }
 }
 
-/// Run `run_drc.py --path=gds --run_dir=run_dir --no_density` (the run dir is emptied first, so a stale report is
+/// Run `run_drc.py --path=gds --run_dir=run_dir --no_density --mp=1 --density_thr=1` (one process, one
+/// KLayout thread: the deck's `threads` switch comes from `--density_thr`, whose default is every core,
+/// and the job gate counts one core per tool run; the run dir is emptied first, so a stale report is
 /// never read).  Error on a tool failure: no or truncated `*_full.lyrdb`, an exit code other than 0/1, or an exit
 /// code that disagrees with the report (1 with no items, 0 with items).
 pub fn run_drc(gds: &Path, run_dir: &Path) -> Result<DrcReport> {
@@ -33,7 +35,7 @@ pub fn run_drc(gds: &Path, run_dir: &Path) -> Result<DrcReport> {
     let gds = std::fs::canonicalize(gds).with_context(|| format!("DRC input {}", gds.display()))?;
     let script = kit_tech().join("drc/run_drc.py");
     let out = run_tool("/opt/eda/bin/python", &[script.to_str().unwrap(), &format!("--path={}", gds.display()),
-        &format!("--run_dir={}", run_dir.display()), "--no_density"], run_dir, "drc.out")?;
+        &format!("--run_dir={}", run_dir.display()), "--no_density", "--mp=1", "--density_thr=1"], run_dir, "drc.out")?;
     let lyrdb = std::fs::read_dir(run_dir)?.filter_map(|e| e.ok()).map(|e| e.path())
         .find(|p| p.to_string_lossy().ends_with("_full.lyrdb"));
     let Some(lyrdb) = lyrdb else { bail!("DRC tool failure: no *_full.lyrdb in {} (exit {:?}); see {}/drc.out", run_dir.display(), out.code, run_dir.display()) };

@@ -28,14 +28,15 @@ pub mod faults;
 use anyhow::{Context, Result};
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
-use std::time::{Duration, Instant};
+use std::time::Instant;
 
 /// `$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech`.
 pub fn kit_tech() -> PathBuf { crate::sim::pdk_root().join("ihp-sg13g2/libs.tech/klayout/tech") }
 
 pub(crate) struct ToolOut { pub code: Option<i32>, pub text: String }
 
-/// Run a tool in `dir` with stdout+stderr to `dir/log` (also returned); 15 min timeout (killed: code None).
+/// Run a tool in `dir` with stdout+stderr to `dir/log` (also returned).  No clock stops it: the
+/// tools run a fixed deck on a fixed layout; the exit code and the log decide.
 pub(crate) fn run_tool(prog: &str, args: &[&str], dir: &Path, log: &str) -> Result<ToolOut> {
     let logp = dir.join(log);
     let f = std::fs::File::create(&logp)?;
@@ -45,12 +46,7 @@ pub(crate) fn run_tool(prog: &str, args: &[&str], dir: &Path, log: &str) -> Resu
         .env("PDK_ROOT", crate::sim::pdk_root()).env("PDK", "ihp-sg13g2")
         .stdin(Stdio::null()).stdout(f.try_clone()?).stderr(f)
         .spawn().with_context(|| format!("cannot start {prog}"))?;
-    let t0 = Instant::now();
-    let code = loop {
-        if let Some(s) = child.try_wait()? { break s.code(); }
-        if t0.elapsed() > Duration::from_secs(900) { child.kill().ok(); child.wait().ok(); break None; }
-        std::thread::sleep(Duration::from_millis(50));
-    };
+    let code = child.wait()?.code();
     let text = String::from_utf8_lossy(&std::fs::read(&logp)?).to_string();
     Ok(ToolOut { code, text })
 }

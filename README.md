@@ -83,7 +83,8 @@ divider 9.8, vco 7.9, pfd 4.4, cp 2.3; with the VCO post-layout check running be
 
 **`lobench faults`: 39 of 39 caught** (a3aa919; filter mis-size re-checked after the loop merge): every cell has a
 mis-sized device, a short and an open (LVS) and a spacing cut (DRC); the brief's five: up mirror halved (LVS,
-extracted mismatch 49.6 %, and the spur: -32.5 dBc at typ against -50), VCO tail shorted (LVS), divider via opened
+extracted mismatch 49.6 %, and the spur row at its ci corners: -48.5 dBc at ff_typ_typ_typ_85_hi against -50; at typ -56.1, since
+the pump's boosters no longer ring, docs/pll-notes.md), VCO tail shorted (LVS), divider via opened
 (LVS), cap-bank spacing (DRC TM1.b), guard ring deleted (rule script GR.1); top-level route opens.
 
 **Open design failures (measured, reported in the datasheet, not gated):**

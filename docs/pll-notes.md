@@ -113,6 +113,29 @@ with these figures).  On main (session 5) the fault runs in `lobench faults` and
 -32.5 dBc), and the unit test holds the bench's own behaviour (lock held, table loop within the row) and prints the
 transistor-pump figure against the row: the `pll` cell is out of the CI gate for this open failure.
 
+**With the booster loops compensated (issue 13, docs/cp-notes.md "Booster loop stability").**  The tt
+"dither" above was the pump's boosters ringing at ~5.7 MHz (phase margin -3 deg): each PFD event found them at
+another phase of the ring.  Re-run on e5dee59 (`lobench signoff pll --short`, `lobench lock`):
+
+| case | loop pulses dn / up | A1 halves | spur (phase x-check) | before |
+|---|---|---|---|---|
+| tt 27 nom, nominal | 621 / 605 ps | 2.456 / 2.452 uV (settled) | **-60.66 dBc** (-60.51) | -49.83 (FAIL) |
+| ff_typ_typ_typ_85_hi, nominal | 845 / 426 ps | 5.108 / 5.086 uV | -54.33 (-53.42) | -54.16 |
+| sf_typ_typ_typ_85_lo, nominal | 748 / 804 ps | 4.343 / 4.206 uV | -55.97 (-55.02) | -55.40 |
+| tt, up mirror halved | 605 / 1374 ps | 3.994 / 4.132 uV | -56.13 (-53.97): passes | -32.5 (growing) |
+| ff 85 hi, up mirror halved | 442 / 426 ps | 1.936 / 9.903 uV (not settled) | **-48.54 (-45.30): fails** | -55.9 |
+| sf 85 lo, up mirror halved | 748 / 1861 ps | 5.995 / 6.337 uV | -52.41 (-49.69): passes | - |
+
+Now that the phase agrees with A1 within 1-3 dB, the figures are settled ripples.  The halved up mirror in a
+locked loop leaves a charge doublet (the static phase offset, 1374 - 605 ps at tt, cancels the net charge),
+weak at f_ref: only 4.5 dB above the nominal at typ.  Its earlier -32.5 dBc was the boosters' ring, not the
+fault.  At ff_typ_typ_typ_85_hi, where the loop must also cancel a leakage (the nominal's DN pulse is 419 ps
+longer than its UP), the faulty loop does not hold balance in the window and the row fails: the spur fault
+is therefore run at the row's ci corners (`lobench faults`, `spur::fault_up_mirror_halved`) and is caught
+there, as the sign-off would judge the row.  Lock at the pll_lock ci corners (80 us, `make lock`): tt
+**22.4 us**, ss_wcs_wcs_wcs_85_lo 30.1 us, ff_bcs_bcs_bcs_m40_hi **29.4 us** (before: tt and ff not locked in
+80 us, ss 29.4 us); the decks run at 1.7 s per simulated us against 28.9 before.
+
 **Lock** (transistor PFD + pump + filter, behavioural VCO + /N at 1.181 GHz/V; stated start 0.3 % low):
 `LOBENCH_JOBS=1 LOCK_CORNERS=tt_typ_typ_typ_27_nom cargo test --release --test pll_lock pll_lock_at -- --ignored
 --nocapture` (= `make lock`'s deck at one corner; 80 us in 323 s, 4.0 s/us):
