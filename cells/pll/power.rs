@@ -8,7 +8,7 @@
 //!   37 input periods, in which the fast bits, which draw nearly all of the current, toggle
 //!   many times; the ripple bits above bit 5 run at <= 1/64 of the rate and add little).
 //!   It was 50 ns after 20 ns (0.36 mW at typ); shortened for the CI budget: that deck alone
-//!   timed out at 1500 s on a loaded machine.
+//!   ran for more than 1500 s on a loaded machine.
 //! - PFD + pump (cells/pfd, cells/cp) at lock: ref and div aligned at 1.5625 MHz, pump
 //!   output held at 0.6 V; mean current over the second reference period.
 //! The bias references the benches take from ideal current sources (VCO 300 uA, buffer
