@@ -81,13 +81,22 @@ pub fn slot() -> Slot {
     match std::env::var_os("LOBENCH_SLOTS") { Some(d) => slot_in(Path::new(&d), jobs()), None => Slot(None) }
 }
 
+/// An exclusive, non-blocking flock on the whole file (what `File::try_lock` does on Unix, which
+/// needs Rust 1.89; Cargo.toml states 1.85).  Held by the open file: released when the file is
+/// closed (the guard drops) or the process dies.
+fn try_flock(f: &std::fs::File) -> bool {
+    use std::os::fd::AsRawFd;
+    // SAFETY: flock on a file descriptor the File owns and keeps open for the call.
+    unsafe { libc::flock(f.as_raw_fd(), libc::LOCK_EX | libc::LOCK_NB) == 0 }
+}
+
 fn slot_in(dir: &Path, n: usize) -> Slot {
     if std::fs::create_dir_all(dir).is_err() { return Slot(None); }
     let n = n.max(1);
     loop {
         for i in 0..n {
             let Ok(f) = std::fs::OpenOptions::new().create(true).truncate(false).write(true).open(dir.join(format!("slot{i}"))) else { return Slot(None) };
-            if f.try_lock().is_ok() { return Slot(Some(f)); }
+            if try_flock(&f) { return Slot(Some(f)); }
         }
         std::thread::sleep(Duration::from_millis(100));
     }
@@ -240,9 +249,9 @@ mod tests {
         let a = slot_in(&dir, 1);
         assert!(a.0.is_some());
         let f = std::fs::OpenOptions::new().write(true).open(dir.join("slot0")).unwrap();
-        assert!(f.try_lock().is_err(), "the slot must be held");
+        assert!(!try_flock(&f), "the slot must be held");
         drop(a);
-        assert!(f.try_lock().is_ok(), "a dropped slot is free again");
+        assert!(try_flock(&f), "a dropped slot is free again");
         drop(f);
         std::fs::remove_dir_all(dir).ok();
     }

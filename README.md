@@ -12,11 +12,30 @@ corners and mismatch, and lobench writes the datasheet (`docs/datasheet.md`).
                   # every cell listed in cells/SIGNOFF, and `lobench faults`; the stages and the test
                   # binaries run side by side (scripts/ci, scripts/unit-tests) under one gate that lets
                   # at most LOBENCH_JOBS simulators/layout tools run at once; prints each stage's wall
-                  # and CPU time and each test binary's time (CI_SERIAL=1: stages one after the other)
+                  # and CPU time and each test binary's time (CI_SERIAL=1: stages one after the other);
+                  # its last line is `N passed, N failed` (test cases plus stages); non-zero exit on a failure
 
 Both do all set-up on a fresh machine: Rust crates come from crates.io through cargo (`Cargo.lock` is committed);
 the EDA tools (ngspice 45, KLayout 0.30 with /opt/eda/bin/python, Magic 8.3, OpenVAF) and the IHP SG13G2 kit under
 `$PDK_ROOT` (default /opt/pdk) are expected on the machine, and `make tools` says which one is missing.
+Each stage writes only under its own run folder `build/ci/<stage>` and each test binary under `build/tests/<binary>`
+(emptied before it starts; a few tests pick their own `build/test_*` folder); the slot gate `build/slots` is shared.
+
+### CI on a fresh machine, with an empty HOME
+
+    HOME=$(mktemp -d) bash .ci/run      # as CI runs it; with CI=true and a HOME that is not empty,
+                                        # .ci/run runs itself again with a fresh empty HOME (CI_KEEP_HOME=1: not)
+
+`.ci/run` (Debian, as root or with password-less sudo) first prints HOME and the machine, then installs by name what
+the run uses and the machine lacks, with one `apt-get update` before: `bc`, `time` (/usr/bin/time), `python3`,
+`make`, `git`, `ca-certificates` (cargo fetches the crates over https), `gcc` and `libc6-dev` (the linker), and,
+when the Rust toolchain on PATH cannot run (a rustup proxy needs the HOME it was installed in) or is older than
+Cargo.toml's `rust-version` (1.85), Debian's `cargo` and `rustc`, used through `CARGO`/`RUSTC`/`RUSTDOC` (the Makefile
+and scripts/unit-tests honour `$CARGO`).  It prints what it installed ("installed: nothing" when all was there) and
+the toolchain it uses (`cargo --version`, `rustc --version`), then runs `make test`.  With an empty HOME cargo
+downloads the crates of `Cargo.lock` from crates.io (network needed).  The EDA tools and the kit are not Debian
+packages of the versions we need: `make tools` names the missing one.
+
 Long runs: `make yield` (500-sample pump Monte Carlo), `make lock` (top-level lock at the ci corners),
 `make bench` (the CI set on one core and on all cores, with per-stage times).  `make` writes the datasheet even when a
 sign-off fails (the failing rows say FAIL) and then exits non-zero.
