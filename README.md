@@ -19,7 +19,8 @@ Both do all set-up on a fresh machine: Rust crates come from crates.io through c
 the EDA tools (ngspice 45, KLayout 0.30 with /opt/eda/bin/python, Magic 8.3, OpenVAF) and the IHP SG13G2 kit under
 `$PDK_ROOT` (default /opt/pdk) are expected on the machine, and `make tools` says which one is missing.
 Each stage writes only under its own run folder `build/ci/<stage>` and each test binary under `build/tests/<binary>`
-(emptied before it starts; a few tests pick their own `build/test_*` folder); the slot gate `build/slots` is shared.
+(emptied before it starts; a test binary run outside CI takes `build/tests/<binary>` by itself, src/sim
+`build_root`: no test changes the process's environment); the slot gate `build/slots` is shared.
 
 ### CI on a fresh machine, with an empty HOME
 
@@ -56,8 +57,25 @@ sign-off fails (the failing rows say FAIL) and then exits non-zero.
 Every deck is written to `build/<bench>/<case>/deck.sp` with the kit's `.spiceinit` beside it and runs by hand:
 `cd build/<bench>/<case> && PDK=ihp-sg13g2 ngspice -b deck.sp`.  Decks run in parallel on every core
 (`LOBENCH_JOBS=n` to limit), each with one ngspice thread (`set num_threads=1` is appended to the deck's
-`.spiceinit`: ngspice's default two OpenMP threads doubled the CPU of a deck for the same result).  A deck that crashes, does not converge or times out is reported by deck and corner and
-does not stop the others.
+`.spiceinit`: ngspice's default two OpenMP threads doubled the CPU of a deck for the same result); a KLayout DRC
+runs on one thread (`--mp=1 --density_thr=1`: the deck's thread count comes from `--density_thr`, default every
+core), LVS and Magic on one, so `LOBENCH_JOBS=n` uses about n cores.  A deck that crashes, does not converge or
+hangs is reported by deck and corner and does not stop the others.
+
+**Runs are bounded by count, never by a clock.**  A transient's own stop time and maximum step bound it; in
+every deck lobench puts `stop after N` before each `tran` (N = 50 points per maximum step over the run, at least
+1e5; src/sim `bound_transients`), so a transient whose simulated time stalls is halted and reported as
+"hung: a transient reached its point bound", by deck and corner; ngspice's own iteration limits bound each
+point.  KLayout and Magic run a fixed deck on a fixed layout to their end; their exit code and report decide.
+`PDK_ROOT`/`PDK` naming a kit that is not there stops `lobench` before any run, naming the missing path.
+OpenVAF compiles for a generic CPU (`--target_cpu generic`; tests/no_native_target.rs fails on any native CPU
+target in the tree).
+
+**Fixed seeds**, where each is set: the pump's Monte Carlo base seed 20261216 (`cells/cp/mc.rs` BASE_SEED;
+per-sample seeds from `src/sim/mc.rs` `sample_seed`, set in each deck by `setseed` then `reset`); the mirror Monte
+Carlo's seeds 1 and 2 (`cells/mirror_mc`); the VCO phase-noise sources' seeds 1, 2, 3 (`cells/vco/pnoise.rs`
+`PnOpts`, the noise samples drawn in Rust from them); the divider row placer's 16 fixed pseudo-random orders
+(`cells/divider/compact.rs`, constant seed).  Nothing else draws random numbers.
 
 ## Layout of the repository
 
