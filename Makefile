@@ -9,12 +9,10 @@ CARGO  ?= cargo
 LOBENCH = target/release/lobench
 STAGE   = scripts/stage
 # Every cell with a sign-off (the main job signs off all of them and writes the datasheet,
-# failures included).  CI_CELLS: the short sign-offs CI gates on; cells/SIGNOFF says why a
-# cell is not among them (an open design failure, named in the datasheet).
-CELLS    ?= mirror cp pfd filter vco divider pll
-CI_CELLS ?= $(shell grep -v '^\#' cells/SIGNOFF | cut -d' ' -f1)
+# failures included).  Figures not yet met are listed in spec/unmet.toml (CI prints it).
+CELLS    := mirror cp pfd filter vco divider pll
 
-.PHONY: all test build tools yield lock bench clean divider-long
+.PHONY: all test build tools yield lock bench clean divider-long release
 
 all: build tools
 	$(STAGE) spec      $(LOBENCH) spec
@@ -37,7 +35,12 @@ tools:
 # The stages run side by side (scripts/ci; CI_SERIAL=1 for one after the other), sharing the
 # cores through one simulator/tool gate; each prints its wall and CPU time.
 test: build tools
-	CI_CELLS="$(CI_CELLS)" scripts/ci
+	scripts/ci
+
+# A release is cut only when every figure meets its limit: lobench release refuses while
+# spec/unmet.toml holds a row.
+release: build
+	$(LOBENCH) release
 
 yield: build
 	$(LOBENCH) yield cp 500

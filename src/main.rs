@@ -12,7 +12,9 @@ const USAGE: &str = "usage: lobench <command>
   faults                       plant every fault in a copy and run the checker that must catch it
   lock                         top-level lock at the pll_lock ci corners (long; make lock)
   yield cp [N]                 pump Monte Carlo yield, N samples (make yield)
-  datasheet                    write docs/datasheet.md from the saved figures";
+  datasheet                    write docs/datasheet.md from the saved figures
+  unmet                        print the list of figures not yet met (spec/unmet.toml)
+  release                      refuse while spec/unmet.toml holds a row; else say the commit is releasable";
 
 fn main() {
     match run() {
@@ -98,6 +100,24 @@ fn run() -> Result<bool> {
         }
         Some("lock") => cells::pll::lock_long(),
         Some("datasheet") => { lobench::datasheet::write()?; Ok(true) }
+        // the one list of figures not yet met (CI prints it at the end of every run)
+        Some("unmet") => {
+            let t = spec::table()?;
+            let list = spec::unmet::load(&t)?;
+            print!("{}", spec::unmet::render(&list, &t));
+            Ok(true)
+        }
+        Some("release") => {
+            let t = spec::table()?;
+            let list = spec::unmet::load(&t)?;
+            if !list.is_empty() {
+                print!("{}", spec::unmet::render(&list, &t));
+                eprintln!("lobench release: refused: spec/unmet.toml holds {} figure(s) not yet met", list.len());
+                return Ok(false);
+            }
+            println!("lobench release: every figure meets its limit (spec/unmet.toml is empty); release at {}", spec::Provenance::of_this_run().commit);
+            Ok(true)
+        }
         _ => { eprintln!("{USAGE}"); Ok(false) }
     }
 }
@@ -129,14 +149,16 @@ fn signoff(cell: &str, short: bool) -> Result<bool> {
         // the whole-PLL layout alone (DRC + deep LVS; short: LVS), also part of `pll`
         // The long form saves the area figure and note on their own (`make`'s `signoff pll` saves them
         // with its other figures; this keeps the area measured when only the layout is re-run).
-        "pll_layout" => cells::pll::layout::signoff(short).map(|(ok, f, note)| {
-            lobench::spec::check(std::slice::from_ref(&f)).ok();
+        "pll_layout" => {
+            let (ok, f, note) = cells::pll::layout::signoff(short)?;
+            // the area is held like every figure: past its limit it fails unless spec/unmet.toml lists it
+            let held = lobench::spec::check(std::slice::from_ref(&f))?;
             if !short && ok {
                 lobench::spec::save_figures("pll_area", &[f]).ok();
                 lobench::sim::write_atomic(&lobench::spec::results_dir().join("pll_area.md"), &note).ok();
             }
-            ok
-        }),
+            Ok(ok && held)
+        }
         // closed-loop phase noise alone at the ci corners (also part of the long `pll`)
         "pll_pn" => cells::pll::pnoise::signoff(),
         _ => bail!("unknown cell `{cell}`"),

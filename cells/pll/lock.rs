@@ -175,6 +175,17 @@ pub fn run(short: bool) -> Result<Vec<Lock>> {
     sim::run_all(&decks).iter().map(|r| Lock::from_run(&l, ts, r)).collect()
 }
 
+/// The sign-off's short form (CI): the ci corners, run for `T_CI` (every corner's lock time is
+/// measured if it is shorter; the lock definition and deck are the long form's).
+pub const T_CI: f64 = 35e-6;
+
+pub fn run_ci() -> Result<Vec<Lock>> {
+    let l = Loop::default();
+    let osdi = common::osdi()?;
+    let decks: Vec<Deck> = corners(false).iter().map(|c| deck(&l, *c, START_ERR, T_CI, &osdi, &c.name())).collect();
+    sim::run_all(&decks).iter().map(|r| Lock::from_run(&l, T_CI, r)).collect()
+}
+
 /// lock_time per corner; a run that did not lock gives the run length + 1 us (fails the
 /// limit whenever the run is longer than the limit).
 pub fn figures(v: &[Lock]) -> Vec<Figure> {

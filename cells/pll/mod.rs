@@ -21,8 +21,9 @@ use anyhow::Result;
 
 /// Sign-off of the PLL benches.
 /// Short form (`make test`): spur at the ci corners (table loop and transistor-pump loop),
-/// power at typ, the whole-PLL layout with its deep LVS and its area; the lock bench is left out
-/// (about 4-16 min per corner here).
+/// power at typ, the whole-PLL layout with its deep LVS and its area, lock at the ci corners run
+/// for 35 us (`lock::T_CI`; ~1 min each since the pump no longer rings), closed-loop phase noise
+/// at the ci corners.
 /// Long form: spur and power at the ci corners, the whole-PLL layout with DRC and deep LVS and its
 /// area, lock at the ci corners (80 us each), closed-loop phase noise at the ci corners (pnoise.rs).
 pub fn signoff(short: bool) -> Result<bool> {
@@ -51,7 +52,14 @@ pub fn signoff(short: bool) -> Result<bool> {
         Err(e) => { println!("  pll layout: FAILED: {e:#}"); ok = false; }
     }
     println!("  pll_area (layout): {:.1} s", t3.elapsed().as_secs_f64());
-    if !short {
+    if short {
+        let t2 = std::time::Instant::now();
+        let lk = lock::run_ci()?;
+        for l in &lk { l.print(); }
+        figs.extend(lock::figures(&lk));
+        println!("  pll_lock ({} us): {:.1} s", lock::T_CI * 1e6, t2.elapsed().as_secs_f64());
+        match pnoise::signoff() { Ok(o) => ok &= o, Err(e) => { println!("  pll_phase_noise: FAILED: {e:#}"); ok = false; } }
+    } else {
         let t2 = std::time::Instant::now();
         let lk = lock::run(false)?;
         for l in &lk { l.print(); }

@@ -152,10 +152,24 @@ pub fn write() -> Result<()> {
     let t = spec::table()?;
     let commit = std::process::Command::new("git").args(["rev-parse", "--short", "HEAD"]).output()
         .ok().map(|o| String::from_utf8_lossy(&o.stdout).trim().to_string()).unwrap_or_default();
-    let text = render(&t, &all_figures(), &commit, &provenances());
+    let mut text = render(&t, &all_figures(), &commit, &provenances());
+    text += &render_unmet(&spec::unmet::load(&t)?, &t);
     crate::sim::write_atomic(std::path::Path::new("docs/datasheet.md"), &text)?;
     println!("wrote docs/datasheet.md");
     Ok(())
+}
+
+/// The list of figures not yet met (spec/unmet.toml), the same list CI prints.
+pub fn render_unmet(list: &[spec::unmet::Unmet], t: &spec::Table) -> String {
+    let mut s = format!("\n## Figures not yet met (spec/unmet.toml)\n\n{} row(s); `lobench release` refuses while any remains. \
+        CI fails on a figure past its limit that is not listed here, and on a listed figure that passes.\n\n", list.len());
+    if list.is_empty() { return s; }
+    s += "| row | view | corner | value | limit | brief | why | measured on |\n|---|---|---|---|---|---|---|---|\n";
+    for u in list {
+        let unit = t.row(&u.row).map(|r| r.unit.as_str()).unwrap_or("");
+        s += &format!("| {} | {:?} | {} | {} {} | {} | {} | {} | `{}` |\n", u.row, u.view, u.corner, u.value, unit, u.limit, u.brief, u.why, u.commit);
+    }
+    s
 }
 
 #[cfg(test)]

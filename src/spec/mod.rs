@@ -12,6 +12,8 @@ use std::collections::BTreeMap;
 use std::path::Path;
 use toml::Spanned;
 
+pub mod unmet;
+
 /// Units a row may use.  A typo here is a real error: a figure in the wrong
 /// unit would be held against the wrong number.
 pub const UNITS: &[&str] = &["GHz", "MHz", "%", "ratio", "uA", "ps", "dBc", "dBc/Hz", "us", "dBm", "mW", "mm2", "deg", "dB"];
@@ -101,6 +103,23 @@ impl Row {
 #[derive(Clone, Debug)]
 pub struct Table { pub rows: Vec<Row> }
 
+/// Units in decibels: a factor of 2 (in power) is 10 log10 2 = 3.01 dB either way.
+pub const DB_UNITS: &[&str] = &["dB", "dBc", "dBc/Hz", "dBm"];
+
+/// May a limit move from the brief's `brief` to `new` (a limit changes once, by a factor of 2 at
+/// most)?  Linear units: new/brief within 0.5..2 (a zero limit cannot move: no factor reaches
+/// another value).  Decibel units: within 3.01 dB.
+pub fn within_factor_2(unit: &str, brief: f64, new: f64) -> bool {
+    if DB_UNITS.contains(&unit) { return (new - brief).abs() <= 10.0 * 2f64.log10() + 1e-9; }
+    if brief == 0.0 { return new == 0.0; }
+    let r = new / brief;
+    (0.5 - 1e-12..=2.0 + 1e-12).contains(&r)
+}
+
+fn factor_2_rule(unit: &str) -> &'static str {
+    if DB_UNITS.contains(&unit) { "in decibels a factor of 2 is 3.01 dB" } else { "a limit moves by a factor of 2 at most; a zero limit not at all" }
+}
+
 fn line_of(src: &str, byte: usize) -> usize { src[..byte.min(src.len())].matches('\n').count() + 1 }
 
 impl Table {
@@ -137,6 +156,14 @@ impl Table {
                     if !rv.reason.get_ref().contains("docs/hand-analysis.md#") {
                         bail!("line {}: field `revision.reason` of row `{key}` must point into docs/hand-analysis.md#<anchor>",
                             line_of(src, rv.reason.span().start));
+                    }
+                    for (side, brief, new) in [("min", r.min, rv.min), ("max", r.max, rv.max)] {
+                        match (brief, new) {
+                            (None, Some(_)) => bail!("line {rl}: field `revision.{side}` of row `{key}`: the brief has no {side}; a revision changes a limit, it adds none"),
+                            (Some(b), Some(n)) if !within_factor_2(r.unit.get_ref(), b, n) =>
+                                bail!("line {rl}: field `revision.{side}` of row `{key}`: {n} is beyond a factor of 2 of the brief's {b} {} ({})", r.unit.get_ref(), factor_2_rule(r.unit.get_ref())),
+                            _ => {}
+                        }
                     }
                     Some(Revision { min: rv.min, max: rv.max, reason: rv.reason.into_inner() })
                 }
@@ -177,9 +204,9 @@ impl Table {
     }
 }
 
-pub fn spec_dir() -> std::path::PathBuf {
-    std::env::var("LOBENCH_SPEC").map(Into::into).unwrap_or_else(|_| "spec".into())
-}
+/// The specification folder: `spec` of the working tree (no switch: nothing may point the checks
+/// at another table).
+pub fn spec_dir() -> std::path::PathBuf { "spec".into() }
 
 pub fn table() -> Result<Table> { Table::load(&spec_dir().join("pll.toml")) }
 
@@ -238,14 +265,31 @@ pub fn check(figs: &[Figure]) -> Result<bool> {
     check_with(&t, figs)
 }
 
+/// Hold each figure against its row; Ok(false) if any fails.  A figure past its limit that the
+/// list of unmet figures (spec/unmet.toml) holds is printed as `FAIL (listed)` and does not fail
+/// the check; a listed figure that passes fails it (the list must stay true).
 pub fn check_with(t: &Table, figs: &[Figure]) -> Result<bool> {
+    let list = unmet::load(t)?;
+    check_against(t, &list, figs)
+}
+
+/// `check_with` against a given list of unmet figures.
+pub fn check_against(t: &Table, list: &[unmet::Unmet], figs: &[Figure]) -> Result<bool> {
+    let list = list.to_vec();
     let mut all = true;
     for f in figs {
         let r = t.row(&f.row).ok_or_else(|| anyhow!("figure for unknown row `{}`", f.row))?;
-        let ok = r.passes(f.value);
+        let pass = r.passes(f.value);
+        let listed = unmet::find(&list, f);
+        let (ok, word) = match (pass, listed) {
+            (true, None) => (true, "pass".to_string()),
+            (false, None) => (false, "FAIL".to_string()),
+            (false, Some(u)) => (true, format!("FAIL (listed in spec/unmet.toml line {}, measured {} on {})", u.line, u.value, u.commit)),
+            (true, Some(u)) => (false, format!("pass, but LISTED as unmet (spec/unmet.toml line {}): remove the entry", u.line)),
+        };
         all &= ok;
         println!("  {:<14} {:<24} {:<10} {:>10.4} {:<7} limit {:<16} margin {:>+9.4}  {}",
-            f.row, f.corner, format!("{:?}", f.view), f.value, r.unit, r.limit_text(), r.margin(f.value), if ok { "pass" } else { "FAIL" });
+            f.row, f.corner, format!("{:?}", f.view), f.value, r.unit, r.limit_text(), r.margin(f.value), word);
     }
     Ok(all)
 }
