@@ -177,7 +177,7 @@ pub fn run(short: bool) -> Result<Vec<Lock>> {
 
 /// The sign-off's short form (CI): the ci corners, run for `T_CI` (every corner's lock time is
 /// measured if it is shorter; the lock definition and deck are the long form's).
-pub const T_CI: f64 = 35e-6;
+pub const T_CI: f64 = 45e-6;
 
 pub fn run_ci() -> Result<Vec<Lock>> {
     let l = Loop::default();

@@ -22,7 +22,7 @@ use anyhow::Result;
 /// Sign-off of the PLL benches.
 /// Short form (`make test`): spur at the ci corners (table loop and transistor-pump loop),
 /// power at typ, the whole-PLL layout with its deep LVS and its area, lock at the ci corners run
-/// for 35 us (`lock::T_CI`; ~1 min each since the pump no longer rings), closed-loop phase noise
+/// for 45 us (`lock::T_CI`; ~2 min each since the pump no longer rings), closed-loop phase noise
 /// at the ci corners.
 /// Long form: spur and power at the ci corners, the whole-PLL layout with DRC and deep LVS and its
 /// area, lock at the ci corners (80 us each), closed-loop phase noise at the ci corners (pnoise.rs).

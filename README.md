@@ -9,7 +9,8 @@ corners and mismatch, and lobench writes the datasheet (`docs/datasheet.md`).
 
     make          # main job: build, frequency plan, sign off every cell (long forms), write docs/datasheet.md
     make test     # what CI (.ci/run) runs: unit/integration tests, spec, plan (short), the short sign-off of
-                  # every cell listed in cells/SIGNOFF, and `lobench faults`; the stages and the test
+                  # every cell (mirror cp pfd filter vco divider pll), and `lobench faults`; a figure past its
+                  # limit fails unless spec/unmet.toml lists it, and the list is printed at the end; the stages and the test
                   # binaries run side by side (scripts/ci, scripts/unit-tests) under one gate that lets
                   # at most LOBENCH_JOBS simulators/layout tools run at once; prints each stage's wall
                   # and CPU time and each test binary's time (CI_SERIAL=1: stages one after the other);
@@ -53,6 +54,8 @@ sign-off fails (the failing rows say FAIL) and then exits non-zero.
     lobench yield cp [N]            pump mismatch Monte Carlo yield with its 95 % interval
     lobench lock                    top-level lock (transistor PFD and pump, behavioural VCO and divider)
     lobench datasheet
+    lobench unmet                   the list of figures not yet met (spec/unmet.toml)
+    lobench release                 refuses while that list holds a row
 
 Every deck is written to `build/<bench>/<case>/deck.sp` with the kit's `.spiceinit` beside it and runs by hand:
 `cd build/<bench>/<case> && PDK=ihp-sg13g2 ngspice -b deck.sp`.  Decks run in parallel on every core
@@ -95,7 +98,9 @@ None: every named package (gds21, lef21 from crates.io; ngspice, KLayout, Magic,
 
 See docs/datasheet.md for the measured figures (its table "Figures by source" gives the commit of each run) and the
 cell notes: docs/cp-notes.md, docs/divider-notes.md, docs/vco-notes.md, docs/inductor-model.md, docs/pll-notes.md,
-docs/hand-analysis.md.  `cells/SIGNOFF` lists what CI gates on and why a cell is left out.
+docs/hand-analysis.md.  Every cell's short sign-off gates CI; the figures not yet met are the rows of
+`spec/unmet.toml` (value, limit, brief, why, commit), printed by `lobench unmet` at the end of every CI run and
+shown in the datasheet; `make release` (`lobench release`) refuses while it holds a row.
 
 **CI time on 2 cores.**  A clean clone of a3aa919, `taskset -c 0,1 .ci/run` with the rest of the machine pinned to
 cores 2-7: passed in **23 min 17 s** wall, cargo build included (`make test` 21 min 12 s); 39.2 CPU-min of stages
