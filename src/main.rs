@@ -71,10 +71,12 @@ fn run() -> Result<bool> {
             all.push(Fault::group("divider layout faults", "divider", || Ok(cells::divider::layout_faults()?.into_iter()
                 .map(|r| (r.name, format!("{:?}", r.checker).to_uppercase(), r.caught)).collect())));
             all.push(Fault::group("vco layout faults", "vco", cells::vco::signoff_layout::layout_faults));
+            all.push(Fault::group("vco guard ring moved inward", "vco", cells::vco::signoff_layout::ring_inward_faults));
             all.push(Fault::group("pll top-level layout faults", "pll", cells::pll::layout::layout_faults));
             all.push(Fault::group("vco buffer layout faults", "vco", cells::vco::buffer_layout::layout_faults));
             all.push(Fault::group("cp layout faults", "cp", || Ok(cells::cp::layout_faults()?.into_iter()
                 .map(|r| (r.name, format!("{:?}", r.checker).to_uppercase(), r.caught)).collect())));
+            all.push(Fault::group("cp substrate tie removed", "cp", cells::cp::ties::tie_faults));
             all.push(Fault::group("up mirror width halved", "cp", || {
                 let (lvs, mm) = cells::cp::layout_fault_up_mirror_halved()?;
                 let row = lobench::spec::table()?;

@@ -16,8 +16,10 @@ use anyhow::Result;
 pub const CELL: &str = "cp";
 pub const PORTS: [&str; 8] = ["vdd", "vss", "iref", "up", "upb", "dn", "dnb", "out"];
 
-const ROW_GAP: i64 = 3000;
-const ROW_GAP_SAME: i64 = 1500;
+/// Gap between two device rows (bounding boxes): at an n/p change, and between rows of one type (the smallest; the
+/// substrate-tie rule script holds each tie strip to it: cells/cp/ties.rs).
+pub const ROW_GAP: i64 = 3000;
+pub const ROW_GAP_SAME: i64 = 1500;
 /// Horizontal gap between two devices packed into one row.
 const COL_GAP: i64 = 3000;
 const BAR: i64 = 1500; // Metal2 bar height on the big devices (carries the branch current along the row)

@@ -15,7 +15,7 @@ use anyhow::Result;
 
 use super::layout::{PumpLayout, CELL, PORTS};
 
-const ROW_GAP: i64 = 3000;
+pub const ROW_GAP: i64 = 3000;
 const BAR: i64 = 1500; // Metal2 bar height: the bars carry the branch current along up to 0.7 mm (0.5 um: 4.4 % worst at ss 0.9 V extracted, 1.5 um: 1.96 %; 3 um: M2.b errors, no gain)
 // Internal trunks carry the branch current between a mirror row and its cascode rows; the
 // mirror runs in triode at Vds ~35 mV, so a few ohms there matter (0.6 um trunks: 4-5 mV drop

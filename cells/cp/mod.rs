@@ -482,6 +482,7 @@ pub mod stability;
 pub mod plots;
 pub mod layout;
 mod layout_sc;
+pub mod ties;
 
 /// DRC, LVS and Magic extraction of the pump layout; (pass, extracted netlist).
 pub fn layout_signoff(cp: &ChargePump) -> Result<(bool, Option<String>)> { layout_signoff_in(cp, "cp") }
@@ -497,7 +498,9 @@ pub fn layout_signoff_in(cp: &ChargePump, sub: &str) -> Result<(bool, Option<Str
     println!("  cp layout: {}", s.drc.summary());
     println!("  cp layout: LVS {:?} ({:.1} s)", s.lvs.outcome, s.lvs.seconds);
     if let Some(e) = &s.extract_error { println!("  cp layout: extraction FAILED: {e}"); }
-    let ok = s.pass();
+    let ties = ties::check_ties(cp, &gds, &dir.join("ties"))?;
+    println!("  cp layout: substrate-tie script {}", if ties.is_empty() { "clean".to_string() } else { format!("{} violations: {ties:?}", ties.len()) });
+    let ok = s.pass() && ties.is_empty();
     Ok((ok, s.extracted.map(|x| x.1)))
 }
 pub mod table;

@@ -52,11 +52,24 @@ const SUPPLY_W: i64 = 3000;
 /// Spiral leads inside the IND marker: bottom (TopMetal1, to the ports LA/LB) and top (centre tap, LC).
 const LEAD_B: i64 = 10_000;
 const LEAD_T: i64 = 20_000;
-/// Guard ring: ptap width and its clearance to everything inside.
-const RING_W: i64 = 1500; // 4 contact rows at most (Cnt.b1)
-const RING_CLEAR: i64 = 4000;
+/// Guard ring: ptap width and its clearance to everything inside (RING_CLEAR is also the clearance the guard-ring
+/// rule script holds the ring to, GR.4: cells/vco/signoff_layout.rs `check_ring` passes it).
+pub const RING_W: i64 = 1500; // 4 contact rows at most (Cnt.b1)
+pub const RING_CLEAR: i64 = 4000;
 /// Centre-tap lead to the turn's outer edge.
 const CT_CLEAR: i64 = 8000;
+
+/// The guard ring between `outer` and `inner`: four sides of ptap (Activ + pSD), Metal1 over them, contact arrays.
+pub fn draw_ring(c: &mut Cell, outer: Rect, inner: Rect) -> Result<()> {
+    let (o, i) = (outer, inner);
+    let sides = [Rect::new(o.x0, o.y0, o.x1, i.y0), Rect::new(o.x0, i.y1, o.x1, o.y1), Rect::new(o.x0, i.y0, i.x0, i.y1), Rect::new(i.x1, i.y0, o.x1, i.y1)];
+    for s in sides { c.rect(ly::ACTIV, s); c.rect(ly::PSD, s.grow(30)); c.rect(ly::M1, s); }
+    for (k, s) in sides.iter().enumerate() {
+        let r = if k < 2 { *s } else { Rect::new(s.x0, s.y0 + 400, s.x1, s.y1 - 400) };
+        via::contacts(c, r, 100)?;
+    }
+    Ok(())
+}
 
 /// One kit-device instance of the netlist.
 #[derive(Clone, Debug)]
@@ -775,15 +788,7 @@ pub fn layout_with(v: &Vco, spiral: bool) -> Result<VcoLayout> {
     let inner = Rect::new(-x_edge, y_pin - 1000, x_edge, dev_bb.unwrap().y1.max(0)).grow(RING_CLEAR);
     let ring_inner = inner;
     let ring_outer = ring_inner.grow(RING_W);
-    {
-        let (o, i) = (ring_outer, ring_inner);
-        let sides = [Rect::new(o.x0, o.y0, o.x1, i.y0), Rect::new(o.x0, i.y1, o.x1, o.y1), Rect::new(o.x0, i.y0, i.x0, i.y1), Rect::new(i.x1, i.y0, o.x1, i.y1)];
-        for s in sides { c.rect(ly::ACTIV, s); c.rect(ly::PSD, s.grow(30)); c.rect(ly::M1, s); }
-        for (k, s) in sides.iter().enumerate() {
-            let r = if k < 2 { *s } else { Rect::new(s.x0, s.y0 + 400, s.x1, s.y1 - 400) };
-            via::contacts(&mut c, r, 100)?;
-        }
-    }
+    draw_ring(&mut c, ring_outer, ring_inner)?;
     let ring_bot = Rect::new(ring_outer.x0, ring_outer.y0, ring_outer.x1, ring_inner.y0);
     let xv = ch_x.iter().find(|(n, ..)| n == &vss).unwrap().1;
     for sx in [-xv, xv] {

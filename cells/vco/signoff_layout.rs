@@ -24,9 +24,11 @@ pub fn views_for(v: &Vco, dir: &Path) -> Result<(VcoLayout, PathBuf, PathBuf)> {
     Ok((l, g, c))
 }
 
-/// Run the guard-ring script on `gds`; its violations.
+/// Run the guard-ring script on `gds`; its violations.  The clearance it holds the ring to (GR.4) is the generator's
+/// own `layout::RING_CLEAR`, passed as `clear_um`.
 pub fn check_ring(gds: &Path, run_dir: &Path) -> Result<Vec<script::Violation>> {
-    script::run_layout_script(&ring_script(), gds, &[("top", CELL)], run_dir)
+    let clear = format!("{:.3}", layout::RING_CLEAR as f64 / 1e3);
+    script::run_layout_script(&ring_script(), gds, &[("top", CELL), ("clear_um", &clear)], run_dir)
 }
 
 /// The fixes on Magic's netlist: multi-finger MOS merged back (`merge_fingers`); the pair's emitters join `tail` (found from the collector: tp / tm), and
@@ -327,6 +329,70 @@ pub fn fault_ring_deleted(l: &VcoLayout) -> Result<Cell> {
     Ok(with_spiral(l, c))
 }
 
+/// The layers the guard-ring script counts as core devices for its clearance rule (GR.4, cells/vco/guard_ring.py).
+const RING_CORE_LAYERS: [(i16, i16); 12] = [(1, 0), (5, 0), (7, 0), (28, 0), (31, 0), (32, 0), (26, 0), (33, 0), (51, 0), (36, 0), (129, 0), (128, 0)];
+
+/// How far the core devices sit beyond the generator's clearance [nm]: the smallest gap, over the four sides, between
+/// the ring's inner edge and the bounding box of the device shapes inside it, less `layout::RING_CLEAR` (0 when the
+/// closest device is exactly at the clearance, as on the generated core: the tail row at the top).
+pub fn ring_slack(l: &VcoLayout) -> Result<i64> {
+    let f = l.body.flatten();
+    let i = l.ring_inner;
+    let core = |la: &crate::layout::Layer| RING_CORE_LAYERS.contains(&(la.layer, la.datatype));
+    let rects = f.shapes.iter().filter(|s| core(&s.layer)).map(|s| s.rect)
+        .chain(f.polys.iter().filter(|p| core(&p.layer) && !p.pts.is_empty()).map(|p| {
+            let (xs, ys): (Vec<i64>, Vec<i64>) = p.pts.iter().copied().unzip();
+            crate::layout::Rect::new(*xs.iter().min().unwrap(), *ys.iter().min().unwrap(), *xs.iter().max().unwrap(), *ys.iter().max().unwrap())
+        }));
+    let bb = rects.filter(|r| i.contains(r)).reduce(|a, r| a.union(&r)).context("no core device inside the guard ring")?;
+    let gap = (bb.x0 - i.x0).min(bb.y0 - i.y0).min(i.x1 - bb.x1).min(i.y1 - bb.y1);
+    Ok(gap - layout::RING_CLEAR)
+}
+
+/// The core with the guard ring redrawn `d` nm inward on every side (same width, same contacts; the generated ring's
+/// own shapes removed, nothing else touched).  `d = ring_slack + 5` puts it one grid step inside the clearance.
+pub fn fault_ring_inward(l: &VcoLayout, d: i64) -> Result<Cell> {
+    let mut c = l.body.flatten();
+    let mut ring = Cell::new("ring");
+    layout::draw_ring(&mut ring, l.ring_outer, l.ring_inner)?;
+    for s in &ring.shapes {
+        let k = c.shapes.iter().position(|x| x == s).with_context(|| format!("guard-ring shape {s:?} not in the core"))?;
+        c.shapes.remove(k);
+    }
+    layout::draw_ring(&mut c, l.ring_outer.grow(-d), l.ring_inner.grow(-d))?;
+    Ok(with_spiral(l, c))
+}
+
+/// The guard ring moved inward, one grid step (5 nm) inside the generator's clearance at the closest core device,
+/// and the script's verdict (caught: GR.4 reported).  Also runs the same redraw exactly at the clearance, which must
+/// pass (else the fault's result means nothing).  Under `root`/faults/ring_inward{,_at}.
+pub fn fault_ring_inward_caught(v: &Vco, root: &Path) -> Result<(bool, Vec<script::Violation>)> {
+    let (l, _gds, _cdl) = views_for(v, &root.join("views"))?;
+    let slack = ring_slack(&l)?;
+    if slack < 0 { bail!("the generated guard ring is {} nm inside its own clearance", -slack); }
+    let dir = root.join("faults");
+    let run = |name: &str, d: i64| -> Result<Vec<script::Violation>> {
+        let mut c = fault_ring_inward(&l, d)?;
+        c.name = CELL.into();
+        let p = dir.join(name).join(format!("{CELL}.gds"));
+        c.write_gds(&p)?;
+        check_ring(&p, &dir.join(name).join("ring"))
+    };
+    let at = run("ring_inward_at", slack)?;
+    println!("  vco faults: ring redrawn {slack} nm inward (exactly at the {} um clearance) -> {} script violations", layout::RING_CLEAR as f64 / 1e3, at.len());
+    if !at.is_empty() { bail!("the guard ring drawn exactly at its clearance fails the script: {at:?}"); }
+    let bad = run("ring_inward", slack + 5)?;
+    println!("  vco faults: ring moved {} nm inward (5 nm inside the clearance) -> {} script violations {:?}", slack + 5, bad.len(),
+        bad.iter().map(|v| &v.rule).collect::<Vec<_>>());
+    Ok((bad.iter().any(|v| v.rule == "GR.4"), bad))
+}
+
+/// `lobench faults` group: the VCO guard ring moved inward past the generator's clearance -> ring script (GR.4).
+pub fn ring_inward_faults() -> Result<Vec<(String, String, bool)>> {
+    let (caught, _) = fault_ring_inward_caught(&Vco::default(), &sim::build_root().join("vco_ring"))?;
+    Ok(vec![("VCO guard ring 5 nm inside its clearance".into(), "ring script".into(), caught)])
+}
+
 /// Plant the three VCO layout faults in copies and run their checkers: (fault, checker, caught).
 pub fn layout_faults() -> Result<Vec<(String, String, bool)>> { layout_faults_for(&Vco::default(), &sim::build_root().join("vco")) }
 
@@ -483,6 +549,25 @@ mod tests {
         let f = fault_bank_spacing(&l).unwrap().flatten();
         assert_eq!(f.shapes.len(), n);
         assert_ne!(f.shapes, rebuilt_good(&l).flatten().shapes);
+    }
+    /// The guard-ring clearance rule (GR.4, about 3 s of KLayout per run): the ring redrawn exactly at the generator's
+    /// clearance passes, the ring one grid step (5 nm) inside it fails GR.4 and nothing else; the generated core is at
+    /// the clearance (slack 0: the tail row at the top), so the good layout is the at-clearance case.
+    #[test]
+    fn ring_moved_inward_fails_the_script_at_clearance_passes() {
+        let root = sim::build_root().join("vco_ring_test");
+        let (caught, bad) = fault_ring_inward_caught(&Vco::default(), &root).unwrap();
+        assert!(caught, "{bad:?}");
+        assert!(bad.iter().all(|v| v.rule == "GR.4"), "{bad:?}");
+        let (l, g, _) = views_for(&Vco::default(), &root.join("views")).unwrap();
+        assert_eq!(ring_slack(&l).unwrap(), 0);
+        assert!(check_ring(&g, &root.join("good_ring")).unwrap().is_empty());
+        // the redraw of the ring at d = 0 is the generated ring itself
+        let mut same = fault_ring_inward(&l, 0).unwrap().flatten().shapes;
+        let mut good = rebuilt_good(&l).flatten().shapes;
+        let key = |s: &crate::layout::Shape| (s.layer.layer, s.layer.datatype, s.rect.x0, s.rect.y0, s.rect.x1, s.rect.y1);
+        same.sort_by_key(key); good.sort_by_key(key);
+        assert_eq!(same, good);
     }
     /// Slow (DRC + LVS + extraction + script, about 2 min): `cargo test --release -- --ignored vco_layout_signoff`.
     #[test]

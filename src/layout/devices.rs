@@ -178,8 +178,8 @@ fn mos_with(p: &MosParams, is_p: bool, split: Option<f64>) -> Result<Mos> {
 
     // Tap strip on the side opposite the gate bar, 0.42 um clear of the gate ends (pSD/nSD to gate spacing).
     let mut tap_m1 = None;
-    let tap_h = 360;
-    let tap_gap = 600;
+    let tap_h = TAP_H;
+    let tap_gap = TAP_GAP;
     let tap_rect = if p.gate == GateContact::Bottom {
         Rect::new(0, diff_top + tap_gap, xlast.max(780), diff_top + tap_gap + tap_h)
     } else {
@@ -209,6 +209,11 @@ fn mos_with(p: &MosParams, is_p: bool, split: Option<f64>) -> Result<Mos> {
     }
     Ok(Mos { cell: c, s, d, gates, gate_m1, tap_m1, activ })
 }
+
+/// The tie strip a transistor is drawn with (`MosParams::tap`): its height and its gap to the diffusion [nm] (the
+/// pump's substrate-tie rule script holds the layout to both: cells/cp/ties.rs).
+pub const TAP_H: i64 = 360;
+pub const TAP_GAP: i64 = 600;
 
 /// A tie strip: Activ `r` with a contact array and Metal1 over it.
 #[derive(Clone, Debug)]
