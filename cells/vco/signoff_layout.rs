@@ -1,7 +1,7 @@
 //! VCO layout sign-off: the kit's DRC (full deck, no density) and LVS, Magic RC extraction with the npn13G2
 //! fixes (le/we swap, dangling emitter, Nx), and our guard-ring rule script (cells/vco/guard_ring.py);
 //! and the VCO's planted layout faults (tail shorted -> LVS, cap-bank spacing cut -> DRC, guard ring deleted
-//! -> rule script).  Everything runs on copies under build/vco/; the sources are never touched.
+//! -> rule script GR.1, guard ring moved 5 nm inside the generator's clearance -> rule script GR.4).  Everything runs on copies under build/vco/; the sources are never touched.
 
 use super::layout::{self, VcoLayout, CELL};
 use super::Vco;
