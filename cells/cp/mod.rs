@@ -557,7 +557,9 @@ pub fn signoff_of(cp: &ChargePump, short: bool, name: &str) -> Result<bool> {
     let n = if short { 40 } else { 200 };
     let y = mc::run(&cp, Corner::TYP, mc::BASE_SEED, n, &format!("{name}_mc"))?;
     y.print();
-    if name == "cp" {
+    // the datasheet's plots come from the long form (`make`); CI's short form writes only under
+    // its own run folder
+    if name == "cp" && !short {
         plots::write_mismatch_plot(&rs, cp.inom_ua).ok();
         plots::write_histogram(&y).ok();
     }

@@ -58,7 +58,7 @@ pub fn signoff(short: bool) -> Result<bool> {
         for l in &lk { l.print(); }
         figs.extend(lock::figures(&lk));
         println!("  pll_lock ({} us): {:.1} s", lock::T_CI * 1e6, t2.elapsed().as_secs_f64());
-        match pnoise::signoff() { Ok(o) => ok &= o, Err(e) => { println!("  pll_phase_noise: FAILED: {e:#}"); ok = false; } }
+        match pnoise::signoff_plot(false) { Ok(o) => ok &= o, Err(e) => { println!("  pll_phase_noise: FAILED: {e:#}"); ok = false; } }
     } else {
         let t2 = std::time::Instant::now();
         let lk = lock::run(false)?;

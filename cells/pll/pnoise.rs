@@ -290,13 +290,17 @@ pub fn sane(v: &[CornerPn]) -> Result<()> {
 
 /// Long-form step of `pll::signoff`: the bench at the ci corners, printed, checked, saved as
 /// `pll_phase_noise` (build/results/pll_phase_noise.toml) with the typ plot.
-pub fn signoff() -> Result<bool> {
+pub fn signoff() -> Result<bool> { signoff_plot(true) }
+
+/// As `signoff`; `plot`: write docs/plots/pll_phase_noise.svg (the long form; CI's short form
+/// writes only under its own run folder).
+pub fn signoff_plot(plot: bool) -> Result<bool> {
     let t0 = std::time::Instant::now();
     let v = run(&corners(false))?;
     for x in &v { x.print(); }
     sane(&v)?;
     let figs = figures(&v);
-    if let Some(x) = v.first() { write_plot(x, "docs/plots/pll_phase_noise.svg").ok(); }
+    if plot { if let Some(x) = v.first() { write_plot(x, "docs/plots/pll_phase_noise.svg").ok(); } }
     let ok = crate::spec::check(&figs)?;
     crate::spec::save_figures(BENCH, &figs).ok();
     println!("  {BENCH}: {:.1} s", t0.elapsed().as_secs_f64());
