@@ -53,9 +53,9 @@ bench: build
 
 # The divider counter's whole output periods at the band's ratios (747/750/1097/1100 at ss;
 # hours of transistor stdcells): not part of `make`, whose long form checks those ratios with
-# carry windows and the gate-level model (docs/divider-notes.md).
+# carry windows and the gate-level model (docs/divider-notes.md).  Other studies: `lobench study`.
 divider-long: build
-	$(CARGO) test --release --locked --test divider_counter counter_full_length -- --ignored --nocapture
+	$(LOBENCH) study counter-full-length
 
 clean:
 	rm -rf build target

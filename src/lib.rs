@@ -8,3 +8,4 @@ pub mod verify;
 pub mod cells;
 pub mod datasheet;
 pub mod faults;
+pub mod study;

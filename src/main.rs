@@ -12,6 +12,7 @@ const USAGE: &str = "usage: lobench <command>
   faults                       plant every fault in a copy and run the checker that must catch it
   lock                         top-level lock at the pll_lock ci corners (long; make lock)
   yield cp [N]                 pump Monte Carlo yield, N samples (make yield)
+  study <name>                 a long form or what-if study that is not a check (`lobench study` lists the names)
   datasheet                    write docs/datasheet.md from the saved figures
   unmet                        print the list of figures not yet met (spec/unmet.toml)
   release                      refuse while spec/unmet.toml holds a row; else say the commit is releasable";
@@ -77,6 +78,19 @@ fn run() -> Result<bool> {
             all.push(Fault::group("vco buffer layout faults", "vco", cells::vco::buffer_layout::layout_faults));
             all.push(Fault::group("cp layout faults", "cp", || Ok(cells::cp::layout_faults()?.into_iter()
                 .map(|r| (r.name, format!("{:?}", r.checker).to_uppercase(), r.caught)).collect())));
+            // The three checks that ran only as ignored tests (issue 15): each plants its fault in a copy.
+            all.push(Fault::group("divider post-layout C x2", "divider", || {
+                let (caught, d) = cells::divider::postlayout::fault_caps_doubled(&cells::divider::Divider::default())?;
+                Ok(vec![(format!("extracted stage 1 C x2 ({d})"), "post-layout".into(), caught)])
+            }));
+            all.push(Fault::group("counter carry window: u5 holds", "divider", || {
+                let (caught, d) = cells::divider::counter::window_fault()?;
+                Ok(vec![(format!("counter ripple flop u5 holds ({d})"), "carry window".into(), caught)])
+            }));
+            all.push(Fault::group("filter M5 plate without MIM", "filter", || {
+                let (caught, d) = cells::filter::layout::fault_plate_without_mim()?;
+                Ok(vec![(format!("M5 plate without MIM ({d})"), "DRC Slt.c.M5".into(), caught)])
+            }));
             all.push(Fault::group("up mirror width halved", "cp", || {
                 let (lvs, mm) = cells::cp::layout_fault_up_mirror_halved()?;
                 let row = lobench::spec::table()?;
@@ -99,6 +113,10 @@ fn run() -> Result<bool> {
             Ok(true)
         }
         Some("lock") => cells::pll::lock_long(),
+        Some("study") => match pos.get(1) {
+            Some(n) => lobench::study::run(n),
+            None => { eprint!("{}", lobench::study::usage()); Ok(false) }
+        },
         Some("datasheet") => { lobench::datasheet::write()?; Ok(true) }
         // the one list of figures not yet met (CI prints it at the end of every run)
         Some("unmet") => {

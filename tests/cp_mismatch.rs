@@ -35,56 +35,7 @@ fn cp_planted_fault_fails_mismatch() {
     assert!(!row.passes(b[0].worst_pct), "halved up mirror must fail: {:.3} %", b[0].worst_pct);
 }
 
-/// By hand: the short sign-off (`cargo test --release --test cp_mismatch -- --ignored --nocapture`).
-#[test]
-#[ignore]
-fn cp_signoff_short_by_hand() {
-    let ok = cp::signoff(true).unwrap();
-    println!("signoff: {ok}");
-}
 
-/// By hand (`make yield`): `CP_YIELD_N=500 cargo test --release --test cp_mismatch -- --ignored --nocapture cp_yield`.
-#[test]
-#[ignore]
-fn cp_yield_by_hand() {
-    let n = std::env::var("CP_YIELD_N").ok().and_then(|s| s.parse().ok()).unwrap_or(500);
-    let y = cp::yield_run(n).unwrap();
-    assert_eq!(y.n, n);
-}
 
-/// By hand: pump layout DRC/LVS/extraction.
-#[test]
-#[ignore]
-fn cp_layout_by_hand() {
-    let (ok, ext) = cp::layout_signoff(&ChargePump::default()).unwrap();
-    println!("cp layout: {ok}, extracted {} lines", ext.map(|e| e.lines().count()).unwrap_or(0));
-}
 
-/// By hand: the up-mirror-halved layout fails LVS and the extracted mismatch row.
-#[test]
-#[ignore]
-fn cp_layout_fault_by_hand() {
-    let (lvs, mm) = cp::layout_fault_up_mirror_halved().unwrap();
-    println!("fault: LVS caught {lvs}, extracted mismatch {mm:.2} %");
-    assert!(lvs && mm > 2.0);
-}
 
-/// The compact pump with the dump buffer: DC mismatch at the ci corners within the spec row; the
-/// planted fault still fails with the buffer.
-#[test]
-#[ignore = "by hand"]
-fn cp_buffered_mismatch() {
-    let p = ChargePump::compact_buffered();
-    let cs = cp::corners("cp_mismatch", "ci");
-    let r = cp::run_mismatch(&p.subckt("cp"), p.inom_ua, &cs, "cp_buffered").unwrap();
-    let t = lobench::spec::table().unwrap();
-    let row = t.row("pump_mismatch").unwrap();
-    for x in &r {
-        println!("buffered {} worst {:.3} % at {:.2} V, Iup {:.2} Idn {:.2} uA @0.6", x.corner.name(), x.worst_pct, x.worst_at_v, x.sweep.iup_ua[cp::I_06], x.sweep.idn_ua[cp::I_06]);
-        assert!(row.passes(x.worst_pct), "{}: {:.3} %", x.corner.name(), x.worst_pct);
-    }
-    let bad = p.with_up_mirror_halved();
-    let b = cp::run_mismatch(&bad.subckt("cp"), bad.inom_ua, &[Corner::TYP], "cp_buffered_fault").unwrap();
-    println!("buffered fault {:.3} %", b[0].worst_pct);
-    assert!(!row.passes(b[0].worst_pct));
-}

@@ -10,13 +10,3 @@ fn speed_bench_rejects_overspeed() {
     assert!(!divides(&r[0]).unwrap(), "a deck far above the measured limit must fail the check");
 }
 
-/// The measured limits (the call CI's plan-short stage makes).
-#[test]
-#[ignore = "the same call is CI's plan-short stage"]
-fn speed_bench_measures_and_rejects_overspeed() {
-    let res = run(true).unwrap();
-    let (tt, ss) = (res[0].1, res[1].1);
-    assert!(tt > 0.5 && ss > 0.5 && ss < tt, "tt {tt} ss {ss}");
-    let r = lobench::sim::run_all(&[SpeedBench::default().deck(&slow_corner(), 3.0 * ss)]);
-    assert!(!divides(&r[0]).unwrap(), "a deck far above the measured limit must fail the check");
-}

@@ -2,17 +2,11 @@
 //!
 //! `tests/cases/vco_tuning_curves.csv` holds the VCO's transistor tuning curves (schematic, the
 //! VCO's own tuning deck `cells/vco/bench.rs::tuning_deck`, 0.2 ps step x STEP_CAL) measured by
-//! `measure_vco_curves` below (ignored: ~1 CPU-min per band and corner):
-//!
-//!     LOBENCH_JOBS=2 VCO_CORNERS=tt_typ_typ_typ_27_nom VCO_BANDS=0,1,...,15 \
-//!       cargo test --release --test loop_kvco measure_vco_curves -- --ignored --nocapture
-//!
-//! which writes build/loop_kvco/curves.csv (rows: corner, band, vtune [V], f [GHz]); the committed
-//! table is a copy of those rows.  The unit test checks that `Loop::default()` (what every loop bench
+//! `lobench study vco-curves` (not a test: ~1 CPU-min per band and corner, 32 decks), which writes
+//! build/study/vco_curves.csv (rows: corner, band, vtune [V], f [GHz]); the committed table is a copy
+//! of those rows.  The unit test checks that `Loop::default()` (what every loop bench
 //! uses) has the measured KVCO at its design point (N x f_ref) within `KVCO_TOL`.
 use lobench::cells::pll::common::Loop;
-use lobench::cells::vco::{bench, Vco};
-use lobench::pdk::corners::Corner;
 
 /// Tolerance of the loop's KVCO against the measured local slope at the design point: 10 % moves the
 /// spur and the filter-noise figures by 0.8 dB and the crossover by ~8 % (docs/hand-analysis.md,
@@ -76,25 +70,3 @@ fn loop_kvco_matches_the_measured_vco() {
     assert!(b == 10 && k > 0.9e9 && k < 1.5e9, "band {b} KVCO {k}");
 }
 
-#[test]
-#[ignore = "runs the VCO tuning decks (minutes)"]
-fn measure_vco_curves() {
-    let cs: Vec<Corner> = std::env::var("VCO_CORNERS").unwrap_or("tt_typ_typ_typ_27_nom".into()).split(',')
-        .map(|n| Corner::parse(n).unwrap()).collect();
-    let bands: Vec<u32> = std::env::var("VCO_BANDS").unwrap_or("10,11".into()).split(',').map(|x| x.parse().unwrap()).collect();
-    let vts = [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9];
-    let t0 = std::time::Instant::now();
-    let res = bench::run_tuning(&Vco::default(), &cs, &bands, &vts, &bench::TranOpts::default()).unwrap();
-    let mut out = String::new();
-    for (c, curves) in &res {
-        for cv in curves {
-            for (v, f) in cv.vt.iter().zip(&cv.f) { out += &format!("{},{},{:.2},{:.4}\n", c.name(), cv.band, v, f / 1e9); }
-            println!("{} band {:2}: f {:?} GHz, KVCO {:?} GHz/V", c.name(), cv.band,
-                cv.f.iter().map(|x| format!("{:.3}", x / 1e9)).collect::<Vec<_>>(), cv.kvco().iter().map(|x| format!("{:.2}", x / 1e9)).collect::<Vec<_>>());
-        }
-    }
-    std::fs::create_dir_all("build/loop_kvco").unwrap();
-    let p = format!("build/loop_kvco/curves_{}.csv", std::process::id());
-    std::fs::write(&p, out).unwrap();
-    println!("wrote {p} ({:.0} s)", t0.elapsed().as_secs_f64());
-}

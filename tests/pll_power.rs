@@ -16,15 +16,3 @@ fn pll_power_typ_blocks_measured() {
     assert!((p.total_mw().unwrap() - sum).abs() < 1e-9);
 }
 
-/// The ci corners of `pll_power` (the long form's set), printed; held against the 30 mW row.
-/// `cargo test --release --test pll_power -- --ignored --nocapture pll_power_ci_corners`
-#[test]
-#[ignore]
-fn pll_power_ci_corners() {
-    let ps = power::run_ci().unwrap();
-    for p in &ps { p.print(); }
-    for p in &ps {
-        let t = p.total_mw().expect("every block measured");
-        assert!(t <= 30.0, "{}: total {t:.2} mW > 30 mW", p.corner.name());
-    }
-}

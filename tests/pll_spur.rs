@@ -35,18 +35,3 @@ fn pll_spur_nominal_passes() {
 // The planted fault (up mirror halved) in the same loop is `lobench faults`' group "up mirror
 // width halved: spur" (cells::pll::spur::fault_up_mirror_halved): it must fail the ref_spur row.
 
-/// The extracted pump's table loop at typ (what `lobench signoff pll` runs at the ci corners for
-/// the extracted view of `ref_spur`): extraction of the pump layout, its I-V table, the loop.
-#[test]
-#[ignore = "part of `lobench signoff pll`"]
-fn pll_spur_extracted_table_typ() {
-    let l = Loop::default();
-    let ext = spur::extracted_pump(&ChargePump::default()).unwrap();
-    let c = spur::cases_extracted(&[Corner::TYP], &ext).unwrap();
-    let s = spur::run(&l, &c).unwrap();
-    for x in &s { x.print(); }
-    let f = spur::figures(&s);
-    assert_eq!(f.len(), 1);
-    assert_eq!(f[0].view, lobench::spec::View::Extracted);
-    assert!(lobench::spec::table().unwrap().row("ref_spur").unwrap().passes(s[0].spur_dbc));
-}

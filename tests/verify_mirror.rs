@@ -6,21 +6,8 @@ use std::path::Path;
 // The clean cell's sign-off (DRC zero, LVS match, extraction, op current within 1 %) and its five
 // planted faults (with the +1 % check of the widened copy) run once in CI, in the stages
 // `signoff-mirror` (`lobench signoff mirror --short`) and `faults` (`lobench faults`), which fails
-// on any miss; they were run a second time here.  By hand: `cargo test --release --test
-// verify_mirror -- --ignored`.
-#[test]
-#[ignore = "CI runs it as `lobench signoff mirror --short`"]
-fn clean_mirror_signs_off() {
-    assert!(mirror::signoff(true).unwrap());
-}
+// on any miss; they are not run a second time here (the copies that were are deleted).
 
-#[test]
-#[ignore = "CI runs it in `lobench faults`"]
-fn planted_faults_are_caught() {
-    let f = mirror::faults();
-    assert_eq!(f.len(), 5);
-    assert!(lobench::faults::run_all(&f).unwrap(), "a planted fault was missed (see the table above)");
-}
 
 fn copy_dir(from: &Path, to: &Path) {
     std::fs::create_dir_all(to).unwrap();

@@ -603,47 +603,6 @@ mod tests {
             assert_ne!(a.subckt("cp"), b.subckt("cp"));
         }
     }
-    /// Hand iteration on the layout: extraction only (no DRC/LVS) and the mismatch bench at the
-    /// corners named in LOBENCH_CP_CORNERS (default: the ci set).
-    #[test]
-    #[ignore]
-    fn extracted_mismatch_quick() {
-        let cp = ChargePump::compact();
-        let (gds, _) = layout::write_views(&cp).unwrap();
-        let dir = sim::build_root().join("cp/quick");
-        let (_, ext) = crate::verify::extract::extract(&gds, layout::CELL, &layout::PORTS, &dir).unwrap();
-        let cs: Vec<Corner> = match std::env::var("LOBENCH_CP_CORNERS") {
-            Ok(v) => v.split(',').map(|n| Corner::parse(n).unwrap()).collect(),
-            Err(_) => corners("cp_mismatch", "ci"),
-        };
-        for r in run_mismatch(&ext, cp.inom_ua, &cs, "cp_quick_ext").unwrap() {
-            println!("quick {} Iup {:.2} Idn {:.2} worst {:.3} % at {:.2}", r.corner.name(), r.sweep.iup_ua[I_06], r.sweep.idn_ua[I_06], r.worst_pct, r.worst_at_v);
-        }
-    }
-    /// Hand iteration on the layout: bounding box and LVS only.
-    #[test]
-    #[ignore]
-    fn layout_lvs_quick() {
-        let cp = ChargePump::compact();
-        let (gds, cdl) = layout::write_views(&cp).unwrap();
-        let bb = layout::layout(&cp).unwrap().cell.bbox().unwrap();
-        println!("quick bbox {:.1} x {:.1} um = {:.4} mm2", bb.w() as f64 / 1e3, bb.h() as f64 / 1e3, bb.area() as f64 * 1e-12);
-        let r = crate::verify::lvs::run_lvs(&gds, &cdl, &sim::build_root().join("cp/quick_lvs"), Some(layout::CELL)).unwrap();
-        println!("quick LVS {:?} ({:.1} s)", r.outcome, r.seconds);
-        if std::env::var("CP_QUICK_DRC").is_ok() {
-            let d = crate::verify::drc::run_drc(&gds, &sim::build_root().join("cp/quick_drc")).unwrap();
-            println!("quick DRC {}", d.summary());
-        }
-    }
-    /// Hand iteration on the schematic: the mismatch bench at the ci corners.
-    #[test]
-    #[ignore]
-    fn schematic_mismatch_quick() {
-        let cp = ChargePump::compact();
-        for r in run_mismatch(&cp.subckt("cp"), cp.inom_ua, &corners("cp_mismatch", "ci"), "cp_quick_sch").unwrap() {
-            println!("quick {} Iup {:.2} Idn {:.2} worst {:.3} % at {:.2}", r.corner.name(), r.sweep.iup_ua[I_06], r.sweep.idn_ua[I_06], r.worst_pct, r.worst_at_v);
-        }
-    }
     #[test]
     fn worst_mismatch_picks_max() {
         let s = Sweep { vout: vec![0.3, 0.6, 0.9], iup_ua: vec![100.0, 99.0, 97.0], idn_ua: vec![100.5, 100.0, 100.0] };

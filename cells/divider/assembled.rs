@@ -195,18 +195,3 @@ pub fn fault_open_cin(div: &Divider) -> Result<crate::verify::faults::FaultResul
         caught: matches!(r.outcome, crate::verify::lvs::LvsOutcome::Mismatch(_)), detail: format!("{:?}", r.outcome) })
 }
 
-#[cfg(test)]
-mod tests {
-    /// `cargo test --release --lib divider_assembled_fault -- --ignored --nocapture`
-    #[test]
-    #[ignore]
-    fn divider_assembled_fault() {
-        let f = super::fault_open_cin(&super::Divider::default()).unwrap();
-        println!("{} caught={} {}", f.name, f.caught, f.detail);
-        assert!(f.caught);
-    }
-    /// `cargo test --release --lib divider_assembled_signs_off -- --ignored --nocapture`
-    #[test]
-    #[ignore]
-    fn divider_assembled_signs_off() { assert!(super::signoff(&super::Divider::default()).unwrap()); }
-}

@@ -236,7 +236,6 @@ pub fn draw_rows(stages: &[Vec<Vec<Dev>>], ports: &[String], name: &str) -> Resu
                 for ss in sts.iter_mut() { ss.retain(|t| &t.net != n); }
             }
             let mut dx = place(&drawn, &order);
-            if std::env::var("LOBENCH_DEBUG_ROWS").is_ok() { eprintln!("stage {si} row: {:?}", order.iter().map(|&k| row[k].name.as_str()).collect::<Vec<_>>()); }
             for x in dx.iter_mut() { *x += x0; }
             xmax = xmax.max(dx.iter().zip(&drawn).map(|(x, d)| x + d.bbox.x1).max().unwrap());
             let local = row[0].name.split_once('_').map(|(_, b)| b).unwrap_or(&row[0].name);
@@ -316,7 +315,6 @@ pub fn draw_rows(stages: &[Vec<Vec<Dev>>], ports: &[String], name: &str) -> Resu
                 let y0 = match slot { Some(t) => { t.2 = b; t.0 } None => { trows.push((ty, h, b)); let y0 = ty; ty += h + sp; y0 } };
                 let tr = Rect::new(a, y0, b, y0 + h);
                 rc.rect(Metal::M4.draw(), tr);
-                if std::env::var("LOBENCH_DEBUG_ROWS").is_ok() { eprintln!("stage {si} row {ri} track {n:<14} x {:.1}..{:.1} y {:.1}", tr.x0 as f64 / 1e3, tr.x1 as f64 / 1e3, tr.y0 as f64 / 1e3); }
                 track.insert(n, tr);
             }
             // devices, pads, stubs, Via3
@@ -504,21 +502,5 @@ mod tests {
         let star = super::star_resistors(g);
         assert!(star.iter().any(|n| n.ends_with("brefr")) && star.iter().any(|n| n.ends_with("msre")), "{star:?}");
         assert!(!star.iter().any(|n| n.ends_with("rlp")));
-    }
-    /// Stage 1 alone extracted (no simulation): `cargo test --release --lib compact_stage1_extract -- --ignored`,
-    /// then sum the capacitors of `build/divider/postlayout/ext/cml_s1_x.spice`.
-    #[test]
-    #[ignore]
-    fn compact_stage1_extract() { super::super::postlayout::extracted_stage1(&super::Divider::default()).unwrap(); }
-    /// Geometry dump: `LOBENCH_DEBUG_ROWS=1 cargo test --release --lib compact_stage1_dump -- --ignored --nocapture`.
-    #[test]
-    #[ignore]
-    fn compact_stage1_dump() {
-        let div = super::Divider::default();
-        let g = super::chain_devices(&div).unwrap();
-        let ports: Vec<String> = ["vdd", "gnd", "ib1", "cp", "cn", "o1p", "o1n", "vcm"].iter().map(|s| s.to_string()).collect();
-        let l = super::draw_groups(&g[..1], &ports, "x").unwrap();
-        let b = l.cell.bbox().unwrap();
-        println!("stage 1: {:.1} x {:.1} um", b.w() as f64 / 1e3, b.h() as f64 / 1e3);
     }
 }

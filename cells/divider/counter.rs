@@ -392,6 +392,21 @@ pub fn signoff(short: bool) -> Result<bool> {
     Ok(ok)
 }
 
+/// The carry-window checker on a planted fault (a `lobench faults` group): ripple flop u5 holds its
+/// state (D = Q) in a copy of the counter netlist; P = 511 (M = 1028) clears bit 5 on its first
+/// count, so the count read must differ from P + nx.  The good counter runs beside it in the same
+/// window (4 X periods at the slow corner, full rate): a checker that fails the good copy too
+/// proves nothing and is an error.  Returns (caught, detail).
+pub fn window_fault() -> Result<(bool, String)> {
+    let c = crate::cells::stdcell_speed::slow_corner();
+    let decks = vec![CounterBench::default().window_deck(&c, F_MAX_GHZ, 1028, 4)?,
+        CounterBench { fault_hold_u5: true, ..Default::default() }.window_deck(&c, F_MAX_GHZ, 1028, 4)?];
+    let r = crate::sim::run_all(&decks);
+    let (g, f) = (window_count(&r[0], 1028)?, window_count(&r[1], 1028)?);
+    if g.1 != g.2 { bail!("the good counter's carry window reads {} against {} (nx {}): the checker fails the good copy", g.1, g.2, g.0); }
+    Ok((f.1 != f.2, format!("{} M=1028, 4 X periods: good read {} = {}, fault read {} against {}", c.name(), g.1, g.2, f.1, f.2)))
+}
+
 /// The whole-period decks at the band's ratios (`make divider-long`).
 pub fn signoff_full_length() -> Result<bool> { run_cases(&cases_full_length(), &[]) }
 

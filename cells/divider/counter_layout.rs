@@ -200,19 +200,6 @@ pub fn write_views(l: &CounterLayout, dir: &std::path::Path) -> Result<(std::pat
 mod tests {
     use super::*;
     #[test]
-    #[ignore]
-    fn counter_layout_signs_off() {
-        let (ok, _) = crate::cells::divider::counter_layout_signoff().unwrap();
-        assert!(ok);
-    }
-    #[test]
-    #[ignore]
-    fn counter_faults_caught() {
-        let r = crate::cells::divider::counter_layout_faults().unwrap();
-        for f in &r { println!("{:<26} {:?} caught={} {}", f.name, f.checker, f.caught, f.detail); }
-        assert!(r.len() == 3 && r.iter().all(|f| f.caught));
-    }
-    #[test]
     fn counter_instances_are_the_netlists() {
         let (n, ports, v) = instances(&crate::cells::divider::counter::counter_subckt()).unwrap();
         assert_eq!(n, CELL);

@@ -280,18 +280,6 @@ pub fn fault_rhigh_as_rppd() -> Result<crate::verify::faults::FaultResult> {
 
 #[cfg(test)]
 mod tests {
-    /// `cargo test --release --lib interface_fault -- --ignored --nocapture`
-    #[test]
-    #[ignore]
-    fn interface_fault() {
-        let f = super::fault_rhigh_as_rppd().unwrap();
-        println!("{} caught={} {}", f.name, f.caught, f.detail);
-        assert!(f.caught);
-    }
-    /// `cargo test --release --lib interface_layout_signs_off -- --ignored --nocapture`
-    #[test]
-    #[ignore]
-    fn interface_layout_signs_off() { assert!(super::signoff().unwrap()); }
     #[test]
     fn interface_devices_are_the_netlists() {
         let ifc = super::Interface::default();

@@ -368,21 +368,6 @@ mod tests {
         // stage 2 is clocked by stage 1's outputs
         assert!(g[1].iter().any(|x| x.nodes.contains(&"o1p".to_string())));
     }
-    /// The layout faults alone: `cargo test --release --lib divider_layout_faults -- --ignored --nocapture`.
-    #[test]
-    #[ignore]
-    fn divider_layout_faults() {
-        let r = crate::cells::divider::layout_faults().unwrap();
-        for f in &r { println!("{:<20} {:?} caught={} {}", f.name, f.checker, f.caught, f.detail); }
-        assert!(r.len() >= 5 && r.iter().all(|f| f.caught));
-    }
-    /// The layout sign-off alone (DRC, LVS, extraction): `cargo test --release chain_layout_signs_off -- --ignored`.
-    #[test]
-    #[ignore]
-    fn chain_layout_signs_off() {
-        let (ok, ext) = crate::cells::divider::layout_signoff(&Divider::default()).unwrap();
-        assert!(ok && ext.is_some());
-    }
 }
 
 /// Magic's netlist of the chain with the npn13G2 fixes of `verify::extract`: each npn is identified by

@@ -214,6 +214,24 @@ fn mirror_x(c: Cell, ax: i64) -> Cell {
     o
 }
 
+/// The slit rule is live (a `lobench faults` group): the merged Metal5 bottom plates pass Slt.c.M5
+/// because the deck skips Metal5 under MIM; a 40 x 40 um Metal5 plate without MIM added beside the
+/// filter, in a flattened copy, must be flagged by the same DRC deck (Slt.c.M5 and nothing else).
+/// Returns (caught, the rules the DRC reported).
+pub fn fault_plate_without_mim() -> anyhow::Result<(bool, String)> {
+    let l = layout(&LoopFilter::default())?;
+    let mut c = l.cell.flatten();
+    let bb = c.bbox().ok_or_else(|| anyhow::anyhow!("empty filter layout"))?;
+    c.rect(Metal::M5.draw(), Rect::new(bb.x0, bb.y0 - 60_000, bb.x0 + 40_000, bb.y0 - 20_000));
+    let dir = crate::sim::build_root().join("filter/fault_slit");
+    std::fs::create_dir_all(&dir)?;
+    let gds = dir.join("loop_filter.gds");
+    c.write_gds(&gds)?;
+    let d = crate::verify::drc::run_drc(&gds, &dir.join("drc"))?;
+    let rules: Vec<String> = d.counts.keys().cloned().collect();
+    Ok((rules == ["Slt.c.M5"], d.summary()))
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -235,28 +253,5 @@ mod tests {
         f.c2.l += 1.0;
         let e = layout(&f).err().expect("C2 one um too long must be refused").to_string();
         assert!(e.contains("taller than the side"), "{e}");
-    }
-    /// The merged Metal5 bottom plates pass Slt.c.M5 because the deck skips Metal5 under MIM; the same
-    /// deck flags a 40 x 40 um Metal5 plate without MIM added beside the filter (the check is live).
-    #[test]
-    #[ignore]
-    fn slit_rule_sees_a_plate_without_mim() {
-        let l = layout(&LoopFilter::default()).unwrap();
-        let mut c = l.cell.flatten();
-        let bb = c.bbox().unwrap();
-        c.rect(Metal::M5.draw(), Rect::new(bb.x0, bb.y0 - 60_000, bb.x0 + 40_000, bb.y0 - 20_000));
-        let dir = crate::sim::build_root().join("filter/slit_probe");
-        std::fs::create_dir_all(&dir).unwrap();
-        let gds = dir.join("loop_filter.gds");
-        c.write_gds(&gds).unwrap();
-        let d = crate::verify::drc::run_drc(&gds, &dir.join("drc")).unwrap();
-        println!("{}", d.summary());
-        assert_eq!(d.counts.keys().cloned().collect::<Vec<_>>(), vec!["Slt.c.M5".to_string()]);
-    }
-    /// The filter's planted layout faults (the `filter` group of `lobench faults`), alone.
-    #[test]
-    #[ignore]
-    fn filter_layout_faults_caught() {
-        for r in crate::cells::filter::layout_faults().unwrap() { println!("{r:?}"); assert!(r.caught, "{} missed", r.name); }
     }
 }

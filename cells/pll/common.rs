@@ -11,8 +11,7 @@ use std::path::PathBuf;
 ///
 /// `kvco` is the VCO that was built (`Vco::default()`, cells/vco), measured: 20 GHz sits in band 10
 /// at vtune 0.454 V, where the local slope of the schematic tuning curve at typ is 1.181 GHz/V
-/// (tests/cases/vco_tuning_curves.csv, written by `LOBENCH_JOBS=2 VCO_CORNERS=tt_typ_typ_typ_27_nom
-/// VCO_BANDS=0,...,15 cargo test --release --test loop_kvco measure_vco_curves -- --ignored`; the
+/// (tests/cases/vco_tuning_curves.csv, written by `lobench study vco-curves`; the
 /// unit test `loop_kvco_matches_the_measured_vco` holds this value against that table).  The loop
 /// was first designed for 366 MHz/V (a 6-bit bank that was not built).
 #[derive(Clone, Copy, Debug)]

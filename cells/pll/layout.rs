@@ -1336,112 +1336,24 @@ mod tests {
         assert!(!free(&s, Metal::M3, Rect::new(0, -5000, 3200, 500), &pin));
         assert!(free(&s, Metal::M4, Rect::new(0, -5000, 3200, 500), &pin));
     }
-    #[test]
-    #[ignore]
-    fn top_layout_checks() {
-        let (_, c) = check().unwrap();
-        assert!(c.pass());
-    }
-    #[test]
-    #[ignore]
-    fn top_faults() {
-        let r = layout_faults().unwrap();
-        println!("{r:?}");
-        assert!(r.iter().all(|x| x.2));
-    }
-    #[test]
-    #[ignore]
-    fn top_lvs_only() {
-        let l = layout().unwrap();
-        let (_, lv) = check_cell(&l.cell, &l.cdl, &crate::sim::build_root().join("pll/layout_lvs"), false).unwrap();
-        println!("LVS {:?} {:.1} s", lv.outcome, lv.seconds);
-        assert!(lv.outcome.is_match());
-    }
-    #[test]
-    #[ignore]
-    fn probe_layout() {
-        let l = layout().unwrap();
-        println!("bbox {:?} {:.3} mm2", l.bbox, l.area_mm2());
-        println!("plan {}", l.plan);
-        println!("{}", l.tank_summary());
-        for (n, m, r) in &l.routes { if n.starts_with("vco_t") { println!("  {n} {m:?} {r:?}"); } }
-        for t in &l.tried { println!("  tried {t}"); }
-        for (n, r) in &l.placed { println!("  {n} {:?}", r); }
-        for (n, r) in &l.tracks { println!("  track {n} {:?}", r); }
-        for (n, m, r) in &l.routes { if r.w().max(r.h()) > 100_000 { println!("  long route {n} {m:?} {:.1} x {:.1} um", r.w() as f64 / 1e3, r.h() as f64 / 1e3); } }
-        let dir = crate::sim::build_root().join("pll/layout/views");
-        write_views(&l, &dir).unwrap();
-    }
-}
-#[cfg(test)]
-mod probe_div {
-    #[test]
-    #[ignore]
-    fn probe_divider_pins() {
-        let d = crate::cells::divider::Divider::default();
-        let a = crate::cells::divider::assembled::layout(&d).unwrap();
-        println!("bbox {:?}", a.cell.bbox());
-        for p in &a.pins { println!("{} {:?} {:?}", p.net, p.metal, p.rect); }
-        let dir = crate::sim::build_root().join("pll/probe");
-        crate::cells::divider::assembled::write_views(&d, &a, &dir).unwrap();
-    }
-}
-#[cfg(test)]
-mod probe_plans {
-    use super::*;
-    #[test]
-    #[ignore]
-    fn probe_plan_estimates() {
-        let (bl, sl) = (blocks().unwrap(), slots());
-        let infos = item_infos(&bl, &sl).unwrap();
-        let mut all: Vec<((i64, i64), PlanSpec)> = enumerate(&infos).into_iter().map(|s| (estimate(&s, &infos), s)).collect();
-        println!("{} plans", all.len());
-        all.sort_by_key(|x| x.0 .0);
-        for (e, s) in all.iter().take(40) { println!("{:.4} wire {:.0} um  {}", e.0 as f64 * 1e-12, e.1 as f64 / 1e3, spec_name(s)); }
-        all.sort_by_key(|x| x.0 .1);
-        for (e, s) in all.iter().take(20) { println!("W {:.4} wire {:.0} um  {}", e.0 as f64 * 1e-12, e.1 as f64 / 1e3, spec_name(s)); }
-    }
-}
-#[cfg(test)]
-mod probe_whatif {
-    #[test]
-    #[ignore]
-    fn probe_what_if() {
-        for (w, h) in super::WHAT_IF_PUMPS {
-            let l = super::what_if_pump(w, h).unwrap();
-            println!("{w} x {h}: {:.1} x {:.1} = {:.4} {}", l.bbox.w() as f64 / 1e3, l.bbox.h() as f64 / 1e3, l.area_mm2(), l.plan);
-            for (n, r) in &l.placed { println!("   {n} {:.1} x {:.1} at {:.1},{:.1}", r.w() as f64/1e3, r.h() as f64/1e3, r.x0 as f64/1e3, r.y0 as f64/1e3); }
-            for (n, r, _) in &l.slots { println!("   slot {n} {:.1} x {:.1} at {:.1},{:.1}", r.w() as f64/1e3, r.h() as f64/1e3, r.x0 as f64/1e3, r.y0 as f64/1e3); }
-            let mut t: Vec<&String> = l.tried.iter().filter(|t| !t.contains("not routable")).collect();
-            t.sort_by(|a, b| a.rsplit(": ").next().cmp(&b.rsplit(": ").next()));
-            for x in t.iter().take(8) { println!("   {x}"); }
-            println!("   refused {}", l.tried.iter().filter(|t| t.contains("not routable")).count());
-        }
-    }
 }
 
-
-#[cfg(test)]
-mod loop_kvco_probe {
-    use super::*;
-    /// Area of the whole top with the filter before branch loop-kvco (366 MHz/V design) in place of the
-    /// current one, everything else as built (no DRC/LVS; the plan search only):
-    /// `cargo test --release --lib old_filter_area -- --ignored --nocapture`.
-    #[test]
-    #[ignore]
-    fn old_filter_area() {
-        use crate::cells::filter;
-        let mut bl = blocks().unwrap();
-        let now = layout_with(&bl, &slots()).unwrap();
-        let old = filter::LoopFilter::old_366();
-        let ll = filter::layout::layout(&old).unwrap();
-        let b = bl.iter_mut().find(|b| b.name == "loop_filter").unwrap();
-        b.cell = Arc::new(ll.cell);
-        b.pins = lef_pins(&ll.pins);
-        b.spice = old.subckt(filter::layout::CELL);
-        let was = layout_with(&bl, &slots()).unwrap();
-        let mm2 = |l: &PllLayout| l.bbox.area() as f64 * 1e-12;
-        println!("whole PLL bbox: current filter {:.1} x {:.1} um = {:.4} mm2; old filter {:.1} x {:.1} um = {:.4} mm2",
-            now.bbox.w() as f64 / 1e3, now.bbox.h() as f64 / 1e3, mm2(&now), was.bbox.w() as f64 / 1e3, was.bbox.h() as f64 / 1e3, mm2(&was));
-    }
+/// `lobench study old-filter-area`: the area of the whole top with the filter before branch loop-kvco
+/// (366 MHz/V design) in place of the current one, everything else as built (the plan search only,
+/// no DRC/LVS).  Prints both bounding boxes.
+pub fn old_filter_area() -> Result<()> {
+    use crate::cells::filter;
+    let mut bl = blocks()?;
+    let now = layout_with(&bl, &slots())?;
+    let old = filter::LoopFilter::old_366();
+    let ll = filter::layout::layout(&old)?;
+    let b = bl.iter_mut().find(|b| b.name == "loop_filter").ok_or_else(|| anyhow::anyhow!("no loop_filter block"))?;
+    b.cell = Arc::new(ll.cell);
+    b.pins = lef_pins(&ll.pins);
+    b.spice = old.subckt(filter::layout::CELL);
+    let was = layout_with(&bl, &slots())?;
+    let mm2 = |l: &PllLayout| l.bbox.area() as f64 * 1e-12;
+    println!("whole PLL bbox: current filter {:.1} x {:.1} um = {:.4} mm2; old filter {:.1} x {:.1} um = {:.4} mm2",
+        now.bbox.w() as f64 / 1e3, now.bbox.h() as f64 / 1e3, mm2(&now), was.bbox.w() as f64 / 1e3, was.bbox.h() as f64 / 1e3, mm2(&was));
+    Ok(())
 }

@@ -144,14 +144,3 @@ pub fn counter_power(cs: &[Corner]) -> Result<Vec<(Corner, Option<f64>, f64)>> {
     Ok(cs.iter().zip(res.iter()).map(|(c, r)| (*c, r.get("p"), r.seconds)).collect())
 }
 
-#[cfg(test)]
-mod tests {
-    /// Re-measure the counter power at the ci corners: `cargo test --release --lib counter_power_ci -- --ignored --nocapture`.
-    #[test]
-    #[ignore]
-    fn counter_power_ci() {
-        for (c, p, s) in super::counter_power(&super::corners()).unwrap() {
-            println!("counter power {:<26} {} ({s:.0} s)", c.name(), p.map(|x| format!("{:.3} mW", x * 1e3)).unwrap_or("FAILED".into()));
-        }
-    }
-}

@@ -541,20 +541,6 @@ mod tests {
         for n in ports(&v).iter().map(|s| s.as_str()).chain(SPIRAL_NETS) { assert!(l.pins.iter().any(|(p, ..)| p == n), "no pin {n}"); }
         assert!(l.ring_outer.contains(&l.ring_inner));
     }
-    /// Dev aid: bbox per mirror chunk size.
-    #[test]
-    #[ignore]
-    fn probe_chunks() {
-        let v = Vco::default();
-        let t = std::time::Instant::now();
-        let l = layout(&v).unwrap();
-        let b = l.cell.bbox().unwrap();
-        let d = std::path::PathBuf::from("build/bufdev");
-        write_views(&v, &l, &d).unwrap();
-        println!("{}", l.note);
-        println!("layout(): {:.1} x {:.1} um = {:.4} mm2 ({:.2} s)", b.w() as f64 / 1e3, b.h() as f64 / 1e3, b.area() as f64 / 1e12, t.elapsed().as_secs_f64());
-        for i in rows(&v, 20).unwrap() { let mut c = Cell::new("s"); let (_, bb) = draw(&mut c, &i, 0, 0, &mut vec![]).unwrap(); println!("{} {}: {:.2} x {:.2}", i.name, i.model, bb.w() as f64/1e3, bb.h() as f64/1e3); }
-    }
     #[test]
     fn fold_starts_a_column_only_when_the_next_row_overflows() {
         // rows of 10 with ROW_GAP between: two rows fit under 10 + ROW_GAP + 10
@@ -597,11 +583,4 @@ mod tests {
         let insts = rows(&v, 1).unwrap();
         assert_eq!(insts.last().unwrap().name, "cc1", "RF rows not last");
     }
-    /// Slow (DRC + LVS): `cargo test --release -- --ignored vco_buffer_layout_signoff --nocapture`.
-    #[test]
-    #[ignore]
-    fn vco_buffer_layout_signoff() { assert!(run().unwrap()); }
-    #[test]
-    #[ignore]
-    fn vco_buffer_layout_fault_caught() { for (n, c, caught) in layout_faults().unwrap() { assert!(caught, "{n} missed by {c}"); } }
 }

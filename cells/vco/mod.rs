@@ -276,12 +276,8 @@ mod tests {
     #[test]
     fn write_dev_deck() {
         let v = Vco::default();
-        let bands: Vec<u32> = std::env::var("VCO_DEV_BANDS").unwrap_or("0".into()).split(',').map(|x| x.parse().unwrap()).collect();
-        let mut p = std::path::PathBuf::new();
-        for b in bands {
-            let d = bench::tuning_deck(&v, &crate::pdk::corners::Corner::TYP, b, &[0.3, 0.6, 0.9], &bench::TranOpts::default(), "dev");
-            p = d.write().unwrap();
-        }
+        let d = bench::tuning_deck(&v, &crate::pdk::corners::Corner::TYP, 0, &[0.3, 0.6, 0.9], &bench::TranOpts::default(), "dev");
+        let p = d.write().unwrap();
         assert!(std::fs::read_to_string(p.join("deck.sp")).unwrap().contains("vco_core"));
     }
 }
@@ -295,30 +291,6 @@ mod dev {
         let v = Vco::default();
         let d = pnoise::static_deck(&v, &crate::pdk::corners::Corner::TYP, &pnoise::PnOpts::default(), 21.3e9, 0.0);
         assert!(d.write().unwrap().join("deck.sp").exists());
-    }
-}
-
-#[cfg(test)]
-mod buf_dev {
-    use super::inductor::Spiral;
-    /// Dev aid: writes build/bufdev/spirals.sp with lumped models of candidate load spirals
-    /// and prints their L and Q (runs no simulator).
-    #[test]
-    #[ignore]
-    fn write_load_spirals() {
-        let mut s = String::new();
-        for &(n, w, sp) in &[(1.0, 8.0, 2.0), (2.0, 6.0, 2.0), (2.0, 8.0, 2.0), (3.0, 5.0, 2.0)] {
-            for d in (60..=200).step_by(10) {
-                let x = Spiral { turns: n, width: w * 1e-6, spacing: sp * 1e-6, outer: d as f64 * 1e-6, ..Spiral::default() };
-                if x.inner() < 10e-6 { continue; }
-                let l = x.lumped();
-                let name = format!("sp_{}_{}_{}", n as u32, w as u32, d);
-                println!("{name}: L(dc) {:.3} nH, L(23G) {:.3} nH, Q(19/23/27G) {:.1}/{:.1}/{:.1}, SRF {:?}", x.l_dc() * 1e9, l.l_eff(23e9) * 1e9, l.q(19e9), l.q(23e9), l.q(27e9), l.srf().map(|f| f / 1e9));
-                s += &l.subckt_ct(&name);
-            }
-        }
-        std::fs::create_dir_all("build/bufdev").unwrap();
-        std::fs::write("build/bufdev/spirals.sp", s).unwrap();
     }
 }
 

@@ -337,28 +337,3 @@ pub fn estimate(o: &PnOpts, f0: f64, runs: &[(f64, u64)], tcs: &[Vec<f64>]) -> a
     Ok(l)
 }
 
-#[cfg(test)]
-mod dev {
-    /// Dev aid: writes the sample file of seed $PN_SEED (rms 1, NT 2 ps, 8 ns) to $PN_OUT.
-    #[test]
-    #[ignore]
-    fn write_noise_file() {
-        let seed: u64 = std::env::var("PN_SEED").unwrap().parse().unwrap();
-        let (_, (_, t)) = super::noise_source("trn", "tm", "tp", 1.0, 2e-12, 8e-9, seed);
-        std::fs::write(std::env::var("PN_OUT").unwrap(), t).unwrap();
-    }
-    /// Dev aid: the estimate from finished oscillator logs: $PN_LOGS = comma-separated logs of
-    /// the seeds at 4000x, then seed 1 at 1000x; $PN_F0 in Hz.
-    #[test]
-    #[ignore]
-    fn estimate_from_logs() {
-        let mut o = super::PnOpts::default();
-        if let Ok(x) = std::env::var("PN_SEEDS") { o.seeds = x.split(',').map(|s| s.parse().unwrap()).collect(); }
-        let logs: Vec<String> = std::env::var("PN_LOGS").unwrap().split(',').map(|p| std::fs::read_to_string(p).unwrap()).collect();
-        let tcs: Vec<Vec<f64>> = logs.iter().map(|l| super::crossings_from_log(l)).collect();
-        let mut runs: Vec<(f64, u64)> = o.seeds.iter().map(|&s| (o.boost, s)).collect();
-        runs.push((o.boost / 4.0, o.seeds[0]));
-        let f0: f64 = std::env::var("PN_F0").unwrap().parse().unwrap();
-        println!("{}", super::estimate(&o, f0, &runs, &tcs).unwrap());
-    }
-}

@@ -394,13 +394,6 @@ mod tests {
         assert!(c.contains("Qq1 tp tm tail vss npn13G2 Nx=2 le=0.9u we=0.07u"));
         assert!(!c.contains("vco_spiral"));
     }
-    /// Dev: the tank parasitic summary of the extracted netlist in VCO_EXT (default: the sign-off's C-only one).
-    #[test]
-    #[ignore]
-    fn print_tank_caps() {
-        let p = std::env::var("VCO_EXT").map(PathBuf::from).unwrap_or(sim::build_root().join("vco/verify/ext/vco_core.fixed.spice"));
-        println!("{}: {}", p.display(), tank_cap_summary(&std::fs::read_to_string(&p).unwrap(), Vco::default().bank_bits));
-    }
     /// A Magic-like netlist: every ng > 1 device written as ng single fingers (d/s alternating, RC node suffixes on
     /// the varactor gates), everything else as in the schematic.
     fn split_netlist(v: &Vco, drop_one: bool) -> String {
@@ -483,16 +476,6 @@ mod tests {
         let f = fault_bank_spacing(&l).unwrap().flatten();
         assert_eq!(f.shapes.len(), n);
         assert_ne!(f.shapes, rebuilt_good(&l).flatten().shapes);
-    }
-    /// Slow (DRC + LVS + extraction + script, about 2 min): `cargo test --release -- --ignored vco_layout_signoff`.
-    #[test]
-    #[ignore]
-    fn vco_layout_signoff() { assert!(run().unwrap()); }
-    /// Slow: each planted fault is caught by its checker.
-    #[test]
-    #[ignore]
-    fn vco_layout_faults_are_caught() {
-        for (n, c, caught) in layout_faults().unwrap() { assert!(caught, "{n} missed by {c}"); }
     }
 }
 
@@ -613,7 +596,7 @@ pub fn extract_variant(v: &Vco, dir: &Path) -> Result<(String, String)> {
     let (_, text, _) = extract_with(&gds, &pr, &dir.join("ext_rc"), &["tp", "tm"])?;
     let (trc, ne, nn, _) = fix_extracted(&text, v)?;
     if ne != 2 || nn != 2 { bail!("RC extraction fixes did not apply"); }
-    let trc = if std::env::var("VCO_RC_RAW").is_ok() { trc } else { fix_rc_ground(&trc, &tc, &["tp", "tm"])?.0 };
+    let trc = fix_rc_ground(&trc, &tc, &["tp", "tm"])?.0;
     std::fs::write(dir.join("ext_rc/vco_core.fixed.spice"), &trc)?;
     Ok((trc, tc))
 }
@@ -638,168 +621,6 @@ pub fn node_cap_table(text: &str, nets: &[&str]) -> String {
         s.push('\n');
     }
     s
-}
-
-#[cfg(test)]
-mod post {
-    /// Slow (bands 0 and 15, the ends of the range): `cargo test --release -- --ignored vco_post_layout_shift --nocapture`.
-    #[test]
-    #[ignore]
-    fn vco_post_layout_shift() {
-        let r = super::post_layout_shift(&[0, 15]).unwrap();
-        assert_eq!(r.len(), 6);
-    }
-    /// Slow: the long sign-off's post-layout band check (bands 0/7/8/15 at typ; needs `run()` first).  FAILS on the
-    /// current layout (shift -18..-21 % at band 0, see docs/vco-notes.md "Layout").
-    #[test]
-    #[ignore]
-    fn vco_post_layout_check() { assert!(super::post_layout_check().unwrap()); }
-    /// Slow, dev (diagnosis): bands 0 and 15 at vtune 0.6 V with only the extracted capacitors selected by
-    /// VCO_POST_KEEP_C: `none` (Magic's devices alone), `tank` (only those touching tp/tm), `notank` (the rest).
-    #[test]
-    #[ignore]
-    fn vco_post_layout_diag() {
-        let mode = std::env::var("VCO_POST_KEEP_C").unwrap_or("none".into());
-        let tank = |a: &str, b: &str| a.starts_with("tp") || a.starts_with("tm") || b.starts_with("tp") || b.starts_with("tm");
-        let f: Box<dyn Fn(&str, &str) -> bool> = match mode.as_str() {
-            "none" => Box::new(|_: &str, _: &str| false),
-            "tank" => Box::new(move |a: &str, b: &str| tank(a, b)),
-            "notank" => Box::new(move |a: &str, b: &str| !tank(a, b)),
-            m => panic!("VCO_POST_KEEP_C {m}"),
-        };
-        println!("  diagnosis: capacitors kept: {mode}");
-        let r = super::post_layout_shift_opts(&crate::pdk::corners::Corner::TYP, &[0, 15], &[0.6], Some(&*f)).unwrap();
-        assert_eq!(r.len(), 2);
-    }
-    /// Slow, dev (re-centring): schematic tuning at typ of the default VCO with VCO_PROBE="lsb_um,sw_um,outer_um"
-    /// (bank_lsb_side, bank_sw_w, spiral outer[, bank_bits]) for the bands in VCO_PROBE_BANDS (default 0,15), vtune 0.3/0.9 V.
-    #[test]
-    #[ignore]
-    fn vco_recentre_probe() {
-        use super::super::bench::{self, TranOpts};
-        let p: Vec<f64> = std::env::var("VCO_PROBE").expect("VCO_PROBE").split(',').map(|x| x.parse().unwrap()).collect();
-        let bands: Vec<u32> = std::env::var("VCO_PROBE_BANDS").unwrap_or("0,15".into()).split(',').map(|x| x.parse().unwrap()).collect();
-        let mut v = super::Vco::default();
-        v.bank_lsb_side = p[0] * 1e-6; v.bank_sw_w = p[1] * 1e-6; v.spiral.outer = p[2] * 1e-6;
-        if p.len() > 3 { v.bank_bits = p[3] as u32; }
-        println!("  probe: spiral outer {} um: L(dc) {:.4} nH (default {:.4} nH); bank {} bits", p[2], v.spiral.l_dc() * 1e9, super::Vco::default().spiral.l_dc() * 1e9, v.bank_bits);
-        let c = crate::pdk::corners::Corner::TYP;
-        let tag = format!("probe_{}_{}_{}", p[0], p[1], p[2]);
-        let decks: Vec<_> = bands.iter().map(|&b| bench::tuning_deck(&v, &c, b, &[0.3, 0.9], &TranOpts::default(), &tag)).collect();
-        let res = crate::sim::run_all(&decks);
-        for (b, r) in bands.iter().zip(&res) {
-            println!("  probe {tag} band {b}: f(0.3) {:.3} GHz, f(0.9) {:.3} GHz, amp {:.3} / {:.3} V", r.get("f_0").unwrap_or(f64::NAN) * bench::STEP_CAL / 1e9,
-                r.get("f_1").unwrap_or(f64::NAN) * bench::STEP_CAL / 1e9, r.get("a_0").unwrap_or(f64::NAN), r.get("a_1").unwrap_or(f64::NAN));
-        }
-    }
-    /// Slow, dev (re-centring): for each variant in VCO_VARIANTS (`name:spec;name:spec`, spec as `Vco::variant`,
-    /// empty = the default) the extraction (no DRC/LVS) into build/vco_var/<name>, its per-node parasitic table, and
-    /// the post-layout decks (schematic + extracted, typ unless VCO_POST_CORNER) of bands 0, n/2-1, n/2, n-1 (or
-    /// VCO_VAR_BANDS), every variant's decks in one queue; prints the shift table, KVCO per band and the extracted
-    /// figures of the post-layout check.
-    #[test]
-    #[ignore]
-    fn vco_post_variants() {
-        use super::super::bench::{BandCurve, overlap_pct, VT_POST};
-        let c = std::env::var("VCO_POST_CORNER").map(|s| crate::pdk::corners::Corner::parse(&s).unwrap()).unwrap_or(crate::pdk::corners::Corner::TYP);
-        let list = std::env::var("VCO_VARIANTS").expect("VCO_VARIANTS");
-        let mut all = vec![];
-        let mut decks = vec![];
-        for item in list.split(';').filter(|x| !x.trim().is_empty()) {
-            let (name, spec) = item.split_once(':').unwrap_or((item, ""));
-            // diagnosis keys (not struct changes): drop=<groups joined by +> removes extracted capacitors from the
-            // extracted deck (x: x1p/x1m to vss; bank: a_k/c_k to vss and b_k; tpvss: tp/tm to vss; tptm: tp-tm;
-            // fringe: tp/tm to a_k/c_k), norc uses the C-only netlist; sch=<variant> takes the schematic decks of
-            // that variant (run in the same queue) instead of running its own
-            let mut drop: Vec<String> = vec![];
-            let mut norc = false;
-            let mut sch_of: Option<String> = None;
-            let mut own_bands: Option<Vec<u32>> = None;
-            let spec: String = spec.split(',').filter(|kv| {
-                if let Some(b) = kv.strip_prefix("bands=") { own_bands = Some(b.split('+').map(|x| x.parse().unwrap()).collect()); return false; }
-                if let Some(d) = kv.strip_prefix("drop=") { drop.extend(d.split('+').map(String::from)); false }
-                else if *kv == "norc" { norc = true; false }
-                else if let Some(x) = kv.strip_prefix("sch=") { sch_of = Some(x.to_string()); false }
-                else { true }
-            }).collect::<Vec<_>>().join(",");
-            let spec = spec.as_str();
-            let v = super::Vco::variant(spec).unwrap();
-            let n = v.bands();
-            let bands: Vec<u32> = std::env::var("VCO_VAR_BANDS").map(|s| s.split(',').map(|x| x.parse().unwrap()).collect()).unwrap_or(vec![0, n / 2 - 1, n / 2, n - 1]);
-            let bands = own_bands.unwrap_or(bands);
-            let dir = crate::sim::build_root().join("vco_var").join(name);
-            let t0 = std::time::Instant::now();
-            let (rc, cc) = match super::extract_variant(&v, &dir) { Ok(x) => x, Err(e) => { println!("variant {name} ({spec}): extraction FAILED: {e:#}"); continue; } };
-            let mut nets: Vec<String> = vec!["tp".into(), "tm".into(), "x1p".into(), "x1m".into(), "tail".into()];
-            for k in (0..v.bank_bits).rev() { nets.push(format!("a{k}")); nets.push(format!("c{k}")); }
-            let nr: Vec<&str> = nets.iter().map(|s| s.as_str()).collect();
-            println!("variant {name} ({spec}): spiral L(dc) {:.4} nH; extracted in {:.1} s\n  {}\n{}", v.spiral.l_dc() * 1e9, t0.elapsed().as_secs_f64(),
-                super::tank_cap_summary(&cc, v.bank_bits), super::node_cap_table(&cc, &nr));
-            if std::env::var("VCO_VAR_EXTRACT_ONLY").is_ok() { continue; }
-            let tag = format!("_{name}");
-            let bank = |n: &str| { let b = n.trim_start_matches(['a', 'c', 'b']); n.len() > 1 && n.len() <= 3 && b.parse::<u32>().is_ok() && n.starts_with(['a', 'c']) };
-            let is = |n: &str, p: &str| n == p || n.starts_with(&format!("{p}."));
-            let keep = |a: &str, b: &str| -> bool {
-                let pair = |f: &dyn Fn(&str, &str) -> bool| f(a, b) || f(b, a);
-                for d in &drop {
-                    let hit = match d.as_str() {
-                        "x" => pair(&|p, q| (p == "x1p" || p == "x1m") && q == "vss"),
-                        "bank" => pair(&|p, q| bank(p) && (q == "vss" || q.starts_with('b'))),
-                        "tpvss" => pair(&|p, q| (is(p, "tp") || is(p, "tm")) && q == "vss"),
-                        "tptm" => pair(&|p, q| is(p, "tp") && is(q, "tm")),
-                        "fringe" => pair(&|p, q| (is(p, "tp") || is(p, "tm")) && bank(q)),
-                        o => panic!("drop group {o}"),
-                    };
-                    if hit { return false; }
-                }
-                true
-            };
-            let ext = if norc { &cc } else { &rc };
-            let mut ds = super::post_decks(&v, ext, &c, &bands, &VT_POST, if drop.is_empty() { None } else { Some(&keep) }, &tag).unwrap();
-            if sch_of.is_some() { ds.retain(|d| !d.case.starts_with("sch")); }
-            decks.extend(ds);
-            let sch_tag = sch_of.map(|x| format!("_{x}")).unwrap_or(tag.clone());
-            all.push((name.to_string(), spec.to_string(), v, bands, tag, sch_tag));
-        }
-        let res = crate::sim::run_all(&decks);
-        for (name, spec, v, bands, tag, sch_tag) in &all {
-            println!("==== variant {name} ({spec})");
-            let r = match super::post_results_sch(v, &res, &c, bands, &VT_POST, tag, sch_tag) { Ok(r) => r, Err(e) => { println!("  FAILED: {e:#}"); continue; } };
-            let curve = |b: u32, ext: bool| BandCurve { band: b, vt: VT_POST.to_vec(), f: r.iter().filter(|x| x.0 == b).map(|x| if ext { x.3 } else { x.2 }).collect(), amp: vec![], idd: 0.0, pout: vec![] };
-            for ext in [false, true] {
-                let cs: Vec<BandCurve> = bands.iter().map(|&b| curve(b, ext)).collect();
-                let ov: Vec<String> = cs.windows(2).filter(|w| w[1].band == w[0].band + 1).map(|w| format!("{}-{} {:.1} %", w[0].band, w[1].band, overlap_pct(&w[0], &w[1]))).collect();
-                println!("  {name} {}: top {:.3} GHz, bottom {:.3} GHz, overlap {}", if ext { "extracted" } else { "schematic" },
-                    cs[0].fmax() / 1e9, cs.last().unwrap().fmin() / 1e9, ov.join(", "));
-            }
-        }
-        assert!(!all.is_empty());
-    }
-    /// Slow, dev: the layout sign-off (`run`: DRC full deck, LVS, extraction, guard ring) of `Vco::variant(VCO_VARIANT)`
-    /// under build/vco_var/signoff.
-    #[test]
-    #[ignore]
-    fn vco_variant_layout_signoff() {
-        let v = super::Vco::variant(&std::env::var("VCO_VARIANT").unwrap_or_default()).unwrap();
-        assert!(super::run_for(&v, &crate::sim::build_root().join("vco_var/signoff")).unwrap());
-    }
-    /// Slow, dev: the planted layout faults (`layout_faults`) in `Vco::variant(VCO_VARIANT)`'s layout; every one caught.
-    #[test]
-    #[ignore]
-    fn vco_variant_layout_faults() {
-        let v = super::Vco::variant(&std::env::var("VCO_VARIANT").unwrap_or_default()).unwrap();
-        let r = super::layout_faults_for(&v, &crate::sim::build_root().join("vco_var/faults")).unwrap();
-        for (f, how, caught) in &r { println!("  {f}: {how} {}", if *caught { "caught" } else { "MISSED" }); }
-        assert!(r.len() == 3 && r.iter().all(|x| x.2));
-    }
-    /// Slow, dev: the same at the corner in VCO_POST_CORNER (a corner name as in spec/corners.toml).
-    #[test]
-    #[ignore]
-    fn vco_post_layout_shift_corner() {
-        let c = crate::pdk::corners::Corner::parse(&std::env::var("VCO_POST_CORNER").expect("VCO_POST_CORNER")).unwrap();
-        let r = super::post_layout_shift_at(&c, &[0, 15]).unwrap();
-        assert_eq!(r.len(), 6);
-    }
 }
 
 /// Largest post-layout frequency shift (|f extracted / f schematic - 1|) accepted at any measured point [%].

@@ -39,7 +39,9 @@ downloads the crates of `Cargo.lock` from crates.io (network needed).  The EDA t
 packages of the versions we need: `make tools` names the missing one.
 
 Long runs: `make yield` (500-sample pump Monte Carlo), `make lock` (top-level lock at the ci corners),
-`make bench` (the CI set on one core and on all cores, with per-stage times).  `make` writes the datasheet even when a
+`make divider-long` (the counter's whole output periods at the band's ratios, hours: `lobench study counter-full-length`),
+`make bench` (the CI set on one core and on all cores, with per-stage times).  No test is ignored: a long form
+is a `make` target or part of `make`, and the what-if studies whose figures the notes quote are `lobench study <name>`.  `make` writes the datasheet even when a
 sign-off fails (the failing rows say FAIL) and then exits non-zero.
 
 ## Commands
@@ -53,6 +55,10 @@ sign-off fails (the failing rows say FAIL) and then exits non-zero.
     lobench faults                  plant every fault in a copy, run the checker that must catch it, print the table
     lobench yield cp [N]            pump mismatch Monte Carlo yield with its 95 % interval
     lobench lock                    top-level lock (transistor PFD and pump, behavioural VCO and divider)
+    lobench study <name>            a long form or what-if study, not a check (nothing gated or saved); `lobench study`
+                                    lists them: counter-full-length vco-curves cp-zero-charge cp-event-charge
+                                    divider-step divider-stage1 divider-stage1-points divider-power vco-buffer
+                                    varactor-cv vco-b5a old-filter-area
     lobench datasheet
     lobench unmet                   the list of figures not yet met (spec/unmet.toml)
     lobench release                 refuses while that list holds a row
@@ -128,6 +134,11 @@ mis-sized device, a short and an open (LVS) and a spacing cut (DRC); the brief's
 extracted mismatch 49.6 %, and the spur row at its ci corners: -48.5 dBc at ff_typ_typ_typ_85_hi against -50; at typ -56.1, since
 the pump's boosters no longer ring, docs/pll-notes.md), VCO tail shorted (LVS), divider via opened
 (LVS), cap-bank spacing (DRC TM1.b), guard ring deleted (rule script GR.1); top-level route opens.
+Since issue 15 three more groups (their checks ran only as ignored tests before): the divider's extracted stage 1
+with every capacitor doubled (post-layout check), the counter's ripple flop u5 holding (carry window, with the good
+counter beside it), a Metal5 plate without MIM beside the filter (DRC Slt.c.M5): 42 of 42 caught on branch
+no-ignore (`lobench faults` 403 s wall, 17.0 CPU-min on 2 jobs on the shared machine; the three groups alone
+0.06 + 1.59 + 0.29 CPU-min).
 
 **Open design failures (measured, reported in the datasheet, not gated):**
 - **PLL loop with the built VCO** (docs/pll-notes.md "Loop for the built VCO").  Until this session every loop

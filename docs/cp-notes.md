@@ -184,8 +184,7 @@ the sigma: with 2/2 (nmos) and 10/2 (pmos) pairs the 60-sample sigma was 0.96 %,
 0.66 %.
 
 Planted fault (up mirror halved): schematic 50.3 % (`cp_planted_fault_fails_mismatch`),
-layout: LVS caught, extracted 49.6 % (`cargo test --release --test cp_mismatch -- --ignored
-cp_layout_fault_by_hand`).
+layout: LVS caught, extracted 49.6 % (`lobench faults`, group "up mirror width halved").
 
 ### Layout (cells/cp/layout.rs)
 
@@ -212,7 +211,7 @@ default pump; the area row, <= 0.5 mm2, still fails either way).
 ### Switching charge and the reference spur (issue 6)
 
 Net pump charge of one zero-phase-error PFD event (the dead-zone deck at d = 0, output held at
-0.6 V, PFD + pump schematic; `cargo test --release --test cp_spur -- --ignored cp_zero`):
+0.6 V, PFD + pump schematic; `lobench study cp-zero-charge`):
 
 | corner | old pump Q(0) | new pump Q(0) | reset pulse |
 |---|---|---|---|
@@ -230,7 +229,8 @@ output at switch-on because the dump holder (diode pair) sits at ~0.71 V, not at
 complementary input stage) is NOT done.
 
 Transistor-pump loop (cells/pll/spur.rs bench unchanged, schematic pump in the loop;
-`cargo test --release --test cp_spur -- --ignored cp_tpump_spur`, 15 min on 2 jobs):
+the ignored test `cp_tpump_spur`, 15 min on 2 jobs; since issue 15 the same loop at the pll_spur ci corners is
+`lobench signoff pll`, and the test is removed, git keeps it at commit 2450c4a):
 
 | corner | old | new | loop pulses dn / up | window halves A1 |
 |---|---|---|---|---|
@@ -258,8 +258,8 @@ reference cycle (the 8 ns bench misses µs-scale memory).
 
 ### Cause of the tt limit cycle and the fix (2026-12-16, branch cp-settle)
 
-Event-charge bench at the loop's spacing (cells/cp/events.rs; `cargo test --release --test cp_spur
--- --ignored --nocapture cp_event_charge`, 4 decks, ~85 s each, `CP_EVENTS=holder` or `buffer`
+Event-charge bench at the loop's spacing (cells/cp/events.rs; `lobench study cp-event-charge`, 4 decks, ~85 s each (the `CP_EVENTS` switch that ran
+`holder` or `buffer` alone is gone)
 to select): PFD + pump schematic, output held at 0.6 V, three zero-error events 640 ns apart;
 charge of each event over the whole following period (`q`) and over 40 ns (`w`), plus the dump
 node just before / 5 ns after each event (diagnostic).  It reproduces the known numbers:
@@ -289,8 +289,8 @@ same.  DC mismatch unchanged (caps): tt 0.119 %, ss 0.129, ff -40 0.288, sf 0.14
 (`cp_buffered_mismatch`, which runs the buffered variant with the same caps; planted fault
 50.3 % still fails).
 
-Transistor-pump loop with the compensated compact pump (`cargo test --release --test cp_spur --
---ignored --nocapture cp_tpump_spur`, 242 s on 2 jobs): **tt 27 nom -71.04 dBc** (phase x-check
+Transistor-pump loop with the compensated compact pump (the ignored test `cp_tpump_spur`,
+242 s on 2 jobs; now `lobench signoff pll`'s pll_spur decks, see above): **tt 27 nom -71.04 dBc** (phase x-check
 -54.63 dBc; window halves A1 5.334e-6 / 2.394e-6 V, decaying; loop pulses dn 607 / up 615 ps; vtune
 0.6002 V) — settled, was -30.7 dBc limit cycle; **ff 85 hi -62.78 dBc** (x-check -62.23; A1
 5.985e-6 / 6.197e-6 V; dn 900 / up 427 ps), was -56.87 dBc.  Limit -50 dBc.  (The Iup/Idn in
@@ -348,7 +348,7 @@ points 0.3..0.9 V (50 mV), UP alone and DN alone, worst point. `pump_current` = 
 
 ## Results (schematic)
 
-`cargo test --release --test cp_mismatch -- --include-ignored --nocapture` (ci corners of
+`lobench signoff cp --short` (ci corners of
 spec/corners.toml; 5 DC decks, ~1 s on a quiet machine):
 
 | corner | Iup @0.6 V | Idn @0.6 V | worst mismatch | at |
@@ -437,7 +437,7 @@ below the table were designed for 366 MHz/V; docs/hand-analysis.md "Loop filter 
 | DRC (full deck, no density) / LVS | clean / Match | **clean (27.3 s) / Match (8.5 s)** |
 | extracted \|Z\|,\|H\| error (limit 3 %) | 2.11 % | **1.82 %** |
 | bounding box | 324.0 x 291.4 um = 0.0944 mm2 | **375.2 x 273.3 um = 0.1025 mm2** |
-| whole PLL (`lobench signoff pll_layout`, current blocks) | 706.1 x 743.6 um = 0.5251 mm2 (plan search only, `cargo test --release --lib old_filter_area -- --ignored`) | **752.2 x 719.3 um = 0.5411 mm2** (DRC clean 53.0 s, deep LVS Match 11.4 s, 57.5 s wall; limit 0.5: FAIL) |
+| whole PLL (`lobench signoff pll_layout`, current blocks) | 706.1 x 743.6 um = 0.5251 mm2 (plan search only, `lobench study old-filter-area`) | **752.2 x 719.3 um = 0.5411 mm2** (DRC clean 53.0 s, deep LVS Match 11.4 s, 57.5 s wall; limit 0.5: FAIL) |
 
 The MIM could not shrink: for the same loop shape the capacitance scales with KVCO / f_c^2 and the spur with
 KVCO f_c^3 (hand analysis).  The pump itself sets the tt spur and the lock dither now (docs/pll-notes.md,

@@ -102,7 +102,7 @@ CI corners (spec/corners.toml `divider_sens`): `tt_typ_typ_typ_27_nom`, `ss_wcs_
 Unchanged from before the cut (the first stage's tail is unchanged; its lighter followers and the
 lighter stage 2 load it less).  **VCO's actual swing**: the VCO notes give a tank amplitude of
 0.69-0.87 V differential peak (typ, bands 15..0).  Stage 1 driven at 690 mV (one deck each,
-`CORNER=.. F=.. A=690 cargo test --release --test divider_sens one_deck -- --ignored`): typ 27.5 GHz
+the probe test `one_deck`, removed in issue 15; git keeps it at commit 2450c4a): typ 27.5 GHz
 divides (swing 209 mV), ss wcs 85 lo 27.5 GHz divides (170 mV), ff bcs -40 hi 18.75 GHz divides
 (265 mV), ss wcs 85 lo 18.75 GHz divides (243 mV).  So no overdrive problem at the full tank swing; the sign-off keeps
 its 300 mV / margin 2 = 150 mV requirement, which is 4.6x below the smallest measured tank swing.
@@ -134,7 +134,7 @@ Maximum division frequency per corner: not searched (the sweep stops at what the
 alone divided at 45 GHz / 200 mV and 35 GHz / 25 mV at typ in the first probes (tail 800 uA version) —
 with tail 500 uA, the 36 GHz point is in the long-form curve.
 
-Step-size check (`cargo test --release --test divider_sens step_convergence -- --ignored`): minimum
+Step-size check (`lobench study divider-step`): minimum
 amplitude at 18.75 / 27.5 GHz (typ, grid 10/14/20/28/40 mV) is 28 / 10 mV at max step 1/40 and at 1/120
 of the input period — the pass/fail figure does not move with the step.
 
@@ -183,7 +183,7 @@ deck runs the same 11-flop logic as the full range (only P differs). Planted fau
 Full ratios (M = 750, 1100, 747, 1097 at ss, 1.71875 GHz): one output period needs ~M input cycles after
 the first pulse, i.e. 2M+12 cycles (even) or 3M+12 (odd) of simulation = 0.9-1.9 us at ~2.5 s per
 simulated ns (11 flops + gates, 5 ps step) ≈ 40-80 min per deck on a quiet core; behind
-`cargo test --release --test divider_counter counter_long -- --ignored` (4 decks in parallel).
+`lobench signoff divider` (the long form, in `make`; 4 decks in parallel).
 NOT run in this session (the shared machine ran at load 25-45; a 25 ns deck took 6-10 min).
 
 ## 5. Not done
@@ -199,7 +199,7 @@ NOT run in this session (the shared machine ran at load 25-45; a 25 ns deck took
 
 ## 6. Timing of the short signoff
 
-`cargo test --release --test divider_signoff` (= `divider::signoff(true)`), LOBENCH_JOBS=2, shared
+`lobench signoff divider --short` (= `divider::signoff(true)`, CI's signoff-divider stage), LOBENCH_JOBS=2, shared
 machine at load ~14: PASS in 186 s wall, 530 s CPU (ngspice uses more than one thread) → about 4.5 min
 on 2 free cores. Counter decks (25 ns each) took 63-73 s. The planted-fault tests add one counter deck
 (~70 s) and two stage decks (~10 s).
@@ -238,8 +238,8 @@ position on each pin is searched (depth-first) so that all stubs keep 0.41 um ap
 cannot fit, a `sg13g2_fill_1` (no devices) goes in before it.  The kit cell `sg13g2_dfrbp_1` RESET_B tied
 to vdd reaches the rail through its own track.
 
-**Results** (`cargo test --release --lib chain_layout_signs_off -- --ignored --nocapture`,
-`... counter_layout_signs_off ...`; both are part of `lobench signoff divider [--short]`):
+**Results** (`lobench signoff divider`, whose long form runs the chain's and the counter row's own
+layout checks):
 
 | block | size | DRC (full deck, no density) | LVS (sizes + pins) | Magic RC |
 |---|---|---|---|---|
@@ -251,8 +251,7 @@ Extraction fixes (`layout::fix_extracted`): `fix_npn_le_we` (in `extract`), `fix
 `tie_floating`: Magic marks the uncontacted side pieces of the npn substrate rings `**FLOATING` (caps
 only); they left ngspice's matrix singular (first run: all nodes NaN) and are joined to gnd.
 
-**Planted faults** (`cargo test --release --lib divider_layout_faults -- --ignored --nocapture`,
-`... counter_faults_caught ...`, and the `divider layout faults` row group of `lobench faults`):
+**Planted faults** (the `divider layout faults` row group of `lobench faults`):
 
 | fault | checker | result |
 |---|---|---|
@@ -270,7 +269,7 @@ copies had no kit cells, and "caught" meant nothing (DRC showed 140 V1.c1 from v
 The kit-cell references are now put back in each faulty copy and the reasons read as above.
 
 **Post-layout: stage 1 at 27.5 GHz, slow corner `ss_wcs_wcs_wcs_85_lo` — FAILS.**
-`cargo test --release --lib divider_postlayout -- --ignored --nocapture` (short grid 25/50/100/150 mV):
+`lobench signoff divider` (its post-layout check; at the time a short grid 25/50/100/150 mV):
 stage 1 drawn alone by the same generator, extracted, in the `divider_sens` deck in place of the
 schematic `cml_s1` (stage 2 schematic as load).
 
@@ -329,7 +328,7 @@ chain and for the post-layout stage by `compact::draw_rows`, still generated fro
   stage 2).  Signal pins sit on their own track (the stage-alone extraction no longer counts a run
   to the left edge).
 
-**Chain result** (`cargo test --release --lib chain_layout_signs_off -- --ignored --nocapture`):
+**Chain result** (`lobench signoff divider`, the chain's own layout checks):
 238.6 x 134.7 um = 0.0321 mm2 (was 405.0 x 79.5 = 0.0322 mm2), 16 rows, DRC clean (full deck, no
 density; 197 s at load ~26), LVS Match (flat, 110 s at load ~26), Magic extraction 2.8 s (79 emitters
 reconnected, 79 Nx restored).  The chain faults (`divider_layout_faults`, `tests/divider_layout.rs`)
@@ -337,7 +336,7 @@ run on this layout.
 
 ### Post-layout stage 1 (27.5 GHz, ss_wcs_wcs_wcs_85_lo): STILL FAILS (fixed later: see "Issue 5" at the end)
 
-`cargo test --release --lib divider_postlayout -- --ignored --nocapture` (grid 25/50/100/150 mV):
+`lobench signoff divider`, post-layout check (grid then 25/50/100/150 mV):
 
 | layout | min amplitude sch / ext | at 150 mV ext: edges/16, lock, swing (sch 16, 1.000, 163 mV) | supply (stages 1+2) sch / ext |
 |---|---|---|---|
@@ -349,7 +348,7 @@ run on this layout.
 
 Extracted capacitance per net (final layout; sum of all Magic capacitors on the net, coupling
 included, summed from the `C` lines of `build/divider/postlayout/ext/cml_s1_x.spice` after
-`cargo test --release --lib compact_stage1_extract -- --ignored`, node names cut at the first `.`):
+`lobench signoff divider --short` (its post-layout check writes that file), node names cut at the first `.`):
 
 | net | total | to gnd | largest couplings |
 |---|---|---|---|
@@ -375,11 +374,11 @@ copies of the 150 mV decks, `build/exp/`, not part of any check):
   swing 96 mV (< the 100 mV the checker asks); x0.7: does not; every resistor x0.01: does not
   (supply current back to 2.03 mA); C x0.5 and R x0.01: divides, 109 mV.
 - what-if, stage 1 tail 700 uA (load 357 ohm, same swing, re-drawn and re-extracted:
-  `LOBENCH_DIV_TAIL_UA=700 cargo test --release --lib divider_postlayout_tail -- --ignored`): fails too
+  the what-if test `divider_postlayout_tail`, removed in issue 15, git keeps it at commit 2450c4a): fails too
   (extracted swing 72 mV, schematic 147 mV).
 
-How far off, the final extracted stage 1 at 150 mV elsewhere (`cargo test --release --lib
-divider_postlayout_points -- --ignored --nocapture`, 15 s at load ~15):
+How far off, the final extracted stage 1 at 150 mV elsewhere (`lobench study
+divider-stage1-points`, 15 s at load ~15):
 
 | corner | f GHz | divides (edges/16, lock, swing) |
 |---|---|---|
@@ -414,7 +413,7 @@ kit cells merged at verification).  Metal1 terminals: Via1, Metal2 pad, Via2, Me
 Metal4 track per net; the cap's bottom plate rises on Metal5; the top plate has a TopMetal1 tab with
 TopVia1 onto a Metal5 pad (the input pin); nets shared with the stdcell row drop on Metal5 onto
 its Metal3 pins, vdd/vss onto its rails (extended).
-`cargo test --release --lib interface_layout_signs_off -- --ignored --nocapture`: 66.6 x 17.9 um,
+`lobench signoff divider` (the interface's own layout checks, long form): 66.6 x 17.9 um,
 DRC clean (38 s), LVS Match (deep, kit stdcell CDL; 10 s).
 
 ### Assembled divider (`cells/divider/assembled.rs`)
@@ -435,11 +434,11 @@ the row).  LVS reference: `chain_subckt` (stage subcircuits + `divider_cml`), `I
 (no black box), the kit stdcells are ghost instances filled from the kit GDS before DRC/LVS; LVS in
 deep mode with the kit stdcell CDL (flat mode named the port nets after the kit cells' internal
 labels and failed on port names).
-`cargo test --release --lib divider_assembled_signs_off -- --ignored --nocapture`:
+`lobench signoff divider` (the assembled divider's DRC and LVS):
 **359.1 x 240.0 um = 0.0862 mm2 (bounding box)**, DRC clean (full deck, no density, 86 s at load
 ~26), LVS Match (16 s); extracted: 79 npn13G2, 2 cap_cmim, 2 rhigh, the rppd and the stdcell MOS.
 Planted fault `assembled_open_cin` (the interface-to-counter route left out):
-`cargo test --release --lib divider_assembled_fault -- --ignored --nocapture` -> LVS Mismatch
+`lobench faults` (group "divider layout faults") -> LVS Mismatch
 ("Net cin is not matching any net"), 12 s; part of `divider::layout_faults` (lobench faults).
 
 ### Sign-off changes
@@ -460,7 +459,7 @@ layout sign-offs took ~140 s.  The three counter decks are ~15 of the 34 CPU-min
 At load ~15: assembled sign-off alone 44.5 s wall (`divider_assembled_signs_off`); counter row
 DRC 32.5 s / LVS 6.6 s; chain DRC 30 s / LVS 10 s.
 
-### Planted faults (all caught, `cargo test --release --lib divider_layout_faults -- --ignored --nocapture`, 78 s at load ~11, LOBENCH_JOBS=2)
+### Planted faults (all caught, `lobench faults` group "divider layout faults", 78 s at load ~11, LOBENCH_JOBS=2)
 
 | fault | checker | result |
 |---|---|---|
@@ -508,11 +507,11 @@ via stacks and stubs, not the track lengths, dominate), not kept.
 
 Layout state with the change: CML chain 303.9 x 147.3 um (was 238.6 x 134.7: the slave rows are
 longer), DRC clean, LVS Match (`chain_layout_signs_off`, 71 s); assembled divider 359.1 x 237.3 um
-= 0.0852 mm2, DRC clean (118.5 s), LVS Match (23.6 s) (`divider_assembled_signs_off`); the
+= 0.0852 mm2, DRC clean (118.5 s), LVS Match (23.6 s) (`lobench signoff divider`); the
 via-opened fault is still caught (`cargo test --release --test divider_layout`, good Match / fault
 Mismatch, 11.9 s).
 
-**Measured** (`cargo test --release --lib divider_postlayout_characterize -- --ignored --nocapture`,
+**Measured** (`lobench study divider-stage1`,
 stage 1 loaded by schematic stage 2, ideal sine around the replica; pass = divides by 2, lock > 0.9,
 output swing > 100 mV; "min amplitude" = lowest grid point above which all divide, grid
 12.5/25/35/50/70/100/150/200/300 mV differential peak at 27.5 GHz; "max f" = highest point of
@@ -557,8 +556,8 @@ corners; counter M = 9 / 14 at ss, 9 at tt; assembled DRC clean / LVS Match; ext
 **Checks.**  `postlayout::check` is now in both forms: the short form (CI) runs the extracted stage 1
 at 150 mV, 27.5 GHz, ss (one deck; the schematic point is a `divider_sens` short deck); the long form
 the amplitude grid, schematic and extracted.  Planted fault: the same extracted netlist with every
-capacitor doubled must fail (`cargo test --release --lib divider_postlayout_fault -- --ignored
---nocapture`: 10 output edges in 32 cycles, lock 0.02: caught, 9.8 s).
+capacitor doubled must fail (`lobench faults`, group "divider post-layout C x2" since issue 15:
+10 output edges in 32 cycles, lock 0.02: caught, 9.8 s; 3.6 CPU-s alone).
 
 ### Counter long form bounded
 
@@ -573,8 +572,8 @@ long form now checks the counter as follows (`counter::signoff(false)`):
    input stops, the ripple settles for 4 ns, and the deck reads the X edges seen out of reset and every
    ripple flop's Q: the logical count `Q xor P` must equal `P + edges`.  M = 1028 (P = 511) carries
    through all ten ripple bits on its first count; the band ends' programs carry into bits 4-6 within
-   the window.  Planted fault (ripple flop u5 holding, D = Q): `cargo test --release --test
-   divider_counter counter_window_fault -- --ignored --nocapture` -> good (5 edges, read 516,
+   the window.  Planted fault (ripple flop u5 holding, D = Q): `lobench faults`, group
+   "counter carry window: u5 holds" since issue 15 (95 CPU-s alone, both decks) -> good (5 edges, read 516,
    expected 516), fault (6, read 501, expected 517): caught;
 3. **gate-level model of every ratio** (`cells/divider/logic.rs`): the same `counter_subckt()` text
    parsed and simulated with the kit cells' functions (from the kit Verilog; unit delays, input half
@@ -589,8 +588,7 @@ programs) and the swallow *with the band programs' bit pattern* at transistor le
 exercised at transistor level only with the small programs (M = 9, 14: low bits), and their logic for
 every band program by the gate-level model.  What is new: every ratio of both sweeps (354) is checked
 logically, instead of 4.  The old whole-period decks are `make divider-long`
-(`counter::signoff_full_length`, `cargo test --release --test divider_counter counter_full_length --
---ignored`; hours), not part of `make`.
+(`counter::signoff_full_length`, `lobench study counter-full-length`; hours), not part of `make`.
 
 ### Cost of the long form (`lobench signoff divider`)
 
@@ -642,8 +640,9 @@ from the stages that run slowly and from DC-only branches (`Divider::default()`,
 | design chain current | 2.985 mA | 2.715 mA (-0.27 mA) |
 
 Measured, whole /16 chain, 20 GHz 300 mV (the `pll_power` cml_prescaler deck), old and new values side by side
-(`cargo test --release --test divider_power -- --ignored --nocapture`, 89 s wall with 2 jobs, ignored = not in CI; asserts both divide, >= 0.25 mA
-less at every corner and >= 0.7 mW at ff 85 C hi; planted fault `LOBENCH_DIV_POWER_FAULT=1` (new = old values) fails it: saved 0.000 mA, 90.6 s):
+(`lobench study divider-power`, 89 s wall with 2 jobs; it was an ignored test that asserted both divide, >= 0.25 mA
+less at every corner and >= 0.7 mW at ff 85 C hi, with a planted fault `LOBENCH_DIV_POWER_FAULT=1` (new = old values) that failed it: saved 0.000 mA, 90.6 s;
+the study prints the same lines, the env switch is gone):
 
 | corner | before | after | saved | last-stage swing before / after |
 |---|---|---|---|---|
@@ -663,7 +662,7 @@ Margins not measured here: stage 3/4's own maximum frequency at ss (the chain at
 3.4 GHz input; how far above is not searched); the chain + interface together (the interface still gets an ideal
 square in its bench; the last stage's followers now 20 uA: ~2 V/ns into ~10 fF [calc]).
 
-PLL total with the new divider (`cargo test --release --test pll_power -- --ignored --nocapture pll_power_ci_corners`,
+PLL total with the new divider (`lobench signoff pll`, its pll_power decks at the ci corners; then the ignored test `pll_power_ci_corners`,
 581 s wall, LOBENCH_JOBS=2): typ 25.12 mW (cml_prescaler 6.73), **ff bcs 85 C hi 29.52 mW** (cml_prescaler 7.63; was
 30.31 / 8.41), ff bcs -40 C hi 28.93 mW (7.39): PASS against the 30 mW limit, 0.48 mW left at the worst corner.
 

@@ -265,8 +265,7 @@ the exact network and the measured tuning curves; the arithmetic is `python3 scr
 
 *Measured KVCO [sim].*  The VCO's own tuning deck (`cells/vco/bench.rs::tuning_deck`, schematic, 0.2 ps
 step x STEP_CAL), seven vtune points 0.3..0.9 V, all 16 bands at typ and bands 0, 1, 9-14 at the vco_tuning
-ci corners (`LOBENCH_JOBS=2 VCO_CORNERS=... VCO_BANDS=... cargo test --release --test loop_kvco
-measure_vco_curves -- --ignored --nocapture`, 326 s for 16 decks; the table is committed as
+ci corners (`lobench study vco-curves`, 326 s for 16 decks; the table is committed as
 tests/cases/vco_tuning_curves.csv).  Band 0/7/8/15 at 0.3/0.6/0.9 V reproduce docs/vco-notes.md to the MHz.
 KVCO at a point = the measured segment slopes placed at their midpoints, interpolated; the band is the one
 holding the channel with vtune nearest mid-window (what a band search with a 0.6 V precharge picks).

@@ -33,8 +33,8 @@ other helpers, LOBENCH_JOBS=2 at most); the tables further down this file (pll_s
 pll_phase_noise) are the 366 MHz/V state and are kept as the "before".
 
 **KVCO measured** (the VCO's own tuning deck, schematic, seven vtune points; tests/cases/vco_tuning_curves.csv;
-`LOBENCH_JOBS=2 VCO_CORNERS=<corners> VCO_BANDS=<bands> cargo test --release --test loop_kvco measure_vco_curves
--- --ignored --nocapture`: 16 bands at typ in 326 s, 16 decks at ss/ff in ~270 s):
+`lobench study vco-curves`, which runs the table's 32 decks (16 bands at typ in 326 s, 16 decks at ss/ff in ~270 s,
+LOBENCH_JOBS=2); it was `measure_vco_curves`, an ignored test, until issue 15):
 
 | | tt 27 nom | ss_wcs_wcs_wcs_85_lo | ff_bcs_bcs_bcs_m40_hi |
 |---|---|---|---|
@@ -75,8 +75,9 @@ Why the MIM does not shrink (hand analysis): at a fixed loop shape C_total ~ KVC
 40.6 / 22.9 pA/rtHz at 10 kHz / 1 MHz with both branches on at tt; the filter term matches the hand analysis's
 -98.3.)  Limit -90: met with 2.1-3.2 dB, was 5 dB.  docs/plots/pll_phase_noise.svg is the new tt case.
 
-**Reference spur, transistor-pump loop** (`LOBENCH_JOBS=2 cargo test --release --test cp_spur cp_tpump_spur_fault
--- --ignored --nocapture`, 4 decks, 460 s wall, 13.4 CPU-min; the compensated compact pump, `ChargePump::default()`):
+**Reference spur, transistor-pump loop** (measured with the ignored test `cp_tpump_spur_fault`, 4 decks, 460 s wall, 13.4 CPU-min; since issue 15
+the nominal rows are `lobench signoff pll`'s pll_spur decks and the fault rows `lobench faults`' group "up mirror
+width halved: spur", both at the pll_spur ci corners; the test is removed, git keeps it at commit 2450c4a; the compensated compact pump, `ChargePump::default()`):
 
 | case | loop pulses dn / up | A1 halves | **spur** (phase x-check) | before (366 MHz/V, old filter) |
 |---|---|---|---|---|
@@ -93,8 +94,8 @@ slow wander: a dither of a few tens of ps around zero phase error (VCO phase -3.
 which KVCO 1.181 GHz/V turns into 3.2x more frequency than before.  The fault at tt grows without settling
 (a mirror at half current and the loop's static offset of ~880 ps): it trips the limit by 18 dB even in the
 first half of the window (A1 18.4 uV: -43 dBc).  The old filter at the real KVCO (what the datasheet's loop
-really was): **-45.95 dBc** (x-check -41.3), worse.  What-if filters at tt (`SPUR_FILTERS=... cargo test
---release --test cp_spur cp_tpump_spur_filters -- --ignored --nocapture`, ~3 min per deck):
+really was): **-45.95 dBc** (x-check -41.3), worse.  What-if filters at tt (the what-if test `cp_tpump_spur_filters`,
+~3 min per deck; removed in issue 15, git keeps it at commit 2450c4a):
 
 | filter at tt, nominal pump | MIM | spur (x-check) |
 |---|---|---|
@@ -137,8 +138,7 @@ there, as the sign-off would judge the row.  Lock at the pll_lock ci corners (80
 80 us, ss 29.4 us); the decks run at 1.7 s per simulated us against 28.9 before.
 
 **Lock** (transistor PFD + pump + filter, behavioural VCO + /N at 1.181 GHz/V; stated start 0.3 % low):
-`LOBENCH_JOBS=1 LOCK_CORNERS=tt_typ_typ_typ_27_nom cargo test --release --test pll_lock pll_lock_at -- --ignored
---nocapture` (= `make lock`'s deck at one corner; 80 us in 323 s, 4.0 s/us):
+`make lock` (`lobench lock`, the three ci corners' decks; the tt deck alone was 80 us in 323 s, 4.0 s/us):
 
 | | tt 27 nom | ss_wcs_wcs_wcs_85_lo | ff_bcs_bcs_bcs_m40_hi |
 |---|---|---|---|
@@ -157,9 +157,9 @@ of V_tune x 1.181 GHz/V; at 366 MHz/V the same tune dither is +-5 ppm and hid in
 +-75 ppm at ff -40 hi (V_tune period means spread over 1.9 mV), with the PFD phase steady within a few mrad.
 ss, where the pump is slow, locks cleanly.  So lock_time fails at tt and ff with the built VCO's KVCO for the same
 reason as the tt spur (the transistor PFD + pump's behaviour near zero phase error); the limit (60 us) is not
-revised.  (Commands: `LOBENCH_JOBS=1 LOCK_CORNERS=<corner> cargo test --release --test pll_lock pll_lock_at --
---ignored --nocapture`; `make lock` runs the same three decks.)  Not numerics: the same two decks with reltol 1e-5
-instead of the bench's 1e-4 (`LOCK_RELTOL=1e-5`, 286 / 307 s) give the same picture: tt acquisition peak +750 ppm,
+revised.  (Command: `make lock`, the same three decks.)  Not numerics: the same two decks with reltol 1e-5
+instead of the bench's 1e-4 (the what-if test `pll_lock_at` with `LOCK_RELTOL=1e-5`, 286 / 307 s; removed in issue 15,
+git keeps it at commit 2450c4a) give the same picture: tt acquisition peak +750 ppm,
 then a regular -9 / +9 / 0 ppm pattern with excursions to 19 ppm (10 of the 78 periods after 30 us outside 10 ppm,
 the last at 80 us); ff -40 hi +-70 ppm (66 of 78 outside).  Where it comes from is not found here: the event
 charge of the compensated pump is consistent event to event at zero error (docs/cp-notes.md), so the suspect is
@@ -190,6 +190,11 @@ self-cascode pump; with the compact pump main's own loop already fails lock at f
 | tests/cp_spur.rs `cp_tpump_spur_fault`, `cp_tpump_spur_filters` (new, ignored) | nominal and fault at tt / ff 85 hi; what-if filters | 460 s; ~3 min per deck |
 | cells/pll/layout.rs `old_filter_area` (new, ignored) | whole-PLL area with the old filter (plan search only) | 1.8 s |
 | cells/filter unit tests, cells::pll lib tests | unchanged, pass | 0.01 s, 4.4 s |
+
+(Issue 15: no test is ignored any more.  `measure_vco_curves` is `lobench study vco-curves`, `old_filter_area` is
+`lobench study old-filter-area`, `pll_lock_at` is `make lock` (its what-if switches LOCK_CORNERS, LOCK_KVCO, LOCK_FILTER,
+LOCK_RELTOL are gone), `cp_tpump_spur_fault` is `lobench signoff pll` plus `lobench faults`, and `cp_tpump_spur_filters`
+was removed; git keeps them all at commit 2450c4a.)
 
 ## pll_spur (issue 6 item 2)
 
@@ -269,8 +274,8 @@ Each new-CML deck also divides by 16, phase-locked (output swing 242 / 222 / 221
 ### Interface + counter power re-measured (2026-12-16, pll-top branch)
 
 The interface + counter deck of `power.rs` alone at the pll_power ci corners (1 h timeout, two decks at a
-time, machine load ~25-40): `LOBENCH_BUILD=build/cpow cargo test --release --lib counter_power_ci -- --ignored --nocapture`
-(`power::counter_power`).  All three finished:
+time, machine load ~25-40): the ignored test `counter_power_ci`
+(`power::counter_power`; removed in issue 15: the same deck is part of `lobench signoff pll`'s pll_power at the ci corners, in `make`).  All three finished:
 
 | corner | interface + counter | deck time |
 |---|---|---|
@@ -402,8 +407,8 @@ Floor plan: `plan_specs()` lists 15 arrangements; each is laid out and routed an
 bounding box is kept (`PllLayout::plan` and `tried`, also written into the area note).  A block on an
 RF net (vco_tp/vco_tm, div_inp/div_inn) must be the first of its column, next to the channel: the
 smallest plan without that rule (pump at the channel, divider above it: 1.2586 mm2) ran div_inp/div_inn
-~550 um on 0.4 um Metal5 + 100 um of Metal4 up a side gap.  Tries on this branch's blocks (probe:
-`cargo test --release --lib probe_layout -- --ignored --nocapture`):
+~550 um on 0.4 um Metal5 + 100 um of Metal4 up a side gap.  Tries on this branch's blocks (the tried plans are
+listed in the area note that `lobench signoff pll_layout` writes; the probe test `probe_layout` was removed in issue 15):
 
 | plan (upper row columns \| lower row columns; `/` = stacked) | area mm2 |
 |---|---|
@@ -430,7 +435,7 @@ Measured 2026-12-16 on commit 7f415da (load ~30 on 8 cores):
 | LVS deep | same | **Match** (21.6 s); cross-reference: pll_top, vco_core, divider, pfd, cp, loop_filter and 14 kit cells, each matched (divider_cml, cml2cmos and div_counter are flattened into `divider` in the layout, so into it in the reference too; no black box) |
 | long form cost | `/usr/bin/time -v lobench signoff pll_layout` | 141.6 s wall, 156 CPU-s |
 | short form (CI `signoff-pll_layout`) | `lobench signoff pll_layout --short` | Match, 19.7 s wall, 18.7 CPU-s |
-| faults: vtune track opened; fb track (divider out -> PFD) opened | `cargo test --release --lib top_faults -- --ignored --nocapture` (= the pll group of `lobench faults`) | both caught by deep LVS, 34.4 s wall for the two (the fb row is new: +~15 s in CI) |
+| faults: vtune track opened; fb track (divider out -> PFD) opened | `lobench faults`, group "pll top-level layout faults" | both caught by deep LVS, 34.4 s wall for the two (the fb row is new: +~15 s in CI) |
 
 A DRC error found on the way (TM1.b, 1.5 um < 1.64 um): a pump supply pin close to the block edge,
 escaping on TopMetal2, got two TopMetal1 pads (the stack at the pin and the one at the wire's end)
@@ -486,7 +491,7 @@ Measured (this branch, load from other helpers on the machine):
 | LVS deep | same | **Match** (26.9 s), 34 ports |
 | long form cost | `/usr/bin/time -v lobench signoff pll_layout` | 154.6 s wall, 190 CPU-s |
 | short form (CI) | `lobench signoff pll_layout --short` | Match; 34.8 s wall, 31 CPU-s alone (50.8 s wall with the fault run beside it) |
-| faults | `cargo test --release --lib top_faults -- --ignored --nocapture` | vtune opened, fb opened, **buffer's vco_tp input opened (new)**: all 3 caught by deep LVS, 86.7 s (the new row adds ~30 s) |
+| faults | `lobench faults`, group "pll top-level layout faults" | vtune opened, fb opened, **buffer's vco_tp input opened (new)**: all 3 caught by deep LVS, 86.7 s (the new row adds ~30 s) |
 
 Why the area grew 2.2x: the buffer as generated is a 2.13 mm long single column of rows (every
 mirror unit and MIM its own row), and whatever way it is placed its long side sets one side of the
@@ -504,7 +509,7 @@ C1 = 16 square MIM units of 71.795 um (was 100 of 28.685 um; the kit allows 5625
 long units in a side column above the resistors, sized from the space the column offers
 (`layout::side_cap_len_um`, `cap_rect`).  All bottom plates share one Metal5 plate: the deck's Slt.c.M5
 looks at `Metal5.not(MIM)` only, so the old limit of 28.75 um per unit (Metal5 plate under 30 um) was not
-needed; shown live by `cargo test --release --lib slit_rule_sees_a_plate_without_mim -- --ignored`: a
+needed; shown live by `lobench faults`, group "filter M5 plate without MIM" (a fault check since issue 15): a
 40 x 40 um Metal5 plate without MIM beside the filter gives exactly `Slt.c.M5 1`.  Resistors (R1 reversed,
 R3) stand in the side column under C2/C3; the cp riser runs over the cp ends only, the tune riser over
 R3's tune end only, x1 leaves at the corner next to C1.  The drawing is mirrored in x so that the column
@@ -514,7 +519,7 @@ and the pins are at the left (next to the VCO in the top level).
 |---|---|---|
 | bounding box | 370.8 x 443.6 um = 0.1645 mm2 | **324.0 x 291.4 um = 0.0944 mm2** (plates 88 853 um2 = 94 % of it) |
 | `lobench signoff filter` | DRC clean, LVS Match, extracted error 1.29 % | schematic error 0.33 %, DRC clean (63.2 s), LVS Match (14.6 s), extracted error **2.11 %** (limit 3 %); 65 s wall, 54 CPU-s |
-| planted faults (`cargo test --release --lib filter_layout_faults_caught -- --ignored`) | | open_net (LVS), cut_spacing (DRC M1.b), short_cp_tune (LVS): all caught |
+| planted faults (`lobench faults`, group "filter layout faults") | | open_net (LVS), cut_spacing (DRC M1.b), short_cp_tune (LVS): all caught |
 
 The extracted error grew from 1.29 to 2.11 % (|H| at 1.5625 MHz: 0.3895 vs 0.3979 ideal): the long C3 and
 its riser carry 32.5 fF to vss and 14.6 fF to cp in the Magic extraction (from
@@ -554,7 +559,7 @@ Measured (`lobench signoff pll_layout`, machine shared with 4 helpers):
 | LVS deep | Match (58.4 s), 34 ports |
 | long form | 373 s wall, 194 CPU-s (3 what-ifs included) |
 | short form (CI) | `lobench signoff pll_layout --short`: LVS Match; 98.9 s wall, 33.9 CPU-s with a fault run and other helpers beside it |
-| planted faults | `cargo test --release --lib top_faults -- --ignored`: vtune opened, fb opened, buffer vco_tp input opened: all 3 caught (164.7 s loaded; again on the final commit, 115.2 s) |
+| planted faults | `lobench faults`, group "pll top-level layout faults": vtune opened, fb opened, buffer vco_tp input opened: all 3 caught (164.7 s loaded; again on the final commit, 115.2 s) |
 | unit tests (CI) | `cargo test --release --lib cells::pll::layout`: 11 tests, 9.3 s wall, 10.0 CPU-s (the plan search with cached escapes: 60 plans ~2.4 s per `layout()`); `cells::filter`: 5 tests, 0.05 s |
 
 A DRC error found on the way: the slot's pins at a third of 184 um (61.333 um) were off the 5 nm grid (52

@@ -55,8 +55,7 @@ A 0.025 ps run costs about 8 x a 0.2 ps run, which the CI budget does not allow.
 
 ## Tuning (typ, 0.2 ps x 1.0133; see the final table in the signoff output)
 
-Short form (`cargo test --release --test vco_signoff vco_short_signoff_passes -- --ignored --nocapture`,
-the same function as `lobench signoff vco --short`), typ corner, 4 bands x vtune 0.3/0.6/0.9 V, frequencies
+Short form (`lobench signoff vco --short`), typ corner, 4 bands x vtune 0.3/0.6/0.9 V, frequencies
 x 1.0133 step calibration:
 
 | band | fmin GHz | fmax GHz | KVCO GHz/V (min..max) | KVCO ratio | tank amp V (diff pk) |
@@ -125,7 +124,7 @@ measured in the full bench: ss 0.53 V at 17.5 GHz, 0.65 V at 22 GHz, 0.80 V at 2
 
 The sweep above was run with a throw-away script (not committed) on the same circuit; the chosen point
 (140 um / 8 um, mirror units 20/1.0 um, bases at 0.97 VDD) is re-measured by the committed bench
-`bench::buffer_deck` (`cargo test --release --test vco_signoff vco_buffer_alone -- --ignored --nocapture`,
+`bench::buffer_deck` (`lobench study vco-buffer`,
 12 s on a quiet machine):
 
 | corner | f GHz / tank drive V | Pout dBm | buffer Idd mA (with bias) | emitter min V | collector diff peak V |
@@ -139,8 +138,8 @@ about 1 dB but pulls the ff band top below 27.5 GHz (see the ss subsection below
 ### Measured in the VCO bench (core + buffer, tuning decks)
 
 Short-form bands (0, 7, 8, 15) x vtune 0.3/0.6/0.9 V at the five corners of the vco_tuning and vco_output
-`ci` sets (`VCO_CORNERS=tt_typ_typ_typ_27_nom,ss_wcs_wcs_wcs_85_lo,ff_bcs_bcs_bcs_m40_hi,ss_wcs_typ_wcs_85_lo,ff_bcs_typ_bcs_m40_hi
-cargo test --release --test vco_signoff vco_tuning_at_corners -- --ignored --nocapture`, 32 min wall on the
+`ci` sets (the ignored test `vco_tuning_at_corners` at these five corners, removed in issue 15 (git keeps it at
+commit 2450c4a); the vco_tuning ci corners of today are `lobench signoff vco [--short]`), 32 min wall on the
 loaded machine; figures from the decks' logs, frequencies x 1.0133):
 
 | corner | tuning low-high GHz | overlap 7/8 | KVCO ratio (worst band) | Pout min dBm (where) | Idd mA | P mW |
@@ -208,8 +207,8 @@ and uses the larger. **Boost check**: seed 1 is also run at 1000x with the same 
 random numbers), so the ratio c(4000x)/c(1000x) is not diluted by sampling scatter: it must be 3-5
 (ideal 4), else the result is the simulator's floor or non-linear.
 
-Measured with this bench (typ, band 8, vtune 0.6 V, f0 21.437 GHz; `cargo test --release --test
-vco_signoff vco_phase_noise_typ -- --ignored --nocapture`):
+Measured with this bench (typ, band 8, vtune 0.6 V, f0 21.437 GHz; `lobench signoff vco --short`,
+its phase-noise bench at typ):
 
 - `.noise` static case: tank-equivalent noise current 30.60 pA/rtHz -> rms 15.30 uA at NT 2 ps.
 - Sizing check: rms v(tp,tm) 0.478 mV from the `.noise` integral (1-100 GHz) vs **0.479 mV** from the
@@ -244,9 +243,8 @@ vco_signoff vco_phase_noise_typ -- --ignored --nocapture`):
 
 With the L-match buffer (vco-buffer branch) every short-form figure passes at every ci corner: see
 "Output power and current", "Measured in the VCO bench". The table below is the **old** buffer's
-(bias 0.92 VDD, 4 um mirror units, 14 mA into the 50 ohm directly), kept for the comparison; run with
-`VCO_CORNERS=... cargo test --release --test vco_signoff vco_tuning_at_corners -- --ignored --nocapture`
-(`VCO_BANDS=0,15` restricts the bands, a dev aid).
+(bias 0.92 VDD, 4 um mirror units, 14 mA into the 50 ohm directly), kept for the comparison; run then with
+the ignored test `vco_tuning_at_corners` (removed in issue 15; git keeps it at commit 2450c4a).
 
 | corner | tuning low-high GHz | overlap 7/8 | KVCO ratio | Pout min dBm | Idd mA |
 |---|---|---|---|---|---|
@@ -373,8 +371,7 @@ coordinate is computed from the drawn devices' sizes (no hand coordinates):
   has Mv1p/Mv1m w=23.46u ng=23, Ccx1p/Ccx1m 14.5 um, Rrx1p/Rrx1m 0.5/10 um), 55 single fingers merged
   back (varactors 2 x 23, switches), npn fixes applied on both pair devices, C extraction 158 parasitic C,
   RC extraction of tp/tm 206 resistors, guard-ring script clean; 77.6 s wall, 58 s user CPU (load 7-11).
-  Extracted tank: tp total 48.6 fF (vss 28.1, tm 3.1). Faults (`cargo test --release --lib -- --ignored
-  --nocapture vco_layout_faults_are_caught`, 80.7 s): control LVS Match; tail short LVS Mismatch; bank
+  Extracted tank: tp total 48.6 fF (vss 28.1, tm 3.1). Faults (`lobench faults`, group "vco layout faults", 80.7 s): control LVS Match; tail short LVS Mismatch; bank
   spacing DRC TM1.b 1; ring deleted GR.1: all caught.
 - Size (direct varactor, before vco-cross): 165 x 299 um bounding box = 0.0494 mm2 (spiral included); guard ring 165.1 x 136.2 um
   (was 149 x 1045 um, ring 149.5 x 883.4 um).
@@ -390,7 +387,7 @@ coordinate is computed from the drawn devices' sizes (no hand coordinates):
 - The spiral is a child cell (`vco_spiral`) and LVS runs in deep mode (flat, the IND texts also name the
   nets and the ports come out as `LA,tp` and mismatch).
 - The rppd's two heads are interchangeable for LVS and Magic: the bank node is drawn on the top head.
-- Sign-off (`lobench signoff vco_layout`, also `cargo test --release -- --ignored vco_layout_signoff`, and
+- Sign-off (`lobench signoff vco_layout`, and
   inside `lobench signoff vco`, short form included), shared machine (load 25-32 on 8 cores):
   DRC full deck, no density: clean, 25-49 s; LVS deep: Match, 8-16 s; Magic C extraction 1.4-4 s (135
   parasitic C); Magic RC extraction of tp/tm 4.2 s (204 resistors); guard-ring script clean, 3-5 s;
@@ -443,7 +440,7 @@ coordinate is computed from the drawn devices' sizes (no hand coordinates):
   1.0 um: DRC TM1.b 1 (caught; a notch, the plates share the spine); guard ring's Activ deleted: GR.1
   (caught). On the final layout the test took 36 s wall (control + three faults). On the vco-post layout (split-contact switches, Metal5
   straps): control Match, tail short LVS Mismatch, bank spacing DRC TM1.b 1, ring deleted GR.1: all caught,
-  99 s wall on the shared machine (`cargo test --release --lib -- --ignored --nocapture vco_layout_faults_are_caught`).
+  99 s wall on the shared machine (`lobench faults`, group "vco layout faults").
 
 ### Extracted tank parasitics (Magic, C only; fF per side; `build/vco/verify/ext/vco_core.fixed.spice`)
 
@@ -457,8 +454,8 @@ coordinate is computed from the drawn devices' sizes (no hand coordinates):
 | + Metal5 plate on the units, 3 um strap (vco-post final) | 57.7 | 36.8 | 5.7 | - | 3.1 | 8.4 | 18.5 |
 
 Across each off switch, a_k-c_k (bits 3 / 2 / 1 / 0), printed by the sign-off since vco-post
-(`tank_cap_summary`; `cargo test --release --lib print_tank_caps -- --ignored --nocapture` for any
-netlist in `VCO_EXT`): vco-core final 10.60 / 5.27 / 2.68 / 1.43 fF; split-contact switches 3.16 / 1.54 /
+(`tank_cap_summary`; the dev test `print_tank_caps` that printed it for any netlist was removed in
+issue 15): vco-core final 10.60 / 5.27 / 2.68 / 1.43 fF; split-contact switches 3.16 / 1.54 /
 0.79 / 0.45 fF; final 3.00 / 1.50 / 0.76 / 0.42 fF (-72 %). a_k totals final 18.5 / 11.4 / 9.8 / 8.4 fF
 (were 27.7 / 15.8 / 12.7 / 10.9); of a3's 18.5 fF, 8.8 fF go to vss, 5.2 fF to tp (fringe around its own
 MIMs), 3.0 fF to c3, 1.4 fF to b3.
@@ -472,8 +469,7 @@ TopMetal1 line costs 0.75 fF, 0.44 % of the band-0 tank.
 
 ### Post-layout tuning (typ)
 
-**vco-post (current layout and extraction)**: `cargo test --release --lib -- --ignored --nocapture --exact
-cells::vco::signoff_layout::post::vco_post_layout_check` after `lobench signoff vco_layout` (RC netlist,
+**vco-post (current layout and extraction)**: `lobench signoff vco` (the long form's post-layout check; RC netlist,
 fingers merged; 198 s of simulation, 5.0 min wall with the build, LOBENCH_JOBS=2):
 
 | band | vtune V | f schematic GHz | f extracted GHz | shift | extracted amplitude V |
@@ -629,15 +625,14 @@ Result (default sizes): mirror in 3 devices of 27/27/26 fingers, 16 rows in 4 co
 - `lobench signoff vco_buf_layout --short` (commit b03d623): DRC full deck, no density, clean (0 items in
   `build/vco_buf/verify/drc/vco_buf_vco_buf_full.lyrdb`, 76.8 s under load), LVS deep Match (16.9 s, "Netlists
   match" in the log); 77.3 s wall, 48.4 s user (`/usr/bin/time`, machine shared with 4 helpers).
-- Planted faults (`cargo test --release --lib vco_buffer_layout_fault_caught -- --ignored --nocapture`,
-  also `lobench faults` group "vco buffer layout faults"): control (good layout, same CDL) LVS Match; mirror
+- Planted faults (`lobench faults` group "vco buffer layout faults"): control (good layout, same CDL) LVS Match; mirror
   units 10 % narrow: Mismatch (caught); **new:** one mirror unit missing (`buf_ratio` 79 drawn, 80 in the
   CDL, i.e. one finger short in the combined device): Mismatch (caught). 72.6 s wall.
 - Unit tests (`cargo test --release --lib cells::vco::buffer_layout`, 6 tests, 1.6 s wall):
   `mirror_chunks_keep_every_unit` (gate count and total W for F = 1, 7, 27, 80; finger width = unit width),
   `buffer_is_compact_and_draws_the_rf_rows_last` (bbox <= 0.03 mm2: the previous generator gives 0.065 mm2,
   measured with the dev probe; last row is cc1), and the earlier ones. Dev probe:
-  `cargo test --release --lib probe_chunks -- --ignored --nocapture` (writes build/bufdev/vco_buf.gds).
+  `probe_chunks` (wrote build/bufdev/vco_buf.gds; removed in issue 15, git keeps it at commit 2450c4a).
 - Whole PLL, this branch (old 0.263 mm2 pump), `lobench signoff pll_layout`: **1073.7 x 712.8 um = 0.7653 mm2**
   (was 0.7711 with the 285.8 x 228.9 buffer), DRC full deck clean (230.8 s), LVS deep Match (45.8 s, 34
   ports), 240.7 s wall, 177 s user; tank core -> buffer vco_tp 226.0 / vco_tm 227.2 um. (A first run had
@@ -677,11 +672,11 @@ side (all of this is kept in the compact plan). Result then: 9 columns, 228 x 28
   now beside the buffer in the lower row its branch (Metal5 ~112 um down to the divider + Metal4 ~270-320 um
   along the track) is counted. The printed routes give the real core-to-buffer paths: vco_tp TM1 118.1 +
   M5 21.4 + M4 track 56.1 (x 30.2 -> 86.3) + M5 17.2 + M3 9.9 = 222.7 um; vco_tm 118.1 + 23.2 + 56.9 +
-  15.4 + 9.9 = 223.5 um (shorter than the 255 um before, symmetric within 0.4 %; from `cargo test
-  --release --lib probe_layout -- --ignored --nocapture`). The metric (or the test) in cells/pll needs
+  15.4 + 9.9 = 223.5 um (shorter than the 255 um before, symmetric within 0.4 %; from the probe test
+  `probe_layout`, removed in issue 15; `lobench signoff pll_layout` draws the same layout). The metric (or the test) in cells/pll needs
   to separate the divider branch; the first fold (pins on the top edge, commit 8b2b29f) failed it too,
   with real asymmetric routes (703.5 / 964.1 um).
-- `cargo test --release --lib vco_buffer_layout_signoff -- --ignored --nocapture`: DRC (full deck, no
+- `lobench signoff vco_buf_layout`: DRC (full deck, no
   density) clean, 40 s; LVS (deep) Match, 6.5 s (quiet machine; one-column plan). Also run by
   `lobench signoff vco`. First run: 52182 off-grid errors and an LVS mismatch, both from the divider's rppd length 1.3846 um
   (off the 5 nm grid, every later row shifted off it; LVS compares sizes exactly): lengths now on 10 nm.
@@ -699,8 +694,7 @@ LOBENCH_JOBS=2 on the shared machine (load 15-25 on 8 cores).
 
 ### Before: the drawn varactor
 
-`VCO_CORNERS=tt_typ_typ_typ_27_nom,ss_wcs_wcs_wcs_85_lo,ff_bcs_bcs_bcs_m40_hi cargo test --release --test
-vco_signoff vco_tuning_at_corners -- --ignored --nocapture` (12 decks, 5 min 31 s wall, 7.1 CPU-min):
+`lobench signoff vco --short` (its tuning decks at the three ci corners: 12 decks, 5 min 31 s wall, 7.1 CPU-min):
 
 | corner | band | f GHz at vtune 0.3 / 0.45 / 0.6 / 0.75 / 0.9 | KVCO ratio | tank amp V |
 |---|---|---|---|---|
@@ -716,8 +710,7 @@ Overlap 7-8: 38.3 / 23.9 / 38.9 %; tuning 18.150-28.415 / 17.724-28.626 / 18.561
 
 ### Why: C-V of the varactor per corner
 
-Small-signal C at 20 GHz of one side (80 um, gate at VDD, S/D at vtune; `cargo test --release --test
-vco_signoff vco_varactor_cv -- --ignored --nocapture`, 2 s):
+Small-signal C at 20 GHz of one side (80 um, gate at VDD, S/D at vtune; `lobench study varactor-cv`, 2 s):
 
 | vtune V | 0.0 | 0.3 | 0.45 | 0.525 | 0.6 | 0.675 | 0.75 | 0.825 | 0.9 | 1.2 |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -755,8 +748,8 @@ swing, 2A instead of A, which smooths the step over the whole window; and a devi
 four times its C per side. Netlist (`Vco::var_groups_text`):
 `Xv1p x1p tp x1p vss sg13_lv_nmos`, `Xcx1p x1p tm cap_cmim`, `Xrx1p vtune x1p vss rppd` and the mirror.
 
-Measured (`VCO_VAR=... VCO_TANK=... cargo test --release --test vco_signoff vco_kvco_variant -- --ignored
---nocapture`; spiral 126 um, bank LSB 4.6 um unless stated; worst KVCO ratio of bands 0/7/8/15):
+Measured (the dev test `vco_kvco_variant` with `VCO_VAR`/`VCO_TANK`, removed in issue 15, git keeps it at
+commit 2450c4a; spiral 126 um, bank LSB 4.6 um unless stated; worst KVCO ratio of bands 0/7/8/15):
 
 | variant | tt ratio / ss / ff | tuning low-high GHz tt / ss / ff | overlap 7-8 min | ss band 15 amp V, Pout dBm |
 |---|---|---|---|---|
@@ -794,8 +787,8 @@ smooths the C-V and drives the buffer:
 - moving the buffer's L-match down (load spiral 140 -> 150 um) lifts ss band 15 from -0.80 to +0.34 dBm
   but drops ss band 0 from +0.32 to -0.33 dBm.
 **V14 (`Vco::cross_candidate()`) passes every schematic row of the short form at the three ci corners**, with
-thin margins. `cargo test --release --test vco_signoff vco_cross_candidate_benches -- --ignored --nocapture`
-(`bench::signoff_with(&Vco::cross_candidate(), short, save = false)`: the same benches as `lobench signoff vco
+thin margins. `Vco::cross_candidate()` is `Vco::default()` since, so these are `lobench signoff vco --short`'s benches
+(`bench::signoff_with(&Vco::cross_candidate(), short, save = false)` at the time: the same benches as `lobench signoff vco
 --short`, without the layout stages; LOBENCH_JOBS=2, **7 min 44 s wall, 9.9 CPU-min**, machine at load 20-25):
 
 | corner | band | fmin-fmax GHz | KVCO GHz/V min..max | ratio | amp V | Pout min dBm | Idd mA |
@@ -843,8 +836,7 @@ gives -98 dBc/Hz from the feeds alone (-93.7 in all); V14 (`Vco::cross_candidate
 - **vco is back in cells/SIGNOFF** with its thin margins written there (ss output power 0.06 dB, ff band top
   0.17 GHz, ss KVCO ratio 0.16); the long form (16 bands) has not been run on it, and the post-layout check
   (long form only) is not gated.
-- Post-layout on this core (`cargo test --release --lib -- --ignored --nocapture --exact
-  cells::vco::signoff_layout::post::vco_post_layout_check`, typ, RC netlist, fingers merged; 3 min 56 s
+- Post-layout on this core (`lobench signoff vco`, the long form's post-layout check, typ, RC netlist, fingers merged; 3 min 56 s
   wall, 4.9 CPU-min): band 0 at vtune 0.3 / 0.6 / 0.9 V 26.609 / 27.340 / 28.118 -> 22.834 / 23.274 /
   23.741 GHz (-14.2 / -14.9 / -15.6 %); band 7 21.439..22.327 -> 19.602..20.175 (-8.6..-9.6 %); band 8
   20.764..21.569 -> 19.031..19.567 (-8.4..-9.3 %); band 15 17.862..18.422 -> 16.965..17.394 (-5.0..-5.6 %);
@@ -871,11 +863,12 @@ the schematic short sign-off still passes at the ci corners.  Result: **not reac
   `node_cap_table` (per node, fF, largest counterparts), `post_decks` / `post_results` (the post-layout decks
   of any `Vco`; also print KVCO per band), `run_for` / `layout_faults_for` (layout sign-off and planted faults
   of any `Vco`).
-- Dev tests: `vco_post_variants` (`VCO_VARIANTS="name:spec;..."`, all variants' decks in one queue; diagnosis
+- Dev tests (removed in issue 15, git keeps them at commit 2450c4a; `vco_variant_tuning` for b5a is
+  `lobench study vco-b5a`): `vco_post_variants` (`VCO_VARIANTS="name:spec;..."`, all variants' decks in one queue; diagnosis
   keys `drop=x|bank|tpvss|tptm|fringe` remove extracted capacitor groups from the extracted deck, `norc` uses
   the C-only netlist, `sch=<name>` reuses another variant's schematic decks, `bands=a+b`), `vco_variant_tuning`
   (`VCO_VARIANT`, schematic short-form decks at the ci corners or `VCO_CORNERS`, no phase noise),
-  `vco_variant_layout_signoff`, `vco_variant_layout_faults`.  Example:
+  `vco_variant_layout_signoff`, `vco_variant_layout_faults`.  Example, as it was run:
   `LOBENCH_JOBS=3 VCO_VARIANTS="base:;b5a:bits=5,lsb=3.9,sw=7,spiral=101" cargo test --release --lib -- --ignored
   --nocapture --exact cells::vco::signoff_layout::post::vco_post_variants`.
 
@@ -917,8 +910,7 @@ double count is there (RC ground = C-only total within 2 %); unit test
 "RC netlist tp to vss 48.66 fF (couplings counted twice) -> 28.13 fF".  The earlier post-layout tables in these
 notes (vco-core, vco-post, vco-cross) were measured with the double count; their C-only rows were not.
 
-**3. The default after the fix** (`cargo test --release --lib -- --ignored --nocapture --exact
-cells::vco::signoff_layout::post::vco_post_layout_check` after `lobench signoff vco_layout`; 1 min 39 s wall,
+**3. The default after the fix** (`lobench signoff vco`, the long form's post-layout check; 1 min 39 s wall,
 3.4 CPU-min user for the 8 decks with the build; the extraction itself is 5-6 s of the layout sign-off's 36 s):
 
 | band | f sch GHz (0.3/0.6/0.9 V) | f ext GHz | shift | KVCO sch GHz/V | KVCO ext GHz/V | amp ext V |
@@ -971,8 +963,7 @@ n-1; the overlap is the middle pair's):
 
 The varactor is the overlap lever (var30: the extracted 7-8 gap becomes 12.6 % overlap) but lowers R* (its C_min
 adds to both ends).  b5a is the only variant whose extracted core covers 17.49-27.75 GHz at typ with 24.9 % overlap (15-16).  Its
-schematic short-form decks at the ci corners (`VCO_VARIANT="bits=5,lsb=3.9,sw=7,spiral=101" cargo test --release
---test vco_signoff vco_variant_tuning -- --ignored --nocapture`, 12 decks; bands 0/15/16/31, five points):
+schematic short-form decks at the ci corners (`lobench study vco-b5a`, 12 decks; bands 0/15/16/31, five points):
 
 | corner | tuning low-high GHz | overlap 15-16 | KVCO ratio (worst band) | Pout min dBm (where) | amp bottom band V | Idd mA |
 |---|---|---|---|---|---|---|
@@ -980,8 +971,8 @@ schematic short-form decks at the ci corners (`VCO_VARIANT="bits=5,lsb=3.9,sw=7,
 | ss_wcs_wcs_wcs_85_lo | 17.368-31.767 | 37.5 % | **19.3** (31) | **-15.06** (band 31) | **0.09-0.12** | 12.7-14.0 |
 | ff_bcs_bcs_bcs_m40_hi | **18.976**-31.736 | 42.8 % | **2.74** (31) | +1.14 | 0.49 | 15.3-16.2 |
 
-b5a's layout (5 bits, 101 um spiral) is drawable as generated: `VCO_VARIANT="bits=5,lsb=3.9,sw=7,spiral=101" cargo
-test --release --lib -- --ignored --nocapture vco_variant_layout_signoff`: 159 x 284 um, DRC clean (18 s), LVS
+b5a's layout (5 bits, 101 um spiral) is drawable as generated: the dev test `vco_variant_layout_signoff` for that
+variant (removed in issue 15, git keeps it at commit 2450c4a): 159 x 284 um, DRC clean (18 s), LVS
 Match, 70 fingers merged, npn fixes on both pair devices, RC ground fix (tp 56.98 -> 27.97 fF), guard-ring script
 clean, 24 s; `vco_variant_layout_faults`: control Match, tail short LVS Mismatch, bank spacing DRC TM1.b 5, ring
 deleted GR.1: all caught, 19 s.  Its schematic fails:
@@ -1045,7 +1036,7 @@ ff), phase noise -96.0 dBc/Hz (boost check 3.45x), behavioural model 0.04 % / 1.
 pass (the RC ground fix printed in the core's stage).  `lobench signoff vco_layout`
 on this branch: DRC clean (28.2 s), LVS Match (6.7 s), 55 fingers merged, npn fixes on both pair devices, RC
 ground fix applied (tp 48.66 -> 28.13 fF, tm 48.99 -> 28.35 fF), guard-ring script clean; 36 s wall.  Planted
-faults (`cargo test --release --lib -- --ignored --nocapture vco_layout_faults_are_caught`, 37 s): control LVS
+faults (`lobench faults`, group "vco layout faults", 37 s): control LVS
 Match; tail short LVS Mismatch; bank spacing DRC TM1.b 1; ring deleted GR.1: all caught.
 **Gating proposal** for the post-layout check in the VCO's short form: its cost is one extraction (5-6 s inside
 the layout stage the short form already runs) plus 8 decks, 3.4 CPU-min measured here (about +33 % on the
