@@ -129,35 +129,28 @@ divider 9.8, vco 7.9, pfd 4.4, cp 2.3; with the VCO post-layout check running be
   carry windows at the band ratios, all 354 ratios in the gate-level model; DRC clean, LVS Match;
 - mirror (the chain's first proof).
 
-**`lobench faults`: 39 of 39 caught** (a3aa919; filter mis-size re-checked after the loop merge): every cell has a
-mis-sized device, a short and an open (LVS) and a spacing cut (DRC); the brief's five: up mirror halved (LVS,
-extracted mismatch 49.6 %, and the spur row at its ci corners: -48.5 dBc at ff_typ_typ_typ_85_hi against -50; at typ -56.1, since
-the pump's boosters no longer ring, docs/pll-notes.md), VCO tail shorted (LVS), divider via opened
-(LVS), cap-bank spacing (DRC TM1.b), guard ring deleted (rule script GR.1); top-level route opens.
-Since issue 15 three more groups (their checks ran only as ignored tests before): the divider's extracted stage 1
-with every capacitor doubled (post-layout check), the counter's ripple flop u5 holding (carry window, with the good
-counter beside it), a Metal5 plate without MIM beside the filter (DRC Slt.c.M5): 42 of 42 caught on branch
-no-ignore (`lobench faults` 403 s wall, 17.0 CPU-min on 2 jobs on the shared machine; the three groups alone
-0.06 + 1.59 + 0.29 CPU-min).
+**`lobench faults`: every planted fault caught** (45 rows on 4663a16): every cell has a mis-sized device, a
+short and an open (LVS) and a spacing cut (DRC); the brief's five: up mirror halved (LVS, extracted mismatch
+49.6 %, and the spur row at its ci corners: -48.5 dBc at ff_typ_typ_typ_85_hi against -50; at typ -56.1, since the
+pump's boosters no longer ring, docs/pll-notes.md), VCO tail shorted (LVS), divider via opened (LVS), cap-bank
+spacing (DRC TM1.b), guard ring deleted (rule script GR.1); top-level route opens; the divider's extracted stage 1
+with every capacitor doubled (post-layout check), the counter's ripple flop u5 holding (carry window), a Metal5
+plate without MIM beside the filter (DRC Slt.c.M5); the VCO guard ring 5 nm inside the generator's clearance (GR.4,
+the clearance passed from `RING_CLEAR`), a pump substrate-tie strip removed (cells/cp/substrate_ties.py, ST.1).
 
-**Open design failures (measured, reported in the datasheet, not gated):**
-- **PLL loop with the built VCO** (docs/pll-notes.md "Loop for the built VCO").  Until this session every loop
-  bench assumed KVCO 366 MHz/V; the VCO that was built has 1.181 GHz/V at 20 GHz (3.2x), so the earlier spur, lock and
-  closed-loop noise figures were for a VCO we do not have.  With the measured KVCO and the filter redesigned for it:
-  the transistor PFD + pump dither near zero phase error at tt and ff, so lock (10 ppm every period, 0.05 rad) is
-  not reached in 80 us at tt and ff_bcs_bcs_bcs_m40_hi (29.4 us at ss), and the tt transistor-pump spur is
-  -49.8 dBc (limit -50; ff -54.2, sf -55.4; the extracted-table loop, which has no switching transients, -87.1 /
-  -53.7 / -57.1).  Closed-loop phase noise at 1 MHz -92.1..-93.2 dBc/Hz (limit -90).  The lever is the pump's charge
-  near zero phase error, not the filter (what-if filters in the notes).
-- **Area** 0.5411 mm2 with the new filter (limit 0.5; the filter grew 0.094 -> 0.103 mm2).
-- **VCO post-layout**: band 0 falls 12-13 % (top 24.5 GHz against 27.5, overlap 7-8 a -5.7 % gap; typ), after the
-  RC netlist's double-counted tank couplings were removed.  No tank/bank variant meets the extracted and the
-  schematic window together within the power budget (docs/vco-notes.md "Re-centring study": the layout adds 87 fF per
-  side at band 0).  The schematic long form (16 bands x 5 points, 3 ci corners) passes with thin margins: ss output
-  power +0.06 dBm, ff band top 27.67 GHz, ss KVCO ratio 1.84.  The step calibration in use (x1.0133) was measured on
-  the earlier core; this core's long form measured 1.0062 at 0.025 ps, with which the ff top band would read
-  27.48 GHz (the frequency still rises below 0.025 ps, so neither figure is converged).
-- Total power 25.16 mW typ, 29.57 mW worst (ff_bcs_bcs_bcs_85_hi): met with 0.4 mW left.
+**Local loops** (issue 13): every booster, bias and common-mode loop has its loop gain measured by double
+injection and a kick's ring measured in time (rows `loop_phase_margin` >= 45 deg, `loop_gain_margin` >= 10 dB,
+`loop_ring_decay` <= 0.1): pump boosters >= 62 deg / 16 dB at 11 corners, schematic and extracted (they were at
+-5..+8 deg and rang at ~5.7 MHz: the cause of the tt lock dither and the tt spur); divider bias loops and interface
+inverters >= 67 deg; VCO mirrors >= 91 deg (docs/cp-notes.md "Booster loop stability", divider-notes, vco-notes).
+
+**Not yet met**: the rows of `spec/unmet.toml` (`lobench unmet`): lock_time at the three pll_lock ci corners
+(22.4 / 30.1 / 29.4 us against the brief's 10 us: f_ref = 1.5625 MHz, issue 16), area 0.5411 mm2 (the filter's MIM,
+issue 16), and the VCO's extracted tuning_high (24.46 GHz) and band_overlap (-5.7 %) at typ (VCO v2, issues 18 and
+20; measured by the long form, not by CI's short form yet).  Met since issue 13: the transistor-pump spur
+(-60.7 / -54.3 / -56.0 dBc at tt / ff 85 hi / sf 85 lo) and lock at every ci corner within 80 us.  Closed-loop
+phase noise at 1 MHz -92.4..-93.2 dBc/Hz (limit -90; CI's short form uses the VCO's stated -95.6 dBc/Hz, the long
+form the VCO bench's).  Total power 25.16 mW typ, 29.57 mW worst (ff_bcs_bcs_bcs_85_hi).
 
 **Behavioural in the top-level lock:** the VCO and the divider (one Verilog-A model of VCO + /N at the measured
 KVCO); a transistor divider in the loop would cost days of simulation per corner (docs/pll-notes.md, cost study).
