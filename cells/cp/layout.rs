@@ -98,7 +98,7 @@ pub fn layout(cp: &ChargePump) -> Result<PumpLayout> {
     for d in devs {
         let w = d.dev.cell.bbox().unwrap().w();
         if let Some(last) = rows.last_mut() {
-            if std::env::var("CP_NOROWPACK").is_err() && last.len() == 1 && !last[0].star && !d.star && last[0].p == d.p
+            if last.len() == 1 && !last[0].star && !d.star && last[0].p == d.p
                 && last[0].dev.cell.bbox().unwrap().w() + COL_GAP + w <= right {
                 last.push(d);
                 continue;
