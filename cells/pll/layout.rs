@@ -1176,16 +1176,18 @@ pub fn area_note(l: &PllLayout, c: Option<&TopCheck>) -> String {
     s
 }
 
-/// `lobench signoff pll_layout`: the top-level layout alone.  Long: DRC (full deck, no density) + deep
-/// LVS; short: deep LVS only (the DRC of the whole takes ~4 CPU-min).  Prints the area against its row.
+/// `lobench signoff pll_layout`: the top-level layout alone, DRC (full deck, no density; ~2-4 CPU-min
+/// on one thread) and deep LVS in both forms (issue 15: the short form holds what the long form holds).
+/// Prints the area against its row.
 pub fn signoff(short: bool) -> Result<(bool, crate::spec::Figure, String)> {
+    let _ = short;
     let t0 = std::time::Instant::now();
     let l = layout()?;
     let (inc, missing) = contents(&l);
     println!("  pll layout: {:.1} x {:.1} um = {:.4} mm2 (bounding box, kit cells included); blocks: {inc}; not drawn: {missing}",
         l.bbox.w() as f64 / 1e3, l.bbox.h() as f64 / 1e3, l.area_mm2());
     let dir = crate::sim::build_root().join("pll/layout");
-    let (d, lv) = check_cell(&l.cell, &l.cdl, &dir, !short)?;
+    let (d, lv) = check_cell(&l.cell, &l.cdl, &dir, true)?;
     let mut ok = lv.outcome.is_match();
     if let Some(d) = &d { println!("  pll layout: {}", d.summary()); ok &= d.clean(); } else { println!("  pll layout: DRC not run in the short form"); }
     println!("  pll layout: LVS (deep, {} ports) {:?} ({:.1} s)", l.ports.len(), lv.outcome, lv.seconds);

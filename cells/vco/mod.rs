@@ -265,8 +265,9 @@ pub fn signoff(short: bool) -> anyhow::Result<bool> {
     let layout = signoff_layout::run()?;
     // the output buffer's layout (spiral not drawn): DRC + LVS (cells/vco/buffer_layout.rs)
     let buf_layout = buffer_layout::run()?;
-    // long form only: the extracted core's bands 0/7/8/15 against the schematic and the tuning rows
-    let post = short || signoff_layout::post_layout_check()?;
+    // the extracted core's bands 0/7/8/15 at typ against the schematic and the tuning rows (short and
+    // long form: CI holds the extracted view too; its failures are rows of spec/unmet.toml)
+    let post = signoff_layout::post_layout_check()?;
     Ok(benches && layout && buf_layout && post)
 }
 

@@ -708,12 +708,10 @@ pub fn node_cap_table(text: &str, nets: &[&str]) -> String {
     s
 }
 
-/// Largest post-layout frequency shift (|f extracted / f schematic - 1|) accepted at any measured point [%].
-pub const POST_SHIFT_MAX_PCT: f64 = 5.0;
 
 /// Post-layout band check (part of the long `lobench signoff vco`; needs `run()` first): bands 0, 7, 8 and 15 at
 /// vtune 0.3/0.6/0.9 V at typ, schematic and extracted.  Fails unless every extracted point oscillates and counts,
-/// every shift is within `POST_SHIFT_MAX_PCT`, and the extracted ends of the range and the 7-8 overlap meet the
+/// the largest shift is within the design row `post_layout_shift`, and the extracted ends of the range and the 7-8 overlap meet the
 /// spec rows tuning_high, tuning_low and band_overlap (as `Extracted` figures; bands 1-6 and 9-14 are not run
 /// post-layout, so the overlap figure covers the middle pair only).
 pub fn post_layout_check() -> Result<bool> {
@@ -727,13 +725,13 @@ pub fn post_layout_check() -> Result<bool> {
     let r = post_layout_shift(&bands)?;
     let mut ok = true;
     let worst = r.iter().map(|(_, _, fs, fp)| ((fp / fs - 1.0) * 100.0).abs()).fold(0.0, |a: f64, x| if x.is_nan() { f64::INFINITY } else { a.max(x) });
-    println!("  vco post-layout: largest |shift| {worst:.2} % (limit {POST_SHIFT_MAX_PCT} %): {}", if worst <= POST_SHIFT_MAX_PCT { "pass" } else { "FAIL" });
-    ok &= worst <= POST_SHIFT_MAX_PCT;
+    println!("  vco post-layout: largest |shift| {worst:.2} % (row post_layout_shift)");
     let curve = |b: u32| BandCurve { band: b, vt: r.iter().filter(|x| x.0 == b).map(|x| x.1).collect(), f: r.iter().filter(|x| x.0 == b).map(|x| x.3).collect(),
         amp: vec![], idd: 0.0, pout: vec![] };
     let (c0, ca, cb, ct) = (curve(0), curve(mid - 1), curve(mid), curve(top));
     let fig = |row: &str, value: f64| Figure { row: row.into(), bench: "vco_tuning".into(), corner: Corner::TYP.name(), view: View::Extracted, value };
-    let figs = vec![fig("tuning_high", c0.fmax() / 1e9), fig("tuning_low", ct.fmin() / 1e9), fig("band_overlap", super::bench::overlap_pct(&ca, &cb))];
+    let figs = vec![fig("tuning_high", c0.fmax() / 1e9), fig("tuning_low", ct.fmin() / 1e9), fig("band_overlap", super::bench::overlap_pct(&ca, &cb)),
+        Figure { row: "post_layout_shift".into(), bench: "vco_post".into(), corner: Corner::TYP.name(), view: View::Extracted, value: worst }];
     let any_nan = figs.iter().any(|f| !f.value.is_finite()) || r.iter().any(|x| !x.3.is_finite());
     if any_nan { println!("  vco post-layout: a point gave no frequency: FAIL"); ok = false; }
     ok &= crate::spec::check(&figs)?;

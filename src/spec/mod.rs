@@ -27,7 +27,7 @@ pub const BRIEF_ROWS: &[&str] = &[
 /// Rows of our own design, not in the brief (the stability of every local feedback loop,
 /// issue 13).  Such a row says why it exists and why its limit is what it is (`why`), and its
 /// `brief` field says that the brief has no such figure.
-pub const DESIGN_ROWS: &[&str] = &["loop_phase_margin", "loop_gain_margin", "loop_ring_decay"];
+pub const DESIGN_ROWS: &[&str] = &["loop_phase_margin", "loop_gain_margin", "loop_ring_decay", "post_layout_shift"];
 
 #[derive(Deserialize)]
 #[serde(deny_unknown_fields)]
