@@ -176,6 +176,14 @@ pub fn render_unmet(list: &[spec::unmet::Unmet], t: &spec::Table) -> String {
 mod tests {
     use super::*;
     #[test]
+    fn datasheet_shows_the_unmet_list() {
+        let t = spec::table().unwrap();
+        let list = spec::unmet::load(&t).unwrap();
+        let s = render_unmet(&list, &t);
+        assert!(s.contains("## Figures not yet met") && s.contains(&format!("{} row(s)", list.len())));
+        for u in &list { assert!(s.contains(&format!("| {} | {:?} | {} |", u.row, u.view, u.corner)), "{}", u.row); }
+    }
+    #[test]
     fn unmeasured_rows_and_failures_show() {
         let t = spec::Table::load(std::path::Path::new("spec/pll.toml")).unwrap();
         let figs = vec![
