@@ -146,8 +146,9 @@ inverters >= 67 deg; VCO mirrors >= 91 deg (docs/cp-notes.md "Booster loop stabi
 
 **Not yet met**: the rows of `spec/unmet.toml` (`lobench unmet`): lock_time at the three pll_lock ci corners
 (22.4 / 30.1 / 29.4 us against the brief's 10 us: f_ref = 1.5625 MHz, issue 16), area 0.5411 mm2 (the filter's MIM,
-issue 16), and the VCO's extracted tuning_high (24.46 GHz) and band_overlap (-5.7 %) at typ (VCO v2, issues 18 and
-20; measured by the long form, not by CI's short form yet).  Met since issue 13: the transistor-pump spur
+issue 16), and the VCO's extracted tuning_high (24.46 GHz), band_overlap (-5.7 %) and post-layout shift (13.0 %
+at band 0, design row post_layout_shift <= 5 %) at typ (VCO v2, issues 18 and 20).  CI's short forms hold the
+VCO's post-layout check at typ and the whole PLL's DRC (clean, 30 s on one thread) like the long forms.  Met since issue 13: the transistor-pump spur
 (-60.7 / -54.3 / -56.0 dBc at tt / ff 85 hi / sf 85 lo) and lock at every ci corner within 80 us.  Closed-loop
 phase noise at 1 MHz -92.4..-93.2 dBc/Hz (limit -90; CI's short form uses the VCO's stated -95.6 dBc/Hz, the long
 form the VCO bench's).  Total power 25.16 mW typ, 29.57 mW worst (ff_bcs_bcs_bcs_85_hi).
