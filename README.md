@@ -108,16 +108,10 @@ docs/hand-analysis.md.  Every cell's short sign-off gates CI; the figures not ye
 `spec/unmet.toml` (value, limit, brief, why, commit), printed by `lobench unmet` at the end of every CI run and
 shown in the datasheet; `make release` (`lobench release`) refuses while it holds a row.
 
-**CI time on 2 cores.**  A clean clone of a3aa919, `taskset -c 0,1 .ci/run` with the rest of the machine pinned to
-cores 2-7: passed in **23 min 17 s** wall, cargo build included (`make test` 21 min 12 s); 39.2 CPU-min of stages
-(unit tests 10.1, faults 7.8, divider 7.6, vco 6.6, pfd 3.4, cp 1.8, plan 1.0, filter 0.5, mirror 0.2, pll_layout
-0.3).  Main has since merged the VCO re-centring study (dev tests only, plus the RC-netlist fix in the VCO's
-extraction) and the loop redesign (the pll_spur unit test runs the same two decks; the lock short form is cheaper);
-a clean clone of 63f2d06 (the final code; later commits are the datasheet and notes, plus two datasheet-writer
-lines) passed `.ci/run` on 8 cores in 9 min 50 s wall, 53.3 CPU-min of stages (faults 11.2, unit tests 15.0,
-divider 9.8, vco 7.9, pfd 4.4, cp 2.3; with the VCO post-layout check running beside it).  And on 2 cores: a clean clone of 6d8a53e (the same code), `taskset -c 0,1
-.ci/run` with every other process on cores 2-7, passed in **26 min 32 s** wall with the cargo build (`make test`
-24 min 27 s), 45.9 CPU-min of stages (unit tests 12.5, faults 9.0, divider 9.2, vco 7.8, pfd 3.7, cp 1.6, plan 1.1).
+**CI time on 2 cores.**  A clean clone of 2a7bf68, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` (the
+Debian cargo/rustc 1.85 build included; other processes not pinned away from cores 0-1): passed in **28 min 39 s**
+wall, `183 passed, 0 failed`, 52.7 CPU-min of stages (pll 11.7, faults 9.5, unit tests 9.0, cp 7.2, vco 6.3,
+divider 5.4, pfd 2.2, plan 0.8, filter 0.3, mirror 0.2).
 
 **Signed off (long form PASS, short form in CI; `lobench faults` catches every planted fault):**
 - pump (compact regulated cascodes, `ChargePump::default()`): worst mismatch 0.29 % schematic / 0.42 % extracted
