@@ -146,8 +146,8 @@ impl Deck {
 /// CPU is the host's own ("native"), whose instructions another machine may lack (and gcc 12.2
 /// miscompiles under a native target on some hosts); tests/no_native_target.rs holds it.
 pub fn openvaf(file: &Path, dir: &Path) -> Command {
-    let mut c = Command::new("openvaf");
-    c.arg("--target_cpu").arg("generic").arg(file).current_dir(dir);
+    let mut c = Command::new("openvaf"); c.args(["--target_cpu", "generic"]);
+    c.arg(file).current_dir(dir);
     c
 }
 
