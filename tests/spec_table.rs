@@ -54,25 +54,38 @@ fn revision_must_point_into_hand_analysis() {
     assert!(e.contains(&format!("line {}", line_of("revision_no_reason", "it was hard"))) && e.contains("reason"), "{e}");
 }
 
-fn ok(case: &str) -> Table {
-    let p = format!("tests/cases/spec/{case}.toml");
-    Table::parse(&std::fs::read_to_string(&p).unwrap()).unwrap_or_else(|e| panic!("{p}: {e:#}"))
+/// The committed table with a `[row.revision]` added to row `key` (cases built from the table
+/// itself, so they never drift from it); returns the text and the revision header's line.
+fn with_revision(key: &str, body: &str) -> (String, usize) {
+    let src = std::fs::read_to_string("spec/pll.toml").unwrap();
+    let i = src.find(&format!("key = \"{key}\"")).unwrap();
+    let j = src[i..].find("[[row]]").map(|k| i + k).unwrap_or(src.len());
+    let head = format!("{}\n\n", src[..j].trim_end());
+    let line = head.lines().count() + 1;
+    (format!("{head}[row.revision]\n{body}\n\n{}", &src[j..]), line)
 }
+fn parse_err(text: &str) -> String { match Table::parse(text) { Ok(_) => panic!("accepted"), Err(e) => format!("{e:#}") } }
 
 /// A limit changes once, by a factor of 2 at most: the case just past the factor fails, the case
 /// at it passes, in linear units (lock_time 10 us: 20 passes, 60 fails), in decibels (ref_spur
 /// -50 dBc: -47.0 passes, -46.9 fails, 3.01 dB being the factor), and a zero limit cannot move.
 #[test]
 fn revisions_within_a_factor_of_2() {
-    let e = err("revision_beyond_factor_2");
-    assert!(e.contains("lock_time") && e.contains("factor of 2") && e.contains(&format!("line {}", line_of("revision_beyond_factor_2", "max = 60.0") - 1)), "{e}");
-    assert_eq!(ok("revision_at_factor_2").row("lock_time").unwrap().limit(), (None, Some(20.0)));
-    let e = err("revision_db_beyond");
+    let (t, line) = with_revision("lock_time", "max = 60.0\nreason = \"docs/hand-analysis.md#lock_time: six times the brief\"");
+    let e = parse_err(&t);
+    assert!(e.contains("lock_time") && e.contains("factor of 2") && e.contains(&format!("line {line}")), "{e}");
+    let (t, _) = with_revision("lock_time", "max = 20.0\nreason = \"docs/hand-analysis.md#lock_time: twice the brief\"");
+    assert_eq!(Table::parse(&t).unwrap().row("lock_time").unwrap().limit(), (None, Some(20.0)));
+    let (t, _) = with_revision("ref_spur", "max = -46.9\nreason = \"docs/hand-analysis.md#ref_spur: 3.1 dB\"");
+    let e = parse_err(&t);
     assert!(e.contains("ref_spur") && e.contains("3.01 dB"), "{e}");
-    assert_eq!(ok("revision_db_at").row("ref_spur").unwrap().limit(), (None, Some(-47.0)));
-    let e = err("revision_zero_limit");
+    let (t, _) = with_revision("ref_spur", "max = -47.0\nreason = \"docs/hand-analysis.md#ref_spur: 3.0 dB\"");
+    assert_eq!(Table::parse(&t).unwrap().row("ref_spur").unwrap().limit(), (None, Some(-47.0)));
+    let (t, _) = with_revision("pfd_dead_zone", "max = 1.0\nreason = \"docs/hand-analysis.md#pfd: one ps\"");
+    let e = parse_err(&t);
     assert!(e.contains("pfd_dead_zone") && e.contains("zero limit"), "{e}");
-    let e = err("revision_adds_a_side");
+    let (t, _) = with_revision("area", "min = 0.1\nmax = 0.5\nreason = \"docs/hand-analysis.md#area: a floor\"");
+    let e = parse_err(&t);
     assert!(e.contains("area") && e.contains("adds none"), "{e}");
     // the rule itself, both sides of each kind
     use lobench::spec::within_factor_2 as w;
@@ -83,8 +96,15 @@ fn revisions_within_a_factor_of_2() {
 
 #[test]
 fn design_row_needs_its_reason() {
-    let e = err("design_row_without_why");
-    assert!(e.contains("whyy") || e.contains("why"), "{e}");
+    let src = std::fs::read_to_string("spec/pll.toml").unwrap();
+    let e = parse_err(&src.replacen("why = \"45 deg keeps", "# why removed\nbench_note = \"45 deg keeps", 1));
+    assert!(e.contains("bench_note"), "{e}");
+    // a design row without `why` at all
+    let i = src.find("key = \"loop_phase_margin\"").unwrap();
+    let j = i + src[i..].find("why = ").unwrap();
+    let k = j + src[j..].find('\n').unwrap() + 1;
+    let e = parse_err(&format!("{}{}", &src[..j], &src[k..]));
+    assert!(e.contains("loop_phase_margin") && e.contains("`why`"), "{e}");
 }
 
 /// The committed table has no revision beyond its rule, and lock_time is back at the brief's 10 us.

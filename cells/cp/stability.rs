@@ -160,56 +160,28 @@ pub fn run_kick_in(netlist: &str, inom_ua: f64, corners: &[Corner], states: &[St
 }
 
 /// Figures: per loop and corner the worst phase margin and gain margin over states and output
-/// voltages (a point with no margins, e.g. a loop with no gain, gives -inf: a failure that is
-/// printed with its reason).
+/// voltages (src/sim/loopgain.rs `margin_figures`).
 pub fn ac_figures(pts: &[AcPoint], view: View) -> Vec<Figure> {
-    let mut figs = vec![];
-    let mut keys: Vec<(&str, Corner)> = pts.iter().map(|p| (p.label, p.corner)).collect();
-    keys.sort_by_key(|k| (k.1, k.0));
-    keys.dedup();
-    for (label, c) in keys {
-        let mine: Vec<&AcPoint> = pts.iter().filter(|p| p.label == label && p.corner == c).collect();
-        let pm = mine.iter().map(|p| p.margins.as_ref().map(|m| m.pm_deg).unwrap_or(f64::NEG_INFINITY)).fold(f64::INFINITY, f64::min);
-        let gm = mine.iter().map(|p| p.margins.as_ref().map(|m| m.gm_db).unwrap_or(f64::NEG_INFINITY)).fold(f64::INFINITY, f64::min);
-        let fig = |row: &str, v: f64| Figure { row: row.into(), bench: format!("cp_stability {label}"), corner: c.name(), view, value: v };
-        figs.push(fig("loop_phase_margin", pm));
-        figs.push(fig("loop_gain_margin", gm));
-    }
-    figs
+    lg::margin_figures(pts.iter().map(|p| (p.label, p.corner, &p.margins)), view, "cp_stability")
 }
 
-/// Figures: per loop and corner the worst decay per cycle over states (a failed run: +inf).
+/// Figures: per loop and corner the worst decay per cycle over states (`ring_figures`).
 pub fn kick_figures(pts: &[KickPoint], view: View) -> Vec<Figure> {
-    let mut figs = vec![];
-    let mut keys: Vec<(&str, Corner)> = pts.iter().map(|p| (p.label, p.corner)).collect();
-    keys.sort_by_key(|k| (k.1, k.0));
-    keys.dedup();
-    for (label, c) in keys {
-        let d = pts.iter().filter(|p| p.label == label && p.corner == c)
-            .map(|p| p.ring.as_ref().map(|r| r.decay_per_cycle).unwrap_or(f64::INFINITY)).fold(0.0f64, f64::max);
-        figs.push(Figure { row: "loop_ring_decay".into(), bench: format!("cp_kick {label}"), corner: c.name(), view, value: d });
-    }
-    figs
+    lg::ring_figures(pts.iter().map(|p| (p.label, p.corner, &p.ring)), view, "cp_kick")
 }
 
-/// Print the AC check: per loop, corner and state the worst PM and GM over output voltages.
+/// Print the AC check: every loop, corner, state and output voltage.
 pub fn print_ac(pts: &[AcPoint], tag: &str) {
     for p in pts {
-        match &p.margins {
-            Ok(m) => println!("  {tag} {:<8} {:<24} {:<5} {:.1} V  T(0) {:5.1} dB  fc {:7.3} MHz  PM {:6.1} deg  GM {}{:5.1} dB at {:7.2} MHz",
-                p.label, p.corner.name(), p.state.name(), p.vout, m.dc_db, m.fc_hz / 1e6, m.pm_deg, if m.gm_found { "" } else { ">=" }, m.gm_db, m.f180_hz / 1e6),
-            Err(e) => println!("  {tag} {:<8} {:<24} {:<5} {:.1} V  FAILED: {e}", p.label, p.corner.name(), p.state.name(), p.vout),
-        }
+        let d = p.margins.as_ref().map(|m| m.describe()).unwrap_or_else(|e| format!("FAILED: {e}"));
+        println!("  {tag} {:<8} {:<24} {:<5} {:.1} V  {d}", p.label, p.corner.name(), p.state.name(), p.vout);
     }
 }
 
 pub fn print_kick(pts: &[KickPoint], tag: &str) {
     for p in pts {
-        match &p.ring {
-            Ok(r) => println!("  {tag} {:<8} {:<24} {:<5} peak {:7.3} mV  decay per cycle {:.3}  period {:6.1} ns  extrema {}",
-                p.label, p.corner.name(), p.state.name(), r.peak * 1e3, r.decay_per_cycle, r.period_s * 1e9, r.extrema),
-            Err(e) => println!("  {tag} {:<8} {:<24} {:<5} FAILED: {e}", p.label, p.corner.name(), p.state.name()),
-        }
+        let d = p.ring.as_ref().map(|r| r.describe()).unwrap_or_else(|e| format!("FAILED: {e}"));
+        println!("  {tag} {:<8} {:<24} {:<5} {d}", p.label, p.corner.name(), p.state.name());
     }
 }
 

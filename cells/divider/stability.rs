@@ -281,39 +281,25 @@ pub fn run_kick(div: &Divider, net: &str, ls: &[Loop], corners: &[Corner], bench
 /// gain or no run, gives -inf: a failure printed with its reason).  `bench`: the figures'
 /// bench prefix (`divider_stability`).
 pub fn ac_figures(pts: &[AcPoint], view: View, bench: &str) -> Vec<Figure> {
-    let mut figs = vec![];
-    for p in pts {
-        let (pm, gm) = match &p.margins { Ok(m) => (m.pm_deg, m.gm_db), Err(_) => (f64::NEG_INFINITY, f64::NEG_INFINITY) };
-        let fig = |row: &str, v: f64| Figure { row: row.into(), bench: format!("{bench} {}", p.label), corner: p.corner.name(), view, value: v };
-        figs.push(fig("loop_phase_margin", pm));
-        figs.push(fig("loop_gain_margin", gm));
-    }
-    figs
+    lg::margin_figures(pts.iter().map(|p| (p.label.as_str(), p.corner, &p.margins)), view, bench)
 }
 
 /// Figures per loop and corner: the ring's decay per cycle (a failed run: +inf).
 pub fn kick_figures(pts: &[KickPoint], view: View, bench: &str) -> Vec<Figure> {
-    pts.iter().map(|p| Figure { row: "loop_ring_decay".into(), bench: format!("{bench} {}", p.label), corner: p.corner.name(), view,
-        value: p.ring.as_ref().map(|r| r.decay_per_cycle).unwrap_or(f64::INFINITY) }).collect()
+    lg::ring_figures(pts.iter().map(|p| (p.label.as_str(), p.corner, &p.ring)), view, bench)
 }
 
 pub fn print_ac(pts: &[AcPoint], tag: &str) {
     for p in pts {
-        match &p.margins {
-            Ok(m) => println!("  {tag} {:<12} {:<24} T(0) {:5.1} dB  fc {:8.2} MHz  PM {:6.1} deg  GM {}{:5.1} dB at {:8.1} MHz",
-                p.label, p.corner.name(), m.dc_db, m.fc_hz / 1e6, m.pm_deg, if m.gm_found { "" } else { ">=" }, m.gm_db, m.f180_hz / 1e6),
-            Err(e) => println!("  {tag} {:<12} {:<24} FAILED: {e}", p.label, p.corner.name()),
-        }
+        let d = p.margins.as_ref().map(|m| m.describe()).unwrap_or_else(|e| format!("FAILED: {e}"));
+        println!("  {tag} {:<12} {:<24} {d}", p.label, p.corner.name());
     }
 }
 
 pub fn print_kick(pts: &[KickPoint], tag: &str) {
     for p in pts {
-        match &p.ring {
-            Ok(r) => println!("  {tag} {:<12} {:<24} peak {:7.3} mV  decay per cycle {:.3}  period {:7.3} ns  extrema {}",
-                p.label, p.corner.name(), r.peak * 1e3, r.decay_per_cycle, r.period_s * 1e9, r.extrema),
-            Err(e) => println!("  {tag} {:<12} {:<24} FAILED: {e}", p.label, p.corner.name()),
-        }
+        let d = p.ring.as_ref().map(|r| r.describe()).unwrap_or_else(|e| format!("FAILED: {e}"));
+        println!("  {tag} {:<12} {:<24} {d}", p.label, p.corner.name());
     }
 }
 

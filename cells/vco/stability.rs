@@ -88,23 +88,13 @@ pub fn run_ac(v: &Vco, corners: &[Corner], bench_name: &str) -> Result<Vec<AcPoi
 
 /// Figures per loop and corner (no margins: -inf, a failure printed with its reason).
 pub fn ac_figures(pts: &[AcPoint], view: View) -> Vec<Figure> {
-    let mut figs = vec![];
-    for p in pts {
-        let (pm, gm) = match &p.margins { Ok(m) => (m.pm_deg, m.gm_db), Err(_) => (f64::NEG_INFINITY, f64::NEG_INFINITY) };
-        let fig = |row: &str, x: f64| Figure { row: row.into(), bench: format!("vco_stability {}", p.label), corner: p.corner.name(), view, value: x };
-        figs.push(fig("loop_phase_margin", pm));
-        figs.push(fig("loop_gain_margin", gm));
-    }
-    figs
+    lg::margin_figures(pts.iter().map(|p| (p.label, p.corner, &p.margins)), view, "vco_stability")
 }
 
 pub fn print_ac(pts: &[AcPoint], tag: &str) {
     for p in pts {
-        match &p.margins {
-            Ok(m) => println!("  {tag} {:<12} {:<24} T(0) {:5.1} dB  fc {:8.2} MHz  PM {:6.1} deg  GM {}{:5.1} dB at {:8.1} MHz",
-                p.label, p.corner.name(), m.dc_db, m.fc_hz / 1e6, m.pm_deg, if m.gm_found { "" } else { ">=" }, m.gm_db, m.f180_hz / 1e6),
-            Err(e) => println!("  {tag} {:<12} {:<24} FAILED: {e}", p.label, p.corner.name()),
-        }
+        let d = p.margins.as_ref().map(|m| m.describe()).unwrap_or_else(|e| format!("FAILED: {e}"));
+        println!("  {tag} {:<12} {:<24} {d}", p.label, p.corner.name());
     }
 }
 

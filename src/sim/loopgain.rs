@@ -274,6 +274,51 @@ pub fn ring(e: &[f64], dt: f64, floor: f64) -> Ring {
     Ring { peak, decay_per_cycle: decay, period_s: period, extrema: ext.len() }
 }
 
+impl Margins {
+    /// One line: DC gain, crossover, phase margin, gain margin (">=" when only a bound).
+    pub fn describe(&self) -> String {
+        format!("T(0) {:5.1} dB  fc {:7.3} MHz  PM {:6.1} deg  GM {}{:5.1} dB at {:7.2} MHz",
+            self.dc_db, self.fc_hz / 1e6, self.pm_deg, if self.gm_found { "" } else { ">=" }, self.gm_db, self.f180_hz / 1e6)
+    }
+}
+
+impl Ring {
+    pub fn describe(&self) -> String {
+        format!("peak {:7.3} mV  decay per cycle {:.3}  period {:6.1} ns  extrema {}", self.peak * 1e3, self.decay_per_cycle, self.period_s * 1e9, self.extrema)
+    }
+}
+
+/// The rows `loop_phase_margin` and `loop_gain_margin` per (loop, corner): the worst over every
+/// point given for it (states, bias points).  A point with no margins (a loop with no gain, a
+/// failed run) gives -inf: a failure, printed with its reason where the point is printed.
+/// Bench name `<bench> <loop>`; figures in (corner, loop) order.
+pub fn margin_figures<'a>(pts: impl IntoIterator<Item = (&'a str, crate::pdk::corners::Corner, &'a std::result::Result<Margins, String>)>,
+        view: crate::spec::View, bench: &str) -> Vec<crate::spec::Figure> {
+    let mut worst: std::collections::BTreeMap<(crate::pdk::corners::Corner, &str), (f64, f64)> = Default::default();
+    for (label, c, m) in pts {
+        let (pm, gm) = m.as_ref().map(|m| (m.pm_deg, m.gm_db)).unwrap_or((f64::NEG_INFINITY, f64::NEG_INFINITY));
+        let w = worst.entry((c, label)).or_insert((f64::INFINITY, f64::INFINITY));
+        *w = (w.0.min(pm), w.1.min(gm));
+    }
+    worst.into_iter().flat_map(|((c, label), (pm, gm))| {
+        let fig = |row: &str, value: f64| crate::spec::Figure { row: row.into(), bench: format!("{bench} {label}"), corner: c.name(), view, value };
+        [fig("loop_phase_margin", pm), fig("loop_gain_margin", gm)]
+    }).collect()
+}
+
+/// The row `loop_ring_decay` per (loop, corner): the worst decay per cycle over the points given
+/// (a failed run: +inf).  Bench name `<bench> <loop>`; figures in (corner, loop) order.
+pub fn ring_figures<'a>(pts: impl IntoIterator<Item = (&'a str, crate::pdk::corners::Corner, &'a std::result::Result<Ring, String>)>,
+        view: crate::spec::View, bench: &str) -> Vec<crate::spec::Figure> {
+    let mut worst: std::collections::BTreeMap<(crate::pdk::corners::Corner, &str), f64> = Default::default();
+    for (label, c, r) in pts {
+        let d = r.as_ref().map(|r| r.decay_per_cycle).unwrap_or(f64::INFINITY);
+        let w = worst.entry((c, label)).or_insert(0.0);
+        *w = w.max(d);
+    }
+    worst.into_iter().map(|((c, label), d)| crate::spec::Figure { row: "loop_ring_decay".into(), bench: format!("{bench} {label}"), corner: c.name(), view, value: d }).collect()
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
