@@ -44,3 +44,18 @@ fn list_errors_name_the_line() {
     let e = format!("{:#}", unmet::parse(&two, &t).unwrap_err());
     assert!(e.contains("twice"), "{e}");
 }
+
+/// The design rows added with the stability checks and the post-layout shift: one resolution
+/// step past the limit fails, the limit itself passes, through the same holder the benches use
+/// (resolution 0.1 deg, 0.1 dB, 0.001 per cycle, 0.01 %).
+#[test]
+fn design_rows_fail_just_past_their_limits() {
+    let t = spec::table().unwrap();
+    let none: Vec<unmet::Unmet> = vec![];
+    let c = "tt_typ_typ_typ_27_nom";
+    for (row, limit, step) in [("loop_phase_margin", 45.0, -0.1), ("loop_gain_margin", 10.0, -0.1), ("loop_ring_decay", 0.1, 0.001), ("post_layout_shift", 5.0, 0.01)] {
+        assert!(spec::check_against(&t, &none, &[fig(row, c, View::Schematic, limit)]).unwrap(), "{row} at its limit");
+        assert!(!spec::check_against(&t, &none, &[fig(row, c, View::Schematic, limit + step)]).unwrap(), "{row} one step past");
+        assert!(spec::check_against(&t, &none, &[fig(row, c, View::Schematic, limit - step)]).unwrap(), "{row} one step inside");
+    }
+}
