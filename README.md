@@ -111,7 +111,8 @@ shown in the datasheet; `make release` (`lobench release`) refuses while it hold
 **CI time on 2 cores.**  A clean clone of 2a7bf68, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` (the
 Debian cargo/rustc 1.85 build included; other processes not pinned away from cores 0-1): passed in **28 min 39 s**
 wall, `183 passed, 0 failed`, 52.7 CPU-min of stages (pll 11.7, faults 9.5, unit tests 9.0, cp 7.2, vco 6.3,
-divider 5.4, pfd 2.2, plan 0.8, filter 0.3, mirror 0.2).
+divider 5.4, pfd 2.2, plan 0.8, filter 0.3, mirror 0.2).  The same on ddfa89c (the review's refactor): **34 min
+16 s**, `183 passed, 0 failed`.
 
 **Signed off (long form PASS, short form in CI; `lobench faults` catches every planted fault):**
 - pump (compact regulated cascodes, `ChargePump::default()`): worst mismatch 0.29 % schematic / 0.42 % extracted
